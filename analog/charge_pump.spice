@@ -1,0 +1,163 @@
+.subckt charge_pump VDD VSS UP UPB DN DNB ICP0 ICP1 ICP2 PUMP_EN PRESET IBAND_CP IBIAS_CP VMID VREF_LOW VREF_HIGH VCTRL VC_LOW VC_HIGH
+
+* CONTROL LOGIC
+XIENN ENB0 PUMP_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; logic inverter
+XIENP ENB0 PUMP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic inverter
+XIEN2N EN0 ENB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; logic inverter
+XIEN2P EN0 ENB0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic inverter
+XNEN1NA ENB1 ICP0 nen1_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN1NB nen1_mid PUMP_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN1PA ENB1 ICP0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN1PB ENB1 PUMP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XIEN1XN EN1 ENB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; logic inverter
+XIEN1XP EN1 ENB1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic inverter
+XNEN2NA ENB2 ICP1 nen2_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN2NB nen2_mid PUMP_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN2PA ENB2 ICP1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN2PB ENB2 PUMP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XIEN2XN EN2 ENB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; logic inverter
+XIEN2XP EN2 ENB2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic inverter
+XNEN3NA ENB3 ICP2 nen3_mid VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN3NB nen3_mid PUMP_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN3PA ENB3 ICP2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XNEN3PB ENB3 PUMP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic gate
+XIEN3XN EN3 ENB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; logic inverter
+XIEN3XP EN3 ENB3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic inverter
+XIPREN PRESETB PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; logic inverter
+XIPREP PRESETB PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic inverter
+
+* REFERENCE CURRENTS
+XPBAND IBAND_CP IBAND_CP VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; unit source, long for output resistance at 0.19 V headroom
+XNBIAS IBIAS_CP IBIAS_CP VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 10 uA bias diode, narrow to keep the node above 0.4 V
+
+* SINK REFERENCE
+* The sink copies a replica source whose drain sits at about 0.9 V behind a switch of the same size,
+* so up and down currents are equal inside the control range and part only by the source's output conductance.
+XPREP rep_s IBAND_CP VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; replica of one source unit
+XPREPSW rep_d VSS rep_s VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; replica of the output switch
+XPSHIFT NREF NREF rep_d VDD sg13_lv_pmos w=24u l=1u ng=4 ad=3.48p as=5.22p pd=25.16u ps=37.74u ; level shift puts the replica drain near 0.9 V
+XNREFC NREF NCAS nref_s VSS sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; cascode of the reference
+XNREF nref_s NREF VSS VSS sg13_lv_nmos w=5u l=8u ng=2 ad=0.725p as=1.45p pd=5.58u ps=11.16u ; unit sink, long for a Vgs near 0.43 V
+XNCASB NCAS NCAS VSS VSS sg13_lv_nmos w=1.7u l=4u ng=1 ad=0.493p as=0.493p pd=3.98u ps=3.98u ; sets the cascode gate near 0.5 V, leaving both reference devices saturated
+XPCASB NCAS IBAND_CP VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; one unit feeds the cascode bias
+
+* SOURCE BRANCHES
+XTGP0N GP0 EN0 IBAND_CP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XTGP0P GP0 ENB0 IBAND_CP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XPOFF0 GP0 EN0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
+XPSRC0 SRC GP0 VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; 1 unit
+XTGP1N GP1 EN1 IBAND_CP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XTGP1P GP1 ENB1 IBAND_CP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XPOFF1 GP1 EN1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
+XPSRC1 SRC GP1 VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; 1 unit
+XTGP2N GP2 EN2 IBAND_CP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XTGP2P GP2 ENB2 IBAND_CP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XPOFF2 GP2 EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
+XPSRC2 SRC GP2 VDD VDD sg13_lv_pmos w=320u l=4u ng=32 ad=46.4p as=49.3p pd=329.3u ps=349.9u ; 2 units
+XTGP3N GP3 EN3 IBAND_CP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XTGP3P GP3 ENB3 IBAND_CP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XPOFF3 GP3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
+XPSRC3 SRC GP3 VDD VDD sg13_lv_pmos w=640u l=4u ng=64 ad=92.8p as=95.7p pd=658.6u ps=679.1u ; 4 units
+
+* SINK BRANCHES
+XTGN0N GN0 EN0 NREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XTGN0P GN0 ENB0 NREF VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XNOFF0 GN0 ENB0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
+XNSNK0 snk_b0 GN0 VSS VSS sg13_lv_nmos w=5u l=8u ng=2 ad=0.725p as=1.45p pd=5.58u ps=11.16u ; 1 unit
+XNSNKC0 SNK NCAS snk_b0 VSS sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; cascode at the reference's current density
+XTGN1N GN1 EN1 NREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XTGN1P GN1 ENB1 NREF VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XNOFF1 GN1 ENB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
+XNSNK1 snk_b1 GN1 VSS VSS sg13_lv_nmos w=5u l=8u ng=2 ad=0.725p as=1.45p pd=5.58u ps=11.16u ; 1 unit
+XNSNKC1 SNK NCAS snk_b1 VSS sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; cascode at the reference's current density
+XTGN2N GN2 EN2 NREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XTGN2P GN2 ENB2 NREF VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XNOFF2 GN2 ENB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
+XNSNK2 snk_b2 GN2 VSS VSS sg13_lv_nmos w=10u l=8u ng=4 ad=1.45p as=2.175p pd=11.16u ps=16.74u ; 2 units
+XNSNKC2 SNK NCAS snk_b2 VSS sg13_lv_nmos w=80u l=1u ng=8 ad=11.6p as=14.5p pd=82.32u ps=102.9u ; cascode at the reference's current density
+XTGN3N GN3 EN3 NREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XTGN3P GN3 ENB3 NREF VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
+XNOFF3 GN3 ENB3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
+XNSNK3 snk_b3 GN3 VSS VSS sg13_lv_nmos w=20u l=8u ng=8 ad=2.9p as=3.625p pd=22.32u ps=27.9u ; 4 units
+XNSNKC3 SNK NCAS snk_b3 VSS sg13_lv_nmos w=160u l=1u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; cascode at the reference's current density
+
+* SWITCH GATING
+* With the pump parked, the switch gates are held so that both sources face the dummy node.
+XTGGUPN g_up EN0 UP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; pass gate, same on all four
+XTGGUPP g_up ENB0 UP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pass gate, same on all four
+XNPARKUP g_up ENB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; parks the dummy switch closed
+XTGGUPBN g_upb EN0 UPB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; pass gate, same on all four
+XTGGUPBP g_upb ENB0 UPB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pass gate, same on all four
+XPPARKUPB g_upb EN0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; parks the switch open
+XTGGDNN g_dn EN0 DN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; pass gate, same on all four
+XTGGDNP g_dn ENB0 DN VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pass gate, same on all four
+XNPARKDN g_dn ENB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; parks the dummy switch closed
+XTGGDNBN g_dnb EN0 DNB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; pass gate, same on all four
+XTGGDNBP g_dnb ENB0 DNB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pass gate, same on all four
+XPPARKDNB g_dnb EN0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; parks the switch open
+
+* STEERING SWITCHES
+* All four switches are PMOS because an NMOS has too little drive at 0.95 V from a 1.14 V supply.
+* VCTRL takes the inner drain strip of each two-finger switch, which halves its junction leakage.
+XPUPOUT VCTRL g_upb SRC VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; 20 mV at 40 uA
+XPUPDUM DUMMY g_up SRC VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; matches the output switch
+XPDNOUT VCTRL g_dnb SNK VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; 20 mV at 40 uA
+XPDNDUM DUMMY g_dn SNK VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; matches the output switch
+
+* DUMMY BUFFER
+* input select
+XTGINN BUF_IN PRESETB VCTRL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; gate load only, small for leakage
+XTGINP BUF_IN PRESET VCTRL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; gate load only, small for leakage
+XTGMIDN BUF_IN PRESET VMID VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate load only
+XTGMIDP BUF_IN PRESETB VMID VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; gate load only
+* The feedback is taken from VCTRL itself in preset, so the preset switch drop does not count.
+XTGFBDN BUF_FB PRESETB DUMMY VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate load only
+XTGFBDP BUF_FB PRESET DUMMY VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; gate load only
+XTGFBVN BUF_FB PRESET VCTRL VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; long to cut standby leakage from VCTRL
+XTGFBVP BUF_FB PRESETB VCTRL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; gate load only, small for leakage
+* The buffer stays on while the pump is parked. It then holds the switches' inner nodes at VCTRL,
+* so the open switches see no voltage and do not leak.
+XNTAIL buf_tail IBIAS_CP VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 10 uA tail
+* first stage
+XNINM buf_d1 BUF_FB buf_tail VSS sg13_lv_nmos w=40u l=1u ng=8 ad=5.8p as=7.25p pd=42.32u ps=52.9u ; weak inversion keeps Vgs low at 0.95 V input
+XNINP BUF_O1 BUF_IN buf_tail VSS sg13_lv_nmos w=40u l=1u ng=8 ad=5.8p as=7.25p pd=42.32u ps=52.9u ; weak inversion keeps Vgs low at 0.95 V input
+XPLDM buf_d1 buf_d1 VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=5.8p as=7.25p pd=42.32u ps=52.9u ; wide for a Vsg near 0.37 V, leaving the pair its Vds at 0.95 V
+XPLDP BUF_O1 buf_d1 VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=5.8p as=7.25p pd=42.32u ps=52.9u ; wide for a Vsg near 0.37 V, leaving the pair its Vds at 0.95 V
+* output stage
+XPOUT DUMMY BUF_O1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 ad=11.6p as=13.05p pd=84.64u ps=95.22u ; four times the load's W/L, 20 uA at matched Vsg, short for less gate load
+XNOUT DUMMY IBIAS_CP VSS VSS sg13_lv_nmos w=8u l=4u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u ; 20 uA sink
+* Miller compensation with nulling resistor
+XCC BUF_O1 buf_cz cap_cmim w=19u l=19u ; 0.55 pF
+XRZ buf_cz DUMMY VSS rppd w=1u l=15.5u b=0 ; 4 kohm puts the zero left of the output pole
+* preset path
+* A PMOS-only switch because its NMOS half would leak from VCTRL at 125 C in standby.
+XPPRESET VCTRL PRESETB DUMMY VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.725p as=1.45p pd=5.58u ps=11.16u ; small for less junction leakage, its drop is inside the preset loop
+
+* COMPARATORS
+* The first stage cannot pull below its tail node, so a second stage at the load's current
+* density restores the swing and trips where both first-stage drains are equal.
+* HI comparator
+XNHIT hi_tail IBIAS_CP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; 5 uA tail
+XNHIP hi_d1 VCTRL hi_tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; weak inversion, low Vgs at 0.95 V
+XNHIM hi_o1 VREF_HIGH hi_tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; weak inversion, low Vgs at 0.95 V
+XPHILD hi_d1 hi_d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; wide for a low Vsg, keeps the pair saturated
+XPHILO hi_o1 hi_d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; wide for a low Vsg, keeps the pair saturated
+XPHIH hi_h hi_d1 VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1 ad=0.725p as=0.725p pd=5.58u ps=5.58u ; hysteresis current, a fraction of one side
+XPHIHS hi_o1 hi_x hi_h VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; hysteresis switch
+XPHICS hi_x hi_o1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; same density as the load
+XNHICS hi_x IBIAS_CP VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; 2.5 uA sink
+XIHION VC_HIGH hi_x VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; output driver
+XIHIOP VC_HIGH hi_x VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; output driver
+* LO comparator
+XNLOT lo_tail IBIAS_CP VSS VSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; 5 uA tail
+XNLOP lo_d1 VREF_LOW lo_tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; weak inversion, low Vgs at 0.95 V
+XNLOM lo_o1 VCTRL lo_tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; weak inversion, low Vgs at 0.95 V
+XPLOLD lo_d1 lo_d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; wide for a low Vsg, keeps the pair saturated
+XPLOLO lo_o1 lo_d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; wide for a low Vsg, keeps the pair saturated
+XPLOH lo_h lo_d1 VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1 ad=0.725p as=0.725p pd=5.58u ps=5.58u ; hysteresis current, a fraction of one side
+XPLOHS lo_o1 lo_x lo_h VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; hysteresis switch
+XPLOCS lo_x lo_o1 VDD VDD sg13_lv_pmos w=20u l=1u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u ; same density as the load
+XNLOCS lo_x IBIAS_CP VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; 2.5 uA sink
+XILOON VC_LOW lo_x VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; output driver
+XILOOP VC_LOW lo_x VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; output driver
+.ends charge_pump

@@ -1,0 +1,247 @@
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+RATIO = 12
+REFERENCE_HZ = 40e6
+TARGET_HZ = RATIO * REFERENCE_HZ
+PHASE_STEP = 1e-9
+SETTLE_SHARE = 0.02
+HOLD_CYCLES = 20
+BANDS = 16
+
+# Ring and controllers settle before the divider is released, and the loop then gets a fixed number of reference
+# cycles: the behavioural loop settled within 2% after 65 cycles, so 120 leave room for a slower loop.
+RING_START = 2e-9
+RELEASE = 150e-9
+LOOP_CYCLES = 120
+VCTRL_POINTS = (0.74, 0.82, 0.91)
+STEP_WINDOW = 30e-9
+MEASURE_WINDOW = 15e-9
+
+LOOP_OUTPUTS = ["FB", "CNT", "PH_EARLY", "PH_LATE", "VC_LOW", "VC_HIGH"]
+
+
+def say(text):
+    print(text, file=sys.stderr)
+
+
+def bits(value, names):
+    return {name: (value >> index) & 1 for index, name in enumerate(names)}
+
+
+def static_inputs(levels, vdd):
+    """Each digital input from a kit inverter whose own input is a DC level, as a register bit would arrive."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v_{name.lower()}_n {name.lower()}_n 0 {0 if level else vdd}")
+        lines.append(f"x_{name.lower()}_drive {name} {name.lower()}_n vdd 0 sg13g2_inv_1")
+    return lines
+
+
+def released_input(name, at, vdd):
+    """An input that rises once, from a kit inverter whose own input falls with a 100 ps edge."""
+    return [f"v_{name}_n {name}_n 0 pwl(0 {vdd} {at:.4e} {vdd} {at + 100e-12:.4e} 0)",
+            f"x_{name}_drive {name} {name}_n vdd 0 sg13g2_inv_1"]
+
+
+def ring_enable(vdd):
+    """RING_EN high at the operating point, low for 1 ns, then high: the ring leaves its balanced point only on
+    a rising edge of RING_EN, and its operating point with the ring off does not converge."""
+    start = RING_START - 1e-9
+    points = f"0 0 {start:.4e} 0 {start + 100e-12:.4e} {vdd} {RING_START:.4e} {vdd} {RING_START + 100e-12:.4e} 0"
+    return [f"v_ring_en_n ring_en_n 0 pwl({points})", "x_ring_en_drive ring_en ring_en_n vdd 0 sg13g2_inv_1"]
+
+
+def loads(names):
+    """A kit inverter's input on each output, as the logic would present."""
+    return [f"x_{name.lower()}_load {name.lower()}_load {name} vdd 0 sg13g2_inv_1" for name in names]
+
+
+def title(text):
+    return [f"* {text}", *spice.header_lines(), spice.parent("divider"), spice.parent("pll_analog")]
+
+
+# OSCILLATOR RUNS
+
+def oscillator_deck(vdd, band_steps, vctrl_steps):
+    """Bias, ring, buffer and running divider with the band and control voltage stepped together."""
+    count = len(band_steps)
+    stop = count * STEP_WINDOW
+    lines = title("oscillator steps for the loop's preset")
+    lines += [f"vdd vdd 0 {vdd}"]
+    lines += [
+        "xbias vdd 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
+        "xcore vdd 0 vctrl band0 band1 band2 band3 ring_en ibias_vco iband_cp outp outn vco_core",
+        "xbuf vdd 0 outp outn clk_div clk_out vco_buffer",
+        "xdiv vdd 0 clk_div ratio0 ratio1 ratio2 div_rstb fb cnt divider",
+        "cw_outp outp 0 10f", "cw_outn outn 0 10f", "cw_clk_div clk_div 0 8f",
+        "cload clk_out 0 115f",
+        # The pump's two diodes, which the band current and the second bias output feed in the loop
+        "x_iband_load iband_cp iband_cp vdd vdd sg13_lv_pmos w=160u l=4u ng=8 as=23.2p ad=23.2p ps=170.32u pd=170.32u",
+        "x_ibias_load ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+        "rctrl vctrl_src vctrl 2k", "cctrl vctrl 0 2p",
+    ]
+    lines += static_inputs(bits(RATIO - 8, ["ratio0", "ratio1", "ratio2"]), vdd)
+    lines += ring_enable(vdd)
+    # A running divider with its clock at a mid level has no operating point, so it is held until the ring runs
+    lines += released_input("div_rstb", RING_START, vdd)
+
+    # Band bits and control voltage as staircases
+    for bit in range(4):
+        points = []
+        for index, band in enumerate(band_steps):
+            level = 0 if (band >> bit) & 1 else vdd
+            points += [f"{index * STEP_WINDOW + (50e-12 if index else 0):.4e} {level}", f"{(index + 1) * STEP_WINDOW:.4e} {level}"]
+        lines.append(f"v_band{bit}_n band{bit}_n 0 pwl({' '.join(points)})")
+        lines.append(f"x_band{bit}_drive band{bit} band{bit}_n vdd 0 sg13g2_inv_1")
+    points = []
+    for index, vctrl in enumerate(vctrl_steps):
+        points += [f"{index * STEP_WINDOW + (100e-12 if index else 0):.4e} {vctrl}", f"{(index + 1) * STEP_WINDOW:.4e} {vctrl}"]
+    lines.append(f"v_vctrl vctrl_src 0 pwl({' '.join(points)})")
+    lines += loads(["fb", "cnt"])
+    lines += [".option method=trap", ".control", f"tran 40p {stop:.4e}",
+              "wrdata oscillator.dat v(clk_div)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_frequencies(folder, vdd, band_steps, vctrl_steps, name):
+    spice.run(oscillator_deck(vdd, band_steps, vctrl_steps), folder, name)
+    table = measure.read_table(folder / "oscillator.dat", 2)
+    found = []
+    for index in range(len(band_steps)):
+        stop = (index + 1) * STEP_WINDOW
+        found.append(measure.frequency(table[:, 0], table[:, 1], vdd / 2, stop - MEASURE_WINDOW, stop))
+    return np.array(found)
+
+
+def preset(folder, vdd):
+    """The band nearest 480 MHz at the middle of the window, and the control voltage that gives 480 MHz in it.
+
+    The band DAC is linear, so the two end bands at VMID predict the band, and at most two more short runs
+    confirm it and give its curve.
+    """
+    middle = VCTRL_POINTS[1]
+    ends = step_frequencies(folder, vdd, [0, BANDS - 1], [middle, middle], "oscillator_ends")
+    band = int(np.clip(np.rint((TARGET_HZ - ends[0]) / (ends[1] - ends[0]) * (BANDS - 1)), 0, BANDS - 1))
+    say(f"bands 0 and {BANDS - 1} at {middle} V: {ends[0] / 1e6:.1f} and {ends[1] / 1e6:.1f} MHz, trying band {band}")
+
+    for attempt in range(3):
+        curve = step_frequencies(folder, vdd, [band] * len(VCTRL_POINTS), list(VCTRL_POINTS), f"oscillator_band{band}")
+        say(f"band {band}: " + " ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in zip(VCTRL_POINTS, curve)))
+        if not np.all(np.diff(curve) > 0):
+            raise measure.MeasurementError(f"band {band} does not rise with control voltage: {curve}")
+        if curve[0] <= TARGET_HZ <= curve[-1]:
+            vctrl = float(np.interp(TARGET_HZ, curve, VCTRL_POINTS))
+            gain = float(np.interp(vctrl, VCTRL_POINTS[:-1], np.diff(curve) / np.diff(VCTRL_POINTS)))
+            return band, vctrl, gain
+        band += 1 if curve[-1] < TARGET_HZ else -1
+        if not 0 <= band < BANDS:
+            break
+    raise measure.MeasurementError(f"no band reaches {TARGET_HZ / 1e6:.0f} MHz between {VCTRL_POINTS[0]} and "
+                                   f"{VCTRL_POINTS[-1]} V")
+
+
+# CLOSED LOOP
+
+def loop_deck(vdd, band, vctrl, reference_start, stop, filter_node):
+    lines = title("closed loop on transistors, ratio 12")
+    lines += [f"vdd vdd 0 {vdd}"]
+    ports = ("vdd 0 ref clk_out fb cnt band0 band1 band2 band3 ratio0 ratio1 ratio2 icp0 icp1 icp2 "
+             "ring_en pump_en preset div_rstb ph_early ph_late vc_low vc_high")
+    lines += [f"xpll {ports} pll_analog", "cload clk_out 0 100f"]
+    levels = {**bits(band, ["band0", "band1", "band2", "band3"]), **bits(RATIO - 8, ["ratio0", "ratio1", "ratio2"]),
+              **bits(3, ["icp0", "icp1", "icp2"]), "pump_en": 1, "preset": 0}
+    lines += static_inputs(levels, vdd)
+    lines += ring_enable(vdd)
+
+    # Divider and detector released together, as the logic does on a reference edge
+    lines += released_input("div_rstb", RELEASE, vdd)
+
+    # Reference through a real source impedance with 100 ps edges
+    period = 1 / REFERENCE_HZ
+    lines.append(f"v_ref ref_src 0 pulse(0 {vdd} {reference_start:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})")
+    lines.append("r_ref ref_src ref 200")
+    lines += loads(LOOP_OUTPUTS)
+
+    lines += [f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlf.{filter_node})={vctrl:.5f}",
+              ".option method=trap", ".control", f"tran 40p {stop:.6e}",
+              "wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def first_feedback_edge(folder, vdd, band, vctrl, filter_node):
+    """A run with the reference held low: where the first feedback edge lands after the release."""
+    stop = RELEASE + 60e-9
+    spice.run(loop_deck(vdd, band, vctrl, 1.0, stop, filter_node), folder, "loop_release")
+    table = measure.read_table(folder / "loop.dat", 8)
+    edges = measure.crossings(table[:, 2], table[:, 3], vdd / 2)
+    edges = edges[edges > RELEASE]
+    if not len(edges):
+        raise measure.MeasurementError("no feedback edge within 60 ns of the release")
+    return float(edges[0])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_loop"))
+    folder.mkdir(parents=True, exist_ok=True)
+    corner, settings = spice.corner()
+    vdd = settings["vdd"]
+    filter_node = "zero"
+
+    band, vctrl, gain = preset(folder, vdd)
+    say(f"preset: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V")
+
+    feedback = first_feedback_edge(folder, vdd, band, vctrl, filter_node)
+    # The reference's first edge leads the first feedback edge by the phase step, so the feedback starts late.
+    reference_start = feedback - PHASE_STEP - 50e-12
+    stop = reference_start + LOOP_CYCLES / REFERENCE_HZ
+    began = time.time()
+    log = spice.run(loop_deck(vdd, band, vctrl, reference_start, stop, filter_node), folder, "loop")
+    elapsed = time.time() - began
+
+    table = measure.read_table(folder / "loop.dat", 8)
+    seconds, reference, feedback_wave, control, current = table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+    reference_edges = measure.crossings(seconds, reference, vdd / 2)
+    feedback_edges = measure.crossings(seconds, feedback_wave, vdd / 2)
+    feedback_edges = feedback_edges[feedback_edges > RELEASE]
+    errors = measure.phase_errors(reference_edges, feedback_edges)
+    settled = measure.settling(errors, SETTLE_SHARE * PHASE_STEP, HOLD_CYCLES)
+
+    # Lock: settled and held, no slipped cycle, and the error inside the detector's 1 ns window
+    slipped = abs(len(feedback_edges[feedback_edges < reference_edges[-1] + 1e-9]) - len(reference_edges)) > 0
+    final = float(np.mean(errors[-HOLD_CYCLES:]))
+    locked = settled is not None and not slipped and abs(final) < 1e-9
+
+    window = seconds >= reference_edges[-HOLD_CYCLES - 1]
+    power = float(-np.trapezoid(current[window], seconds[window]) / (seconds[window][-1] - seconds[window][0]) * vdd)
+
+    print(f"run: loop bench at {corner}, schematic with estimated wire loads, deck {folder / 'loop.sp'}")
+    print(f"locked = {int(locked)}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"settle_us = {(reference_edges[settled] - reference_edges[0]) * 1e6 if settled is not None else float('nan'):.4f}")
+    print(f"peak_error_ps = {float(np.max(np.abs(errors))) * 1e12:.2f}")
+    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"final_error_ps = {final * 1e12:.2f}")
+    print(f"band = {band}")
+    print(f"vctrl_preset = {vctrl:.4f}")
+    print(f"vctrl_final = {float(np.mean(control[window])):.4f}")
+    print(f"gain_mhz_per_v = {gain / 1e6:.1f}")
+    steps = len(seconds)
+    print(f"step_ms = {elapsed / steps * 1e3:.3f}")
+    np.savetxt(folder / "phase_errors.csv", np.column_stack([reference_edges[:len(errors)], errors]),
+               delimiter=",", header="reference_edge_s,error_s", comments="")
+    say(log.splitlines()[-1] if log else "")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

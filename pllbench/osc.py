@@ -1,0 +1,314 @@
+import csv
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from pllbench import measure, spice
+
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_vco/osc"))
+CELLS = ["bias", "vco_core", "vco_buffer", "div23", "divider"]
+
+vc_low = 0.74
+vc_high = 0.91
+
+CURVE_POINTS = [0.70, vc_low, 0.82, vc_high, 0.95]
+BANDS = 16
+TARGETS = [320, 400, 480]
+SUPPLIES = [1.14, 1.17, 1.20, 1.23, 1.26]
+TONE_AMPLITUDE = 0.024
+TONE_FREQUENCY = 10e6
+
+EDGE = 100e-12
+ENABLE_AT = 2e-9
+START = 35e-9
+SUPPLY_START = 45e-9
+BAND_SETTLE = 5e-9
+POINT_SETTLE = 3e-9
+SETTING_SETTLE = 12e-9
+SUPPLY_RAMP = 2e-9
+SUPPLY_SETTLE = 6e-9
+TONE_SETTLE = 8e-9
+TONE_WINDOW = 100e-9
+FIRST_TOP = 500e6
+FIRST_SPAN = 2.2
+PROBE_WINDOW = 25e-9
+GROUP = 4
+CURVE_STEPS = 15
+SUPPLY_STEPS = 40
+WINDOW_CYCLES = 3.5
+MINIMUM_SWING = 0.1
+OPTIONS = os.environ.get("OSC_OPTIONS", "")
+
+
+class Stimulus:
+    """Piecewise-linear levels with 100 ps edges, built up in time order."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def set(self, time, level):
+        if level != self.points[-1][1]:
+            self.points += [(time, self.points[-1][1]), (time + EDGE, level)]
+
+    def pwl(self):
+        return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in self.points) + ")"
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+def deck(name, supply, control, band, stop, step):
+    """bias, vco_core, vco_buffer and a running divider, every logic input from a kit inverter."""
+    _, settings = spice.corner()
+    vdd = settings["vdd"]
+    lines = [f"* {name}", *spice.header_lines(CELLS)]
+
+    # SUPPLY AND CONTROL
+    lines += [f"Vsupply supply 0 {supply}", "Rsupply supply VDD 0.2", "Vring VDD vdd_core 0",
+              f"Vcontrol control 0 {control}", "Rcontrol control VCTRL 3k", "Ccontrol VCTRL 0 0.2p"]
+
+    # LOGIC INPUTS
+    # Each source drives the inverse level, so a kit inverter gives the input its real edge.
+    # The ring starts from its operating point with RING_EN high, and a 1 ns low pulse on RING_EN starts it.
+    pulse = f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
+    release = f"PWL(0 {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
+    inputs = {"ring_en": pulse, "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}
+    for bit in range(4):
+        inputs[f"band{bit}"] = band[bit]
+    for port, source in inputs.items():
+        lines += [f"V{port} {port}_drive 0 {source}", f"X{port} {port} {port}_drive VDD 0 sg13g2_inv_1"]
+
+    # BLOCKS
+    lines += [
+        "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
+        "Xcore vdd_core 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
+        "Xbuffer VDD 0 OUTP OUTN clk_div clk_out vco_buffer",
+        "Xdivider VDD 0 clk_div ratio0 ratio1 ratio2 div_rstb fb cnt divider",
+    ]
+
+    # LOADS
+    lines += [
+        "Cclk_out clk_out 0 100f",
+        "Xpump_diode iband_cp iband_cp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+        "Xpump_bias ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+        "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f", "Cw_clk_div clk_div 0 8f", "Cw_fb fb 0 12f", "Cw_cnt cnt 0 20f",
+        "Cw_iband_cp iband_cp 0 15f", "Cw_ibias_vco ibias_vco 0 10f", "Cw_vmid vmid 0 15f",
+        "Cw_vref_low vref_low 0 15f", "Cw_vref_high vref_high 0 15f",
+    ]
+
+    lines += [
+        f".option method=trap {OPTIONS}",
+        ".control",
+        "save v(OUTP) v(OUTN) v(VDD) i(Vring)",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        "let vdiff = v(OUTP) - v(OUTN)",
+        f"wrdata {name}.txt vdiff v(VDD) i(Vring)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def frequency(time, vdiff, start, stop):
+    """Mean frequency in a window, refusing a ring that has stopped or barely swings."""
+    inside = (time >= start) & (time <= stop)
+    swing = np.ptp(vdiff[inside]) if np.any(inside) else 0.0
+    if swing < MINIMUM_SWING:
+        raise measure.MeasurementError(f"the ring swings {swing:.3g} V in [{start:g}, {stop:g}]")
+    return measure.frequency(time, vdiff, 0.0, start, stop)
+
+
+def simulate(name, supply, control, band, stop, step):
+    began = time.time()
+    spice.run(deck(name, supply, control, band, stop, step), FOLDER, name)
+    print(f"{name}: {stop * 1e9:.0f} ns at {step * 1e12:.0f} ps steps in {time.time() - began:.0f} s", file=sys.stderr)
+    table = measure.read_table(FOLDER / f"{name}.txt", 6)
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+
+
+# BAND CURVES
+
+def band_group(vdd, bands, lowest, highest):
+    """Several bands at the five control voltages in one staircase, the control snaking up and down.
+    The window holds enough cycles of the slowest band and the step suits the fastest."""
+    control = Stimulus(CURVE_POINTS[0])
+    bits = [Stimulus(0 if level else vdd) for level in band_bits(bands[0])]
+    windows = []
+    clock = START
+    for index, band in enumerate(bands):
+        for bit, level in zip(bits, band_bits(band)):
+            bit.set(clock, 0 if level else vdd)
+        points = CURVE_POINTS if index % 2 == 0 else CURVE_POINTS[::-1]
+        clock += BAND_SETTLE if index else 0
+        window = WINDOW_CYCLES / (lowest + index * (highest - lowest) / len(bands))
+        for vctrl in points:
+            control.set(clock, vctrl)
+            start = clock + POINT_SETTLE
+            windows.append((band, vctrl, start, start + window))
+            clock = start + window
+    step = 1 / (highest * CURVE_STEPS)
+    name = f"osc_bands_{bands[0]}"
+    t, vdiff, _, _ = simulate(name, vdd, control.pwl(), [bit.pwl() for bit in bits], clock, step)
+    return {(band, vctrl): frequency(t, vdiff, start, stop) / 1e6 for band, vctrl, start, stop in windows}
+
+
+def probe(vdd):
+    """Band 0 at the lowest control voltage, a short run that sizes the first group's windows."""
+    control = Stimulus(CURVE_POINTS[0])
+    bits = [Stimulus(vdd) for _ in range(4)]
+    t, vdiff, _, _ = simulate("osc_probe", vdd, control.pwl(), [bit.pwl() for bit in bits], START + PROBE_WINDOW,
+                              1 / (FIRST_TOP * CURVE_STEPS))
+    return frequency(t, vdiff, START, START + PROBE_WINDOW)
+
+
+def band_curves(vdd):
+    """Bands in groups, each group's range predicted from the one before."""
+    curves = {}
+    slowest = probe(vdd)
+    lowest, highest = 0.95 * slowest, FIRST_SPAN * slowest
+    for first in range(0, BANDS, GROUP):
+        bands = list(range(first, first + GROUP))
+        curves.update(band_group(vdd, bands, lowest, highest))
+        bottom = [curves[(band, CURVE_POINTS[0])] * 1e6 for band in bands]
+        top = [curves[(band, CURVE_POINTS[-1])] * 1e6 for band in bands]
+        band_step = (bottom[-1] - bottom[0]) / (GROUP - 1)
+        lowest = 0.85 * (bottom[-1] + band_step)
+        highest = 1.1 * (top[-1] + GROUP * band_step)
+    return curves
+
+
+def setting_for(curves, target):
+    """The band whose curve crosses target nearest the middle of the window, and the control voltage there."""
+    best = None
+    for band in range(BANDS):
+        frequencies = [curves[(band, vctrl)] for vctrl in CURVE_POINTS]
+        if not frequencies[0] <= target <= frequencies[-1] or np.any(np.diff(frequencies) <= 0):
+            continue
+        vctrl = float(np.interp(target, frequencies, CURVE_POINTS))
+        distance = abs(vctrl - (vc_low + vc_high) / 2)
+        if best is None or distance < best[2]:
+            best = (band, vctrl, distance)
+    if best is None:
+        raise measure.MeasurementError(f"no band reaches {target} MHz")
+    return best[0], best[1]
+
+
+# SUPPLY SENSITIVITY
+
+def average(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasurementError(f"too few samples in [{start:g}, {stop:g}]")
+    weights = np.gradient(time[inside])
+    return float(np.sum(value[inside] * weights) / np.sum(weights))
+
+
+def sensitivity(vdd, settings):
+    """Static supply steps, then the 10 MHz tone, for each setting in turn."""
+    supply = [(0.0, vdd)]
+    control = Stimulus(settings[0][1])
+    bits = [Stimulus(0 if level else vdd) for level in band_bits(settings[0][0])]
+    plans = []
+    clock = SUPPLY_START
+    for (band, vctrl), target in zip(settings, TARGETS):
+        for bit, level in zip(bits, band_bits(band)):
+            bit.set(clock, 0 if level else vdd)
+        control.set(clock, vctrl)
+        clock += SETTING_SETTLE
+        window = WINDOW_CYCLES / (0.95 * target * 1e6)
+        static = []
+        for level in SUPPLIES:
+            supply += [(clock, supply[-1][1]), (clock + SUPPLY_RAMP, level)]
+            static.append((clock + SUPPLY_SETTLE, clock + SUPPLY_SETTLE + window))
+            clock += SUPPLY_SETTLE + window
+        supply += [(clock, supply[-1][1]), (clock + SUPPLY_RAMP, vdd)]
+        clock += SUPPLY_SETTLE
+        nominal = static[int(np.argmin([abs(level - vdd) for level in SUPPLIES]))]
+
+        # tone sampled every 0.5 ns, fine enough for a 10 MHz sine under linear interpolation
+        tone_start = clock
+        samples = int(round((TONE_SETTLE + TONE_WINDOW) / 0.5e-9))
+        for index in range(1, samples + 1):
+            moment = tone_start + index * 0.5e-9
+            supply.append((moment, vdd + TONE_AMPLITUDE * np.sin(2 * np.pi * TONE_FREQUENCY * (moment - tone_start))))
+        clock = tone_start + TONE_SETTLE + TONE_WINDOW
+        plans.append((static, nominal, (tone_start + TONE_SETTLE, clock)))
+        supply += [(clock + 1e-9, vdd)]
+        clock += 1e-9
+
+    source = "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in supply) + ")"
+    step = 1 / (TARGETS[-1] * 1e6 * 1.15 * SUPPLY_STEPS)
+    t, vdiff, vsupply, current = simulate("osc_supply", source, control.pwl(), [bit.pwl() for bit in bits], clock, step)
+
+    results = []
+    for static, nominal, tone in plans:
+        supplies, frequencies = [], []
+        for start, stop in static:
+            supplies.append(average(t, vsupply, start, stop))
+            frequencies.append(frequency(t, vdiff, start, stop))
+        ring_current = average(t, current, *nominal)
+        points = ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in zip(supplies, frequencies))
+        print(f"static points: {points}", file=sys.stderr)
+        results.append(dict(
+            static=measure.static_sensitivity(supplies, frequencies),
+            dynamic=measure.dynamic_sensitivity(t, vdiff, 0.0, TONE_AMPLITUDE, vdd, tone[0], tone[1]),
+            nominal=frequency(t, vdiff, *nominal) / 1e6,
+            current=ring_current,
+        ))
+    return results
+
+
+def main():
+    _, settings = spice.corner()
+    vdd = settings["vdd"]
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    figures = {}
+
+    curves = band_curves(vdd)
+    with open(FOLDER / "band_curves.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["band", "vctrl", "MHz"])
+        for (band, vctrl), value in sorted(curves.items()):
+            writer.writerow([band, vctrl, f"{value:.3f}"])
+
+    # RANGE AND OVERLAP
+    figures["fmin_mhz"] = curves[(0, vc_low)]
+    figures["fmax_mhz"] = curves[(BANDS - 1, vc_high)]
+    overlaps = []
+    for band in range(BANDS - 1):
+        low_span = curves[(band, vc_high)] - curves[(band, vc_low)]
+        high_span = curves[(band + 1, vc_high)] - curves[(band + 1, vc_low)]
+        shared = curves[(band, vc_high)] - curves[(band + 1, vc_low)]
+        overlaps.append(100 * shared / min(low_span, high_span))
+    figures["overlap_min_pct"] = min(overlaps)
+
+    # SETTINGS FOR THE TARGETS
+    chosen = [setting_for(curves, target) for target in TARGETS]
+    band_480, vctrl_480 = chosen[-1]
+    figures["band_480"] = band_480
+    figures["vctrl_480"] = vctrl_480
+    figures["gain_mhz_per_v"] = (curves[(band_480, vc_high)] - curves[(band_480, vc_low)]) / (vc_high - vc_low)
+
+    results = sensitivity(vdd, chosen)
+    for target, result in zip(TARGETS, results):
+        figures[f"static_{target}_pct"] = result["static"]
+        figures[f"dynamic_{target}_pct"] = result["dynamic"]
+        print(f"{target} MHz setting runs at {result['nominal']:.1f} MHz", file=sys.stderr)
+    figures["ring_ma"] = results[-1]["current"] * 1e3
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,95 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
+    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+ANALOG_CELLS = ["bias", "vco_core", "vco_buffer", "div23", "pfd", "charge_pump", "loop_filter"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner's name, supply and temperature, from signoff's variables or a plain corner name."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    settings = dict(CORNERS.get(name, CORNERS["tt"]))
+    if "SIGNOFF_VDD" in os.environ:
+        settings["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        settings["temp"] = float(os.environ["SIGNOFF_TEMP"])
+        settings["process"] = os.environ["SIGNOFF_PROCESS"]
+    return name, settings
+
+
+def header_lines(cells=ANALOG_CELLS):
+    """Model, cell and kit logic includes: signoff's own under signoff, else built here for a run by hand."""
+    kit_cells = f'.include "{STDCELLS}"'
+    if "SIGNOFF_HEADER" in os.environ:
+        return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', kit_cells]
+    _, settings = corner()
+    models = KIT / "libs.tech/ngspice/models"
+    sections = {"MOSlv": f"mos_{settings['process']}", "MOShv": f"mos_{settings['process']}", "RES": f"res_{settings['res']}",
+                "CAP": f"cap_{settings['cap']}", "HBT": f"hbt_{settings['hbt']}",
+                "DIO": f"dio_{settings['process'] if settings['process'] in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
+    lines += [f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
+    lines += [f'.include "{ROOT / "analog" / (cell + ".spice")}"' for cell in cells]
+    return lines + [kit_cells]
+
+
+def parent(name):
+    """A block made of other blocks, which signoff leaves to the deck: its include line."""
+    return f'.include "{ROOT / "analog" / (name + ".spice")}"'
+
+
+def _spiceinit(folder):
+    """ngspice's start-up file for a run by hand; signoff points SPICE_USERINIT_DIR at its own."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return dict(os.environ)
+    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such command|"
+                   r"Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
+
+
+def run(deck, folder, name, timeout_steps=None):
+    """Run one deck in batch mode and return its log. Any ngspice error raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    environment = _spiceinit(folder)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    found = ERROR.search(text)
+    if done.returncode != 0 or found:
+        where = found.group(0) if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed in {path}: {where}")
+    return text
+
+
+def measures(text):
+    """The values that .meas lines printed, as {name: float}. A failed measure is left out."""
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return values

@@ -80,8 +80,9 @@ and the part it concerns is listed in ``signoff/pending``.
      - medium
      - The detector is held in reset with the divider by DIV_RSTB and both are released on one reference edge.
        Loss of lock is masked after a wake until the first lock.
-     - The detector has the DIV_RSTB input and the loop bench releases both together. Model relock_time and a
-       transistor run through a wake: not covered yet.
+     - The detector and the divider share DIV_RSTB, the divider restarts so that its first FB edge comes N
+       input edges after release, and the loop bench releases both together. Model relock_time and a transistor
+       run through a wake: not covered yet.
    * - 10
      - ICP accepts every code. ICP = 7 against a nominal of 4 gives 2.6 to 4.2 MHz and about 35 deg.
      - medium
@@ -109,5 +110,5 @@ and the part it concerns is listed in ``signoff/pending``.
      - medium
      - The oscillator bench measures range and overlap between the VC_LOW and VC_HIGH trip points. The band code
        saturates at 0 and 15.
-     - Oscillator rows range_low, range_high and band_overlap. The saturation is a logic bench case, not covered
-       yet.
+     - Oscillator rows range_low, range_high and band_overlap, now measured between the trip points simulated on
+       the real bias and pump at each corner. Covered. The saturation is a logic bench case, not covered yet.

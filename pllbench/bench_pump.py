@@ -10,6 +10,8 @@ FOLDER = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_pump"))
 PERIOD = 25e-9
 FIRST_EDGE = 2e-9
 RELEASE = 15e-9
+# The divider holds FB high through its reset, so FB falls only after release.
+FEEDBACK_FALL = 20e-9
 # The edge run needs 20 ps steps, since 50 ps steps add about 25 ps to the pulse widths.
 EDGE_STEP = 20e-12
 FLAG_STEP = 50e-12
@@ -144,9 +146,12 @@ def preset(vdd):
 
 # DETECTOR
 
-def edges(times, vdd):
-    """PWL points of a clock with 100 ps edges, rising at each listed time and high for half a period."""
+def edges(times, vdd, high_until=None):
+    """PWL points of a clock with 100 ps edges, rising at each listed time and high for half a period.
+    With high_until, the clock starts high and falls then, as the divider's output does out of reset."""
     points = [(0.0, 0.0)]
+    if high_until is not None:
+        points = [(0.0, vdd), (high_until, vdd), (high_until + 100e-12, 0.0)]
     for t in times:
         fall = t + PERIOD / 2 - 100e-12
         points += [(t, 0.0), (t + 100e-12, vdd), (fall, vdd), (fall + 100e-12, 0.0)]
@@ -158,7 +163,7 @@ def detector_deck(vdd, name, reference, feedback, stop, loaded, max_step):
     Both inputs get the same wire load, because a difference would show as phase offset, not as skew."""
     body = [f"Vsupply VDD 0 {vdd}",
             f"Vref ref_src 0 PWL({edges(reference, vdd)})", "Xdrv_ref REF ref_src VDD 0 sg13g2_buf_2", "Cw_ref REF 0 15f",
-            f"Vfb fb_src 0 PWL({edges(feedback, vdd)})", "Xdrv_fb FB fb_src VDD 0 sg13g2_buf_2", "Cw_fb FB 0 15f",
+            f"Vfb fb_src 0 PWL({edges(feedback, vdd, FEEDBACK_FALL)})", "Xdrv_fb FB fb_src VDD 0 sg13g2_buf_2", "Cw_fb FB 0 15f",
             f"Vrstb rstb_src 0 PULSE(0 {vdd} {RELEASE:g} 100p 100p 1 2)", "Xdrv_rstb DIV_RSTB rstb_src VDD 0 sg13g2_buf_2",
             "Xpfd VDD 0 REF FB DIV_RSTB UP UPB DN DNB EARLY LATE pfd"]
     for port in ["UP", "UPB", "DN", "DNB"]:
@@ -181,9 +186,9 @@ def detector_deck(vdd, name, reference, feedback, stop, loaded, max_step):
 def detector(vdd):
     """Reset delay and skew at zero error into the pump, then the window cases one a cycle after a zero-error cycle."""
     reference = [FIRST_EDGE + k * PERIOD for k in range(3)]
-    zero = detector_deck(vdd, "pfd_zero", reference, reference, FIRST_EDGE + 2.3 * PERIOD, True, EDGE_STEP)
+    zero = detector_deck(vdd, "pfd_zero", reference, reference[1:], FIRST_EDGE + 2.3 * PERIOD, True, EDGE_STEP)
     reference = [FIRST_EDGE + k * PERIOD for k in range(len(CASES) + 1)]
-    feedback = [reference[0]] + [reference[k + 1] + CASES[k][1] for k in range(len(CASES))]
+    feedback = [reference[k + 1] + error for k, (_, error) in enumerate(CASES)]
     window = detector_deck(vdd, "pfd_window", reference, feedback, FIRST_EDGE + (len(CASES) + 0.8) * PERIOD, False, FLAG_STEP)
     return zero, window
 

@@ -21,8 +21,10 @@ RING_START = 2e-9
 RELEASE = 150e-9
 LOOP_CYCLES = 120
 VCTRL_POINTS = (0.74, 0.82, 0.91)
-STEP_WINDOW = 30e-9
-MEASURE_WINDOW = 15e-9
+# The controllers take about 50 ns to settle after the ring starts, so the first step is held longer.
+WARM_UP = 70e-9
+STEP_WINDOW = 40e-9
+MEASURE_WINDOW = 16e-9
 
 LOOP_OUTPUTS = ["FB", "CNT", "PH_EARLY", "PH_LATE", "VC_LOW", "VC_HIGH"]
 
@@ -69,10 +71,14 @@ def title(text):
 
 # OSCILLATOR RUNS
 
+def step_start(index):
+    return 0.0 if index == 0 else WARM_UP + index * STEP_WINDOW
+
+
 def oscillator_deck(vdd, band_steps, vctrl_steps):
     """Bias, ring, buffer and running divider with the band and control voltage stepped together."""
     count = len(band_steps)
-    stop = count * STEP_WINDOW
+    stop = WARM_UP + count * STEP_WINDOW
     lines = title("oscillator steps for the loop's preset")
     lines += [f"vdd vdd 0 {vdd}"]
     lines += [
@@ -97,12 +103,12 @@ def oscillator_deck(vdd, band_steps, vctrl_steps):
         points = []
         for index, band in enumerate(band_steps):
             level = 0 if (band >> bit) & 1 else vdd
-            points += [f"{index * STEP_WINDOW + (50e-12 if index else 0):.4e} {level}", f"{(index + 1) * STEP_WINDOW:.4e} {level}"]
+            points += [f"{step_start(index) + (50e-12 if index else 0):.4e} {level}", f"{step_start(index + 1):.4e} {level}"]
         lines.append(f"v_band{bit}_n band{bit}_n 0 pwl({' '.join(points)})")
         lines.append(f"x_band{bit}_drive band{bit} band{bit}_n vdd 0 sg13g2_inv_1")
     points = []
     for index, vctrl in enumerate(vctrl_steps):
-        points += [f"{index * STEP_WINDOW + (100e-12 if index else 0):.4e} {vctrl}", f"{(index + 1) * STEP_WINDOW:.4e} {vctrl}"]
+        points += [f"{step_start(index) + (100e-12 if index else 0):.4e} {vctrl}", f"{step_start(index + 1):.4e} {vctrl}"]
     lines.append(f"v_vctrl vctrl_src 0 pwl({' '.join(points)})")
     lines += loads(["fb", "cnt"])
     lines += [".option method=trap", ".control", f"tran 40p {stop:.4e}",
@@ -115,7 +121,7 @@ def step_frequencies(folder, vdd, band_steps, vctrl_steps, name):
     table = measure.read_table(folder / "oscillator.dat", 2)
     found = []
     for index in range(len(band_steps)):
-        stop = (index + 1) * STEP_WINDOW
+        stop = step_start(index + 1)
         found.append(measure.frequency(table[:, 0], table[:, 1], vdd / 2, stop - MEASURE_WINDOW, stop))
     return np.array(found)
 

@@ -9,10 +9,11 @@ import numpy as np
 from pllbench import measure, spice
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_vco/osc"))
-CELLS = ["bias", "vco_core", "vco_buffer", "div23", "divider"]
+CELLS = ["bias", "vco_core", "vco_buffer", "div23"]
 
 vc_low = 0.74
 vc_high = 0.91
+CONTROL_RANGE = (0.70, 0.95)
 
 CURVE_POINTS = [0.70, vc_low, 0.82, vc_high, 0.95]
 BANDS = 16
@@ -40,7 +41,6 @@ CURVE_STEPS = 15
 SUPPLY_STEPS = 40
 WINDOW_CYCLES = 3.5
 MINIMUM_SWING = 0.1
-OPTIONS = os.environ.get("OSC_OPTIONS", "")
 
 
 class Stimulus:
@@ -65,7 +65,7 @@ def deck(name, supply, control, band, stop, step):
     """bias, vco_core, vco_buffer and a running divider, every logic input from a kit inverter."""
     _, settings = spice.corner()
     vdd = settings["vdd"]
-    lines = [f"* {name}", *spice.header_lines(CELLS)]
+    lines = [f"* {name}", *spice.header_lines(CELLS), spice.parent("divider")]
 
     # SUPPLY AND CONTROL
     lines += [f"Vsupply supply 0 {supply}", "Rsupply supply VDD 0.2", "Vring VDD vdd_core 0",
@@ -73,7 +73,7 @@ def deck(name, supply, control, band, stop, step):
 
     # LOGIC INPUTS
     # Each source drives the inverse level, so a kit inverter gives the input its real edge.
-    # The ring starts from its operating point with RING_EN high, and a 1 ns low pulse on RING_EN starts it.
+    # Pulse RING_EN low for 1 ns after the operating point, because a ring at its balanced point never leaves it.
     pulse = f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
     release = f"PWL(0 {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
     inputs = {"ring_en": pulse, "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}
@@ -101,7 +101,7 @@ def deck(name, supply, control, band, stop, step):
     ]
 
     lines += [
-        f".option method=trap {OPTIONS}",
+        ".option method=trap",
         ".control",
         "save v(OUTP) v(OUTN) v(VDD) i(Vring)",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -129,6 +129,55 @@ def simulate(name, supply, control, band, stop, step):
     print(f"{name}: {stop * 1e9:.0f} ns at {step * 1e12:.0f} ps steps in {time.time() - began:.0f} s", file=sys.stderr)
     table = measure.read_table(FOLDER / f"{name}.txt", 6)
     return table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+
+
+# WINDOW THE LOGIC KEEPS
+
+def trip_points(vdd):
+    """VC_LOW and VC_HIGH trip points of the pump's comparators on the real bias, swept up and then down.
+
+    The ramp of 21 mV/us keeps the comparators' own delay below 3 mV of apparent trip point. The logic moves the band when either flag persists, so range and overlap count only control voltages inside
+    the narrower of the two sweeps' windows, and never outside the pump's own control range.
+    """
+    lines = ["* comparator trip points", *spice.header_lines(["bias", "charge_pump"])]
+    lines += [f"Vsupply VDD 0 {vdd}", "Vsweep sweep 0 PWL(0 0.66 1u 0.66 16u 0.98 31u 0.66)", "Rsweep sweep VCTRL 1k"]
+    inputs = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp0": vdd, "icp1": vdd, "icp2": 0, "pump_en": 0, "preset": 0}
+    for port, level in inputs.items():
+        lines += [f"V{port} {port}_drive 0 {vdd - level}", f"X{port} {port} {port}_drive VDD 0 sg13g2_inv_1"]
+    lines += [
+        "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
+        "Xpump VDD 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high VCTRL vc_low vc_high charge_pump",
+        "Xring_bias ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=1u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+        "Xlow_load low_load vc_low VDD 0 sg13g2_inv_1", "Xhigh_load high_load vc_high VDD 0 sg13g2_inv_1",
+        ".option method=trap",
+        ".control",
+        "tran 10n 31u 0 20n",
+        "wrdata osc_trips.txt v(VCTRL) v(vc_low) v(vc_high)",
+        ".endc", ".end", "",
+    ]
+    spice.run("\n".join(lines), FOLDER, "osc_trips")
+    table = measure.read_table(FOLDER / "osc_trips.txt", 6)
+    seconds, control, low_flag, high_flag = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    windows = []
+    for sweep, (start, stop) in (("up", (1e-6, 16e-6)), ("down", (16e-6, 31e-6))):
+        inside = (seconds >= start) & (seconds <= stop)
+        rising = sweep == "up"
+        low_edges = measure.crossings(seconds[inside], low_flag[inside], vdd / 2, "fall" if rising else "rise")
+        high_edges = measure.crossings(seconds[inside], high_flag[inside], vdd / 2, "rise" if rising else "fall")
+        if len(low_edges) != 1 or len(high_edges) != 1:
+            raise measure.MeasurementError(f"the {sweep} sweep shows {len(low_edges)} VC_LOW and {len(high_edges)} "
+                                           f"VC_HIGH trips, one of each is expected")
+        windows.append((float(np.interp(low_edges[0], seconds, control)), float(np.interp(high_edges[0], seconds, control))))
+    low = max(CONTROL_RANGE[0], *(window[0] for window in windows))
+    high = min(CONTROL_RANGE[1], *(window[1] for window in windows))
+    print("trip points: " + ", ".join(f"{sweep} {window[0]:.4f} and {window[1]:.4f} V"
+                                      for sweep, window in zip(("up", "down"), windows)), file=sys.stderr)
+    return low, high
+
+
+def at(curves, band, vctrl):
+    """A band's frequency at any control voltage inside the measured points, by linear interpolation."""
+    return float(np.interp(vctrl, CURVE_POINTS, [curves[(band, point)] for point in CURVE_POINTS]))
 
 
 # BAND CURVES
@@ -277,13 +326,16 @@ def main():
             writer.writerow([band, vctrl, f"{value:.3f}"])
 
     # RANGE AND OVERLAP
-    figures["fmin_mhz"] = curves[(0, vc_low)]
-    figures["fmax_mhz"] = curves[(BANDS - 1, vc_high)]
+    low, high = trip_points(vdd)
+    figures["window_low_v"] = low
+    figures["window_high_v"] = high
+    figures["fmin_mhz"] = at(curves, 0, low)
+    figures["fmax_mhz"] = at(curves, BANDS - 1, high)
     overlaps = []
     for band in range(BANDS - 1):
-        low_span = curves[(band, vc_high)] - curves[(band, vc_low)]
-        high_span = curves[(band + 1, vc_high)] - curves[(band + 1, vc_low)]
-        shared = curves[(band, vc_high)] - curves[(band + 1, vc_low)]
+        low_span = at(curves, band, high) - at(curves, band, low)
+        high_span = at(curves, band + 1, high) - at(curves, band + 1, low)
+        shared = at(curves, band, high) - at(curves, band + 1, low)
         overlaps.append(100 * shared / min(low_span, high_span))
     figures["overlap_min_pct"] = min(overlaps)
 
@@ -292,7 +344,7 @@ def main():
     band_480, vctrl_480 = chosen[-1]
     figures["band_480"] = band_480
     figures["vctrl_480"] = vctrl_480
-    figures["gain_mhz_per_v"] = (curves[(band_480, vc_high)] - curves[(band_480, vc_low)]) / (vc_high - vc_low)
+    figures["gain_mhz_per_v"] = (at(curves, band_480, high) - at(curves, band_480, low)) / (high - low)
 
     results = sensitivity(vdd, chosen)
     for target, result in zip(TARGETS, results):

@@ -42,7 +42,7 @@ def tuning_curves(folder, output):
     curves = {}
     with open(folder / "band_curves.csv") as handle:
         for row in csv.DictReader(handle):
-            curves.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["mhz"])))
+            curves.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["MHz"])))
     figure, axes = plt.subplots(figsize=(6, 4.2), dpi=100)
     for band, points in sorted(curves.items()):
         points.sort()

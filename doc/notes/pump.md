@@ -4,12 +4,15 @@
 
 ### Detector
 
-The detector is the nine-NAND tristate circuit with a delayed reset. Each side has an input gate, a two-NAND latch and a three-input output gate, and a four-input NAND sees both latches. Its output passes two inverters, a NAND with DIV_RSTB and a driver before it clears both sides, so the reset arrives about 250 ps after the later edge at typical. DIV_RSTB = 0 holds the reset low, which keeps UP and DN low, and the first reference or feedback edge after its release starts a normal cycle.
+The detector is the nine-NAND tristate circuit with a delayed reset. Each side has an input gate, a two-NAND latch and a three-input output gate, and a four-input NAND sees both latches. Its output passes a NAND with DIV_RSTB, an rppd of about 7 kohm into the gates of the driver, and the driver before it clears both sides, so both outputs rise fully before the reset clears them. DIV_RSTB = 0 holds the reset on, which keeps UP and DN low. The latches act only on rising edges, so FB, which the divider holds high through its reset, starts a cycle with its first rising edge after release.
 
-- REF and FB are inverted at the input, so rising edges count. Both inputs carry the same load, including a dummy inverter on the feedback side that matches the reference's clock tap.
-- UP and DN are taken through a transmission gate and an inverter, UPB and DNB through two inverters. The transmission gate is sized so that the four outputs arrive within about 5 ps of each other.
-- Each pulse is compared with a copy of itself delayed by 19 inverters of 0.25 um length. A pulse still high when its copy rises sets a latch, so the window is about 1 ns of phase error plus the reset delay (1.1 ns of pulse at typical).
-- The flags are taken by a flip-flop on the reference edge delayed by 14 long-channel inverters (about 2 ns), after either pulse has passed its window, and the latches are cleared just after that edge. PH_LATE and PH_EARLY therefore change about 2 ns after each reference edge and report the cycle that this edge closed.
+- REF and FB are inverted at the input, so rising edges count. Both inverters carry the same load.
+- UP and DN come from an inverter, UPB and DNB from an always-on transmission gate sized to match it.
+- Each of UP and DN charges an rppd of about 19 kohm into a 75 fF MIM, and an inverter with a low threshold reads that node. A pulse longer than about 1.25 ns, which is 1 ns of phase error plus the reset delay, takes it past the threshold.
+- Each flag has a latch of a transmission gate, an output inverter and a weak keeper. It is open only while the reset is on, at the end of each pair of pulses, and holds until the next reset. PH_LATE and PH_EARLY therefore change once a cycle, a reset delay after the later of the two edges, and report the cycle that this reset closed.
+- DIV_RSTB = 0 keeps both flag latches open with UP and DN low, so both flags read 0 in reset.
+
+The detector has 78 MOS devices, three rppd and two cap_cmim.
 
 ### Pump
 
@@ -39,7 +42,7 @@ The total MIM area is 0.035 mm2. C1 changes in steps of 7.3 pF by the number of 
 | REF, FB | pfd | input | rising edges count |
 | DIV_RSTB | pfd | input | 0 holds UP and DN low |
 | UP, UPB, DN, DNB | pfd to charge_pump | output | full CMOS |
-| PH_EARLY, PH_LATE | pfd | output | change about 2 ns after each reference edge |
+| PH_EARLY, PH_LATE | pfd | output | change once a cycle, when the reset fires |
 | ICP0 to ICP2 | charge_pump | input | k = ICP + 1 |
 | PUMP_EN | charge_pump | input | 0 parks both sources and opens VCTRL |
 | PRESET | charge_pump | input | 1 drives VCTRL to VMID |
@@ -53,16 +56,16 @@ The buffer and comparators draw their current at all times, parked or not. While
 
 ## Results
 
-`python3 -m pllbench.bench_pump` with SIGNOFF_CORNER set, about one minute a corner. The bench uses the bias block for IBIAS_CP, VMID, VREF_LOW and VREF_HIGH, and an NMOS mirror of 5 uA for the band current, which gives 5.6 to 6.2 uA because of its drain voltage. The pump runs at k = 4. The detector's inputs come from kit buffers with 100 ps edges and 15 fF of wire, and its outputs drive the pump and the filter. Edge figures come from a run with 20 ps steps, the window flags from one with 50 ps steps.
+`python3 -m pllbench.bench_pump` with SIGNOFF_CORNER set, about 30 s a corner. The bench uses the bias block for IBIAS_CP, VMID, VREF_LOW and VREF_HIGH, and an NMOS mirror of 5 uA for the band current, which gives 5.6 to 6.2 uA because of its drain voltage. The pump runs at k = 4. The detector's inputs come from kit buffers with 100 ps edges and 15 fF of wire, and its outputs drive the pump and the filter. FB starts high and falls 5 ns after DIV_RSTB releases, as the divider's output does, so the first edges the detector counts are those of the second reference cycle. Edge figures come from a run with 20 ps steps, the window flags from one with 50 ps steps.
 
 The last two columns are the crossings of the specification's ranges, run with SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set: slow process at 1.14 V and -40 C (slow cold) and fast process at 1.14 V and 125 C (fast hot).
 
 | Figure | tt | slow | fast | slow cold | fast hot |
 |---|---|---|---|---|---|
-| Reset delay, least of UP and DN width at zero error (ps) | 246 | 341 | 173 | 333 | 210 |
-| Skew of UP, UPB, DN, DNB (ps) | 2.5 | 4.4 | 2.5 | 4.6 | 5.3 |
-| UP and DN during DIV_RSTB = 0 (mV) | 0.6 | 0.6 | 0.8 | 0.5 | 0.7 |
-| Window flags at -1.5, -0.5, 0, 0.5, 1.5 ns | correct | correct | correct | correct | correct |
+| Reset delay, least of UP and DN width at zero error (ps) | 245 | 298 | 196 | 306 | 215 |
+| Skew of UP, UPB, DN, DNB (ps) | 11.7 | 16.7 | 7.5 | 16.9 | 11.4 |
+| UP and DN during DIV_RSTB = 0 (mV) | 0.8 | 0.7 | 1.0 | 0.7 | 1.0 |
+| Window flags at -1.5, -0.5, 0, 0.5, 1.5 ns | correct | correct | correct | none set at +-1.5 ns | correct |
 | k from I_up / I(IBAND_CP) at 0.82 V | 4.00 | 4.00 | 4.01 | 3.96 | 4.01 |
 | Up current at 0.82 V (uA) | 23.67 | 22.89 | 24.96 | 22.30 | 24.14 |
 | Mismatch at 0.70 V | 0.49% | 0.51% | 0.40% | 1.97% | -0.16% |
@@ -77,18 +80,17 @@ The last two columns are the crossings of the specification's ranges, run with S
 
 Mismatch is (I_up - I_dn) over their mean. The bench's static sweep at typical with ICP_CODE set to 0 and to 7 gives k = 1.00 and 7.98 at 0.82 V, with mismatch from 0.5% to -1.0% over 0.70 to 0.95 V. Trip offsets are against the references that the bias block gave at that corner, which span 0.68 to 0.79 V for VREF_LOW and 0.84 to 0.97 V for VREF_HIGH. Leakage is the worst over 0.70 to 0.95 V with UP and DN both low and both high. The preset run starts from an empty filter, and C1 still lags VCTRL with the 0.66 us time constant of R_f and C1 when it ends.
 
-A run of the detector alone at zero error, with a switch gate on each output, gives the delays of its two lines:
+A run of the detector alone, with a switch gate on each output, steps the error from 0.6 to 1.6 ns in 0.1 ns steps on each side. The flags first set at these errors, the same for PH_LATE and PH_EARLY:
 
-| Line | tt | slow | fast |
+| Corner | tt | slow | fast |
 |---|---|---|---|
-| Window, 19 stages, UP start to delayed copy (ns) | 1.14 | 1.60 | 0.84 |
-| Sampling clock, 14 stages (ns) | 2.13 | 3.10 | 1.55 |
-
-So the window is 0.9 ns of error at typical, 1.3 ns at slow and 0.7 ns at fast.
+| Window, first error that sets the flag (ns) | 1.1 | 1.4 | 0.9 |
 
 ### Not met
 
-- The reset delay is set by gates, so it spans 173 to 341 ps over the corners against 200 to 300 ps. The gate part of the reset path alone is about 180 ps at typical and moves by a factor of two between fast and slow, so no added gate delay fits both ends. A delay whose current comes from the bias block would, but the detector has no bias port.
+- The reset delay spans 196 to 306 ps over the corners and crossings against 200 to 300 ps. The rppd part is about 50 ps at typical. The rest is the gates of the reset loop, which move by about 1.5 times between fast and slow, so the range cannot be met at both ends by the resistor alone.
+- At slow process, 1.14 V and -40 C, a 1.5 ns error sets neither flag. The threshold inverter is slow there, and the flag latch closes before its output has crossed.
+- The window moves from 0.9 to 1.4 ns over the corners, about as much as the inverter chain it replaced (0.7 to 1.3 ns). The res/cap corners move rppd and the MIM the same way (about 11% and 10% at slow), and the threshold inverter adds its own spread.
 
 ### Open points
 
@@ -108,3 +110,7 @@ So the window is 0.9 ns of error at typical, 1.3 ns at slow and 0.7 ns at fast.
 - Bench, tt. Five detectors in one transient took 8 minutes, and 50 ps steps added 25 ps to the pulse widths. The bench now runs a loaded detector for two cycles at 20 ps and an unloaded one through the window cases at 50 ps.
 - Bench, slow process at 1.14 V and -40 C. The operating point of the loaded detector run failed (timestep too small in the transient operating point). A shunt of 1e15 ohm on every node (option rshunt) lets it converge and adds a femtoampere a volt.
 - Bench, slow. Unequal wire loads on REF and FB (15 and 12 fF) showed as 13 ps between UP and DN. That is a phase offset of the inputs, not skew, so the bench gives both inputs 15 fF.
+- Loop, transistor level. The closed-loop run took about 20 ms a time step over about 80,000 steps, and the detector held 264 of the loop's MOS devices, mostly in the 19-inverter window lines and the 14-inverter sampling line. RC windows of rppd and MIM read by one inverter, and a flag latch opened by the reset itself, cut it to 78 devices and the pump bench at typical from 52 s to 25 to 35 s.
+- Detector, tt, edge run. The smallest MIM (75 fF) on the output of the four-input NAND made the reset delay 611 ps, since the gate cannot drive it. The reset now takes an rppd into the gates of its driver.
+- Detector, tt, window run. The flag latch is open only while the reset is on, about 250 ps. With a window RC of 2.25 ns, a pulse 1.5 ns late left the threshold inverter's output at 0.57 V and the latch node at 0.76 V when the latch closed, so no flag set. An RC of about 1.7 ns fixed typical, but at slow an inverter with its threshold near half the supply still had not crossed in time. A threshold inverter of 1 um NMOS and 0.5 um PMOS classifies every case at the three corners.
+- Detector, slow process at 1.14 V and -40 C, window run. A keeper of 0.3/1 um held PH_LATE at 1 after the 1.5 ns late cycle, because the threshold inverter's weak PMOS could not flip the latch within the reset. A 0.3/3 um keeper fixed that, but the 1.5 ns cases still set no flag there.

@@ -10,7 +10,7 @@ The reference current I_tot is the band DAC current plus the tuning current. Bot
 - The amplifier is a differential pair with diode loads whose output PMOS feeds a diode NMOS (bias_master) that sets V_bias. V_bias is therefore a low-impedance node and the 0.6 pF on V3 is the loop's only slow pole. The amplifier's tail is a quarter of I_tot and its output mirror is 6.4, so the loop is balanced near 0.8 I_tot in every band and only the sense current and mismatch need correcting.
 - Mn4 is split into a base segment and four binary segments weighted like the band DAC and switched with the band bits, so I_sense keeps the same share of the band current in every band.
 - Swing controller (Section II.B). A quarter-size replica stage (load on V_load, pair gate at VDD, tail on V_bias) gives V5, and a five-transistor amplifier drives V_load so that V5 equals V4.
-- V4 comes from an rppd divider off VDD (ratio 0.95) with a constant sink current pulled from its top node, V4 = 0.75 V + a (VDD - 1.2 V). V2 is a tap at 0.63 of V4. The sink is a mirror of IBIAS_VCO, so its current times the rppd resistance is flat over temperature.
+- V4 comes from an rppd divider off VDD (ratio 0.95) with a constant sink current pulled from its top node. At typical V4 is 0.72 V at 1.2 V and moves 0.82 V per volt of VDD, which with the sense device left the smallest static slope at 400 MHz. V2 is a tap at 0.63 of V4. The sink is a mirror of IBIAS_VCO, so its current times the rppd resistance is flat over temperature.
 - Band DAC. IBIAS_VCO enters a diode of four 1/1 um units of 2.5 uA. The DAC is 7 units of base plus 3, 6, 12 and 24 units switched by BAND0 to BAND3.
 - V-to-I. An NMOS of 1.5/2 um with its gate on VCTRL and 3.6 kohm of rppd in its source adds I_tune to I_tot.
 - IBAND_CP is a second, smaller DAC on the same mirror gate and the same band bits, 0.15/2.6 um per unit.
@@ -25,7 +25,7 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 | BAND0 to BAND3 | input | CMOS levels, gates of NMOS switches |
 | RING_EN | input | 1 runs the ring, 0 turns everything off |
 | IBIAS_VCO | current in | 10 uA from the bias block into a diode NMOS |
-| IBAND_CP | current out (sink) | copy of the band current for the pump |
+| IBAND_CP | current out (sink) | copy of the band current for the pump, 5.0 uA in band 5 at typical |
 | OUTP, OUTN | output | stage 4 outputs, swing from VDD down toward V4 |
 
 ## Results
@@ -34,28 +34,29 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| fmin_mhz (band 0 at 0.74 V) | 235.9 | 181.4 | 312.4 | |
+| fmin_mhz (band 0 at 0.74 V) | 237.2 | 181.4 | 312.4 | |
 | fmax_mhz (band 15 at 0.91 V) | 818.4 | 657.2 | 1017.5 | |
-| overlap_min_pct | 20.3 | -21.8 | 42.3 | over 10 |
+| overlap_min_pct | 21.8 | -21.8 | 42.3 | over 10 |
 | band_480 / vctrl_480 (V) | 5 / 0.866 | 9 / 0.745 | 3 / 0.791 | |
-| gain_mhz_per_v at band_480 | 314 | 153 | 502 | about 350 |
-| static_320_pct | 0.130 | 0.219 | 0.248 | 0.15 |
-| static_400_pct | 0.135 | 0.117 | 0.145 | 0.15 |
-| static_480_pct | 0.198 | 0.135 | 0.114 | 0.15 |
-| dynamic_320_pct | 0.195 | 0.291 | 0.384 | 0.25 |
+| gain_mhz_per_v at band_480 | 315 | 153 | 502 | about 350 |
+| static_320_pct | 0.113 | 0.219 | 0.248 | 0.15 |
+| static_400_pct | 0.131 | 0.117 | 0.145 | 0.15 |
+| static_480_pct | 0.220 | 0.135 | 0.114 | 0.15 |
+| dynamic_320_pct | 0.193 | 0.291 | 0.384 | 0.25 |
 | dynamic_400_pct | 0.142 | 0.173 | 0.257 | 0.25 |
-| dynamic_480_pct | 0.143 | 0.171 | 0.161 | 0.25 |
+| dynamic_480_pct | 0.146 | 0.171 | 0.161 | 0.25 |
 | ring_ma | 1.94 | 2.17 | 1.77 | about 2 |
-| bench run time (min) | 5.7 | 5.4 | 6.7 | 5 |
+| bench run time (min) | 6.8 | 5.4 | 6.7 | 5 |
 
 Notes on the figures:
 
 - 320 to 480 MHz is covered at every corner over the full control range 0.70 to 0.95 V. At the slow corner the gain falls to 125 to 210 MHz/V while the band step stays near 33 MHz, so adjacent bands leave gaps of up to 6 MHz inside the 0.74 to 0.91 V window.
 - The static slope has opposite signs at the two corners (frequency rises with VDD at slow and falls at fast). The sense current is in weak inversion and grows at 125 C, so the share of the supply slope it removes moves with temperature.
 - The typical band 0 at 0.70 V is 221 MHz and band 15 at 0.95 V is 828 MHz, so the top of the 250 to 1000 MHz plan is not reached at typical.
+- IBIAS_VCO sits at 0.37 V at typical, a little under the 0.4 V that the bias block asks of its receiving diode.
 - Every run starts the ring with a 1 ns low pulse on RING_EN, and at every corner it is oscillating when the first window opens 33 ns after the pulse.
 
-The planted fault feeds the swing amplifier a fixed 0.75 V in place of V4. At typical it moves static_400_pct from 0.135 to FAULT_400.
+The planted fault feeds the swing amplifier a fixed 0.75 V in place of V4. At typical it moves static_400_pct from 0.131 to 0.790 (and static_320_pct to 0.909, static_480_pct to 0.648), with the frequency now falling as VDD rises.
 
 ## Design failures
 

@@ -8,6 +8,7 @@ all: loop
 # Closed loop at typical, with its results table
 loop:
 	signoff sim $(CONFIG) loop --corner tt
+	cat build/signoff/pll/spec/table.md
 
 osc:
 	signoff sim $(CONFIG) osc --corner tt

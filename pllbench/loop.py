@@ -21,7 +21,7 @@ RING_START = 2e-9
 RELEASE = 150e-9
 LOOP_CYCLES = 120
 VCTRL_POINTS = (0.74, 0.82, 0.91)
-# The controllers take about 50 ns to settle after the ring starts, so the first step is held longer.
+# The ring still ran 2% slow 15 ns after it started at typical, so the first step is held 70 ns longer.
 WARM_UP = 70e-9
 STEP_WINDOW = 40e-9
 MEASURE_WINDOW = 16e-9
@@ -54,7 +54,7 @@ def released_input(name, at, vdd):
 
 def ring_enable(vdd):
     """RING_EN high at the operating point, low for 1 ns, then high: the ring leaves its balanced point only on
-    a rising edge of RING_EN, and its operating point with the ring off does not converge."""
+    a rising edge of RING_EN, and the oscillator's own bench starts it the same way."""
     start = RING_START - 1e-9
     points = f"0 0 {start:.4e} 0 {start + 100e-12:.4e} {vdd} {RING_START:.4e} {vdd} {RING_START + 100e-12:.4e} 0"
     return [f"v_ring_en_n ring_en_n 0 pwl({points})", "x_ring_en_drive ring_en ring_en_n vdd 0 sg13g2_inv_1"]
@@ -127,9 +127,9 @@ def step_frequencies(folder, vdd, band_steps, vctrl_steps, name):
 
 
 def preset(folder, vdd):
-    """The band nearest 480 MHz at the middle of the window, and the control voltage that gives 480 MHz in it.
+    """A band that reaches 480 MHz between 0.74 and 0.91 V, and the control voltage that gives 480 MHz in it.
 
-    The band DAC is linear, so the two end bands at VMID predict the band, and at most two more short runs
+    The band DAC is linear, so the two end bands at VMID predict the band, and at most three more short runs
     confirm it and give its curve.
     """
     middle = VCTRL_POINTS[1]
@@ -137,7 +137,7 @@ def preset(folder, vdd):
     band = int(np.clip(np.rint((TARGET_HZ - ends[0]) / (ends[1] - ends[0]) * (BANDS - 1)), 0, BANDS - 1))
     say(f"bands 0 and {BANDS - 1} at {middle} V: {ends[0] / 1e6:.1f} and {ends[1] / 1e6:.1f} MHz, trying band {band}")
 
-    for attempt in range(3):
+    for _ in range(3):
         curve = step_frequencies(folder, vdd, [band] * len(VCTRL_POINTS), list(VCTRL_POINTS), f"oscillator_band{band}")
         say(f"band {band}: " + " ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in zip(VCTRL_POINTS, curve)))
         if not np.all(np.diff(curve) > 0):
@@ -205,10 +205,11 @@ def main():
 
     feedback = first_feedback_edge(folder, vdd, band, vctrl, filter_node)
     # The reference's first edge leads the first feedback edge by the phase step, so the feedback starts late.
+    # The pulse crosses mid-supply half its 100 ps edge after its start.
     reference_start = feedback - PHASE_STEP - 50e-12
     stop = reference_start + LOOP_CYCLES / REFERENCE_HZ
     began = time.time()
-    log = spice.run(loop_deck(vdd, band, vctrl, reference_start, stop, filter_node), folder, "loop")
+    spice.run(loop_deck(vdd, band, vctrl, reference_start, stop, filter_node), folder, "loop")
     elapsed = time.time() - began
 
     table = measure.read_table(folder / "loop.dat", 8)
@@ -242,7 +243,6 @@ def main():
     print(f"step_ms = {elapsed / steps * 1e3:.3f}")
     np.savetxt(folder / "phase_errors.csv", np.column_stack([reference_edges[:len(errors)], errors]),
                delimiter=",", header="reference_edge_s,error_s", comments="")
-    say(log.splitlines()[-1] if log else "")
 
 
 if __name__ == "__main__":

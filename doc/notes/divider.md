@@ -70,9 +70,9 @@ Bench `python3 -m pllbench.bench_divider`. The buffer is driven by a sine of the
 
 We take the ring's highest frequency as 1.36 GHz at tt (so that 1.5 GHz is the requirement there), 1.0 GHz at slow and 1.35 GHz at fast, until the oscillator bench measures it. Every point passed at every corner, so the highest frequency is the top of the search and a lower bound. A finer search with the same counting run took five points from 2.5 to 3.3 GHz at tt and fast and from 1.8 to 2.4 GHz at slow. It passed at 2.63 GHz and failed at 2.68 GHz at tt, passed at 1.87 GHz and failed at 1.90 GHz at slow, and passed up to 3.24 GHz at fast. The cells with the earlier reset state gave the same result at every point.
 
-We swept the release across a CLK_DIV rising edge at 480 MHz and ratio 8, first in 40 ps steps and then in 1 ps steps around the change. The lead is the time from DIV_RSTB crossing VDD/2 to CLK_DIV crossing it. With a longer lead the edge is counted and the first FB edge comes N input edges after release. With a shorter lead, up to the edge itself, it comes N + 1 edges after release.
+We swept the release across a CLK_DIV rising edge at 480 MHz and ratio 8, first in 40 ps steps and then in 1 ps steps around the change. The margin is the time from DIV_RSTB crossing VDD/2 to CLK_DIV crossing it. With a longer margin the edge is counted and the first FB edge comes N input edges after release. With a shorter margin, up to the edge itself, it comes N + 1 edges after release.
 
-| Corner | Lead at which the edge stops being counted (ps) |
+| Corner | Margin at which the edge stops being counted (ps) |
 |---|---|
 | tt | 222 |
 | slow | 318 to 321 |

@@ -26,7 +26,7 @@ The receiving diode must hold its node between 0.4 and 0.9 V. Each reference has
 
 ## Results
 
-`python3 -m pllbench.bench_bias` with SIGNOFF_CORNER set. Loads are a diode sg13_lv_nmos of 2/1 um on each current output and 20 fF on each reference. I_REF is read at IBIAS_VCO, and R is an rppd of the ladder's total length.
+`python3 -m pllbench.bench_bias` with SIGNOFF_CORNER set, on the schematic. Loads are a diode sg13_lv_nmos of 2/1 um on each current output and 20 fF on each reference. I_REF is read at IBIAS_VCO, and R is an rppd of the ladder's total length.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

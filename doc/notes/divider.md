@@ -55,7 +55,7 @@ CLK_DIV is not synchronous to the reference, so a release can fall just before a
 
 ## Results
 
-Bench `python3 -m pllbench.bench_divider`. The buffer is driven by a sine of the ring's levels behind 3 kohm, with 10 fF on each ring output, and loads are 115 fF on CLK_OUT, 8 fF on CLK_DIV, 20 fF on FB and 25 fF on CNT. The counting runs drive CLK_DIV from a kit buffer and step through ratios 8 to 12, one FB period each, with each change halfway through a period. The frequency search takes three points, from the requirement up to twice it. The first-edge run drives CLK_DIV at 480 MHz from a kit buffer and resets and releases the divider once at each ratio 8 to 12. The releases fall from 0.1 to 0.85 of an input period after a rising edge, and the run checks that FB and CNT stay high while DIV_RSTB is low.
+Bench `python3 -m pllbench.bench_divider`, on the schematics. The buffer is driven by a sine of the ring's levels behind 3 kohm, with 10 fF on each ring output, and loads are 115 fF on CLK_OUT, 8 fF on CLK_DIV, 20 fF on FB and 25 fF on CNT. The counting runs drive CLK_DIV from a kit buffer and step through ratios 8 to 12, one FB period each, with each change halfway through a period. The frequency search takes three points, from the requirement up to twice it. The first-edge run drives CLK_DIV at 480 MHz from a kit buffer and resets and releases the divider once at each ratio 8 to 12. The releases fall from 0.1 to 0.85 of an input period after a rising edge, and the run checks that FB and CNT stay high while DIV_RSTB is low.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -10,13 +10,13 @@ The loop bench (`python3 -m pllbench.loop`, row `loop` in `signoff/pll.toml`) ru
 
 Digital inputs come from kit inverters, the reference from a 100 ps pulse behind 200 ohm, and every logic output is loaded with a kit inverter. The bench prints `locked`, `power_mw`, `settle_us`, `peak_error_ps` and the preset it used, and writes `phase_errors.csv` in its run folder. Lock means the phase error at the detector inputs settles within 2% of the 1 ns step (20 ps) and holds for 20 cycles, with no slipped cycle and a final error inside the 1 ns window.
 
-The behavioural loop in `bench/behavioural/loop.spice` closes the same loop on ideal blocks with the first-cut filter. It settled within 20 ps after 65 reference cycles, which set the 120 cycles of the transistor run. It is a development aid only.
+The behavioural loop in `bench/behavioural/loop.spice` closes the same loop on ideal blocks with the first-cut filter. In a run of that deck at ratio 12 it settled within 20 ps after 65 reference cycles, which set the 120 cycles of the transistor run. It is a development aid only.
 
 ## Design failures
 
 - **Double simulation.** The first decks had both a `.tran` line and `run` in their control block. In batch mode ngspice then simulates twice, as two data summaries in one log of the divider bench showed. The benches now give the analysis inside the control block only.
 - **No operating point with the divider running.** With DIV_RSTB high at time zero the oscillator deck had no operating point (tt, gmin and source stepping both failed). The ring sits at its balanced point, the buffer gives the divider a mid-level clock and the dynamic latches have no consistent state. The divider is now held in reset until the ring runs.
 - **Ring start.** At its operating point with RING_EN high the ring stays balanced. RING_EN is high for the operating point and is pulsed low for 1 ns at 1 ns, as the ring's own bench does.
-- **Preset 2.3% off.** The first loop run at tt started 2.3% fast (24.43 ns feedback period against 25 ns) and the phase error peaked at 2.4 ns before the loop settled at 0.735 V against a preset of 0.764 V. The preset runs measured the first step 15 ns after the ring started, while the controllers were still settling, and read the band low. The first step is now held 110 ns and each later step 40 ns.
-- **Detector size.** The first detector timed its phase window and flag sampling with inverter chains and had 270 MOS devices, over a third of the loop. The first tt loop run took 39 minutes at 26 ms a step. The detector now times them with rppd and MIM delays and has 78 devices.
+- **Preset 2.3% off.** The first loop run at tt (schematic, run by hand) started 2.3% fast (24.43 ns feedback period against 25 ns) and the phase error peaked at 2.4 ns before the loop settled at 0.735 V against a preset of 0.764 V. The preset runs measured the first step 15 ns after the ring started, while the controllers were still settling, and read the band low. The first step is now held 110 ns and each later step 40 ns.
+- **Detector size.** The first detector timed its phase window and flag sampling with inverter chains and had 270 MOS devices, over a third of the loop. The first tt loop run (schematic, run by hand) took 39 minutes at 26 ms a step. The detector now times them with rppd and MIM delays and has 78 devices.
 - **First feedback edge.** The first divider reset left FB low, so the first FB edge came one input cycle after release, about 22 ns ahead of the next reference edge. The divider now resets into the state just after an FB edge, and the first FB edge comes N input edges after release.

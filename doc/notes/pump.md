@@ -56,7 +56,7 @@ The buffer and comparators draw their current at all times, parked or not. While
 
 ## Results
 
-`python3 -m pllbench.bench_pump` with SIGNOFF_CORNER set, about 30 s a corner. The bench uses the bias block for IBIAS_CP, VMID, VREF_LOW and VREF_HIGH, and an NMOS mirror of 5 uA for the band current, which gives 5.6 to 6.2 uA because of its drain voltage. The pump runs at k = 4. The detector's inputs come from kit buffers with 100 ps edges and 15 fF of wire, and its outputs drive the pump and the filter. FB starts high and falls 5 ns after DIV_RSTB releases, as the divider's output does, so the first edges the detector counts are those of the second reference cycle. Edge figures come from a run with 20 ps steps, the window flags from one with 50 ps steps.
+`python3 -m pllbench.bench_pump` with SIGNOFF_CORNER set, on the schematics, about 30 s a corner. The bench uses the bias block for IBIAS_CP, VMID, VREF_LOW and VREF_HIGH, and an NMOS mirror of 5 uA for the band current, which gives 5.6 to 6.2 uA because of its drain voltage. The pump runs at k = 4. The detector's inputs come from kit buffers with 100 ps edges and 15 fF of wire, and its outputs drive the pump and the filter. FB starts high and falls 5 ns after DIV_RSTB releases, as the divider's output does, so the first edges the detector counts are those of the second reference cycle. Edge figures come from a run with 20 ps steps, the window flags from one with 50 ps steps.
 
 The last two columns are the crossings of the specification's ranges, run with SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set: slow process at 1.14 V and -40 C (slow cold) and fast process at 1.14 V and 125 C (fast hot).
 

@@ -30,7 +30,7 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 
 ## Results
 
-`python3 -m pllbench.osc` from the repository root, with SIGNOFF_CORNER set by hand. The deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. The band windows of these development runs use the control window 0.74 to 0.91 V. The bench now counts range and overlap between the VC_LOW and VC_HIGH trip points that it simulates on the real bias and pump, and the README gives the sign-off run's figures.
+`python3 -m pllbench.osc` from the repository root, with SIGNOFF_CORNER set by hand, on the schematics. The deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. The band windows of these development runs use the control window 0.74 to 0.91 V. The bench now counts range and overlap between the VC_LOW and VC_HIGH trip points that it simulates on the real bias and pump, and the README gives the sign-off run's figures.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|

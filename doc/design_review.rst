@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed twice before design work, by reading and hand arithmetic only. The first review found
-ten faults, the second three more. Each row below gives the failing case in the plan as reviewed, its severity,
+ten faults, the second three more. The figures in the failing cases are the reviewers' hand arithmetic on
+the plan, not simulations. Each row below gives the failing case in the plan as reviewed, its severity,
 the fix we made or will make, and the test or run that covers it. A row stays open until that test or run exists
 in CI and its result is recorded. "Not covered yet" means exactly that: nothing in CI checks the finding today,
 and the part it concerns is listed in ``signoff/pending``.

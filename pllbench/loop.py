@@ -38,18 +38,13 @@ def bits(value, names):
 
 
 def static_inputs(levels, vdd):
-    """Each digital input from a kit inverter whose own input is a DC level, as a register bit would arrive."""
-    lines = []
-    for name, level in levels.items():
-        lines.append(f"v_{name.lower()}_n {name.lower()}_n 0 {0 if level else vdd}")
-        lines.append(f"x_{name.lower()}_drive {name} {name.lower()}_n vdd 0 sg13g2_inv_1")
-    return lines
+    """Each digital input at a DC level, as a register bit would arrive."""
+    return spice.inverter_drives({name: 0 if level else vdd for name, level in levels.items()})
 
 
 def released_input(name, at, vdd):
-    """An input that rises once, from a kit inverter whose own input falls with a 100 ps edge."""
-    return [f"v_{name}_n {name}_n 0 pwl(0 {vdd} {at:.4e} {vdd} {at + 100e-12:.4e} 0)",
-            f"x_{name}_drive {name} {name}_n vdd 0 sg13g2_inv_1"]
+    """An input that rises once, with a 100 ps edge at the inverter's input."""
+    return spice.inverter_drives({name: f"pwl(0 {vdd} {at:.4e} {vdd} {at + 100e-12:.4e} 0)"})
 
 
 def ring_enable(vdd):
@@ -57,7 +52,7 @@ def ring_enable(vdd):
     a rising edge of RING_EN, and the oscillator's own bench starts it the same way."""
     start = RING_START - 1e-9
     points = f"0 0 {start:.4e} 0 {start + 100e-12:.4e} {vdd} {RING_START:.4e} {vdd} {RING_START + 100e-12:.4e} 0"
-    return [f"v_ring_en_n ring_en_n 0 pwl({points})", "x_ring_en_drive ring_en ring_en_n vdd 0 sg13g2_inv_1"]
+    return spice.inverter_drives({"ring_en": f"pwl({points})"})
 
 
 def loads(names):
@@ -104,8 +99,7 @@ def oscillator_deck(vdd, band_steps, vctrl_steps):
         for index, band in enumerate(band_steps):
             level = 0 if (band >> bit) & 1 else vdd
             points += [f"{step_start(index) + (50e-12 if index else 0):.4e} {level}", f"{step_start(index + 1):.4e} {level}"]
-        lines.append(f"v_band{bit}_n band{bit}_n 0 pwl({' '.join(points)})")
-        lines.append(f"x_band{bit}_drive band{bit} band{bit}_n vdd 0 sg13g2_inv_1")
+        lines += spice.inverter_drives({f"band{bit}": f"pwl({' '.join(points)})"})
     points = []
     for index, vctrl in enumerate(vctrl_steps):
         points += [f"{step_start(index) + (100e-12 if index else 0):.4e} {vctrl}", f"{step_start(index + 1):.4e} {vctrl}"]

@@ -79,8 +79,7 @@ def deck(name, supply, control, band, stop, step):
     inputs = {"ring_en": pulse, "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}
     for bit in range(4):
         inputs[f"band{bit}"] = band[bit]
-    for port, source in inputs.items():
-        lines += [f"V{port} {port}_drive 0 {source}", f"X{port} {port} {port}_drive VDD 0 sg13g2_inv_1"]
+    lines += spice.inverter_drives(inputs)
 
     # BLOCKS
     lines += [
@@ -136,14 +135,14 @@ def simulate(name, supply, control, band, stop, step):
 def trip_points(vdd):
     """VC_LOW and VC_HIGH trip points of the pump's comparators on the real bias, swept up and then down.
 
-    The ramp of 21 mV/us keeps the comparators' own delay below 3 mV of apparent trip point. The logic moves the band when either flag persists, so range and overlap count only control voltages inside
-    the narrower of the two sweeps' windows, and never outside the pump's own control range.
+    The ramp of 21 mV/us keeps the comparators' own delay below 3 mV of apparent trip point. The logic moves the
+    band when either flag persists, so range and overlap count only control voltages inside the narrower of the
+    two sweeps' windows, and never outside the pump's own control range.
     """
     lines = ["* comparator trip points", *spice.header_lines(["bias", "charge_pump"])]
     lines += [f"Vsupply VDD 0 {vdd}", "Vsweep sweep 0 PWL(0 0.66 1u 0.66 16u 0.98 31u 0.66)", "Rsweep sweep VCTRL 1k"]
-    inputs = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp0": vdd, "icp1": vdd, "icp2": 0, "pump_en": 0, "preset": 0}
-    for port, level in inputs.items():
-        lines += [f"V{port} {port}_drive 0 {vdd - level}", f"X{port} {port} {port}_drive VDD 0 sg13g2_inv_1"]
+    levels = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp0": vdd, "icp1": vdd, "icp2": 0, "pump_en": 0, "preset": 0}
+    lines += spice.inverter_drives({port: vdd - level for port, level in levels.items()})
     lines += [
         "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
         "Xpump VDD 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high VCTRL vc_low vc_high charge_pump",

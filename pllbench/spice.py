@@ -47,6 +47,15 @@ def header_lines(cells=ANALOG_CELLS):
     return lines + [kit_cells]
 
 
+def inverter_drives(sources):
+    """Each named input from a kit inverter whose own input is the given source (the inverse level), so the
+    input arrives with a real edge and a real source impedance."""
+    lines = []
+    for port, source in sources.items():
+        lines += [f"V{port} {port}_drive 0 {source}", f"X{port} {port} {port}_drive VDD 0 sg13g2_inv_1"]
+    return lines
+
+
 def parent(name):
     """A block made of other blocks, which signoff leaves to the deck: its include line."""
     return f'.include "{ROOT / "analog" / (name + ".spice")}"'

@@ -110,7 +110,7 @@ A run of the detector alone, with a switch gate on each output, steps the error 
 - Bench, tt. Five detectors in one transient took 8 minutes, and 50 ps steps added 25 ps to the pulse widths. The bench now runs a loaded detector for two cycles at 20 ps and an unloaded one through the window cases at 50 ps.
 - Bench, slow process at 1.14 V and -40 C. The operating point of the loaded detector run failed (timestep too small in the transient operating point). A shunt of 1e15 ohm on every node (option rshunt) lets it converge and adds a femtoampere a volt.
 - Bench, slow. Unequal wire loads on REF and FB (15 and 12 fF) showed as 13 ps between UP and DN. That is a phase offset of the inputs, not skew, so the bench gives both inputs 15 fF.
-- Loop, transistor level. The closed-loop run took about 20 ms a time step over about 80,000 steps, and the detector held 264 of the loop's MOS devices, mostly in the 19-inverter window lines and the 14-inverter sampling line. RC windows of rppd and MIM read by one inverter, and a flag latch opened by the reset itself, cut it to 78 devices and the pump bench at typical from 52 s to 25 to 35 s.
+- Loop, transistor level. The first closed-loop run at tt (schematic, timed in the loop notes) was slow, and the detector held 264 of the loop's MOS devices, mostly in the 19-inverter window lines and the 14-inverter sampling line. RC windows of rppd and MIM read by one inverter, and a flag latch opened by the reset itself, cut it to 78 devices and the pump bench at typical from 52 s to 25 to 35 s.
 - Detector, tt, edge run. The smallest MIM (75 fF) on the output of the four-input NAND made the reset delay 611 ps, since the gate cannot drive it. The reset now takes an rppd into the gates of its driver.
 - Detector, tt, window run. The flag latch is open only while the reset is on, about 250 ps. With a window RC of 2.25 ns, a pulse 1.5 ns late left the threshold inverter's output at 0.57 V and the latch node at 0.76 V when the latch closed, so no flag set. An RC of about 1.7 ns fixed typical, but at slow an inverter with its threshold near half the supply still had not crossed in time. A threshold inverter of 1 um NMOS and 0.5 um PMOS classifies every case at the three corners.
 - Detector, slow process at 1.14 V and -40 C, window run. A keeper of 0.3/1 um held PH_LATE at 1 after the 1.5 ns late cycle, because the threshold inverter's weak PMOS could not flip the latch within the reset. A 0.3/3 um keeper fixed that, but the 1.5 ns cases still set no flag there.

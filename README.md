@@ -82,7 +82,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 
 ## Simulation cost
 
-The loop run's wall time over its time points was 17.7 ms a step at tt in the sign-off run above (17.3 at slow, 18.0 at fast), with 506 MOS devices in the analog top. The loop bench took about 30 minutes a corner, the oscillator bench about 7, and the whole `signoff run` 37 minutes on 8 cores. `.ci/run` on a clean clone with an empty HOME took 21 minutes 38 seconds on the same 8-core machine with nothing else running (30 minutes 12 seconds in an earlier run beside other work) and ended `SIGNOFF OPEN`, with the same figures.
+The loop run's wall time over its time points was 17.7 ms a step at tt in the sign-off run above (17.3 at slow, 18.0 at fast), with 506 MOS devices in the analog top. The loop bench took about 30 minutes a corner, the oscillator bench about 7, and the whole `signoff run` 37 minutes on 8 cores. `.ci/run` on a clean clone with an empty HOME took 22 minutes 27 seconds on the same 8-core machine with nothing else running (30 minutes 12 seconds in an earlier run beside other work) and ended `SIGNOFF OPEN`, with the same figures.
 
 ## Plots
 

@@ -13,6 +13,14 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# Crossings that the specification's ranges allow, run outside sign-off by `make crossings`
+CROSSINGS = {
+    "slow_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_bcs": dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+}
+
 ANALOG_CELLS = ["bias", "vco_core", "vco_buffer", "div23", "pfd", "charge_pump", "loop_filter"]
 
 
@@ -23,7 +31,10 @@ class SimulationError(RuntimeError):
 def corner():
     """The corner's name, supply and temperature, from signoff's variables or a plain corner name."""
     name = os.environ.get("SIGNOFF_CORNER", "tt")
-    settings = dict(CORNERS.get(name, CORNERS["tt"]))
+    known = {**CORNERS, **CROSSINGS}
+    if name not in known and "SIGNOFF_VDD" not in os.environ:
+        raise SimulationError(f"unknown corner {name}")
+    settings = dict(known.get(name, CORNERS["tt"]))
     if "SIGNOFF_VDD" in os.environ:
         settings["vdd"] = float(os.environ["SIGNOFF_VDD"])
         settings["temp"] = float(os.environ["SIGNOFF_TEMP"])

@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
+RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all loop osc test unit signoff plots clean
+.PHONY: all loop osc logic rtl test unit signoff plots clean
 
 all: loop
 
@@ -13,7 +14,15 @@ loop:
 osc:
 	signoff sim $(CONFIG) osc --corner tt
 
-test: unit signoff
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+# Synthesis check of the logic, failing on any error or latch
+rtl:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top pll_logic; synth -top pll_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/rtl/stat.txt stat"
+
+test: rtl unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

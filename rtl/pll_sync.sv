@@ -1,0 +1,23 @@
+// Two-flop synchroniser, each bit on its own.
+module pll_sync #(
+  parameter int               WIDTH       = 1,
+  parameter logic [WIDTH-1:0] RESET_VALUE = '0
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] q
+);
+
+  logic [WIDTH-1:0] sync_stage;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sync_stage <= RESET_VALUE;
+      q          <= RESET_VALUE;
+    end else begin
+      sync_stage <= d;
+      q          <= sync_stage;
+    end
+
+endmodule

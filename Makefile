@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all loop osc logic rtl test unit signoff plots clean
+.PHONY: all loop osc logic bias divider buffer rtl test unit signoff plots clean
 
 all: loop
 
@@ -14,8 +14,9 @@ loop:
 osc:
 	signoff sim $(CONFIG) osc --corner tt
 
-logic:
-	signoff sim $(CONFIG) logic --corner tt
+# One block bench at typical
+logic bias divider buffer:
+	signoff sim $(CONFIG) $@ --corner tt
 
 # Synthesis check of the logic, failing on any error or latch
 rtl:

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all loop osc logic bias divider buffer rtl test unit signoff plots clean
+.PHONY: all loop osc logic bias divider buffer pump rtl test unit signoff crossings plots clean
 
 all: loop
 
@@ -15,7 +15,7 @@ osc:
 	signoff sim $(CONFIG) osc --corner tt
 
 # One block bench at typical
-logic bias divider buffer:
+logic bias divider buffer pump:
 	signoff sim $(CONFIG) $@ --corner tt
 
 # Synthesis check of the logic, failing on any error or latch
@@ -30,6 +30,17 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Each block's shortest bench at the crossings, outside CI; every result is kept, failures too
+CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := bias divider buffer pump osc
+
+crossings:
+	mkdir -p build/crossings && rm -f build/crossings/failed.txt
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	xargs -P 4 -n 2 sh -c 'SIGNOFF_CORNER=$$1 SIGNOFF_DIR=$(CURDIR)/build/crossings/$$0/$$1 $(PYTHON) -m pllbench.$$0 \
+	    > build/crossings/$$0.$$1.txt 2> build/crossings/$$0.$$1.log || echo "$$0 at $$1 failed" >> build/crossings/failed.txt'
+	grep -H . build/crossings/*.txt
 
 # Plots for the README, from the last runs of the loop and oscillator benches at typical
 plots:

@@ -19,12 +19,18 @@ XNU3N0 u3 u2 nu3_s0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58
 XNU3N1 nu3_s0 rst_d VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; latch
 XNU3P0 u3 u2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; latch
 XNU3P1 u3 rst_d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; latch
-XNU4N0 up_i u1 nu4_s0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; three-input output gate, wider stack
+* Two weak inverters delay the set path by about as much as the reset loop's gates take, so the reset
+* delay rests mostly on the RC and spreads less over the corners.
+XSU1N u1_stage1 u1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u ; set path delay
+XSU1P u1_stage1 u1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; set path delay
+XSU2N u1_delayed u1_stage1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u ; set path delay
+XSU2P u1_delayed u1_stage1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; set path delay
+XNU4N0 up_i u1_delayed nu4_s0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; three-input output gate, wider stack
 XNU4N1 nu4_s0 u2 nu4_s1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; three-input output gate, wider stack
 XNU4N2 nu4_s1 rst_d VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; three-input output gate, wider stack
-XNU4P0 up_i u1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; three-input output gate, wider stack
-XNU4P1 up_i u2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; three-input output gate, wider stack
-XNU4P2 up_i rst_d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; three-input output gate, wider stack
+XNU4P0 up_i u1_delayed VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; three-input output gate, wide pull-up narrows the reset delay's spread
+XNU4P1 up_i u2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; three-input output gate, wide pull-up narrows the reset delay's spread
+XNU4P2 up_i rst_d VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; three-input output gate, wide pull-up narrows the reset delay's spread
 
 * DOWN LATCH
 XND1N0 d1 fb_n nd1_s0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; edge input gate
@@ -39,12 +45,18 @@ XND3N0 d3 d2 nd3_s0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58
 XND3N1 nd3_s0 rst_d VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; latch
 XND3P0 d3 d2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; latch
 XND3P1 d3 rst_d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; latch
-XND4N0 dn_i d1 nd4_s0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; three-input output gate, wider stack
+* Two weak inverters delay the set path by about as much as the reset loop's gates take, so the reset
+* delay rests mostly on the RC and spreads less over the corners.
+XSD1N d1_stage1 d1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u ; set path delay
+XSD1P d1_stage1 d1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; set path delay
+XSD2N d1_delayed d1_stage1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u ; set path delay
+XSD2P d1_delayed d1_stage1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; set path delay
+XND4N0 dn_i d1_delayed nd4_s0 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; three-input output gate, wider stack
 XND4N1 nd4_s0 d2 nd4_s1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; three-input output gate, wider stack
 XND4N2 nd4_s1 rst_d VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; three-input output gate, wider stack
-XND4P0 dn_i d1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; three-input output gate, wider stack
-XND4P1 dn_i d2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; three-input output gate, wider stack
-XND4P2 dn_i rst_d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; three-input output gate, wider stack
+XND4P0 dn_i d1_delayed VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; three-input output gate, wide pull-up narrows the reset delay's spread
+XND4P1 dn_i d2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; three-input output gate, wide pull-up narrows the reset delay's spread
+XND4P2 dn_i rst_d VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; three-input output gate, wide pull-up narrows the reset delay's spread
 
 * RESET
 XNRSTN0 rst_n u1 nrst_s0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; four-input stack, twice width
@@ -60,41 +72,63 @@ XNHOLDN1 nhold_s0 DIV_RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.
 XNHOLDP0 rst_hold rst_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; divider reset joins, drives the delay resistor
 XNHOLDP1 rst_hold DIV_RSTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; divider reset joins, drives the delay resistor
 * The RC holds the reset back so that both outputs rise fully before it clears them.
-XRRST rst_hold rst_rc VSS rppd w=0.5u l=13u ; about 7 kohm into the driver's gates, sets the reset delay
-XIHOLDN rst_d rst_rc VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; threshold of the delay, drives eight gate inputs
-XIHOLDP rst_d rst_rc VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; threshold of the delay, drives eight gate inputs
+XRRST rst_hold rst_rc VSS rppd w=0.5u l=19u ; about 10 kohm into the driver's gates, most of the reset delay
+XIHOLDN rst_d rst_rc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; high threshold on the RC ramp, drives eight gate inputs
+XIHOLDP rst_d rst_rc VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u ; high threshold on the RC ramp, drives eight gate inputs
 
 * OUTPUTS
 * The true output takes an inverter and the complement an always-on transmission gate of the same delay.
-XIUPN UP up_i VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; drives the pump switch
+XIUPN UP up_i VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; drives the pump switch, wide so it falls with the complement's rise
 XIUPP UP up_i VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives the pump switch
 XTGUPBN UPB VDD up_i VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u ; always on, matches the inverter delay
-XTGUPBP UPB VSS up_i VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u ; always on, matches the inverter delay
-XIDNN DN dn_i VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; drives the pump switch
+XTGUPBP UPB VSS up_i VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u ; always on, matches the inverter delay
+XIDNN DN dn_i VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; drives the pump switch, wide so it falls with the complement's rise
 XIDNP DN dn_i VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives the pump switch
 XTGDNBN DNB VDD dn_i VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u ; always on, matches the inverter delay
-XTGDNBP DNB VSS dn_i VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u ; always on, matches the inverter delay
+XTGDNBP DNB VSS dn_i VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u ; always on, matches the inverter delay
+
+* FLAG LATCH TIMING
+* The flag latches open when the reset fires and close 0.5 to 0.9 ns after it ends, by which time each
+* window node has stopped and its threshold inverter has settled.
+XSAMPLEN sample_bar rst_hold VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; opens the latches at once
+XSAMPLEP sample_slow rst_hold VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; closes them through the RC
+XRSAMPLE sample_slow sample_bar VSS rppd w=0.5u l=10u ; about 5 kohm, sets the hold after the reset
+XCSAMPLE sample_bar VSS cap_cmim w=7u l=7u ; hold capacitor
+XISAMPLEN sample sample_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; latch enable
+XISAMPLEP sample sample_bar VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; latch enable
+XICLEARN clear sample VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; latch enable, complement
+XICLEARP clear sample VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; latch enable, complement
+XIDIVN div_reset DIV_RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; logic inverter
+XIDIVP div_reset DIV_RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; logic inverter
 
 * PHASE WINDOW
-* Each output charges an RC of about 1.7 ns, which crosses the threshold inverter after about 1.25 ns
-* of pulse. The flag latch is open only while the reset is on, at the end of each pair of pulses,
-* and holds until the next reset. DIV_RSTB = 0 keeps it open with both outputs low, so both flags read 0.
-XRWUP UP up_rc VSS rppd w=0.5u l=36u ; window resistor, about 19 kohm
+* Each output's pulse charges an RC from VDD through a switch on the output gate. The node holds its
+* peak until the flag latch has closed and is then emptied, so the latch compares the whole pulse, error
+* plus reset delay, with the threshold. DIV_RSTB = 0 empties both nodes and opens both latches, so both flags read 0.
+XCHWUP up_charge up_i VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; charges the window while the output is high
+XRWUP up_charge up_rc VSS rppd w=0.5u l=32u ; window resistor, about 17 kohm
 XCWUP up_rc VSS cap_cmim w=7u l=7u ; window capacitor
-XIWUPN up_long up_rc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; window threshold, low for margin at slow
-XIWUPP up_long up_rc VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; window threshold, low for margin at slow
-XTGWUPN late_hold rst_hold up_long VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag latch input
-XTGWUPP late_hold rst_d up_long VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag latch input
+XEWUPN0 up_rc clear up_empty VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; empties the window after the sample, weak so it never races the latch
+XEWUPN1 up_empty up_i VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; empties the window after the sample, weak so it never races the latch
+XRWUPN up_rc div_reset VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; empties the window in reset
+XIWUPN up_long up_rc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; window threshold
+XIWUPP up_long up_rc VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; window threshold
+XTGWUPN late_hold sample up_long VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag latch input
+XTGWUPP late_hold clear up_long VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag latch input
 XIFUPN PH_LATE late_hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; flag output
 XIFUPP PH_LATE late_hold VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag output
 XIKUPN late_hold PH_LATE VSS VSS sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u ; weak keeper
 XIKUPP late_hold PH_LATE VDD VDD sg13_lv_pmos w=0.3u l=3u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u ; weak keeper
-XRWDN DN dn_rc VSS rppd w=0.5u l=36u ; window resistor, about 19 kohm
+XCHWDN dn_charge dn_i VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; charges the window while the output is high
+XRWDN dn_charge dn_rc VSS rppd w=0.5u l=32u ; window resistor, about 17 kohm
 XCWDN dn_rc VSS cap_cmim w=7u l=7u ; window capacitor
-XIWDNN dn_long dn_rc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; window threshold, low for margin at slow
-XIWDNP dn_long dn_rc VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; window threshold, low for margin at slow
-XTGWDNN early_hold rst_hold dn_long VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag latch input
-XTGWDNP early_hold rst_d dn_long VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag latch input
+XEWDNN0 dn_rc clear dn_empty VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; empties the window after the sample, weak so it never races the latch
+XEWDNN1 dn_empty dn_i VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; empties the window after the sample, weak so it never races the latch
+XRWDNN dn_rc div_reset VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; empties the window in reset
+XIWDNN dn_long dn_rc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; window threshold
+XIWDNP dn_long dn_rc VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; window threshold
+XTGWDNN early_hold sample dn_long VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag latch input
+XTGWDNP early_hold clear dn_long VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag latch input
 XIFDNN PH_EARLY early_hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; flag output
 XIFDNP PH_EARLY early_hold VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; flag output
 XIKDNN early_hold PH_EARLY VSS VSS sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u ; weak keeper

@@ -2,8 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed twice before design work, by reading and hand arithmetic only. The first review found
-ten faults, the second three more. The figures in the failing cases are the reviewers' hand arithmetic on
-the plan, not simulations. Each row below gives the failing case in the plan as reviewed, its severity,
+ten faults, the second three more. The figures in the failing cases of rows 1 to 13 are the reviewers' hand
+arithmetic on the plan, not simulations. The first loop on transistors was then reviewed from its netlists,
+sign-off figures and a few short runs of the project's decks (rows 14 to 18), and the revised oscillator budgets
+once more by reading (rows 19 to 21); those failing cases are the simulated or computed figures that review gave. Each row below gives the failing case in the plan as reviewed, its severity,
 the fix we made or will make, and the test or run that covers it. A row stays open until that test or run exists
 in CI and its result is recorded. "Not covered yet" means exactly that: nothing in CI checks the finding today,
 and the part it concerns is listed in ``signoff/pending``.
@@ -31,31 +33,35 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - A CTAT share holds I_REF R within 5% over -40 to 125 C. The logic moves the band by one on VC_LOW or
        VC_HIGH.
-     - Oscillator rows range_low, range_high and band_overlap at every corner: covered. Bias bench row and the
-       model's temperature ramp in lock: not covered yet.
+     - Oscillator rows range_low, range_high and band_overlap at every corner, and the bias bench
+       (row bias_startup, which also prints I_REF x R flatness over -40 to 125 C): covered. The model's
+       temperature ramp in lock (``make temperature-ramp``) exists but has no run with measured curves at both
+       ends yet.
    * - 3
      - One FB count in a 16-cycle window is 6.25%. The search can keep a band whose reach ends short of the
        target, and TRACK has no exit, so the part sits unlocked with cal_fail low.
      - high
      - Count CNT over contiguous windows, end on the nearer of the last two bands, hop one band on VC_LOW or
        VC_HIGH, and set cal_fail after a second hop.
-     - Model lock_time at every corner and ratio, logic bench at band edges and with a calibration that cannot
-       succeed. Not covered yet (logic and model not built).
+     - Model row lock_time at every corner (worst of ratios 8 to 12, RTL in Icarus around the model), and the
+       logic bench cases of lock at every ratio, a calibration that cannot succeed and band saturation. Covered.
    * - 4
      - A control range of 0.45 to 0.85 V sits on the threshold voltage. The V-to-I is dead below about 0.55 V and
        no single input pair follows the range at 1.14 V.
      - high
      - Control range 0.70 to 0.95 V, NMOS-input buffer, VMID 0.82 V, PMOS pump source sized for 0.19 V.
-     - Pump bench with buffer tracking and up/down mismatch over the range at 1.14 V and at the slow-cold
-       crossing. Not covered yet (the pump has a development bench only).
+     - Pump bench (``pump``) prints the up/down mismatch over 0.70 to 0.95 V at 1.14 V at every corner. Covered.
+       At the slow-cold crossing the mismatch reaches 31.9% at 0.70 V in band 15, which is listed in
+       ``signoff/pending``.
    * - 5
      - C1/C2 = 15 gave at best 61.9 deg less 7.7 deg for sampling. The slow RC corner fell to 45 deg with the
        controller pole. The crossover was quoted as bandwidth.
      - high
      - Crossover 1.2 MHz, C1/C2 near 25, zero at a fifth of the crossover, the controller pole in the model.
        Bandwidth rows take the least of crossover and -3 dB and the greatest -3 dB.
-     - Model rows bandwidth_low, bandwidth_high and phase_margin, and the agreement rows. Not covered yet
-       (model not built).
+     - Model rows bandwidth_low, bandwidth_high and phase_margin at every corner, ratio and accepted pump
+       code, and the loop bench's agreement rows on the 1 ns step. Covered. Rows still missed are listed in
+       ``signoff/pending`` with their figures.
    * - 6
      - With a gain floor of 150 MHz/V, 16 bands at 0.6 of a span reach only 800 MHz.
      - medium
@@ -67,14 +73,15 @@ and the part it concerns is listed in ``signoff/pending``.
      - medium
      - The loop bench finds the band and control voltage for 480 MHz from its own oscillator runs, starts there
        with a 1 ns phase error, and stops 20 cycles after settling within 2%. One step is timed first.
-     - Loop bench row lock_typical, with the CI time in the README. Covered. Agreement rows not covered yet.
+     - Loop bench row lock_typical, with the CI time in the README, and the agreement rows agree_peak and
+       agree_settle. Covered.
    * - 8
      - A window count in the FB domain reads 15 or 17 when the window edge falls in the synchroniser's aperture,
        and with no FB the handshake never returns.
      - medium
      - Free-running Gray counter on CNT sampled by REF, contiguous windows, a slip is a running difference of two,
        cal_fail on no count or a time-out.
-     - Logic bench cases with no CNT, CNT swept across the REF edge, and 10,000 locked cycles. Not covered yet.
+     - Logic bench cases with no CNT, CNT swept across the REF edge, and 10,000 locked cycles. Covered.
    * - 9
      - On wake, REF has set UP during standby. The first pump pulse is 25 ns, FB leads by up to 5 ns and loss of
        lock fires, so relock takes about 6 us.
@@ -82,13 +89,14 @@ and the part it concerns is listed in ``signoff/pending``.
      - The detector is held in reset with the divider by DIV_RSTB and both are released on one reference edge.
        Loss of lock is masked after a wake until the first lock.
      - The detector and the divider share DIV_RSTB, the divider restarts so that its first FB edge comes N
-       input edges after release, and the loop bench releases both together. Model relock_time and a transistor
-       run through a wake: not covered yet.
+       input edges after release, and the loop bench releases both together. Model row relock_time and the
+       logic bench's standby case: covered. A transistor run through a wake: not covered yet.
    * - 10
      - ICP accepts every code. ICP = 7 against a nominal of 4 gives 2.6 to 4.2 MHz and about 35 deg.
      - medium
      - The model sweeps every pump multiple and the register accepts only those inside the loop rows.
-     - Model output of accepted multiples and logic bench cases of refused writes. Not covered yet.
+     - The model bench sweeps the codes accepted by the register and prints them, and the logic bench has
+       cases of refused ratio and pump writes. Covered.
    * - 11
      - A band move in LOCKED always trips loss of lock. At ratio 11 a band 36 MHz off locks near 0.92 V, above
        VC_HIGH. After 64 cycles the band moves, the frequency jumps 10%, the phase error peaks near 10 ns and
@@ -96,14 +104,16 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - In LOCKED, a band move ramps the band current from one code to the next over at least 20 us, so the phase
        error stays under 1 ns and lock holds.
-     - A model case that runs well past first lock with a band move. Not covered yet (logic and model not
-       built).
+     - Logic bench case of a band move in LOCKED around the model: covered, lock holds. The dither runs at the
+       reference rate, so each cycle on the new code is a whole band step and the phase error reaches about
+       1.6 ns at typical. The lock detector judges loss by the count alone while a move runs. This is listed in
+       ``signoff/pending`` as band_move_phase.
    * - 12
      - After a long standby the filter has drooped to near 0 V. On wake VC_LOW persists for 64 cycles while
        the loop slews, so the logic moves the band the wrong way, and a second move sets cal_fail.
      - medium
      - On wake with VC_LOW or VC_HIGH set, the sequencer goes through PRESET and SEARCH before TRACK.
-     - A logic bench case with a fully discharged filter. Not covered yet (logic not built).
+     - Logic bench case of a wake with a fully discharged filter. Covered.
    * - 13
      - The range rows counted control voltages from 0.70 to 0.95 V, but the logic leaves a band below 0.74 V or
        above 0.91 V, so a fast corner could pass range_low with 320 MHz reachable only where the logic moves
@@ -112,4 +122,59 @@ and the part it concerns is listed in ``signoff/pending``.
      - The oscillator bench measures range and overlap between the VC_LOW and VC_HIGH trip points. The band code
        saturates at 0 and 15.
      - Oscillator rows range_low, range_high and band_overlap, now measured between the trip points simulated on
-       the real bias and pump at each corner. Covered. The saturation is a logic bench case, not covered yet.
+       the real bias and pump at each corner. Covered. The saturation is a logic bench case at both ends, covered.
+   * - 14
+     - The reference current follows the supply: +4.9% over 1.14 to 1.26 V at tt, band 5, because the DAC and
+       the V-to-I sink with their drains on V1. V4's tracking cancels this at one setting only, so the static
+       slope changes sign over the corners.
+     - high
+     - DAC behind cascodes and a folded V-to-I, then V4's coefficient set again from the current loop's residual.
+     - Oscillator rows static and dynamic at every corner, and the table of reference current against supply
+       in the core's notes. Open. A revised core with these fixes held the current within 0.6 to 1.1% but
+       missed every static and dynamic row, so it was not taken. The landed core moves 4.7 to 5.7%.
+   * - 15
+     - The V-to-I is not degenerated (gm R 0.23 at slow), so the gain runs 148 to 513 MHz/V over the corners and
+       adjacent bands overlap by -33% at slow.
+     - high
+     - gm R_vi of 3 or more, saturated at 1.14 V at slow, gain spread at most 2:1.
+     - Oscillator row band_overlap at every corner and the gain in the core's notes. Open, listed in
+       ``signoff/pending``. The revised core met it (1.8:1, 11.9% at slow) and was not taken, see row 14.
+   * - 16
+     - The current controller's amplifier leaves saturation at 1.14 V in the top band at slow (-3 mV on its
+       tail, -88 mV on its input, -40 mV on the swing amplifier's input).
+     - high
+     - At least 50 mV of margin on every controller device meant to saturate.
+     - The margin table at 1.14 V in the core's notes (development runs of ``pllbench.core_op``). Open for the
+       landed core, listed in ``signoff/pending``.
+   * - 17
+     - The band plan is wider than the specification needs, which only coarsens the step.
+     - medium
+     - Band 0 at most 305 MHz at fast and band 15 at least 550 MHz at slow, at the trip points, step at most
+       0.8 of the narrower span.
+     - Oscillator rows range_low, range_high and band_overlap at every corner. Open with the landed core, see
+       ``signoff/pending``.
+   * - 18
+     - The phase-window flags are dead at the slow and cold crossing, so a lock detector on them would declare
+       lock at any error.
+     - medium
+     - The flag latch samples after the window inverter has switched.
+     - Pump bench figures flag_late, flag_early and flag_false at every corner, a pump bench run at the
+       crossings, and the logic bench case with the flags held low. Covered.
+   * - 19
+     - A V-to-I under V1 cannot saturate, cascode or not.
+     - high
+     - Fold the V-to-I under a PMOS common-gate stage about 0.25 V below VDD, return its current through a
+       cascoded mirror.
+     - The margin table with the folding stage, and band_overlap at every corner. Open, see row 14.
+   * - 20
+     - A 5% margin at the top does not cover extraction, so band 15 at 505 MHz falls to about 467 MHz at slow.
+     - high
+     - Band 15 at least 550 MHz at slow on the schematic, retuned from the measured extracted ratio.
+     - Oscillator row range_high at every corner. The schematic gives 661.8 MHz at slow. The extracted core is
+       not drawn yet.
+   * - 21
+     - Every band move in LOCKED trips loss of lock, since the step peaks the phase error near 4 ns.
+     - medium
+     - The move is ramped over at least 20 us, and the band code saturates.
+     - Logic bench case of a band move in LOCKED: covered, with the phase error of row 11. The model's
+       temperature ramp in lock: not recorded yet.

@@ -24,8 +24,8 @@ TONE_FREQUENCY = 10e6
 
 EDGE = 100e-12
 ENABLE_AT = 2e-9
-START = 35e-9
-SUPPLY_START = 45e-9
+START = 80e-9
+SUPPLY_START = 90e-9
 BAND_SETTLE = 5e-9
 POINT_SETTLE = 3e-9
 SETTING_SETTLE = 12e-9
@@ -74,6 +74,7 @@ def deck(name, supply, control, band, stop, step):
     # LOGIC INPUTS
     # Each source drives the inverse level, so a kit inverter gives the input its real edge.
     # Pulse RING_EN low for 1 ns after the operating point, because a ring at its balanced point never leaves it.
+    # The bias mirror takes about 70 ns to recover from the pulse, so the first window opens at 80 ns.
     pulse = f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
     release = f"PWL(0 {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
     inputs = {"ring_en": pulse, "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}
@@ -181,9 +182,9 @@ def at(curves, band, vctrl):
 
 # BAND CURVES
 
-def band_group(vdd, bands, lowest, highest):
+def band_group(vdd, bands, lowest, highest, rise):
     """Several bands at the five control voltages in one staircase, the control snaking up and down.
-    The window holds enough cycles of the slowest band and the step suits the fastest."""
+    Each band's window holds enough cycles at its predicted lowest frequency, and the step suits the fastest."""
     control = Stimulus(CURVE_POINTS[0])
     bits = [Stimulus(0 if level else vdd) for level in band_bits(bands[0])]
     windows = []
@@ -193,7 +194,7 @@ def band_group(vdd, bands, lowest, highest):
             bit.set(clock, 0 if level else vdd)
         points = CURVE_POINTS if index % 2 == 0 else CURVE_POINTS[::-1]
         clock += BAND_SETTLE if index else 0
-        window = WINDOW_CYCLES / (lowest + index * (highest - lowest) / len(bands))
+        window = WINDOW_CYCLES / (lowest + index * rise)
         for vctrl in points:
             control.set(clock, vctrl)
             start = clock + POINT_SETTLE
@@ -219,14 +220,18 @@ def band_curves(vdd):
     curves = {}
     slowest = probe(vdd)
     lowest, highest = 0.95 * slowest, FIRST_SPAN * slowest
+
+    # The first group's step is unknown, so every window there is sized for band 0
+    rise = 0.0
     for first in range(0, BANDS, GROUP):
         bands = list(range(first, first + GROUP))
-        curves.update(band_group(vdd, bands, lowest, highest))
+        curves.update(band_group(vdd, bands, lowest, highest, rise))
         bottom = [curves[(band, CURVE_POINTS[0])] * 1e6 for band in bands]
         top = [curves[(band, CURVE_POINTS[-1])] * 1e6 for band in bands]
         band_step = (bottom[-1] - bottom[0]) / (GROUP - 1)
         lowest = 0.85 * (bottom[-1] + band_step)
         highest = 1.1 * (top[-1] + GROUP * band_step)
+        rise = 0.85 * band_step
     return curves
 
 

@@ -30,21 +30,31 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 
 ## Results
 
-`python3 -m pllbench.osc` from the repository root, with SIGNOFF_CORNER set by hand, on the schematics. The deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. The band windows of these development runs use the control window 0.74 to 0.91 V. The bench now counts range and overlap between the VC_LOW and VC_HIGH trip points that it simulates on the real bias and pump, and the README gives the sign-off run's figures.
+These are the oscillator rows of the sign-off run of this design (mauve-lock, Results), on the schematics. The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump.
 
-| Figure | tt | slow | fast | Limit |
+| Row | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| range_low, band 0 at VC_LOW (MHz) | 239.5 | 191.8 | 291.1 | at most 320 |
+| range_high, band 15 at VC_HIGH (MHz) | 817.0 | 661.8 | 989.1 | at least 480 |
+| band_overlap, least overlap of adjacent bands (%) | 15.7 | -33.0 | 26.5 | at least 10 |
+| static_320 (%/%) | 0.113 | 0.219 | 0.248 | at most 0.15 |
+| static_400 (%/%) | 0.131 | 0.117 | 0.145 | at most 0.15 |
+| static_480 (%/%) | 0.220 | 0.135 | 0.114 | at most 0.15 |
+| dynamic_320 (%/%) | 0.193 | 0.291 | 0.384 | at most 0.25 |
+| dynamic_400 (%/%) | 0.143 | 0.173 | 0.257 | at most 0.25 |
+| dynamic_480 (%/%) | 0.146 | 0.171 | 0.161 | at most 0.25 |
+
+Range, static_400 and dynamic_480 are met at every corner. Overlap misses at slow, static_320 and dynamic_320 at slow and fast, static_480 at tt and dynamic_400 at fast.
+
+Development runs of the same bench on the schematics, with SIGNOFF_CORNER set by hand, counted the band windows over a fixed control window of 0.74 to 0.91 V and add these figures.
+
+| Figure | tt | slow | fast | Target |
 |---|---|---|---|---|
 | fmin_mhz (band 0 at 0.74 V) | 237.2 | 181.4 | 312.4 | |
 | fmax_mhz (band 15 at 0.91 V) | 818.4 | 657.2 | 1017.5 | |
 | overlap_min_pct | 21.8 | -21.8 | 42.3 | over 10 |
 | band_480 / vctrl_480 (V) | 5 / 0.866 | 9 / 0.745 | 3 / 0.791 | |
 | gain_mhz_per_v at band_480 | 315 | 153 | 502 | about 350 |
-| static_320_pct | 0.113 | 0.219 | 0.248 | 0.15 |
-| static_400_pct | 0.131 | 0.117 | 0.145 | 0.15 |
-| static_480_pct | 0.220 | 0.135 | 0.114 | 0.15 |
-| dynamic_320_pct | 0.193 | 0.291 | 0.384 | 0.25 |
-| dynamic_400_pct | 0.142 | 0.173 | 0.257 | 0.25 |
-| dynamic_480_pct | 0.146 | 0.171 | 0.161 | 0.25 |
 | ring_ma | 1.94 | 2.17 | 1.77 | about 2 |
 | bench run time (min) | 6.8 | 5.4 | 6.7 | 5 |
 
@@ -54,11 +64,160 @@ Notes on the figures:
 - The static slope has opposite signs at the two corners (frequency rises with VDD at slow and falls at fast). The sense current is in weak inversion and grows at 125 C, so the share of the supply slope it removes moves with temperature.
 - The typical band 0 at 0.70 V is 221 MHz and band 15 at 0.95 V is 828 MHz, so the top of the 250 to 1000 MHz plan is not reached at typical.
 - IBIAS_VCO sits at 0.37 V at typical, a little under the 0.4 V that the bias block asks of its receiving diode.
-- Every run starts the ring with a 1 ns low pulse on RING_EN, and at every corner it is oscillating when the first window opens 33 ns after the pulse.
+- Every run starts the ring with a 1 ns low pulse on RING_EN, and at every corner the ring was oscillating when the first window opened 33 ns after the pulse.
 
-The planted fault feeds the swing amplifier a fixed 0.75 V in place of V4. At typical it moves static_400_pct from 0.131 to 0.790 (and static_320_pct to 0.909, static_480_pct to 0.648), with the frequency now falling as VDD rises.
+The planted fault feeds the swing amplifier a fixed 0.75 V in place of V4. In the sign-off run it raises static_400 to 0.790 at tt, 1.047 at slow and 0.914 at fast, with the frequency now falling as VDD rises. A development run at tt with the fault put static_320_pct at 0.909 and static_480_pct at 0.648.
+
+## Reference current and margins
+
+Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --band 15 --vctrl 0.91` on the schematic, with the bias block and this block at their DC operating point. The ring sits at its balanced point there, so the margins of its own devices are only indicative. The replicas, amplifiers, DAC and mirrors read true.
+
+The reference current is the current of the reference diode, the band DAC plus the tuning current.
+
+| Band 15, VCTRL 0.91 V | tt | slow | fast |
+|---|---|---|---|
+| reference current at 1.14 V (uA) | 170.1 | 154.1 | 189.5 |
+| reference current at 1.20 V (uA) | 175.0 | 158.0 | 195.5 |
+| reference current at 1.26 V (uA) | 179.3 | 161.6 | 200.6 |
+| change over 1.14 to 1.26 V | 5.30 % | 4.72 % | 5.66 % |
+| change of the tuning current alone | 8.3 % | 8.2 % | 8.4 % |
+| change of DAC bit 3 alone | 4.6 % | 4.1 % | 4.9 % |
+| change of the bias input (IBIAS_VCO) | 0.42 % | 0.44 % | 0.43 % |
+| IBAND_CP at 1.20 V (uA) | 12.07 | 11.02 | 12.89 |
+
+V1 rises with VDD (0.589 to 0.704 V at tt), and both the DAC drains and the V-to-I's drain sit on it. The DAC follows V1 through its output conductance, and the V-to-I follows it more because it runs in triode under V1. The bias block adds little.
+
+Vds - Vdsat at 1.14 V in band 15, in mV, with the device's current in uA in brackets. The plan asks at least 50 mV of every device meant to saturate, and the last column names the corners where a device falls short.
+
+| Device meant to saturate | tt | slow | fast | Under 50 mV at |
+|---|---|---|---|---|
+| current amplifier tail | 15 (52.8) | -3 (47.1) | 58 (61.9) | tt, slow |
+| current amplifier input on V3 | 16 (30.8) | -88 (29.3) | 69 (33.2) | tt, slow |
+| current amplifier input on V1 | 94 (22.0) | 44 (17.8) | 102 (28.7) | slow |
+| current amplifier output PMOS | 84 (177.8) | -31 (163.8) | 166 (193.5) | slow |
+| current amplifier tail source | 512 (61.4) | 474 (54.0) | 551 (70.2) | |
+| Mp1 | 347 (169.5) | 278 (153.0) | 362 (189.2) | |
+| current replica pair | -71 (166.8) | -51 (151.2) | -72 (184.7) | every corner |
+| current replica tail | 165 (166.8) | 105 (151.2) | 209 (184.7) | |
+| sense device (base segment) | 396 (0.37) | 399 (0.25) | 403 (0.65) | |
+| swing amplifier tail | 123 (9.5) | 68 (9.1) | 185 (10.1) | |
+| swing amplifier input on V5 | 223 (4.7) | 202 (4.5) | 237 (5.0) | |
+| swing amplifier input on V4 (output side) | 1 (4.8) | -40 (4.6) | 22 (5.1) | every corner |
+| swing amplifier mirror load | 558 (4.8) | 541 (4.6) | 548 (5.1) | |
+| swing replica pair | -39 (167.2) | -82 (150.8) | -16 (185.3) | every corner |
+| swing replica tail | 171 (167.2) | 98 (150.8) | 219 (185.3) | |
+| bias input diode | 211 (9.9) | 172 (9.6) | 218 (10.2) | |
+| DAC bit 3 | 374 (64.2) | 328 (61.1) | 422 (67.9) | |
+| V-to-I | -155 (31.0) | -167 (21.6) | -153 (42.2) | every corner |
+| ring tail (indicative) | 180 (670.8) | 118 (607.9) | 225 (742.4) | |
+| ring pair (indicative) | 384 (335.4) | 358 (304.0) | 386 (371.2) | |
+
+| Device meant for triode | tt | slow | fast |
+|---|---|---|---|
+| ring load (indicative) | -181 (335.4) | -202 (304.0) | -168 (371.2) |
+| swing replica load | 197 (167.2) | 203 (150.8) | 184 (185.3) |
+
+- Eight devices meant to saturate miss the 50 mV rule. At slow the current amplifier's tail, both inputs and output PMOS all miss it.
+- Neither loop reaches balance in band 15 at 1.14 V. V3 stays 26, 57 and 10 mV above V1 at tt, slow and fast, and V5 stays 19, 26 and 15 mV below V4 with V_load down at the swing amplifier's floor (0.40 V at tt). This is the limit met at band 15 in the design failures below, still present at the low supply.
+- Both replica pairs, with their gates at VDD, run in triode at every corner.
+
+## Static residual by controller
+
+Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --static BAND:VCTRL:400 --hold` on the schematic, with bias, core and buffer in the deck. Each supply (1.14, 1.20 and 1.26 V) is a separate run at a fixed supply, with 25 ns of settling. "Current held" holds V_bias at its operating-point value at 1.20 V, so the ring's tails no longer follow the current loop. "Swing held" holds V_load at its operating-point drive below VDD, so the loads no longer follow the swing loop. Slopes are signed, 1.14 to 1.20 V and then 1.20 to 1.26 V.
+
+| Case | tt (band 3, 0.82 V) | slow (band 6, 0.82 V) | fast (band 1, 0.82 V) |
+|---|---|---|---|
+| frequency at 1.20 V, nothing held (MHz) | 394.0 | 410.8 | 411.0 |
+| nothing held (%/%) | +0.080, -0.007 | +0.132, +0.075 | +0.028, -0.099 |
+| current held (%/%) | +0.042, +0.034 | +0.078, +0.063 | +0.014, +0.007 |
+| swing held (%/%) | -0.582, -0.451 | -0.957, -0.459 | -0.560, -0.379 |
+
+- Holding V_bias moves the slope by at most 0.11 %/%, so the current loop carries little of the supply rejection at 400 MHz.
+- With V_load's drive held the frequency falls as VDD rises. The swing loop, with V4 rising 0.82 V per volt, takes almost all of that out.
+- The fixed-supply slopes are of the same size as static_400 in the sign-off run, so this design shows no slow response to supply steps like the revised core's below.
+
+## Revised core, tried and not taken
+
+We redesigned the core so that its reference current would not follow VDD. The revised core met range, overlap and every controller margin, but it missed the static and dynamic rows at every corner, where this design meets static_400 and dynamic_480 at every corner. We went back to this design.
+
+### Design
+
+- The band DAC and the V-to-I no longer sit on V1. Every DAC drain meets the others under a 60/0.5 um NMOS cascode, and IBIAS_VCO enters through 25 kohm of rppd so that its node, 0.25 V above the mirror gate, biases the cascodes. The DAC has no base, and BAND0 to BAND3 switch in 2, 4, 8 and 16 units.
+- The V-to-I is a 32/1 um NMOS with 14 kohm of rppd in its source. Its drain is a fold node that a flipped voltage follower holds about 0.3 V below VDD, and a copy of the folded current returns through an NMOS mirror into the cascoded DAC node. Band 0 is that return plus the tuning current.
+- V4 comes from a divider of ratio 0.98 with a cascoded sink, so it moves 0.96 V per volt of VDD. MIM capacitors bridge the top resistor and the V2 tap.
+- The ring loads are 36/0.13 um and IBAND_CP is 4 + 2 x BAND pump units.
+- Its reference current in band 15 moved 0.79, 1.05 and 0.59 % over 1.14 to 1.26 V at tt, slow and fast (the development run above, schematic). Every controller device meant to saturate kept at least 50 mV at slow, the smallest being the fold sink at 53 mV.
+
+### Results
+
+`python3 -m pllbench.osc` with SIGNOFF_CORNER set to tt, slow or fast, on the schematics, with the revised core and the junction bias described in Bias, section Junction CTAT share, tried and not taken.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| window_low_v, window_high_v | 0.738, 0.916 | 0.721, 0.891 | 0.738, 0.919 | at least 0.15 V apart |
+| fmin_mhz (band 0 at VC_LOW) | 245.7 | 226.1 | 284.1 | at most 320 |
+| fmax_mhz (band 15 at VC_HIGH) | 629.7 | 568.8 | 727.7 | at least 480 |
+| overlap_min_pct | 43.0 | 11.9 | 49.0 | at least 10 |
+| band_480, vctrl_480 (V) | 9, 0.834 | 11, 0.850 | 6, 0.856 | |
+| gain_mhz_per_v at band_480 | 246 | 205 | 312 | |
+| static_320_pct | 0.577 | 0.267 | 0.933 | at most 0.15 |
+| static_400_pct | 0.428 | 0.207 | 0.844 | at most 0.15 |
+| static_480_pct | 0.441 | 0.236 | 0.690 | at most 0.15 |
+| dynamic_320_pct | 0.326 | 0.535 | 0.895 | at most 0.25 |
+| dynamic_400_pct | 0.297 | 0.462 | 0.727 | at most 0.25 |
+| dynamic_480_pct | 0.291 | 0.322 | 0.619 | at most 0.25 |
+| ring_ma | 2.17 | 2.11 | 2.16 | about 2 |
+
+The band curves of the same runs missed the plan's largest band step (0.88 of the narrower span at slow against 0.8) and its linearity (59 % at slow and 21 % at tt against 20 %). Both came from settling inside the staircase, since the current loop and V4 took more than the bench's 8 ns to settle after a band change.
+
+To find out whether the bias block caused the misses, we ran the revised core on two other bias blocks (oscillator bench, schematic). Range and overlap were met in all three runs.
+
+| Run | static 320, 400, 480 | dynamic 320, 400, 480 |
+|---|---|---|
+| landed bias, tt | 0.504, 0.332, 0.354 | 0.323, 0.225, 0.213 |
+| junction bias with MIM capacitors from its PMOS gates SUM and amp_out to VDD, tt | 0.584, 0.456, 0.469 | 0.318, 0.292, 0.286 |
+| the same, fast | 0.959, 0.869, 0.736 | 0.827, 0.685, 0.580 |
+
+Neither bias block helped, so the cause lies in the revised core. Fixed-supply runs of the revised core gave under 0.15 %/% at every corner, while the staircase and the 10 MHz tone read much more, which is a slow response to supply steps. With V_bias held its frequency rose 0.30 to 0.34 %/% (fixed-supply runs of `pllbench.core_op --hold`, schematic). The current loop has to take that out through V3's slow pole, and the swing loop cancels what the current loop leaves. The small fixed-supply slope is the sum of the two, and it holds only once both loops have settled after a step. In this design holding V_bias barely moves the slope, as the static residual above shows.
+
+### Attempts
+
+Each attempt is a full oscillator bench run at tt, slow and fast, on the schematics.
+
+| Attempt | Corner | static 320, 400, 480 | dynamic 320, 400, 480 |
+|---|---|---|---|
+| 1. V4 coefficient 0.96 with a cascoded sink, fast folding stage, no DAC base | tt | 0.853, 0.329, 0.247 | 0.525, 0.382, 0.227 |
+| | slow | 0.421, 0.246, 0.211 | 0.695, 0.538, 0.534 |
+| | fast | 1.644, 0.880, 0.384 | 0.866, 0.627, 0.457 |
+| 2. Fold sinks cascoded at 8/1 um, so the bias mirror recovers faster | tt | 0.879, 0.624, 0.454 | 0.590, 0.340, 0.226 |
+| | slow | 0.466, 0.292, 0.214 | 0.761, 0.613, 0.599 |
+| | fast | 1.358, 0.881, 0.696 | 0.777, 0.562, 0.385 |
+| 3. MIM capacitors across V4's top resistor and the V2 tap | all | the results above | the results above |
+
+### Failures on the way
+
+Development runs of `pllbench.core_op` on the schematic unless named.
+
+- With the DAC drains on V1 and the V-to-I in triode under V1, as in this design, the reference current moved as shown under Reference current and margins. The cascoded DAC and the folded V-to-I brought it to 1.1 % at tt.
+- A 64/2 um V-to-I halved its own supply slope but put about 2 pF of gate on VCTRL, and the band curves split by 10 MHz between even and odd bands (oscillator bench, tt). We kept 32/1 um.
+- The first flipped follower slewed its input gate at 5 uA and the returned current lagged a control step by 8 ns (slow, band 11). Input and copy of 14/0.5 um, a 16 uA sink and no capacitor settle in 3 ns.
+- The fold input, its common-gate device and the V-to-I share 1.14 V with no slack. At slow a 48/1 um input left 29 mV on the common-gate device and a 12/1 um input left -56 mV on itself. We settled on a 14/0.5 um input and a 0.3 V fold drop.
+- Fold sinks of 16/4 um put 128 um2 of gate on the bias mirror, which took over 100 ns to recover from the RING_EN pulse (slow, band 12). Cascoded 8/1 um sinks brought that to about 60 ns.
+- Ring loads of 72/0.13 um stopped the ring at slow from band 7 up. At half current a wide triode load sits at a small source-drain voltage and the stage gain at the balanced point falls below what four stages need.
+- With V4 at the old 0.82 V per volt the fixed-supply slope was -0.36 %/% at tt in every band, and holding V_bias removed almost all of it. The cascoded sink and the 0.98 divider brought the fixed-supply slopes within 0.15 %/%.
+- The bias mirror and V4 were still settling when the bench's first window opened 33 ns after the RING_EN pulse, so the first band of each group read 4 to 8 % high at slow.
+- In the staircase V4 lagged each 30 mV supply step by 15 to 20 mV for tens of ns (slow, band 6). The capacitors of attempt 3 took the staircase slope from 0.45 to 0.31 %/% in that run. We first put the remainder on the bias block's output current, which bumps by about 1 % at each supply step and reaches V4 through its sink, but the runs on the other bias blocks above do not bear that out.
+
+### Crossings
+
+`python3 -m pllbench.osc` with SIGNOFF_CORNER set to a crossing, on the schematics, revised core and junction bias. Two of the four crossings were run.
+
+- slow_cold (ss, 1.14 V, -40 C). The bench stopped with "no band reaches 480 MHz". Band 0 read 148.6 MHz at VC_LOW (0.717 V) and band 15 448.1 MHz at VC_HIGH (0.893 V), with at least 47.8 % overlap. The reference current in band 15 was 7 % lower than at slow while the frequency was 21 % lower, so the ring gave about 15 % less frequency per microampere at -40 C than at 125 C. We did not trace the cause.
+- fast_hot_low (ff, 1.14 V, 125 C). The bench stopped because the ring's differential swing fell to 0.07 V in band 6 near the top of the control range. The 36/0.13 um loads at a small source-drain voltage are the likely cause, the same mechanism that stopped the ring with 72 um loads.
 
 ## Design failures
+
+All on the schematics.
 
 - First ring with device capacitance only (tt, single-point deck, band 5 at 0.82 V) ran at 3.5 GHz with 0.2 V of swing. We added a MIM capacitor on every output node and set the band plan with it.
 - With a 4/0.13 um pair the replica pair sat in triode at Vgs near 0.75 V. V3 stayed 76 mV above V1, V5 could not reach V4 with V_load at the amplifier's floor, and the ring did not oscillate (tt, band 5). We widened the pair and the loads.

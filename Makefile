@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all loop osc logic bias divider buffer pump rtl test unit signoff crossings plots clean
+.PHONY: all loop osc logic bias divider buffer pump rtl test unit signoff crossings cases temperature-ramp noise plots clean
 
 all: loop
 
@@ -30,6 +30,19 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Parameter sets of the logic bench, measured by the model bench at each corner
+cases:
+	for corner in tt slow fast; do SIGNOFF_CORNER=$$corner $(PYTHON) -m pllbench.model --folder build/cases/$$corner \
+	    --parameters-only tests/cases/model_$$corner.json || exit 1; done
+
+# Locked model run while the temperature ramps from -40 to 125 C, outside CI
+temperature-ramp:
+	$(PYTHON) -m pllbench.temperature_ramp --parameters tests/cases/model_tt.json --folder build/temperature_ramp
+
+# Phase noise by source at typical, for the plot
+noise:
+	SIGNOFF_CORNER=tt SIGNOFF_DIR=$(CURDIR)/build/noise $(PYTHON) -m pllbench.noise tests/cases/model_tt.json --plot
 
 # Each block's shortest bench at the crossings, outside CI; every result is kept, failures too
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs

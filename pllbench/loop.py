@@ -5,7 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from pllmodel.loop import Controls, Loop
+from pllmodel.parameters import ParameterError, Parameters
+
+from . import measure, model, spice
 
 RATIO = 12
 REFERENCE_HZ = 40e6
@@ -27,6 +30,11 @@ STEP_WINDOW = 40e-9
 MEASURE_WINDOW = 16e-9
 
 LOOP_OUTPUTS = ["FB", "CNT", "PH_EARLY", "PH_LATE", "VC_LOW", "VC_HIGH"]
+ICP_CODE = 3
+DETECTOR_EDGE = 3e-9
+DETECTOR_STOP = 8e-9
+DETECTOR_STEP = 20e-12
+CURVE_STEP = 0.01
 
 
 def say(text):
@@ -139,7 +147,7 @@ def preset(folder, vdd):
         if curve[0] <= TARGET_HZ <= curve[-1]:
             vctrl = float(np.interp(TARGET_HZ, curve, VCTRL_POINTS))
             gain = float(np.interp(vctrl, VCTRL_POINTS[:-1], np.diff(curve) / np.diff(VCTRL_POINTS)))
-            return band, vctrl, gain
+            return band, vctrl, gain, curve
         band += 1 if curve[-1] < TARGET_HZ else -1
         if not 0 <= band < BANDS:
             break
@@ -156,7 +164,7 @@ def loop_deck(vdd, band, vctrl, reference_start, stop, filter_node):
              "ring_en pump_en preset div_rstb ph_early ph_late vc_low vc_high")
     lines += [f"xpll {ports} pll_analog", "cload clk_out 0 100f"]
     levels = {**bits(band, ["band0", "band1", "band2", "band3"]), **bits(RATIO - 8, ["ratio0", "ratio1", "ratio2"]),
-              **bits(3, ["icp0", "icp1", "icp2"]), "pump_en": 1, "preset": 0}
+              **bits(ICP_CODE, ["icp0", "icp1", "icp2"]), "pump_en": 1, "preset": 0}
     lines += static_inputs(levels, vdd)
     lines += ring_enable(vdd)
 
@@ -187,6 +195,141 @@ def first_feedback_edge(folder, vdd, band, vctrl, filter_node):
     return float(edges[0])
 
 
+# MODEL OF THE SAME STEP
+
+def pump_deck(vdd, band):
+    """Bias, core and pump at their operating point with VCTRL held, idle, then UP, then DN, at each control
+    voltage of the preset runs."""
+    lines = [f"* pump currents in band {band}", *spice.header_lines(["bias", "vco_core", "charge_pump"])]
+    lines += [f"vdd vdd 0 {vdd}", f"v_hold vctrl 0 {VCTRL_POINTS[0]}",
+              "xbias vdd 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
+              "xcore vdd 0 vctrl band0 band1 band2 band3 ring_en ibias_vco iband_cp outp outn vco_core",
+              "xcp vdd 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high vctrl "
+              "vc_low vc_high charge_pump",
+              "cw_outp outp 0 10f", "cw_outn outn 0 10f"]
+    levels = {**bits(band, ["band0", "band1", "band2", "band3"]), **bits(ICP_CODE, ["icp0", "icp1", "icp2"]),
+              "ring_en": 1, "pump_en": 1, "preset": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    lines += static_inputs(levels, vdd)
+    lines += loads(["vc_low", "vc_high"])
+    control = []
+    for index, vctrl in enumerate(VCTRL_POINTS):
+        control.append(f"alter @v_hold[dc] = {vctrl}")
+        for state, (up, down) in (("idle", (0, 0)), ("up", (1, 0)), ("down", (0, 1))):
+            control += [f"alter @vup[dc] = {0 if up else vdd}", f"alter @vupb[dc] = {vdd if up else 0}",
+                        f"alter @vdn[dc] = {0 if down else vdd}", f"alter @vdnb[dc] = {vdd if down else 0}",
+                        "op", f"let {state}_{index} = i(v_hold)", f"print {state}_{index}"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+
+
+def pump_currents(folder, vdd, band):
+    """Up and down current into VCTRL at each preset control voltage, less the idle current there."""
+    text = spice.run(pump_deck(vdd, band), folder, "pump_currents")
+    found = spice.measures(text)
+    up, down = [], []
+    for index in range(len(VCTRL_POINTS)):
+        names = [f"{state}_{index}" for state in ("idle", "up", "down")]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise measure.MeasurementError(f"the pump run printed no {', '.join(missing)}")
+        idle, on_up, on_down = (found[name] for name in names)
+        up.append(on_up - idle)
+        down.append(idle - on_down)
+    if min(up + down) <= 0:
+        raise measure.MeasurementError(f"pump currents up {up} and down {down} A are not all positive")
+    return up, down
+
+
+def detector_deck(vdd):
+    """REF and FB rising together into the detector, which drives the pump as in the loop."""
+    lines = ["* detector reset delay", *spice.header_lines(["bias", "pfd", "charge_pump"])]
+    lines += [f"vdd vdd 0 {vdd}", "v_hold vctrl 0 0.82",
+              "xbias vdd 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
+              "x_ring_bias ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=1u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+              "x_iband_load iband_cp iband_cp 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+              "xpfd vdd 0 ref fb div_rstb up upb dn dnb ph_early ph_late pfd",
+              "xcp vdd 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high vctrl "
+              "vc_low vc_high charge_pump"]
+    lines += static_inputs({**bits(ICP_CODE, ["icp0", "icp1", "icp2"]), "pump_en": 1, "preset": 0, "div_rstb": 1}, vdd)
+    edge = f"pwl(0 {vdd} {DETECTOR_EDGE:.4e} {vdd} {DETECTOR_EDGE + 100e-12:.4e} 0)"
+    lines += spice.inverter_drives({"ref": edge, "fb": edge})
+    lines += loads(["ph_early", "ph_late", "vc_low", "vc_high"])
+    lines += [".option method=trap", ".control", f"tran {DETECTOR_STEP:.4e} {DETECTOR_STOP:.4e} 0 {DETECTOR_STEP:.4e}",
+              "wrdata detector.dat v(up) v(dn)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reset_delay(folder, vdd):
+    """The shorter of the UP and DN pulses when REF and FB rise together."""
+    spice.run(detector_deck(vdd), folder, "detector")
+    table = measure.read_table(folder / "detector.dat", 4)
+    widths = []
+    for column in (1, 3):
+        rising = measure.crossings(table[:, 0], table[:, column], vdd / 2, "rise")
+        falling = measure.crossings(table[:, 0], table[:, column], vdd / 2, "fall")
+        if len(rising) != 1 or len(falling) != 1 or falling[0] <= rising[0]:
+            raise measure.MeasurementError(f"the detector gave {len(rising)} rising and {len(falling)} falling edges "
+                                           f"where one pulse was expected")
+        widths.append(float(falling[0] - rising[0]))
+    return min(widths)
+
+
+def smooth_curve(curve):
+    """The preset band's curve as a parabola through its three points, sampled every 10 mV. Straight segments
+    between the points would put 480 MHz about 0.1% off and the gain at the preset about 5% off, since the
+    curve bends."""
+    coefficients = np.polyfit(VCTRL_POINTS, curve, 2)
+    points = [float(value) for value in np.round(np.arange(VCTRL_POINTS[0], VCTRL_POINTS[-1] + 1e-6, CURVE_STEP), 4)]
+    frequencies = [float(value) for value in np.polyval(coefficients, points)]
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasurementError(f"the parabola through {curve} does not rise over the control range")
+    return points, frequencies
+
+
+def step_parameters(corner, settings, band, curve, up, down, loop_filter, pole, delay):
+    """A parameter set for the step alone: the preset band's curve in every band slot and its pump currents.
+    The step uses neither the comparators nor the other bands."""
+    points, frequencies = smooth_curve(curve)
+    return Parameters(
+        corner=corner, temp=float(settings["temp"]), vdd=settings["vdd"], reference_hz=REFERENCE_HZ,
+        vctrl_points_v=points, band_curves_hz=[frequencies] * BANDS, controller_pole_hz=pole,
+        pump_band=band, band_scale=[1.0] * BANDS, pump_vctrl_points_v=list(VCTRL_POINTS),
+        pump_up_a={ICP_CODE: up}, pump_down_a={ICP_CODE: down}, pump_leakage_a=0.0, filter_leakage_a=0.0,
+        filter=loop_filter, detector_window_s=1e-9, reset_delay_s=delay,
+        vc_low_v=VCTRL_POINTS[0], vc_low_hysteresis_v=0.0, vc_high_v=VCTRL_POINTS[-1], vc_high_hysteresis_v=0.0,
+        vmid_v=VCTRL_POINTS[1], preset_ohm=100.0, divider_delay_s=0.0, bias_settling_s=0.0, ring_start_s=0.0,
+        source=f"loop bench at {corner}: band {band} curve, pump at code {ICP_CODE}, filter, controller pole and "
+               f"reset delay measured here; leakage, comparators, preset and delays are left out of the step")
+
+
+def model_errors(parameters, band, vctrl, first_error, cycles):
+    controls = Controls(band=band, ratio=RATIO - 8, icp=ICP_CODE, ring_en=True, pump_en=True, preset=False,
+                        div_rstb=True)
+    loop = Loop.running(parameters, controls, vctrl, first_error)
+    return np.array([loop.cycle(controls).phase_error_s for _ in range(cycles)])
+
+
+def overshoot(errors, hold):
+    """Largest excursion past the final error after the error first crosses it."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= hold or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError(f"need more than {hold} finite errors, got {errors.size}")
+    final = float(np.mean(errors[-hold:]))
+    side = np.sign(errors[0] - final)
+    if side == 0:
+        raise measure.MeasurementError("the first error equals the final one, so there is no step")
+    crossed = np.flatnonzero(np.sign(errors[:-hold] - final) == -side)
+    if not crossed.size:
+        raise measure.MeasurementError("the error does not cross its final value before the last cycles")
+    return float(np.max(np.abs(errors[crossed[0]:] - final)))
+
+
+def disagreement(model_value, transistor_value):
+    """Model against transistors, in % of the transistor figure."""
+    if not (np.isfinite(model_value) and np.isfinite(transistor_value)) or transistor_value == 0:
+        raise measure.MeasurementError(f"cannot compare {model_value} with {transistor_value}")
+    return 100 * abs(model_value - transistor_value) / abs(transistor_value)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_loop"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -194,7 +337,7 @@ def main():
     vdd = settings["vdd"]
     filter_node = "zero"
 
-    band, vctrl, gain = preset(folder, vdd)
+    band, vctrl, gain, curve = preset(folder, vdd)
     say(f"preset: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V")
 
     feedback = first_feedback_edge(folder, vdd, band, vctrl, filter_node)
@@ -235,13 +378,37 @@ def main():
     print(f"gain_mhz_per_v = {gain / 1e6:.1f}")
     steps = len(seconds)
     print(f"step_ms = {elapsed / steps * 1e3:.3f}")
-    np.savetxt(folder / "phase_errors.csv", np.column_stack([reference_edges[:len(errors)], errors]),
-               delimiter=",", header="reference_edge_s,error_s", comments="")
+    sys.stdout.flush()
+
+    # MODEL OF THE SAME STEP
+    agreement = folder / "model"
+    up, down = pump_currents(agreement, vdd, band)
+    loop_filter = model.measure_filter(agreement)
+    pole = model.controller_pole(vdd, agreement, [(band, vctrl)])
+    parameters = step_parameters(corner, settings, band, curve, up, down, loop_filter, pole, reset_delay(agreement, vdd))
+    parameters.save(agreement / "parameters.json")
+    predicted = model_errors(parameters, band, vctrl, errors[0], len(errors))
+    np.savetxt(folder / "phase_errors.csv", np.column_stack([reference_edges[:len(errors)], errors, predicted]),
+               delimiter=",", header="reference_edge_s,error_s,model_error_s", comments="")
+    predicted_settled = measure.settling(predicted, SETTLE_SHARE * PHASE_STEP, HOLD_CYCLES)
+    if settled is None or predicted_settled is None:
+        raise measure.MeasurementError(f"settling cannot be compared: transistors {settled}, model {predicted_settled}")
+    transistor_settle = reference_edges[settled] - reference_edges[0]
+    model_settle = predicted_settled / REFERENCE_HZ
+    transistor_peak = overshoot(errors, HOLD_CYCLES)
+    model_peak = overshoot(predicted, HOLD_CYCLES)
+    print(f"overshoot_ps = {transistor_peak * 1e12:.2f}")
+    print(f"model_overshoot_ps = {model_peak * 1e12:.2f}")
+    print(f"model_settle_us = {model_settle * 1e6:.4f}")
+    print(f"model_pump_ua = {(up[1] + down[1]) / 2 * 1e6:.3f}")
+    print(f"model_controller_pole_mhz = {pole / 1e6:.1f}")
+    print(f"agree_peak_pct = {disagreement(model_peak, transistor_peak):.3f}")
+    print(f"agree_settle_pct = {disagreement(model_settle, transistor_settle):.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, ParameterError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,7 @@
 // Constants shared by the clock generator's control logic.
 package pll_pkg;
 
-  localparam logic [7:0] ICP_ACCEPTED = 8'b00011100;
+  localparam logic [7:0] ICP_ACCEPTED = 8'b00011000;
 
   // SEQUENCER STATES
   localparam logic [2:0] STATE_RESET     = 3'd0;
@@ -15,7 +15,7 @@ package pll_pkg;
   // TIMES IN REFERENCE CYCLES
   localparam int BIAS_WAIT_CYCLES     = 80;  // 2.0 us
   localparam int PRESET_CYCLES        = 12;  // 0.3 us
-  localparam int RING_START_CYCLES    = 4;   // 0.1 us
+  localparam int RING_START_CYCLES    = 8;   // 0.2 us
   localparam int SETTLE_CYCLES        = 4;   // 100 ns
   localparam int WINDOW_CYCLES        = 16;
   localparam int START_TIMEOUT_CYCLES = 16;

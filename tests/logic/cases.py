@@ -194,7 +194,7 @@ async def refused_writes(dut):
 
     for value in (0, 7, 13, 15, 0x10A):
         check(await bench.write(RATIO, value), f"ratio write of {value} accepted")
-    for value in (0, 1, 5, 6, 7, 8, 0x103):
+    for value in (0, 1, 2, 5, 6, 7, 8, 0x103):
         check(await bench.write(ICP, value), f"pump code {value} accepted")
     check(await bench.write(0x10, 1), "write to an unmapped address accepted")
     await hold_lock(bench, 16)

@@ -1,0 +1,306 @@
+import bisect
+import json
+import math
+import re
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
+BANDS = 16
+CODES = 8
+# The V-to-I turns off about 0.15 V below the control range, so the curves are held flat beyond that reach.
+EXTRAPOLATION_V = 0.15
+ACCEPTED = re.compile(r"^\s*localparam\s+logic\s*\[7:0\]\s*ICP_ACCEPTED\s*=\s*8'b([01_]{8,15})\s*;", re.M)
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Filter:
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+
+    @property
+    def zero_hz(self):
+        return 1 / (2 * math.pi * self.r_ohm * self.c1_f)
+
+    @property
+    def pole_hz(self):
+        return 1 / (2 * math.pi * self.r_ohm * self.c1_f * self.c2_f / (self.c1_f + self.c2_f))
+
+
+@dataclass
+class Parameters:
+    corner: str
+    temp: float
+    vdd: float
+    reference_hz: float
+    vctrl_points_v: list
+    band_curves_hz: list
+    controller_pole_hz: float
+    pump_band: int
+    band_scale: list
+    pump_vctrl_points_v: list
+    pump_up_a: dict
+    pump_down_a: dict
+    pump_leakage_a: float
+    filter_leakage_a: float
+    filter: Filter
+    detector_window_s: float
+    reset_delay_s: float
+    vc_low_v: float
+    vc_low_hysteresis_v: float
+    vc_high_v: float
+    vc_high_hysteresis_v: float
+    vmid_v: float
+    preset_ohm: float
+    divider_delay_s: float
+    bias_settling_s: float
+    ring_start_s: float
+    source: str
+    origins: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self._check()
+
+    # FILES
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ParameterError(f"{path}: no such file")
+        try:
+            data = json.loads(path.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise ParameterError(f"{path}: not JSON ({error})") from None
+        try:
+            return cls.from_dict(data)
+        except ParameterError as error:
+            raise ParameterError(f"{path}: {error}") from None
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ParameterError("the parameters must be a JSON object")
+        names = [item.name for item in fields(cls)]
+        missing = [name for name in names if name not in data and name != "origins"]
+        if missing:
+            raise ParameterError(f"missing {', '.join(missing)}")
+        unknown = sorted(set(data) - set(names))
+        if unknown:
+            raise ParameterError(f"unknown {', '.join(unknown)}")
+        values = dict(data)
+        for name in ("pump_up_a", "pump_down_a"):
+            if not isinstance(values[name], dict):
+                raise ParameterError(f"{name} must map pump codes to currents")
+            try:
+                values[name] = {int(code): curve for code, curve in values[name].items()}
+            except ValueError:
+                raise ParameterError(f"{name} has a pump code that is not a whole number") from None
+        return cls(**values)
+
+    def to_dict(self):
+        data = {item.name: getattr(self, item.name) for item in fields(self)}
+        data["filter"] = dict(r_ohm=self.filter.r_ohm, c1_f=self.filter.c1_f, c2_f=self.filter.c2_f)
+        for name in ("pump_up_a", "pump_down_a"):
+            data[name] = {str(code): list(curve) for code, curve in sorted(data[name].items())}
+        return data
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    # CHECKS
+
+    def _check(self):
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ParameterError("corner must be a name")
+        if not isinstance(self.source, str) or not self.source.strip():
+            raise ParameterError("source must say where the parameters came from")
+        if not isinstance(self.origins, dict):
+            raise ParameterError("origins must map names to where each came from")
+        for name in ("temp", "vdd", "reference_hz", "controller_pole_hz", "pump_leakage_a", "filter_leakage_a",
+                     "detector_window_s", "reset_delay_s", "vc_low_v", "vc_low_hysteresis_v", "vc_high_v",
+                     "vc_high_hysteresis_v", "vmid_v", "preset_ohm", "divider_delay_s", "bias_settling_s",
+                     "ring_start_s"):
+            setattr(self, name, _number(name, getattr(self, name)))
+        for name in ("vdd", "reference_hz", "controller_pole_hz", "detector_window_s", "reset_delay_s", "vmid_v",
+                     "preset_ohm"):
+            if getattr(self, name) <= 0:
+                raise ParameterError(f"{name} must be positive, got {getattr(self, name)}")
+        for name in ("pump_leakage_a", "filter_leakage_a", "vc_low_hysteresis_v", "vc_high_hysteresis_v",
+                     "divider_delay_s", "bias_settling_s", "ring_start_s"):
+            if getattr(self, name) < 0:
+                raise ParameterError(f"{name} must not be negative, got {getattr(self, name)}")
+        if isinstance(self.filter, dict):
+            if set(self.filter) != {"r_ohm", "c1_f", "c2_f"}:
+                raise ParameterError("filter must hold r_ohm, c1_f and c2_f")
+            self.filter = Filter(**{name: _number(f"filter.{name}", value) for name, value in self.filter.items()})
+        if not isinstance(self.filter, Filter):
+            raise ParameterError("filter must hold r_ohm, c1_f and c2_f")
+        for name in ("r_ohm", "c1_f", "c2_f"):
+            if getattr(self.filter, name) <= 0:
+                raise ParameterError(f"filter.{name} must be positive")
+        if not self.vc_low_v < self.vmid_v < self.vc_high_v:
+            raise ParameterError(f"VMID {self.vmid_v} V must lie between VC_LOW {self.vc_low_v} V and VC_HIGH "
+                                 f"{self.vc_high_v} V")
+
+        # band curves
+        self.vctrl_points_v = _scale("vctrl_points_v", self.vctrl_points_v)
+        curves = self.band_curves_hz
+        if not isinstance(curves, list) or len(curves) != BANDS:
+            raise ParameterError(f"band_curves_hz must hold {BANDS} bands")
+        self.band_curves_hz = [_curve(f"band_curves_hz[{band}]", curve, len(self.vctrl_points_v), rising=True)
+                               for band, curve in enumerate(curves)]
+
+        # pump
+        if isinstance(self.pump_band, bool) or not isinstance(self.pump_band, int) or not 0 <= self.pump_band < BANDS:
+            raise ParameterError(f"pump_band must be a band 0 to {BANDS - 1}, got {self.pump_band!r}")
+        if not isinstance(self.band_scale, list) or len(self.band_scale) != BANDS:
+            raise ParameterError(f"band_scale must hold {BANDS} factors")
+        self.band_scale = [_number(f"band_scale[{band}]", value) for band, value in enumerate(self.band_scale)]
+        if min(self.band_scale) <= 0:
+            raise ParameterError("band_scale must be positive")
+        self.pump_vctrl_points_v = _scale("pump_vctrl_points_v", self.pump_vctrl_points_v)
+        if set(self.pump_up_a) != set(self.pump_down_a) or not self.pump_up_a:
+            raise ParameterError("pump_up_a and pump_down_a must hold the same pump codes")
+        for name in ("pump_up_a", "pump_down_a"):
+            table = getattr(self, name)
+            for code in table:
+                if not 0 <= code < CODES:
+                    raise ParameterError(f"{name} has pump code {code}, outside 0 to {CODES - 1}")
+                table[code] = _curve(f"{name}[{code}]", table[code], len(self.pump_vctrl_points_v), positive=True)
+
+    # BAND CURVES
+
+    def frequency_hz(self, band, vctrl):
+        """The band's frequency, linear between the measured points and along the end slopes beyond them."""
+        points, curve = self.vctrl_points_v, self.band_curves_hz[_band(band)]
+        vctrl = min(max(vctrl, points[0] - EXTRAPOLATION_V), points[-1] + EXTRAPOLATION_V)
+        index = min(max(bisect.bisect_right(points, vctrl) - 1, 0), len(points) - 2)
+        slope = (curve[index + 1] - curve[index]) / (points[index + 1] - points[index])
+        return curve[index] + slope * (vctrl - points[index])
+
+    def gain_hz_per_v(self, band, vctrl):
+        """Slope of the band curve, linear between the middles of the measured segments."""
+        points, curve = self.vctrl_points_v, self.band_curves_hz[_band(band)]
+        middles = [(low + high) / 2 for low, high in zip(points, points[1:])]
+        slopes = [(curve[i + 1] - curve[i]) / (points[i + 1] - points[i]) for i in range(len(points) - 1)]
+        if vctrl <= middles[0]:
+            return slopes[0]
+        if vctrl >= middles[-1]:
+            return slopes[-1]
+        index = bisect.bisect_right(middles, vctrl) - 1
+        share = (vctrl - middles[index]) / (middles[index + 1] - middles[index])
+        return slopes[index] + share * (slopes[index + 1] - slopes[index])
+
+    def setting_for(self, frequency):
+        """Bands that reach the frequency between VC_LOW and VC_HIGH, each with its control voltage."""
+        settings = []
+        for band in range(BANDS):
+            low = self.frequency_hz(band, self.vc_low_v)
+            high = self.frequency_hz(band, self.vc_high_v)
+            if low <= frequency <= high:
+                settings.append((band, self.vctrl_for(band, frequency)))
+        return settings
+
+    def vctrl_for(self, band, frequency, low=None, high=None):
+        """Control voltage at which the band runs at the frequency, between VC_LOW and VC_HIGH unless given."""
+        low = self.vc_low_v if low is None else low
+        high = self.vc_high_v if high is None else high
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency_hz(band, middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    # PUMP
+
+    def up_current_a(self, band, icp, vctrl):
+        return self.band_scale[_band(band)] * _interpolate(self.pump_vctrl_points_v, self._pump(self.pump_up_a, icp), vctrl)
+
+    def down_current_a(self, band, icp, vctrl):
+        return self.band_scale[_band(band)] * _interpolate(self.pump_vctrl_points_v, self._pump(self.pump_down_a, icp), vctrl)
+
+    def pump_current_a(self, band, icp, vctrl=None):
+        """Mean of up and down current, at VMID unless a control voltage is given."""
+        vctrl = self.vmid_v if vctrl is None else vctrl
+        return (self.up_current_a(band, icp, vctrl) + self.down_current_a(band, icp, vctrl)) / 2
+
+    def _pump(self, table, icp):
+        if icp not in table:
+            raise ParameterError(f"pump code {icp} was not measured (codes {sorted(table)})")
+        return table[icp]
+
+    @property
+    def leakage_a(self):
+        return self.pump_leakage_a + self.filter_leakage_a
+
+    @property
+    def pump_codes(self):
+        return sorted(self.pump_up_a)
+
+
+def accepted_icp_codes(path=PACKAGE):
+    """ICP codes whose bit is set in the logic package's ICP_ACCEPTED."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such file, so the accepted pump codes are unknown")
+    found = ACCEPTED.findall(path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise ParameterError(f"{path}: expected one line 'localparam logic [7:0] ICP_ACCEPTED = 8'b...;', "
+                             f"found {len(found)}")
+    bits = found[0].replace("_", "")
+    if len(bits) != CODES:
+        raise ParameterError(f"{path}: ICP_ACCEPTED has {len(bits)} bits, expected {CODES}")
+    codes = [code for code in range(CODES) if bits[CODES - 1 - code] == "1"]
+    if not codes:
+        raise ParameterError(f"{path}: ICP_ACCEPTED accepts no pump code")
+    return codes
+
+
+# HELPERS
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _scale(name, values):
+    if not isinstance(values, list) or len(values) < 2:
+        raise ParameterError(f"{name} must list at least 2 control voltages")
+    values = [_number(f"{name}[{index}]", value) for index, value in enumerate(values)]
+    if any(high <= low for low, high in zip(values, values[1:])):
+        raise ParameterError(f"{name} must increase")
+    return values
+
+
+def _curve(name, values, length, rising=False, positive=False):
+    if not isinstance(values, list) or len(values) != length:
+        raise ParameterError(f"{name} must hold {length} values")
+    values = [_number(f"{name}[{index}]", value) for index, value in enumerate(values)]
+    if min(values) <= 0:
+        raise ParameterError(f"{name} must be positive")
+    if rising and any(high <= low for low, high in zip(values, values[1:])):
+        raise ParameterError(f"{name} must rise with control voltage")
+    return values
+
+
+def _band(band):
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+        raise ParameterError(f"band must be 0 to {BANDS - 1}, got {band!r}")
+    return band
+
+
+def _interpolate(points, values, x):
+    index = min(max(bisect.bisect_right(points, x) - 1, 0), len(points) - 2)
+    share = (x - points[index]) / (points[index + 1] - points[index])
+    share = min(max(share, 0.0), 1.0)
+    return values[index] + share * (values[index + 1] - values[index])

@@ -50,7 +50,7 @@ The CNT counter's reset is released by its own synchroniser on the second CNT ed
 | LOCKED | 1 | 0 | 1 | 1 | on loss of lock, to PRESET with relock enabled, else to TRACK |
 | STANDBY | 0 | 0 | 0 | 0 | on wake, to TRACK or PRESET |
 
-TRACK starts in three steps, one reference cycle each. The divider and detector are held, then released together on one reference edge, then the pump is turned on. From SEARCH all three steps run, so the detector starts clean after its free run during the search. From STANDBY the ring runs for 4 cycles (0.1 us) first and the first step is left out.
+TRACK starts in three steps, one reference cycle each. The divider and detector are held, then released together on one reference edge, then the pump is turned on. From SEARCH all three steps run, so the detector starts clean after its free run during the search. From STANDBY the ring runs for 8 cycles (0.2 us) first and the first step is left out. The ring takes up to 0.12 us to start at the slow corner (model parameters, ring start after RING_EN), and a divider released before it runs starts the loop with a large phase error.
 
 In every state a cleared enable bit returns to RESET. An accepted ratio write in SEARCH, TRACK or LOCKED goes to PRESET, and in STANDBY it makes the wake go through PRESET. Before the first search, the coming PRESET takes it. PRESET loads the ratio into the divider, clears cal_fail and drops lock.
 
@@ -99,7 +99,7 @@ Word addresses on paddr[7:0]. An access to any other address is refused with psl
 
 The logic starts enabled at N = 8 without any write, because the system may take pclk from this clock, and 320 MHz is safe for every consumer until software picks a ratio.
 
-A RATIO write outside 8 to 12, and an ICP write of a code whose bit is clear in ICP_ACCEPTED (`rtl/pll_pkg.sv`, codes 2, 3 and 4 today), is refused with pslverr and leaves the register and the running value alone. An accepted RATIO write starts a new search. STATUS shows the settled band during a move, and it trails the logic by a few pclk cycles because it crosses through a synchroniser. State codes follow the order of the state table, RESET = 0 to STANDBY = 6.
+A RATIO write outside 8 to 12, and an ICP write of a code whose bit is clear in ICP_ACCEPTED (`rtl/pll_pkg.sv`, codes 3 and 4 today), is refused with pslverr and leaves the register and the running value alone. An accepted RATIO write starts a new search. STATUS shows the settled band during a move, and it trails the logic by a few pclk cycles because it crosses through a synchroniser. State codes follow the order of the state table, RESET = 0 to STANDBY = 6.
 
 ## Sequence timing
 
@@ -139,7 +139,7 @@ These come from `pllbench.logic.lock_and_relock` on that set. At N = 8 the state
 | long_lock | 10,000 cycles in lock at N = 12 with no loss | passed |
 | band_move_in_lock | the ring drifts slow by 1e-5 a cycle at N = 12 until VC_HIGH moves the band, lock held through the move | passed |
 | band_saturation, bottom and top | VC_LOW at band 0 and VC_HIGH at band 15 for 192 cycles, the band stays and cal_fail is set | passed |
-| refused_writes | RATIO 0, 7, 13, 15, 0x10A, ICP 0, 1, 5, 6, 7, 8, 0x103 and an unmapped write refused in lock, values and lock unchanged, then ICP 4 and RATIO 12 accepted and relocked | passed |
+| refused_writes | RATIO 0, 7, 13, 15, 0x10A, ICP 0, 1, 2, 5, 6, 7, 8, 0x103 and an unmapped write refused in lock, values and lock unchanged, then ICP 4 and RATIO 12 accepted and relocked | passed |
 | standby_and_relock | 100 us of standby at N = 12, wake straight to TRACK, same band, no loss flag | passed |
 | wake_with_discharged_filter | 1 uA of filter leakage during 100 us of standby, wake through PRESET and SEARCH to lock | passed |
 | flags_stuck_low_frequency_wrong | flags held low, ring two bands fast with the pump parked after the search, no lock in 1500 cycles | passed |

@@ -35,6 +35,8 @@ DETECTOR_EDGE = 3e-9
 DETECTOR_STOP = 8e-9
 DETECTOR_STEP = 20e-12
 CURVE_STEP = 0.01
+# The pump's operating points print into their own file, because ngspice's notes can split a line of the log.
+PUMP_VALUES = "pump_values.txt"
 
 
 def say(text):
@@ -217,14 +219,16 @@ def pump_deck(vdd, band):
         for state, (up, down) in (("idle", (0, 0)), ("up", (1, 0)), ("down", (0, 1))):
             control += [f"alter @vup[dc] = {0 if up else vdd}", f"alter @vupb[dc] = {vdd if up else 0}",
                         f"alter @vdn[dc] = {0 if down else vdd}", f"alter @vdnb[dc] = {vdd if down else 0}",
-                        "op", f"let {state}_{index} = i(v_hold)", f"print {state}_{index}"]
+                        "op", f"let {state}_{index} = i(v_hold)", f"print {state}_{index} >> {PUMP_VALUES}"]
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
 def pump_currents(folder, vdd, band):
     """Up and down current into VCTRL at each preset control voltage, less the idle current there."""
-    text = spice.run(pump_deck(vdd, band), folder, "pump_currents")
-    found = spice.measures(text)
+    values = Path(folder) / PUMP_VALUES
+    values.unlink(missing_ok=True)
+    spice.run(pump_deck(vdd, band), folder, "pump_currents")
+    found = spice.measures(values.read_text()) if values.is_file() else {}
     up, down = [], []
     for index in range(len(VCTRL_POINTS)):
         names = [f"{state}_{index}" for state in ("idle", "up", "down")]

@@ -82,7 +82,26 @@ The simulations run once per corner, at the given setting nearest 480 MHz. The o
 
 ## Results
 
-Every figure here is an estimate from simulated sensitivities and device noise on the schematics, shaped by the model. Each corner's figures come from one run of `python3 -m pllbench.noise` with SIGNOFF_CORNER set, on the parameter file that `python3 -m pllbench.model --parameters-only` wrote at the same corner, over every ratio with each band that holds it and the accepted pump codes 2, 3 and 4. The typical run also wrote the plot below. The core was still being changed between the parameter runs and the noise runs, so the ring in the kick runs lands within 1% of the 480 MHz that the parameters give.
+Every figure here is an estimate from simulated sensitivities and device noise on the schematics, shaped by the model.
+
+The design in this landing, at tt, comes from `make noise` (`python3 -m pllbench.noise tests/cases/model_tt.json --plot`, the committed parameter set, accepted pump codes 3 and 4). It also wrote the plot below. The slow and fast figures are the model bench's, in the sign-off run that the README names.
+
+| Figure | tt |
+|---|---|
+| ring frequency in the kick runs (MHz) | 482.8 |
+| fit residual (fs rms) | 12.8 |
+| worst setting, N, code, band, VCTRL (V) | 8, 3, 1, 0.851 |
+| jitter_ps, worst setting | 111.3 |
+| jitter_oscillator_pct | 11.1 |
+| jitter_pump_pct | 0.007 |
+| jitter_filter_pct | 0.10 |
+| jitter_bias_pct | 88.8 |
+
+The specification's limit of 15 ps is missed by a factor of 7 at tt. The bias and V-to-I path carries almost all of it, and it peaks near 400 kHz, inside the loop's 0.8 to 2.3 MHz bandwidth at tt, where the loop's gain no longer suppresses it much.
+
+### Revised core, not taken
+
+These runs were made on a revised ring core that the core's notes describe and that was not taken, each from one run of `python3 -m pllbench.noise` with SIGNOFF_CORNER set, on the parameter file that `python3 -m pllbench.model --parameters-only` wrote at the same corner, with pump codes 2, 3 and 4. The core was still being changed between the parameter runs and the noise runs, so the ring in the kick runs lands within 1% of the 480 MHz that the parameters give.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -81,30 +81,34 @@ The .ac of the controller runs with the ring at its balanced operating point. Th
 
 ## Results
 
-The parameter sets come from `python3 -m pllbench.model --parameters-only` at each corner on the schematics of the ring core with the cascoded band DAC (development runs, the same sets as `tests/cases/`). The loop figures come from `pllmodel.response` on those sets with codes 2, 3 and 4, and lock and relock from `pllbench.logic.lock_and_relock` on them.
+The parameter sets are the committed ones in `tests/cases/`, made by `make cases` (`python3 -m pllbench.model --parameters-only` at each corner) on the schematics as they stand, with the landed ring core and bias block. The loop figures come from `pllmodel.response` on those sets with the accepted pump codes 3 and 4, and lock and relock from `pllbench.logic.lock_and_relock` on them (development runs of the same code that the model bench runs; the sign-off figures are in the README).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| bw_min_mhz | 0.333 | 0.389 | 0.343 | at least 1 |
-| bw_max_mhz | 1.763 | 1.539 | 1.704 | at most 3 |
-| pm_min_deg | 51.0 | 58.9 | 46.3 | at least 50 |
-| lock_us | 7.43 | 7.45 | 8.43 | at most 10 |
-| relock_us | 2.95 | 3.12 | 2.62 | at most 2 |
-| Gain at the settings in use (MHz/V) | 248 to 263 | 201 to 224 | 301 to 331 | |
-| Current controller's pole (MHz) | 229 | 182 | 264 | |
-| Pump leakage (nA) | 0.086 | 0.71 | 0.219 | |
-| Ring start (ns) | 140 | 214 | 129 | |
+| bw_min_mhz | 0.82 | 0.62 | 0.71 | at least 1 |
+| bw_max_mhz | 2.25 | 1.74 | 2.70 | at most 3 |
+| pm_min_deg | 65.7 | 65.3 | 61.5 | at least 50 |
+| lock_us | 6.98 | 7.45 | 7.28 | at most 10 |
+| relock_us | 1.25 | 1.30 | 1.20 | at most 2 |
 
-At every corner the least bandwidth and margin come from N = 8 at code 2 in a low band, and the greatest bandwidth from N = 11 or 12 at code 4 in band 7 to 10. bandwidth_high is met at every corner and bandwidth_low at none. phase_margin is met at tt and slow, and at fast the margin falls to 46.3 deg at N = 8, code 2, band 0, where the crossover of 0.34 MHz sits only 1.15 times above the filter's zero. A model bench run at tt took about 11 minutes, 8 of them in the band curves.
+The least bandwidth comes from N = 8 at code 3 in a low band, the greatest from code 4 near 480 MHz. The landed core's gain runs from 148 MHz/V at slow to 513 MHz/V at fast at the 480 MHz setting, because its V-to-I is not degenerated, so the greatest bandwidth at fast is already near 2.7 MHz when the least at slow is 0.62 MHz. Scaling R_f by 1.3 to 2.0 or taking a single code moves both ends together (table below), and no choice meets both rows at every corner.
 
-The planted fault (ICP0 and ICP2 swapped in the pump) gives k = 3, 7 and 2 at codes 2, 3 and 4. At tt it moves bw_max_mhz to 2.54 and pm_min_deg to 43.8, so the phase margin row fails (pump runs of the patched tree at tt, the rest of the tt set unchanged).
+| Codes, R_f scale | slow bw_min, bw_max, margin | fast bw_min, bw_max, margin |
+|---|---|---|
+| 3, 1.0 | 0.62, 1.37, 65 | 0.71, 2.12, 62 |
+| 4, 1.0 | 0.76, 1.74, 67 | 0.87, 2.70, 64 |
+| 3, 1.5 | 0.87, 2.14, 62 | 0.99, 3.30, 62 |
+| 4, 1.5 | 1.07, 2.66, 59 | 1.22, 4.14, 59 |
+| 3 and 4, 2.0 | 1.10, 3.17, 50 | not run |
+
+These sweeps change only the model's R_f, on the committed parameter sets (development runs of `pllmodel.response`). Codes 3 and 4 are accepted because together they give the best least bandwidth that keeps the greatest under 3 MHz at every corner, and code 3 is the reset value and the loop bench's code.
+
+The planted fault (ICP0 and ICP2 swapped in the pump) gives k = 7 and 2 at codes 3 and 4. With the pump currents of the committed sets scaled by 7/4 and 2/5 for those codes, bw_max_mhz rises to 3.28 at tt and 3.96 at fast, so bandwidth_high fails (development run of `pllmodel.response`; the sign-off run measures the patched pump itself).
 
 ## Design failures
 
-- **Band moves in lock break lock.** `pllbench/temperature_ramp.py` runs the model locked at N = 12 while the band curves move from their -40 C to their 125 C values, with the logic's move rule (a flag held 64 cycles, then a sigma-delta dither between the two codes over 20 us). In a trial on the development parameter set with its curves scaled from 1.03 to 0.97 over 1 ms in place of measured ones, the one band move peaked the phase error at 1.6 ns and flagged four cycles in a row, which is a loss of lock. Each dithered cycle runs a whole band step away, about 7% of 25 ns. The move must be charge-neutral or dithered much faster than the reference. The ramp with curves measured at -40 and 125 C has not been run yet.
-- **Standby droop.** The measured pump leakage (0.086 nA at tt, 0.71 nA at slow) drops C1 and C2 by 160 mV and 1.3 V in 100 us of standby, against the plan's 5 mV. The model holds the leakage as a droop, so the relock row carries it.
-- **Current controller peaks.** The .ac from VCTRL to V_bias at tt rises by 5 dB near 180 MHz before it falls, so the -3 dB frequency (240 to 320 MHz) overstates the single pole that the model takes. At a 1 to 3 MHz loop either reading costs well under 1 deg.
-- **Band curves with a lag.** The oscillator bench measures each point 3 ns after a control step and snakes the control up and down, so a point still carries some of the step before it. In a run of bands 4 to 7 at tt (development runs of the oscillator bench's band group, schematic), 15 ns of settling moved points by up to 2.8 MHz and brought band 4's segment gains from 228 to 312 MHz/V to 255 to 264 MHz/V. The response figures follow the gain directly, so the model bench waits 12 ns at each point.
-- **Crossover spread over the bands.** The pump takes IBAND_CP, which scales with the band code (0.20 to 1.67 of band 8 at tt), while the ring's gain stays near 250 MHz/V in every band, since the tuning current is a large share of the ring current in the low bands. At one pump code the crossover therefore grows 2.26 times from N = 8 in band 1 to N = 12 in band 10 at tt, and no filter meets both bandwidth rows there. A sweep of R_f from 13 to 52 kohm, C1 from 20 to 75 pF, C1/C2 of 20, 25 and 30 and single codes reached at best 1.01 to 2.98 MHz, with 31 deg of margin. We left the filter as it is. The spread goes once the pump's reference follows the ring's whole current (band DAC and V-to-I) rather than the band DAC alone, or once the logic picks the pump code from the band.
-- **Relock.** With the measured sets the relock takes 2.95 us at tt and 3.12 us at slow against 2 us, since after the droop above the loop reacquires rather than resumes.
-
+- **Band moves in lock.** `pllbench/temperature_ramp.py` runs the model locked at N = 12 while the band curves move from their -40 C to their 125 C values, with the logic's move rule. In a trial on a hand-typed parameter set with its curves scaled from 1.03 to 0.97 over 1 ms in place of measured ones, the one band move peaked the phase error at 1.6 ns, because each dithered cycle runs a whole band step away (about 7% of 25 ns). The logic now judges loss by the count alone during a move, which keeps lock but not the phase. The ramp with curves measured at -40 and 125 C has not been run yet.
+- **Current controller peaks.** The .ac from VCTRL to V_bias at tt rises by 5 dB near 180 MHz before it falls, so the -3 dB frequency overstates the single pole that the model takes. At a 1 to 3 MHz loop either reading costs well under 1 deg.
+- **Band curves with a lag.** The oscillator bench measures each point 3 ns after a control step and snakes the control up and down, so a point still carries some of the step before it. In a run of bands 4 to 7 at tt (development runs of the oscillator bench's band group, schematic), 15 ns of settling moved points by up to 2.8 MHz. The response figures follow the gain directly, so the model bench waits 8 ns at each point.
+- **Crossover spread with a revised core.** With a revised ring core (cascoded DAC with no base of its own, pump copy of 4 + 2 x BAND units) the pump's reference no longer followed the ring's current, and the crossover grew 2.26 times over the bands in use at tt. That core was not taken (see the core's notes), and the landed core's pump copy follows its DAC.
+- **Relock at slow.** The first logic started the divider 0.1 us after the ring on a wake, while the ring takes 0.12 us to start at slow (measured ring start of the slow set). The loop then reacquired from a large phase error and relock took 2.80 us at slow. The logic now waits 0.2 us, and relock takes 1.30 us.

@@ -24,8 +24,8 @@ TONE_FREQUENCY = 10e6
 
 EDGE = 100e-12
 ENABLE_AT = 2e-9
-START = 80e-9
-SUPPLY_START = 90e-9
+START = 35e-9
+SUPPLY_START = 45e-9
 BAND_SETTLE = 5e-9
 POINT_SETTLE = 3e-9
 SETTING_SETTLE = 12e-9
@@ -74,7 +74,6 @@ def deck(name, supply, control, band, stop, step):
     # LOGIC INPUTS
     # Each source drives the inverse level, so a kit inverter gives the input its real edge.
     # Pulse RING_EN low for 1 ns after the operating point, because a ring at its balanced point never leaves it.
-    # The bias mirror takes about 70 ns to recover from the pulse, so the first window opens at 80 ns.
     pulse = f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
     release = f"PWL(0 {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
     inputs = {"ring_en": pulse, "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}

@@ -1,8 +1,8 @@
 # mauve-lock
 
-mauve-lock is an integer-N charge-pump clock generator for a system on chip in IHP SG13G2 1.2 V CMOS. It multiplies a 40 MHz reference by N = 8 to 12 and delivers 320 to 480 MHz from a 1.14 to 1.26 V supply that it shares with busy digital blocks, from -40 to 125 C. Its four-stage differential ring oscillator carries the replica bias-current controller and the voltage-swing controller of "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control" (Park and Choi, IEEE ISCAS 2011, Section II), carried from 0.13 um to this kit. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim.
+mauve-lock is an integer-N charge-pump clock generator for a system on chip in IHP SG13G2 1.2 V CMOS. It multiplies a 40 MHz reference by N = 8 to 12 and delivers 320 to 480 MHz from a 1.14 to 1.26 V supply that it shares with busy digital blocks, from -40 to 125 C. Its four-stage differential ring oscillator carries the replica bias-current controller and the voltage-swing controller of "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control" (Park and Choi, IEEE ISCAS 2011, Section II), carried from 0.13 um to this kit. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control logic is synthesisable SystemVerilog, and the loop model and the measurements are Python.
 
-This landing holds the whole loop on transistors, locking at the typical corner. The control logic, the sampled loop model, the drawn ring core and the datasheet are not built yet; `signoff/pending` lists them with every row that is not met.
+This landing holds the whole loop on transistors, locking at every corner, the control logic with its reset test and its self-checking bench around the loop model, the sampled loop model with its bench and its jitter estimate, and a sign-off bench for every block row. The drawn ring core, the logic's OpenROAD flow, the ring without controllers and the datasheet are not built yet. Several oscillator and model rows are still missed; `signoff/pending` lists each with its figure and cause.
 
 ## Block diagram
 
@@ -15,12 +15,15 @@ This landing holds the whole loop on transistors, locking at the typical corner.
       |   PH_EARLY,PH_LATE   ^ ICP  VC_LOW,VC_HIGH              ^ BAND[3:0]                       |
       |  FB   |              |          |                       |                    +---------+  |
       +-------+--------------+----------+-----------------------+----------FB, CNT---| DIVIDER |<-+
-                                                                                     | 3 x 2/3 |
- BIAS: beta multiplier on rppd with a CTAT share, 10 uA to the ring and the pump,     +---------+
+      |     +-------------------------------------------+                            | 3 x 2/3 |
+      +---->| LOGIC: sequencer, band search, lock and   |--> RATIO[2:0] ------------->|         |
+            | loss-of-lock detectors, APB registers     |                            +---------+
+            +-------------------------------------------+
+ BIAS: beta multiplier on rppd with a CTAT share, 10 uA to the ring and the pump,
        VMID and the two window references
 ```
 
-| Block | File | Devices |
+| Block | File | Contents |
 |---|---|---|
 | bias | `analog/bias.spice` | beta multiplier with CTAT share and start-up |
 | vco_core | `analog/vco_core.spice` | ring, current and swing controllers, band DAC, V-to-I |
@@ -30,59 +33,91 @@ This landing holds the whole loop on transistors, locking at the typical corner.
 | charge_pump | `analog/charge_pump.spice` | current steering, dummy-node buffer, VC_LOW and VC_HIGH |
 | loop_filter | `analog/loop_filter.spice` | R_f 13 kohm, C1 51 pF, C2 2 pF |
 | pll_analog | `analog/pll_analog.spice` | the analog top with estimated wire loads |
+| logic | `rtl/` | sequencer, band search, band moves in lock, lock detector, APB registers |
+| model | `pllmodel/` | sampled loop, one reference cycle a step, its exact sampled response and the jitter estimate |
 
-Design notes and the failures met on the way are in `doc/notes/`, and the review findings with their coverage in `doc/design_review.rst`.
-
+Design notes and the failures met on the way are in `doc/notes/`, the logic in `doc/logic.md`, and the review findings with their coverage in `doc/design_review.rst`.
 ## Results
 
-All figures come from one run of `signoff run signoff/pll.toml` on 2026-12-21, on schematics with junction areas and estimated wire loads (no extracted layout). Rows of the model, the logic and the flow have no bench yet.
+Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run signoff/pll.toml`) on a clean clone of this landing with an empty HOME, started on 2026-12-22 at 02:22 UTC, on the schematics with junction areas and estimated wire loads (no extracted layout). Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 239.5 | 191.8 | 291.1 | met |
-| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 817.0 | 661.8 | 989.1 | met |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 15.7 | -33.0 | 26.5 | missed at slow |
-| static_320 (%/%) | at most 0.15 | 0.113 | 0.219 | 0.248 | missed at slow and fast |
-| static_400 (%/%) | at most 0.15 | 0.131 | 0.117 | 0.145 | met |
-| static_480 (%/%) | at most 0.15 | 0.220 | 0.135 | 0.114 | missed at tt |
-| dynamic_320 (%/%) | at most 0.25 | 0.193 | 0.291 | 0.384 | missed at slow and fast |
-| dynamic_400 (%/%) | at most 0.25 | 0.143 | 0.173 | 0.257 | missed at fast |
-| dynamic_480 (%/%) | at most 0.25 | 0.146 | 0.171 | 0.161 | met |
-| lock_typical and lock_corners, closed loop on transistors | locked | 1 | 1 | 1 | met |
-| power in lock at 480 MHz (mW) | at most 20 | 2.96 | | | met |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 239.5 | 191.8 | 291.1 | schematic | met |
+| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 817.0 | 661.5 | 989.1 | schematic | met |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 14.7 | -32.3 | 27.7 | schematic | missed at slow |
+| static_320 (%/%) | at most 0.15 | 0.120 | 0.217 | 0.248 | schematic | missed at slow and fast |
+| static_400 (%/%) | at most 0.15 | 0.113 | 0.120 | 0.147 | schematic | met |
+| static_480 (%/%) | at most 0.15 | 0.222 | 0.134 | 0.088 | schematic | missed at tt |
+| dynamic_320 (%/%) | at most 0.25 | 0.195 | 0.289 | 0.384 | schematic | missed at slow and fast |
+| dynamic_400 (%/%) | at most 0.25 | 0.142 | 0.175 | 0.258 | schematic | missed at fast |
+| dynamic_480 (%/%) | at most 0.25 | 0.149 | 0.173 | 0.167 | schematic | met |
+| divider_speed, margin over the ring's top (%) | at least 10 | 120 | 120 | 120 | schematic | met |
+| bias_startup, settling after the supply ramp (us) | at most 2 | 0.093 | 0.173 | 0 | schematic | met |
+| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 0.82 | 0.62 | 0.71 | model | missed at every corner |
+| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.24 | 1.76 | 2.69 | model | met |
+| phase_margin, least phase margin (deg) | at least 50 | 65.7 | 65.3 | 61.5 | model | met |
+| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.98 | 7.48 | 7.25 | model and RTL | met |
+| relock_time, relock after 100 us of standby (us) | at most 2 | 1.35 | 1.20 | 1.20 | model and RTL | met |
+| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 117 | 160 | 87 | model, estimate | missed at every corner |
+| lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | schematic | met |
+| power in lock at 480 MHz (mW) | at most 20 | 2.97 | | | schematic | met |
+| agree_peak, overshoot, model against transistors (%) | at most 20 | 8.9 | 13.3 | 66.4 | model and schematic | missed at fast |
+| agree_settle, settling, model against transistors (%) | at most 20 | 16.5 | 2.5 | 7.7 | model and schematic | met |
+| logic_bench, failed cases of the logic bench | 0 | 0 | | | RTL | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
+| reference_spur, stretch (dBc) | at most -35 | -77.2 | -84.7 | -72.3 | schematic | printed |
+| duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.50 to 52.01 | | | schematic | printed |
 
-The oscillator rows come from the oscillator bench (`pllbench/osc.py`) and the loop rows from the loop bench (`pllbench/loop.py`). The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump at each corner (0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow, 0.700 to 0.836 V at fast). The planted fault, V4 without its supply tracking, raises static_400 to 0.790 at tt, 1.047 at slow and 0.914 at fast in the same sign-off run, so the row fails and the fault is caught.
+- The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
+- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 80 to 90% of it at every corner (`doc/notes/jitter.md`).
+- Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the oscillator bench simulates on the real bias and pump at each corner: 0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow and 0.700 to 0.836 V at fast.
+- The logic bench ran 28 cases (lock at every ratio on the slow, typical and fast parameter sets, the failure and standby cases); its cases and the timing of each sequence are in `doc/logic.md`.
 
-The closed loop starts from the band and control voltage that its own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles.
+The closed loop on transistors starts at ratio 12 from the band and control voltage that its own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge, at pump code 3. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles. The loop bench then runs the model on pump currents, filter, controller pole and reset delay that it measures at the same corner, for the same step.
 
 | Loop figure | tt | slow | fast |
 |---|---|---|---|
 | band, control voltage at lock (V) | 5, 0.852 | 8, 0.901 | 3, 0.781 |
 | oscillator gain at the preset (MHz/V) | 296 | 148 | 513 |
-| settling to 20 ps after the 1 ns step (us) | 2.05 | 1.85 | 1.38 |
-| peak phase error (ps) | 984 | 992 | 986 |
-| final phase error (ps) | -10.9 | -22.6 | -3.2 |
+| settling to 20 ps after the 1 ns step, transistors and model (us) | 2.13, 1.78 | 2.03, 2.08 | 1.30, 1.40 |
+| overshoot past the final error, transistors and model (ps) | 241, 219 | 152, 173 | 108, 180 |
+| final phase error (ps) | -14.4 | -33.3 | -8.1 |
 
+
+The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes. The main ones share a cause in the ring core: its reference current follows the supply and its V-to-I is not degenerated (design review findings 14 to 16 and 19). A revised core with a cascoded band DAC and a folded, degenerated V-to-I met the overlap and every controller margin but read static and dynamic sensitivities of 0.2 to 0.9 %/% at every corner, so it was not taken; `doc/notes/vco_core.md` records it with its three attempts. A bias block with a junction CTAT share held the control window at least 0.171 V wide at every corner and crossing, but it moved the ring's bias by 10% and broke static_400 at fast and static_480 at slow, so it was not taken either (`doc/notes/bias.md`).
 ## Sign-off
 
 `signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. It runs every bench at the typical, slow and fast corners, holds each figure to the locked limits in `signoff/pll.limits.toml` and plants the faults listed in `signoff/pll.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and that is the state of this landing.
 
+Three faults are planted, each a patch under `tests/faults/` applied to a copy of the project:
+
+| Fault | Row it must fail |
+|---|---|
+| V4 without its supply tracking (`v4_fixed.patch`) | static_400 |
+| pump DAC bits ICP0 and ICP2 swapped (`pump_dac_bits.patch`) | bandwidth_high |
+| band search comparison inverted (`band_search.patch`) | logic_bench |
+
 ## Set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` on the PATH, and Python 3.11 with the packages in `requirements.txt`.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` on the PATH, Icarus Verilog, Yosys with its built-in `read_slang`, and Python 3.11 with the packages in `requirements.txt` (cocotb among them).
 
 | Command | What it does |
 |---|---|
 | `make` | closed loop on transistors at typical, then the results table |
-| `make test` | unit tests of the measurement code, then `signoff run` on every configuration |
-| `make osc` | the oscillator bench at typical |
-| `make plots` | the two plots below, from the last typical runs |
+| `make test` | synthesis check of the logic, unit tests of the measurement and model code, then `signoff run` on every configuration |
+| `make osc`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
+| `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
+| `make cases` | the model bench's parameter sets at tt, slow and fast, written to `tests/cases/` for the logic bench |
+| `make noise` | the jitter estimate at typical and its phase-noise plot |
+| `make crossings` | each block's shortest bench at the four crossings, outside CI (results in `doc/notes/crossings.md`) |
+| `make temperature-ramp` | a locked model run while the temperature ramps from -40 to 125 C, outside CI |
+| `make plots` | the lock transient and the band curves, from the last typical runs |
 
 `.ci/run` installs what the tests need and calls `make test`.
-
 ## Simulation cost
 
-The loop run's wall time over its time points was 17.7 ms a step at tt in the sign-off run above (17.3 at slow, 18.0 at fast), with 506 MOS devices in the analog top. The loop bench took about 30 minutes a corner, the oscillator bench about 7, and the whole `signoff run` 37 minutes on 8 cores. `.ci/run` on a clean clone with an empty HOME took 22 minutes 27 seconds on the same 8-core machine with nothing else running (30 minutes 12 seconds in an earlier run beside other work) and ended `SIGNOFF OPEN`, with the same figures.
+The loop bench's wall time over its time points was 28.0 ms a step at tt in the sign-off run above (27.1 at slow), with the detector now at 102 MOS devices. The loop bench took about 45 minutes a corner on a fully loaded 8-core machine and the model bench about 20. The clean-clone run of `.ci/run` above ran on 8 cores with nothing else running; its wall time, with the three planted faults, was not yet known when this page was written.
 
 ## Plots
 
@@ -90,4 +125,8 @@ The loop run's wall time over its time points was 17.7 ms a step at tt in the si
 
 ![Band curves](doc/plots/tuning_curves.png)
 
-Both plots come from the typical runs of the sign-off run named above (schematic).
+The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`make plots` in that clone, schematic).
+
+![Phase noise by source](doc/plots/phase_noise.png)
+
+The phase noise by source is an estimate at typical, from one run of `make noise` on the committed parameter set (schematic sensitivities and device noise, shaped by the model), in the worst setting of the accepted codes.

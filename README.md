@@ -84,8 +84,8 @@ The closed loop on transistors starts at ratio 12 from the band and control volt
 | overshoot past the final error, transistors and model (ps) | 241, 219 | 152, 173 | 108, 180 |
 | final phase error (ps) | -14.4 | -33.3 | -8.1 |
 
-
 The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes. The main ones share a cause in the ring core: its reference current follows the supply and its V-to-I is not degenerated (design review findings 14 to 16 and 19). A revised core with a cascoded band DAC and a folded, degenerated V-to-I met the overlap and every controller margin but read static and dynamic sensitivities of 0.2 to 0.9 %/% at every corner, so it was not taken; `doc/notes/vco_core.md` records it with its three attempts. A bias block with a junction CTAT share held the control window at least 0.171 V wide at every corner and crossing, but it moved the ring's bias by 10% and broke static_400 at fast and static_480 at slow, so it was not taken either (`doc/notes/bias.md`).
+
 ## Sign-off
 
 `signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. It runs every bench at the typical, slow and fast corners, holds each figure to the locked limits in `signoff/pll.limits.toml` and plants the faults listed in `signoff/pll.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and that is the state of this landing.
@@ -117,7 +117,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 `.ci/run` installs what the tests need and calls `make test`.
 ## Simulation cost
 
-The loop bench's wall time over its time points was 28.0 ms a step at tt in the sign-off run above (27.1 at slow), with the detector now at 102 MOS devices. The loop bench took about 45 minutes a corner on a fully loaded 8-core machine and the model bench about 20. The clean-clone run of `.ci/run` above ran on 8 cores with nothing else running; its wall time, with the three planted faults, was not yet known when this page was written.
+The loop bench's wall time over its time points was 28.0 ms a step at tt in the sign-off run above (27.1 at slow, 30.3 at fast), with the detector now at 102 MOS devices. In that run the rows took 3506 s (58 minutes) on 8 cores with nothing else running, the loop bench about 45 minutes a corner and the model bench about 20. The planted faults run after the rows and rerun the oscillator and model benches at every corner, so the whole run is longer than the 30 minutes that CI aims at. The loop bench alone now takes longer than that aim.
 
 ## Plots
 

@@ -29,14 +29,19 @@ The model starts at the preset control voltage with the transistor run's first p
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-One run of the bench by hand at tt (schematic, before the ring core's cascoded band DAC landed) gave these figures. The model's part took 24 s.
+The clean-clone sign-off run that the README names gave these figures (schematic).
 
-| Figure | Transistors | Model | Disagreement |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| Overshoot after the 1 ns step (ps) | 136.3 | 158.5 | 16.3% |
-| Settling to 20 ps (us) | 2.075 | 1.750 | 15.7% |
+| Overshoot after the 1 ns step, transistors and model (ps) | 240.6, 219.2 | 152.3, 172.6 | 108.3, 180.2 |
+| Settling to 20 ps, transistors and model (us) | 2.125, 1.775 | 2.025, 2.075 | 1.300, 1.400 |
+| agree_peak_pct | 8.9 | 13.3 | 66.4 |
+| agree_settle_pct | 16.5 | 2.5 | 7.7 |
+| Pump current and controller pole in the model (uA, MHz) | 20.6, 316.5 | 27.9, 269.9 | 16.6, 353.5 |
 
-The run locked at band 9 and 0.791 V. The model took 21.1 uA of pump current and a controller pole of 298 MHz.
+At fast the transistor loop overshoots little, and the model overshoots by 72 ps more, so agree_peak misses there. The cause is not traced yet.
+
+An earlier run by hand at tt, on a revised ring core that was not taken (locked at band 9 and 0.791 V), gave 136.3 ps against 158.5 ps of overshoot and 2.075 us against 1.750 us of settling.
 
 The behavioural loop in `bench/behavioural/loop.spice` closes the same loop on ideal blocks with the first-cut filter. In a run of that deck at ratio 12 it settled within 20 ps after 65 reference cycles, which set the 120 cycles of the transistor run. It is a development aid only.
 

@@ -68,6 +68,8 @@ Two command benches cover these blocks at each corner, both on the schematics wi
 
 ## Results
 
+The divider and buffer figures in these notes were made by hand while the bias block was being revised in the work tree, some of them on the junction CTAT share that was not taken. The figures on the blocks of this landing are the sign-off run's, in the README, and those at the crossings are in the crossings notes.
+
 Schematic. The counting and delay figures come from `python3 -m pllbench.divider` with SIGNOFF_CORNER set, run by hand with the last committed vco_core in place of the one in the work tree, whose rework was under way (see below). The duty cycle under mismatch comes from `signoff sim signoff/pll.toml buffer --corner C --samples 30`, and without mismatch from `python3 -m pllbench.buffer`.
 
 | Figure | tt | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |

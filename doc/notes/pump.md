@@ -117,6 +117,8 @@ It fails when a flag sets on the wrong side, when the flag of a side does not st
 
 ## Results
 
+The development figures in these notes were made by hand while the bias block and the ring core were being revised in the work tree, so some of them rest on blocks that were not taken. The pump bench's figures on the blocks of this landing are the sign-off run's, in the README, and those at the crossings are in the crossings notes.
+
 ### Sign-off bench
 
 `SIGNOFF_CORNER=<corner> python3 -m pllbench.pump`, run by hand on the schematics with estimated wire loads, one corner at a time beside other work, at 2.0 to 2.7 minutes a corner. The bias block and the core were being changed in the same work tree, so the band, gain and current rows follow the versions those runs found. The four crossings are those of `pllbench/spice.py`.

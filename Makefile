@@ -2,11 +2,16 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all loop osc logic bias divider buffer pump rtl test unit signoff crossings cases temperature-ramp noise plots clean
+.PHONY: all model loop osc logic bias divider buffer pump rtl test unit signoff crossings cases temperature-ramp noise plots clean
 
-all: loop
+all: model
 
-# Closed loop at typical, with its results table
+# Loop model at typical, with its results table
+model:
+	signoff sim $(CONFIG) model --corner tt
+	cat build/signoff/pll/spec/table.md
+
+# Closed loop on transistors at typical
 loop:
 	signoff sim $(CONFIG) loop --corner tt
 	cat build/signoff/pll/spec/table.md

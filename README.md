@@ -37,6 +37,7 @@ This landing holds the whole loop on transistors, locking at every corner, the c
 | model | `pllmodel/` | sampled loop, one reference cycle a step, its exact sampled response and the jitter estimate |
 
 Design notes and the failures met on the way are in `doc/notes/`, the logic in `doc/logic.md`, and the review findings with their coverage in `doc/design_review.rst`.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run signoff/pll.toml`) on a clean clone of this landing with an empty HOME, started on 2026-12-22 at 02:22 UTC, on the schematics with junction areas and estimated wire loads (no extracted layout). Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
@@ -104,7 +105,8 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 
 | Command | What it does |
 |---|---|
-| `make` | closed loop on transistors at typical, then the results table |
+| `make` | the loop model bench at typical, then its results table (about 20 minutes) |
+| `make loop` | closed loop on transistors at typical, then the results table (about 45 minutes) |
 | `make test` | synthesis check of the logic, unit tests of the measurement and model code, then `signoff run` on every configuration |
 | `make osc`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
@@ -115,6 +117,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 | `make plots` | the lock transient and the band curves, from the last typical runs |
 
 `.ci/run` installs what the tests need and calls `make test`.
+
 ## Simulation cost
 
 The loop bench's wall time over its time points was 28.0 ms a step at tt in the sign-off run above (27.1 at slow, 30.3 at fast), with the detector now at 102 MOS devices. In that run the rows took 3506 s (58 minutes) on 8 cores with nothing else running, the loop bench about 45 minutes a corner and the model bench about 20. The planted faults run after the rows and rerun the oscillator and model benches at every corner, so the whole run is longer than the 30 minutes that CI aims at. The loop bench alone now takes longer than that aim.

@@ -35,8 +35,8 @@ and the part it concerns is listed in ``signoff/pending``.
        VC_HIGH.
      - Oscillator rows range_low, range_high and band_overlap at every corner, and the bias bench
        (row bias_startup, which also prints I_REF x R flatness over -40 to 125 C): covered. The model's
-       temperature ramp in lock (``make temperature-ramp``) exists but has no run with measured curves at both
-       ends yet.
+       temperature ramp in lock (``make temperature-ramp``), with curves measured at -40 and 125 C at typical:
+       lock held with no band move (loop model notes, Temperature ramp).
    * - 3
      - One FB count in a 16-cycle window is 6.25%. The search can keep a band whose reach ends short of the
        target, and TRACK has no exit, so the part sits unlocked with cal_fail low.
@@ -177,4 +177,5 @@ and the part it concerns is listed in ``signoff/pending``.
      - medium
      - The move is ramped over at least 20 us, and the band code saturates.
      - Logic bench case of a band move in LOCKED: covered, with the phase error of row 11. The model's
-       temperature ramp in lock: not recorded yet.
+       temperature ramp in lock on measured curves at typical needed no band move, so it does not exercise
+       one (loop model notes, Temperature ramp).

@@ -105,9 +105,24 @@ These sweeps change only the model's R_f, on the committed parameter sets (devel
 
 The planted fault (ICP0 and ICP2 swapped in the pump) gives k = 7 and 2 at codes 3 and 4. With the pump currents of the committed sets scaled by 7/4 and 2/5 for those codes, bw_max_mhz rises to 3.28 at tt and 3.96 at fast, so bandwidth_high fails (development run of `pllmodel.response`; the sign-off run measures the patched pump itself).
 
+## Temperature ramp
+
+`make temperature-ramp` runs the model locked at N = 12 and pump code 3 on the committed typical parameter set, with band curves that the oscillator bench measures at typical process and 1.2 V at -40 C and at 125 C. Over 4 ms the curves move linearly from the cold set to the hot one, updated every 40 cycles, and the logic's band move rule watches VC_LOW and VC_HIGH. One run of the target on this design (schematic curves, model):
+
+| Figure | Value |
+|---|---|
+| band 5 at 0.82 V, -40 C and 125 C (MHz) | 466.0, 467.9 |
+| gain of band 5 from 0.74 to 0.91 V, -40 C and 125 C (MHz/V) | 368, 246 |
+| band and control voltage at the start, at the end | 5 at 0.860 V, 5 at 0.871 V |
+| band moves | 0 |
+| largest phase error after the start (ps) | 0.56 |
+| lock held throughout | yes |
+
+The bias block holds the ring's frequency within 0.4% over temperature at this setting, so the control voltage moves 11 mV and no band move is needed. The ramp therefore does not exercise a band move on measured curves.
+
 ## Design failures
 
-- **Band moves in lock.** `pllbench/temperature_ramp.py` runs the model locked at N = 12 while the band curves move from their -40 C to their 125 C values, with the logic's move rule. In a trial on a hand-typed parameter set with its curves scaled from 1.03 to 0.97 over 1 ms in place of measured ones, the one band move peaked the phase error at 1.6 ns, because each dithered cycle runs a whole band step away (about 7% of 25 ns). The logic now judges loss by the count alone during a move, which keeps lock but not the phase. The ramp with curves measured at -40 and 125 C has not been run yet.
+- **Band moves in lock.** `pllbench/temperature_ramp.py` runs the model locked at N = 12 while the band curves move from their -40 C to their 125 C values, with the logic's move rule. In a trial on a hand-typed parameter set with its curves scaled from 1.03 to 0.97 over 1 ms in place of measured ones, the one band move peaked the phase error at 1.6 ns, because each dithered cycle runs a whole band step away (about 7% of 25 ns). The logic now judges loss by the count alone during a move, which keeps lock but not the phase. The ramp with measured curves is under Temperature ramp above.
 - **Current controller peaks.** The .ac from VCTRL to V_bias at tt rises by 5 dB near 180 MHz before it falls, so the -3 dB frequency overstates the single pole that the model takes. At a 1 to 3 MHz loop either reading costs well under 1 deg.
 - **Band curves with a lag.** The oscillator bench measures each point 3 ns after a control step and snakes the control up and down, so a point still carries some of the step before it. In a run of bands 4 to 7 at tt (development runs of the oscillator bench's band group, schematic), 15 ns of settling moved points by up to 2.8 MHz. The response figures follow the gain directly, so the model bench waits 8 ns at each point.
 - **Crossover spread with a revised core.** With a revised ring core (cascoded DAC with no base of its own, pump copy of 4 + 2 x BAND units) the pump's reference no longer followed the ring's current, and the crossover grew 2.26 times over the bands in use at tt. That core was not taken (see the core's notes), and the landed core's pump copy follows its DAC.

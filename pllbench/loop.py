@@ -35,6 +35,8 @@ DETECTOR_EDGE = 3e-9
 DETECTOR_STOP = 8e-9
 DETECTOR_STEP = 20e-12
 CURVE_STEP = 0.01
+HELD_STEPS = 3
+DIVIDER_CYCLES = 4
 # The pump's operating points print into their own file, because ngspice's notes can split a line of the log.
 PUMP_VALUES = "pump_values.txt"
 
@@ -157,6 +159,21 @@ def preset(folder, vdd):
                                    f"{VCTRL_POINTS[-1]} V")
 
 
+def preset_frequency(folder, vdd, band, vctrl):
+    """The preset band's frequency at the preset control voltage, from a held run.
+
+    The divider's state changes the ring's load from cycle to cycle, so the frequency is read over whole divider
+    cycles at the end of the run rather than over a window of a fixed length.
+    """
+    spice.run(oscillator_deck(vdd, [band] * HELD_STEPS, [vctrl] * HELD_STEPS), folder, "oscillator_preset")
+    table = measure.read_table(folder / "oscillator.dat", 2)
+    edges = measure.crossings(table[:, 0], table[:, 1], vdd / 2)
+    count = DIVIDER_CYCLES * RATIO
+    if len(edges) <= count:
+        raise measure.MeasurementError(f"the held run gave {len(edges)} ring edges, fewer than {count + 1}")
+    return count / float(edges[-1] - edges[-1 - count])
+
+
 # CLOSED LOOP
 
 def loop_deck(vdd, band, vctrl, reference_start, stop, filter_node):
@@ -277,11 +294,14 @@ def reset_delay(folder, vdd):
     return min(widths)
 
 
-def smooth_curve(curve):
-    """The preset band's curve as a parabola through its three points, sampled every 10 mV. Straight segments
-    between the points would put 480 MHz about 0.1% off and the gain at the preset about 5% off, since the
-    curve bends."""
-    coefficients = np.polyfit(VCTRL_POINTS, curve, 2)
+def smooth_curve(curve, vctrl, frequency):
+    """The preset band's curve as a polynomial through its three points and the held point at the preset,
+    sampled every 10 mV. A parabola through the three points alone put the ring 0.3 MHz off at the preset at tt
+    and fast, since the curve is no parabola over 0.74 to 0.91 V."""
+    points = [(point, value) for point, value in zip(VCTRL_POINTS, curve) if abs(point - vctrl) > CURVE_STEP / 2]
+    points = sorted(points + [(vctrl, frequency)])
+    voltages, values = zip(*points)
+    coefficients = np.polyfit(voltages, values, len(points) - 1)
     points = [float(value) for value in np.round(np.arange(VCTRL_POINTS[0], VCTRL_POINTS[-1] + 1e-6, CURVE_STEP), 4)]
     frequencies = [float(value) for value in np.polyval(coefficients, points)]
     if np.any(np.diff(frequencies) <= 0):
@@ -289,10 +309,10 @@ def smooth_curve(curve):
     return points, frequencies
 
 
-def step_parameters(corner, settings, band, curve, up, down, loop_filter, pole, delay):
+def step_parameters(corner, settings, band, curve, held, up, down, loop_filter, pole, delay):
     """A parameter set for the step alone: the preset band's curve in every band slot and its pump currents.
     The step uses neither the comparators nor the other bands."""
-    points, frequencies = smooth_curve(curve)
+    points, frequencies = smooth_curve(curve, *held)
     return Parameters(
         corner=corner, temp=float(settings["temp"]), vdd=settings["vdd"], reference_hz=REFERENCE_HZ,
         vctrl_points_v=points, band_curves_hz=[frequencies] * BANDS, controller_pole_hz=pole,
@@ -301,8 +321,9 @@ def step_parameters(corner, settings, band, curve, up, down, loop_filter, pole, 
         filter=loop_filter, detector_window_s=1e-9, reset_delay_s=delay,
         vc_low_v=VCTRL_POINTS[0], vc_low_hysteresis_v=0.0, vc_high_v=VCTRL_POINTS[-1], vc_high_hysteresis_v=0.0,
         vmid_v=VCTRL_POINTS[1], preset_ohm=100.0, divider_delay_s=0.0, bias_settling_s=0.0, ring_start_s=0.0,
-        source=f"loop bench at {corner}: band {band} curve, pump at code {ICP_CODE}, filter, controller pole and "
-               f"reset delay measured here; leakage, comparators, preset and delays are left out of the step")
+        source=f"loop bench at {corner}: band {band} curve and the ring at the preset, pump at code {ICP_CODE}, "
+               f"filter, controller pole and reset delay measured here; leakage, comparators, preset and delays are "
+               f"left out of the step")
 
 
 def model_errors(parameters, band, vctrl, first_error, cycles):
@@ -386,10 +407,12 @@ def main():
 
     # MODEL OF THE SAME STEP
     agreement = folder / "model"
+    held = preset_frequency(agreement, vdd, band, vctrl)
     up, down = pump_currents(agreement, vdd, band)
     loop_filter = model.measure_filter(agreement)
     pole = model.controller_pole(vdd, agreement, [(band, vctrl)])
-    parameters = step_parameters(corner, settings, band, curve, up, down, loop_filter, pole, reset_delay(agreement, vdd))
+    parameters = step_parameters(corner, settings, band, curve, (vctrl, held), up, down, loop_filter, pole,
+                                 reset_delay(agreement, vdd))
     parameters.save(agreement / "parameters.json")
     predicted = model_errors(parameters, band, vctrl, errors[0], len(errors))
     np.savetxt(folder / "phase_errors.csv", np.column_stack([reference_edges[:len(errors)], errors, predicted]),
@@ -404,6 +427,7 @@ def main():
     print(f"overshoot_ps = {transistor_peak * 1e12:.2f}")
     print(f"model_overshoot_ps = {model_peak * 1e12:.2f}")
     print(f"model_settle_us = {model_settle * 1e6:.4f}")
+    print(f"model_preset_mhz = {held / 1e6:.3f}")
     print(f"model_pump_ua = {(up[1] + down[1]) / 2 * 1e6:.3f}")
     print(f"model_controller_pole_mhz = {pole / 1e6:.1f}")
     print(f"agree_peak_pct = {disagreement(model_peak, transistor_peak):.3f}")

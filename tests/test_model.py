@@ -381,12 +381,15 @@ def test_ring_start_refuses_unsettled_or_short():
         settled_start(np.arange(10) * 2e-9)
 
 
-def test_smooth_curve_through_preset_points():
+def test_smooth_curve_through_preset_and_held_points():
     curve = [444.3e6, 470.6e6, 496.9e6]
-    points, frequencies = smooth_curve(curve)
+    points, frequencies = smooth_curve(curve, 0.854, 480.7e6)
     assert points[0] == 0.74 and points[-1] == 0.91 and len(points) == 18
     assert np.interp([0.74, 0.82, 0.91], points, frequencies) == pytest.approx(curve, rel=1e-4)
-    bent = smooth_curve([444.3e6, 472.6e6, 496.9e6])[1]
-    assert np.interp(0.86, points, bent) > np.interp(0.86, [0.82, 0.91], [472.6e6, 496.9e6])
+    assert np.interp(0.854, points, frequencies) == pytest.approx(480.7e6, rel=1e-4)
+
+    # a held point on a preset point takes its place
+    points, frequencies = smooth_curve(curve, 0.82, 470.9e6)
+    assert np.interp(0.82, points, frequencies) == pytest.approx(470.9e6, rel=1e-6)
     with pytest.raises(MeasurementError):
-        smooth_curve([444.3e6, 500e6, 460e6])
+        smooth_curve([444.3e6, 500e6, 460e6], 0.80, 480e6)

@@ -12,12 +12,12 @@ Digital inputs come from kit inverters, the reference from a 100 ps pulse behind
 
 ## Model agreement
 
-After the transistor run the bench runs the sampled loop model (doc/notes/model.md) through the same step, on parameters it measures at its own corner in a minute or two.
+After the transistor run the bench runs the sampled loop model (doc/notes/model.md) through the same step, on parameters it measures at its own corner in two or three minutes.
 
 | Parameter | Measurement |
 |---|---|
-| Preset band's curve | the three preset runs, as a parabola through their points |
-| Pump up and down current at ICP = 3 | operating points of bias, core and pump in the preset band with VCTRL held at 0.74, 0.82 and 0.91 V, less the idle current |
+| Preset band's curve | a cubic through the three preset points and the frequency at the preset control voltage, from a held run of the preset band read over its last four divider cycles |
+| Pump up and down current at ICP = 3 | operating points of bias, core and pump in the preset band with VCTRL held at 0.74, 0.82 and 0.91 V, less the idle current, as the model bench takes them |
 | R_f, C1, C2 | fit to the filter's admittance in an .ac |
 | Current controller's pole | .ac from VCTRL to V_bias at the preset |
 | Reset delay | the shorter of UP and DN when REF and FB rise together into the detector and pump |
@@ -29,7 +29,7 @@ The model starts at the preset control voltage with the transistor run's first p
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run that the README names gave these figures (schematic).
+The clean-clone sign-off run that the README names gave these figures (schematic). That run's bench took a parabola through the three preset points, with no held run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -39,9 +39,66 @@ The clean-clone sign-off run that the README names gave these figures (schematic
 | agree_settle_pct | 16.5 | 2.5 | 7.7 |
 | Pump current and controller pole in the model (uA, MHz) | 20.6, 316.5 | 27.9, 269.9 | 16.6, 353.5 |
 
-At fast the transistor loop overshoots little, and the model overshoots by 72 ps more, so agree_peak misses there. The cause is not traced yet.
+At fast the transistor loop overshoots little, and the model overshoots by 72 ps more, so agree_peak missed there. Two measured differences between the model's parameters and the transistor loop account for it, and both are present at every corner.
+
+- **Ring frequency at the preset.** The parabola through the three preset points put the ring at 480.21 MHz at the preset control voltage at fast, where the transistor loop ran at 479.88 MHz. The loop therefore had to raise its C1 node by 0.23 mV to settle, while the model lowered it by 0.40 mV. The difference, 30 fC, is 1.8 ns of phase error summed over cycles, against 4.0 ns over the first nine cycles of the step, so the overshoot moves by about 160 ps per MHz of error at the preset.
+- **Pump charge per cycle.** The model took the DC current with UP or DN held on, 16.6 uA at fast. In the transistor loop, and in a transient of detector and pump alone, the charge per cycle grows by 15 to 18 uA per unit of late error and by 22 to 24 uA per unit of early error, since a short DN pulse draws up to twice the DC current while it lasts.
+
+At fast both raise the model's overshoot. At tt the parabola reads the ring 0.3 MHz slow, which lowers the model's overshoot and about cancels the pump's share, and at slow the parabola is right and the pump's share remains. The next section gives the trace and the attempts to correct the model.
 
 An earlier run by hand at tt, on a revised ring core that was not taken (locked at band 9 and 0.791 V), gave 136.3 ps against 158.5 ps of overshoot and 2.075 us against 1.750 us of settling.
+
+### Agreement at fast
+
+We compared the stored run folders of the sign-off run's loop bench (schematic) cycle by cycle with the model on that run's parameters. The transistor waveform holds REF, FB, VCTRL and the supply current. We rebuilt the C1 node from VCTRL through the fitted R_f and C1, and it ends within 0.04 mV of VCTRL at every corner. The charge per cycle is then the change of C2 VCTRL + C1 V1 from 3 ns before one reference edge to 3 ns before the next. The ring's frequency per feedback period against the mean VCTRL over that period gives its frequency and gain at the preset over the run.
+
+| Quantity at the preset | tt | slow | fast |
+|---|---|---|---|
+| Ring frequency, parabola through the preset points (MHz) | 480.37 | 480.08 | 480.21 |
+| Ring frequency, fit over the transistor run (MHz) | 480.65 | 480.09 | 479.88 |
+| Ring frequency, held run at the preset control voltage (MHz) | 480.65 | 480.09 | 479.87 |
+| Gain, parabola and fit over the run (MHz/V) | 300, 300 | 139, 134 | 525, 527 |
+| DC pump current, up and down (uA) | 20.5, 20.6 | 27.8, 27.8 | 16.6, 16.6 |
+| Charge per unit error in the run, FB late and early (uA) | 19.3, 29.4 | 29.5, 41.4 | 15.3, 24.2 |
+| Charge per unit error in the pump transient, FB late and early (uA) | 22.0, 28.8 | 32.3, 41.3 | 17.6, 21.7 |
+| Charge at zero error in the pump transient (fC) | 0.12 | 0.17 | 0.11 |
+| Decay of the ripple on VCTRL, run and filter fit (ns) | 29.7, 25.1 | 36.5, 31.0 | 23.6, 20.2 |
+| Final error, transistors and model (ps) | -14.4, -1.8 | -33.3, -6.5 | -8.1, 0.1 |
+
+The held runs and pump transients are development runs of the bench's new measurements on the sign-off run's netlist and corner models. In the charge per cycle from the run, C2 includes the extra capacitance on VCTRL described below.
+
+In the transistor run at fast, the current into VCTRL dips by 7 to 9 uA for about 0.2 ns as the UP switch turns on and then settles near the DC value, while a DN pulse for a 0.1 ns early error peaks at 26 uA (33 uA for 0.2 ns in the pump transient). Both switches turning off return a positive spike. At the pump's inputs, UP less DN exceeds the error by 10 to 15 ps once the error passes 0.1 ns either way. At a 0.2 ns early error that gives 0.2 fC of the 1.0 fC that the pump transient carries beyond the DC current, and the rest comes from the pump's switching. We have not traced which node of the pump carries it.
+
+The ripple on VCTRL decays 18% more slowly than the filter's own R_f C1 C2 / (C1 + C2), which puts 0.33 to 0.41 pF more on VCTRL than C2, from the pump, the comparators, the core's input and the wire.
+
+We then ran the model with one of its quantities replaced by the one seen in the transistor run (model offline on the stored parameters of the sign-off run's loop bench, schematic).
+
+| Model overshoot (ps) | tt | slow | fast |
+|---|---|---|---|
+| Transistors | 240.6 | 152.3 | 108.3 |
+| Model as in the sign-off run | 219.2 | 172.6 | 180.2 |
+| Ring frequency at the preset from the run | 282.0 | 177.2 | 126.7 |
+| Gain at the preset from the run | 219.1 | 176.7 | 179.8 |
+| Pump charge per unit error from the run | 190.6 | 142.3 | 161.8 |
+| Both of the last two from the run | 244.9 | 145.7 | 111.1 |
+| VCTRL's extra capacitance added to C2 | 226.2 | 178.0 | 186.2 |
+| Controller pole halved | 219.6 | 173.0 | 180.6 |
+
+The gain, the controller's pole and the extra capacitance move the overshoot by under 7 ps. The frequency at the preset and the pump's charge account for the rest. Since the overshoot follows the preset's frequency so closely, the held run is read over whole divider cycles. Read over 16 ns instead, as the preset runs are, held runs differed by up to 0.09 MHz, which is 14 ps of overshoot at fast.
+
+We made three attempts, each on top of the one before, against the sign-off run's figures above. Each figure comes from the model offline on the stored parameters of the sign-off run's loop bench (schematic), with the quantities that the attempt changes taken from development runs of the bench's new measurements at that corner. The transistor figures are the sign-off run's.
+
+| Attempt | Change | tt peak, settle (%) | slow peak, settle (%) | fast peak, settle (%) | Final error tt, slow, fast (ps) |
+|---|---|---|---|---|---|
+| 1 | a held run at the preset, and a cubic through the three points and the held one | 14.6, 14.1 | 16.4, 3.7 | 15.1, 0.0 | -2.4, -6.6, 0.2 |
+| 2 | pump currents from the charge per cycle against error in the pump transient | 7.7, 14.1 | 8.8, 2.5 | 2.7, 3.8 | 73.2, 68.4, 53.2 |
+| 3 | the charge at zero error added at each reset in the model | 11.0, 20.0 | 12.1, 9.9 | 5.0, 9.6 | -7.6, -10.5, -5.6 |
+
+- Attempt 1 brings fast within the limit. The parabola had hidden the pump's share at tt, so tt moves from 8.9 to 14.6%.
+- Attempt 2 alone, on the parabola, gives 25.8, 11.1 and 39.3% of overshoot, so it breaks tt. On top of attempt 1 it agrees best, but with two slopes the model's reset delay runs the two currents against each other for 0.23 to 0.27 ns, which adds -0.9 to -2.4 fC a cycle that the transistors do not have. The model's final error then has FB late where the transistors' has it early.
+- Attempt 3 adds the measured charge at zero error as a charge at each reset, Q(e) = I_up (e + t_rst) - I_dn t_rst + Q_reset for FB late and the mirror for FB early, with Q_reset the zero-error charge less (I_up - I_dn) t_rst (1.8, 2.6 and 1.1 fC). The final errors then have the transistors' sign and size, and every figure is within 20%. Settling at tt sits at the limit, one cycle from missing it, because the transistors' tail decays more slowly, as it already did in the sign-off run.
+
+We took attempt 1 alone. The agreement rows are there to test the model that judges the loop rows, and the model bench takes DC pump currents with no charge at the reset, so the step's model takes them too. Attempts 2 and 3 would make the step's model agree better than the model bench's own. The pump's charge per unit error stays 7 to 40% over its DC current at every corner, so the model bench's bandwidth figures may read low by up to that share, and the plan's targets list it. With attempt 1 the bench's own code prints the figures of its row when its transistor run is replaced by the stored waveform of the sign-off run (development runs at each corner, schematic).
 
 The behavioural loop in `bench/behavioural/loop.spice` closes the same loop on ideal blocks with the first-cut filter. In a run of that deck at ratio 12 it settled within 20 ps after 65 reference cycles, which set the 120 cycles of the transistor run. It is a development aid only.
 

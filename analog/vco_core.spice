@@ -7,16 +7,16 @@ Xenable_bar_p enable_bar RING_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1
 Xenable_bar_n enable_bar RING_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * BIAS INPUT
+* lifts IBIAS_VCO 0.25 V above the mirror gate, so IBIAS_VCO can bias the fold sink's cascode
+Xcascode_resistor IBIAS_VCO bias_foot VSS rppd w=1u l=96u b=0
 * wide enough to drop under 10 mV at 10 uA
-Xbias_switch IBIAS_VCO RING_EN nbias VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xbias_switch bias_foot RING_EN nbias VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * four 1/1 um units of 2.5 uA, long for mirror matching
 Xbias_diode nbias nbias VSS VSS sg13_lv_nmos w=4u l=1u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * small pull-down, only discharges the mirror gates
 Xbias_off nbias enable_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * BAND DAC
-* base current of band 0, in mirror units
-Xdac_base v1 nbias VSS VSS sg13_lv_nmos w=7u l=1u ng=7 as=2.03p ad=2.03p ps=14.58u pd=14.58u
 * binary weight of the band step, in mirror units
 Xdac_bit0 dac0 nbias VSS VSS sg13_lv_nmos w=3u l=1u ng=3 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 * scaled with its bit so the drop stays near 10 mV
@@ -35,12 +35,40 @@ Xdac_bit3 dac3 nbias VSS VSS sg13_lv_nmos w=24u l=1u ng=24 as=6.96p ad=6.96p ps=
 Xdac_switch3 v1 BAND3 dac3 VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * TUNING V-TO-I
-* narrow and long so its threshold keeps the tuning share low near 0.70 V
-Xtune tune_drain VCTRL tune_source VSS sg13_lv_nmos w=1.5u l=2u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* wide so gm R_vi stays over 3 at the slow corner
+Xtune fold VCTRL tune_source VSS sg13_lv_nmos w=32u l=1u ng=4 as=9.28p ad=9.28p ps=64.58u pd=64.58u
 * R_vi, sets the oscillator gain
-Xtune_degeneration tune_source VSS VSS rppd w=0.5u l=7u b=0
-* series switch, sized like the largest band switch
-Xtune_switch v1 RING_EN tune_drain VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+Xtune_degeneration tune_source VSS VSS rppd w=1u l=43u b=0
+
+* FOLDING STAGE
+* Fold sits one resistor drop below VDD, because the bias diode matches the common-gate device.
+Xfold_resistor VDD fold_bias_top VSS rppd w=0.5u l=33.5u b=0
+* matches the common-gate device
+Xfold_bias_diode fold_bias fold_bias fold_bias_top VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* same as the fold sink, its drain moves too little to need a cascode
+Xfold_bias_sink fold_bias nbias VSS VSS sg13_lv_nmos w=8u l=1u ng=8 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* carries the tuning current plus the sink, short so its gate slews fast
+Xfold_input fold fold_gate VDD VDD sg13_lv_pmos w=14u l=0.5u ng=7 as=4.06p ad=4.06p ps=28.58u pd=28.58u
+* holds fold about 0.3 V below VDD
+Xfold_common_gate fold_gate fold_bias fold VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* keeps the sink current flat as the input gate follows VDD
+Xfold_cascode fold_gate IBIAS_VCO fold_foot VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* 16 to 21 uA over the corners, enough to slew the input gate, small gate on the mirror
+Xfold_sink fold_foot nbias VSS VSS sg13_lv_nmos w=8u l=1u ng=8 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* copy of the input device
+Xfold_copy fold_copy_drain fold_gate VDD VDD sg13_lv_pmos w=14u l=0.5u ng=7 as=4.06p ad=4.06p ps=28.58u pd=28.58u
+* holds the copy's drain near fold
+Xfold_copy_cascode fold_return_gate fold_bias fold_copy_drain VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+* takes the fold sink's current back out, so only the tuning current returns
+Xfold_return_sink fold_return_gate nbias VSS VSS sg13_lv_nmos w=8u l=1u ng=8 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* receives the tuning current, as long as a DAC unit
+Xfold_return_diode fold_return_gate fold_return_gate VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+* Return the tuning current on V1 through a device as long as a DAC unit, so it follows V1 no more than the DAC does.
+Xfold_return v1 fold_return_gate VSS VSS sg13_lv_nmos w=16u l=1u ng=8 as=4.64p ad=4.64p ps=32.58u pd=32.58u
+* turns the return off while RING_EN is low
+Xfold_off fold_return_gate enable_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* turns the folding stage off while RING_EN is low
+Xfold_gate_off fold_gate RING_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * REFERENCE CURRENT
 * wide so V1 sits no more than 0.56 V below VDD at the top band

@@ -130,29 +130,34 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - DAC behind cascodes and a folded V-to-I, then V4's coefficient set again from the current loop's residual.
      - Oscillator rows static and dynamic at every corner, and the table of reference current against supply
-       in the core's notes. Open. A revised core with these fixes held the current within 0.6 to 1.1% but
-       missed every static and dynamic row, so it was not taken. The landed core moves 4.7 to 5.7%.
+       in the core's notes. The rows are met with the folded V-to-I, whose tuning current moves under 0.8%.
+       The reference current still moves 4.3 to 4.9%, because the DAC and the returned tuning current sink
+       on V1, and stays open in ``signoff/pending``. A revised core with a cascoded DAC held it within 0.6 to
+       1.1% but missed every dynamic row, so it was not taken.
    * - 15
      - The V-to-I is not degenerated (gm R 0.23 at slow), so the gain runs 148 to 513 MHz/V over the corners and
        adjacent bands overlap by -33% at slow.
      - high
      - gm R_vi of 3 or more, saturated at 1.14 V at slow, gain spread at most 2:1.
-     - Oscillator row band_overlap at every corner and the gain in the core's notes. Open, listed in
-       ``signoff/pending``. The revised core met it (1.8:1, 11.9% at slow) and was not taken, see row 14.
+     - Oscillator row band_overlap at every corner and the gain in the core's notes. The folded V-to-I has
+       gm R_vi of 5.7 to 10.5 and the gain spreads 2.1:1. The overlap at slow is 8.1%, between bands 14 and
+       15, so the row stays open in ``signoff/pending``.
    * - 16
      - The current controller's amplifier leaves saturation at 1.14 V in the top band at slow (-3 mV on its
        tail, -88 mV on its input, -40 mV on the swing amplifier's input).
      - high
      - At least 50 mV of margin on every controller device meant to saturate.
-     - The margin table at 1.14 V in the core's notes (development runs of ``pllbench.core_op``). Open for the
-       landed core, listed in ``signoff/pending``.
+     - The margin table at 1.14 V in the core's notes (development runs of ``pllbench.core_op``). Open, listed
+       in ``signoff/pending``: the current amplifier still misses at slow and the swing amplifier's V4 input
+       at every corner.
    * - 17
      - The band plan is wider than the specification needs, which only coarsens the step.
      - medium
      - Band 0 at most 305 MHz at fast and band 15 at least 550 MHz at slow, at the trip points, step at most
        0.8 of the narrower span.
-     - Oscillator rows range_low, range_high and band_overlap at every corner. Open with the landed core, see
-       ``signoff/pending``.
+     - Oscillator rows range_low, range_high and band_overlap at every corner. Band 0 is at most 286.4 MHz
+       and band 15 at least 685.5 MHz, but the step from band 14 to 15 at slow is over 0.8 of the span. Open,
+       see ``signoff/pending``.
    * - 18
      - The phase-window flags are dead at the slow and cold crossing, so a lock detector on them would declare
        lock at any error.
@@ -165,12 +170,13 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - Fold the V-to-I under a PMOS common-gate stage about 0.25 V below VDD, return its current through a
        cascoded mirror.
-     - The margin table with the folding stage, and band_overlap at every corner. Open, see row 14.
+     - The margin table with the folding stage: the V-to-I keeps at least 77 mV and every folding device
+       59 mV at slow. Covered. band_overlap is open, see row 15.
    * - 20
      - A 5% margin at the top does not cover extraction, so band 15 at 505 MHz falls to about 467 MHz at slow.
      - high
      - Band 15 at least 550 MHz at slow on the schematic, retuned from the measured extracted ratio.
-     - Oscillator row range_high at every corner. The schematic gives 661.8 MHz at slow. The extracted core is
+     - Oscillator row range_high at every corner. The schematic gives 685.5 MHz at slow. The extracted core is
        not drawn yet.
    * - 21
      - Every band move in LOCKED trips loss of lock, since the step peaks the phase error near 4 ns.

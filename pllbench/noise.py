@@ -7,18 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure, spice
+from pllbench import measure, osc, spice
 from pllmodel import noise as phase_noise
 from pllmodel.parameters import ParameterError, Parameters, accepted_icp_codes
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_noise"))
 PLOT = spice.ROOT / "doc" / "plots" / "phase_noise.png"
-CELLS = ["bias", "vco_core", "vco_buffer", "div23"]
 STATIC_CELLS = ["bias", "vco_core", "charge_pump"]
 
 TARGET_HZ = 480e6
-EDGE = 100e-12
-ENABLE_AT = 2e-9
 
 # ISF RUN
 # One charge of 1 fC is about half a percent of a ring node's swing charge, small enough to stay linear.
@@ -94,38 +91,12 @@ def kick_source(name, kicks):
 
 
 def ring_deck(vdd, band, vctrl, kicks, stop, step, name):
-    """bias, vco_core, vco_buffer and the divider held in reset, loads as the oscillator bench has them, plus the
-    kick sources."""
-    lines = [f"* {name}", *spice.header_lines(CELLS), spice.parent("divider")]
-
-    # SUPPLY AND CONTROL
-    lines += [f"Vsupply supply 0 {vdd}", "Rsupply supply VDD 0.2", "Vring VDD vdd_core 0",
-              f"Vcontrol control 0 {vctrl}", "Rcontrol control VCTRL 3k", "Ccontrol VCTRL 0 0.2p"]
-
-    # LOGIC INPUTS
+    """The oscillator bench's test bench with the divider held in reset, plus the kick sources."""
     # Hold the divider in reset, because a running divider moves the ring's period in a pattern of N cycles that
     # the phase fit would take for kick response. Its clock input loads the buffer all the same.
-    pulse = f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
-    inputs = {"ring_en": pulse, "div_rstb": vdd, "ratio0": vdd, "ratio1": vdd, "ratio2": 0, **band_levels(band, vdd)}
-    lines += spice.inverter_drives(inputs)
-
-    # BLOCKS
-    lines += [
-        "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
-        "Xcore vdd_core 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
-        "Xbuffer VDD 0 OUTP OUTN clk_div clk_out vco_buffer",
-        "Xdivider VDD 0 clk_div ratio0 ratio1 ratio2 div_rstb fb cnt divider",
-    ]
-
-    # LOADS
-    lines += [
-        "Cclk_out clk_out 0 100f",
-        "Xpump_diode iband_cp iband_cp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-        "Xpump_bias ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-        "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f", "Cw_clk_div clk_div 0 8f", "Cw_fb fb 0 12f", "Cw_cnt cnt 0 20f",
-        "Cw_iband_cp iband_cp 0 15f", "Cw_ibias_vco ibias_vco 0 10f", "Cw_vmid vmid 0 15f",
-        "Cw_vref_low vref_low 0 15f", "Cw_vref_high vref_high 0 15f",
-    ]
+    inputs = {"ring_en": osc.enable_pulse(vdd), "div_rstb": vdd, "ratio0": vdd, "ratio1": vdd, "ratio2": 0,
+              **band_levels(band, vdd)}
+    lines = osc.testbench(name, vdd, vctrl, inputs)
 
     # KICKS
     lines += [kick_source(name, device_kicks) for name, device_kicks in kicks.items()]

@@ -30,7 +30,9 @@ BAND_SETTLE = 5e-9
 POINT_SETTLE = 3e-9
 SETTING_SETTLE = 12e-9
 SUPPLY_RAMP = 2e-9
-SUPPLY_SETTLE = 6e-9
+# The bias block's output takes about 100 ns to recover from a supply step, and every mirror on it follows, so a
+# static point is read 150 ns after its step. Read after 6 ns it mixed the step response into the static slope.
+SUPPLY_SETTLE = 150e-9
 TONE_SETTLE = 8e-9
 TONE_WINDOW = 100e-9
 FIRST_TOP = 500e6
@@ -61,10 +63,14 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def deck(name, supply, control, band, stop, step):
-    """bias, vco_core, vco_buffer and a running divider, every logic input from a kit inverter."""
-    _, settings = spice.corner()
-    vdd = settings["vdd"]
+def enable_pulse(vdd):
+    """RING_EN's inverse level, low for 1 ns after the operating point, because a ring at its balanced point never
+    leaves it."""
+    return f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
+
+
+def testbench(name, supply, control, inputs):
+    """bias, vco_core, vco_buffer and the divider with their loads, every logic input from a kit inverter."""
     lines = [f"* {name}", *spice.header_lines(CELLS), spice.parent("divider")]
 
     # SUPPLY AND CONTROL
@@ -72,13 +78,6 @@ def deck(name, supply, control, band, stop, step):
               f"Vcontrol control 0 {control}", "Rcontrol control VCTRL 3k", "Ccontrol VCTRL 0 0.2p"]
 
     # LOGIC INPUTS
-    # Each source drives the inverse level, so a kit inverter gives the input its real edge.
-    # Pulse RING_EN low for 1 ns after the operating point, because a ring at its balanced point never leaves it.
-    pulse = f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
-    release = f"PWL(0 {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
-    inputs = {"ring_en": pulse, "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}
-    for bit in range(4):
-        inputs[f"band{bit}"] = band[bit]
     lines += spice.inverter_drives(inputs)
 
     # BLOCKS
@@ -98,6 +97,20 @@ def deck(name, supply, control, band, stop, step):
         "Cw_iband_cp iband_cp 0 15f", "Cw_ibias_vco ibias_vco 0 10f", "Cw_vmid vmid 0 15f",
         "Cw_vref_low vref_low 0 15f", "Cw_vref_high vref_high 0 15f",
     ]
+    return lines
+
+
+def deck(name, supply, control, band, stop, step):
+    """The test bench with a running divider."""
+    _, settings = spice.corner()
+    vdd = settings["vdd"]
+
+    # Each source drives the inverse level, so a kit inverter gives the input its real edge.
+    release = f"PWL(0 {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
+    inputs = {"ring_en": enable_pulse(vdd), "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}
+    for bit in range(4):
+        inputs[f"band{bit}"] = band[bit]
+    lines = testbench(name, supply, control, inputs)
 
     lines += [
         ".option method=trap",

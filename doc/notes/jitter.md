@@ -130,9 +130,112 @@ The specification's limit of 15 ps is missed at every corner, by a factor of 17 
 - The worst setting is always N = 8 at code 2, where the closed loop is about 0.5 MHz wide, under the specification's 1 to 3 MHz. The ring and bias noise pass from there up.
 - Pump and filter resistor add under 0.1% of the variance.
 
-A filter on the bias current into the core (an rppd and a MIM on the DAC's mirror gate), longer ring loads and a loop of 1 to 3 MHz at every setting should each reduce the figure. None of these has been tried.
+A filter on the bias current into the core (an rppd and a MIM on the DAC's mirror gate), longer ring loads and a loop of 1 to 3 MHz at every setting should each reduce the figure. The filter has since been tried on this design, under Attempts below. Longer ring loads and a wider loop have not been tried.
 
 ![Phase noise by source](../plots/phase_noise.png)
+
+## Attempts
+
+We made five design attempts at lowering the estimate at tt. The first three follow the shares below, the fourth keeps the third's device changes without the second's filter, and the fifth enlarges the bias block's core. None of them was taken, because each one made some of the oscillator's figures at tt worse.
+
+These attempts were made on the ring core with its earlier V-to-I (the core's notes, Earlier V-to-I), and their oscillator figures come from the oscillator bench as it then was, which read each static point 6 ns after its supply step. "Committed" below means that earlier design.
+
+Each attempt was measured by a development run of `python3 -m pllbench.noise tests/cases/model_tt.json` at tt on the schematic, and by one development run of `python3 -m pllbench.osc` at tt on the schematic. The parameter file was not remade, so K_vco, the pump currents, the filter and the loop gain in every estimate are the committed design's, and only the simulated sources change. Like every jitter figure in this note, each one below is an estimate from simulated sensitivities and device noise.
+
+### Where the bias noise comes from
+
+ngspice's `.noise` with its summary argument set gives each device's share of the noise on V_bias. We ran it on the noise bench's static deck at its setting (band 5 at 0.859 V, code 3), in development runs at tt on the schematic. The noise referred to VCTRL is the bias source of the estimate.
+
+| Share of the noise on V_bias, committed design (%) | 100 kHz | 400 kHz | 2 MHz |
+|---|---|---|---|
+| bias block, beta multiplier core with its PTAT and CTAT shares | 44.8 | 64.3 | 53.6 |
+| bias block, output mirror (SUM diode and IBIAS_VCO output) | 5.1 | 8.4 | 16.7 |
+| band DAC input diode | 10.0 | 6.5 | 9.7 |
+| band DAC units | 1.8 | 1.1 | 1.7 |
+| replica tail | 25.5 | 11.8 | 7.6 |
+| reference diode | 6.4 | 3.9 | 5.2 |
+| Mp1 | 6.1 | 3.7 | 5.1 |
+| noise referred to VCTRL (nV/rtHz) | 950 | 706 | 417 |
+
+Everything ahead of the DAC's gates carries about four fifths of it at 400 kHz. Most of that is flicker noise of the bias block's core, its PMOS pair of 4/4 um and its NMOS diode of 5/2 um, which the band DAC copies 5.5 times over in band 5. The mirror units and the bias block's output mirror carry about a sixth.
+
+### Designs
+
+| Attempt | What changed |
+|---|---|
+| 1, mirror units | The band DAC's input diode and units go from 1/1 um to 2/2 um, four times the area. The V4 sink and the swing amplifier's tail share their gate and go to the same length so that their ratios hold. The bias block's four output PMOS go from 60/6 um to 85/8.5 um, twice the area. |
+| 2, DAC gate filter | The DAC's gates move to a node of their own behind 250 kohm of rppd, with 15 pF of MIM to VSS, a pole at 42 kHz. An NMOS switch on RING_EN in series with the resistor opens in standby so that the capacitor keeps its charge. A second switch (16/0.13 um) between the DAC's outputs and V1 turns the DAC off in standby in place of its gate. The pump copies, the V4 sink and the swing amplifier's tail stay on the unfiltered gate. |
+| 3, current loop devices, on top of 2 | The replica tail and the other devices on V_bias (the ring's tails, the bias master and the swing replica's tail) go to twice the width and length, 5/0.6 um and 20/0.6 um. The reference diode and Mp1 go from 80/0.5 um to 160/1 um, and the amplifier's tail source follows them. |
+| 4, current loop devices alone | The changes of 3 on the committed core, without the filter. |
+| 5, bias block core | In the bias block, the PMOS pair and its CTAT copy go from 4/4 um to 8/8 um, and the NMOS diode, the wide device, the PTAT copy and the start-up clear from 2 um to 4 um long at twice the width, four times the area. The core is unchanged. |
+
+### Results
+
+| Figure | committed | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| ring frequency in the kick runs (MHz) | 482.8 | 472.0 | 479.1 | 480.4 | 484.8 | 483.0 |
+| fit residual (fs rms) | 12.8 | 20.6 | 8.1 | 16.7 | 14.2 | 10.7 |
+| jitter_ps, worst setting | 111.3 | 99.0 | 60.5 | 51.8 | 107.7 | 98.3 |
+| jitter_oscillator_pct | 11.1 | 12.7 | 36.2 | 48.6 | 10.8 | 13.9 |
+| jitter_pump_pct | 0.007 | 0.007 | 0.023 | 0.031 | 0.007 | 0.009 |
+| jitter_filter_pct | 0.10 | 0.12 | 0.32 | 0.44 | 0.10 | 0.12 |
+| jitter_bias_pct | 88.8 | 87.2 | 63.5 | 50.9 | 89.1 | 85.9 |
+
+The worst setting stayed at N = 8, code 3, band 1 at 0.851 V. The committed column is the run that the Results above give.
+
+The oscillator bench's figures at tt follow. The committed column is a development run of the same bench on the committed netlists, so that every column comes from the same bench run by hand. Its range matches the sign-off run in the core's notes (VCO core, Results), but its overlap is 14.7% against 15.7% there, and its static_320 and static_400 are 0.120 and 0.113 against 0.113 and 0.131.
+
+| Figure | committed | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| range_low, fmin_mhz (MHz) | 239.5 | 233.6 | 236.7 | 237.2 | 240.1 | 240.2 |
+| range_high, fmax_mhz (MHz) | 817.0 | 805.5 | 809.6 | 813.4 | 821.7 | 817.8 |
+| overlap_min_pct | 14.7 | 17.4 | 19.5 | 21.7 | 16.2 | 14.8 |
+| static_320_pct | 0.120 | 0.153 | 0.124 | 0.348 | 0.138 | 0.122 |
+| static_400_pct | 0.113 | 0.284 | 0.114 | 0.082 | 0.250 | 0.114 |
+| static_480_pct | 0.222 | 0.069 | 0.097 | 0.106 | 0.269 | 0.217 |
+| dynamic_320_pct | 0.195 | 0.213 | 0.274 | 0.306 | 0.229 | 0.194 |
+| dynamic_400_pct | 0.142 | 0.181 | 0.211 | 0.242 | 0.169 | 0.142 |
+| dynamic_480_pct | 0.149 | 0.074 | 0.173 | 0.199 | 0.152 | 0.149 |
+| band_480, vctrl_480 (V) | 5, 0.866 | 6, 0.777 | 5, 0.877 | 5, 0.868 | 5, 0.858 | 5, 0.865 |
+| ring_ma | 1.94 | 1.99 | 1.94 | 1.91 | 1.92 | 1.94 |
+
+In every run the five static points of a setting scatter by up to about 1 MHz about a straight line, which moves a static figure by a few hundredths. Attempt 2's static_320 and static_400 and every static figure of attempt 5 lie within that, and the other changes in the static rows do not.
+
+- Attempt 1 lowered the noise on V_bias by 12% in power at 400 kHz, as the shares above predict, and by 40% at 2 MHz, where the larger gates on the mirror also filter. The longer units moved the mirror's ratios, so the ring ran 2.2% slower at the simulated setting and the 480 MHz setting moved to band 6. Four of the six supply figures got worse, static_400 from 0.113 to 0.284.
+- Attempt 2 took the bias block out of the noise above 100 kHz and halved the estimate. The replica tail, the reference diode and Mp1 then carry about 85% of the noise on V_bias at 400 kHz, and the filter's own resistor 5%. But static_320 and all three dynamic figures got worse, and dynamic_320 rose past its limit of 0.25. In a repeat of the bench's supply run with the gates written out, the filtered gate crept up by 0.4 mV over the 0.66 us run, while the mirror gate ahead of it moved with every supply step. We have not separated how much of the loss is that creep and how much is the bias path's own supply response, which the filter now removes. The ring also ran 0.8% slower at the simulated setting, in the kick runs and in the wake run below alike, and the band curves moved down by about 1%.
+- Attempt 3 brought the estimate to 51.8 ps, with the ring now carrying about half of it. It made static_320 three times worse and every dynamic figure worse than attempt 2 did.
+- Attempt 4 shows that the current loop's devices alone gain little while the bias block's noise reaches the ring unfiltered. Every static and dynamic figure got worse, static_400 and static_480 past their limit of 0.15.
+- Attempt 5 cut the estimate by 12% with the ring's frequency unchanged. Every oscillator figure stayed within 0.7 MHz, 0.1 point of overlap or 0.005 of the committed run, but range_low, static_320, static_400 and dynamic_400 came out a little higher, so it is not taken. The bias block's own bench, in development runs of `python3 -m pllbench.bias` at tt on the schematic, shows its temperature figures worse.
+
+| Bias bench at tt | committed | 5 |
+|---|---|---|
+| settling, worse of -40 and 125 C (us) | 0.09 | 0.81 |
+| I_REF (uA) | 9.956 | 9.983 |
+| I_REF x R spread, -40 to 125 C (%) | 0.72 | 1.99 |
+| VMID span, -40 to 125 C (mV) | 6.7 | 16.6 |
+| supply slope of I_REF, 1.14 to 1.26 V (%/%) | 0.043 | 0.035 |
+
+### Start-up and standby with the DAC gate filter
+
+Development runs at tt on the schematic, with the deck of the noise bench's kick runs (bias, vco_core, vco_buffer and the divider held in reset), band 5 at 0.859 V and steps of a fifteenth of a 480 MHz cycle.
+
+- When RING_EN falls and the DAC's outputs fall to VSS, the filter capacitor drops by 0.84 mV at once. It then loses 0.48 mV more over 100 us of standby, from 365.8 to 364.4 mV in all. At slow and fast, in development runs of the same deck with SIGNOFF_CORNER set, the step is 0.82 and 0.95 mV and the loss over 100 us 0.43 and 0.92 mV.
+- For the wake, the operating point has RING_EN low and the capacitor at that held 364.4 mV. When RING_EN rises the step returns, lifting it to 365.3 mV at once, and the mirror gate's overshoot brings it to its final 365.8 mV within 1 us.
+
+| Window of 0.1 us starting after RING_EN rises | committed | 2 |
+|---|---|---|
+| 0.05 us | +0.70% | -3.51% |
+| 0.1 us | +0.50% | -1.98% |
+| 0.2 us | +0.22% | -0.58% |
+| 0.4 us | -0.14% | +0.04% |
+| 1 us | +0.04% | -0.17% |
+| frequency from 2.0 to 2.1 us (MHz) | 475.8 | 472.2 |
+
+The deviations are from each design's own frequency from 2.0 us on. The ring starts 16.5 and 18.3 ns after RING_EN rises. With the filter the ring starts 3.5% slow and is within 0.6% at 0.2 us, where the logic releases the divider on a wake. We did not run the relock row, which needs a new parameter file from the model bench. At power-up the capacitor starts empty. RING_EN rises with PRESET, 0.3 us before the band search, and the capacitor charges with a time constant of 3.8 us, so the search would run on a rising DAC current. We did not simulate that. The filter would need a fast charge path before it could be taken.
+
+### Next
+
+The bias block's core carries most of the bias noise. Four times its area gained 12%, and only a filter behind it removed it. A filter that leaves the oscillator's supply figures alone and charges fast at power-up would be the next step. With the filter in place the ring carries about half. On the revised core above its share came mostly from the flicker noise of the loads (0.13 um long) and the tails through the ISF's mean, so longer loads, which change the band plan, would come next. Even attempt 3's 51.8 ps is 3.5 times the specification's 15 ps.
 
 ## Design failures
 

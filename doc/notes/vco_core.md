@@ -4,18 +4,19 @@
 
 The ring has four fully differential stages. Each stage is an NMOS pair of 32/0.13 um, two PMOS loads of 20/0.13 um whose gates share V_load, and one NMOS tail of 10/0.3 um on V_bias. Every output node carries a 15 x 15 um MIM capacitor, so the band plan does not rest on device capacitance alone. Stage 4 drives OUTP/OUTN and crosses back into stage 1.
 
-The reference current I_tot is the band DAC current plus the tuning current. Both sink from one wide PMOS diode, and the diode's gate is V1. Mp1 is a copy of that diode and feeds V3.
+The reference current I_tot is the band DAC current plus the tuning current that the folded V-to-I returns. Both sink from one wide PMOS diode, and the diode's gate is V1. Mp1 is a copy of that diode and feeds V3.
 
 - Current controller (after "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control", Section II.A). V3 carries a quarter-size replica half-stage (pair gate at VDD, tail on V_bias) and the sense device Mn4 (gate at V2). The amplifier holds V3 at V1. Because V1 is the diode's own gate, it rises one for one with VDD and Mp1 always runs at a source-drain voltage equal to its Vsg. The replica tail carries I_tot minus I_sense and each ring tail is four times the replica.
 - The amplifier is a differential pair with diode loads whose output PMOS feeds a diode NMOS (bias_master) that sets V_bias. V_bias is therefore a low-impedance node and the 0.6 pF on V3 is the loop's only slow pole. The amplifier's tail is a quarter of I_tot and its output mirror is 6.4, so the loop is balanced near 0.8 I_tot in every band and only the sense current and mismatch need correcting.
 - Mn4 is split into a base segment and four binary segments weighted like the band DAC and switched with the band bits, so I_sense keeps the same share of the band current in every band.
 - Swing controller (Section II.B). A quarter-size replica stage (load on V_load, pair gate at VDD, tail on V_bias) gives V5, and a five-transistor amplifier drives V_load so that V5 equals V4.
 - V4 comes from an rppd divider off VDD (ratio 0.95) with a constant sink current pulled from its top node. At typical V4 is 0.72 V at 1.2 V and moves 0.82 V per volt of VDD, which with the sense device left the smallest static slope at 400 MHz. V2 is a tap at 0.63 of V4. The sink is a mirror of IBIAS_VCO, so its current times the rppd resistance is flat over temperature.
-- Band DAC. IBIAS_VCO enters a diode of four 1/1 um units of 2.5 uA. The DAC is 7 units of base plus 3, 6, 12 and 24 units switched by BAND0 to BAND3.
-- V-to-I. An NMOS of 1.5/2 um with its gate on VCTRL and 3.6 kohm of rppd in its source adds I_tune to I_tot.
+- Band DAC. IBIAS_VCO enters through 25 kohm of rppd into a diode of four 1/1 um units of 2.5 uA. The resistor's drop biases the fold sink's cascode. The DAC has 3, 6, 12 and 24 units switched by BAND0 to BAND3 and no base, so band 0 runs on the tuning current alone.
+- V-to-I. A 32/1 um NMOS with its gate on VCTRL and 11.1 kohm of rppd in its source, so gm R_vi is 5.7 to 10.5 over the corners and the gain is set by the resistor. Its drain is a fold node that a flipped voltage follower holds about 0.3 V below VDD, so it stays saturated at 1.14 V.
+- Folding stage. A cascoded copy of the follower's input device feeds a 16/1 um NMOS diode, and a matching NMOS returns the current with its drain on V1 beside the DAC drains. Eight mirror units on the return diode take the follower's own sink current back out, so only the tuning current returns. The return is as long as a DAC unit, so it follows V1 no more than the DAC does.
 - IBAND_CP is a second, smaller DAC on the same mirror gate and the same band bits, 0.15/2.6 um per unit.
 
-RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turns off the DAC, the amplifier tails and the V4 sink. The V-to-I and the V4 divider have their own series switches. V_bias is pulled to VSS and V_load to VDD. Stage 1 is held unbalanced (one output at VDD, the other at VSS) while the ring is off, so it leaves the balanced point at once when RING_EN rises.
+RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turns off the DAC, the amplifier tails and the V4 sink. The folding stage's input gate is pulled to VDD and its return diode to VSS, and the V4 divider has its own series switch. V_bias is pulled to VSS and V_load to VDD. Stage 1 is held unbalanced (one output at VDD, the other at VSS) while the ring is off, so it leaves the balanced point at once when RING_EN rises.
 
 ## Ports
 
@@ -24,11 +25,145 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 | VCTRL | input | 0.70 to 0.95 V, gate of the V-to-I only |
 | BAND0 to BAND3 | input | CMOS levels, gates of NMOS switches |
 | RING_EN | input | 1 runs the ring, 0 turns everything off |
-| IBIAS_VCO | current in | 10 uA from the bias block into a diode NMOS |
+| IBIAS_VCO | current in | 10 uA from the bias block, through 25 kohm into a diode NMOS |
 | IBAND_CP | current out (sink) | copy of the band current for the pump, 5.0 uA in band 5 at typical |
 | OUTP, OUTN | output | stage 4 outputs, swing from VDD down toward V4 |
 
 ## Results
+
+The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump. Each static point is read 150 ns after its supply step (Response to supply steps below).
+
+These are development runs of the bench with SIGNOFF_CORNER set, on the schematics. The sign-off run's figures are in the README.
+
+| Row | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| control window, VC_LOW to VC_HIGH (V) | 0.746 to 0.904 | 0.785 to 0.948 | 0.700 to 0.836 | |
+| range_low, band 0 at VC_LOW (MHz) | 246.5 | 220.0 | 286.4 | at most 320 |
+| range_high, band 15 at VC_HIGH (MHz) | 820.8 | 685.5 | 973.9 | at least 480 |
+| band_overlap, least overlap of adjacent bands (%) | 20.2 | 8.1 | 18.9 | at least 10 |
+| static_320 (%/%) | 0.066 | 0.107 | 0.080 | at most 0.15 |
+| static_400 (%/%) | 0.080 | 0.118 | 0.038 | at most 0.15 |
+| static_480 (%/%) | 0.092 | 0.147 | 0.034 | at most 0.15 |
+| dynamic_320 (%/%) | 0.176 | 0.114 | 0.238 | at most 0.25 |
+| dynamic_400 (%/%) | 0.103 | 0.110 | 0.159 | at most 0.25 |
+| dynamic_480 (%/%) | 0.086 | 0.145 | 0.089 | at most 0.25 |
+| band_480, vctrl_480 (V) | 5, 0.845 | 8, 0.787 | 3, 0.813 | |
+| gain at band_480 (MHz/V) | 331 | 219 | 461 | |
+| ring current (mA) | 2.07 | 2.28 | 1.91 | about 2 |
+
+Every row is met at every corner except the overlap at slow. The gain spreads 2.1:1 over the corners, just over the plan's 2:1.
+
+- The least overlap at slow is between bands 14 and 15. Band 15 gains only 5 MHz from 0.91 to 0.95 V there, where the current amplifier runs out of headroom (margins below). Every other pair of bands overlaps by at least 14 % at slow.
+- static_480 at slow is the closest row, at 0.147 against 0.15.
+- dynamic_320 at fast is 0.238 against 0.25. The swing loop carries the supply rejection and lags the 10 MHz tone a little.
+- The oscillator bench takes about 12 minutes a corner on its own, most of it the supply run with its 150 ns steps.
+
+## Reference current and margins
+
+Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --band 15 --vctrl 0.91` on the schematic, with the bias block and this block at their DC operating point. The ring sits at its balanced point there, so the margins of its own devices are only indicative. The replicas, amplifiers, DAC, folding stage and mirrors read true.
+
+The reference current is the current of the reference diode, the band DAC plus the returned tuning current.
+
+| Band 15, VCTRL 0.91 V | tt | slow | fast |
+|---|---|---|---|
+| reference current at 1.14 V (uA) | 171.6 | 160.9 | 186.8 |
+| reference current at 1.20 V (uA) | 175.8 | 164.5 | 191.6 |
+| reference current at 1.26 V (uA) | 179.9 | 167.9 | 196.2 |
+| change over 1.14 to 1.26 V | 4.73 % | 4.29 % | 4.93 % |
+| change of the tuning current alone | 0.65 % | 0.75 % | 0.57 % |
+| change of the returned current | 4.73 % | 4.33 % | 4.85 % |
+| change of DAC bit 3 alone | 4.72 % | 4.26 % | 4.96 % |
+| change of the bias input (IBIAS_VCO) | 0.52 % | 0.55 % | 0.52 % |
+| IBAND_CP at 1.20 V (uA) | 12.03 | 10.98 | 12.84 |
+
+The tuning current no longer follows V1, but the DAC and the returned copy still sink with their drains on V1, which rises with VDD. The reference current therefore still moves 4.3 to 4.9 % against the plan's 0.5 %. V4's tracking of VDD cancels what is left, and the static rows above are met with it, but only because the two slopes match.
+
+Vds - Vdsat at 1.14 V in band 15, in mV, with the device's current in uA in brackets. The plan asks at least 50 mV of every device meant to saturate, and the last column names the corners where a device falls short.
+
+| Device meant to saturate | tt | slow | fast | Under 50 mV at |
+|---|---|---|---|---|
+| current amplifier tail | 14 (53.1) | -8 (48.7) | 60 (61.2) | tt, slow |
+| current amplifier input on V3 | 15 (31.1) | -104 (31.1) | 72 (32.7) | tt, slow |
+| current amplifier input on V1 | 94 (22.0) | 49 (17.6) | 102 (28.5) | slow |
+| current amplifier output PMOS | 81 (179.4) | -52 (171.4) | 171 (190.4) | slow |
+| current amplifier tail source | 511 (61.9) | 468 (56.1) | 553 (69.3) | |
+| Mp1 | 347 (170.9) | 267 (159.5) | 362 (186.5) | |
+| current replica pair | -71 (168.3) | -42 (157.7) | -72 (181.9) | every corner |
+| current replica tail | 163 (168.3) | 96 (157.7) | 212 (181.9) | |
+| sense device (base segment) | 395 (0.37) | 406 (0.25) | 403 (0.66) | |
+| swing amplifier tail | 125 (9.4) | 69 (9.1) | 186 (10.0) | |
+| swing amplifier input on V5 | 222 (4.7) | 203 (4.5) | 236 (4.9) | |
+| swing amplifier input on V4 (output side) | -3 (4.8) | -48 (4.6) | 23 (5.1) | every corner |
+| swing amplifier mirror load | 560 (4.8) | 549 (4.6) | 546 (5.1) | |
+| swing replica pair | -38 (168.6) | -81 (157.1) | -14 (182.5) | every corner |
+| swing replica tail | 170 (168.6) | 88 (157.1) | 222 (182.5) | |
+| bias input diode | 211 (9.9) | 171 (9.5) | 218 (10.2) | |
+| DAC bit 3 | 374 (63.8) | 327 (60.8) | 423 (67.6) | |
+| V-to-I | 141 (49.0) | 77 (44.3) | 170 (55.6) | |
+| fold input | 85 (67.4) | 63 (62.4) | 98 (74.4) | |
+| fold common-gate device | 106 (18.5) | 59 (18.1) | 112 (18.9) | |
+| fold sink cascode | 159 (18.5) | 86 (18.1) | 239 (18.9) | |
+| fold sink | 87 (18.5) | 69 (18.1) | 92 (18.9) | |
+| fold copy | 92 (67.6) | 77 (62.7) | 99 (74.5) | |
+| fold copy cascode | 265 (67.6) | 205 (62.7) | 320 (74.5) | |
+| return | 427 (52.2) | 384 (47.2) | 478 (60.4) | |
+| ring tail (indicative) | 178 (676.6) | 107 (633.4) | 228 (731.2) | |
+| ring pair (indicative) | 384 (338.3) | 360 (316.7) | 386 (365.6) | |
+
+| Device meant for triode | tt | slow | fast |
+|---|---|---|---|
+| ring load (indicative) | -182 (338.3) | -205 (316.7) | -167 (365.6) |
+| swing replica load | 195 (168.6) | 198 (157.1) | 184 (182.5) |
+
+- The V-to-I and the whole folding stage keep at least 59 mV at slow.
+- The current amplifier's tail, both inputs and output PMOS still miss 50 mV at slow, and its tail and V3 input at tt, as with the earlier V-to-I. The swing amplifier's V4 input misses at every corner. Both replica pairs, with their gates at VDD, run in triode at every corner.
+
+## Static residual by controller
+
+Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --static BAND:VCTRL:400 --hold` on the schematic, with bias, core and buffer in the deck. Each supply (1.14, 1.20 and 1.26 V) is a separate run at a fixed supply, with 25 ns of settling. "Current held" holds V_bias at its operating-point value at 1.20 V, so the ring's tails no longer follow the current loop. "Swing held" holds V_load at its operating-point drive below VDD, so the loads no longer follow the swing loop. Slopes are signed, 1.14 to 1.20 V and then 1.20 to 1.26 V.
+
+| Case | tt (band 3, 0.836 V) | slow (band 5, 0.837 V) | fast (band 1, 0.836 V) |
+|---|---|---|---|
+| frequency at 1.20 V, nothing held (MHz) | 406.0 | 408.3 | 404.2 |
+| nothing held (%/%) | +0.089, +0.074 | +0.123, +0.111 | +0.042, +0.026 |
+| current held (%/%) | +0.038, +0.029 | +0.072, +0.060 | +0.010, +0.005 |
+| swing held (%/%) | -0.597, -0.583 | -0.583, -0.563 | -0.594, -0.579 |
+
+- Holding V_bias lowers the slope by about 0.05 %/% at every corner, so the current loop adds a little to the residual rather than taking it out.
+- With V_load's drive held the frequency falls about 0.6 %/% as VDD rises. The swing loop, with V4 rising 0.82 V per volt, takes that out and leaves the residual.
+
+## Response to supply steps
+
+The oscillator bench first read each static point 6 ns after its supply step. After a step the bias block's output takes about 100 ns to recover, and every mirror on its gate follows it, so a reading that early mixed the step response into the static slope. The bench now waits 150 ns.
+
+We ran the bench's deck at fast with band 0 held at a fixed control voltage and the supply stepped from 1.26 to 1.14 V in 2 ns (development runs, schematic). The frequency is taken over 11.5 ns windows, the bench's window at 320 MHz, and the excess is read against the window 115 ns after the step.
+
+| Window start after the step (ns) | 6 | 18 | 30 | 50 | 115 | Excess at 6 ns |
+|---|---|---|---|---|---|---|
+| this design, 0.75 V (MHz) | 315.12 | 313.86 | 313.31 | 312.87 | 312.03 | 0.99 % |
+| earlier V-to-I, 0.75 V (MHz) | 326.36 | 325.82 | 325.62 | 325.46 | 325.12 | 0.38 % |
+| this design with a seven-unit DAC base put back, 0.70 V (MHz) | 411.53 | 410.76 | 410.44 | 410.16 | 409.71 | 0.44 % |
+
+In both designs the mirror gate is 1.3 to 1.6 mV lower in the first window than 130 ns later. The dip of the V4 sink lifts V4 and raises the frequency. In the earlier design the dip of the DAC base lowered it again, while in this design band 0 draws nothing from the mirror, so only the V4 part is left.
+
+The static rows of both designs, read 6 and 150 ns after each step, in development runs of the oscillator bench (schematic):
+
+| Row (%/%), tt / slow / fast | read at 6 ns | read at 150 ns |
+|---|---|---|
+| this design, static_320 | 0.294 / 0.115 / 0.533 | 0.066 / 0.107 / 0.080 |
+| this design, static_400 | 0.036 / 0.152 / 0.340 | 0.080 / 0.118 / 0.038 |
+| this design, static_480 | 0.108 / 0.152 / 0.122 | 0.092 / 0.147 / 0.034 |
+| earlier V-to-I, static_320 | 0.120 / 0.217 / 0.248 | 0.182 / 0.254 / 0.187 |
+| earlier V-to-I, static_400 | 0.113 / 0.120 / 0.147 | 0.185 / 0.140 / 0.126 |
+| earlier V-to-I, static_480 | 0.222 / 0.134 / 0.088 | 0.205 / 0.140 / 0.100 |
+
+Read at 150 ns, the static slopes agree with the fixed-supply runs under Static residual by controller within 0.01 %/% at 400 MHz. The earlier design's static_400 at tt, met when read at 6 ns, misses when read at 150 ns. The dynamic rows moved by under 0.03 %/%.
+
+## Earlier V-to-I
+
+The design before this one had a plain V-to-I, an NMOS of 1.5/2 um with 3.6 kohm of rppd in its source and its drain on V1 through a series switch, and a DAC base of seven units. Its V-to-I ran in triode under V1, so its gain spread 3.3:1 over the corners. The sections below are its records, and in them "this design" means that earlier design. Its sign-off figures were read 6 ns after each supply step, and the table under Response to supply steps gives its static rows read at 150 ns. Read that way, its dynamic rows were 0.196, 0.141 and 0.146 at tt, 0.286, 0.170 and 0.165 at slow and 0.358, 0.252 and 0.164 at fast (development runs, schematic).
+
+### Results
 
 These are the oscillator rows of the sign-off run of this design (mauve-lock, Results), on the schematics. The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump.
 
@@ -68,7 +203,7 @@ Notes on the figures:
 
 The planted fault feeds the swing amplifier a fixed 0.75 V in place of V4. In the sign-off run it raises static_400 to 0.790 at tt, 1.047 at slow and 0.914 at fast, with the frequency now falling as VDD rises. A development run at tt with the fault put static_320_pct at 0.909 and static_480_pct at 0.648.
 
-## Reference current and margins
+### Reference current and margins
 
 Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --band 15 --vctrl 0.91` on the schematic, with the bias block and this block at their DC operating point. The ring sits at its balanced point there, so the margins of its own devices are only indicative. The replicas, amplifiers, DAC and mirrors read true.
 
@@ -121,7 +256,7 @@ Vds - Vdsat at 1.14 V in band 15, in mV, with the device's current in uA in brac
 - Neither loop reaches balance in band 15 at 1.14 V. V3 stays 26, 57 and 10 mV above V1 at tt, slow and fast, and V5 stays 19, 26 and 15 mV below V4 with V_load down at the swing amplifier's floor (0.40 V at tt). This is the limit met at band 15 in the design failures below, still present at the low supply.
 - Both replica pairs, with their gates at VDD, run in triode at every corner.
 
-## Static residual by controller
+### Static residual by controller
 
 Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --static BAND:VCTRL:400 --hold` on the schematic, with bias, core and buffer in the deck. Each supply (1.14, 1.20 and 1.26 V) is a separate run at a fixed supply, with 25 ns of settling. "Current held" holds V_bias at its operating-point value at 1.20 V, so the ring's tails no longer follow the current loop. "Swing held" holds V_load at its operating-point drive below VDD, so the loads no longer follow the swing loop. Slopes are signed, 1.14 to 1.20 V and then 1.20 to 1.26 V.
 
@@ -138,7 +273,7 @@ Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --stati
 
 ## Revised core, tried and not taken
 
-We redesigned the core so that its reference current would not follow VDD. The revised core met range, overlap and every controller margin, but it missed the static and dynamic rows at every corner, where this design meets static_400 and dynamic_480 at every corner. We went back to this design.
+We redesigned the core so that its reference current would not follow VDD. The revised core met range, overlap and every controller margin, but it missed the static and dynamic rows at every corner, where the earlier design met static_400 and dynamic_480 at every corner. We went back to the design it came from, which the section Earlier V-to-I records.
 
 ### Design
 
@@ -178,7 +313,7 @@ To find out whether the bias block caused the misses, we ran the revised core on
 | junction bias with MIM capacitors from its PMOS gates SUM and amp_out to VDD, tt | 0.584, 0.456, 0.469 | 0.318, 0.292, 0.286 |
 | the same, fast | 0.959, 0.869, 0.736 | 0.827, 0.685, 0.580 |
 
-Neither bias block helped, so the cause lies in the revised core. Fixed-supply runs of the revised core gave under 0.15 %/% at every corner, while the staircase and the 10 MHz tone read much more, which is a slow response to supply steps. With V_bias held its frequency rose 0.30 to 0.34 %/% (fixed-supply runs of `pllbench.core_op --hold`, schematic). The current loop has to take that out through V3's slow pole, and the swing loop cancels what the current loop leaves. The small fixed-supply slope is the sum of the two, and it holds only once both loops have settled after a step. In this design holding V_bias barely moves the slope, as the static residual above shows.
+Neither bias block helped, so the cause lies in the revised core. Fixed-supply runs of the revised core gave under 0.15 %/% at every corner, while the staircase and the 10 MHz tone read much more, which is a slow response to supply steps. With V_bias held its frequency rose 0.30 to 0.34 %/% (fixed-supply runs of `pllbench.core_op --hold`, schematic). The current loop has to take that out through V3's slow pole, and the swing loop cancels what the current loop leaves. The small fixed-supply slope is the sum of the two, and it holds only once both loops have settled after a step. In the earlier design holding V_bias barely moves the slope, as its static residual shows. The revised core's static figures above were read 6 ns after each supply step, as the bench then did (Response to supply steps).
 
 ### Attempts
 
@@ -198,7 +333,7 @@ Each attempt is a full oscillator bench run at tt, slow and fast, on the schemat
 
 Development runs of `pllbench.core_op` on the schematic unless named.
 
-- With the DAC drains on V1 and the V-to-I in triode under V1, as in this design, the reference current moved as shown under Reference current and margins. The cascoded DAC and the folded V-to-I brought it to 1.1 % at tt.
+- With the DAC drains on V1 and the V-to-I in triode under V1, as in the earlier design, the reference current moved as shown under Reference current and margins. The cascoded DAC and the folded V-to-I brought it to 1.1 % at tt.
 - A 64/2 um V-to-I halved its own supply slope but put about 2 pF of gate on VCTRL, and the band curves split by 10 MHz between even and odd bands (oscillator bench, tt). We kept 32/1 um.
 - The first flipped follower slewed its input gate at 5 uA and the returned current lagged a control step by 8 ns (slow, band 11). Input and copy of 14/0.5 um, a 16 uA sink and no capacitor settle in 3 ns.
 - The fold input, its common-gate device and the V-to-I share 1.14 V with no slack. At slow a 48/1 um input left 29 mV on the common-gate device and a 12/1 um input left -56 mV on itself. We settled on a 14/0.5 um input and a 0.3 V fold drop.
@@ -231,3 +366,7 @@ All on the schematics.
 - The same run read 0.22 %/% at 20 time steps a cycle and 0.17 at 40, so the supply run uses 40 steps a cycle.
 - At the slow corner band 0 runs at 174 MHz, and the first group's windows, sized from a fixed guess of 190 MHz, held only two rising crossings (oscillator bench, slow). A short probe run of band 0 now sizes them.
 - With the buffer and the running divider the full deck costs about 10 ms a time step, four to five times the core alone. A single staircase of all 80 band points took 15 minutes, so the bench now runs the bands in four groups, each with a window of 3.5 cycles and a step set by the fastest band the previous group predicts.
+- With the fold sink's current left in the return, an 8/0.5 um return and 14 kohm of R_vi, band 0 read 322.5 MHz at 0.74 V at tt and 393.4 MHz at fast (development runs of `pllbench.core_op --curves 0.74 0.91`). Band 0 carried the fold sink's 18.5 uA on top of 30 uA of tuning current. Eight mirror units on the return diode now take the sink's current back out.
+- The same 8/0.5 um return moved the reference current in band 0 by 5.0 % over 1.14 to 1.26 V (tt, 0.74 V, operating point), against 3.0 % for the earlier V-to-I, because its output conductance is high with its drain on V1. The return is now 16/1 um, as long as a DAC unit.
+- With 10.6 kohm of R_vi band 0 read 320.1 MHz at 0.74 V at fast. We took 11.1 kohm.
+- To keep a DAC base in band 0 we narrowed the V-to-I to 4/1 and 2/1 um so that its Vgs would rise. gm R_vi fell to 2.6 and 1.7 (operating point, tt). With gm R_vi of 3 or more the V-to-I runs near weak inversion, so its current at VC_LOW is set by R_vi and the gain, and a base would raise fmin past 320 MHz.

@@ -81,17 +81,23 @@ The .ac of the controller runs with the ring at its balanced operating point. Th
 
 ## Results
 
-The parameter sets are the committed ones in `tests/cases/`, made by `make cases` (`python3 -m pllbench.model --parameters-only` at each corner) on the schematics as they stand, with the landed ring core and bias block. The loop figures come from `pllmodel.response` on those sets with the accepted pump codes 3 and 4, and lock and relock from `pllbench.logic.lock_and_relock` on them (development runs of the same code that the model bench runs; the sign-off figures are in the README).
+The parameter sets are the committed ones in `tests/cases/`, made by `make cases` (`python3 -m pllbench.model --parameters-only` at each corner) on the schematics as they stand, with the folded V-to-I. The loop figures come from `pllmodel.response` on those sets with the accepted pump codes 3 and 4 (development runs of the same code that the model bench runs). Lock, relock and the sign-off figures are in the README.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| bw_min_mhz | 0.82 | 0.62 | 0.71 | at least 1 |
-| bw_max_mhz | 2.25 | 1.74 | 2.70 | at most 3 |
-| pm_min_deg | 65.7 | 65.3 | 61.5 | at least 50 |
-| lock_us | 6.98 | 7.45 | 7.28 | at most 10 |
-| relock_us | 1.25 | 1.30 | 1.20 | at most 2 |
+| bw_min_mhz | 0.65 | 0.81 | 0.68 | at least 1 |
+| bw_max_mhz | 2.41 | 2.18 | 2.48 | at most 3 |
+| pm_min_deg | 63.4 | 65.7 | 60.7 | at least 50 |
 
-The least bandwidth comes from N = 8 at code 3 in a low band, the greatest from code 4 near 480 MHz. The landed core's gain runs from 148 MHz/V at slow to 513 MHz/V at fast at the 480 MHz setting, because its V-to-I is not degenerated, so the greatest bandwidth at fast is already near 2.7 MHz when the least at slow is 0.62 MHz. Scaling R_f by 1.3 to 2.0 or taking a single code moves both ends together (table below), and no choice meets both rows at every corner.
+| Setting | tt | slow | fast |
+|---|---|---|---|
+| least bandwidth, N, code, band and VCTRL (V) | 8, 3, 0, 0.937 | 9, 3, 3, 0.921 | 10, 3, 0, 0.928 |
+| its crossover and -3 dB frequency (MHz) | 0.651, 0.928 | 0.807, 1.154 | 0.675, 0.971 |
+| greatest bandwidth, N, code, band and VCTRL (V) | 12, 4, 6, 0.729 | 10, 4, 6, 0.702 | 12, 4, 4, 0.704 |
+
+The least bandwidth comes from a low band near the top of the control range. The pump's reference IBAND_CP copies the DAC bits and a base of seven units, while band 0 now runs on the tuning current alone, so in band 0 the pump current is smallest against the ring's current. The plan keeps the tuning share of the ring's current between 5 and 30% wherever the loop can lock, so that the crossover goes as k (R_f / R_vi) f_ref (1 - I_tune / I_total). In band 0 the share is all of it. A pump reference that copies the whole reference current would take that factor out, and it has not been tried yet.
+
+The earlier V-to-I (the core's notes, Earlier V-to-I) gave 0.82, 0.62 and 0.71 MHz of least bandwidth and 2.25, 1.74 and 2.70 MHz of greatest at tt, slow and fast, with the gain running from 148 MHz/V at slow to 513 MHz/V at fast at the 480 MHz setting. On its parameter sets, scaling R_f by 1.3 to 2.0 or taking a single code moved both ends together (table below), and no choice met both rows at every corner.
 
 | Codes, R_f scale | slow bw_min, bw_max, margin | fast bw_min, bw_max, margin |
 |---|---|---|
@@ -101,9 +107,9 @@ The least bandwidth comes from N = 8 at code 3 in a low band, the greatest from 
 | 4, 1.5 | 1.07, 2.66, 59 | 1.22, 4.14, 59 |
 | 3 and 4, 2.0 | 1.10, 3.17, 50 | not run |
 
-These sweeps change only the model's R_f, on the committed parameter sets (development runs of `pllmodel.response`). Codes 3 and 4 are accepted because together they give the best least bandwidth that keeps the greatest under 3 MHz at every corner, and code 3 is the reset value and the loop bench's code.
+These sweeps change only the model's R_f, on the earlier V-to-I's parameter sets (development runs of `pllmodel.response`). Codes 3 and 4 are accepted because together they give the best least bandwidth that keeps the greatest under 3 MHz at every corner, and code 3 is the reset value and the loop bench's code.
 
-The planted fault (ICP0 and ICP2 swapped in the pump) gives k = 7 and 2 at codes 3 and 4. With the pump currents of the committed sets scaled by 7/4 and 2/5 for those codes, bw_max_mhz rises to 3.28 at tt and 3.96 at fast, so bandwidth_high fails (development run of `pllmodel.response`; the sign-off run measures the patched pump itself).
+The planted fault (ICP0 and ICP2 swapped in the pump) gives k = 7 and 2 at codes 3 and 4. With the pump currents of the committed sets scaled by 7/4 and 2/5 for those codes, bw_max_mhz rises to 3.50 at tt, 3.14 at slow and 3.64 at fast, so bandwidth_high fails (development run of `pllmodel.response`; the sign-off run measures the patched pump itself).
 
 ## Temperature ramp
 

@@ -95,7 +95,15 @@ The parameter sets are the committed ones in `tests/cases/`, made by `make cases
 | its crossover and -3 dB frequency (MHz) | 0.651, 0.928 | 0.807, 1.154 | 0.675, 0.971 |
 | greatest bandwidth, N, code, band and VCTRL (V) | 12, 4, 6, 0.729 | 10, 4, 6, 0.702 | 12, 4, 4, 0.704 |
 
-The least bandwidth comes from a low band near the top of the control range. The pump's reference IBAND_CP copies the DAC bits and a base of seven units, while band 0 now runs on the tuning current alone, so in band 0 the pump current is smallest against the ring's current. The plan keeps the tuning share of the ring's current between 5 and 30% wherever the loop can lock, so that the crossover goes as k (R_f / R_vi) f_ref (1 - I_tune / I_total). In band 0 the share is all of it. A pump reference that copies the whole reference current would take that factor out, and it has not been tried yet.
+The least bandwidth comes from a low band near the top of the control range. The pump's reference IBAND_CP copies the DAC bits and a base of seven units, while band 0 now runs on the tuning current alone, so in band 0 the pump current is smallest against the ring's current. The plan keeps the tuning share of the ring's current between 5 and 30% wherever the loop can lock, so that the crossover goes as k (R_f / R_vi) f_ref (1 - I_tune / I_total). In band 0 the share is all of it. A pump reference that copies the whole reference current would take that factor out. We have not built it. To see what it would give, we scaled the committed sets' pump currents in the model by the ring's frequency at each setting over its frequency in the pump's band at 0.82 V, times a common factor (development runs of `pllmodel.response`, no circuit behind them).
+
+| Accepted codes, factor | tt bw_min, bw_max, margin | slow | fast |
+|---|---|---|---|
+| 3 and 4, 1.0 | 1.37, 3.10, 64 | 1.10, 2.58, 64 | 1.54, 3.33, 65 |
+| 3 alone, 1.0 | 1.37, 2.42, 66 | 1.10, 2.02, 66 | 1.54, 2.59, 66 |
+| 3 alone, 1.1 | 1.50, 2.69, 65 | 1.20, 2.25, 66 | 1.69, 2.88, 66 |
+
+With one accepted code such a reference would meet both bandwidth rows at every corner in the model, with 0.12 to 0.2 MHz to spare at each end. The pump's charge per unit error runs above its DC current (the targets list it as pump_gain), which would eat into the top margin.
 
 The earlier V-to-I (the core's notes, Earlier V-to-I) gave 0.82, 0.62 and 0.71 MHz of least bandwidth and 2.25, 1.74 and 2.70 MHz of greatest at tt, slow and fast, with the gain running from 148 MHz/V at slow to 513 MHz/V at fast at the 480 MHz setting. On its parameter sets, scaling R_f by 1.3 to 2.0 or taking a single code moved both ends together (table below), and no choice met both rows at every corner.
 

@@ -86,18 +86,18 @@ Every figure here is an estimate from simulated sensitivities and device noise o
 
 The design in this landing, at tt, comes from `make noise` (`python3 -m pllbench.noise tests/cases/model_tt.json --plot`, the committed parameter set, accepted pump codes 3 and 4). It also wrote the plot below. The slow and fast figures are the model bench's, in the sign-off run that the README names.
 
-| Figure | tt |
-|---|---|
-| ring frequency in the kick runs (MHz) | 482.8 |
-| fit residual (fs rms) | 12.8 |
-| worst setting, N, code, band, VCTRL (V) | 8, 3, 1, 0.851 |
-| jitter_ps, worst setting | 111.3 |
-| jitter_oscillator_pct | 11.1 |
-| jitter_pump_pct | 0.007 |
-| jitter_filter_pct | 0.10 |
-| jitter_bias_pct | 88.8 |
+| Figure | tt | tt, earlier V-to-I |
+|---|---|---|
+| ring frequency in the kick runs (MHz) | 482.2 | 482.8 |
+| fit residual (fs rms) | 16.5 | 12.8 |
+| worst setting, N, code, band, VCTRL (V) | 8, 3, 1, 0.827 | 8, 3, 1, 0.851 |
+| jitter_ps, worst setting | 89.1 | 111.3 |
+| jitter_oscillator_pct | 15.1 | 11.1 |
+| jitter_pump_pct | 0.011 | 0.007 |
+| jitter_filter_pct | 0.16 | 0.10 |
+| jitter_bias_pct | 84.8 | 88.8 |
 
-The specification's limit of 15 ps is missed by a factor of 7 at tt. The bias and V-to-I path carries almost all of it, and it peaks near 400 kHz, inside the loop's 0.8 to 2.3 MHz bandwidth at tt, where the loop's gain no longer suppresses it much.
+The second column is the same command on the design with the earlier V-to-I (the core's notes, Earlier V-to-I), before this landing. The specification's limit of 15 ps is missed by a factor of 6 at tt. The bias path carries most of it, and it peaks near 400 kHz, inside the loop's bandwidth, where the loop's gain no longer suppresses it much. The degenerated V-to-I lowers the oscillator's gain at tt a little and with it the bias noise that reaches the output.
 
 ### Revised core, not taken
 

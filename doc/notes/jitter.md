@@ -97,7 +97,7 @@ The design in this landing, at tt, comes from `make noise` (`python3 -m pllbench
 | jitter_filter_pct | 0.16 | 0.10 |
 | jitter_bias_pct | 84.8 | 88.8 |
 
-The second column is the same command on the design with the earlier V-to-I (the core's notes, Earlier V-to-I), before this landing. The specification's limit of 15 ps is missed by a factor of 6 at tt. The bias path carries most of it, and it peaks near 400 kHz, inside the loop's bandwidth, where the loop's gain no longer suppresses it much. The degenerated V-to-I lowers the oscillator's gain at tt a little and with it the bias noise that reaches the output.
+The second column is the same command on the design with the earlier V-to-I (the core's notes, Earlier V-to-I), before this landing. The specification's limit of 15 ps is missed by a factor of 6 at tt. The bias path carries most of it, and it peaks near 400 kHz, inside the loop's bandwidth, where the loop's gain no longer suppresses it much. We have not traced which part of the change lowered the bias share.
 
 ### Revised core, not taken
 

@@ -11,7 +11,7 @@ The sign-off corners pair slow devices with low supply and high temperature, and
 
 ## Results
 
-All figures come from one run of `make crossings` on the schematics with estimated wire loads, on the design as it stands in this landing (landed ring core and bias block, revised detector). In that run the oscillator bench opened its first windows 80 ns after the ring's start pulse, where the bench in this landing opens them at 35 ns as in sign-off; its band windows were already sized as they are now. Limits are those of the sign-off rows; the crossings gate nothing in CI.
+All figures come from one run of `make crossings` on the schematics with estimated wire loads, on the design with the earlier V-to-I (the core's notes, Earlier V-to-I), the landed bias block and the revised detector, and with the oscillator bench reading each static point 6 ns after its supply step. The crossings have not been run again on the folded V-to-I. In that run the oscillator bench opened its first windows 80 ns after the ring's start pulse, where the bench in this landing opens them at 35 ns as in sign-off; its band windows were already sized as they are now. Limits are those of the sign-off rows; the crossings gate nothing in CI.
 
 | Bench, figure | slow_cold | fast_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|

@@ -25,14 +25,11 @@ TONE_FREQUENCY = 10e6
 EDGE = 100e-12
 ENABLE_AT = 2e-9
 START = 35e-9
-SUPPLY_START = 45e-9
 BAND_SETTLE = 5e-9
 POINT_SETTLE = 3e-9
-SETTING_SETTLE = 12e-9
-SUPPLY_RAMP = 2e-9
-# The bias block's output takes about 100 ns to recover from a supply step, and every mirror on it follows, so a
-# static point is read 150 ns after its step. Read after 6 ns it mixed the step response into the static slope.
-SUPPLY_SETTLE = 150e-9
+# Each static point comes from its own run at a fixed supply, because after a supply step the bias block's output
+# takes about 100 ns to recover. From the operating point, V4 is within 1 mV 45 ns after RING_EN's pulse.
+STATIC_START = 50e-9
 TONE_SETTLE = 8e-9
 TONE_WINDOW = 100e-9
 FIRST_TOP = 500e6
@@ -273,57 +270,44 @@ def average(time, value, start, stop):
     return float(np.sum(value[inside] * weights) / np.sum(weights))
 
 
+def fixed_supply(name, vdd, level, band, vctrl, target, tone=False):
+    """One run at a fixed supply from its own operating point. The tone run starts at the corner's supply and
+    reads its static point before the tone begins."""
+    step = 1 / (target * 1e6 * 1.15 * SUPPLY_STEPS)
+    window = (STATIC_START, STATIC_START + WINDOW_CYCLES / (0.95 * target * 1e6))
+    supply = f"{level:.6g}"
+    stop = window[1]
+    if tone:
+        tone_start = window[1] + 1e-9
+        supply = f"SIN({level:.6g} {TONE_AMPLITUDE:.6g} {TONE_FREQUENCY:.6g} {tone_start:.6g})"
+        stop = tone_start + TONE_SETTLE + TONE_WINDOW
+    bits = [0 if level_bit else vdd for level_bit in band_bits(band)]
+    t, vdiff, vsupply, current = simulate(name, supply, f"{vctrl:.6g}", bits, stop, step)
+    result = dict(supply=average(t, vsupply, *window), frequency=frequency(t, vdiff, *window),
+                  current=average(t, current, *window))
+    if tone:
+        result["dynamic"] = measure.dynamic_sensitivity(t, vdiff, 0.0, TONE_AMPLITUDE, vdd, tone_start + TONE_SETTLE,
+                                                        stop)
+    return result
+
+
 def sensitivity(vdd, settings):
-    """Static supply steps, then the 10 MHz tone, for each setting in turn."""
-    supply = [(0.0, vdd)]
-    control = Stimulus(settings[0][1])
-    bits = [Stimulus(0 if level else vdd) for level in band_bits(settings[0][0])]
-    plans = []
-    clock = SUPPLY_START
-    for (band, vctrl), target in zip(settings, TARGETS):
-        for bit, level in zip(bits, band_bits(band)):
-            bit.set(clock, 0 if level else vdd)
-        control.set(clock, vctrl)
-        clock += SETTING_SETTLE
-        window = WINDOW_CYCLES / (0.95 * target * 1e6)
-        static = []
-        for level in SUPPLIES:
-            supply += [(clock, supply[-1][1]), (clock + SUPPLY_RAMP, level)]
-            static.append((clock + SUPPLY_SETTLE, clock + SUPPLY_SETTLE + window))
-            clock += SUPPLY_SETTLE + window
-        supply += [(clock, supply[-1][1]), (clock + SUPPLY_RAMP, vdd)]
-        clock += SUPPLY_SETTLE
-        nominal = static[int(np.argmin([abs(level - vdd) for level in SUPPLIES]))]
-
-        # tone sampled every 0.5 ns, fine enough for a 10 MHz sine under linear interpolation
-        tone_start = clock
-        samples = int(round((TONE_SETTLE + TONE_WINDOW) / 0.5e-9))
-        for index in range(1, samples + 1):
-            moment = tone_start + index * 0.5e-9
-            supply.append((moment, vdd + TONE_AMPLITUDE * np.sin(2 * np.pi * TONE_FREQUENCY * (moment - tone_start))))
-        clock = tone_start + TONE_SETTLE + TONE_WINDOW
-        plans.append((static, nominal, (tone_start + TONE_SETTLE, clock)))
-        supply += [(clock + 1e-9, vdd)]
-        clock += 1e-9
-
-    source = "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in supply) + ")"
-    step = 1 / (TARGETS[-1] * 1e6 * 1.15 * SUPPLY_STEPS)
-    t, vdiff, vsupply, current = simulate("osc_supply", source, control.pwl(), [bit.pwl() for bit in bits], clock, step)
-
+    """Static points from fixed-supply runs, then the 10 MHz tone, for each setting in turn."""
     results = []
-    for static, nominal, tone in plans:
-        supplies, frequencies = [], []
-        for start, stop in static:
-            supplies.append(average(t, vsupply, start, stop))
-            frequencies.append(frequency(t, vdiff, start, stop))
-        ring_current = average(t, current, *nominal)
-        points = ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in zip(supplies, frequencies))
-        print(f"static points: {points}", file=sys.stderr)
+    for (band, vctrl), target in zip(settings, TARGETS):
+        nominal = fixed_supply(f"osc_tone_{target}", vdd, vdd, band, vctrl, target, tone=True)
+        points = [nominal if abs(level - vdd) < 1e-6 else
+                  fixed_supply(f"osc_supply_{target}_{level * 1000:.0f}", vdd, level, band, vctrl, target)
+                  for level in SUPPLIES]
+        supplies = [point["supply"] for point in points]
+        frequencies = [point["frequency"] for point in points]
+        listed = ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in zip(supplies, frequencies))
+        print(f"static points: {listed}", file=sys.stderr)
         results.append(dict(
             static=measure.static_sensitivity(supplies, frequencies),
-            dynamic=measure.dynamic_sensitivity(t, vdiff, 0.0, TONE_AMPLITUDE, vdd, tone[0], tone[1]),
-            nominal=frequency(t, vdiff, *nominal) / 1e6,
-            current=ring_current,
+            dynamic=nominal["dynamic"],
+            nominal=nominal["frequency"] / 1e6,
+            current=nominal["current"],
         ))
     return results
 

@@ -31,7 +31,7 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 
 ## Results
 
-The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump. Each static point is read 150 ns after its supply step (Response to supply steps below).
+The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump. Each static point comes from its own run at a fixed supply, started from its operating point and read 48 ns after the ring's start pulse, and the 10 MHz tone runs at the corner's supply (Response to supply steps below).
 
 These are development runs of the bench with SIGNOFF_CORNER set, on the schematics. The sign-off run's figures are in the README.
 
@@ -41,12 +41,12 @@ These are development runs of the bench with SIGNOFF_CORNER set, on the schemati
 | range_low, band 0 at VC_LOW (MHz) | 246.5 | 220.0 | 286.4 | at most 320 |
 | range_high, band 15 at VC_HIGH (MHz) | 820.8 | 685.5 | 973.9 | at least 480 |
 | band_overlap, least overlap of adjacent bands (%) | 20.2 | 8.1 | 18.9 | at least 10 |
-| static_320 (%/%) | 0.066 | 0.107 | 0.080 | at most 0.15 |
-| static_400 (%/%) | 0.080 | 0.118 | 0.038 | at most 0.15 |
-| static_480 (%/%) | 0.092 | 0.147 | 0.034 | at most 0.15 |
-| dynamic_320 (%/%) | 0.176 | 0.114 | 0.238 | at most 0.25 |
-| dynamic_400 (%/%) | 0.103 | 0.110 | 0.159 | at most 0.25 |
-| dynamic_480 (%/%) | 0.086 | 0.145 | 0.089 | at most 0.25 |
+| static_320 (%/%) | 0.079 | 0.119 | 0.041 | at most 0.15 |
+| static_400 (%/%) | 0.098 | 0.127 | 0.045 | at most 0.15 |
+| static_480 (%/%) | 0.104 | 0.144 | 0.055 | at most 0.15 |
+| dynamic_320 (%/%) | 0.171 | 0.104 | 0.232 | at most 0.25 |
+| dynamic_400 (%/%) | 0.102 | 0.110 | 0.167 | at most 0.25 |
+| dynamic_480 (%/%) | 0.085 | 0.149 | 0.091 | at most 0.25 |
 | band_480, vctrl_480 (V) | 5, 0.845 | 8, 0.787 | 3, 0.813 | |
 | gain at band_480 (MHz/V) | 331 | 219 | 461 | |
 | ring current (mA) | 2.07 | 2.28 | 1.91 | about 2 |
@@ -54,9 +54,9 @@ These are development runs of the bench with SIGNOFF_CORNER set, on the schemati
 Every row is met at every corner except the overlap at slow. The gain spreads 2.1:1 over the corners, just over the plan's 2:1.
 
 - The least overlap at slow is between bands 14 and 15. Band 15 gains only 5 MHz from 0.91 to 0.95 V there, where the current amplifier runs out of headroom (margins below). Every other pair of bands overlaps by at least 14 % at slow.
-- static_480 at slow is the closest row, at 0.147 against 0.15.
-- dynamic_320 at fast is 0.238 against 0.25. The swing loop carries the supply rejection and lags the 10 MHz tone a little.
-- The oscillator bench takes about 12 minutes a corner on its own, most of it the supply run with its 150 ns steps.
+- static_480 at slow is the closest row, at 0.144 against 0.15.
+- dynamic_320 at fast is 0.232 against 0.25. The swing loop carries the supply rejection and lags the 10 MHz tone a little.
+- The oscillator bench takes about 6 minutes a corner on its own, half of it the band curves and half the supply runs.
 
 ## Reference current and margins
 
@@ -134,7 +134,7 @@ Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --stati
 
 ## Response to supply steps
 
-The oscillator bench first read each static point 6 ns after its supply step. After a step the bias block's output takes about 100 ns to recover, and every mirror on its gate follows it, so a reading that early mixed the step response into the static slope. The bench now waits 150 ns.
+The oscillator bench first read each static point 6 ns after its supply step, in one run that stepped the supply through its five levels. After a step the bias block's output takes about 100 ns to recover, and every mirror on its gate follows it, so a reading that early mixed the step response into the static slope. Waiting 150 ns after each step made the bench take 12 minutes at fast on its own and over 25 minutes in the sign-off run, where it timed out. The bench now runs each static point at a fixed supply from its own operating point, which is static by construction and takes about a third of the simulated time.
 
 We ran the bench's deck at fast with band 0 held at a fixed control voltage and the supply stepped from 1.26 to 1.14 V in 2 ns (development runs, schematic). The frequency is taken over 11.5 ns windows, the bench's window at 320 MHz, and the excess is read against the window 115 ns after the step.
 
@@ -146,18 +146,18 @@ We ran the bench's deck at fast with band 0 held at a fixed control voltage and 
 
 In both designs the mirror gate is 1.3 to 1.6 mV lower in the first window than 130 ns later. The dip of the V4 sink lifts V4 and raises the frequency. In the earlier design the dip of the DAC base lowered it again, while in this design band 0 draws nothing from the mirror, so only the V4 part is left.
 
-The static rows of both designs, read 6 and 150 ns after each step, in development runs of the oscillator bench (schematic):
+The static rows of both designs, read 6 and 150 ns after each step and from fixed-supply runs, in development runs of the oscillator bench (schematic):
 
-| Row (%/%), tt / slow / fast | read at 6 ns | read at 150 ns |
-|---|---|---|
-| this design, static_320 | 0.294 / 0.115 / 0.533 | 0.066 / 0.107 / 0.080 |
-| this design, static_400 | 0.036 / 0.152 / 0.340 | 0.080 / 0.118 / 0.038 |
-| this design, static_480 | 0.108 / 0.152 / 0.122 | 0.092 / 0.147 / 0.034 |
-| earlier V-to-I, static_320 | 0.120 / 0.217 / 0.248 | 0.182 / 0.254 / 0.187 |
-| earlier V-to-I, static_400 | 0.113 / 0.120 / 0.147 | 0.185 / 0.140 / 0.126 |
-| earlier V-to-I, static_480 | 0.222 / 0.134 / 0.088 | 0.205 / 0.140 / 0.100 |
+| Row (%/%), tt / slow / fast | read at 6 ns | read at 150 ns | fixed supply |
+|---|---|---|---|
+| this design, static_320 | 0.294 / 0.115 / 0.533 | 0.066 / 0.107 / 0.080 | 0.079 / 0.119 / 0.041 |
+| this design, static_400 | 0.036 / 0.152 / 0.340 | 0.080 / 0.118 / 0.038 | 0.098 / 0.127 / 0.045 |
+| this design, static_480 | 0.108 / 0.152 / 0.122 | 0.092 / 0.147 / 0.034 | 0.104 / 0.144 / 0.055 |
+| earlier V-to-I, static_320 | 0.120 / 0.217 / 0.248 | 0.182 / 0.254 / 0.187 | not run |
+| earlier V-to-I, static_400 | 0.113 / 0.120 / 0.147 | 0.185 / 0.140 / 0.126 | not run |
+| earlier V-to-I, static_480 | 0.222 / 0.134 / 0.088 | 0.205 / 0.140 / 0.100 | not run |
 
-Read at 150 ns, the static slopes agree with the fixed-supply runs under Static residual by controller within 0.01 %/% at 400 MHz. The earlier design's static_400 at tt, met when read at 6 ns, misses when read at 150 ns. The dynamic rows moved by under 0.03 %/%.
+Read at 150 ns, the step response has not quite died out, and the static rows differ from the fixed-supply runs by up to 0.04 %/% (static_320 at fast). Opening the fixed-supply windows 120 ns after the start pulse instead of 48 ns moved the static rows by at most 0.004 %/% and the dynamic rows by at most 0.012 %/% (tt and fast, development runs). The earlier design's static_400 at tt, met when read at 6 ns, misses when read at 150 ns. The dynamic rows moved by under 0.03 %/% between the three ways of reading.
 
 ## Earlier V-to-I
 

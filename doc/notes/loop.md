@@ -100,6 +100,29 @@ We made three attempts, each on top of the one before, against the sign-off run'
 
 We took attempt 1 alone. The agreement rows are there to test the model that judges the loop rows, and the model bench takes DC pump currents with no charge at the reset, so the step's model takes them too. Attempts 2 and 3 would make the step's model agree better than the model bench's own. The pump's charge per unit error stays 7 to 40% over its DC current at every corner, so the model bench's bandwidth figures may read low by up to that share, and the plan's targets list it. With attempt 1 the bench's own code prints the figures of its row when its transistor run is replaced by the stored waveform of the sign-off run (development runs at each corner, schematic).
 
+### Agreement at slow
+
+On the folded V-to-I the loop bench at slow gave agree_settle_pct = 22.5, against 8.7 at tt and 5.4 at fast, and agree_peak_pct = 17.7, 6.5 and 16.6 (development runs of the loop bench at each corner, schematic). At slow the transistors settle in 2.225 us and the model in 1.725 us, and they overshoot by 156.1 and 128.5 ps. The transistors end at -60.2 ps and the model at -7.0 ps.
+
+We read the stored slow run as under Agreement at fast.
+
+- The ring follows the model. A fit of frequency against VCTRL over the run gives 227 MHz/V and 480.07 MHz at the preset, against 224 MHz/V and 480.06 MHz in the model. A first-order lag of 10 ns or more between VCTRL and the frequency makes that fit worse, so the ring adds no slow pole.
+- The pump's charge per cycle rises 28.2 uA per unit of late error and 27.0 uA per unit of early error, close to its DC current of 27.8 uA. But a line through those points leaves 2.4 fC (late) and 1.8 fC (early) at zero error, and the final error says 1.6 fC at the end of the run. The detector's UP and DN pulses differ by 0.3 ps when REF and FB rise together, so the charge comes from the pump's switching.
+
+We tried two changes to the step's model, offline on the stored run's parameters.
+
+| Change | Model final error (ps) | agree_settle_pct | agree_peak_pct |
+|---|---|---|---|
+| none | -7.0 | 22.5 | 17.7 |
+| pump currents scaled by 0.7, 0.8, 0.9 | -8.4 to -7.5 | 11.2, 15.7, 19.1 | 0.9, 6.7, 12.8 |
+| pump currents scaled by 1.1 to 1.4 | -6.6 to -5.7 | 25.8 to 33.7 | 21.6 to 27.9 |
+| a constant source of 40 to 90 nA into the filter | -43.3 to -88.6 | 21.3 to 22.5 | 15.0 to 11.7 |
+
+- A pump 10 to 30% weaker brings settling within 20%, but the run's charge per unit error is within 3% of the DC current, so scaling is no fix.
+- A source of 72 nA, which is 1.8 fC a cycle, puts the model within 10 ps of the transistors from cycle 18 to 92. After that the transistors rise from -77 to -57 ps while the model moves only to -71 ps, so the pump's extra charge falls over the run. The model then ends 12 ps below the transistors and still settles 0.475 us early.
+
+The model's parameters allow only a leakage that discharges the filter, so the source was set in the offline script alone. Neither change is taken, and agree_settle stays listed with the figure at slow. We have not traced which node of the pump carries the extra charge or why it falls.
+
 The behavioural loop in `bench/behavioural/loop.spice` closes the same loop on ideal blocks with the first-cut filter. In a run of that deck at ratio 12 it settled within 20 ps after 65 reference cycles, which set the 120 cycles of the transistor run. It is a development aid only.
 
 ## Design failures

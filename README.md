@@ -2,7 +2,7 @@
 
 mauve-lock is an integer-N charge-pump clock generator for a system on chip in IHP SG13G2 1.2 V CMOS. It multiplies a 40 MHz reference by N = 8 to 12 and delivers 320 to 480 MHz from a 1.14 to 1.26 V supply that it shares with busy digital blocks, from -40 to 125 C. Its four-stage differential ring oscillator carries the replica bias-current controller and the voltage-swing controller of "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control" (Park and Choi, IEEE ISCAS 2011, Section II), carried from 0.13 um to this kit. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control logic is synthesisable SystemVerilog, and the loop model and the measurements are Python.
 
-This landing holds the whole loop on transistors, locking at every corner, the control logic with its reset test and its self-checking bench around the loop model, the sampled loop model with its bench and its jitter estimate, and a sign-off bench for every block row. The drawn ring core, the logic's OpenROAD flow, the ring without controllers and the datasheet are not built yet. Several oscillator and model rows are still missed; `signoff/pending` lists each with its figure and cause.
+This landing holds the whole loop on transistors, locking at every corner, the control logic with its reset test and its self-checking bench around the loop model, the sampled loop model with its bench and its jitter estimate, and a sign-off bench for every block row. The drawn ring core, the logic's OpenROAD flow, the ring without controllers and the datasheet are not built yet. Four rows with a bench are still missed, and `signoff/pending` lists each with its figure and cause.
 
 ## Block diagram
 
@@ -40,38 +40,38 @@ Design notes and the failures met on the way are in `doc/notes/`, the logic in `
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run signoff/pll.toml`) on a clean clone of this landing with an empty HOME, started on 2026-12-22 at 02:22 UTC, on the schematics with junction areas and estimated wire loads (no extracted layout). Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
+Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run signoff/pll.toml`) on a clean clone of this landing with an empty HOME, started on 2026-12-22 at 15:52 UTC, on the schematics with junction areas and estimated wire loads (no extracted layout). Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 239.5 | 191.8 | 291.1 | schematic | met |
-| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 817.0 | 661.5 | 989.1 | schematic | met |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 14.7 | -32.3 | 27.7 | schematic | missed at slow |
-| static_320 (%/%) | at most 0.15 | 0.120 | 0.217 | 0.248 | schematic | missed at slow and fast |
-| static_400 (%/%) | at most 0.15 | 0.113 | 0.120 | 0.147 | schematic | met |
-| static_480 (%/%) | at most 0.15 | 0.222 | 0.134 | 0.088 | schematic | missed at tt |
-| dynamic_320 (%/%) | at most 0.25 | 0.195 | 0.289 | 0.384 | schematic | missed at slow and fast |
-| dynamic_400 (%/%) | at most 0.25 | 0.142 | 0.175 | 0.258 | schematic | missed at fast |
-| dynamic_480 (%/%) | at most 0.25 | 0.149 | 0.173 | 0.167 | schematic | met |
+| range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 246.5 | 220.0 | 286.4 | schematic | met |
+| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 820.8 | 685.5 | 973.9 | schematic | met |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 20.2 | 8.1 | 18.9 | schematic | missed at slow |
+| static_320 (%/%) | at most 0.15 | 0.079 | 0.119 | 0.041 | schematic | met |
+| static_400 (%/%) | at most 0.15 | 0.098 | 0.127 | 0.045 | schematic | met |
+| static_480 (%/%) | at most 0.15 | 0.104 | 0.144 | 0.055 | schematic | met |
+| dynamic_320 (%/%) | at most 0.25 | 0.171 | 0.104 | 0.232 | schematic | met |
+| dynamic_400 (%/%) | at most 0.25 | 0.102 | 0.110 | 0.167 | schematic | met |
+| dynamic_480 (%/%) | at most 0.25 | 0.085 | 0.149 | 0.091 | schematic | met |
 | divider_speed, margin over the ring's top (%) | at least 10 | 120 | 120 | 120 | schematic | met |
 | bias_startup, settling after the supply ramp (us) | at most 2 | 0.093 | 0.173 | 0 | schematic | met |
-| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 0.82 | 0.62 | 0.71 | model | missed at every corner |
-| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.24 | 1.76 | 2.69 | model | met |
-| phase_margin, least phase margin (deg) | at least 50 | 65.7 | 65.3 | 61.5 | model | met |
-| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.98 | 7.48 | 7.25 | model and RTL | met |
-| relock_time, relock after 100 us of standby (us) | at most 2 | 1.35 | 1.20 | 1.20 | model and RTL | met |
-| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 117 | 160 | 87 | model, estimate | missed at every corner |
+| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 0.65 | 0.81 | 0.67 | model | missed at every corner |
+| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.41 | 2.18 | 2.48 | model | met |
+| phase_margin, least phase margin (deg) | at least 50 | 63.4 | 65.7 | 60.7 | model | met |
+| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.63 | 7.40 | 7.30 | model and RTL | met |
+| relock_time, relock after 100 us of standby (us) | at most 2 | 1.25 | 1.30 | 1.37 | model and RTL | met |
+| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 104 | 102 | 86 | model, estimate | missed at every corner |
 | lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | schematic | met |
-| power in lock at 480 MHz (mW) | at most 20 | 2.97 | | | schematic | met |
-| agree_peak, overshoot, model against transistors (%) | at most 20 | 8.9 | 13.3 | 66.4 | model and schematic | missed at fast |
-| agree_settle, settling, model against transistors (%) | at most 20 | 16.5 | 2.5 | 7.7 | model and schematic | met |
+| power in lock at 480 MHz (mW) | at most 20 | 3.13 | | | schematic | met |
+| agree_peak, overshoot, model against transistors (%) | at most 20 | 6.5 | 17.7 | 16.6 | model and schematic | met |
+| agree_settle, settling, model against transistors (%) | at most 20 | 8.7 | 22.5 | 5.4 | model and schematic | missed at slow |
 | logic_bench, failed cases of the logic bench | 0 | 0 | | | RTL | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
-| reference_spur, stretch (dBc) | at most -35 | -77.2 | -84.7 | -72.3 | schematic | printed |
+| reference_spur, stretch (dBc) | at most -35 | -77.2 | -80.1 | -73.2 | schematic | printed |
 | duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.50 to 52.01 | | | schematic | printed |
 
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
-- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 80 to 90% of it at every corner (`doc/notes/jitter.md`).
+- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 77 to 83% of it at every corner (`doc/notes/jitter.md`).
 - Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the oscillator bench simulates on the real bias and pump at each corner: 0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow and 0.700 to 0.836 V at fast.
 - The logic bench ran 28 cases (lock at every ratio on the slow, typical and fast parameter sets, the failure and standby cases); its cases and the timing of each sequence are in `doc/logic.md`.
 
@@ -79,13 +79,20 @@ The closed loop on transistors starts at ratio 12 from the band and control volt
 
 | Loop figure | tt | slow | fast |
 |---|---|---|---|
-| band, control voltage at lock (V) | 5, 0.852 | 8, 0.901 | 3, 0.781 |
-| oscillator gain at the preset (MHz/V) | 296 | 148 | 513 |
-| settling to 20 ps after the 1 ns step, transistors and model (us) | 2.13, 1.78 | 2.03, 2.08 | 1.30, 1.40 |
-| overshoot past the final error, transistors and model (ps) | 241, 219 | 152, 173 | 108, 180 |
-| final phase error (ps) | -14.4 | -33.3 | -8.1 |
+| band, control voltage at lock (V) | 5, 0.834 | 8, 0.776 | 3, 0.804 |
+| oscillator gain at the preset (MHz/V) | 329 | 224 | 463 |
+| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.73, 1.58 | 2.23, 1.73 | 1.40, 1.48 |
+| overshoot past the final error, transistors and model (ps) | 124, 132 | 156, 129 | 177, 206 |
+| final phase error (ps) | -14.6 | -60.2 | -6.8 |
 
-The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes. The main ones share a cause in the ring core: its reference current follows the supply and its V-to-I is not degenerated (design review findings 14 to 16 and 19). A revised core with a cascoded band DAC and a folded, degenerated V-to-I met the overlap and every controller margin but read static and dynamic sensitivities of 0.2 to 0.9 %/% at every corner, so it was not taken; `doc/notes/vco_core.md` records it with its three attempts. A bias block with a junction CTAT share held the control window at least 0.171 V wide at every corner and crossing, but it moved the ring's bias by 10% and broke static_400 at fast and static_480 at slow, so it was not taken either (`doc/notes/bias.md`).
+The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes.
+
+- band_overlap misses at slow between bands 14 and 15, where the current amplifier runs out of headroom at the top of the control range (`doc/notes/vco_core.md`).
+- bandwidth_low misses at every corner. The least bandwidth comes from band 0, because the pump's reference copies the band DAC but not the tuning current that carries all of band 0's current (`doc/notes/model.md`).
+- jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`).
+- agree_settle misses at slow, where the pump adds about 2 fC a cycle beyond its DC current that the model does not carry (`doc/notes/loop.md`).
+
+The ring core's folded, degenerated V-to-I met every static and dynamic row, which the earlier plain V-to-I missed at some corner. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
 
 ## Sign-off
 
@@ -120,7 +127,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 
 ## Simulation cost
 
-The loop bench's wall time over its time points was 28.0 ms a step at tt in the sign-off run above (27.1 at slow, 30.3 at fast), with the detector now at 102 MOS devices. In that run the rows took 3506 s (58 minutes) on 8 cores with nothing else running, the loop bench about 45 minutes a corner and the model bench about 20. The planted faults run after the rows and rerun the oscillator and model benches at every corner, so the whole run is longer than the 30 minutes that CI aims at. The loop bench alone now takes longer than that aim.
+The loop bench's wall time over its time points was 15.5 ms a step at tt in the sign-off run above (14.2 at slow, 14.5 at fast), with the detector at 102 MOS devices. In that run the rows took 1923 s (32 minutes) on 8 cores beside up to two development runs, the loop bench about 25 minutes a corner, the model bench about 12 and the oscillator bench about 8. The planted faults run after the rows and rerun the oscillator and model benches at every corner, and the whole of `.ci/run` took 3102 s (52 minutes), against the 30 minutes that CI aims at.
 
 ## Plots
 

@@ -29,7 +29,17 @@ The model starts at the preset control voltage with the transistor run's first p
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run that the README names gave these figures (schematic). That run's bench took a parabola through the three preset points, with no held run.
+The clean-clone sign-off run that the README names gave these figures (schematic), on the folded V-to-I.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Overshoot after the 1 ns step, transistors and model (ps) | 124.2, 132.2 | 156.1, 128.5 | 176.8, 206.1 |
+| Settling to 20 ps, transistors and model (us) | 1.725, 1.575 | 2.225, 1.725 | 1.400, 1.475 |
+| agree_peak_pct | 6.5 | 17.7 | 16.6 |
+| agree_settle_pct | 8.7 | 22.5 | 5.4 |
+| Pump current and controller pole in the model (uA, MHz) | 20.5, 334.0 | 27.8, 255.9 | 16.5, 379.9 |
+
+The sections below, up to Agreement at slow, come from the sign-off run before, on the earlier V-to-I, whose bench took a parabola through the three preset points with no held run. That run gave these figures (schematic).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -102,7 +112,7 @@ We took attempt 1 alone. The agreement rows are there to test the model that jud
 
 ### Agreement at slow
 
-On the folded V-to-I the loop bench at slow gave agree_settle_pct = 22.5, against 8.7 at tt and 5.4 at fast, and agree_peak_pct = 17.7, 6.5 and 16.6 (development runs of the loop bench at each corner, schematic). At slow the transistors settle in 2.225 us and the model in 1.725 us, and they overshoot by 156.1 and 128.5 ps. The transistors end at -60.2 ps and the model at -7.0 ps.
+On the folded V-to-I agree_settle misses at slow, in development runs of the loop bench at each corner and in the sign-off run alike (the figures are the same). The transistors end at -60.2 ps and the model at -7.0 ps.
 
 We read the stored slow run as under Agreement at fast.
 

@@ -105,6 +105,15 @@ The least bandwidth comes from a low band near the top of the control range. The
 
 With one accepted code such a reference would meet both bandwidth rows at every corner in the model, with 0.12 to 0.2 MHz to spare at each end. The pump's charge per unit error runs above its DC current (the targets list it as pump_gain), which would eat into the top margin.
 
+On the folded V-to-I's sets, a single accepted code with R_f scaled still leaves the least and greatest bandwidth about 2.9:1 apart at tt and fast, so no code and resistor meets both rows there (development runs of `pllmodel.response` on the committed sets, R_f changed in the model alone).
+
+| Code, R_f scale | tt bw_min, bw_max, margin | slow | fast |
+|---|---|---|---|
+| 3, 1.0 | 0.65, 1.89, 63 | 0.81, 1.71, 67 | 0.67, 1.96, 61 |
+| 3, 1.4 | 0.86, 2.74, 63 | 1.08, 2.46, 61 | 0.88, 2.84, 64 |
+| 4, 1.0 | 0.80, 2.41, 66 | 0.99, 2.18, 66 | 0.82, 2.48, 63 |
+| 4, 1.4 | 1.06, 3.43, 59 | 1.32, 3.05, 58 | 1.08, 3.60, 62 |
+
 The earlier V-to-I (the core's notes, Earlier V-to-I) gave 0.82, 0.62 and 0.71 MHz of least bandwidth and 2.25, 1.74 and 2.70 MHz of greatest at tt, slow and fast, with the gain running from 148 MHz/V at slow to 513 MHz/V at fast at the 480 MHz setting. On its parameter sets, scaling R_f by 1.3 to 2.0 or taking a single code moved both ends together (table below), and no choice met both rows at every corner.
 
 | Codes, R_f scale | slow bw_min, bw_max, margin | fast bw_min, bw_max, margin |

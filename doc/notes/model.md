@@ -105,7 +105,7 @@ The least bandwidth comes from a low band near the top of the control range. The
 
 With one accepted code such a reference would meet both bandwidth rows at every corner in the model, with 0.12 to 0.2 MHz to spare at each end. The pump's charge per unit error runs above its DC current (the targets list it as pump_gain), which would eat into the top margin.
 
-On the folded V-to-I's sets, a single accepted code with R_f scaled still leaves the least and greatest bandwidth about 2.9:1 apart at tt and fast, so no code and resistor meets both rows there (development runs of `pllmodel.response` on the committed sets, R_f changed in the model alone).
+On the folded V-to-I's sets, a single accepted code with R_f scaled still leaves the least and greatest bandwidth 2.9:1 or more apart at tt and fast, and none of these meets both rows there (development runs of `pllmodel.response` on the committed sets, R_f changed in the model alone).
 
 | Code, R_f scale | tt bw_min, bw_max, margin | slow | fast |
 |---|---|---|---|

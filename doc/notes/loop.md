@@ -131,7 +131,25 @@ We tried two changes to the step's model, offline on the stored run's parameters
 - A pump 10 to 30% weaker brings settling within 20%, but the run's charge per unit error is within 3% of the DC current, so scaling is no fix.
 - A source of 72 nA, which is 1.8 fC a cycle, puts the model within 10 ps of the transistors from cycle 18 to 92. After that the transistors rise from -77 to -57 ps while the model moves only to -71 ps, so the pump's extra charge falls over the run. The model then ends 12 ps below the transistors and still settles 0.475 us early.
 
-The model's parameters allow only a leakage that discharges the filter, so the source was set in the offline script alone. Neither change is taken, and agree_settle stays listed with the figure at slow. We have not traced which node of the pump carries the extra charge or why it falls.
+The model's parameters allow only a leakage that discharges the filter, so the source was set in the offline script alone.
+
+We then measured the charge per cycle against phase error in transients of bias, core (band 8), detector and pump at slow, with VCTRL held at the preset (development runs). The charge settles within two cycles and stays within 0.001 fC for 100 cycles, and no pump node drifts. So the charge is a fixed curve of the error, and the extra charge of the loop run is the gap between that curve and the model's straight line.
+
+| Error (ps) | -400 | -200 | -120 | -60 | -30 | 0 | +60 | +200 | +400 |
+|---|---|---|---|---|---|---|---|---|---|
+| charge, REF and FB from kit inverters (fC) | -13.85 | -5.82 | -2.53 | -0.74 | -0.13 | +0.08 | +0.69 | +5.54 | +12.96 |
+| charge, the loop bench's REF and FB edges (fC) | -12.38 | -4.12 | -1.27 | -0.20 | -0.02 | +0.60 | +2.20 | +7.28 | +14.37 |
+| the model's line, 27.8 uA (fC) | -11.12 | -5.56 | -3.34 | -1.67 | -0.83 | 0 | +1.67 | +5.56 | +11.12 |
+
+Each run's error lies within 14 ps of its column, and the kit inverters' value at 0 is interpolated between runs at -12 and +3 ps.
+
+- Near balance the pump's output switches never turn fully on within the reset pulse, so the curve is flat there (the pump's notes, Not met). It crosses zero near -36 ps with the bench's edges, and the loop creeps toward that point at the low gain near balance. That is why the transistors' error still rises at the end of the run.
+- The bench's REF comes from a 100 ps source through 200 ohm, and the detector's input inverter answers it 15 ps sooner than the divider's slower FB edge. This moves the curve, not its shape.
+- A sampled loop with the fitted filter, 224 MHz/V and the curve measured with the bench's edges ends at -56.8 ps, against -60.2 ps for the transistors and -5.5 ps with the 27.8 uA line (a development script, with no controller pole or comparators).
+
+As a third attempt we drove each output switch gate from a NAND2 of UP or DN and the code's enable in place of the pass gates and parks, in a copy of the pump (development runs, slow). The switches then turn fully on, the gain near balance rises to 43 to 46 uA and the script's loop ends at -2.8 ps. But during the reset overlap the fully switched DN branch carries 36 to 38 uA and the UP branch 30 to 33 uA, which leaves -0.91 fC at zero error, and the current spikes on VCTRL grow to about 60 uA. We did not run the transistor loop with it, so it is not taken. The pump's gate drive and its up/down balance during the overlap are the next step, and with them the model needs the measured curve in place of the DC currents.
+
+None of the three attempts is taken, and agree_settle stays listed with the figure at slow.
 
 The behavioural loop in `bench/behavioural/loop.spice` closes the same loop on ideal blocks with the first-cut filter. In a run of that deck at ratio 12 it settled within 20 ps after 65 reference cycles, which set the 120 cycles of the transistor run. It is a development aid only.
 

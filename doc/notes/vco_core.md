@@ -159,6 +159,48 @@ The static rows of both designs, read 6 and 150 ns after each step and from fixe
 
 Read at 150 ns, the step response has not quite died out, and the static rows differ from the fixed-supply runs by up to 0.04 %/% (static_320 at fast). Opening the fixed-supply windows 120 ns after the start pulse instead of 48 ns moved the static rows by at most 0.004 %/% and the dynamic rows by at most 0.012 %/% (tt and fast, development runs). The earlier design's static_400 at tt, met when read at 6 ns, misses when read at 150 ns. The dynamic rows moved by under 0.03 %/% between the three ways of reading.
 
+## Ring at fast_hot_low
+
+At the crossing fast_hot_low (ff, 1.14 V, 125 C, bcs passives) the ring's swing collapses in the top bands (the crossings notes). We traced it and tried a fix in development runs on a copy of this netlist. Neither the change nor the bench setting below is in this landing.
+
+The ring then runs as a near-linear oscillator with its stage gain at the four-stage limit of 1.41. The swing falls as the band current rises and drops under the bench's 0.1 V from band 9 at 0.95 V and band 12 at 0.70 V. Runs that step the band up from 11 to 15 collapse the same way, so it is the circuit's steady state and not a start-up fault. Neither controller sees the ring's amplitude.
+
+- Both controllers reach the end of their range in the top bands there. The swing amplifier's V4 input leaves saturation from band 6 at 0.95 V, and V_load sits on the amplifier's floor of 0.49 V in band 15. The current amplifier's V3 input leaves saturation from band 3.
+- These limits do not cause the collapse. With V_load held at 0.49 V the ring does not start at all, and at 0.53 V it swings 0.81 V, so a controller with more range would drive V_load lower and make it worse.
+- The cause is the pair's gm. At 125 C and the ff currents the 32 um pair has a gm/Id of 10.8 /V in band 15, against 12.6 /V at tt, while the loads that the swing loop sets present about the same conductance per unit of current.
+
+| Stage gain at the balanced point | tt | slow | fast | fast_hot_low |
+|---|---|---|---|---|
+| band 0, 0.70 V | 2.04 | 1.88 | 2.10 | 1.54 |
+| band 9, 0.95 V | | | | 1.43 |
+| band 15, 0.95 V | 1.68 | 1.61 | 1.69 | 1.42 |
+
+The change we tried widens the ring pairs from 32 to 48 um and the two replica pairs from 8 to 12 um, so that each replica stays a quarter of a stage. The wider pair alone raised static_400 at slow from 0.127 to 0.159 %/% and static_480 from 0.144 to 0.172, so the five sense segments (Mn4) are also twice as wide at the same length. The stage gain at fast_hot_low in band 15 rises to 1.58. Oscillator bench runs on the copy, schematic, this landing's figure first:
+
+| Figure | tt | slow | fast | fast_hot_low |
+|---|---|---|---|---|
+| band 15 at 0.95 V (MHz) | 833.5, 784.5 | 685.7, 649.2 | 1015.8, 936.4 | 1083.7, 960.9 |
+| least swing of any band window (V) | 0.418, 0.420 | 0.409, 0.416 | 0.409, 0.411 | 0.046, 0.308 |
+| range_low, band 0 at VC_LOW (MHz) | 246.5, 234.0 | 220.0, 209.2 | 286.4, 267.8 | 384.8, 346.3 |
+| range_high (MHz) | 820.8, 772.3 | 685.5, 649.0 | 973.9, 895.8 | |
+| band_overlap (%) | 20.2, 23.8 | 8.1, 16.4 | 18.9, 25.3 | |
+| static_320 (%/%) | 0.079, 0.062 | 0.119, 0.105 | 0.041, 0.040 | |
+| static_400 (%/%) | 0.098, 0.064 | 0.127, 0.120 | 0.045, 0.055 | 0.016, 0.060 |
+| static_480 (%/%) | 0.104, 0.068 | 0.144, 0.130 | 0.055, 0.066 | |
+| dynamic_320 (%/%) | 0.171, 0.150 | 0.104, 0.082 | 0.232, 0.241 | |
+| dynamic_400 (%/%) | 0.102, 0.054 | 0.110, 0.129 | 0.167, 0.134 | |
+| dynamic_480 (%/%) | 0.085, 0.083 | 0.149, 0.183 | 0.091, 0.066 | |
+| ring current (mA) | 2.07, 2.15 | 2.27, 2.39 | 1.91, 1.98 | |
+
+- Every band lowers by 4 to 6 % at the sign-off corners, and the overlap at slow is met.
+- dynamic_320 at fast is then the closest row, at 0.241 against 0.25.
+- At fast_hot_low the bench stops after the band curves, because no band reaches 320 MHz inside the window (range_low misses there before and after the change). Its static_400 comes from separate fixed-supply runs at 1.14, 1.20 and 1.26 V.
+- A wider swing replica load also restored the swing, but by raising V_load, and at 8 um it dropped band 15 at fast_hot_low to 393 MHz.
+
+The change is not taken in this landing because the loop, model and jitter benches have not run on it. It is the next step for the overlap at slow and the crossing.
+
+The oscillator bench's band runs stop with "Timestep too small" at slow_cold (bands 0 to 3, at 241.6 ns, band 1 at 0.91 V) and ff_wcs (bands 4 to 7, at 289.6 ns, band 7 at 0.82 V). Both name node vdd, and neither falls on an input edge. Halving the maximum step, 30 steps a cycle in place of 15, lets both complete, with each band run still taking about a minute. `.option rshunt=1e10` and method=gear each helped at ff_wcs only.
+
 ## Earlier V-to-I
 
 The design before this one had a plain V-to-I, an NMOS of 1.5/2 um with 3.6 kohm of rppd in its source and its drain on V1 through a series switch, and a DAC base of seven units. Its V-to-I ran in triode under V1, so its gain spread 3.3:1 over the corners. The sections below are its records, and in them "this design" means that earlier design. Its sign-off figures were read 6 ns after each supply step, and the table under Response to supply steps gives its static rows read at 150 ns. Read that way, its dynamic rows were 0.196, 0.141 and 0.146 at tt, 0.286, 0.170 and 0.165 at slow and 0.358, 0.252 and 0.164 at fast (development runs, schematic).

@@ -163,7 +163,7 @@ Read at 150 ns, the step response has not quite died out, and the static rows di
 
 At the crossing fast_hot_low (ff, 1.14 V, 125 C, bcs passives) the ring's swing collapses in the top bands (the crossings notes). We traced it and tried a fix in development runs on a copy of this netlist. Neither the change nor the bench setting below is in this landing.
 
-The ring then runs as a near-linear oscillator with its stage gain at the four-stage limit of 1.41. The swing falls as the band current rises and drops under the bench's 0.1 V from band 9 at 0.95 V and band 12 at 0.70 V. Runs that step the band up from 11 to 15 collapse the same way, so it is the circuit's steady state and not a start-up fault. Neither controller sees the ring's amplitude.
+The ring there runs as a near-linear oscillator with its stage gain near the four-stage limit of 1.41. The swing falls as the band current rises, from 0.27 V in band 0 at 0.70 V to under the bench's 0.1 V from band 9 at 0.95 V and band 12 at 0.70 V, against about 0.42 V in every band at the sign-off corners. Runs that step the band up from 11 to 15 collapse the same way, so it is the circuit's steady state and not a start-up fault. Neither controller sees the ring's amplitude.
 
 - Both controllers reach the end of their range in the top bands there. The swing amplifier's V4 input leaves saturation from band 6 at 0.95 V, and V_load sits on the amplifier's floor of 0.49 V in band 15. The current amplifier's V3 input leaves saturation from band 3.
 - These limits do not cause the collapse. With V_load held at 0.49 V the ring does not start at all, and at 0.53 V it swings 0.81 V, so a controller with more range would drive V_load lower and make it worse.
@@ -192,14 +192,16 @@ The change we tried widens the ring pairs from 32 to 48 um and the two replica p
 | dynamic_480 (%/%) | 0.085, 0.083 | 0.149, 0.183 | 0.091, 0.066 | |
 | ring current (mA) | 2.07, 2.15 | 2.27, 2.39 | 1.91, 1.98 | |
 
-- Every band lowers by 4 to 6 % at the sign-off corners, and the overlap at slow is met.
+- Every band lowers by 4 to 8 % at the sign-off corners, and the overlap at slow is met. The oscillator gain at the 480 MHz setting falls from 331 to 311 MHz/V at tt, 219 to 195 at slow and 461 to 451 at fast.
 - dynamic_320 at fast is then the closest row, at 0.241 against 0.25.
 - At fast_hot_low the bench stops after the band curves, because no band reaches 320 MHz inside the window (range_low misses there before and after the change). Its static_400 comes from separate fixed-supply runs at 1.14, 1.20 and 1.26 V.
+- At the crossings, with the band runs at 30 steps a cycle, dynamic_480 at slow_cold rises from 0.219 to 0.270 %/% against 0.25, and the static rows at ff_wcs rise to 0.126 to 0.138 %/%.
+- The divider bench's ring run at fast_hot_low has no operating point with the change while its deck holds `.option rshunt=1e10`. Without the shunt the ring swings 0.364 V at 961.8 MHz there.
 - A wider swing replica load also restored the swing, but by raising V_load, and at 8 um it dropped band 15 at fast_hot_low to 393 MHz.
 
 The change is not taken in this landing because the loop, model and jitter benches have not run on it. It is the next step for the overlap at slow and the crossing.
 
-The oscillator bench's band runs stop with "Timestep too small" at slow_cold (bands 0 to 3, at 241.6 ns, band 1 at 0.91 V) and ff_wcs (bands 4 to 7, at 289.6 ns, band 7 at 0.82 V). Both name node vdd, and neither falls on an input edge. Halving the maximum step, 30 steps a cycle in place of 15, lets both complete, with each band run still taking about a minute. `.option rshunt=1e10` and method=gear each helped at ff_wcs only.
+The oscillator bench's band runs stop with "Timestep too small" at slow_cold (bands 0 to 3, at 241.6 ns, band 1 at 0.91 V) and ff_wcs (bands 4 to 7, at 289.6 ns, band 7 at 0.82 V). Both name node vdd, and neither falls on an input edge. Halving the maximum step, 30 steps a cycle in place of 15, lets both complete, with each band run still taking about a minute. This landing's core then misses static_480 at slow_cold (0.154 %/%) and band_overlap at ff_wcs (6.7 %). `.option rshunt=1e10` and method=gear each helped at ff_wcs only.
 
 ## Earlier V-to-I
 

@@ -36,7 +36,7 @@ All figures come from one run of `make crossings` (523 s on 8 cores beside two d
 ## What fails, and why
 
 - **Ring swing at fast_hot_low.** In the oscillator bench's run of bands 12 to 15 the ring's differential swing falls from 1.4 V to between 0.04 and 0.18 V about 20 ns after the start pulse, so the bench reads no frequency. The divider bench's short ring run at band 15 and 0.95 V sees 0.063 V of swing. Bands 0 to 11 ran, but at 0.10 to 0.29 V of swing against about 0.42 V at the sign-off corners, just above the bench's limit of 0.1 V. The 32 um ring pairs leave a stage gain of only 1.42 there in band 15, at the four-stage limit, and the core's notes (Ring at fast_hot_low) give the trace and a wider pair that kept the swing in development runs.
-- **Oscillator at slow_cold and ff_wcs.** The oscillator bench stopped with "Timestep too small" in its first band run at slow_cold and in the run of bands 4 to 7 at ff_wcs. A band-run step of 30 points a cycle in place of 15 let both complete in development runs, which then missed static_480 at slow_cold (0.154 %/%) and band_overlap at ff_wcs (6.7 %).
+- **Oscillator at slow_cold and ff_wcs.** The oscillator bench stopped with "Timestep too small" in its first band run at slow_cold and in the run of bands 4 to 7 at ff_wcs. A band-run step of 30 points a cycle in place of 15 let both complete in development runs of the oscillator bench (schematic), which then missed static_480 at slow_cold (0.154 %/%) and band_overlap at ff_wcs (6.7 %).
 - **Band overlap at ss_bcs.** The window runs from 0.799 V to the top of the control range with the bias at 12.3 uA. Above band 11 the bands lose their gain near the top of the range (band 13 spans 16.5 MHz), which gives the -121.6%. In the bands that reach 320 to 480 MHz the overlap is 2.1% between bands 3 and 4 and at least 8.8% elsewhere.
 - **Control window.** The window follows VMID, which follows the threshold of the bias block's CTAT device. At ss_bcs it starts at 0.799 V and is clipped at the top of the control range. The bias block's notes record a junction CTAT share that held the window within 0.171 to 0.180 V at every corner and crossing, and why it was not taken.
 - **Pump mismatch at slow_cold.** The up/down mismatch reaches 54.6%, where the sink's PMOS output switch has only VCTRL as gate drive and leaves saturation at the bottom of the control range. The pump's notes record an 8 um switch that fixed it, and the detector retune it would need.

@@ -112,7 +112,7 @@ We took attempt 1 alone. The agreement rows are there to test the model that jud
 
 ### Agreement at slow
 
-On the folded V-to-I agree_settle misses at slow, in development runs of the loop bench at each corner and in the sign-off run alike (the figures are the same). The transistors end at -60.2 ps and the model at -7.0 ps.
+On the folded V-to-I agree_settle misses at slow, in development runs of the loop bench at each corner and in the sign-off run alike (schematic, the figures are the same). The transistors end at -60.2 ps and the model at -7.0 ps.
 
 We read the stored slow run as under Agreement at fast.
 
@@ -133,7 +133,7 @@ We tried two changes to the step's model, offline on the stored run's parameters
 
 The model's parameters allow only a leakage that discharges the filter, so the source was set in the offline script alone.
 
-We then measured the charge per cycle against phase error in transients of bias, core (band 8), detector and pump at slow, with VCTRL held at the preset (development runs). The charge settles within two cycles and stays within 0.001 fC for 100 cycles, and no pump node drifts. So the charge is a fixed curve of the error, and the extra charge of the loop run is the gap between that curve and the model's straight line.
+We then measured the charge per cycle against phase error in transients of bias, core (band 8), detector and pump at slow, with VCTRL held at the preset (development runs, schematic). The charge settles within two cycles and stays within 0.001 fC for 100 cycles, and no pump node drifts. So the charge is a fixed curve of the error, and the extra charge of the loop run is the gap between that curve and the model's straight line.
 
 | Error (ps) | -400 | -200 | -120 | -60 | -30 | 0 | +60 | +200 | +400 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -147,7 +147,7 @@ Each run's error lies within 14 ps of its column, and the kit inverters' value a
 - The bench's REF comes from a 100 ps source through 200 ohm, and the detector's input inverter answers it 15 ps sooner than the divider's slower FB edge. This moves the curve, not its shape.
 - A sampled loop with the fitted filter, 224 MHz/V and the curve measured with the bench's edges ends at -56.8 ps, against -60.2 ps for the transistors and -5.5 ps with the 27.8 uA line (a development script, with no controller pole or comparators).
 
-As a third attempt we drove each output switch gate from a NAND2 of UP or DN and the code's enable in place of the pass gates and parks, in a copy of the pump (development runs, slow). The switches then turn fully on, the gain near balance rises to 43 to 46 uA and the script's loop ends at -2.8 ps. But during the reset overlap the fully switched DN branch carries 36 to 38 uA and the UP branch 30 to 33 uA, which leaves -0.91 fC at zero error, and the current spikes on VCTRL grow to about 60 uA. We did not run the transistor loop with it, so it is not taken. The pump's gate drive and its up/down balance during the overlap are the next step, and with them the model needs the measured curve in place of the DC currents.
+As a third attempt we drove each output switch gate from a NAND2 of UP or DN and the code's enable in place of the pass gates and parks, in a copy of the pump (development runs, schematic, slow). The switches then turn fully on, the gain near balance rises to 43 to 46 uA and the script's loop ends at -2.8 ps. But during the reset overlap the fully switched DN branch carries 36 to 38 uA and the UP branch 30 to 33 uA, which leaves -0.91 fC at zero error, and the current spikes on VCTRL grow to about 60 uA. We did not run the transistor loop with it, so it is not taken. The pump's gate drive and its up/down balance during the overlap are the next step, and with them the model needs the measured curve in place of the DC currents.
 
 None of the three attempts is taken, and agree_settle stays listed with the figure at slow.
 

@@ -179,7 +179,7 @@ Mismatch is (I_up - I_dn) over their mean. Trip offsets are against the referenc
 - Mismatch at slow_cold in band 15 reaches 31.9% at 0.70 V and code 4. The sink's output switch is a PMOS whose gate drive is VCTRL itself, and at ss and -40 C it saturates near 30 uA at 0.70 V, while band 15 asks 8 uA a unit there. Above 0.70 V the source still runs 2.8% high at 0.75 V, falling to under 1% at 0.95 V, because the replica drain rises when cold. VC_LOW trips near 0.71 V at that crossing, so the collapse sits at the bottom of the window the logic keeps.
 - The sign-off bench fails at fast_hot_low, where the oscillator stops in its gain run.
 
-- Near balance the pump gives far less charge than its DC current says. At slow, in a transient of bias, core, detector and pump with VCTRL held at 0.7765 V (development runs), the 270 ps reset pulse ends before the output switches turn on. UPB and DNB reach only 0.33 V and the switch gates 0.37 V, so each switch passes a sliver of charge below threshold. Within 20 ps of balance the charge grows by 7.5 uA per unit of error, 14 uA from 30 to 70 ps and 27 to 41 uA beyond 100 ps, against 27.8 uA DC. At equal edges the net is +0.14 fC, since the UP switch's source sits 41 mV above VCTRL. At tt, with VCTRL at 0.82 V, the switch gates reach only 0.26 V. The charge settles within two cycles and does not drift.
+- Near balance the pump gives far less charge than its DC current says. At slow, in a transient of bias, core, detector and pump with VCTRL held at 0.7765 V (development runs, schematic), the 270 ps reset pulse ends before the output switches turn on. UPB and DNB reach only 0.33 V and the switch gates 0.37 V, so each switch passes a sliver of charge below threshold. Within 20 ps of balance the charge grows by 7.5 uA per unit of error, 14 uA from 30 to 70 ps and 27 to 41 uA beyond 100 ps, against 27.8 uA DC. At equal edges the net is +0.14 fC, since the UP switch's source sits 41 mV above VCTRL. At tt, with VCTRL at 0.82 V, the switch gates reach only 0.26 V. The charge settles within two cycles and does not drift.
 
 ## Open points
 

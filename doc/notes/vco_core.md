@@ -157,11 +157,11 @@ The static rows of both designs, read 6 and 150 ns after each step and from fixe
 | earlier V-to-I, static_400 | 0.113 / 0.120 / 0.147 | 0.185 / 0.140 / 0.126 | not run |
 | earlier V-to-I, static_480 | 0.222 / 0.134 / 0.088 | 0.205 / 0.140 / 0.100 | not run |
 
-Read at 150 ns, the step response has not quite died out, and the static rows differ from the fixed-supply runs by up to 0.04 %/% (static_320 at fast). Opening the fixed-supply windows 120 ns after the start pulse instead of 48 ns moved the static rows by at most 0.004 %/% and the dynamic rows by at most 0.012 %/% (tt and fast, development runs). The earlier design's static_400 at tt, met when read at 6 ns, misses when read at 150 ns. The dynamic rows moved by under 0.03 %/% between the three ways of reading.
+Read at 150 ns, the step response has not quite died out, and the static rows differ from the fixed-supply runs by up to 0.04 %/% (static_320 at fast). Opening the fixed-supply windows 120 ns after the start pulse instead of 48 ns moved the static rows by at most 0.004 %/% and the dynamic rows by at most 0.012 %/% (tt and fast, development runs of the oscillator bench, schematic). The earlier design's static_400 at tt, met when read at 6 ns, misses when read at 150 ns. The dynamic rows moved by under 0.03 %/% between the three ways of reading.
 
 ## Ring at fast_hot_low
 
-At the crossing fast_hot_low (ff, 1.14 V, 125 C, bcs passives) the ring's swing collapses in the top bands (the crossings notes). We traced it and tried a fix in development runs on a copy of this netlist. Neither the change nor the bench setting below is in this landing.
+At the crossing fast_hot_low (ff, 1.14 V, 125 C, bcs passives) the ring's swing collapses in the top bands (the crossings notes). We traced it and tried a fix in development runs of `pllbench.core_op`, the oscillator deck and the oscillator bench on a copy of this netlist (schematic). Neither the change nor the bench setting below is in this landing.
 
 The ring there runs as a near-linear oscillator with its stage gain near the four-stage limit of 1.41. The swing falls as the band current rises, from 0.27 V in band 0 at 0.70 V to under the bench's 0.1 V from band 9 at 0.95 V and band 12 at 0.70 V, against about 0.42 V in every band at the sign-off corners. Runs that step the band up from 11 to 15 collapse the same way, so it is the circuit's steady state and not a start-up fault. Neither controller sees the ring's amplitude.
 
@@ -201,7 +201,7 @@ The change we tried widens the ring pairs from 32 to 48 um and the two replica p
 
 The change is not taken in this landing because the loop, model and jitter benches have not run on it. It is the next step for the overlap at slow and the crossing.
 
-The oscillator bench's band runs stop with "Timestep too small" at slow_cold (bands 0 to 3, at 241.6 ns, band 1 at 0.91 V) and ff_wcs (bands 4 to 7, at 289.6 ns, band 7 at 0.82 V). Both name node vdd, and neither falls on an input edge. Halving the maximum step, 30 steps a cycle in place of 15, lets both complete, with each band run still taking about a minute. This landing's core then misses static_480 at slow_cold (0.154 %/%) and band_overlap at ff_wcs (6.7 %). `.option rshunt=1e10` and method=gear each helped at ff_wcs only.
+The oscillator bench's band runs stop with "Timestep too small" at slow_cold (bands 0 to 3, at 241.6 ns, band 1 at 0.91 V) and ff_wcs (bands 4 to 7, at 289.6 ns, band 7 at 0.82 V). Both name node vdd, and neither falls on an input edge (development runs of the oscillator bench, schematic). Halving the maximum step, 30 steps a cycle in place of 15, lets both complete, with each band run still taking about a minute. This landing's core then misses static_480 at slow_cold (0.154 %/%) and band_overlap at ff_wcs (6.7 %). `.option rshunt=1e10` and method=gear each helped at ff_wcs only.
 
 ## Earlier V-to-I
 

@@ -100,25 +100,25 @@ Xvbias_off vbias enable_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p a
 
 * CURRENT REPLICA AND SENSE
 * a quarter of a ring stage pair, gate at VDD
-Xreplica_pair v3 VDD replica_common VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+Xreplica_pair v3 VDD replica_common VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 * a quarter of a ring tail
 Xreplica_tail replica_common vbias VSS VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u
 * Mn4 base segment, weighted like the band DAC base
-Xsense_base v3 v2 VSS VSS sg13_lv_nmos w=0.35u l=8u ng=1 as=0.1015p ad=0.1015p ps=1.28u pd=1.28u
+Xsense_base v3 v2 VSS VSS sg13_lv_nmos w=0.7u l=8u ng=1 as=0.203p ad=0.203p ps=1.98u pd=1.98u
 * Mn4 segment, weighted like its band bit
-Xsense_bit0 v3 v2 sense0 VSS sg13_lv_nmos w=0.15u l=8u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+Xsense_bit0 v3 v2 sense0 VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * small, the segment carries well under 1 uA
 Xsense_switch0 sense0 BAND0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * Mn4 segment, weighted like its band bit
-Xsense_bit1 v3 v2 sense1 VSS sg13_lv_nmos w=0.3u l=8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+Xsense_bit1 v3 v2 sense1 VSS sg13_lv_nmos w=0.6u l=8u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 * small, the segment carries well under 1 uA
 Xsense_switch1 sense1 BAND1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * Mn4 segment, weighted like its band bit
-Xsense_bit2 v3 v2 sense2 VSS sg13_lv_nmos w=0.6u l=8u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+Xsense_bit2 v3 v2 sense2 VSS sg13_lv_nmos w=1.2u l=8u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 * small, the segment carries well under 1 uA
 Xsense_switch2 sense2 BAND2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * Mn4 segment, weighted like its band bit
-Xsense_bit3 v3 v2 sense3 VSS sg13_lv_nmos w=1.2u l=8u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
+Xsense_bit3 v3 v2 sense3 VSS sg13_lv_nmos w=2.4u l=8u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
 * small, the segment carries well under 1 uA
 Xsense_switch3 sense3 BAND3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 * dominant pole of the current loop, tied to VDD so V3 follows the supply above the loop bandwidth
@@ -154,15 +154,15 @@ Xvload_off vload RING_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0
 * a quarter of a ring load
 Xswing_load v5 vload VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
 * a quarter of a ring pair, gate at VDD
-Xswing_pair v5 VDD swing_common VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+Xswing_pair v5 VDD swing_common VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 * a quarter of a ring tail
 Xswing_tail swing_common vbias VSS VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u
 
 * RING
-* wide so the pair stays near weak inversion at the top band and keeps its gain
-Xpair1a n1 OUTN common1 VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-* wide so the pair stays near weak inversion at the top band and keeps its gain
-Xpair1b p1 OUTP common1 VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+* wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
+Xpair1a n1 OUTN common1 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+* wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
+Xpair1b p1 OUTP common1 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
 Xload1a n1 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
@@ -174,10 +174,10 @@ Xcap1b p1 VSS cap_cmim w=15u l=15u
 * long for output resistance, sized for 0.3 V at the slow corner top band
 Xtail1 common1 vbias VSS VSS sg13_lv_nmos w=10u l=0.3u ng=4 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
-* wide so the pair stays near weak inversion at the top band and keeps its gain
-Xpair2a n2 p1 common2 VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-* wide so the pair stays near weak inversion at the top band and keeps its gain
-Xpair2b p2 n1 common2 VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+* wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
+Xpair2a n2 p1 common2 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+* wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
+Xpair2b p2 n1 common2 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
 Xload2a n2 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
@@ -189,10 +189,10 @@ Xcap2b p2 VSS cap_cmim w=15u l=15u
 * long for output resistance, sized for 0.3 V at the slow corner top band
 Xtail2 common2 vbias VSS VSS sg13_lv_nmos w=10u l=0.3u ng=4 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
-* wide so the pair stays near weak inversion at the top band and keeps its gain
-Xpair3a n3 p2 common3 VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-* wide so the pair stays near weak inversion at the top band and keeps its gain
-Xpair3b p3 n2 common3 VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+* wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
+Xpair3a n3 p2 common3 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+* wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
+Xpair3b p3 n2 common3 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
 Xload3a n3 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
@@ -204,10 +204,10 @@ Xcap3b p3 VSS cap_cmim w=15u l=15u
 * long for output resistance, sized for 0.3 V at the slow corner top band
 Xtail3 common3 vbias VSS VSS sg13_lv_nmos w=10u l=0.3u ng=4 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
-* wide so the pair stays near weak inversion at the top band and keeps its gain
-Xpair4a OUTN p3 common4 VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-* wide so the pair stays near weak inversion at the top band and keeps its gain
-Xpair4b OUTP n3 common4 VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+* wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
+Xpair4a OUTN p3 common4 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+* wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
+Xpair4b OUTP n3 common4 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
 Xload4a OUTN vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * wide so V_load stays above the amplifier's floor at the slow corner

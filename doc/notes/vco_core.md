@@ -2,7 +2,7 @@
 
 ## Design
 
-The ring has four fully differential stages. Each stage is an NMOS pair of 32/0.13 um, two PMOS loads of 20/0.13 um whose gates share V_load, and one NMOS tail of 10/0.3 um on V_bias. Every output node carries a 15 x 15 um MIM capacitor, so the band plan does not rest on device capacitance alone. Stage 4 drives OUTP/OUTN and crosses back into stage 1.
+The ring has four fully differential stages. Each stage is an NMOS pair of 48/0.13 um, two PMOS loads of 20/0.13 um whose gates share V_load, and one NMOS tail of 10/0.3 um on V_bias. Every output node carries a 15 x 15 um MIM capacitor, so the band plan does not rest on device capacitance alone. Stage 4 drives OUTP/OUTN and crosses back into stage 1.
 
 The reference current I_tot is the band DAC current plus the tuning current that the folded V-to-I returns. Both sink from one wide PMOS diode, and the diode's gate is V1. Mp1 is a copy of that diode and feeds V3.
 
@@ -33,29 +33,29 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 
 The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump. Each static point comes from its own run at a fixed supply, started from its operating point and read 48 ns after the ring's start pulse, and the 10 MHz tone runs at the corner's supply (Response to supply steps below).
 
-These are development runs of the bench with SIGNOFF_CORNER set, on the schematics. The sign-off run's figures are in the README.
+These are development runs of the bench with SIGNOFF_CORNER set, on the schematics with the 48 um ring pairs (Ring at fast_hot_low below). The sign-off run's figures are in the README.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | control window, VC_LOW to VC_HIGH (V) | 0.746 to 0.904 | 0.785 to 0.948 | 0.700 to 0.836 | |
-| range_low, band 0 at VC_LOW (MHz) | 246.5 | 220.0 | 286.4 | at most 320 |
-| range_high, band 15 at VC_HIGH (MHz) | 820.8 | 685.5 | 973.9 | at least 480 |
-| band_overlap, least overlap of adjacent bands (%) | 20.2 | 8.1 | 18.9 | at least 10 |
-| static_320 (%/%) | 0.079 | 0.119 | 0.041 | at most 0.15 |
-| static_400 (%/%) | 0.098 | 0.127 | 0.045 | at most 0.15 |
-| static_480 (%/%) | 0.104 | 0.144 | 0.055 | at most 0.15 |
-| dynamic_320 (%/%) | 0.171 | 0.104 | 0.232 | at most 0.25 |
-| dynamic_400 (%/%) | 0.102 | 0.110 | 0.167 | at most 0.25 |
-| dynamic_480 (%/%) | 0.085 | 0.149 | 0.091 | at most 0.25 |
-| band_480, vctrl_480 (V) | 5, 0.845 | 8, 0.787 | 3, 0.813 | |
-| gain at band_480 (MHz/V) | 331 | 219 | 461 | |
-| ring current (mA) | 2.07 | 2.28 | 1.91 | about 2 |
+| range_low, band 0 at VC_LOW (MHz) | 238.8 | 213.7 | 273.2 | at most 320 |
+| range_high, band 15 at VC_HIGH (MHz) | 785.9 | 662.2 | 911.6 | at least 480 |
+| band_overlap, least overlap of adjacent bands (%) | 25.6 | 15.8 | 26.0 | at least 10 |
+| static_320 (%/%) | 0.060 | 0.104 | 0.034 | at most 0.15 |
+| static_400 (%/%) | 0.072 | 0.119 | 0.032 | at most 0.15 |
+| static_480 (%/%) | 0.069 | 0.128 | 0.047 | at most 0.15 |
+| dynamic_320 (%/%) | 0.152 | 0.080 | 0.242 | at most 0.25 |
+| dynamic_400 (%/%) | 0.062 | 0.129 | 0.168 | at most 0.25 |
+| dynamic_480 (%/%) | 0.081 | 0.167 | 0.088 | at most 0.25 |
+| band_480, vctrl_480 (V) | 6, 0.785 | 8, 0.865 | 3, 0.865 | |
+| gain at band_480 (MHz/V) | 307 | 214 | 451 | |
+| ring current (mA) | 2.11 | 2.35 | 1.97 | about 2 |
 
-Every row is met at every corner except the overlap at slow. The gain spreads 2.1:1 over the corners, just over the plan's 2:1.
+Every row is met at every corner. The gain spreads 2.1:1 over the corners, just over the plan's 2:1.
 
-- The least overlap at slow is between bands 14 and 15. Band 15 gains only 5 MHz from 0.91 to 0.95 V there, where the current amplifier runs out of headroom (margins below). Every other pair of bands overlaps by at least 14 % at slow.
-- static_480 at slow is the closest row, at 0.144 against 0.15.
-- dynamic_320 at fast is 0.232 against 0.25. The swing loop carries the supply rejection and lags the 10 MHz tone a little.
+- The least overlap at slow is between bands 14 and 15. Band 15 gains little above 0.91 V there, where the current amplifier runs out of headroom (margins below).
+- static_480 at slow is 0.128 against 0.15.
+- dynamic_320 at fast is the closest row, at 0.242 against 0.25. The swing loop carries the supply rejection and lags the 10 MHz tone a little.
 - The oscillator bench takes about 6 minutes a corner on its own, half of it the band curves and half the supply runs.
 
 ## Reference current and margins
@@ -161,7 +161,7 @@ Read at 150 ns, the step response has not quite died out, and the static rows di
 
 ## Ring at fast_hot_low
 
-At the crossing fast_hot_low (ff, 1.14 V, 125 C, bcs passives) the ring's swing collapses in the top bands (the crossings notes). We traced it and tried a fix in development runs of `pllbench.core_op`, the oscillator deck and the oscillator bench on a copy of this netlist (schematic). Neither the change nor the bench setting below is in this landing.
+At the crossing fast_hot_low (ff, 1.14 V, 125 C, bcs passives) the ring's swing collapses in the top bands (the crossings notes). We traced it and tried a fix in development runs of `pllbench.core_op`, the oscillator deck and the oscillator bench on a copy of this netlist (schematic). We took the change and not the bench setting below.
 
 The ring there runs as a near-linear oscillator with its stage gain near the four-stage limit of 1.41. The swing falls as the band current rises, from 0.27 V in band 0 at 0.70 V to under the bench's 0.1 V from band 9 at 0.95 V and band 12 at 0.70 V, against about 0.42 V in every band at the sign-off corners. Runs that step the band up from 11 to 15 collapse the same way, so it is the circuit's steady state and not a start-up fault. Neither controller sees the ring's amplitude.
 
@@ -175,7 +175,7 @@ The ring there runs as a near-linear oscillator with its stage gain near the fou
 | band 9, 0.95 V | | | | 1.43 |
 | band 15, 0.95 V | 1.68 | 1.61 | 1.69 | 1.42 |
 
-The change we tried widens the ring pairs from 32 to 48 um and the two replica pairs from 8 to 12 um, so that each replica stays a quarter of a stage. The wider pair alone raised static_400 at slow from 0.127 to 0.159 %/% and static_480 from 0.144 to 0.172, so the five sense segments (Mn4) are also twice as wide at the same length. The stage gain at fast_hot_low in band 15 rises to 1.58. Oscillator bench runs on the copy, schematic, this landing's figure first:
+The change widens the ring pairs from 32 to 48 um and the two replica pairs from 8 to 12 um, so that each replica stays a quarter of a stage. The wider pair alone raised static_400 at slow from 0.127 to 0.159 %/% and static_480 from 0.144 to 0.172, so the five sense segments (Mn4) are also twice as wide at the same length. The stage gain at fast_hot_low in band 15 rises to 1.58. Oscillator bench runs on the copy, schematic, the 32 um pair's figure first:
 
 | Figure | tt | slow | fast | fast_hot_low |
 |---|---|---|---|---|
@@ -199,7 +199,7 @@ The change we tried widens the ring pairs from 32 to 48 um and the two replica p
 - The divider bench's ring run at fast_hot_low has no operating point with the change while its deck holds `.option rshunt=1e10`. Without the shunt the ring swings 0.364 V at 961.8 MHz there.
 - A wider swing replica load also restored the swing, but by raising V_load, and at 8 um it dropped band 15 at fast_hot_low to 393 MHz.
 
-The change is not taken in this landing because the loop, model and jitter benches have not run on it. It is the next step for the overlap at slow and the crossing.
+The loop and model benches then ran on the changed core at the three sign-off corners (development runs, schematic). The loop locked at each, and the model's rows moved little: bw_min 0.87, 0.77 and 0.74 MHz, bw_max 2.29, 2.27 and 2.44 MHz, jitter 91, 110 and 90 ps at tt, slow and fast. agree_settle moved from slow to tt, at 30.8 % (2.275 us against the model's 1.575 us), and is 10.1 % at slow and 6.8 % at fast. The ring pairs have been 48 um since.
 
 The oscillator bench's band runs stop with "Timestep too small" at slow_cold (bands 0 to 3, at 241.6 ns, band 1 at 0.91 V) and ff_wcs (bands 4 to 7, at 289.6 ns, band 7 at 0.82 V). Both name node vdd, and neither falls on an input edge (development runs of the oscillator bench, schematic). Halving the maximum step, 30 steps a cycle in place of 15, lets both complete, with each band run still taking about a minute. This landing's core then misses static_480 at slow_cold (0.154 %/%) and band_overlap at ff_wcs (6.7 %). `.option rshunt=1e10` and method=gear each helped at ff_wcs only.
 

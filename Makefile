@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all model loop osc logic bias divider buffer pump rtl test unit signoff crossings cases temperature-ramp noise plots clean
+.PHONY: all model loop osc logic bias divider buffer pump rtl test unit signoff crossings cases temperature-ramp noise plots clean gds extracted lvs-klayout core
 
 all: model
 
@@ -33,12 +33,14 @@ test: rtl unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The drawn core first, since the loop's configuration simulates its extraction
+signoff: gds
+	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
 
 # Parameter sets of the logic bench, measured by the model bench at each corner
-cases:
-	for corner in tt slow fast; do SIGNOFF_CORNER=$$corner $(PYTHON) -m pllbench.model --folder build/cases/$$corner \
+cases: extracted
+	for corner in tt slow fast; do SIGNOFF_CORNER=$$corner PLLBENCH_EXTRACTED=build/extracted $(PYTHON) -m pllbench.model --folder build/cases/$$corner \
 	    --parameters-only tests/cases/model_$$corner.json || exit 1; done
 
 # Locked model run while the temperature ramps from -40 to 125 C, outside CI
@@ -46,8 +48,8 @@ temperature-ramp:
 	$(PYTHON) -m pllbench.temperature_ramp --parameters tests/cases/model_tt.json --folder build/temperature_ramp
 
 # Phase noise by source at typical, for the plot
-noise:
-	SIGNOFF_CORNER=tt SIGNOFF_DIR=$(CURDIR)/build/noise $(PYTHON) -m pllbench.noise tests/cases/model_tt.json --plot
+noise: extracted
+	SIGNOFF_CORNER=tt PLLBENCH_EXTRACTED=build/extracted SIGNOFF_DIR=$(CURDIR)/build/noise $(PYTHON) -m pllbench.noise tests/cases/model_tt.json --plot
 
 # Each block's shortest bench at the crossings, outside CI; every result is kept, failures too
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
@@ -63,6 +65,31 @@ crossings:
 # Plots for the README, from the last runs of the loop and oscillator benches at typical
 plots:
 	$(PYTHON) -m pllbench.plots
+
+# Drawn oscillator core and its picture
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds:
+	mkdir -p build/gds doc/plots
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/vco_core.py -rd gds=build/gds/vco_core.gds
+	klayout -zz -r layout/vco_core_png.py -rd gds=build/gds/vco_core.gds -rd png=doc/plots/vco_core_layout.png
+
+# Extracted core for benches run by hand
+extracted: gds
+	signoff extract signoff/vco_core.toml vco_core
+
+# Drawn core alone at typical
+core: gds
+	signoff sim signoff/vco_core.toml core --corner tt
+
+# The kit's own KLayout LVS of the core against its schematic. Its reader takes devices as M, R and C lines only,
+# so the schematic's X lines are renamed in a copy.
+lvs-klayout: gds
+	rm -rf build/lvs_klayout && mkdir -p build/lvs_klayout
+	sed -E -e 's/^X(\S+ (\S+ ){4}sg13_lv_[np]mos )/M\1/' -e 's/^X(\S+ (\S+ ){3}rppd )/R\1/' \
+	    -e 's/^X(\S+ (\S+ ){2}cap_cmim )/C\1/' analog/vco_core.spice > build/lvs_klayout/vco_core.cdl
+	$(PYTHON_EXE) $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout=build/gds/vco_core.gds --netlist=build/lvs_klayout/vco_core.cdl \
+	    --topcell=vco_core --run_dir=build/lvs_klayout --combine_devices --purge
 
 clean:
 	rm -rf build __pycache__ */__pycache__ .pytest_cache

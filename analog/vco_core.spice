@@ -24,19 +24,19 @@ Xdac_switch0 v1 BAND0 dac0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p 
 * binary weight of the band step, in mirror units
 Xdac_bit1 dac1 nbias VSS VSS sg13_lv_nmos w=6u l=1u ng=6 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 * scaled with its bit so the drop stays near 10 mV
-Xdac_switch1 v1 BAND1 dac1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xdac_switch1 v1 BAND1 dac1 VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * binary weight of the band step, in mirror units
 Xdac_bit2 dac2 nbias VSS VSS sg13_lv_nmos w=12u l=1u ng=12 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 * scaled with its bit so the drop stays near 10 mV
-Xdac_switch2 v1 BAND2 dac2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xdac_switch2 v1 BAND2 dac2 VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * binary weight of the band step, in mirror units
 Xdac_bit3 dac3 nbias VSS VSS sg13_lv_nmos w=24u l=1u ng=24 as=6.96p ad=6.96p ps=48.58u pd=48.58u
 * scaled with its bit so the drop stays near 10 mV
-Xdac_switch3 v1 BAND3 dac3 VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+Xdac_switch3 v1 BAND3 dac3 VSS sg13_lv_nmos w=8u l=0.13u ng=8 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * TUNING V-TO-I
 * wide so gm R_vi stays over 3 at the slow corner
-Xtune fold VCTRL tune_source VSS sg13_lv_nmos w=32u l=1u ng=4 as=9.28p ad=9.28p ps=64.58u pd=64.58u
+Xtune fold VCTRL tune_source VSS sg13_lv_nmos w=32u l=1u ng=8 as=9.28p ad=9.28p ps=64.58u pd=64.58u
 * R_vi, sets the oscillator gain
 Xtune_degeneration tune_source VSS VSS rppd w=1u l=43u b=0
 
@@ -72,11 +72,11 @@ Xfold_gate_off fold_gate RING_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.1
 
 * REFERENCE CURRENT
 * wide so V1 sits no more than 0.56 V below VDD at the top band
-Xreference_diode v1 v1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=4 as=23.2p ad=23.2p ps=160.6u pd=160.6u
+Xreference_diode v1 v1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u
 * Mp1, a copy of the diode, so its source-drain voltage equals its own Vsg
-Xmp1 v3 v1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=4 as=23.2p ad=23.2p ps=160.6u pd=160.6u
+Xmp1 v3 v1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 as=23.2p ad=23.2p ps=160.6u pd=160.6u
 * a quarter of the reference current for the amplifier tail
-Xamp1_tail_source amp1_tail_gate v1 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xamp1_tail_source amp1_tail_gate v1 VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * receives the tail copy, same size as the tail
 Xamp1_tail_diode amp1_tail_gate amp1_tail_gate VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
@@ -160,13 +160,13 @@ Xswing_tail swing_common vbias VSS VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 as=0.725p
 
 * RING
 * wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
-Xpair1a n1 OUTN common1 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+Xpair1a n1 OUTN common1 VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
-Xpair1b p1 OUTP common1 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+Xpair1b p1 OUTP common1 VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
-Xload1a n1 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xload1a n1 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
-Xload1b p1 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xload1b p1 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * load capacitance that sets the band plan at about 2 mA for 480 MHz
 Xcap1a n1 VSS cap_cmim w=15u l=15u
 * load capacitance that sets the band plan at about 2 mA for 480 MHz
@@ -175,13 +175,13 @@ Xcap1b p1 VSS cap_cmim w=15u l=15u
 Xtail1 common1 vbias VSS VSS sg13_lv_nmos w=10u l=0.3u ng=4 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
-Xpair2a n2 p1 common2 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+Xpair2a n2 p1 common2 VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
-Xpair2b p2 n1 common2 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+Xpair2b p2 n1 common2 VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
-Xload2a n2 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xload2a n2 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
-Xload2b p2 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xload2b p2 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * load capacitance that sets the band plan at about 2 mA for 480 MHz
 Xcap2a n2 VSS cap_cmim w=15u l=15u
 * load capacitance that sets the band plan at about 2 mA for 480 MHz
@@ -190,13 +190,13 @@ Xcap2b p2 VSS cap_cmim w=15u l=15u
 Xtail2 common2 vbias VSS VSS sg13_lv_nmos w=10u l=0.3u ng=4 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
-Xpair3a n3 p2 common3 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+Xpair3a n3 p2 common3 VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
-Xpair3b p3 n2 common3 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+Xpair3b p3 n2 common3 VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
-Xload3a n3 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xload3a n3 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
-Xload3b p3 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xload3b p3 vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * load capacitance that sets the band plan at about 2 mA for 480 MHz
 Xcap3a n3 VSS cap_cmim w=15u l=15u
 * load capacitance that sets the band plan at about 2 mA for 480 MHz
@@ -205,13 +205,13 @@ Xcap3b p3 VSS cap_cmim w=15u l=15u
 Xtail3 common3 vbias VSS VSS sg13_lv_nmos w=10u l=0.3u ng=4 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
-Xpair4a OUTN p3 common4 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+Xpair4a OUTN p3 common4 VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so the stage gain stays near 1.6 in band 15 at ff and 125 C, where 32 um fell to the ring's limit
-Xpair4b OUTP n3 common4 VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=13.92p ad=13.92p ps=96.58u pd=96.58u
+Xpair4b OUTP n3 common4 VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=13.92p ad=13.92p ps=96.58u pd=96.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
-Xload4a OUTN vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xload4a OUTN vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * wide so V_load stays above the amplifier's floor at the slow corner
-Xload4b OUTP vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+Xload4b OUTP vload VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 * load capacitance that sets the band plan at about 2 mA for 480 MHz
 Xcap4a OUTN VSS cap_cmim w=15u l=15u
 * load capacitance that sets the band plan at about 2 mA for 480 MHz

@@ -54,8 +54,16 @@ def header_lines(cells=ANALOG_CELLS):
                 "DIO": f"dio_{settings['process'] if settings['process'] in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
     lines += [f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
-    lines += [f'.include "{ROOT / "analog" / (cell + ".spice")}"' for cell in cells]
+    lines += [f'.include "{_cell_netlist(cell)}"' for cell in cells]
     return lines + [kit_cells]
+
+
+def _cell_netlist(cell):
+    """A cell's schematic, or its extracted netlist where PLLBENCH_EXTRACTED names a folder that holds one."""
+    extracted = os.environ.get("PLLBENCH_EXTRACTED")
+    if extracted and (Path(extracted) / f"{cell}.spice").is_file():
+        return Path(extracted).resolve() / f"{cell}.spice"
+    return ROOT / "analog" / (cell + ".spice")
 
 
 def inverter_drives(sources):

@@ -388,17 +388,26 @@ for row in ROWS:
             channel_nets.setdefault(row["channel"], {}).setdefault(net, set()).add(side)
 
 
-def track_order(nets):
-    """Nets of the lower row first, shared nets next, ring nodes with an empty track on either side."""
-    rank = {frozenset({"lower"}): 0, frozenset({"lower", "upper"}): 2, frozenset({"upper"}): 3}
-    order = sorted(nets, key=lambda net: (1 if net in RING_NODES else rank[frozenset(nets[net])], net))
+# The controllers' nets carry the supply into the ring through any coupling, so they are spaced like ring nodes.
+CONTROL_NETS = {"v1", "v2", "v3", "v4", "v5", "vbias", "vload", "amp1_diode", "amp1_other", "amp2_diode", "nbias"}
+SPACED = RING_NODES | CONTROL_NETS
+
+
+def spread(order):
+    """An empty track on either side of each spaced net."""
     spaced = []
     for net in order:
-        if net in RING_NODES:
+        if net in SPACED:
             spaced += [None] * (not spaced or spaced[-1] is not None) + [net, None]
         else:
             spaced.append(net)
     return spaced
+
+
+def track_order(nets):
+    """Nets of the lower row first, shared nets next, ring nodes apart."""
+    rank = {frozenset({"lower"}): 0, frozenset({"lower", "upper"}): 2, frozenset({"upper"}): 3}
+    return spread(sorted(nets, key=lambda net: (1 if net in RING_NODES else rank[frozenset(nets[net])], net)))
 
 
 PORTS = "VDD VSS VCTRL BAND0 BAND1 BAND2 BAND3 RING_EN IBIAS_VCO IBAND_CP OUTP OUTN".split()
@@ -408,8 +417,9 @@ for nets in channel_nets.values():
     for net in nets:
         count[net] = count.get(net, 0) + 1
 spine_nets = sorted({net for net in count if count[net] > 1} | (set(PORTS) - LOCAL_PORTS) | {"v3"})
-trunk_x = {net: (i + 1) * PITCH for i, net in enumerate(spine_nets)}
-LEFT = (len(spine_nets) + 4) * PITCH
+spine = spread(spine_nets)
+trunk_x = {net: (i + 1) * PITCH for i, net in enumerate(spine) if net is not None}
+LEFT = (len(spine) + 4) * PITCH
 
 
 # ROWS AND CHANNELS

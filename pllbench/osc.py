@@ -25,8 +25,10 @@ TONE_FREQUENCY = 10e6
 EDGE = 100e-12
 ENABLE_AT = 2e-9
 START = 35e-9
-BAND_SETTLE = 5e-9
-POINT_SETTLE = 3e-9
+# The controllers take about 8 ns to follow a control step on the extracted core, whose V3 and V_load carry
+# extra wiring, so each window opens that late and a band step waits half as long again.
+BAND_SETTLE = 12e-9
+POINT_SETTLE = 8e-9
 # Each static point comes from its own run at a fixed supply, because after a supply step the bias block's output
 # takes about 100 ns to recover. From the operating point, V4 is within 1 mV 45 ns after RING_EN's pulse.
 STATIC_START = 50e-9

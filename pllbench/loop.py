@@ -390,7 +390,7 @@ def main():
     window = seconds >= reference_edges[-HOLD_CYCLES - 1]
     power = float(-np.trapezoid(current[window], seconds[window]) / (seconds[window][-1] - seconds[window][0]) * vdd)
 
-    print(f"run: loop bench at {corner}, schematic with estimated wire loads, deck {folder / 'loop.sp'}")
+    print(f"run: loop bench at {corner}, {spice.core_view()}, other blocks schematic with estimated wire loads, deck {folder / 'loop.sp'}")
     print(f"locked = {int(locked)}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"settle_us = {(reference_edges[settled] - reference_edges[0]) * 1e6 if settled is not None else float('nan'):.4f}")

@@ -284,7 +284,8 @@ def measure_parameters(folder, codes):
     for name, seconds in timings.items():
         say(f"{name}: {seconds:.0f} s")
 
-    netlist = os.environ.get("SIGNOFF_NETLIST", "the schematics under analog/")
+    netlist = os.environ.get("SIGNOFF_NETLIST") or \
+        f"the schematics under analog/ with the core from {os.path.relpath(spice.cell_netlist('vco_core'), spice.ROOT)}"
     origins = {
         "band_curves_hz": "pllbench.osc.band_curves, transient runs of bias, core, buffer and divider",
         "controller_pole_hz": "-3 dB frequency from VCTRL to V_bias in an .ac of bias and vco_core at the 320 and "

@@ -368,7 +368,7 @@ def simulate(parameters, folder, setting):
     devices = [phase_noise.Device(name, DEVICES[name]["count"], ring["isf"][name], white[name], flicker[name])
                for name in DEVICES]
     origins = dict(
-        isf=f"ring_kicks transient on the schematic, band {band} at {vctrl:.3f} V, fit residual "
+        isf=f"ring_kicks transient on the {spice.core_view()}, band {band} at {vctrl:.3f} V, fit residual "
             f"{ring['residual_s'] * 1e15:.0f} fs",
         devices="device_noise, .noise of each kicked device at its terminal voltages over one cycle",
         static=f"static_noise, .noise of bias, core and pump at code {icp} with both switches closed")

@@ -33,7 +33,7 @@ def lock_transient(folder, output):
     bottom.set_ylabel("VCTRL (mV)")
     bottom.set_xlabel("time after the 1 ns phase step (us)")
     bottom.grid(True, alpha=0.3)
-    top.set_title("Closed loop on transistors, ratio 12, typical (schematic)", fontsize=10)
+    top.set_title("Closed loop on transistors, ratio 12, typical (extracted ring core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -50,7 +50,7 @@ def tuning_curves(folder, output):
     axes.axhspan(320, 480, color="grey", alpha=0.15)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Band curves, typical (schematic); shaded: 320 to 480 MHz", fontsize=10)
+    axes.set_title("Band curves, typical (extracted ring core); shaded: 320 to 480 MHz", fontsize=10)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

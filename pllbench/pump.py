@@ -565,7 +565,7 @@ def main():
     figures["leak_na"] = corner_supply["leak_a"] * 1e9
     figures["filter_leak_na"] = corner_supply["filter_leak_a"] * 1e9
 
-    print(f"run: pump bench at {corner}, schematic with estimated wire loads, decks in {folder}")
+    print(f"run: pump bench at {corner}, {spice.core_view()}, other blocks schematic with estimated wire loads, decks in {folder}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

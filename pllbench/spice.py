@@ -54,16 +54,22 @@ def header_lines(cells=ANALOG_CELLS):
                 "DIO": f"dio_{settings['process'] if settings['process'] in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
     lines += [f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
-    lines += [f'.include "{_cell_netlist(cell)}"' for cell in cells]
+    lines += [f'.include "{cell_netlist(cell)}"' for cell in cells]
     return lines + [kit_cells]
 
 
-def _cell_netlist(cell):
+def cell_netlist(cell):
     """A cell's schematic, or its extracted netlist where PLLBENCH_EXTRACTED names a folder that holds one."""
     extracted = os.environ.get("PLLBENCH_EXTRACTED")
     if extracted and (Path(extracted) / f"{cell}.spice").is_file():
         return Path(extracted).resolve() / f"{cell}.spice"
     return ROOT / "analog" / (cell + ".spice")
+
+
+def core_view():
+    """Whether the ring core that the benches simulate is its schematic or its extracted layout."""
+    path = os.environ.get("SIGNOFF_NETLIST") or cell_netlist("vco_core")
+    return "extracted core" if "extracted by Magic" in Path(path).read_text(errors="replace") else "schematic core"
 
 
 def inverter_drives(sources):

@@ -2,7 +2,7 @@
 
 mauve-lock is an integer-N charge-pump clock generator for a system on chip in IHP SG13G2 1.2 V CMOS. It multiplies a 40 MHz reference by N = 8 to 12 and delivers 320 to 480 MHz from a 1.14 to 1.26 V supply that it shares with busy digital blocks, from -40 to 125 C. Its four-stage differential ring oscillator carries the replica bias-current controller and the voltage-swing controller of "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control" (Park and Choi, IEEE ISCAS 2011, Section II), carried from 0.13 um to this kit. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control logic is synthesisable SystemVerilog, and the loop model and the measurements are Python.
 
-This landing holds the whole loop on transistors, locking at every corner, the control logic with its reset test and its self-checking bench around the loop model, the sampled loop model with its bench and its jitter estimate, and a sign-off bench for every block row. The drawn ring core, the logic's OpenROAD flow, the ring without controllers and the datasheet are not built yet. Four rows with a bench are still missed, and `signoff/pending` lists each with its figure and cause.
+This landing holds the whole loop on transistors, locking at every corner, the drawn ring core with both controllers (DRC and LVS clean, extracted and simulated in every bench that holds the core), the control logic with its reset test and its self-checking bench around the loop model, the sampled loop model with its bench and its jitter estimate, and a sign-off bench for every block row. The logic's OpenROAD flow, the ring without controllers and the datasheet are not built yet. The rows still missed are listed in `signoff/pending`, each with its figure and cause.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ This landing holds the whole loop on transistors, locking at every corner, the c
 | Block | File | Contents |
 |---|---|---|
 | bias | `analog/bias.spice` | beta multiplier with CTAT share and start-up |
-| vco_core | `analog/vco_core.spice` | ring, current and swing controllers, band DAC, V-to-I |
+| vco_core | `analog/vco_core.spice`, `layout/vco_core.py` | ring, current and swing controllers, band DAC, V-to-I, and its layout |
 | vco_buffer | `analog/vco_buffer.spice` | differential to CMOS, CLK_DIV and CLK_OUT |
 | div23, divider | `analog/div23.spice`, `analog/divider.spice` | three TSPC 2/3 cells, N = 8 + RATIO |
 | pfd | `analog/pfd.spice` | NAND tristate detector with phase-window flags |
@@ -36,7 +36,7 @@ This landing holds the whole loop on transistors, locking at every corner, the c
 | logic | `rtl/` | sequencer, band search, band moves in lock, lock detector, APB registers |
 | model | `pllmodel/` | sampled loop, one reference cycle a step, its exact sampled response and the jitter estimate |
 
-Design notes and the failures met on the way are in `doc/notes/`, the logic in `doc/logic.md`, and the review findings with their coverage in `doc/design_review.rst`.
+Design notes and the failures met on the way are in `doc/notes/` (the layout in `doc/notes/layout.md`), the logic in `doc/logic.md`, and the review findings with their coverage in `doc/design_review.rst`.
 
 ## Results
 
@@ -96,19 +96,20 @@ The ring core's folded, degenerated V-to-I met every static and dynamic row, whi
 
 ## Sign-off
 
-`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. It runs every bench at the typical, slow and fast corners, holds each figure to the locked limits in `signoff/pll.limits.toml` and plants the faults listed in `signoff/pll.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and that is the state of this landing.
+`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations. `signoff/vco_core.toml` holds the drawn core: DRC with the kit's KLayout deck, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Three faults are planted, each a patch under `tests/faults/` applied to a copy of the project:
+Four faults are planted, each a patch under `tests/faults/` applied to a copy of the project:
 
-| Fault | Row it must fail |
-|---|---|
-| V4 without its supply tracking (`v4_fixed.patch`) | static_400 |
-| pump DAC bits ICP0 and ICP2 swapped (`pump_dac_bits.patch`) | bandwidth_high |
-| band search comparison inverted (`band_search.patch`) | logic_bench |
+| Fault | Configuration | Check or row it must fail |
+|---|---|---|
+| V4 without its supply tracking (`v4_fixed.patch`) | pll | static_400 |
+| pump DAC bits ICP0 and ICP2 swapped (`pump_dac_bits.patch`) | pll | bandwidth_high |
+| band search comparison inverted (`band_search.patch`) | pll | logic_bench |
+| one via missing on the core's IBAND_CP wire (`missing_contact.patch`) | vco_core | lvs |
 
 ## Set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` on the PATH, Icarus Verilog, Yosys with its built-in `read_slang`, and Python 3.11 with the packages in `requirements.txt` (cocotb among them).
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` on the PATH, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys with its built-in `read_slang`, and Python 3.11 with the packages in `requirements.txt` (cocotb among them).
 
 | Command | What it does |
 |---|---|
@@ -117,7 +118,11 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 | `make test` | synthesis check of the logic, unit tests of the measurement and model code, then `signoff run` on every configuration |
 | `make osc`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
-| `make cases` | the model bench's parameter sets at tt, slow and fast, written to `tests/cases/` for the logic bench |
+| `make gds` | the core's layout, `build/gds/vco_core.gds`, and its picture |
+| `make extracted` | the core extracted by signoff into `build/extracted/`, for benches run by hand |
+| `make core` | the drawn core alone at typical (core_range_high) |
+| `make lvs-klayout` | the kit's own KLayout LVS of the core, outside CI |
+| `make cases` | the model bench's parameter sets at tt, slow and fast on the extracted core, written to `tests/cases/` for the logic bench |
 | `make noise` | the jitter estimate at typical and its phase-noise plot |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (results in `doc/notes/crossings.md`) |
 | `make temperature-ramp` | a locked model run while the temperature ramps from -40 to 125 C, outside CI |

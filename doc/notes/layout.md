@@ -17,7 +17,7 @@ The core is six rows of devices stacked from the bottom. A row wired upwards ope
 
 Both input pairs and the replica pairs are common centroid in unit devices, ordered dummy A B B A dummy, with the dummies' gate, source and drain on VSS. The ring load capacitors sit on Metal5 and TopMetal1 over their own stage, the p side over ring_nmos and the n side over ring_pmos. Each top plate reaches its node's track through a TopMetal1 strap and an island of Metal5 in the ring channel. The bottom plates reach VSS on Metal4 strips inside the rows. The 20 um capacitor on V3 sits over the right end of fold_nmos and band_dac with its bottom plate on VDD. A p-tap ring on VSS surrounds the core, p-taps sit between the NMOS devices of every row, and each PMOS row has one n-well tied to VDD by n-taps along it.
 
-The ring runs in the order of stages 1, 2, 4, 3 along the row, with stages 4 and 3 drawn as the mirror image of 1 and 2. Each node then spans one or two stages, and the wiring of the right half mirrors the left. A ring pair and a ring load take their gate out beside the device rather than across it, and every ring node has an empty track on either side in the ring channel.
+The ring runs in the order of stages 1, 2, 4, 3 along the row, with stages 4 and 3 drawn as the mirror image of 1 and 2. Each node then spans one or two stages, and the wiring of the right half mirrors the left. A ring pair and a ring load take their gate out beside the device rather than across it. Every ring node and every controller net (V1 to V5, V_bias, V_load, the amplifiers' inner nodes and the mirror gate) has an empty track on either side, in the channels and in the spine.
 
 The taps are drawn rather than taken from the kit's ntap1 and ptap1 cells. The kit's KLayout LVS counts those cells as devices, which the schematic does not hold.
 
@@ -47,8 +47,8 @@ All figures come from the extracted layout of build/gds/vco_core.gds as `make gd
 | DRC, kit's KLayout deck | `signoff run signoff/vco_core.toml --only drc,lvs,pex -v` | no violation |
 | LVS, Magic and netgen | same run | 107 devices and 12 ports match |
 | LVS, kit's KLayout deck | `make lvs-klayout` | netlists match |
-| Area | same signoff run | 24720 um2, 190 by 130 um with the guard ring |
-| Wiring capacitance | same signoff run, pex | 1698 fF over all nets |
+| Area | same signoff run | 29327 um2, 197 by 149 um with the guard ring |
+| Wiring capacitance | same signoff run, pex | 1538 fF over all nets |
 
 The kit's KLayout reader takes devices only as M, R and C lines, so `make lvs-klayout` compares a copy of the schematic in build/lvs_klayout with its X lines renamed. It runs with `--combine_devices --purge` so that parallel units merge and the shorted dummies drop. Signoff's LVS also accepts the long resistors drawn as segments in series.
 
@@ -56,16 +56,38 @@ Ring node wiring capacitance is the sum of the extracted wiring capacitors on ea
 
 | Node | Wiring (fF) |
 |---|---|
-| n1 | 30.1 |
-| p1 | 26.8 |
-| n2 | 27.1 |
-| p2 | 27.7 |
-| n3 | 25.6 |
-| p3 | 26.2 |
-| OUTN | 29.9 |
-| OUTP | 27.1 |
+| n1 | 31.2 |
+| p1 | 28.3 |
+| n2 | 28.1 |
+| p2 | 28.5 |
+| n3 | 26.5 |
+| p3 | 27.0 |
+| OUTN | 30.9 |
+| OUTP | 27.9 |
 
-Each is about 8% of the 340 fF that a 15 um MIM gives at typical. About 7 fF of each is the coupling between the drain and source fingers of its own ring pair, which the PCell draws. Another 6 to 8 fF goes to VSS, most of it at the edge of the MIM capacitor and under its bottom plate. A trial layout without the capacitors gave OUTN about 4 fF less to VSS. n1 and p1 carry the start-up devices as well. A second empty track around each ring node made no difference and cost area, so the layout keeps one.
+Each is about 8 % of the 340 fF that a 15 um MIM gives at typical. About 7 fF of each is the coupling between the drain and source fingers of its own ring pair, which the PCell draws. Another 6 to 8 fF goes to VSS, most of it at the edge of the MIM capacitor and under its bottom plate. A trial layout without the capacitors gave OUTN about 4 fF less to VSS. n1 and p1 carry the start-up devices as well. A second empty track around each ring node made no difference and cost area, so the layout keeps one.
+
+## Controller nets
+
+The first layout packed the controller nets at the channel pitch like any other net, and ran V1, V3, V4, V5, V_bias and V_load side by side down the spine. Its extraction coupled V3 to V_bias by 36.7 fF and V5 to V_load by 26.8 fF, and V_load, V5 and the swing amplifier's inner node each took 16 to 21 fF from RING_EN, which sits at VDD while the ring runs. The oscillator bench on it put dynamic_320 at 0.43 %/% at fast against 0.25 (development run, extracted).
+
+We traced that with one tone run at fast, band 0 at 0.842 V, the 320 MHz setting, on edited copies of the extracted netlist (development runs, extracted).
+
+| Netlist | dynamic (%/%) |
+|---|---|
+| schematic | 0.231 |
+| extracted, no wiring capacitance | 0.247 |
+| extracted, wiring to VDD and VSS only | 0.265 |
+| extracted, couplings to the controller nets removed | 0.313 |
+| extracted, first layout | 0.437 |
+| extracted, controller nets spaced | 0.359 |
+| spaced, 50 fF more on V5 to VSS | 0.289 |
+| spaced, 100 fF more on V5 to VSS | 0.244 |
+| spaced, 200 fF more on V5 to VSS | 0.744 |
+
+- The couplings between nets carry most of the loss. Spacing the controller nets halved them (V3 to V_bias 13.2 fF, V5 to V_load 10.1 fF, RING_EN to V_load 7.4 fF), and the layout keeps that.
+- Even with no coupling at all the row misses at fast, because the extracted devices and the wiring to the supplies already take it from 0.231 to 0.265. The layout alone cannot meet it there.
+- A capacitor on V5 met it at 100 fF, but 200 fF tripled the figure. The swing loop's response peaks near the tone, so we did not take a capacitor whose right value sits that close to a bad one. The swing loop needs more phase margin first.
 
 ## Fault test
 
@@ -73,4 +95,4 @@ tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track 
 
 ## Not done
 
-We have not simulated the extracted netlist, so the frequency that the ring reaches with this wiring is not known yet. The core's area is larger than its devices need. The rows are of unequal length, and the upper right corner above fold_pmos is empty.
+The core's area is larger than its devices need. The rows are of unequal length, and the upper right corner above fold_pmos is empty.

@@ -89,6 +89,34 @@ We traced that with one tone run at fast, band 0 at 0.842 V, the 320 MHz setting
 - Even with no coupling at all the row misses at fast, because the extracted devices and the wiring to the supplies already take it from 0.231 to 0.265. The layout alone cannot meet it there.
 - A capacitor on V5 met it at 100 fF, but 200 fF tripled the figure. The swing loop's response peaks near the tone, so we did not take a capacitor whose right value sits that close to a bad one. The swing loop needs more phase margin first.
 
+## Extracted against schematic
+
+Development runs of the oscillator bench (`python3 -m pllbench.osc`) on this core, once on its schematic and once with `PLLBENCH_EXTRACTED=build/extracted` (the same bench, bias, buffer and divider on their schematics). The band figures are at 0.82 V.
+
+| Figure | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
+|---|---|---|---|---|---|---|
+| band 0 (MHz) | 269.6 | 249.1 | 229.1 | 212.4 | 336.3 | 309.1 |
+| band 8 (MHz) | 566.7 | 531.9 | 480.9 | 454.8 | 672.7 | 631.3 |
+| band 15 (MHz) | 781.1 | 739.2 | 652.9 | 618.2 | 922.4 | 869.6 |
+| range_low, band 0 at VC_LOW (MHz) | 240.3 | 222.3 | 217.9 | 202.7 | 274.6 | 253.0 |
+| range_high, band 15 at VC_HIGH (MHz) | 803.0 | 759.2 | 669.6 | 634.0 | 928.1 | 875.2 |
+| band_overlap (%) | 31.1 | 26.1 | 16.4 | 14.8 | 30.6 | 26.0 |
+| band and control voltage for 480 MHz (V) | 5, 0.869 | 6, 0.863 | 8, 0.816 | 9, 0.830 | 3, 0.843 | 4, 0.825 |
+| gain there (MHz/V) | 333.9 | 302.1 | 223.7 | 214.4 | 472.8 | 429.4 |
+| ring current there (mA) | 2.01 | 2.15 | 2.21 | 2.37 | 1.86 | 1.97 |
+| static_400 (%/%) | 0.063 | 0.068 | 0.115 | 0.125 | 0.041 | 0.058 |
+| static_480 (%/%) | 0.070 | 0.075 | 0.133 | 0.147 | 0.058 | 0.071 |
+| dynamic_320 (%/%) | 0.141 | 0.130 | 0.068 | 0.040 | 0.253 | 0.359 |
+| dynamic_400 (%/%) | 0.050 | 0.029 | 0.110 | 0.140 | 0.176 | 0.185 |
+| dynamic_480 (%/%) | 0.061 | 0.095 | 0.185 | 0.252 | 0.092 | 0.076 |
+
+- The extracted ring runs at 0.92 to 0.95 of its schematic, because the MIM capacitors carry most of each node. Band 15 at VC_HIGH keeps 634 MHz at slow, so the band plan still covers 320 to 480 MHz with margin and was not retuned.
+- The gain falls by 4 to 10 % and the 480 MHz setting moves up one band at every corner.
+- dynamic_320 at fast and dynamic_480 at slow miss on the extracted core. Both rest on the swing loop's response to the 10 MHz tone (Controller nets above). dynamic_320 at fast is already 0.253 on the schematic.
+- The bench waits 8 ns after each control step and 12 ns after a band step. With 3 and 5 ns it read band 15 at slow up to 7 MHz low on the extracted core, since its controllers settle more slowly, and it put the overlap at -38.6 %. Separate runs at a fixed control voltage gave 24.5 %.
+
+The core's own wiring had no estimated loads in the analog top. Those that stay there are on nets between blocks.
+
 ## Fault test
 
 tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track to its spine trunk. Applied in a copy of the project and rebuilt with `make gds`, `signoff run signoff/vco_core.toml --only lvs` fails there because port IBAND_CP lacks the five pump devices, while the same command passes on the clean tree.

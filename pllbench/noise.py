@@ -27,7 +27,8 @@ PHASES = 12
 # The folded V-to-I and the bias settle within 0.1% of the period about 70 ns after the ring starts.
 FIRST_KICK = 80e-9
 FIT_FROM = 70e-9
-RECOVERY_CYCLES = 1.0
+# On the extracted core a kick disturbs the swing for about two cycles, so the fit leaves those crossings out.
+RECOVERY_CYCLES = 2.0
 # At the slow corner a kick's delay keeps creeping for several cycles, so the fit allows a decaying part.
 TRANSIENT_CYCLES = np.geomspace(0.5, 16, 16)
 STEPS_PER_CYCLE = 100

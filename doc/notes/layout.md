@@ -71,7 +71,7 @@ Each is about 8 % of the 340 fF that a 15 um MIM gives at typical. About 7 fF of
 
 The first layout packed the controller nets at the channel pitch like any other net, and ran V1, V3, V4, V5, V_bias and V_load side by side down the spine. Its extraction coupled V3 to V_bias by 36.7 fF and V5 to V_load by 26.8 fF, and V_load, V5 and the swing amplifier's inner node each took 16 to 21 fF from RING_EN, which sits at VDD while the ring runs. The oscillator bench on it put dynamic_320 at 0.43 %/% at fast against 0.25 (development run, extracted).
 
-We traced that with one tone run at fast, band 0 at 0.842 V, the 320 MHz setting, on edited copies of the extracted netlist (development runs, extracted).
+We traced that with one tone run at fast, band 0 at 0.842 V (0.844 V for the last row), the 320 MHz setting, on edited copies of the extracted netlist (development runs, extracted).
 
 | Netlist | dynamic (%/%) |
 |---|---|
@@ -84,10 +84,13 @@ We traced that with one tone run at fast, band 0 at 0.842 V, the 320 MHz setting
 | spaced, 50 fF more on V5 to VSS | 0.289 |
 | spaced, 100 fF more on V5 to VSS | 0.244 |
 | spaced, 200 fF more on V5 to VSS | 0.744 |
+| spaced, swing amplifier's tail doubled to 20 uA | 0.358 |
 
 - The couplings between nets carry most of the loss. Spacing the controller nets halved them (V3 to V_bias 13.2 fF, V5 to V_load 10.1 fF, RING_EN to V_load 7.4 fF), and the layout keeps that.
 - Even with no coupling at all the row misses at fast, because the extracted devices and the wiring to the supplies already take it from 0.231 to 0.265. The layout alone cannot meet it there.
 - A capacitor on V5 met it at 100 fF, but 200 fF tripled the figure. The swing loop's response peaks near the tone, so we did not take a capacitor whose right value sits that close to a bad one. The swing loop needs more phase margin first.
+- Twice the swing amplifier's tail current changed nothing, so the amplifier's speed is not what limits the row. The supply reaches V5 and V_load through the wiring faster than the loop corrects it.
+- The capacitor and the tail runs edit the extracted netlist directly (four more tail fingers, or one capacitor), so they carry no wiring of their own. The tone run at slow for the 480 MHz setting was not repeated on them.
 
 ## Extracted against schematic
 

@@ -33,29 +33,29 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 
 The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump. Each static point comes from its own run at a fixed supply, started from its operating point and read 48 ns after the ring's start pulse, and the 10 MHz tone runs at the corner's supply (Response to supply steps below).
 
-These are development runs of the bench with SIGNOFF_CORNER set, on the schematics with the 48 um ring pairs (Ring at fast_hot_low below). The sign-off run's figures are in the README.
+These are development runs of the bench with SIGNOFF_CORNER set, on the schematics with the 48 um ring pairs (Ring at fast_hot_low below), with the band runs at 30 steps a cycle and the windows 8 ns after each control step. The sign-off run's figures are in the README.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | control window, VC_LOW to VC_HIGH (V) | 0.746 to 0.904 | 0.785 to 0.948 | 0.700 to 0.836 | |
-| range_low, band 0 at VC_LOW (MHz) | 238.8 | 213.7 | 273.2 | at most 320 |
-| range_high, band 15 at VC_HIGH (MHz) | 785.9 | 662.2 | 911.6 | at least 480 |
-| band_overlap, least overlap of adjacent bands (%) | 25.6 | 15.8 | 26.0 | at least 10 |
-| static_320 (%/%) | 0.060 | 0.104 | 0.034 | at most 0.15 |
-| static_400 (%/%) | 0.072 | 0.119 | 0.032 | at most 0.15 |
-| static_480 (%/%) | 0.069 | 0.128 | 0.047 | at most 0.15 |
-| dynamic_320 (%/%) | 0.152 | 0.080 | 0.242 | at most 0.25 |
-| dynamic_400 (%/%) | 0.062 | 0.129 | 0.168 | at most 0.25 |
-| dynamic_480 (%/%) | 0.081 | 0.167 | 0.088 | at most 0.25 |
-| band_480, vctrl_480 (V) | 6, 0.785 | 8, 0.865 | 3, 0.865 | |
-| gain at band_480 (MHz/V) | 307 | 214 | 451 | |
-| ring current (mA) | 2.11 | 2.35 | 1.97 | about 2 |
+| range_low, band 0 at VC_LOW (MHz) | 240.3 | 217.9 | 274.6 | at most 320 |
+| range_high, band 15 at VC_HIGH (MHz) | 803.0 | 669.6 | 928.1 | at least 480 |
+| band_overlap, least overlap of adjacent bands (%) | 31.1 | 16.4 | 30.6 | at least 10 |
+| static_320 (%/%) | 0.055 | 0.103 | 0.046 | at most 0.15 |
+| static_400 (%/%) | 0.063 | 0.115 | 0.041 | at most 0.15 |
+| static_480 (%/%) | 0.070 | 0.133 | 0.058 | at most 0.15 |
+| dynamic_320 (%/%) | 0.141 | 0.068 | 0.253 | at most 0.25 |
+| dynamic_400 (%/%) | 0.050 | 0.110 | 0.176 | at most 0.25 |
+| dynamic_480 (%/%) | 0.061 | 0.185 | 0.092 | at most 0.25 |
+| band_480, vctrl_480 (V) | 5, 0.869 | 8, 0.816 | 3, 0.843 | |
+| gain at band_480 (MHz/V) | 334 | 224 | 473 | |
+| ring current (mA) | 2.01 | 2.21 | 1.86 | about 2 |
 
-Every row is met at every corner. The gain spreads 2.1:1 over the corners, just over the plan's 2:1.
+Every row is met at every corner but dynamic_320 at fast, which is 0.253 against 0.25. The gain spreads 2.1:1 over the corners, just over the plan's 2:1. Sign-off simulates the extracted core, which the layout notes compare with these figures (Extracted against schematic).
 
 - The least overlap at slow is between bands 14 and 15. Band 15 gains little above 0.91 V there, where the current amplifier runs out of headroom (margins below).
-- static_480 at slow is 0.128 against 0.15.
-- dynamic_320 at fast is the closest row, at 0.242 against 0.25. The swing loop carries the supply rejection and lags the 10 MHz tone a little.
+- static_480 at slow is 0.133 against 0.15.
+- dynamic_320 at fast misses by 0.003. The swing loop carries the supply rejection and lags the 10 MHz tone a little. It was 0.232 with 32 um pairs, and 0.242 with 48 um pairs of four fingers instead of eight.
 - The oscillator bench takes about 6 minutes a corner on its own, half of it the band curves and half the supply runs.
 
 ## Reference current and margins

@@ -40,35 +40,36 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run signoff/pll.toml`) on a clean clone of this landing with an empty HOME, started on 2026-12-22 at 15:52 UTC, on the schematics with junction areas and estimated wire loads (no extracted layout). Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
+Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 6a2482f with an empty HOME, started on 2026-12-22 at 22:57 UTC. That run failed, because the oscillator bench reached its time-out (Simulation cost below). The ring core is its extracted layout in every oscillator, loop, model, pump and divider figure (marked extracted). Since the oscillator bench timed out at tt and fast, the oscillator rows from range_low to dynamic_480 at those two corners come from development runs of the same bench on the same extracted netlist. The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 246.5 | 220.0 | 286.4 | schematic | met |
-| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 820.8 | 685.5 | 973.9 | schematic | met |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 20.2 | 8.1 | 18.9 | schematic | missed at slow |
-| static_320 (%/%) | at most 0.15 | 0.079 | 0.119 | 0.041 | schematic | met |
-| static_400 (%/%) | at most 0.15 | 0.098 | 0.127 | 0.045 | schematic | met |
-| static_480 (%/%) | at most 0.15 | 0.104 | 0.144 | 0.055 | schematic | met |
-| dynamic_320 (%/%) | at most 0.25 | 0.171 | 0.104 | 0.232 | schematic | met |
-| dynamic_400 (%/%) | at most 0.25 | 0.102 | 0.110 | 0.167 | schematic | met |
-| dynamic_480 (%/%) | at most 0.25 | 0.085 | 0.149 | 0.091 | schematic | met |
-| divider_speed, margin over the ring's top (%) | at least 10 | 120 | 120 | 120 | schematic | met |
+| core_range_high, band 15 at 0.91 V, core alone (MHz) | at least 480 | 762.6 | 631.5 | 895.8 | extracted | met |
+| range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 222.3 | 202.7 | 253.0 | extracted | met |
+| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 759.2 | 634.0 | 875.2 | extracted | met |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 26.1 | 14.8 | 26.0 | extracted | met |
+| static_320 (%/%) | at most 0.15 | 0.054 | 0.103 | 0.034 | extracted | met |
+| static_400 (%/%) | at most 0.15 | 0.068 | 0.125 | 0.058 | extracted | met |
+| static_480 (%/%) | at most 0.15 | 0.075 | 0.147 | 0.071 | extracted | met |
+| dynamic_320 (%/%) | at most 0.25 | 0.130 | 0.040 | 0.359 | extracted | missed at fast |
+| dynamic_400 (%/%) | at most 0.25 | 0.029 | 0.140 | 0.185 | extracted | met |
+| dynamic_480 (%/%) | at most 0.25 | 0.095 | 0.252 | 0.076 | extracted | missed at slow |
+| divider_speed, margin over the ring's top (%) | at least 10 | 120 | 120 | 120 | extracted | met |
 | bias_startup, settling after the supply ramp (us) | at most 2 | 0.093 | 0.173 | 0 | schematic | met |
-| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 0.65 | 0.81 | 0.67 | model | missed at every corner |
-| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.41 | 2.18 | 2.48 | model | met |
-| phase_margin, least phase margin (deg) | at least 50 | 63.4 | 65.7 | 60.7 | model | met |
-| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.63 | 7.40 | 7.30 | model and RTL | met |
-| relock_time, relock after 100 us of standby (us) | at most 2 | 1.25 | 1.30 | 1.37 | model and RTL | met |
-| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 104 | 102 | 86 | model, estimate | missed at every corner |
-| lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | schematic | met |
-| power in lock at 480 MHz (mW) | at most 20 | 3.13 | | | schematic | met |
-| agree_peak, overshoot, model against transistors (%) | at most 20 | 6.5 | 17.7 | 16.6 | model and schematic | met |
-| agree_settle, settling, model against transistors (%) | at most 20 | 8.7 | 22.5 | 5.4 | model and schematic | missed at slow |
+| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 0.83 | 0.90 | 0.73 | model, extracted | missed at every corner |
+| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.81 | 2.44 | 2.96 | model, extracted | met |
+| phase_margin, least phase margin (deg) | at least 50 | 65.0 | 64.8 | 61.9 | model, extracted | met |
+| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.80 | 7.30 | 6.75 | model and RTL | met |
+| relock_time, relock after 100 us of standby (us) | at most 2 | 1.32 | 1.20 | 1.35 | model and RTL | met |
+| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 99 | 97 | 102 | model, estimate, extracted | missed at every corner |
+| lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | extracted | met |
+| power in lock at 480 MHz (mW) | at most 20 | 3.23 | | | extracted | met |
+| agree_peak, overshoot, model against transistors (%) | at most 20 | 10.4 | 9.9 | 19.4 | model and extracted | met |
+| agree_settle, settling, model against transistors (%) | at most 20 | 32.6 | 17.6 | 3.5 | model and extracted | missed at tt |
 | logic_bench, failed cases of the logic bench | 0 | 0 | | | RTL | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
-| reference_spur, stretch (dBc) | at most -35 | -77.2 | -80.1 | -73.2 | schematic | printed |
-| duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.50 to 52.01 | | | schematic | printed |
+| reference_spur, stretch (dBc) | at most -35 | -77.9 | -81.3 | -74.3 | extracted | printed |
+| duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.51 to 52.01 | | | schematic | printed |
 
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
 - The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 77 to 83% of it at every corner (`doc/notes/jitter.md`).
@@ -77,22 +78,28 @@ Every figure below comes from one run of `.ci/run` (that is, `make test` and `si
 
 The closed loop on transistors starts at ratio 12 from the band and control voltage that its own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge, at pump code 3. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles. The loop bench then runs the model on pump currents, filter, controller pole and reset delay that it measures at the same corner, for the same step.
 
-| Loop figure | tt | slow | fast |
+| Loop figure, extracted core | tt | slow | fast |
 |---|---|---|---|
-| band, control voltage at lock (V) | 5, 0.834 | 8, 0.776 | 3, 0.804 |
-| oscillator gain at the preset (MHz/V) | 329 | 224 | 463 |
-| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.73, 1.58 | 2.23, 1.73 | 1.40, 1.48 |
-| overshoot past the final error, transistors and model (ps) | 124, 132 | 156, 129 | 177, 206 |
-| final phase error (ps) | -14.6 | -60.2 | -6.8 |
+| band, control voltage at lock (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
+| oscillator gain at the preset (MHz/V) | 301 | 205 | 415 |
+| settling to 20 ps after the 1 ns step, transistors and model (us) | 2.23, 1.50 | 2.13, 1.75 | 1.43, 1.38 |
+| overshoot past the final error, transistors and model (ps) | 139, 124 | 152, 137 | 123, 146 |
+| final phase error (ps) | -22.3 | -45.5 | -5.9 |
 
 The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes.
 
-- band_overlap misses at slow between bands 14 and 15, where the current amplifier runs out of headroom at the top of the control range (`doc/notes/vco_core.md`).
+- dynamic_320 misses at fast and dynamic_480 at slow on the extracted core. The couplings of the controllers' nets slow the swing loop's answer to the supply tone; dynamic_320 at fast is 0.253 on the schematic too (`doc/notes/layout.md`, Controller nets).
 - bandwidth_low misses at every corner. The least bandwidth comes from band 0, because the pump's reference copies the band DAC but not the tuning current that carries all of band 0's current (`doc/notes/model.md`).
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`).
-- agree_settle misses at slow, where the pump adds about 2 fC a cycle beyond its DC current that the model does not carry (`doc/notes/loop.md`).
+- agree_settle misses at tt. Near balance the pump's charge grows more slowly with the phase error than its DC current says, and the model does not carry that (`doc/notes/loop.md`).
 
-The ring core's folded, degenerated V-to-I met every static and dynamic row, which the earlier plain V-to-I missed at some corner. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
+The ring core's folded, degenerated V-to-I met every static row on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
+
+## Layout
+
+The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.db script that places the kit's device cells and draws its own wires. It is 29327 um2 (197 by 149 um), with no DRC error in the kit's KLayout deck and an LVS match in signoff and in the kit's KLayout LVS. The extracted ring runs at 0.92 to 0.95 of its schematic. `doc/notes/layout.md` has the floorplan and the extracted core against its schematic.
+
+![Core layout](doc/plots/vco_core_layout.png)
 
 ## Sign-off
 
@@ -132,7 +139,9 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 
 ## Simulation cost
 
-The loop bench's wall time over its time points was 15.5 ms a step at tt in the sign-off run above (14.2 at slow, 14.5 at fast), with the detector at 102 MOS devices. In that run the rows took 1923 s (32 minutes) on 8 cores beside up to two development runs, the loop bench about 25 minutes a corner, the model bench about 12 and the oscillator bench about 8. The planted faults run after the rows and rerun the oscillator and model benches at every corner, and the whole of `.ci/run` took 3102 s (52 minutes), against the 30 minutes that CI aims at.
+The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop bench's wall time over its time points was 25.3 ms a step at tt in the sign-off run above and 23.9 at slow, against 14 to 15 on the schematic core, and the loop bench took 41 to 43 minutes a corner beside the other benches. That is over the 30 minutes a corner that the specification allows for the closed loop, and the two runs that it puts in their place are not built yet (`signoff/pending`, loop_time_extracted). The model bench took 26 to 30 minutes a corner and the oscillator bench 24 minutes at slow.
+
+The oscillator bench ran into its own time-out of 25 minutes at tt and fast in that run, so its figures at those corners in the table above come from development runs of the same bench on the same extracted netlist, one corner at a time beside other work (`doc/notes/layout.md`, Extracted against schematic). The bench's time-out is now 60 minutes, and `.ci/run` has not been run again with it.
 
 ## Plots
 
@@ -140,8 +149,8 @@ The loop bench's wall time over its time points was 15.5 ms a step at tt in the 
 
 ![Band curves](doc/plots/tuning_curves.png)
 
-The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`make plots` in that clone, schematic).
+The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`python3 -m pllbench.plots` on that clone's run folders, extracted core). The oscillator bench had written its band curves before its time-out.
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-The phase noise by source is an estimate at typical, from one run of `make noise` on the committed parameter set (schematic sensitivities and device noise, shaped by the model), in the worst setting of the accepted codes.
+The phase noise by source is an estimate at typical from one run of `make noise` on the previous landing's parameter set (schematic sensitivities and device noise, shaped by the model), in the worst setting of the accepted codes. It has not been redrawn on the extracted core.

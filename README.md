@@ -72,7 +72,7 @@ Every figure below comes from one run of `.ci/run` (that is, `make test` and `si
 | duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.51 to 52.01 | | | schematic | printed |
 
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
-- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 77 to 83% of it at every corner (`doc/notes/jitter.md`).
+- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 71 to 89% of it at the three corners (`doc/notes/jitter.md`).
 - Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the oscillator bench simulates on the real bias and pump at each corner: 0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow and 0.700 to 0.836 V at fast.
 - The logic bench ran 28 cases (lock at every ratio on the slow, typical and fast parameter sets, the failure and standby cases); its cases and the timing of each sequence are in `doc/logic.md`.
 

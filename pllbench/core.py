@@ -4,15 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench import measure, spice
+from pllbench import measure, osc, spice
 
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_vco/core"))
 
 BAND = 15
 CONTROL = 0.91
 REFERENCE_CURRENT = 10e-6
-EDGE = 100e-12
-ENABLE_AT = 2e-9
 START = 40e-9
 STOP = 80e-9
 STEP = 25e-12
@@ -33,9 +31,7 @@ def deck(vdd):
     ]
 
     # LOGIC INPUTS
-    # RING_EN pulses low for 1 ns after the operating point, because a ring at its balanced point never leaves it.
-    enable_bar = f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
-    inputs = {"ring_en": enable_bar}
+    inputs = {"ring_en": osc.enable_pulse(vdd)}
     for bit in range(4):
         inputs[f"band{bit}"] = 0 if (BAND >> bit) & 1 else vdd
     lines += spice.inverter_drives(inputs)

@@ -124,6 +124,8 @@ The core's own wiring had no estimated loads in the analog top. Those that stay 
 
 tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track to its spine trunk. Applied in a copy of the project and rebuilt with `make gds`, `signoff run signoff/vco_core.toml --only lvs` fails there because port IBAND_CP lacks the five pump devices, while the same command passes on the clean tree.
 
+tests/faults/v4_fixed.patch, the loop configuration's fault on the swing controller, plants its fixed V4 in the schematic and in the layout script alike, since the loop configuration simulates the extracted core. The layout half adds the reference's mirror and resistor to three rows and moves the amplifier's input to the new net, and `signoff extract` still matches the patched schematic. In a patched copy, `signoff sim signoff/pll.toml osc --corner tt` gave static_400 = 0.908 %/% against 0.066 in the clean sign-off run.
+
 ## Not done
 
 The core's area is larger than its devices need. The rows are of unequal length, and the upper right corner above fold_pmos is empty.

@@ -34,13 +34,13 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core first, since the loop's configuration simulates its extraction
-signoff: gds
+signoff: extracted
 	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
 
 # Parameter sets of the logic bench, measured by the model bench at each corner
 cases: extracted
-	for corner in tt slow fast; do SIGNOFF_CORNER=$$corner PLLBENCH_EXTRACTED=build/extracted $(PYTHON) -m pllbench.model --folder build/cases/$$corner \
+	for corner in tt slow fast; do SIGNOFF_CORNER=$$corner PLLBENCH_EXTRACTED=build/combined $(PYTHON) -m pllbench.model --folder build/cases/$$corner \
 	    --parameters-only tests/cases/model_$$corner.json || exit 1; done
 
 # Locked model run while the temperature ramps from -40 to 125 C, outside CI
@@ -49,7 +49,7 @@ temperature-ramp:
 
 # Phase noise by source at typical, for the plot
 noise: extracted
-	SIGNOFF_CORNER=tt PLLBENCH_EXTRACTED=build/extracted SIGNOFF_DIR=$(CURDIR)/build/noise $(PYTHON) -m pllbench.noise tests/cases/model_tt.json --plot
+	SIGNOFF_CORNER=tt PLLBENCH_EXTRACTED=build/combined SIGNOFF_DIR=$(CURDIR)/build/noise $(PYTHON) -m pllbench.noise tests/cases/model_tt.json --plot
 
 # Each block's shortest bench at the crossings, outside CI; every result is kept, failures too
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
@@ -74,9 +74,10 @@ gds:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/vco_core.py -rd gds=build/gds/vco_core.gds
 	klayout -zz -r layout/vco_core_png.py -rd gds=build/gds/vco_core.gds -rd png=doc/plots/vco_core_layout.png
 
-# Extracted core for benches run by hand
+# Extracted core, and the same netlist with each set of parallel fingers as one instance for the loop's configuration
 extracted: gds
 	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/combine_fingers.py build/extracted/vco_core.spice build/combined/vco_core.spice
 
 # Drawn core alone at typical
 core: gds

@@ -69,7 +69,7 @@ def cell_netlist(cell):
 def core_view():
     """Whether the ring core that the benches simulate is its schematic or its extracted layout."""
     path = os.environ.get("SIGNOFF_NETLIST") or cell_netlist("vco_core")
-    return "extracted core" if "extracted by Magic" in Path(path).read_text(errors="replace") else "schematic core"
+    return "extracted core" if "extracted by" in Path(path).read_text(errors="replace") else "schematic core"
 
 
 def inverter_drives(sources):

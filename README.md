@@ -126,7 +126,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 | `make osc`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
 | `make gds` | the core's layout, `build/gds/vco_core.gds`, and its picture |
-| `make extracted` | the core extracted by signoff into `build/extracted/`, for benches run by hand |
+| `make extracted` | the core extracted by signoff into `build/extracted/`, and its copy with combined fingers in `build/combined/` that the loop configuration and benches run by hand simulate |
 | `make core` | the drawn core alone at typical (core_range_high) |
 | `make lvs-klayout` | the kit's own KLayout LVS of the core, outside CI |
 | `make cases` | the model bench's parameter sets at tt, slow and fast on the extracted core, written to `tests/cases/` for the logic bench |

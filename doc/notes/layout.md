@@ -113,12 +113,29 @@ Development runs of the oscillator bench (`python3 -m pllbench.osc`) on this cor
 | dynamic_400 (%/%) | 0.050 | 0.029 | 0.110 | 0.140 | 0.176 | 0.185 |
 | dynamic_480 (%/%) | 0.061 | 0.095 | 0.185 | 0.252 | 0.092 | 0.076 |
 
-- The extracted ring runs at 0.92 to 0.95 of its schematic, because the MIM capacitors carry most of each node. Band 15 at VC_HIGH keeps 634 MHz at slow, so the band plan still covers 320 to 480 MHz with margin and was not retuned.
+- The extracted ring runs at 0.92 to 0.95 of its schematic, mostly from the model's treatment of fingers (Combined fingers below). Band 15 at VC_HIGH keeps 634 MHz at slow, so the band plan still covers 320 to 480 MHz with margin and was not retuned.
 - The gain falls by 4 to 10 % and the 480 MHz setting moves up one band at every corner.
 - dynamic_320 at fast and dynamic_480 at slow miss on the extracted core. Both rest on the swing loop's response to the 10 MHz tone (Controller nets above). dynamic_320 at fast is already 0.253 on the schematic.
 - The bench waits 8 ns after each control step and 12 ns after a band step. With 3 and 5 ns it read band 15 at slow up to 7 MHz low on the extracted core, since its controllers settle more slowly, and it put the overlap at -38.6 %. Separate runs at a fixed control voltage gave 24.5 %.
 
 The core's own wiring had no estimated loads in the analog top. Those that stay there are on nets between blocks.
+
+## Combined fingers
+
+Magic writes one instance for each finger, 371 transistors where the schematic has 92. `make extracted` also writes build/combined/vco_core.spice with layout/combine_fingers.py, which joins the fingers that share model, size and nets into one instance with a multiplier and gives each the mean of their junction areas. The loop's configuration simulates this copy (signoff matches it to the schematic as the project's own extraction), and the core's own configuration keeps Magic's netlist.
+
+Development runs at tt, one corner at a time beside other work:
+
+| Run | Magic's netlist | combined |
+|---|---|---|
+| core bench, band 15 at 0.91 V (MHz) | 762.57 | 762.57 |
+| oscillator bench, simulation time (s) | 1035 | 571 |
+| oscillator bench, static_320 and dynamic_320 (%/%) | 0.054, 0.130 | 0.056, 0.124 |
+| oscillator bench, range_low, range_high (MHz) | 222.27, 759.24 | 222.27, 759.25 |
+
+The small-signal rows differ by the time steps of the two runs, and every other oscillator figure agrees to three digits.
+
+The step from schematic to extracted core is mostly the model's, not the wiring's. The kit's MOS model takes `ng` as the number of fingers of one device, and the same fingers as separate instances are not the same device to it. With the core bench at tt, band 15 runs at 805.28 MHz on the schematic, at 749.30 MHz on the schematic rewritten with one-gate fingers and a multiplier, and at 820.65 MHz on the extracted netlist combined with `ng` in place of the multiplier. We keep the multiplier, since it reproduces Magic's netlist exactly, and we did not find which of the model's parameters carries the difference.
 
 ## Fault test
 

@@ -132,8 +132,13 @@ Development runs at tt, one corner at a time beside other work:
 | oscillator bench, simulation time (s) | 1035 | 571 |
 | oscillator bench, static_320 and dynamic_320 (%/%) | 0.054, 0.130 | 0.056, 0.124 |
 | oscillator bench, range_low, range_high (MHz) | 222.27, 759.24 | 222.27, 759.25 |
+| loop bench, wall time (min) | 36 | 22 |
+| loop bench, time a step (ms) | 21.8 | 13.6 |
+| loop bench, first phase error (ps) | 995.3 | 986.3 |
+| loop bench, overshoot (ps) | 138.9 | 142.5 |
+| loop bench, settling (us) | 2.225 | 2.100 |
 
-The small-signal rows differ by the time steps of the two runs, and every other oscillator figure agrees to three digits.
+The small-signal rows differ by the time steps of the two runs, and every other oscillator figure agrees to three digits. The loop's first phase error comes from a separate run that finds the first feedback edge 200 ns after the release, where the two netlists differ by 9 ps. Settling is counted in whole reference cycles near the end of a slow creep to balance (loop notes, Agreement at slow), so 9 ps at the start moves it by five cycles. The loop bench on Magic's netlist gave every figure of the sign-off run started 22:57 UTC to the last digit.
 
 The step from schematic to extracted core is mostly the model's, not the wiring's. The kit's MOS model takes `ng` as the number of fingers of one device, and the same fingers as separate instances are not the same device to it. With the core bench at tt, band 15 runs at 805.28 MHz on the schematic, at 749.30 MHz on the schematic rewritten with one-gate fingers and a multiplier, and at 820.65 MHz on the extracted netlist combined with `ng` in place of the multiplier. We keep the multiplier, since it reproduces Magic's netlist exactly, and we did not find which of the model's parameters carries the difference.
 

@@ -141,7 +141,7 @@ and the part it concerns is listed in ``signoff/pending``.
      - gm R_vi of 3 or more, saturated at 1.14 V at slow, gain spread at most 2:1.
      - Oscillator row band_overlap at every corner and the gain in the core's notes. The folded V-to-I has
        gm R_vi of 5.7 to 10.5 and the gain spreads 2.1:1. With the ring pairs at 48 um the least overlap on
-       the extracted core is 14.8% at slow, between bands 14 and 15 (sign-off run). Covered.
+       the extracted core is 14.9% at slow, between bands 14 and 15 (sign-off run). Covered.
    * - 16
      - The current controller's amplifier leaves saturation at 1.14 V in the top band at slow (-3 mV on its
        tail, -88 mV on its input, -40 mV on the swing amplifier's input).

@@ -40,39 +40,39 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 6a2482f with an empty HOME, started on 2026-12-22 at 22:57 UTC. That run failed, because the oscillator bench reached its time-out (Simulation cost below). The ring core is its extracted layout in every oscillator, loop, model, pump and divider figure (marked extracted). Since the oscillator bench timed out at tt and fast, the oscillator rows from range_low to dynamic_480 at those two corners come from development runs of the same bench on the same extracted netlist. The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
+Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 3607ca1 with an empty HOME, started on 2026-12-23 at 03:22 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, every failed row being on the pending list, and exit code 0. The ring core is its extracted layout in every oscillator, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | core_range_high, band 15 at 0.91 V, core alone (MHz) | at least 480 | 762.6 | 631.5 | 895.8 | extracted | met |
 | range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 222.3 | 202.7 | 253.0 | extracted | met |
-| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 759.2 | 634.0 | 875.2 | extracted | met |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 26.1 | 14.8 | 26.0 | extracted | met |
-| static_320 (%/%) | at most 0.15 | 0.054 | 0.103 | 0.034 | extracted | met |
-| static_400 (%/%) | at most 0.15 | 0.068 | 0.125 | 0.058 | extracted | met |
-| static_480 (%/%) | at most 0.15 | 0.075 | 0.147 | 0.071 | extracted | met |
-| dynamic_320 (%/%) | at most 0.25 | 0.130 | 0.040 | 0.359 | extracted | missed at fast |
-| dynamic_400 (%/%) | at most 0.25 | 0.029 | 0.140 | 0.185 | extracted | met |
-| dynamic_480 (%/%) | at most 0.25 | 0.095 | 0.252 | 0.076 | extracted | missed at slow |
+| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 759.2 | 634.0 | 875.3 | extracted | met |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 26.1 | 14.9 | 26.0 | extracted | met |
+| static_320 (%/%) | at most 0.15 | 0.057 | 0.101 | 0.034 | extracted | met |
+| static_400 (%/%) | at most 0.15 | 0.067 | 0.125 | 0.063 | extracted | met |
+| static_480 (%/%) | at most 0.15 | 0.076 | 0.147 | 0.068 | extracted | met |
+| dynamic_320 (%/%) | at most 0.25 | 0.129 | 0.041 | 0.368 | extracted | missed at fast |
+| dynamic_400 (%/%) | at most 0.25 | 0.027 | 0.137 | 0.181 | extracted | met |
+| dynamic_480 (%/%) | at most 0.25 | 0.094 | 0.251 | 0.072 | extracted | missed at slow |
 | divider_speed, margin over the ring's top (%) | at least 10 | 120 | 120 | 120 | extracted | met |
 | bias_startup, settling after the supply ramp (us) | at most 2 | 0.093 | 0.173 | 0 | schematic | met |
 | bandwidth_low, least loop bandwidth (MHz) | at least 1 | 0.83 | 0.90 | 0.73 | model, extracted | missed at every corner |
-| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.81 | 2.44 | 2.96 | model, extracted | met |
+| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.81 | 2.43 | 2.97 | model, extracted | met |
 | phase_margin, least phase margin (deg) | at least 50 | 65.0 | 64.8 | 61.9 | model, extracted | met |
-| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.80 | 7.30 | 6.75 | model and RTL | met |
-| relock_time, relock after 100 us of standby (us) | at most 2 | 1.32 | 1.20 | 1.35 | model and RTL | met |
-| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 99 | 97 | 102 | model, estimate, extracted | missed at every corner |
+| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.80 | 6.85 | 6.70 | model and RTL | met |
+| relock_time, relock after 100 us of standby (us) | at most 2 | 1.32 | 1.20 | 1.30 | model and RTL | met |
+| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 98 | 112 | 105 | model, estimate, extracted | missed at every corner |
 | lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | extracted | met |
 | power in lock at 480 MHz (mW) | at most 20 | 3.23 | | | extracted | met |
-| agree_peak, overshoot, model against transistors (%) | at most 20 | 10.4 | 9.9 | 19.4 | model and extracted | met |
-| agree_settle, settling, model against transistors (%) | at most 20 | 32.6 | 17.6 | 3.5 | model and extracted | missed at tt |
+| agree_peak, overshoot, model against transistors (%) | at most 20 | 14.5 | 10.3 | 14.5 | model and extracted | met |
+| agree_settle, settling, model against transistors (%) | at most 20 | 26.3 | 17.6 | 5.3 | model and extracted | missed at tt |
 | logic_bench, failed cases of the logic bench | 0 | 0 | | | RTL | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
-| reference_spur, stretch (dBc) | at most -35 | -77.9 | -81.3 | -74.3 | extracted | printed |
+| reference_spur, stretch (dBc) | at most -35 | -77.9 | -81.6 | -74.4 | extracted | printed |
 | duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.51 to 52.01 | | | schematic | printed |
 
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
-- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 71 to 89% of it at the three corners (`doc/notes/jitter.md`).
+- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 67 to 92% of it at the three corners (`doc/notes/jitter.md`).
 - Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the oscillator bench simulates on the real bias and pump at each corner: 0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow and 0.700 to 0.836 V at fast.
 - The logic bench ran 28 cases (lock at every ratio on the slow, typical and fast parameter sets, the failure and standby cases); its cases and the timing of each sequence are in `doc/logic.md`.
 
@@ -82,9 +82,9 @@ The closed loop on transistors starts at ratio 12 from the band and control volt
 |---|---|---|---|
 | band, control voltage at lock (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
 | oscillator gain at the preset (MHz/V) | 301 | 205 | 415 |
-| settling to 20 ps after the 1 ns step, transistors and model (us) | 2.23, 1.50 | 2.13, 1.75 | 1.43, 1.38 |
-| overshoot past the final error, transistors and model (ps) | 139, 124 | 152, 137 | 123, 146 |
-| final phase error (ps) | -22.3 | -45.5 | -5.9 |
+| settling to 20 ps after the 1 ns step, transistors and model (us) | 2.00, 1.48 | 2.13, 1.75 | 1.43, 1.35 |
+| overshoot past the final error, transistors and model (ps) | 144, 123 | 152, 136 | 122, 140 |
+| final phase error (ps) | -23.4 | -45.1 | -6.0 |
 
 The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes.
 
@@ -97,7 +97,7 @@ The ring core's folded, degenerated V-to-I met every static row on the extracted
 
 ## Layout
 
-The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.db script that places the kit's device cells and draws its own wires. It is 29327 um2 (197 by 149 um), with no DRC error in the kit's KLayout deck and an LVS match in signoff and in the kit's KLayout LVS. The extracted ring runs at 0.92 to 0.95 of its schematic. `doc/notes/layout.md` has the floorplan and the extracted core against its schematic.
+The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.db script that places the kit's device cells and draws its own wires. It is 29327 um2 (197 by 149 um), with no DRC error in the kit's KLayout deck and an LVS match in signoff and in the kit's KLayout LVS. The extracted ring runs at 0.92 to 0.95 of its schematic, a step that comes from the kit model's treatment of fingers rather than from the wiring. `doc/notes/layout.md` has the floorplan and the extracted core against its schematic.
 
 ![Core layout](doc/plots/vco_core_layout.png)
 
@@ -139,9 +139,9 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 
 ## Simulation cost
 
-The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop bench's wall time over its time points was 25.3 ms a step at tt in the sign-off run above and 23.9 at slow, against 14 to 15 on the schematic core, and the loop bench took 41 to 43 minutes a corner beside the other benches. That is over the 30 minutes a corner that the specification allows for the closed loop, and the two runs that it puts in their place are not built yet (`signoff/pending`, loop_time_extracted). The model bench took 26 to 30 minutes a corner and the oscillator bench 24 minutes at slow.
+The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure and about half the time a step (`doc/notes/layout.md`, Combined fingers).
 
-The oscillator bench ran into its own time-out of 25 minutes at tt and fast in that run, so its figures at those corners in the table above come from development runs of the same bench on the same extracted netlist, one corner at a time beside other work (`doc/notes/layout.md`, Extracted against schematic). The bench's time-out is now 60 minutes, and `.ci/run` has not been run again with it.
+In the run above the whole of `.ci/run` took 69 minutes on 8 cores, against an aim of 30. The loop configuration's rows took 40 minutes and its three planted faults 28. The loop bench took 25 to 28 minutes a corner beside the other benches (16.3 ms a step at tt), within the 30 minutes a corner that the specification allows for the closed loop. The model bench took about 14 minutes a corner and the oscillator bench 12 to 13.
 
 ## Plots
 
@@ -149,7 +149,7 @@ The oscillator bench ran into its own time-out of 25 minutes at tt and fast in t
 
 ![Band curves](doc/plots/tuning_curves.png)
 
-The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`python3 -m pllbench.plots` on that clone's run folders, extracted core). The oscillator bench had written its band curves before its time-out.
+The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`python3 -m pllbench.plots` on that clone's run folders, extracted core).
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 

@@ -97,7 +97,7 @@ The ring core's folded, degenerated V-to-I met every static row on the extracted
 
 ## Layout
 
-The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.db script that places the kit's device cells and draws its own wires. It is 29327 um2 (197 by 149 um), with no DRC error in the kit's KLayout deck and an LVS match in signoff and in the kit's KLayout LVS. The extracted ring runs at 0.92 to 0.95 of its schematic, a step that comes from the kit model's treatment of fingers rather than from the wiring. `doc/notes/layout.md` has the floorplan and the extracted core against its schematic.
+The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.db script that places the kit's device cells and draws its own wires. It is 29327 um2 (197 by 149 um), with no DRC error in the kit's KLayout deck and an LVS match in signoff and in the kit's KLayout LVS. The extracted ring runs at 0.92 to 0.95 of its schematic, a step that comes from the kit model's treatment of fingers rather than from the wiring. The loop configuration simulates Magic's netlist with each set of parallel fingers joined into one instance with a multiplier (`layout/combine_fingers.py`, run by `make extracted`), which signoff matches to the schematic as the project's own extraction. `doc/notes/layout.md` has the floorplan, the extracted core against its schematic and the combined netlist against Magic's.
 
 ![Core layout](doc/plots/vco_core_layout.png)
 

@@ -146,7 +146,7 @@ The step from schematic to extracted core is mostly the model's, not the wiring'
 
 tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track to its spine trunk. Applied in a copy of the project and rebuilt with `make gds`, `signoff run signoff/vco_core.toml --only lvs` fails there because port IBAND_CP lacks the five pump devices, while the same command passes on the clean tree.
 
-tests/faults/v4_fixed.patch, the loop configuration's fault on the swing controller, plants its fixed V4 in the schematic and in the layout script alike, since the loop configuration simulates the extracted core. The layout half adds the reference's mirror and resistor to three rows and moves the amplifier's input to the new net, and `signoff extract` still matches the patched schematic. In a patched copy, `signoff sim signoff/pll.toml osc --corner tt` gave static_400 = 0.908 %/% against 0.066 in the clean sign-off run.
+tests/faults/v4_fixed.patch, the loop configuration's fault on the swing controller, plants its fixed V4 in the schematic and in the layout script alike, since the loop configuration simulates the extracted core. The layout half adds the reference's mirror and resistor to three rows and moves the amplifier's input to the new net, and `signoff extract` still matches the patched schematic. In a patched copy, `signoff sim signoff/pll.toml osc --corner tt` gave static_400 = 0.908 %/% against 0.066 in the clean sign-off run started 22:57 UTC. In the sign-off run started 03:22 UTC the fault gave 0.912 at tt and 0.783 at slow, and was caught.
 
 ## Not done
 

@@ -140,7 +140,9 @@ Development runs at tt, one corner at a time beside other work:
 
 The small-signal rows differ by the time steps of the two runs, and every other oscillator figure agrees to three digits. The loop's first phase error comes from a separate run that finds the first feedback edge 200 ns after the release, where the two netlists differ by 9 ps. Settling is counted in whole reference cycles near the end of a slow creep to balance (loop notes, Agreement at slow), so 9 ps at the start moves it by five cycles. The loop bench on Magic's netlist gave every figure of the sign-off run started 22:57 UTC to the last digit.
 
-The step from schematic to extracted core is mostly the model's, not the wiring's. The kit's MOS model takes `ng` as the number of fingers of one device, and the same fingers as separate instances are not the same device to it. With the core bench at tt, band 15 runs at 805.28 MHz on the schematic, at 749.30 MHz on the schematic rewritten with one-gate fingers and a multiplier, and at 820.65 MHz on the extracted netlist combined with `ng` in place of the multiplier. We keep the multiplier, since it reproduces Magic's netlist exactly, and we did not find which of the model's parameters carries the difference.
+The step from schematic to extracted core is mostly the model's, not the wiring's. The kit's MOS model takes `ng` as the number of fingers of one device, and the same fingers as separate instances are not the same device to it. With the core bench at tt, band 15 runs at 805.28 MHz on the schematic, at 749.30 MHz on the schematic rewritten with one-gate fingers and a multiplier, and at 820.65 MHz on the extracted netlist combined with `ng` in place of the multiplier. We keep the multiplier, since it reproduces Magic's netlist exactly.
+
+The difference is the gate's overlap capacitance. An operating point of one 48/0.13 um NMOS at 0.8 V on the gate and 0.6 V on the drain, written once with `ng=8` and once as `w=6u m=8`, gives the same current, threshold and intrinsic capacitances, but 22.2 fF of gate-source overlap with `ng` against 30.6 fF with `m` (the same on the drain side). The kit's parameter file divides the outer fringe capacitance CFRW by `ng`, so one instance of eight gates carries less fringe than eight instances of one gate. The schematic's sizes were chosen with the smaller figure, so signoff's per-finger view is the slower one.
 
 ## Fault test
 

@@ -141,7 +141,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 
 The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
 
-In the run above the whole of `.ci/run` took 69 minutes on 8 cores, against an aim of 30. The loop configuration's rows took 40 minutes and its three planted faults 28. The loop bench took 25 to 28 minutes a corner beside the other benches (16.3 ms a step at tt), within the 30 minutes a corner that the specification allows for the closed loop. The model bench took about 14 minutes a corner and the oscillator bench 12 to 13.
+In the run above the whole of `.ci/run` took 69 minutes on 8 cores, against an aim of 30. A second clean-clone run on commit 320a670, which changed only notes, pending texts and a comment, started at 04:33 UTC, printed the same sign-off values in 62 minutes and passed. The loop configuration's rows took 40 minutes and its three planted faults 28. The loop bench took 25 to 28 minutes a corner beside the other benches (16.3 ms a step at tt), within the 30 minutes a corner that the specification allows for the closed loop. The model bench took about 14 minutes a corner and the oscillator bench 12 to 13.
 
 ## Plots
 

@@ -51,14 +51,14 @@ temperature-ramp:
 noise: extracted
 	SIGNOFF_CORNER=tt PLLBENCH_EXTRACTED=build/combined SIGNOFF_DIR=$(CURDIR)/build/noise $(PYTHON) -m pllbench.noise tests/cases/model_tt.json --plot
 
-# Each block's shortest bench at the crossings, outside CI; every result is kept, failures too
+# Each block's shortest bench at the crossings on the extracted core, outside CI; every result is kept, failures too
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := bias divider buffer pump osc
 
-crossings:
+crossings: extracted
 	mkdir -p build/crossings && rm -f build/crossings/failed.txt
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-	xargs -P 4 -n 2 sh -c 'SIGNOFF_CORNER=$$1 SIGNOFF_DIR=$(CURDIR)/build/crossings/$$0/$$1 $(PYTHON) -m pllbench.$$0 \
+	xargs -P 4 -n 2 sh -c 'SIGNOFF_CORNER=$$1 PLLBENCH_EXTRACTED=$(CURDIR)/build/combined SIGNOFF_DIR=$(CURDIR)/build/crossings/$$0/$$1 $(PYTHON) -m pllbench.$$0 \
 	    > build/crossings/$$0.$$1.txt 2> build/crossings/$$0.$$1.log || echo "$$0 at $$1 failed" >> build/crossings/failed.txt'
 	grep -H . build/crossings/*.txt
 

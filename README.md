@@ -36,7 +36,7 @@ This landing holds the whole loop on transistors, locking at every corner, the d
 | logic | `rtl/` | sequencer, band search, band moves in lock, lock detector, APB registers |
 | model | `pllmodel/` | sampled loop, one reference cycle a step, its exact sampled response and the jitter estimate |
 
-Design notes and the failures met on the way are in `doc/notes/` (the layout in `doc/notes/layout.md`), the logic in `doc/logic.md`, and the review findings with their coverage in `doc/design_review.rst`.
+Design notes and the failures met on the way are in `doc/notes/` (the layout in `doc/notes/layout.md`), the logic in `doc/logic.md`, the changes from the 0.13 um design and their reasons in `doc/changes_from_013um.md`, and the review findings with their coverage in `doc/design_review.rst`.
 
 ## Results
 

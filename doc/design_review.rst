@@ -5,7 +5,9 @@ The plan was reviewed twice before design work, by reading and hand arithmetic o
 ten faults, the second three more. The figures in the failing cases of rows 1 to 13 are the reviewers' hand
 arithmetic on the plan, not simulations. The first loop on transistors was then reviewed from its netlists,
 sign-off figures and a few short runs of the project's decks (rows 14 to 18), and the revised oscillator budgets
-once more by reading (rows 19 to 21); those failing cases are the simulated or computed figures that review gave. Each row below gives the failing case in the plan as reviewed, its severity,
+once more by reading (rows 19 to 21), the drawn core's loop from its sign-off figures and notes (rows 22 to 26),
+and the revised bandwidth and noise plan by reading and hand arithmetic (rows 27 to 31); those failing cases are the
+simulated or computed figures that review gave. Each row below gives the failing case in the plan as reviewed, its severity,
 the fix we made or will make, and the test or run that covers it. A row stays open until that test or run exists
 in CI and its result is recorded. "Not covered yet" means exactly that: nothing in CI checks the finding today,
 and the part it concerns is listed in ``signoff/pending``.
@@ -186,3 +188,69 @@ and the part it concerns is listed in ``signoff/pending``.
      - Logic bench case of a band move in LOCKED: covered, with the phase error of row 11. The model's
        temperature ramp in lock on measured curves at typical needed no band move, so it does not exercise
        one (loop model notes, Temperature ramp).
+   * - 22
+     - The pump copies the band DAC and a small base, not the ring's whole reference current, so the crossover
+       follows the DAC's share of I_ref. Band 0 gives bandwidth_low 0.83 (tt), 0.90 (slow) and 0.73 MHz (fast).
+     - high
+     - I_CP = k I_ref / m, so the crossover is free of band and ratio.
+     - Model rows bandwidth_low, bandwidth_high and phase_margin at every corner, ratio and band. Open: the pump
+       reference is not rebuilt, and bandwidth_low is missed (``signoff/pending``, bandwidth_low and pump_reference).
+   * - 23
+     - Jitter estimate 98 to 112 ps, 85 to 90% of it the bias block's noise through the band DAC, worst where the
+       closed-loop bandwidth is near 0.5 MHz.
+     - high
+     - A low-pass on every bias path into the ring except tuning, quieter reference mirrors, a ring budget of
+       -98 dBc/Hz at 1 MHz and 480 MHz, and the wider loop of row 22.
+     - Model row jitter at every corner with each share printed. Open: the row is missed and the estimate has not
+       been checked against a transient with seeded noise (``signoff/pending``, jitter and jitter_cross_check).
+   * - 24
+     - Near balance the pump's switches never turn fully on within the reset pulse, so the loop creeps to a static
+       offset of -23 (tt) and -45 ps (slow), and agree_settle is 26.3% at tt.
+     - high
+     - Reset delay at least twice the switches' turn-on time at the slow and cold crossing, no pass gate in the
+       switch drive, and the model takes the measured charge per cycle.
+     - agree_settle at every corner, in CI and missed at tt. Not covered yet: the pump bench's charge slope
+       (``signoff/pending``, pump_gain).
+   * - 25
+     - A dither between two band codes at the reference rate adds the whole step's phase each cycle on the far
+       code. The logic bench's band move peaks at 1.62 ns.
+     - medium
+     - Step the code once and let the frequency ramp through the reference filter.
+     - Not covered yet (``signoff/pending``, band_move_phase and reference_filter).
+   * - 26
+     - At slow the ring's ISF mean equals its rms, so one device's noise reaches every stage through the
+       controllers' shared nets.
+     - high
+     - ISF mean under a third of its rms at every corner.
+     - Not covered yet (``signoff/pending``, ring_noise).
+   * - 27
+     - A reference filter cut off while RING_EN is 0 cannot settle in the bias wait, so the first search decision
+       can go either way and a later band move breaks the lock time.
+     - high
+     - The filter charges in the bias wait and holds its charge on standby, with QUIET from the sequencer.
+     - Not covered yet: the reference filter is not built (``signoff/pending``, reference_filter).
+   * - 28
+     - A capacitor on V_load would make the ring follow its swing-held slope at 10 MHz, and the swing loop's unity
+       gain is only 15 to 22 MHz on the extracted core.
+     - high
+     - No capacitor on V_load or V_bias, and a swing loop of at least 25 MHz at slow on the extracted core.
+     - dynamic_320, dynamic_400 and dynamic_480 at every corner, in CI, missed at fast and slow. Not covered yet:
+       the swing loop's unity gain (``signoff/pending``, swing_loop).
+   * - 29
+     - The jitter budget did not close: the reference path's white noise alone is about 34 Hz/rtHz, 14 ps.
+     - high
+     - A ring budget of -98 dBc/Hz and a reference path budget of 14 Hz/rtHz white.
+     - Model row jitter with its shares, in CI and missed. Not covered yet: the reference path's white frequency
+       noise (``signoff/pending``, reference_path_noise).
+   * - 30
+     - Two accepted pump codes cannot both fit between a 1.2 MHz crossover and a 2.7 MHz -3 dB point.
+     - medium
+     - One accepted pump code with a nominal crossover of 1.43 MHz.
+     - bandwidth_low and bandwidth_high at every corner, in CI. Not covered yet: the register still accepts two
+       codes (``signoff/pending``, pump_code).
+   * - 31
+     - CI cannot reach 30 minutes as planned, since the loop bench and the faults that rerun long benches dominate.
+     - medium
+     - CI within 40 minutes: a shorter loop bench, faults aimed at short benches, runs side by side in the fault
+       phase.
+     - CI wall and CPU time recorded in the README. Open (``signoff/pending``, ci_time).

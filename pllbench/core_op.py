@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import sys
@@ -21,6 +22,8 @@ SATURATED = {
 }
 TRIODE = {"load1a": "p", "swing_load": "p"}
 REFERENCE = "reference_diode"
+SCHEMATIC = spice.ROOT / "analog/vco_core.spice"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 START = 40e-9
 SETTLE = 25e-9
@@ -47,22 +50,73 @@ def deck(core, supply, band, vctrl, held):
     ]
     lines += held
     lines += [".control", "op"]
-    text = Path(core or spice.ROOT / "analog/vco_core.spice").read_text()
-    present = set(re.findall(r"^X(\w+)", text, re.M))
-    devices = {**SATURATED, **TRIODE, REFERENCE: "p"}
+    text = Path(core or SCHEMATIC).read_text()
+    names = instances(SCHEMATIC.read_text(), text)
 
     # Ask only for devices and nodes that the netlist has, since a missing name is an ngspice error
-    for name, kind in devices.items():
-        if name not in present:
+    for name, kind in {**SATURATED, **TRIODE, REFERENCE: "p"}.items():
+        if name not in names:
             continue
         for quantity in ("vds", "vdss", "ids"):
-            lines.append(f"echo {name}.{quantity} = $&@n.xcore.x{name}.nsg13_lv_{kind}mos[{quantity}]")
+            lines.append(f"echo {name}.{quantity} = $&@n.xcore.x{names[name]}.nsg13_lv_{kind}mos[{quantity}]")
     for node in ("v1", "v3", "v4", "v5", "v2", "vbias", "vload", "fold", "fold_gate", "dac_sum"):
         if not re.search(rf"\s{node}\s", text):
             continue
         lines.append(f"echo node.{node} = $&v(xcore.{node})")
     lines += ["echo node.iband_cp = $&@n.xpump_diode.nsg13_lv_pmos[ids]", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def mos_devices(text):
+    """Model, gate, bulk, the set of drain and source, and total width of each kit MOS instance, by name."""
+    found = {}
+    for line in text.lower().replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0][0] != "x" or not any(word.startswith("sg13_lv_") for word in words):
+            continue
+        try:
+            if not words[5].startswith("sg13_lv_"):
+                raise ValueError
+            parameters = dict(word.split("=", 1) for word in words[6:])
+            width = number(parameters["w"]) * int(parameters.get("m", "1"))
+        except (IndexError, KeyError, ValueError):
+            raise measure.MeasurementError(f"unparsed MOS line: {line}") from None
+        found[words[0][1:]] = (words[5], words[2], words[4], frozenset((words[1], words[3])), width)
+    return found
+
+
+def number(text):
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
+def ports(text):
+    found = re.search(r"^\.subckt\s+vco_core\s+(.*)$", text.lower(), re.M)
+    if not found:
+        raise measure.MeasurementError("no .subckt vco_core line")
+    return found.group(1).split()
+
+
+def instances(schematic_text, text):
+    """Instance name in a vco_core netlist of each schematic device that the run reads, matched on model, gate,
+    bulk, drain and source in either order, and among several on total width, since Magic numbers its instances."""
+    if ports(text) != ports(schematic_text):
+        raise measure.MeasurementError("vco_core ports differ from the schematic's")
+    schematic = mos_devices(schematic_text)
+    netlist = mos_devices(text)
+    found = {}
+    for name in [*SATURATED, *TRIODE, REFERENCE]:
+        if name not in schematic:
+            continue
+        model, gate, bulk, ends, width = schematic[name]
+        matches = [other for other, device in netlist.items() if device[:4] == (model, gate, bulk, ends)]
+        if len(matches) > 1:
+            matches = [other for other in matches if math.isclose(netlist[other][4], width, rel_tol=1e-6)]
+        if len(matches) != 1:
+            raise measure.MeasurementError(f"{name}: {len(matches)} instances in the core match it, not one")
+        found[name] = matches[0]
+    return found
 
 
 def operating_point(core, supply, band, vctrl, held=()):

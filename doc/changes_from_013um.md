@@ -152,13 +152,13 @@ The comparison of this ring with the same ring without controllers at every corn
 
 ## Runs
 
-The four runs in the table are development runs of `python3 -m pllbench.core_op --band 15 --vctrl 0.91` on commit adbef4d, whose core schematic and layout are those of commit 3607ca1, with SIGNOFF_DIR set to a scratch folder. Each is a DC operating point of the bias block and the core at 1.14, 1.20 and 1.26 V, with the supply set by the script, and took 2 to 4 s.
+The four runs in the table are development runs of `python3 -m pllbench.core_op --band 15 --vctrl 0.91` on commit e7f605c with the device matching of pllbench/core_op.py described below, whose core schematic and layout are those of commit 3607ca1, with SIGNOFF_DIR set to a scratch folder. Each is a DC operating point of the bias block and the core at 1.14, 1.20 and 1.26 V, with the supply set by the script, and took 2 to 3 s.
 
 | Run | Corner | Netlist | Started (UTC) |
 |---|---|---|---|
-| `SIGNOFF_CORNER=tt PLLBENCH_EXTRACTED=/work/main/build/combined python3 -m pllbench.core_op --core COPY --band 15 --vctrl 0.91` | tt, 27 C, typical resistors and capacitors | extracted core, combined fingers | 2026-12-23 08:51 |
-| the same with `SIGNOFF_CORNER=slow` | ss, 125 C, wcs resistors and capacitors | extracted core, combined fingers | 2026-12-23 08:51 |
-| the same with `SIGNOFF_CORNER=fast` | ff, -40 C, bcs resistors and capacitors | extracted core, combined fingers | 2026-12-23 08:51 |
-| `SIGNOFF_CORNER=tt python3 -m pllbench.core_op --band 15 --vctrl 0.91` | tt, 27 C, typical resistors and capacitors | schematic | 2026-12-23 08:51 |
+| `SIGNOFF_CORNER=tt python3 -m pllbench.core_op --band 15 --vctrl 0.91 --core build/combined/vco_core.spice` | tt, 27 C, typical resistors and capacitors | extracted core, combined fingers | 2026-12-23 08:57 |
+| the same with `SIGNOFF_CORNER=slow` | ss, 125 C, wcs resistors and capacitors | extracted core, combined fingers | 2026-12-23 08:57 |
+| the same with `SIGNOFF_CORNER=fast` | ff, -40 C, bcs resistors and capacitors | extracted core, combined fingers | 2026-12-23 08:57 |
+| `SIGNOFF_CORNER=tt python3 -m pllbench.core_op --band 15 --vctrl 0.91` | tt, 27 C, typical resistors and capacitors | schematic | 2026-12-23 08:57 |
 
-The script asks ngspice for each device by its schematic instance name, while Magic names the devices of build/combined/vco_core.spice by number. Run without `--core` on the extracted core, it stopped with an ngspice error. COPY is a scratch copy of build/combined/vco_core.spice (dated 2026-12-23 08:49 UTC) in which each MOS instance carries the schematic name of the device with the same model, nets and total width. Nothing else changed, and the three dummies that match no schematic device keep their names. Two more runs at tt, on the copy and on a second copy with drain and source also put back in the schematic's order, printed the same figures as the tt run above. The copy is not in the project.
+The script reports each device under its schematic instance name, while Magic numbers the devices of build/combined/vco_core.spice (dated 2026-12-23 08:49 UTC). Magic keeps the schematic's names on the ports and on every internal net that these devices touch, so the script reads each device from the extracted instance with the same model, gate, bulk, and drain and source in either order, and where several match, from the one with the same total width. It stops with an error when a device matches no instance or several. The three runs on the extracted core printed the same figures, to the last digit, as earlier runs on a scratch copy of the same netlist with its instances renamed by hand, and the schematic run printed the same as before the matching was added.

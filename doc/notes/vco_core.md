@@ -60,21 +60,21 @@ Every row is met at every corner but dynamic_320 at fast, which is 0.253 against
 
 ## Reference current and margins
 
-Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --band 15 --vctrl 0.91` on the schematic, with the bias block and this block at their DC operating point. The ring sits at its balanced point there, so the margins of its own devices are only indicative. The replicas, amplifiers, DAC, folding stage and mirrors read true.
+Development runs of `SIGNOFF_CORNER=<corner> python3 -m pllbench.core_op --band 15 --vctrl 0.91 --core build/combined/vco_core.spice` at tt, slow and fast, started 2026-12-23 08:57 UTC, on the extracted core (Magic's netlist of the layout of commit 3607ca1, parallel fingers combined) and the bias block's schematic, both at their DC operating point. They are the runs of the record of changes from the 0.13 um design (Runs), which also tables the Vds and Vdsat behind each margin. The ring sits at its balanced point there, so the margins of its own devices are only indicative. The replicas, amplifiers, DAC, folding stage and mirrors read true.
 
-The reference current is the current of the reference diode, the band DAC plus the returned tuning current.
+The reference current is the current of the reference diode, the band DAC plus the returned tuning current. Changes are over 1.14 to 1.26 V, as a share of the value at 1.20 V.
 
 | Band 15, VCTRL 0.91 V | tt | slow | fast |
 |---|---|---|---|
-| reference current at 1.14 V (uA) | 171.6 | 160.9 | 186.8 |
-| reference current at 1.20 V (uA) | 175.8 | 164.5 | 191.6 |
-| reference current at 1.26 V (uA) | 179.9 | 167.9 | 196.2 |
-| change over 1.14 to 1.26 V | 4.73 % | 4.29 % | 4.93 % |
-| change of the tuning current alone | 0.65 % | 0.75 % | 0.57 % |
-| change of the returned current | 4.73 % | 4.33 % | 4.85 % |
-| change of DAC bit 3 alone | 4.72 % | 4.26 % | 4.96 % |
-| change of the bias input (IBIAS_VCO) | 0.52 % | 0.55 % | 0.52 % |
-| IBAND_CP at 1.20 V (uA) | 12.03 | 10.98 | 12.84 |
+| reference current at 1.14 V (uA) | 169.7 | 159.3 | 184.5 |
+| reference current at 1.20 V (uA) | 173.8 | 162.8 | 189.2 |
+| reference current at 1.26 V (uA) | 177.8 | 166.2 | 193.8 |
+| change over 1.14 to 1.26 V | 4.69 % | 4.25 % | 4.89 % |
+| change of the tuning current alone | 0.66 % | 0.77 % | 0.58 % |
+| change of the returned current | 4.64 % | 4.25 % | 4.76 % |
+| change of DAC bit 3 alone | 4.71 % | 4.25 % | 4.95 % |
+| change of the bias input (IBIAS_VCO) | 0.52 % | 0.54 % | 0.52 % |
+| IBAND_CP at 1.20 V (uA) | 12.02 | 10.98 | 12.84 |
 
 The tuning current no longer follows V1, but the DAC and the returned copy still sink with their drains on V1, which rises with VDD. The reference current therefore still moves 4.3 to 4.9 % against the plan's 0.5 %. V4's tracking of VDD cancels what is left, and the static rows above are met with it, but only because the two slopes match.
 
@@ -82,41 +82,44 @@ Vds - Vdsat at 1.14 V in band 15, in mV, with the device's current in uA in brac
 
 | Device meant to saturate | tt | slow | fast | Under 50 mV at |
 |---|---|---|---|---|
-| current amplifier tail | 14 (53.1) | -8 (48.7) | 60 (61.2) | tt, slow |
-| current amplifier input on V3 | 15 (31.1) | -104 (31.1) | 72 (32.7) | tt, slow |
-| current amplifier input on V1 | 94 (22.0) | 49 (17.6) | 102 (28.5) | slow |
-| current amplifier output PMOS | 81 (179.4) | -52 (171.4) | 171 (190.4) | slow |
-| current amplifier tail source | 511 (61.9) | 468 (56.1) | 553 (69.3) | |
-| Mp1 | 347 (170.9) | 267 (159.5) | 362 (186.5) | |
-| current replica pair | -71 (168.3) | -42 (157.7) | -72 (181.9) | every corner |
-| current replica tail | 163 (168.3) | 96 (157.7) | 212 (181.9) | |
-| sense device (base segment) | 395 (0.37) | 406 (0.25) | 403 (0.66) | |
-| swing amplifier tail | 125 (9.4) | 69 (9.1) | 186 (10.0) | |
-| swing amplifier input on V5 | 222 (4.7) | 203 (4.5) | 236 (4.9) | |
-| swing amplifier input on V4 (output side) | -3 (4.8) | -48 (4.6) | 23 (5.1) | every corner |
-| swing amplifier mirror load | 560 (4.8) | 549 (4.6) | 546 (5.1) | |
-| swing replica pair | -38 (168.6) | -81 (157.1) | -14 (182.5) | every corner |
-| swing replica tail | 170 (168.6) | 88 (157.1) | 222 (182.5) | |
+| current amplifier tail | 100 (39.7) | 81 (37.8) | 141 (44.4) | |
+| current amplifier input on V3 | -47 (29.4) | -191 (28.5) | 17 (30.7) | every corner |
+| current amplifier input on V1 | 153 (10.3) | 95 (9.3) | 163 (13.7) | |
+| current amplifier output PMOS | 99 (170.6) | -21 (160.1) | 189 (179.8) | slow |
+| current amplifier tail source | 561 (43.5) | 521 (40.7) | 600 (47.8) | |
+| Mp1 | 265 (167.7) | 111 (154.4) | 291 (182.9) | |
+| current replica pair | 1 (162.4) | 97 (150.6) | -7 (174.2) | tt, fast |
+| current replica tail | 209 (162.4) | 155 (150.6) | 257 (174.2) | |
+| sense device (base segment) | 487 (0.71) | 568 (0.50) | 490 (1.20) | |
+| swing amplifier tail | 122 (9.4) | 67 (9.1) | 183 (10.0) | |
+| swing amplifier input on V5 | 225 (4.7) | 204 (4.5) | 239 (4.9) | |
+| swing amplifier input on V4 (output side) | 8 (4.8) | -36 (4.6) | 35 (5.1) | every corner |
+| swing amplifier mirror load | 553 (4.8) | 539 (4.6) | 538 (5.1) | |
+| swing replica pair | -49 (162.1) | -92 (149.0) | -24 (174.0) | every corner |
+| swing replica tail | 201 (162.1) | 126 (149.0) | 255 (174.0) | |
 | bias input diode | 211 (9.9) | 171 (9.5) | 218 (10.2) | |
-| DAC bit 3 | 374 (63.8) | 327 (60.8) | 423 (67.6) | |
-| V-to-I | 141 (49.0) | 77 (44.3) | 170 (55.6) | |
-| fold input | 85 (67.4) | 63 (62.4) | 98 (74.4) | |
-| fold common-gate device | 106 (18.5) | 59 (18.1) | 112 (18.9) | |
-| fold sink cascode | 159 (18.5) | 86 (18.1) | 239 (18.9) | |
-| fold sink | 87 (18.5) | 69 (18.1) | 92 (18.9) | |
-| fold copy | 92 (67.6) | 77 (62.7) | 99 (74.5) | |
-| fold copy cascode | 265 (67.6) | 205 (62.7) | 320 (74.5) | |
-| return | 427 (52.2) | 384 (47.2) | 478 (60.4) | |
-| ring tail (indicative) | 178 (676.6) | 107 (633.4) | 228 (731.2) | |
-| ring pair (indicative) | 384 (338.3) | 360 (316.7) | 386 (365.6) | |
+| DAC bit 3 | 355 (63.3) | 306 (60.3) | 404 (67.0) | |
+| V-to-I | 150 (46.9) | 87 (42.6) | 177 (53.2) | |
+| fold input | 93 (65.4) | 70 (60.7) | 107 (72.1) | |
+| fold common-gate device | 95 (18.5) | 50 (18.2) | 101 (18.9) | |
+| fold sink cascode | 159 (18.5) | 86 (18.2) | 238 (18.9) | |
+| fold sink | 91 (18.5) | 73 (18.2) | 96 (18.9) | |
+| fold copy | 103 (65.6) | 87 (61.0) | 111 (72.1) | |
+| fold copy cascode | 262 (65.6) | 203 (61.0) | 315 (72.1) | |
+| return | 466 (50.9) | 426 (46.2) | 516 (58.8) | |
+| ring tail (indicative) | 194 (646.6) | 130 (596.9) | 244 (693.8) | |
+| ring pair (indicative) | 389 (323.3) | 362 (298.4) | 393 (346.9) | |
 
-| Device meant for triode | tt | slow | fast |
-|---|---|---|---|
-| ring load (indicative) | -182 (338.3) | -205 (316.7) | -167 (365.6) |
-| swing replica load | 195 (168.6) | 198 (157.1) | 184 (182.5) |
+| Load | tt | slow | fast | Region |
+|---|---|---|---|---|
+| ring load (indicative) | -181 (323.3) | -203 (298.4) | -165 (346.9) | triode |
+| swing replica load | 203 (162.1) | 206 (149.0) | 193 (174.0) | saturation |
 
-- The V-to-I and the whole folding stage keep at least 59 mV at slow.
-- The current amplifier's tail, both inputs and output PMOS still miss 50 mV at slow, and its tail and V3 input at tt, as with the earlier V-to-I. The swing amplifier's V4 input misses at every corner. Both replica pairs, with their gates at VDD, run in triode at every corner.
+- The current amplifier's input on V3 misses 50 mV at every corner and its output PMOS is in triode at slow. Its tail and V1 input keep at least 81 mV. The swing amplifier's input on V4 misses at every corner.
+- The current loop does not balance in band 15 at 1.14 V. V3 sits 74 mV above V1 at tt, 190 mV at slow and 47 mV at fast. The gap narrows as VDD rises, to 45, 82 and 25 mV at 1.26 V.
+- The V-to-I and the folding stage keep at least 70 mV at slow, except the fold common-gate device, which keeps 50 mV there.
+- The swing replica pair runs in triode at every corner and the current replica pair sits at the edge of saturation at tt and fast. Both have their gates at VDD, as the conducting side of a ring stage does.
+- The swing replica's load stands for a ring load at the bottom of the swing, where it carries the whole tail current. It reads about 200 mV beyond its saturation voltage at every corner, so it is saturated and not in triode, and a ring load that reaches the bottom of the swing leaves triode there too.
 
 ## Static residual by controller
 

@@ -35,45 +35,45 @@ The reference states no supply and no headroom in its text. Its stage stacks a P
 - The current amplifier's tail is a quarter of the reference current and its output mirror is 6.4, with an 8/0.26 um input pair, so the tail stays saturated with V1 near 0.6 V.
 - The V-to-I is folded under a PMOS common-gate stage about 0.3 V below VDD (design review finding 19), since it cannot saturate under V1.
 
-Vds, Vdsat and their difference at 1.14 V in band 15 at 0.91 V, in mV, from the core_op runs on the extracted core (Runs below). Each corner has its own process, resistors, capacitors and temperature, but every column is at 1.14 V. The ring sits at its balanced DC point there, so its own devices are indicative only. The replicas, amplifiers, DAC, folding stage and mirrors read true. At fast, 0.91 V lies above the control window (Bands below), so that column describes a setting the logic leaves.
+Vds, Vdsat and their difference (rounded on its own, so it may differ by 1 mV from the two rounded columns) at 1.14 V in band 15 at 0.91 V, in mV, from the core_op runs on the extracted core (Runs below). Each corner has its own process, resistors, capacitors and temperature, but every column is at 1.14 V. The ring sits at its balanced DC point there, so its own devices are indicative only. The replicas, amplifiers, DAC, folding stage and mirrors read true. At fast, 0.91 V lies above the control window (Bands below), so that column describes a setting the logic leaves.
 
 | Ring, replicas and sense | tt Vds | tt Vdsat | tt margin | slow Vds | slow Vdsat | slow margin | fast Vds | fast Vdsat | fast margin | Note |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ring load (indicative) | 102 | 282 | -180 | 109 | 312 | -203 | 94 | 259 | -165 | triode by design |
-| ring pair (indicative) | 535 | 145 | 390 | 527 | 165 | 362 | 526 | 133 | 393 | |
+| ring load (indicative) | 102 | 282 | -181 | 109 | 312 | -203 | 94 | 259 | -165 | triode by design |
+| ring pair (indicative) | 535 | 145 | 389 | 527 | 165 | 362 | 526 | 133 | 393 | |
 | ring tail (indicative) | 503 | 309 | 194 | 505 | 375 | 130 | 519 | 275 | 244 | |
 | reference diode | 514 | 176 | 338 | 512 | 212 | 300 | 490 | 152 | 338 | |
-| Mp1 | 441 | 176 | 265 | 322 | 212 | 110 | 443 | 152 | 291 | |
+| Mp1 | 441 | 176 | 265 | 322 | 212 | 111 | 443 | 152 | 291 | |
 | current replica pair | 181 | 180 | 1 | 289 | 192 | 97 | 165 | 172 | -7 | gate at VDD |
-| current replica tail | 518 | 309 | 209 | 529 | 375 | 154 | 532 | 275 | 257 | |
-| sense device Mn4, base segment | 699 | 212 | 487 | 818 | 250 | 568 | 697 | 206 | 491 | |
-| swing replica load | 494 | 291 | 203 | 526 | 320 | 206 | 461 | 267 | 194 | saturated at the bottom of the swing |
-| swing replica pair | 136 | 184 | -48 | 113 | 205 | -92 | 149 | 173 | -24 | gate at VDD |
-| swing replica tail | 511 | 309 | 202 | 501 | 375 | 126 | 530 | 275 | 255 | |
+| current replica tail | 518 | 309 | 209 | 529 | 375 | 155 | 532 | 275 | 257 | |
+| sense device Mn4, base segment | 699 | 212 | 487 | 818 | 250 | 568 | 697 | 206 | 490 | |
+| swing replica load | 494 | 291 | 203 | 526 | 320 | 206 | 461 | 267 | 193 | saturated at the bottom of the swing |
+| swing replica pair | 136 | 184 | -49 | 113 | 205 | -92 | 149 | 173 | -24 | gate at VDD |
+| swing replica tail | 511 | 309 | 201 | 501 | 375 | 126 | 530 | 275 | 255 | |
 
 | Controllers, DAC and V-to-I | tt Vds | tt Vdsat | tt margin | slow Vds | slow Vdsat | slow margin | fast Vds | fast Vdsat | fast margin | Under 50 mV at |
 |---|---|---|---|---|---|---|---|---|---|---|
 | current amplifier tail source | 737 | 176 | 561 | 733 | 212 | 521 | 753 | 153 | 600 | |
-| current amplifier tail | 259 | 159 | 100 | 281 | 200 | 81 | 276 | 136 | 140 | |
+| current amplifier tail | 259 | 159 | 100 | 281 | 200 | 81 | 276 | 136 | 141 | |
 | current amplifier input on V3 | 97 | 144 | -47 | 30 | 221 | -191 | 138 | 121 | 17 | tt, slow, fast |
 | current amplifier input on V1 | 275 | 122 | 153 | 247 | 152 | 95 | 267 | 104 | 163 | |
-| current amplifier output PMOS | 445 | 347 | 98 | 384 | 404 | -20 | 496 | 307 | 189 | slow |
-| swing amplifier tail | 276 | 154 | 122 | 266 | 198 | 68 | 310 | 127 | 183 | |
-| swing amplifier input on V5 | 346 | 121 | 225 | 354 | 150 | 204 | 340 | 100 | 240 | |
-| swing amplifier input on V4 | 132 | 124 | 8 | 119 | 155 | -36 | 138 | 104 | 34 | tt, slow, fast |
+| current amplifier output PMOS | 445 | 347 | 99 | 384 | 404 | -21 | 496 | 307 | 189 | slow |
+| swing amplifier tail | 276 | 154 | 122 | 266 | 198 | 67 | 310 | 127 | 183 | |
+| swing amplifier input on V5 | 346 | 121 | 225 | 354 | 150 | 204 | 340 | 100 | 239 | |
+| swing amplifier input on V4 | 132 | 124 | 8 | 119 | 155 | -36 | 138 | 104 | 35 | tt, slow, fast |
 | swing amplifier mirror load | 732 | 179 | 553 | 755 | 216 | 539 | 692 | 154 | 538 | |
-| bias input diode | 365 | 154 | 211 | 370 | 198 | 172 | 345 | 127 | 218 | |
-| DAC bit 3 | 510 | 154 | 356 | 505 | 198 | 307 | 531 | 127 | 404 | |
-| V-to-I | 289 | 139 | 150 | 266 | 178 | 88 | 292 | 115 | 177 | |
-| fold input | 320 | 226 | 94 | 336 | 265 | 71 | 309 | 201 | 108 | |
+| bias input diode | 365 | 154 | 211 | 370 | 198 | 171 | 345 | 127 | 218 | |
+| DAC bit 3 | 510 | 154 | 355 | 505 | 198 | 306 | 531 | 127 | 404 | |
+| V-to-I | 289 | 139 | 150 | 266 | 178 | 87 | 292 | 115 | 177 | |
+| fold input | 320 | 226 | 93 | 336 | 265 | 70 | 309 | 201 | 107 | |
 | fold common-gate device | 280 | 185 | 95 | 273 | 223 | 50 | 259 | 158 | 101 | |
 | fold sink cascode | 295 | 136 | 159 | 260 | 174 | 86 | 349 | 111 | 238 | |
 | fold sink | 245 | 154 | 91 | 271 | 198 | 73 | 223 | 127 | 96 | |
 | fold copy | 329 | 226 | 103 | 352 | 265 | 87 | 312 | 201 | 111 | |
-| fold copy cascode | 439 | 178 | 261 | 416 | 213 | 203 | 470 | 155 | 315 | |
-| return | 626 | 159 | 467 | 628 | 203 | 425 | 650 | 134 | 516 | |
+| fold copy cascode | 439 | 178 | 262 | 416 | 213 | 203 | 470 | 155 | 315 | |
+| return | 626 | 159 | 466 | 628 | 203 | 426 | 650 | 134 | 516 | |
 
-- The current amplifier's input on V3 and the swing amplifier's input on V4 miss the plan's 50 mV at every corner, and the current amplifier's output PMOS is in triode at slow. The fold common-gate device sits at 50 mV at slow. Every other device that must saturate, the replica pairs aside, keeps at least 68 mV.
+- The current amplifier's input on V3 and the swing amplifier's input on V4 miss the plan's 50 mV at every corner, and the current amplifier's output PMOS is in triode at slow. The fold common-gate device sits at 50 mV at slow. Every other device that must saturate, the replica pairs aside, keeps at least 67 mV.
 - The current loop does not reach balance in band 15 at 1.14 V. V3 sits above V1 at every corner and supply (values table below), most at slow, where at 1.14 V the output PMOS is in triode. Mp1 then runs at less source-drain voltage than the diode it copies, and as VDD rises V3 closes in on V1, so Mp1's current rises faster than the reference current (currents table below).
 - The swing loop keeps V5 14 to 26 mV below V4 with its V4 input at or past the edge of triode. The offset moves by under 1 mV over the supply range, so it shifts the swing but not its supply slope.
 - The replica pairs are not held to the 50 mV rule. Their gates sit at VDD, as the conducting side of a ring stage does, and they copy it there.

@@ -6,7 +6,7 @@ The ring has four fully differential stages. Each stage is an NMOS pair of 48/0.
 
 The reference current I_tot is the band DAC current plus the tuning current that the folded V-to-I returns. Both sink from one wide PMOS diode, and the diode's gate is V1. Mp1 is a copy of that diode and feeds V3.
 
-- Current controller (after "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control", Section II.A). V3 carries a quarter-size replica half-stage (pair gate at VDD, tail on V_bias) and the sense device Mn4 (gate at V2). The amplifier holds V3 at V1. Because V1 is the diode's own gate, it rises one for one with VDD and Mp1 always runs at a source-drain voltage equal to its Vsg. The replica tail carries I_tot minus I_sense and each ring tail is four times the replica.
+- Current controller (after "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control", Section II.A). V3 carries a quarter-size replica half-stage (pair gate at VDD, tail on V_bias) and the sense device Mn4 (gate at V2). The amplifier holds V3 at V1 where it has the headroom, which it lacks in band 15 at 1.14 V (Reference current and margins). Because V1 is the diode's own gate, it rises one for one with VDD and Mp1 always runs at a source-drain voltage equal to its Vsg. The replica tail carries I_tot minus I_sense and each ring tail is four times the replica.
 - The amplifier is a differential pair with diode loads whose output PMOS feeds a diode NMOS (bias_master) that sets V_bias. V_bias is therefore a low-impedance node and the 0.6 pF on V3 is the loop's only slow pole. The amplifier's tail is a quarter of I_tot and its output mirror is 6.4, so the loop is balanced near 0.8 I_tot in every band and only the sense current and mismatch need correcting.
 - Mn4 is split into a base segment and four binary segments weighted like the band DAC and switched with the band bits, so I_sense keeps the same share of the band current in every band.
 - Swing controller (Section II.B). A quarter-size replica stage (load on V_load, pair gate at VDD, tail on V_bias) gives V5, and a five-transistor amplifier drives V_load so that V5 equals V4.

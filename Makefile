@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all model loop osc logic bias divider buffer pump rtl test unit signoff crossings cases temperature-ramp noise plots clean gds extracted lvs-klayout core
+.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise plots clean gds extracted lvs-klayout core
 
 all: model
 
@@ -20,7 +20,7 @@ osc:
 	signoff sim $(CONFIG) osc --corner tt
 
 # One block bench at typical
-logic bias divider buffer pump:
+logic bias divider buffer pump flow:
 	signoff sim $(CONFIG) $@ --corner tt
 
 # Synthesis check of the logic, failing on any error or latch

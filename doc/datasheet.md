@@ -69,7 +69,7 @@ Every control input takes CMOS levels on VDD. The bias block, the pump's buffer 
 | loss_of_lock | output | REF | Sticky, set by every loss of lock |
 | cal_fail | output | REF | Band search or band move failed, cleared when a search starts |
 
-Every output is driven by a flop with an asynchronous reset, except prdata, pready and pslverr, which decode the APB inputs and the registers. `rtl/pll_logic.sdc` declares REF at 25 ns, CNT at 2.857 ns and pclk at 10 ns as asynchronous groups, with 3 ns of input and output delay on the APB and 5 ns of output delay on the outputs in the REF domain. The flags from the analog top enter two-flop synchronisers and are false paths.
+Every output is driven by a flop with an asynchronous reset, except prdata, pready and pslverr, which decode the APB inputs and the registers. `flow/pll_logic.sdc` declares REF at 25 ns, CNT at 2.857 ns and pclk at 10 ns as asynchronous groups, with 3 ns of input and output delay on the APB and 5 ns of output delay on the outputs in the REF domain. The flags from the analog top enter two-flop synchronisers and are false paths.
 
 ## Registers
 

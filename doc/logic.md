@@ -25,7 +25,7 @@ Every output is driven by a flop with an asynchronous reset, except prdata, prea
 
 ## Clock domains
 
-The three clocks are asynchronous to each other. `rtl/pll_logic.sdc` declares them (REF 25 ns, CNT 2.857 ns, pclk 10 ns) as asynchronous groups.
+The three clocks are asynchronous to each other. `flow/pll_logic.sdc` declares them (REF 25 ns, CNT 2.857 ns, pclk 10 ns) as asynchronous groups.
 
 | From | To | Signals | Scheme |
 |---|---|---|---|
@@ -156,6 +156,38 @@ The planted fault `tests/faults/band_search.patch` inverts the search's comparis
 ## Synthesis
 
 `yosys` with `read_slang` and `synth -top pll_logic` gives 1445 cells with 299 flops and no latch.
+
+## Flow
+
+`python3 flow/pll_flow.py` (signoff bench `flow`, `make flow`) takes the logic through the kit's stock OpenROAD flow scripts for ihp-sg13g2, from the RTL to the final database and its extracted parasitics. It stops there. The GDS, KLayout's DRC and the flow's LVS are not run, since `make lvs` fails as installed. The flow works in `$SIGNOFF_DIR` under signoff, else in `build/flow`, on 2 cores with OR_SEED 1. Its inputs are `flow/config.mk` and the constraints `flow/pll_logic.sdc`.
+
+| Clock | Port | Period | Input delay, max and min | Output delay, max and min | Ports |
+|---|---|---|---|---|---|
+| REF | ref_clk | 25 ns (40 MHz) | | 5.0 and 0.0 ns | band, ratio, icp, enables, flags |
+| CNT | cnt | 2.857 ns (350 MHz) | | | |
+| pclk | pclk | 10 ns (100 MHz) | 3.0 and 1.0 ns | 3.0 and 0.0 ns | APB |
+
+- The three clocks are asynchronous groups, since every crossing passes a synchroniser, a Gray code or a qualified bus.
+- Clock uncertainty is 0.1 ns for setup and 0.05 ns for hold.
+- Every input is driven by an sg13g2_buf_4 and every output loaded with 10 fF.
+- ph_early, ph_late, vc_low, vc_high and rst_n are false paths. They change at any time and go straight into synchronisers, so check_setup lists the four flag synchronisers' first stages as unconstrained.
+
+The flow repairs timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a hold margin of 0.05 ns, and synthesis maps to the typical Liberty. These are the kit's own Liberty files (revision 0.1.4), not the flow platform's older copies. Clock tree leaves hold at most 8 sinks because of Liberty's fanout limit, and the root has a buffer every 100 um. The routing tracks sit on the cells' 0.48 by 0.42 um grid, global routing has a layer adjustment of 0.3, and the fill leaves out the decap cells, which break the kit's rule M1.b.
+
+After routing, the script times `6_final.odb` with the flow's SPEF from OpenRCX in OpenROAD. Each session loads one Liberty corner, slow and then fast, with propagated clocks, recovery and removal checks and a derate of 0.95 early and 1.05 late. The routing figure counts the detailed router's report and checks it against the router's last count.
+
+| Figure | Value |
+|---|---|
+| Violations after detailed routing | 0 |
+| Setup slack, slow | 0.975 ns |
+| Hold slack, slow | 0.215 ns |
+| Setup slack, fast | 2.017 ns |
+| Hold slack, fast | 0.060 ns |
+| Cells, fill cells aside | 1898 |
+| Core area | 72,656 um² |
+| Flow run time | 238 s |
+
+These come from the run of `signoff sim signoff/pll.toml flow --corner tt` started at 08:59 UTC on 2026-12-23, on the routed layout with the flow's extraction. The whole bench took 4 min 1 s of wall time and 390 s of CPU. An earlier development run of the same flow in a scratch folder gave the same figures. The worst setup path at slow is CNT's 8-bit counter increment. The worst hold path at fast is a REF synchroniser's second stage.
 
 ## Design failures
 

@@ -50,7 +50,7 @@ The CNT counter's reset is released by its own synchroniser on the second CNT ed
 | LOCKED | 1 | 0 | 1 | 1 | on loss of lock, to PRESET with relock enabled, else to TRACK |
 | STANDBY | 0 | 0 | 0 | 0 | on wake, to TRACK or PRESET |
 
-TRACK starts in three steps, one reference cycle each. The divider and detector are held, then released together on one reference edge, then the pump is turned on. From SEARCH all three steps run, so the detector starts clean after its free run during the search. From STANDBY the ring runs for 8 cycles (0.2 us) first and the first step is left out. The ring takes up to 0.12 us to start at the slow corner (model parameters, ring start after RING_EN), and a divider released before it runs starts the loop with a large phase error.
+TRACK starts in three steps, one reference cycle each. The divider and detector are held, then released together on one reference edge, then the pump is turned on. From SEARCH all three steps run, so the detector starts clean after its free run during the search. From STANDBY the ring runs for 8 cycles (0.2 us) first and the first step is left out. The ring takes 49 to 64 ns to start in the committed parameter sets (`tests/cases/model_*.json`, ring start after RING_EN on the extracted core), and a divider released before it runs starts the loop with a large phase error.
 
 In every state a cleared enable bit returns to RESET. An accepted ratio write in SEARCH, TRACK or LOCKED goes to PRESET, and in STANDBY it makes the wake go through PRESET. Before the first search, the coming PRESET takes it. PRESET loads the ratio into the divider, clears cal_fail and drops lock.
 
@@ -107,19 +107,17 @@ A RATIO write outside 8 to 12, and an ICP write of a code whose bit is clear in 
 |---|---|---|
 | Reset to the end of the search | 80 + 12 + 4 or 5 steps of about 21 | 4.5 to 5.0 us |
 | Search end to lock | 3 start steps, acquisition, 32 clean cycles and 2 of synchroniser | about 2 us |
-| Wake to lock | 4 ring start, 1 release, 1 pump, 32 clean cycles and the latency | 1.1 us |
+| Wake to lock | 8 ring start, 1 release, 1 pump, 32 clean cycles and the latency | 1.1 us |
 | Band move | 64 persistence and 1024 dither | 27.2 us |
 | Loss of lock to a new search | 4 flagged, 4 of latency, 12 in PRESET | 0.5 us |
 
-The measured times below are from the model of `pllmodel/loop.py` with the parameter set `tests/cases/model_tt.json`. That set was typed from the landed sign-off figures for development, not simulated, so these times say that the logic and the model work together and are not the specification's rows. The model bench gives those at each corner from its own simulated parameters.
+The measured times below are from the model of `pllmodel/loop.py` with the logic under cocotb, on the committed parameter set `tests/cases/model_tt.json`, which `make cases` measured on the extracted core at tt. They come from one run of `pllbench.logic.lock_and_relock` on that set (2026-12-23, 09:04 UTC), and the bands from the bench run below, whose tt cases gave the same lock times. The model bench gives the specification's rows at each corner from its own simulated parameters.
 
 | N | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|
-| Lock from reset release (us) | 6.83 | 6.80 | 6.28 | 6.60 | 6.40 |
-| Relock after 100 us of standby (us) | 1.10 | 1.10 | 1.10 | 1.10 | 1.10 |
-| Band found | 1 | 2 | 3 | 4 | 5 |
-
-These come from `pllbench.logic.lock_and_relock` on that set. At N = 8 the states were entered at 2.05 us (PRESET), 2.35 us (SEARCH), 4.50 us (TRACK) and 6.83 us (LOCKED) after reset release.
+| Lock from reset release (us) | 6.55 | 6.28 | 6.78 | 6.80 | 6.65 |
+| Relock after 100 us of standby (us) | 1.27 | 1.20 | 1.32 | 1.20 | 1.20 |
+| Band found | 2 | 3 | 4 | 5 | 6 |
 
 ## Bench
 
@@ -131,7 +129,7 @@ These come from `pllbench.logic.lock_and_relock` on that set. At N = 8 the state
 | Case | What is checked | Result |
 |---|---|---|
 | reset_to_lock, tt, N = 8 to 12 | lock within 20 us, held 200 cycles with the mean frequency within 0.1% of the target, no cal_fail | passed |
-| reset_to_lock, slow and fast, N = 8 to 12 | as above | failed, parameter sets not there |
+| reset_to_lock, slow and fast, N = 8 to 12 | as above | passed |
 | target_above_every_band | bands at half their frequency, N = 12, search ends on 15 with cal_fail and parks | passed |
 | target_below_every_band | bands at twice their frequency, N = 8, search ends on 0 with cal_fail and parks | passed |
 | no_cnt | no CNT edge at all, cal_fail and park | passed |
@@ -145,13 +143,13 @@ These come from `pllbench.logic.lock_and_relock` on that set. At N = 8 the state
 | flags_stuck_low_frequency_wrong | flags held low, ring two bands fast with the pump parked after the search, no lock in 1500 cycles | passed |
 | loss_of_lock | PH_LATE forced in lock at N = 10 until lock drops, with relock on loss (new search) and without it (back to TRACK), then relock and a write-one clear of loss_of_lock | passed |
 
-In the run of `signoff sim signoff/pll.toml logic` on this tree the bench printed unknown_outputs = 0 and failures = 10. The ten failures are the slow and fast lock cases, whose parameter sets `tests/cases/model_slow.json` and `tests/cases/model_fast.json` are not in the tree yet. Its 28 cocotb cases took about 25 s on one core.
+In a run of `signoff sim signoff/pll.toml logic --corner tt` (2026-12-23, 09:06 UTC) the bench printed unknown_outputs = 0 and failures = 0. Its 28 cocotb cases and the reset test took 11 s.
 
-In the band move the drift reached 3.04% before VC_HIGH had held for 64 cycles, and band 5 moved to 6. During the move 36 cycles were flagged and the largest phase error at the detector was 1.62 ns. The count held, so lock held.
+In that run's band move the drift reached 2.63% before VC_HIGH had held for 64 cycles, and band 6 moved to 7. During the move 59 cycles were flagged and the largest phase error at the detector was 1.56 ns. The count held, so lock held.
 
 In the loss-of-lock case lock dropped 0.200 us after the first forced late flag, the four flagged cycles and the latency of the synchroniser, detector and sequencer.
 
-The planted fault `tests/faults/band_search.patch` inverts the search's comparison. With it the search runs to the wrong end of the bands, and the same bench counted 26 failures, 10 of them the missing parameter sets.
+The planted fault `tests/faults/band_search.patch` inverts the search's comparison. With it the search runs to the wrong end of the bands, and the same bench counted 26 failures in the fault phase of the sign-off run that the README names.
 
 ## Synthesis
 

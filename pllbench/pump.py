@@ -42,8 +42,9 @@ GAIN_POINTS = (0.78, 0.86)
 GAIN_BANDS = (0, 11)
 OSCILLATOR_START = 2e-9
 OSCILLATOR_WARM_UP = 40e-9
-OSCILLATOR_STEP = 35e-9
-OSCILLATOR_WINDOW = 16e-9
+# Band 0 runs near 140 MHz at ss, 1.14 V and -40 C, so each window holds four of its cycles
+OSCILLATOR_STEP = 47e-9
+OSCILLATOR_WINDOW = 28e-9
 
 
 def say(text):

@@ -2,7 +2,7 @@
 
 mauve-lock is an integer-N charge-pump clock generator for a system on chip in IHP SG13G2 1.2 V CMOS. It multiplies a 40 MHz reference by N = 8 to 12 and delivers 320 to 480 MHz from a 1.14 to 1.26 V supply that it shares with busy digital blocks, from -40 to 125 C. Its four-stage differential ring oscillator carries the replica bias-current controller and the voltage-swing controller of "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control" (Park and Choi, IEEE ISCAS 2011, Section II), carried from 0.13 um to this kit. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control logic is synthesisable SystemVerilog, and the loop model and the measurements are Python.
 
-This landing holds the whole loop on transistors, locking at every corner, the drawn ring core with both controllers (DRC and LVS clean, extracted and simulated in every bench that holds the core), the control logic with its reset test and its self-checking bench around the loop model, the sampled loop model with its bench and its jitter estimate, and a sign-off bench for every block row. The logic's OpenROAD flow, the ring without controllers and the datasheet are not built yet. The rows still missed are listed in `signoff/pending`, each with its figure and cause.
+This landing holds the whole loop on transistors, locking at every corner, the drawn ring core with both controllers (DRC and LVS clean, extracted and simulated in every bench that holds the core), the control logic with its reset test, its self-checking bench around the loop model and its route through the kit's OpenROAD flow, the sampled loop model with its bench and its jitter estimate, a sign-off bench for every block row, and the same ring without controllers, simulated beside the compensated one. The IP's datasheet is `doc/datasheet.md`. The rows still missed are listed in `signoff/pending`, each with its figure and cause.
 
 ## Block diagram
 
@@ -27,16 +27,17 @@ This landing holds the whole loop on transistors, locking at every corner, the d
 |---|---|---|
 | bias | `analog/bias.spice` | beta multiplier with CTAT share and start-up |
 | vco_core | `analog/vco_core.spice`, `layout/vco_core.py` | ring, current and swing controllers, band DAC, V-to-I, and its layout |
+| ring_plain | `analog/ring_plain.spice` | the same four stages without controllers, for comparison only |
 | vco_buffer | `analog/vco_buffer.spice` | differential to CMOS, CLK_DIV and CLK_OUT |
 | div23, divider | `analog/div23.spice`, `analog/divider.spice` | three TSPC 2/3 cells, N = 8 + RATIO |
 | pfd | `analog/pfd.spice` | NAND tristate detector with phase-window flags |
 | charge_pump | `analog/charge_pump.spice` | current steering, dummy-node buffer, VC_LOW and VC_HIGH |
 | loop_filter | `analog/loop_filter.spice` | R_f 13 kohm, C1 51 pF, C2 2 pF |
 | pll_analog | `analog/pll_analog.spice` | the analog top with estimated wire loads |
-| logic | `rtl/` | sequencer, band search, band moves in lock, lock detector, APB registers |
+| logic | `rtl/`, `flow/` | sequencer, band search, band moves in lock, lock detector, APB registers, and the script that takes them through the kit's OpenROAD flow |
 | model | `pllmodel/` | sampled loop, one reference cycle a step, its exact sampled response and the jitter estimate |
 
-Design notes and the failures met on the way are in `doc/notes/` (the layout in `doc/notes/layout.md`), the logic in `doc/logic.md`, the changes from the 0.13 um design and their reasons in `doc/changes_from_013um.md`, and the review findings with their coverage in `doc/design_review.rst`.
+Design notes and the failures met on the way are in `doc/notes/` (the layout in `doc/notes/layout.md`), the logic in `doc/logic.md`, the changes from the 0.13 um design and their reasons in `doc/changes_from_013um.md`, the datasheet in `doc/datasheet.md`, and the review findings with their coverage in `doc/design_review.rst`.
 
 ## Results
 
@@ -116,7 +117,7 @@ Four faults are planted, each a patch under `tests/faults/` applied to a copy of
 
 ## Set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff` on the PATH, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys with its built-in `read_slang`, and Python 3.11 with the packages in `requirements.txt` (cocotb among them).
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD and OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME`, `signoff` on the PATH, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys with its built-in `read_slang`, and Python 3.11 with the packages in `requirements.txt` (cocotb among them).
 
 | Command | What it does |
 |---|---|
@@ -124,6 +125,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 | `make loop` | closed loop on transistors at typical, then the results table (about 45 minutes) |
 | `make test` | synthesis check of the logic, unit tests of the measurement and model code, then `signoff run` on every configuration |
 | `make osc`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
+| `make flow` | the logic through the kit's OpenROAD flow, routed and timed at the slow and fast Liberty corners (about 4 minutes) |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
 | `make gds` | the core's layout, `build/gds/vco_core.gds`, and its picture |
 | `make extracted` | the core extracted by signoff into `build/extracted/`, and its copy with combined fingers in `build/combined/` that the loop configuration and benches run by hand simulate |
@@ -131,7 +133,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `s
 | `make lvs-klayout` | the kit's own KLayout LVS of the core, outside CI |
 | `make cases` | the model bench's parameter sets at tt, slow and fast on the extracted core, written to `tests/cases/` for the logic bench |
 | `make noise` | the jitter estimate at typical and its phase-noise plot |
-| `make crossings` | each block's shortest bench at the four crossings, outside CI (results in `doc/notes/crossings.md`) |
+| `make crossings` | each block's shortest bench at the four crossings on the extracted core, outside CI (results in `doc/notes/crossings.md`) |
 | `make temperature-ramp` | a locked model run while the temperature ramps from -40 to 125 C, outside CI |
 | `make plots` | the lock transient and the band curves, from the last typical runs |
 

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise plots clean gds extracted lvs-klayout core
+.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise plots clean gds extracted lvs-klayout core compare
 
 all: model
 
@@ -37,6 +37,11 @@ unit:
 signoff: extracted
 	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
+	$(PYTHON) -m pllbench.compare
+
+# The plain ring's figures beside the compensated ring's, from the last sign-off run of the loop's configuration
+compare:
+	$(PYTHON) -m pllbench.compare
 
 # Parameter sets of the logic bench, measured by the model bench at each corner
 cases: extracted

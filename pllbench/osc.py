@@ -11,6 +11,13 @@ from pllbench import measure, spice
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_vco/osc"))
 CELLS = ["bias", "vco_core", "vco_buffer", "div23"]
 
+# The ring core in the deck, which the plain ring's bench swaps for ring_plain
+CORE = "vco_core"
+INSTANCES = {
+    "vco_core": "Xcore vdd_core 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
+    "ring_plain": "Xcore vdd_core 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco OUTP OUTN ring_plain",
+}
+
 vc_low = 0.74
 vc_high = 0.91
 CONTROL_RANGE = (0.70, 0.95)
@@ -44,6 +51,10 @@ WINDOW_CYCLES = 3.5
 MINIMUM_SWING = 0.1
 
 
+class Stopped(measure.MeasurementError):
+    """A window in which the ring does not swing."""
+
+
 class Stimulus:
     """Piecewise-linear levels with 100 ps edges, built up in time order."""
 
@@ -69,8 +80,9 @@ def enable_pulse(vdd):
 
 
 def testbench(name, supply, control, inputs):
-    """bias, vco_core, vco_buffer and the divider with their loads, every logic input from a kit inverter."""
-    lines = [f"* {name}", *spice.header_lines(CELLS), spice.parent("divider")]
+    """bias, the ring core, vco_buffer and the divider with their loads, every logic input from a kit inverter."""
+    cells = [CORE if cell == "vco_core" else cell for cell in CELLS]
+    lines = [f"* {name}", *spice.header_lines(cells), spice.parent("divider")]
 
     # SUPPLY AND CONTROL
     lines += [f"Vsupply supply 0 {supply}", "Rsupply supply VDD 0.2", "Vring VDD vdd_core 0",
@@ -82,7 +94,7 @@ def testbench(name, supply, control, inputs):
     # BLOCKS
     lines += [
         "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
-        "Xcore vdd_core 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
+        INSTANCES[CORE],
         "Xbuffer VDD 0 OUTP OUTN clk_div clk_out vco_buffer",
         "Xdivider VDD 0 clk_div ratio0 ratio1 ratio2 div_rstb fb cnt divider",
     ]
@@ -96,6 +108,10 @@ def testbench(name, supply, control, inputs):
         "Cw_iband_cp iband_cp 0 15f", "Cw_ibias_vco ibias_vco 0 10f", "Cw_vmid vmid 0 15f",
         "Cw_vref_low vref_low 0 15f", "Cw_vref_high vref_high 0 15f",
     ]
+
+    # The plain ring has no pump reference, so its load goes too
+    if "iband_cp" not in INSTANCES[CORE]:
+        lines = [line for line in lines if "iband_cp" not in line]
     return lines
 
 
@@ -130,7 +146,7 @@ def frequency(time, vdiff, start, stop):
     inside = (time >= start) & (time <= stop)
     swing = np.ptp(vdiff[inside]) if np.any(inside) else 0.0
     if swing < MINIMUM_SWING:
-        raise measure.MeasurementError(f"the ring swings {swing:.3g} V in [{start:g}, {stop:g}]")
+        raise Stopped(f"the ring swings {swing:.3g} V in [{start:g}, {stop:g}]")
     return measure.frequency(time, vdiff, 0.0, start, stop)
 
 
@@ -193,9 +209,10 @@ def at(curves, band, vctrl):
 
 # BAND CURVES
 
-def band_group(vdd, bands, lowest, highest, rise):
-    """Several bands at the five control voltages in one staircase, the control snaking up and down.
-    Each band's window holds enough cycles at its predicted lowest frequency, and the step suits the fastest."""
+def band_staircase(vdd, bands, lowest, highest, rise):
+    """Several bands at the five control voltages in one staircase, the control snaking up and down, and each
+    point's window. Each band's window holds enough cycles at its predicted lowest frequency, and the step suits
+    the fastest."""
     control = Stimulus(CURVE_POINTS[0])
     bits = [Stimulus(0 if level else vdd) for level in band_bits(bands[0])]
     windows = []
@@ -214,6 +231,11 @@ def band_group(vdd, bands, lowest, highest, rise):
     step = 1 / (highest * CURVE_STEPS)
     name = f"osc_bands_{bands[0]}"
     t, vdiff, _, _ = simulate(name, vdd, control.pwl(), [bit.pwl() for bit in bits], clock, step)
+    return t, vdiff, windows
+
+
+def band_group(vdd, bands, lowest, highest, rise):
+    t, vdiff, windows = band_staircase(vdd, bands, lowest, highest, rise)
     return {(band, vctrl): frequency(t, vdiff, start, stop) / 1e6 for band, vctrl, start, stop in windows}
 
 
@@ -246,14 +268,20 @@ def band_curves(vdd):
     return curves
 
 
-def setting_for(curves, target):
-    """The band whose curve crosses target nearest the middle of the window, and the control voltage there."""
+def setting_for(curves, target, falling=False):
+    """The band whose curve crosses target nearest the middle of the window, and the control voltage there. A
+    curve must rise through every point, or with falling also fall through every point, and be measured at each."""
     best = None
     for band in range(BANDS):
         frequencies = [curves[(band, vctrl)] for vctrl in CURVE_POINTS]
+        points = CURVE_POINTS
+        if falling and frequencies[-1] < frequencies[0]:
+            frequencies, points = frequencies[::-1], points[::-1]
+        if not np.all(np.isfinite(frequencies)):
+            continue
         if not frequencies[0] <= target <= frequencies[-1] or np.any(np.diff(frequencies) <= 0):
             continue
-        vctrl = float(np.interp(target, frequencies, CURVE_POINTS))
+        vctrl = float(np.interp(target, frequencies, points))
         distance = abs(vctrl - (vc_low + vc_high) / 2)
         if best is None or distance < best[2]:
             best = (band, vctrl, distance)
@@ -293,10 +321,10 @@ def fixed_supply(name, vdd, level, band, vctrl, target, tone=False):
     return result
 
 
-def sensitivity(vdd, settings):
+def sensitivity(vdd, settings, targets=TARGETS):
     """Static points from fixed-supply runs, then the 10 MHz tone, for each setting in turn."""
     results = []
-    for (band, vctrl), target in zip(settings, TARGETS):
+    for (band, vctrl), target in zip(settings, targets):
         nominal = fixed_supply(f"osc_tone_{target}", vdd, vdd, band, vctrl, target, tone=True)
         points = [nominal if abs(level - vdd) < 1e-6 else
                   fixed_supply(f"osc_supply_{target}_{level * 1000:.0f}", vdd, level, band, vctrl, target)
@@ -314,25 +342,12 @@ def sensitivity(vdd, settings):
     return results
 
 
-def main():
-    _, settings = spice.corner()
-    vdd = settings["vdd"]
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    figures = {}
+# FIGURES
 
-    curves = band_curves(vdd)
-    with open(FOLDER / "band_curves.csv", "w", newline="") as out:
-        writer = csv.writer(out)
-        writer.writerow(["band", "vctrl", "MHz"])
-        for (band, vctrl), value in sorted(curves.items()):
-            writer.writerow([band, vctrl, f"{value:.3f}"])
-
-    # RANGE AND OVERLAP
-    low, high = trip_points(vdd)
-    figures["window_low_v"] = low
-    figures["window_high_v"] = high
-    figures["fmin_mhz"] = at(curves, 0, low)
-    figures["fmax_mhz"] = at(curves, BANDS - 1, high)
+def window_figures(curves, low, high):
+    """Range and the least overlap of adjacent bands, inside the trip points."""
+    figures = {"window_low_v": low, "window_high_v": high, "fmin_mhz": at(curves, 0, low),
+               "fmax_mhz": at(curves, BANDS - 1, high)}
     overlaps = []
     for band in range(BANDS - 1):
         low_span = at(curves, band, high) - at(curves, band, low)
@@ -340,20 +355,50 @@ def main():
         shared = at(curves, band, high) - at(curves, band + 1, low)
         overlaps.append(100 * shared / min(low_span, high_span))
     figures["overlap_min_pct"] = min(overlaps)
+    return figures
 
-    # SETTINGS FOR THE TARGETS
-    chosen = [setting_for(curves, target) for target in TARGETS]
-    band_480, vctrl_480 = chosen[-1]
-    figures["band_480"] = band_480
-    figures["vctrl_480"] = vctrl_480
-    figures["gain_mhz_per_v"] = (at(curves, band_480, high) - at(curves, band_480, low)) / (high - low)
 
-    results = sensitivity(vdd, chosen)
-    for target, result in zip(TARGETS, results):
+def target_figures(vdd, curves, low, high, chosen):
+    """Gain at the top target's setting, then supply sensitivity at each target's setting and the ring's current at
+    the top one. chosen holds the band and control voltage of each target reached."""
+    figures = {}
+    top = TARGETS[-1]
+    if top in chosen:
+        band, vctrl = chosen[top]
+        figures[f"band_{top}"] = band
+        figures[f"vctrl_{top}"] = vctrl
+        figures["gain_mhz_per_v"] = (at(curves, band, high) - at(curves, band, low)) / (high - low)
+
+    targets = [target for target in TARGETS if target in chosen]
+    results = sensitivity(vdd, [chosen[target] for target in targets], targets)
+    for target, result in zip(targets, results):
         figures[f"static_{target}_pct"] = result["static"]
         figures[f"dynamic_{target}_pct"] = result["dynamic"]
         print(f"{target} MHz setting runs at {result['nominal']:.1f} MHz", file=sys.stderr)
-    figures["ring_ma"] = results[-1]["current"] * 1e3
+    if top in chosen:
+        figures["ring_ma"] = results[-1]["current"] * 1e3
+    return figures
+
+
+def write_curves(curves):
+    with open(FOLDER / "band_curves.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["band", "vctrl", "MHz"])
+        for (band, vctrl), value in sorted(curves.items()):
+            writer.writerow([band, vctrl, f"{value:.3f}"])
+
+
+def main():
+    _, settings = spice.corner()
+    vdd = settings["vdd"]
+    FOLDER.mkdir(parents=True, exist_ok=True)
+
+    curves = band_curves(vdd)
+    write_curves(curves)
+    low, high = trip_points(vdd)
+    figures = window_figures(curves, low, high)
+    chosen = {target: setting_for(curves, target) for target in TARGETS}
+    figures.update(target_figures(vdd, curves, low, high, chosen))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

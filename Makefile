@@ -37,11 +37,13 @@ unit:
 signoff: extracted
 	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
-	$(PYTHON) -m pllbench.compare
+	$(MAKE) compare
 
-# The plain ring's figures beside the compensated ring's, from the last sign-off run of the loop's configuration
+# The plain ring at the three corners, then its figures beside the compensated ring's from the last sign-off run.
+# No row judges the plain ring, so signoff run leaves its bench out and signoff sim runs it here.
 compare:
-	$(PYTHON) -m pllbench.compare
+	signoff sim $(CONFIG) plain --corner tt,slow,fast -j 3 --out build/signoff/plain
+	$(PYTHON) -m pllbench.compare --plain build/signoff/plain
 
 # Parameter sets of the logic bench, measured by the model bench at each corner
 cases: extracted

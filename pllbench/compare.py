@@ -82,9 +82,11 @@ def run_folder(folder, bench, corner):
     return found[0]
 
 
-def read_run(folder, corners=CORNERS):
-    """Both benches' figures at each corner, from the run folder that holds report.json."""
+def read_run(folder, plain_folder=None, corners=CORNERS):
+    """Both benches' figures at each corner, the compensated ring's from the sign-off run folder that holds
+    report.json, the plain ring's from the same folder or from plain_folder."""
     folder = Path(folder)
+    plain_folder = Path(plain_folder) if plain_folder else folder
     report = folder / "report.json"
     if not report.is_file():
         raise ReportError(f"{report}: no such file, run signoff on the loop's configuration first")
@@ -96,7 +98,7 @@ def read_run(folder, corners=CORNERS):
     runs = {}
     for corner in corners:
         osc = read_figures(run_folder(folder, "osc", corner) / "command.log")
-        plain = read_figures(run_folder(folder, "plain", corner) / "command.log")
+        plain = read_figures(run_folder(plain_folder, "plain", corner) / "command.log")
         check(osc, plain, corner)
         runs[corner] = (osc, plain)
     return runs
@@ -142,9 +144,10 @@ def table(runs):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="the plain ring's figures beside the compensated ring's")
     parser.add_argument("folder", nargs="?", default="build/signoff/pll")
+    parser.add_argument("--plain", help="the plain ring's run folder, where it is not the sign-off run's")
     options = parser.parse_args(arguments)
     try:
-        runs = read_run(options.folder)
+        runs = read_run(options.folder, options.plain)
     except ReportError as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1

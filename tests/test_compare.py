@@ -111,3 +111,13 @@ def test_two_folders_for_one_corner_fail(run, capsys):
     shutil.rmtree(run / "spec" / "plain" / "fast")
     assert compare.main([str(run)]) == 1
     assert "2 run folders for fast" in capsys.readouterr().err
+
+
+def test_the_plain_ring_may_come_from_a_run_of_its_own(run, tmp_path, capsys):
+    plain = tmp_path / "plain"
+    (plain / "spec").mkdir(parents=True)
+    (run / "spec" / "plain").rename(plain / "spec" / "plain")
+    assert compare.main([str(run)]) == 1
+    capsys.readouterr()
+    assert compare.main([str(run), "--plain", str(plain)]) == 0
+    assert row(capsys.readouterr().out, "band 0 at VC_LOW (MHz)") == ["222.3", "-", "202.7", "78.76", "253", "-"]

@@ -143,7 +143,7 @@ and the part it concerns is listed in ``signoff/pending``.
      - gm R_vi of 3 or more, saturated at 1.14 V at slow, gain spread at most 2:1.
      - Oscillator row band_overlap at every corner and the gain in the core's notes. The folded V-to-I has
        gm R_vi of 5.7 to 10.5 and the gain spreads 2.1:1. With the ring pairs at 48 um the least overlap on
-       the extracted core is 14.9% at slow, between bands 14 and 15 (sign-off run started 2026-12-23 03:22 UTC). Covered.
+       the extracted core is 14.9% at slow, between bands 14 and 15 (sign-off run started 2026-12-23 11:07 UTC). Covered.
    * - 16
      - The current controller's amplifier leaves saturation at 1.14 V in the top band at slow (-3 mV on its
        tail, -88 mV on its input, -40 mV on the swing amplifier's input).
@@ -179,7 +179,7 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - Band 15 at least 550 MHz at slow on the schematic, retuned from the measured extracted ratio.
      - Oscillator row range_high at every corner on the extracted core, 634.0 MHz at slow, and the drawn core's
-       own row core_range_high, 631.5 MHz at slow (sign-off run started 2026-12-23 03:22 UTC). The extracted ring runs at 0.92 to 0.95 of
+       own row core_range_high, 631.5 MHz at slow (sign-off run started 2026-12-23 11:07 UTC). The extracted ring runs at 0.92 to 0.95 of
        its schematic (layout notes, Extracted against schematic), so the plan was not retuned. Covered.
    * - 21
      - Every band move in LOCKED trips loss of lock, since the step peaks the phase error near 4 ns.

@@ -41,7 +41,7 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 3607ca1 with an empty HOME, started on 2026-12-23 at 03:22 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, every failed row being on the pending list, and exit code 0. The ring core is its extracted layout in every oscillator, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
+Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 820794c with an empty HOME, started on 2026-12-23 at 11:07 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, every failed row being on the pending list, and exit code 0. The ring core is its extracted layout in every oscillator, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -69,12 +69,16 @@ Every figure below comes from one run of `.ci/run` (that is, `make test` and `si
 | agree_settle, settling, model against transistors (%) | at most 20 | 26.3 | 17.6 | 5.3 | model and extracted | missed at tt |
 | logic_bench, failed cases of the logic bench | 0 | 0 | | | RTL | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
-| reference_spur, stretch (dBc) | at most -35 | -77.9 | -81.6 | -74.4 | extracted | printed |
+| logic_routed, violations after detailed routing | 0 | 0 | | | routed layout | met |
+| logic_setup_slow and logic_hold_slow, slow Liberty corner, 5% derate (ns) | at least 0 | 0.975, 0.215 | | | routed layout | met |
+| logic_setup_fast and logic_hold_fast, fast Liberty corner, 5% derate (ns) | at least 0 | 2.017, 0.060 | | | routed layout | met |
+| reference_spur, stretch (dBc) | at most -35 | -77.6 | -80.7 | -74.1 | extracted | printed |
 | duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.51 to 52.01 | | | schematic | printed |
 
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
 - The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 67 to 92% of it at the three corners (`doc/notes/jitter.md`).
 - Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the oscillator bench simulates on the real bias and pump at each corner: 0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow and 0.700 to 0.836 V at fast.
+- The logic's timing rows come from the flow bench, which takes the logic through the kit's stock OpenROAD flow to a routed layout of 1898 cells and times it with the flow's extracted parasitics at the kit's slow and fast Liberty corners, one at a time (`doc/logic.md`, Flow).
 - The logic bench ran 28 cases (lock at every ratio on the slow, typical and fast parameter sets, the failure and standby cases); its cases and the timing of each sequence are in `doc/logic.md`.
 
 The closed loop on transistors starts at ratio 12 from the band and control voltage that its own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge, at pump code 3. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles. The loop bench then runs the model on pump currents, filter, controller pole and reset delay that it measures at the same corner, for the same step.
@@ -93,8 +97,21 @@ The rows still missed and the plan's block targets not met are listed in `signof
 - bandwidth_low misses at every corner. The least bandwidth comes from band 0, because the pump's reference copies the band DAC but not the tuning current that carries all of band 0's current (`doc/notes/model.md`).
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`).
 - agree_settle misses at tt. Near balance the pump's charge grows more slowly with the phase error than its DC current says, and the model does not carry that (`doc/notes/loop.md`).
+- At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`).
 
 The ring core's folded, degenerated V-to-I met every static row on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
+
+## Ring without controllers
+
+`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). In the run above, `make compare` printed its figures beside the compensated ring's at tt, slow and fast (schematic of the plain ring, extracted core for the compensated one). At tt it reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
+
+| tt | compensated | plain |
+|---|---|---|
+| static sensitivity at 320, 400, 480 MHz (%/%) | 0.057, 0.067, 0.076 | 19.8, 20.0, 20.5 over the supplies at which it swings |
+| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.129, 0.027, 0.094 | 13.4, 12.6, 12.4 |
+| ring current at the 480 MHz setting (mA) | 2.15 | 1.30 |
+
+At slow every band of the plain ring runs between 73 and 93 MHz and at fast between 871 and 1056 MHz, so it reaches none of the three targets there. Without the swing loop the loads' overdrive follows the supply and the process, and more tail current mostly raises the swing rather than the speed.
 
 ## Layout
 
@@ -104,7 +121,7 @@ The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.
 
 ## Sign-off
 
-`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations. `signoff/vco_core.toml` holds the drawn core: DRC with the kit's KLayout deck, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations, then runs the plain ring's bench at the three corners with `signoff sim` (no row judges it, so `signoff run` leaves it out) and prints its figures beside the compensated ring's (`make compare`). `signoff/vco_core.toml` holds the drawn core: DRC with the kit's KLayout deck, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Four faults are planted, each a patch under `tests/faults/` applied to a copy of the project:
 
@@ -143,7 +160,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
 
-In the run above the whole of `.ci/run` took 69 minutes on 8 cores, against an aim of 30. A second clean-clone run on commit 320a670, which changed only notes, pending texts and a comment, started at 04:33 UTC, printed the same sign-off values in 62 minutes and passed. The loop configuration's rows took 40 minutes and its three planted faults 28. The loop bench took 25 to 28 minutes a corner beside the other benches (16.3 ms a step at tt), within the 30 minutes a corner that the specification allows for the closed loop. The model bench took about 14 minutes a corner and the oscillator bench 12 to 13.
+In the run above the whole of `.ci/run` took 76 minutes on 8 cores and 265 CPU-minutes (user plus system, from `/usr/bin/time`), against an aim of 30 minutes and a budget of 160 CPU-minutes, so on a machine of 2 cores it would run past CI's 120 minutes. The loop configuration's rows took 37.5 minutes and its three planted faults 29.5, and the plain ring's bench about 8.5 more at three corners side by side. The loop bench took 23 to 26 minutes a corner beside the other benches, within the 30 minutes a corner that the specification allows for the closed loop. The model bench took 11 to 14 minutes a corner, the oscillator bench 10 to 11 and the flow bench 3. These times are read from the run folders' file times.
 
 ## Plots
 

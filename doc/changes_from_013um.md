@@ -4,7 +4,7 @@ The ring core carries the oscillator of "Supply Noise Insensitive Ring VCO with 
 
 ## Published figures beside ours
 
-The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 3607ca1 started 2026-12-23 03:22 UTC unless the row names another run.
+The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 820794c started 2026-12-23 11:07 UTC unless the row names another run.
 
 | Figure | Reference, Type I | Reference, Type II | Reference section | This design | Our run and view |
 |---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The reference tunes over one range with its control voltage V_cont (Section II.B
 - The tuning current comes from a 32/1 um NMOS on VCTRL with 11.1 kohm of rppd in its source, so the gain is set by the resistor. Its drain sits on a fold node held about 0.3 V below VDD (0.31 to 0.34 V at 1.14 V in the core_op runs) and its current returns beside the DAC on V1. Band 0 runs on the tuning current alone.
 - The logic keeps VCTRL between the trip points of the pump's two comparators, VC_LOW and VC_HIGH, against the bias block's ladder. A VC_LOW or VC_HIGH that persists for 64 reference cycles moves the band by one.
 
-Band plan from the sign-off run of commit 3607ca1 started 2026-12-23 03:22 UTC, extracted core.
+Band plan from the sign-off run of commit 820794c started 2026-12-23 11:07 UTC, extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -148,7 +148,9 @@ At 1.14 V in band 15 at tt the ring's four tails carry 2.59 mA (indicative, core
 
 ## Compensated against plain ring
 
-The comparison of this ring with the same ring without controllers at every corner is tabled in the plain ring's notes (`doc/notes/ring_plain.md`).
+The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the sign-off run named above, at tt, the plain ring moves 19.8 to 20.5 %/% statically, over the supplies at which it swings, and 12.4 to 13.4 %/% with the 10 MHz tone, against 0.057 to 0.076 and 0.027 to 0.129 %/% for the compensated ring. At slow and fast it reaches none of 320, 400 and 480 MHz.
+
+The reference's Type II moves 0.53 %/% (Section III), and its text does not say how that ring is biased. Ours keeps the compensated ring's devices, whose loads need the swing loop to hold their overdrive, so without it the overdrive follows the supply one for one and the stage gain sits near its limit.
 
 ## Runs
 

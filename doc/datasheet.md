@@ -138,7 +138,7 @@ Clearing the bit wakes the loop. The ring runs for 8 cycles first, because a div
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 3607ca1 with an empty HOME, started on 2026-12-23 at 03:22 UTC. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, every failed row being on the pending list. A second clean-clone run on commit 320a670, which changed only notes, pending texts and a comment, printed the same sign-off values. The Run column names the bench of that run that printed the row.
+Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 820794c with an empty HOME, started on 2026-12-23 at 11:07 UTC. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, every failed row being on the pending list. The Run column names the bench of that run that printed the row.
 
 Min and Max are taken over the tt, slow and fast sign-off corners, with the corner that gives each in brackets, and Typical is tt. The tt corner is tt devices at 1.2 V and 27 C. The slow corner is ss, 1.14 V and 125 C and the fast corner ff, 1.26 V and -40 C, each with the matching resistor and capacitor corners.
 
@@ -179,34 +179,37 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | agree_peak, overshoot, model against transistors (%) | 10.3 (slow) | 14.5 | 14.5 (tt, fast) | at most 20 | model and extracted | loop |
 | agree_settle, settling, model against transistors (%) | 5.3 (fast) | 26.3, missed | 26.3 (tt), missed | at most 20 | model and extracted | loop |
 | jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 98 (tt), missed | 98, missed | 112 (slow), missed | at most 15 | model, estimate, extracted | model |
-| reference_spur, stretch (dBc) | -81.6 (slow) | -77.9 | -74.4 (fast) | at most -35 | extracted | pump |
+| reference_spur, stretch (dBc) | -80.7 (slow) | -77.6 | -74.1 (fast) | at most -35 | extracted | pump |
 | duty_cycle, CLK_OUT over 30 mismatch samples at tt, stretch (%) | 48.51 | | 52.01 | 47 to 53 | schematic | buffer, tt only |
 | divider_speed, margin over the ring's top (%) | at least 120 (every corner) | at least 120 | | at least 10 | extracted | divider |
 | bias_startup, settling after the supply ramp (us) | 0 (fast) | 0.093 | 0.173 (slow) | at most 2 | schematic | bias |
 | logic_bench, failed cases of the logic bench | | 0 of 28 | | 0 | RTL | logic |
 | logic_reset, outputs unknown after reset | | 0 | | 0 | RTL | logic |
-| logic_routed, violations after detailed routing | | | | 0 | see note | see note |
-| logic_setup_slow, worst setup slack, slow Liberty corner, 5% derate (ns) | | | | at least 0 | see note | see note |
-| logic_hold_slow, worst hold slack, slow Liberty corner, 5% derate (ns) | | | | at least 0 | see note | see note |
-| logic_setup_fast, worst setup slack, fast Liberty corner, 5% derate (ns) | | | | at least 0 | see note | see note |
-| logic_hold_fast, worst hold slack, fast Liberty corner, 5% derate (ns) | | | | at least 0 | see note | see note |
+| logic_routed, violations after detailed routing | | 0 | | 0 | routed layout | flow |
+| logic_setup_slow, worst setup slack, slow Liberty corner, 5% derate (ns) | | 0.975 | | at least 0 | routed layout | flow |
+| logic_hold_slow, worst hold slack, slow Liberty corner, 5% derate (ns) | | 0.215 | | at least 0 | routed layout | flow |
+| logic_setup_fast, worst setup slack, fast Liberty corner, 5% derate (ns) | | 2.017 | | at least 0 | routed layout | flow |
+| logic_hold_fast, worst hold slack, fast Liberty corner, 5% derate (ns) | | 0.060 | | at least 0 | routed layout | flow |
 
 - The jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so no noiseless run is read as jitter. The ring's impulse sensitivity function comes from charge kicks in a transient of the extracted core and its device noise from .noise at the cycle's bias points on the schematic. The pump, filter resistor and bias path add their noise, and the model's closed loop shapes each source. The bias current's noise through the band DAC carries 67 to 92% of it at the three corners. The method and what it leaves out are in `doc/notes/jitter.md`.
 - The closed loop on transistors starts at N = 12 and pump code 3 from the band and control voltage that the bench's own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles. The model rows of the loop bench come from the model run on the pump currents, filter, controller pole and reset delay that the bench measures at the same corner, through the same step.
 - The power is the analog top's in lock with 100 fF on CLK_OUT and kit inverters on its logic ports. It leaves out the logic.
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
 - The range and overlap rows count only control voltages inside the window between the VC_LOW and VC_HIGH trip points, which the oscillator bench simulates on the real bias and pump at each corner.
-- The logic's timing rows come from the kit's stock OpenROAD flow run by the flow bench, which was not part of the sign-off run above. Its figures and its run go in these rows once that run is recorded.
-- Only the three sign-off corners are in this table. The crossings of process, supply and temperature have not been rerun on this design (see Rows not met).
+- The logic's rows come from the flow bench in the same run. It takes the logic through the kit's stock OpenROAD flow to a routed layout and times it with the flow's extracted parasitics, one Liberty corner at a time (slow 1.08 V and 125 C, fast 1.32 V and -40 C) with a 5% derate (`doc/logic.md`, Flow). Routed layout means that layout, not a drawn block of this table's other rows.
+- Only the three sign-off corners are in this table. The crossings of process, supply and temperature are under Rows not met.
 
 ## Ring without controllers
 
-The same four stages with a fixed tail bias and grounded load gates are simulated at each corner beside the compensated ring, to show what the two controllers buy. `doc/notes/ring_plain.md` gives the bench, its runs and the figures side by side.
+The same four stages with a fixed tail mirror and load gates on a fixed voltage are simulated at each corner beside the compensated ring, to show what the two controllers buy. `doc/notes/ring_plain.md` gives the bench, its runs and the figures side by side.
 
-| Ring without controllers (%/%) | tt | slow | fast |
-|---|---|---|---|
-| static supply sensitivity at 400 MHz | | | |
-| dynamic supply sensitivity at 400 MHz | | | |
+These figures come from `make compare` in the sign-off run above (plain ring on its schematic, compensated ring on the extracted core).
+
+| At 400 MHz | tt, compensated | tt, plain | slow, plain | fast, plain |
+|---|---|---|---|---|
+| static supply sensitivity (%/%) | 0.067 | 20.0, over 1.14 to 1.20 V where it swings | not reached | not reached |
+| dynamic supply sensitivity (%/%) | 0.027 | 12.6 | not reached | not reached |
+| frequencies inside the control window (MHz) | 222 to 759 | 180 to 494 | 73 to 93 | 871 to 1056 |
 
 ## Plots
 
@@ -233,7 +236,7 @@ The core layout is drawn by `make gds` (`layout/vco_core_png.py` on the GDS that
 | vco_core, the ring with both controllers, band DAC and V-to-I | yes, by `layout/vco_core.py` | 29327 um2, 197 by 149 um with its guard ring |
 | loop filter | no, schematic | MIM alone 0.035 mm2 (C1 seven 69.7 um squares, C2 one 36.5 um square) |
 | bias, output buffer, divider, detector, pump | no, schematics | not estimated |
-| logic | placed and routed by the flow bench | |
+| logic | placed and routed by the flow bench, not drawn by hand | 72,656 um2 of core at 40% utilisation, 1898 cells without fill |
 
 The core has no DRC error in the kit's KLayout deck and matches its schematic in signoff's LVS and in the kit's KLayout LVS (`signoff run signoff/vco_core.toml --only drc,lvs,pex -v` and `make lvs-klayout`, layout notes). Its rows are of unequal length and the corner above fold_pmos is empty, so the core is larger than its devices need. The other analog blocks exist only as schematics, and their wire loads in the analog top are estimated from an assumed floorplan at about 0.1 fF/um, so the IP has no floorplan and no total area yet. The filter's MIM, sized from the schematic, is larger than the drawn core. Synthesis of the logic with Yosys gives 1445 cells with 299 flops and no latch (`doc/logic.md`, Synthesis).
 
@@ -247,15 +250,24 @@ These rows of the specification are missed in the sign-off run above, each liste
 - jitter is an estimated 98 ps rms at tt, 112 at slow and 105 at fast against 15 ps. The bias block's noise through the band DAC carries 89% of it at tt. Five attempts on the earlier V-to-I are recorded in `doc/notes/jitter.md`, the best a filter on the DAC's gate with larger current-loop devices at 51.8 ps at tt (development run, schematic), but each made the oscillator's supply figures worse and none was taken.
 - agree_settle is 26.3% at tt against 20% (17.6% at slow). The transistors settle in 2.000 us and the model in 1.475 us, because near balance the pump's output switches never turn fully on within the reset pulse, so its charge grows more slowly with the phase error than its DC current says. Three attempts are in `doc/notes/loop.md` (Agreement at slow), none taken.
 
-These block targets of the plan are not met.
+These block targets of the plan are not met, each listed in `signoff/pending`.
 
-- The reference current, band DAC plus returned tuning current, moves 4.3 to 4.9% over 1.14 to 1.26 V against 0.5%, since both sink with their drains on V1 (development runs of `pllbench.core_op`, band 15 at 0.91 V, schematic). V4's tracking cancels it at the three corners, which is why the static rows are met.
-- At 1.14 V in band 15 the current amplifier's tail, inputs and output PMOS keep under 50 mV of Vds over Vdsat at slow, its tail and V3 input also at tt, and the swing amplifier's V4 input at every corner (the same runs).
+- The reference current, band DAC plus returned tuning current, moves 4.25 to 4.89% over 1.14 to 1.26 V against 0.5%, since both sink with their drains on V1 (development runs of `pllbench.core_op` on the extracted core, band 15 at 0.91 V, `doc/notes/vco_core.md`). V4's tracking cancels it at the three corners, which is why the static rows are met there.
+- At 1.14 V in band 15 the current amplifier's input on V3 and the swing amplifier's input on V4 keep under 50 mV of Vds over Vdsat at every corner, and the current amplifier's output PMOS is in triode at slow (the same runs). The current loop does not balance there.
 - The step from band 14 to 15 exceeds 0.8 of the narrower span at slow, and the gain at the 480 MHz setting spreads just over 2:1 over the corners (sign-off run, extracted).
 - The control window at fast is 0.136 V wide against at least 0.15 V, clipped at 0.700 V (sign-off run, schematic), from the threshold spread of the bias block's CTAT device.
-- A band move in LOCKED keeps lock, but the dither puts a whole band step on one cycle and the phase error reaches about 1.6 ns (model at typical).
+- A band move in LOCKED keeps lock, but the dither puts a whole band step on one cycle and the phase error reaches about 1.6 ns (logic bench on the model at typical).
 - The pump's charge per unit of phase error differs from its DC current, 7.5 uA against 27.8 uA within 20 ps of balance at slow and 7 to 40% above it beyond 100 ps (development transients of detector and pump, schematic, `doc/notes/pump.md`), so the model's bandwidth figures are off in both directions.
-- The plan's later revision, a low-pass on the reference path with its own QUIET input and a pump reference that copies the whole reference current, is not built. The analog top has no QUIET port.
-- In the sign-off run the oscillator bench took 12 to 13 minutes a corner against an aim of 5, and the whole `.ci/run` 69 minutes on 8 cores against an aim of 30.
+- The plan's later revision is not built: a pump reference that copies the whole reference current with one accepted code, a low-pass on the reference path with its own QUIET input (the analog top has no QUIET port), quieter reference mirrors, a faster swing loop and a ring noise budget of -98 dBc/Hz at 1 MHz and 480 MHz.
+- CI takes longer than its aim of 30 minutes on 8 cores (Simulation cost in the README).
 
-The crossings (ss at 1.14 V and -40 C, ff at 1.14 V and 125 C, and ss and ff with the opposite resistor and capacitor corners) have not been rerun since the ring pairs went to 48 um and the core to its extracted layout. On the earlier core with 32 um pairs the ring's swing collapsed in bands 12 to 15 at ff, 1.14 V and 125 C, the oscillator bench stopped with a time step too small at two crossings, the overlap read -121.6% at ss with bcs passives and the pump's up/down mismatch reached 54.6% at ss, 1.14 V and -40 C (one run of `make crossings` on the schematics, `doc/notes/crossings.md`). Development runs of the oscillator bench on the 48 um schematic kept every band swinging there, but put dynamic_480 at 0.270 %/% at ss, 1.14 V and -40 C, and band 0 at VC_LOW at 346 MHz at ff, 1.14 V and 125 C, which misses range_low.
+Each block's shortest bench was also run on the extracted core at the crossings that the specification's ranges allow (one run of `make crossings`, `doc/notes/crossings.md`). Every block works at every crossing, but these rows are missed there.
+
+| Crossing | Row missed | Figure | Limit |
+|---|---|---|---|
+| ff, 1.14 V, 125 C | range_low, band 0 at the VC_LOW trip point | 338.1 MHz | at most 320 |
+| ss, 1.14 V, 125 C, bcs passives | band_overlap | 1.1% (bands 10 and 11), 9.5% within 320 to 480 MHz | at least 10 |
+| ff, 1.26 V, -40 C, wcs passives | static_400, static_480 | 0.183, 0.180 %/% | at most 0.15 |
+| ss, 1.14 V, -40 C | dynamic_400, dynamic_480 | 0.289, 0.448 %/% | at most 0.25 |
+
+The pump's up and down currents are 59.8% apart at ss, 1.14 V and -40 C against the plan's 2%, and the control window at ff, 1.26 V and -40 C with wcs passives is 0.111 V wide.

@@ -29,15 +29,15 @@ The model starts at the preset control voltage with the transistor run's first p
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run that the README names gave these figures (schematic), on the folded V-to-I.
+The clean-clone sign-off run that the README names (commit 820794c, started 2026-12-23 at 11:07 UTC) gave these figures, on the extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Overshoot after the 1 ns step, transistors and model (ps) | 124.2, 132.2 | 156.1, 128.5 | 176.8, 206.1 |
-| Settling to 20 ps, transistors and model (us) | 1.725, 1.575 | 2.225, 1.725 | 1.400, 1.475 |
-| agree_peak_pct | 6.5 | 17.7 | 16.6 |
-| agree_settle_pct | 8.7 | 22.5 | 5.4 |
-| Pump current and controller pole in the model (uA, MHz) | 20.5, 334.0 | 27.8, 255.9 | 16.5, 379.9 |
+| Overshoot after the 1 ns step, transistors and model (ps) | 144.4, 123.4 | 152.0, 136.3 | 122.1, 139.7 |
+| Settling to 20 ps, transistors and model (us) | 2.000, 1.475 | 2.125, 1.750 | 1.425, 1.350 |
+| agree_peak_pct | 14.5 | 10.3 | 14.5 |
+| agree_settle_pct | 26.3 | 17.6 | 5.3 |
+| Pump current and controller pole in the model (uA, MHz) | 25.8, 248.5 | 30.1, 180.0 | 19.2, 291.6 |
 
 The sections below, up to Agreement at slow, come from the sign-off run before, on the earlier V-to-I, whose bench took a parabola through the three preset points with no held run. That run gave these figures (schematic).
 

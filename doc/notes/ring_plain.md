@@ -64,7 +64,7 @@ A point or run counts as stopped when the ring swings less than 0.1 V in its win
 
 ## Results
 
-The compensated ring's figures are the sign-off run in the README's results table (clean clone of commit 3607ca1, started 2026-12-23 at 03:22 UTC), on the extracted core. The plain ring's are development runs of `signoff sim signoff/pll.toml plain --corner X -j 1`, on the schematics of bias, ring_plain, vco_buffer, div23 and charge_pump (tt and fast with `--out build/ring_plain_dev/X`). Each ring's figures come from its own run's trip points, which agree to the three decimals the README gives.
+The compensated ring's figures are the sign-off run in the README's results table (clean clone of commit 820794c, started 2026-12-23 at 11:07 UTC), on the extracted core. The plain ring's are development runs of `signoff sim signoff/pll.toml plain --corner X -j 1`, on the schematics of bias, ring_plain, vco_buffer, div23 and charge_pump (tt and fast with `--out build/ring_plain_dev/X`). Each ring's figures come from its own run's trip points, which agree to the three decimals the README gives. The same sign-off run's `make compare` ran the plain bench at the three corners (`signoff sim`, about 8.5 minutes with the corners side by side) and printed the same plain figures as these development runs, to the digits given here.
 
 | Figure | tt, vco_core | tt, ring_plain | slow, vco_core | slow, ring_plain | fast, vco_core | fast, ring_plain |
 |---|---|---|---|---|---|---|

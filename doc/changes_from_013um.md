@@ -142,7 +142,7 @@ Band plan from the sign-off run of commit 820794c started 2026-12-23 11:07 UTC, 
 
 ## Power
 
-The table of published figures gives both powers. The reference's controllers add 4.2 mW, 27 % over its ring without them. Our figure is the analog top's supply power in lock (loop bench). The ring's own current at the 480 MHz setting is 2.15, 2.37 and 1.97 mA at tt, slow and fast in the oscillator bench of the sign-off run named above (extracted core, printed by `make compare`), and the plain ring's 1.30 mA at tt (schematic), so our controllers and the current they steer take 0.85 mA at that setting at tt.
+The table of published figures gives both powers. The reference's controllers add 4.2 mW, 27 % over its ring without them. Our figure is the analog top's supply power in lock (loop bench). The ring's own current at the 480 MHz setting is 2.15, 2.37 and 1.97 mA at tt, slow and fast in the oscillator bench of the sign-off run named above (extracted core, printed by `make compare`), and the plain ring's 1.30 mA at tt (schematic), at its own 480 MHz setting (band 3 at 0.708 V against band 6 at 0.863 V), so the two currents do not separate the controllers' share.
 
 At 1.14 V in band 15 at tt the ring's four tails carry 2.59 mA (indicative, core_op run). The controllers' branches that the run reports (reference diode, Mp1, both amplifiers and the current amplifier's output, the swing replica, and the folding stage's input and copy) carry 0.89 mA more, 35 % of the ring's current at every corner. The V4 divider and the folding stage's bias branch are not counted. Four of those branches carry a quarter of a stage's current each (the reference diode, Mp1 into the current replica, the output into the bias master, and the swing replica), and they alone are a quarter of the ring's current.
 

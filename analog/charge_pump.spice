@@ -31,33 +31,57 @@ XPBAND IBAND_CP IBAND_CP VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1
 XNBIAS IBIAS_CP IBIAS_CP VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 10 uA bias diode, narrow to keep the node above 0.4 V
 
 * SINK REFERENCE
-* The sink copies a replica source whose drain sits at about 0.9 V behind a switch of the same size,
-* so up and down currents are equal inside the control range and part only by the source's output conductance.
+* The sink copies a replica source whose drain sits at 0.8 to 1.0 V behind a cascode and a switch of the output's
+* size, so up and down currents are equal inside the control range and part only by the source's output conductance.
 XPREP rep_s IBAND_CP VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; replica of one source unit
-XPREPSW rep_d VSS rep_s VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; replica of the output switch
-XPSHIFT NREF NREF rep_d VDD sg13_lv_pmos w=24u l=1u ng=4 ad=3.48p as=5.22p pd=25.16u ps=37.74u ; level shift puts the replica drain near 0.9 V
+XPREPC rep_c PCAS rep_s VDD sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u ; replica of one unit's cascode
+XPREPSW rep_d VSS rep_c VDD sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.74u ps=20.61u ; replica of the output switch
+XPSHIFT NREF NREF rep_d VDD sg13_lv_pmos w=192u l=0.5u ng=32 ad=27.84p as=29.58p pd=197.8u ps=210.4u ; level shift, wide so that the replica unit keeps its drain voltage at the slow corner and -40 C
 XNREFC NREF NCAS nref_s VSS sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; cascode of the reference
 XNREF nref_s NREF VSS VSS sg13_lv_nmos w=5u l=8u ng=2 ad=0.725p as=1.45p pd=5.58u ps=11.16u ; unit sink, long for a Vgs near 0.43 V
 XNCASB NCAS NCAS VSS VSS sg13_lv_nmos w=1.7u l=4u ng=1 ad=0.493p as=0.493p pd=3.98u ps=3.98u ; sets the cascode gate near 0.5 V, leaving both reference devices saturated
 XPCASB NCAS IBAND_CP VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; one unit feeds the cascode bias
 
+* SOURCE CASCODE BIAS
+* A cascode on every source branch keeps the units' 0.65 pF of drain capacitance off the switches, which would
+* otherwise follow VCTRL through a pulse and keep back part of the pump's charge.
+XPCASD PCAS PCAS VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; a sixteenth of a unit cascode's W/L leaves each unit about 4 kT/q of drain voltage
+XNPCASC PCAS NCAS pcas_s VSS sg13_lv_nmos w=40u l=1u ng=4 ad=5.8p as=8.7p pd=41.16u ps=61.74u ; one sink unit feeds the bias
+XNPCAS pcas_s NREF VSS VSS sg13_lv_nmos w=5u l=8u ng=2 ad=0.725p as=1.45p pd=5.58u ps=11.16u ; one sink unit feeds the bias
+
 * SOURCE BRANCHES
 XTGP0N GP0 EN0 IBAND_CP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
 XTGP0P GP0 ENB0 IBAND_CP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
 XPOFF0 GP0 EN0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
-XPSRC0 SRC GP0 VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; 1 unit
+XPSRC0 src0 GP0 VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; 1 unit
+XTGC0N PC0 EN0 PCAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; cascode gate switch, static
+XTGC0P PC0 ENB0 PCAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; cascode gate switch, static
+XCOFF0 PC0 EN0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; opens the cascode of a parked branch
+XPCAS0 SRC PC0 src0 VDD sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u ; cascode at one unit's density
 XTGP1N GP1 EN1 IBAND_CP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
 XTGP1P GP1 ENB1 IBAND_CP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
 XPOFF1 GP1 EN1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
-XPSRC1 SRC GP1 VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; 1 unit
+XPSRC1 src1 GP1 VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; 1 unit
+XTGC1N PC1 EN1 PCAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; cascode gate switch, static
+XTGC1P PC1 ENB1 PCAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; cascode gate switch, static
+XCOFF1 PC1 EN1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; opens the cascode of a parked branch
+XPCAS1 SRC PC1 src1 VDD sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u ; cascode at one unit's density
 XTGP2N GP2 EN2 IBAND_CP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
 XTGP2P GP2 ENB2 IBAND_CP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
 XPOFF2 GP2 EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
-XPSRC2 SRC GP2 VDD VDD sg13_lv_pmos w=320u l=4u ng=32 ad=46.4p as=49.3p pd=329.3u ps=349.9u ; 2 units
+XPSRC2 src2 GP2 VDD VDD sg13_lv_pmos w=320u l=4u ng=32 ad=46.4p as=49.3p pd=329.3u ps=349.9u ; 2 units
+XTGC2N PC2 EN2 PCAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; cascode gate switch, static
+XTGC2P PC2 ENB2 PCAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; cascode gate switch, static
+XCOFF2 PC2 EN2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; opens the cascode of a parked branch
+XPCAS2 SRC PC2 src2 VDD sg13_lv_pmos w=16u l=0.2u ng=4 ad=2.32p as=3.48p pd=18.32u ps=27.48u ; cascode at one unit's density
 XTGP3N GP3 EN3 IBAND_CP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
 XTGP3P GP3 ENB3 IBAND_CP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
 XPOFF3 GP3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; parks the branch
-XPSRC3 SRC GP3 VDD VDD sg13_lv_pmos w=640u l=4u ng=64 ad=92.8p as=95.7p pd=658.6u ps=679.1u ; 4 units
+XPSRC3 src3 GP3 VDD VDD sg13_lv_pmos w=640u l=4u ng=64 ad=92.8p as=95.7p pd=658.6u ps=679.1u ; 4 units
+XTGC3N PC3 EN3 PCAS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; cascode gate switch, static
+XTGC3P PC3 ENB3 PCAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; cascode gate switch, static
+XCOFF3 PC3 EN3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; opens the cascode of a parked branch
+XPCAS3 SRC PC3 src3 VDD sg13_lv_pmos w=32u l=0.2u ng=8 ad=4.64p as=5.8p pd=36.64u ps=45.8u ; cascode at one unit's density
 
 * SINK BRANCHES
 XTGN0N GN0 EN0 NREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; gate switch, static
@@ -81,28 +105,17 @@ XNOFF3 GN3 ENB3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58
 XNSNK3 snk_b3 GN3 VSS VSS sg13_lv_nmos w=20u l=8u ng=8 ad=2.9p as=3.625p pd=22.32u ps=27.9u ; 4 units
 XNSNKC3 SNK NCAS snk_b3 VSS sg13_lv_nmos w=160u l=1u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u ; cascode at the reference's current density
 
-* SWITCH GATING
-* With the pump parked, the switch gates are held so that both sources face the dummy node.
-XTGGUPN g_up EN0 UP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; pass gate, same on all four
-XTGGUPP g_up ENB0 UP VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pass gate, same on all four
-XNPARKUP g_up ENB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; parks the dummy switch closed
-XTGGUPBN g_upb EN0 UPB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; pass gate, same on all four
-XTGGUPBP g_upb ENB0 UPB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pass gate, same on all four
-XPPARKUPB g_upb EN0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; parks the switch open
-XTGGDNN g_dn EN0 DN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; pass gate, same on all four
-XTGGDNP g_dn ENB0 DN VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pass gate, same on all four
-XNPARKDN g_dn ENB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; parks the dummy switch closed
-XTGGDNBN g_dnb EN0 DNB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; pass gate, same on all four
-XTGGDNBP g_dnb ENB0 DNB VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; pass gate, same on all four
-XPPARKDNB g_dnb EN0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u ; parks the switch open
-
 * STEERING SWITCHES
-* All four switches are PMOS because an NMOS has too little drive at 0.95 V from a 1.14 V supply.
-* VCTRL takes the inner drain strip of each two-finger switch, which halves its junction leakage.
-XPUPOUT VCTRL g_upb SRC VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; 20 mV at 40 uA
-XPUPDUM DUMMY g_up SRC VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; matches the output switch
-XPDNOUT VCTRL g_dnb SNK VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; 20 mV at 40 uA
-XPDNDUM DUMMY g_dn SNK VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; matches the output switch
+* Every switch gate takes a detector output directly. PUMP_EN = 0 parks the pump at the mirror and cascode gates
+* above, so the switches may keep toggling while the pump is parked.
+* VCTRL takes the inner drain strips of each switch, which cuts its junction leakage.
+XPUPOUT VCTRL UPB SRC VDD sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.74u ps=20.61u ; 15 mV at 50 uA, leaving the cascode its drain voltage at 0.95 V
+XPUPDUM DUMMY UP SRC VDD sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.74p as=2.61p pd=13.74u ps=20.61u ; matches the output switch
+* The sink switches are NMOS with their source on the cascodes' drain. A full gate at VDD puts SNK one Vgs
+* below VDD, 0.5 to 0.7 V, which leaves the cascodes saturated, and the switch itself runs as a second cascode
+* whenever VCTRL is above VDD less a threshold, so SNK does not follow VCTRL while the switch is on.
+XNDNOUT VCTRL DN SNK VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; carries 100 uA at a Vgs near 0.55 V
+XNDNDUM DUMMY DNB SNK VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; matches the output switch
 
 * DUMMY BUFFER
 * input select
@@ -132,6 +145,10 @@ XRZ buf_cz DUMMY VSS rppd w=1u l=15.5u b=0 ; 4 kohm puts the zero left of the ou
 * preset path
 * A PMOS-only switch because its NMOS half would leak from VCTRL at 125 C in standby.
 XPPRESET VCTRL PRESETB DUMMY VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.725p as=1.45p pd=5.58u ps=11.16u ; small for less junction leakage, its drop is inside the preset loop
+
+* The capacitor holds the dummy node within 10 to 20 mV while one side pumps alone for 1 ns. The dummy switch
+* would otherwise bring back into VCTRL the buffer's error at the next pulse.
+XCDUM DUMMY VSS cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * COMPARATORS
 * The first stage cannot pull below its tail node, so a second stage at the load's current

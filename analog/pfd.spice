@@ -77,15 +77,20 @@ XIHOLDN rst_d rst_rc VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd
 XIHOLDP rst_d rst_rc VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u ; high threshold on the RC ramp, drives eight gate inputs
 
 * OUTPUTS
-* The true output takes an inverter and the complement an always-on transmission gate of the same delay.
-XIUPN UP up_i VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; drives the pump switch, wide so it falls with the complement's rise
-XIUPP UP up_i VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives the pump switch
-XTGUPBN UPB VDD up_i VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u ; always on, matches the inverter delay
-XTGUPBP UPB VSS up_i VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u ; always on, matches the inverter delay
-XIDNN DN dn_i VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u ; drives the pump switch, wide so it falls with the complement's rise
-XIDNP DN dn_i VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives the pump switch
-XTGDNBN DNB VDD dn_i VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u ; always on, matches the inverter delay
-XTGDNBP DNB VSS dn_i VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u ; always on, matches the inverter delay
+* A strong inverter from each output gate feeds an inverter for the complement and an always-on transmission
+* gate of the same delay for the true output, so each pump switch gate has its own driver.
+XIUPAN up_x up_i VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives both output stages
+XIUPAP up_x up_i VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; drives both output stages
+XIUPBN UPB up_x VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; fast fall turns the source switch fully on
+XIUPBP UPB up_x VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; drives the source switch
+XTGUPN UP VDD up_x VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; always on, matches the inverter delay
+XTGUPP UP VSS up_x VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; always on, matches the inverter delay
+XIDNAN dn_x dn_i VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives both output stages
+XIDNAP dn_x dn_i VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u ; drives both output stages
+XIDNBN DNB dn_x VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; drives the dummy sink switch
+XIDNBP DNB dn_x VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u ; drives the dummy sink switch
+XTGDNN DN VDD dn_x VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; always on, matches the inverter delay
+XTGDNP DN VSS dn_x VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; always on, matches the inverter delay
 
 * FLAG LATCH TIMING
 * The flag latches open when the reset fires and close 0.5 to 0.9 ns after it ends, by which time each

@@ -226,23 +226,25 @@ Xstart_high p1 RING_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.0
 Xstart_low n1 enable_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * PUMP REFERENCE
-* pump copy of the band base, about 1/13 of the DAC
-Xpump_base IBAND_CP nbias VSS VSS sg13_lv_nmos w=1.05u l=2.6u ng=1 as=0.3045p ad=0.3045p ps=2.68u pd=2.68u
-* pump copy of the band bit
-Xpump_bit0 pump0 nbias VSS VSS sg13_lv_nmos w=0.45u l=2.6u ng=1 as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
-* minimum switch, the branch carries under 3 uA
-Xpump_switch0 IBAND_CP BAND0 pump0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-* pump copy of the band bit
-Xpump_bit1 pump1 nbias VSS VSS sg13_lv_nmos w=0.9u l=2.6u ng=1 as=0.261p ad=0.261p ps=2.38u pd=2.38u
-* minimum switch, the branch carries under 3 uA
-Xpump_switch1 IBAND_CP BAND1 pump1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-* pump copy of the band bit
-Xpump_bit2 pump2 nbias VSS VSS sg13_lv_nmos w=1.8u l=2.6u ng=1 as=0.522p ad=0.522p ps=4.18u pd=4.18u
-* minimum switch, the branch carries under 3 uA
-Xpump_switch2 IBAND_CP BAND2 pump2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-* pump copy of the band bit
-Xpump_bit3 pump3 nbias VSS VSS sg13_lv_nmos w=3.6u l=2.6u ng=1 as=1.044p ad=1.044p ps=7.78u pd=7.78u
-* minimum switch, the branch carries under 3 uA
-Xpump_switch3 IBAND_CP BAND3 pump3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* one finger of the reference diode, a sixteenth of the reference current
+Xpump_copy pump_drain v1 VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+* Hold the copy's drain one unit Vsg below VDD, as the diode's own drain sits, since a 0.5 um copy moves 12 %/V with its drain.
+Xpump_sense pump_regulate pump_drain VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u
+* three mirror units, so the sense device runs at the copy's current
+Xpump_sense_sink pump_regulate pump_gate VSS VSS sg13_lv_nmos w=1.5u l=2u ng=3 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* Pull the regulating gate down from the bias mirror, because with no current the copy's drain can rest at VDD.
+Xpump_start pump_regulate nbias VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* wide for a small drop, since V1 falls to 0.62 V in band 15 at 1.14 V
+Xpump_cascode pump_gate pump_regulate pump_drain VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+* Each mirror unit is a 0.5/2 um device under a 10/0.5 um cascode on the same gate, so both feet sit at one voltage.
+Xpump_mirror_cascode pump_gate pump_gate pump_mirror_foot VSS sg13_lv_nmos w=30u l=0.5u ng=6 as=8.7p ad=8.7p ps=60.58u pd=60.58u
+* three units take the copy
+Xpump_mirror pump_mirror_foot pump_gate VSS VSS sg13_lv_nmos w=1.5u l=2u ng=3 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+* four units of the cascode
+Xpump_output_cascode IBAND_CP pump_gate pump_output_foot VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+* four units, so IBAND_CP is a twelfth of the reference current
+Xpump_output pump_output_foot pump_gate VSS VSS sg13_lv_nmos w=2u l=2u ng=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* turns the copy off while RING_EN is low
+Xpump_off pump_gate enable_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 .ends vco_core

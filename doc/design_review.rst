@@ -193,8 +193,9 @@ and the part it concerns is listed in ``signoff/pending``.
        follows the DAC's share of I_ref. Band 0 gives bandwidth_low 0.83 (tt), 0.90 (slow) and 0.73 MHz (fast).
      - high
      - I_CP = k I_ref / m, so the crossover is free of band and ratio.
-     - Model rows bandwidth_low, bandwidth_high and phase_margin at every corner, ratio and band. Open: the pump
-       reference is not rebuilt, and bandwidth_low is missed (``signoff/pending``, bandwidth_low and pump_reference).
+     - Model rows bandwidth_low, bandwidth_high and phase_margin at every corner, ratio and band, in CI. The core
+       now copies I_ref / 12 into IBAND_CP, and the model bench prints every setting's crossover and -3 dB
+       frequency (core notes, Pump reference; model notes).
    * - 23
      - Jitter estimate 98 to 112 ps, 85 to 90% of it the bias block's noise through the band DAC, worst where the
        closed-loop bandwidth is near 0.5 MHz.
@@ -209,8 +210,10 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - Reset delay at least twice the switches' turn-on time at the slow and cold crossing, no pass gate in the
        switch drive, and the model takes the measured charge per cycle.
-     - agree_settle at every corner, in CI and missed at tt. Not covered yet: the pump bench's charge slope
-       (``signoff/pending``, pump_gain).
+     - The pump bench's charge slope rows pump_slope_min and pump_slope_max and its turn-on time at every corner,
+       and agree_settle and agree_peak at every corner, in CI. The switches now turn on in under a sixth of the
+       reset delay and the model takes the measured charge curve, but the slope near balance still misses
+       (``signoff/pending``, pump_slope_min and pump_slope_max).
    * - 25
      - A dither between two band codes at the reference rate adds the whole step's phase each cycle on the far
        code. The logic bench's band move peaks at 1.62 ns.
@@ -246,11 +249,13 @@ and the part it concerns is listed in ``signoff/pending``.
      - Two accepted pump codes cannot both fit between a 1.2 MHz crossover and a 2.7 MHz -3 dB point.
      - medium
      - One accepted pump code with a nominal crossover of 1.43 MHz.
-     - bandwidth_low and bandwidth_high at every corner, in CI. Not covered yet: the register still accepts two
-       codes (``signoff/pending``, pump_code).
+     - bandwidth_low and bandwidth_high at every corner, in CI, and the logic bench's refused writes of every
+       code but 3.
    * - 31
      - CI cannot reach 30 minutes as planned, since the loop bench and the faults that rerun long benches dominate.
      - medium
      - CI within 40 minutes: a shorter loop bench, faults aimed at short benches, runs side by side in the fault
        phase.
-     - CI wall and CPU time recorded in the README. Open (``signoff/pending``, ci_time).
+     - CI wall and CPU time recorded in the README. The loop bench stops once its error has held, the oscillator
+       bench runs two simulations side by side, and the swapped pump bits are caught by the pump bench's
+       pump_ratio row. Open (``signoff/pending``, ci_time).

@@ -8,7 +8,7 @@ import numpy as np
 from pllmodel.loop import Controls, Loop
 from pllmodel.parameters import ParameterError, Parameters
 
-from . import measure, model, spice
+from . import measure, model, pump, spice
 
 RATIO = 12
 REFERENCE_HZ = 40e6
@@ -18,27 +18,29 @@ SETTLE_SHARE = 0.02
 HOLD_CYCLES = 20
 BANDS = 16
 
-# Ring and controllers settle before the divider is released, and the loop then gets a fixed number of reference
-# cycles: the behavioural loop settled within 2% after 65 cycles, so 120 leave room for a slower loop.
+# Ring and controllers settle before the divider is released. The loop run stops once the phase error has held
+# within the settling tolerance for the hold, which the deck checks every few cycles, and runs at most 120 cycles.
 RING_START = 2e-9
 RELEASE = 150e-9
+# The first feedback edge comes about 25 ns after the release at every corner
+RELEASE_WATCH = 40e-9
+LEAST_CYCLES = 40
+CHECK_CYCLES = 4
 LOOP_CYCLES = 120
+LOOP_STEP = 40e-12
 VCTRL_POINTS = (0.74, 0.82, 0.91)
-# The ring still ran 2% slow 15 ns after it started at typical, so the first step is held 70 ns longer.
+# The ring still ran 2% slow 15 ns after it started at typical, so the first step is held 70 ns longer. The band
+# prediction needs no such accuracy, so the run of the two end bands opens its window earlier and takes longer steps.
 WARM_UP = 70e-9
+ENDS_WARM_UP = 40e-9
+PRESET_STEP = 40e-12
+ENDS_STEP = 80e-12
 STEP_WINDOW = 40e-9
 MEASURE_WINDOW = 16e-9
 
 LOOP_OUTPUTS = ["FB", "CNT", "PH_EARLY", "PH_LATE", "VC_LOW", "VC_HIGH"]
 ICP_CODE = 3
-DETECTOR_EDGE = 3e-9
-DETECTOR_STOP = 8e-9
-DETECTOR_STEP = 20e-12
 CURVE_STEP = 0.01
-HELD_STEPS = 3
-DIVIDER_CYCLES = 4
-# The pump's operating points print into their own file, because ngspice's notes can split a line of the log.
-PUMP_VALUES = "pump_values.txt"
 
 
 def say(text):
@@ -78,14 +80,14 @@ def title(text):
 
 # OSCILLATOR RUNS
 
-def step_start(index):
-    return 0.0 if index == 0 else WARM_UP + index * STEP_WINDOW
+def step_start(index, warm_up=WARM_UP):
+    return 0.0 if index == 0 else warm_up + index * STEP_WINDOW
 
 
-def oscillator_deck(vdd, band_steps, vctrl_steps):
+def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_STEP):
     """Bias, ring, buffer and running divider with the band and control voltage stepped together."""
     count = len(band_steps)
-    stop = WARM_UP + count * STEP_WINDOW
+    stop = warm_up + count * STEP_WINDOW
     lines = title("oscillator steps for the loop's preset")
     lines += [f"vdd vdd 0 {vdd}"]
     lines += [
@@ -110,24 +112,26 @@ def oscillator_deck(vdd, band_steps, vctrl_steps):
         points = []
         for index, band in enumerate(band_steps):
             level = 0 if (band >> bit) & 1 else vdd
-            points += [f"{step_start(index) + (50e-12 if index else 0):.4e} {level}", f"{step_start(index + 1):.4e} {level}"]
+            points += [f"{step_start(index, warm_up) + (50e-12 if index else 0):.4e} {level}",
+                       f"{step_start(index + 1, warm_up):.4e} {level}"]
         lines += spice.inverter_drives({f"band{bit}": f"pwl({' '.join(points)})"})
     points = []
     for index, vctrl in enumerate(vctrl_steps):
-        points += [f"{step_start(index) + (100e-12 if index else 0):.4e} {vctrl}", f"{step_start(index + 1):.4e} {vctrl}"]
+        points += [f"{step_start(index, warm_up) + (100e-12 if index else 0):.4e} {vctrl}",
+                   f"{step_start(index + 1, warm_up):.4e} {vctrl}"]
     lines.append(f"v_vctrl vctrl_src 0 pwl({' '.join(points)})")
     lines += loads(["fb", "cnt"])
-    lines += [".option method=trap", ".control", f"tran 40p {stop:.4e}",
+    lines += [".option method=trap", ".control", f"tran {step:.4e} {stop:.4e}",
               "wrdata oscillator.dat v(clk_div)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def step_frequencies(folder, vdd, band_steps, vctrl_steps, name):
-    spice.run(oscillator_deck(vdd, band_steps, vctrl_steps), folder, name)
+def step_frequencies(folder, vdd, band_steps, vctrl_steps, name, warm_up=WARM_UP, step=PRESET_STEP):
+    spice.run(oscillator_deck(vdd, band_steps, vctrl_steps, warm_up, step), folder, name)
     table = measure.read_table(folder / "oscillator.dat", 2)
     found = []
     for index in range(len(band_steps)):
-        stop = step_start(index + 1)
+        stop = step_start(index + 1, warm_up)
         found.append(measure.frequency(table[:, 0], table[:, 1], vdd / 2, stop - MEASURE_WINDOW, stop))
     return np.array(found)
 
@@ -139,7 +143,7 @@ def preset(folder, vdd):
     confirm it and give its curve.
     """
     middle = VCTRL_POINTS[1]
-    ends = step_frequencies(folder, vdd, [0, BANDS - 1], [middle, middle], "oscillator_ends")
+    ends = step_frequencies(folder, vdd, [0, BANDS - 1], [middle, middle], "oscillator_ends", ENDS_WARM_UP, ENDS_STEP)
     band = int(np.clip(np.rint((TARGET_HZ - ends[0]) / (ends[1] - ends[0]) * (BANDS - 1)), 0, BANDS - 1))
     say(f"bands 0 and {BANDS - 1} at {middle} V: {ends[0] / 1e6:.1f} and {ends[1] / 1e6:.1f} MHz, trying band {band}")
 
@@ -159,24 +163,9 @@ def preset(folder, vdd):
                                    f"{VCTRL_POINTS[-1]} V")
 
 
-def preset_frequency(folder, vdd, band, vctrl):
-    """The preset band's frequency at the preset control voltage, from a held run.
-
-    The divider's state changes the ring's load from cycle to cycle, so the frequency is read over whole divider
-    cycles at the end of the run rather than over a window of a fixed length.
-    """
-    spice.run(oscillator_deck(vdd, [band] * HELD_STEPS, [vctrl] * HELD_STEPS), folder, "oscillator_preset")
-    table = measure.read_table(folder / "oscillator.dat", 2)
-    edges = measure.crossings(table[:, 0], table[:, 1], vdd / 2)
-    count = DIVIDER_CYCLES * RATIO
-    if len(edges) <= count:
-        raise measure.MeasurementError(f"the held run gave {len(edges)} ring edges, fewer than {count + 1}")
-    return count / float(edges[-1] - edges[-1 - count])
-
-
 # CLOSED LOOP
 
-def loop_deck(vdd, band, vctrl, reference_start, stop, filter_node):
+def loop_deck(vdd, band, vctrl, reference_start, filter_node, control):
     lines = title("closed loop on transistors, ratio 12")
     lines += [f"vdd vdd 0 {vdd}"]
     ports = ("vdd 0 ref clk_out fb cnt band0 band1 band2 band3 ratio0 ratio1 ratio2 icp0 icp1 icp2 "
@@ -197,102 +186,83 @@ def loop_deck(vdd, band, vctrl, reference_start, stop, filter_node):
     lines += loads(LOOP_OUTPUTS)
 
     lines += [f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlf.{filter_node})={vctrl:.5f}",
-              ".option method=trap", ".control", f"tran 40p {stop:.6e}",
+              ".option method=trap", ".control", "save v(ref) v(fb) v(xpll.vctrl) i(vdd)", *control,
               "wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def settling_watch(vdd, reference_start, step):
+    """Control lines that run the loop and stop it once the last HOLD_CYCLES phase errors lie within the settling
+    tolerance of their mean, checked every CHECK_CYCLES cycles from LEAST_CYCLES on, and at LOOP_CYCLES at most.
+
+    Each check falls half a cycle after a reference edge, so every reference edge before it has its feedback edge.
+    A breakpoint stays set until deleted, so each new one follows a delete. A measure that finds no edge stops the
+    run with an error, which the bench's own edge checks would report anyway.
+    """
+    period = 1 / REFERENCE_HZ
+    first = reference_start + (LEAST_CYCLES - 0.5) * period
+    last = reference_start + (LOOP_CYCLES - 0.5) * period
+    level = vdd / 2
+    return [
+        f"let period = {period:.6e}", f"let last = {last:.6e}", f"let check = {first:.6e}",
+        f"stop when time > {first:.6e}",
+        f"tran {step:.4e} {last:.6e}",
+        "while 1",
+        "let now = time[length(time) - 1]",
+        "if now > last - period / 4", "break", "end",
+
+        # last cycles' errors
+        f"let errors = vector({HOLD_CYCLES})",
+        "let cycle = 0",
+        f"while cycle < {HOLD_CYCLES}",
+        "let begin = now - (cycle + 1) * period",
+        f"meas tran reference_edge when v(ref)={level:.4f} rise=1 from=$&begin",
+        "let feedback_from = reference_edge - period / 2",
+        f"meas tran feedback_edge when v(fb)={level:.4f} rise=1 from=$&feedback_from",
+        "let errors[cycle] = feedback_edge - reference_edge",
+        "let cycle = cycle + 1",
+        "end",
+        "let spread = vecmax(abs(errors - mean(errors)))",
+        "echo held at $&now spread $&spread",
+        f"if spread <= {SETTLE_SHARE * PHASE_STEP:.4e}", "break", "end",
+
+        # next check
+        f"let check = check + {CHECK_CYCLES} * period",
+        "delete all",
+        "if check < last", "stop when time > $&check", "end",
+        "resume",
+        "end",
+    ]
+
+
+def lock_point(seconds, control, feedback_edges, hold):
+    """Mean control voltage over the last hold feedback periods, weighted by time, and the ring's mean frequency
+    over them."""
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if feedback_edges.ndim != 1 or feedback_edges.size <= hold:
+        raise measure.MeasurementError(f"need more than {hold} feedback edges, got {feedback_edges.size}")
+    start, stop = float(feedback_edges[-1 - hold]), float(feedback_edges[-1])
+    inside = (seconds >= start) & (seconds <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasurementError(f"too few samples between {start:g} and {stop:g} s")
+    times = np.concatenate([[start], seconds[inside], [stop]])
+    values = np.interp(times, seconds, control)
+    return float(np.trapezoid(values, times) / (stop - start)), RATIO * hold / (stop - start)
+
+
 def first_feedback_edge(folder, vdd, band, vctrl, filter_node):
     """A run with the reference held low: where the first feedback edge lands after the release."""
-    stop = RELEASE + 60e-9
-    spice.run(loop_deck(vdd, band, vctrl, 1.0, stop, filter_node), folder, "loop_release")
+    control = [f"tran {LOOP_STEP:.4e} {RELEASE + RELEASE_WATCH:.6e}"]
+    spice.run(loop_deck(vdd, band, vctrl, 1.0, filter_node, control), folder, "loop_release")
     table = measure.read_table(folder / "loop.dat", 8)
     edges = measure.crossings(table[:, 2], table[:, 3], vdd / 2)
     edges = edges[edges > RELEASE]
     if not len(edges):
-        raise measure.MeasurementError("no feedback edge within 60 ns of the release")
+        raise measure.MeasurementError(f"no feedback edge within {RELEASE_WATCH * 1e9:.0f} ns of the release")
     return float(edges[0])
 
 
 # MODEL OF THE SAME STEP
-
-def pump_deck(vdd, band):
-    """Bias, core and pump at their operating point with VCTRL held, idle, then UP, then DN, at each control
-    voltage of the preset runs."""
-    lines = [f"* pump currents in band {band}", *spice.header_lines(["bias", "vco_core", "charge_pump"])]
-    lines += [f"vdd vdd 0 {vdd}", f"v_hold vctrl 0 {VCTRL_POINTS[0]}",
-              "xbias vdd 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
-              "xcore vdd 0 vctrl band0 band1 band2 band3 ring_en ibias_vco iband_cp outp outn vco_core",
-              "xcp vdd 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high vctrl "
-              "vc_low vc_high charge_pump",
-              "cw_outp outp 0 10f", "cw_outn outn 0 10f"]
-    levels = {**bits(band, ["band0", "band1", "band2", "band3"]), **bits(ICP_CODE, ["icp0", "icp1", "icp2"]),
-              "ring_en": 1, "pump_en": 1, "preset": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    lines += static_inputs(levels, vdd)
-    lines += loads(["vc_low", "vc_high"])
-    control = []
-    for index, vctrl in enumerate(VCTRL_POINTS):
-        control.append(f"alter @v_hold[dc] = {vctrl}")
-        for state, (up, down) in (("idle", (0, 0)), ("up", (1, 0)), ("down", (0, 1))):
-            control += [f"alter @vup[dc] = {0 if up else vdd}", f"alter @vupb[dc] = {vdd if up else 0}",
-                        f"alter @vdn[dc] = {0 if down else vdd}", f"alter @vdnb[dc] = {vdd if down else 0}",
-                        "op", f"let {state}_{index} = i(v_hold)", f"print {state}_{index} >> {PUMP_VALUES}"]
-    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
-
-
-def pump_currents(folder, vdd, band):
-    """Up and down current into VCTRL at each preset control voltage, less the idle current there."""
-    values = Path(folder) / PUMP_VALUES
-    values.unlink(missing_ok=True)
-    spice.run(pump_deck(vdd, band), folder, "pump_currents")
-    found = spice.measures(values.read_text()) if values.is_file() else {}
-    up, down = [], []
-    for index in range(len(VCTRL_POINTS)):
-        names = [f"{state}_{index}" for state in ("idle", "up", "down")]
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise measure.MeasurementError(f"the pump run printed no {', '.join(missing)}")
-        idle, on_up, on_down = (found[name] for name in names)
-        up.append(on_up - idle)
-        down.append(idle - on_down)
-    if min(up + down) <= 0:
-        raise measure.MeasurementError(f"pump currents up {up} and down {down} A are not all positive")
-    return up, down
-
-
-def detector_deck(vdd):
-    """REF and FB rising together into the detector, which drives the pump as in the loop."""
-    lines = ["* detector reset delay", *spice.header_lines(["bias", "pfd", "charge_pump"])]
-    lines += [f"vdd vdd 0 {vdd}", "v_hold vctrl 0 0.82",
-              "xbias vdd 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
-              "x_ring_bias ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=1u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
-              "x_iband_load iband_cp iband_cp 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
-              "xpfd vdd 0 ref fb div_rstb up upb dn dnb ph_early ph_late pfd",
-              "xcp vdd 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high vctrl "
-              "vc_low vc_high charge_pump"]
-    lines += static_inputs({**bits(ICP_CODE, ["icp0", "icp1", "icp2"]), "pump_en": 1, "preset": 0, "div_rstb": 1}, vdd)
-    edge = f"pwl(0 {vdd} {DETECTOR_EDGE:.4e} {vdd} {DETECTOR_EDGE + 100e-12:.4e} 0)"
-    lines += spice.inverter_drives({"ref": edge, "fb": edge})
-    lines += loads(["ph_early", "ph_late", "vc_low", "vc_high"])
-    lines += [".option method=trap", ".control", f"tran {DETECTOR_STEP:.4e} {DETECTOR_STOP:.4e} 0 {DETECTOR_STEP:.4e}",
-              "wrdata detector.dat v(up) v(dn)", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def reset_delay(folder, vdd):
-    """The shorter of the UP and DN pulses when REF and FB rise together."""
-    spice.run(detector_deck(vdd), folder, "detector")
-    table = measure.read_table(folder / "detector.dat", 4)
-    widths = []
-    for column in (1, 3):
-        rising = measure.crossings(table[:, 0], table[:, column], vdd / 2, "rise")
-        falling = measure.crossings(table[:, 0], table[:, column], vdd / 2, "fall")
-        if len(rising) != 1 or len(falling) != 1 or falling[0] <= rising[0]:
-            raise measure.MeasurementError(f"the detector gave {len(rising)} rising and {len(falling)} falling edges "
-                                           f"where one pulse was expected")
-        widths.append(float(falling[0] - rising[0]))
-    return min(widths)
-
 
 def smooth_curve(curve, vctrl, frequency):
     """The preset band's curve as a polynomial through its three points and the held point at the preset,
@@ -309,21 +279,36 @@ def smooth_curve(curve, vctrl, frequency):
     return points, frequencies
 
 
-def step_parameters(corner, settings, band, curve, held, up, down, loop_filter, pole, delay):
+def step_parameters(corner, settings, band, curve, held, up, down, loop_filter, pole, delay, charge=None):
     """A parameter set for the step alone: the preset band's curve in every band slot and its pump currents.
-    The step uses neither the comparators nor the other bands."""
+    The step uses neither the comparators nor the other bands. The charge per cycle is the measured one where
+    given (as pllbench.pump.charge_curve returns it), else the DC currents at the lock point over the pulse."""
     points, frequencies = smooth_curve(curve, *held)
+    vctrl = held[0]
+    if charge is None:
+        up_a, down_a = (float(np.interp(vctrl, VCTRL_POINTS, values)) for values in (up, down))
+        errors = [-1e-9, -300e-12, -100e-12, -50e-12, -20e-12, 0.0, 20e-12, 50e-12, 100e-12, 300e-12, 1e-9]
+        charges = [up_a * (max(error, 0.0) + delay) - down_a * (max(-error, 0.0) + delay) for error in errors]
+        charge = dict(errors_s=errors, charge_c=charges, up_a=up_a, down_a=down_a, code=ICP_CODE, band=band,
+                      vctrl_v=vctrl)
+        how = "charge per cycle of the DC currents over the pulse"
+    else:
+        how = f"charge per cycle measured at code {charge['code']}, band {charge['band']}, {charge['vctrl_v']:.3f} V"
+    pairs = sorted(zip(charge["errors_s"], charge["charge_c"]))
     return Parameters(
         corner=corner, temp=float(settings["temp"]), vdd=settings["vdd"], reference_hz=REFERENCE_HZ,
         vctrl_points_v=points, band_curves_hz=[frequencies] * BANDS, controller_pole_hz=pole,
-        pump_band=band, band_scale=[1.0] * BANDS, pump_vctrl_points_v=list(VCTRL_POINTS),
-        pump_up_a={ICP_CODE: up}, pump_down_a={ICP_CODE: down}, pump_leakage_a=0.0, filter_leakage_a=0.0,
+        pump_vctrl_points_v=list(VCTRL_POINTS), pump_up_a={ICP_CODE: [list(up)] * BANDS},
+        pump_down_a={ICP_CODE: [list(down)] * BANDS}, charge_errors_s=[float(error) for error, _ in pairs],
+        charge_c=[float(value) for _, value in pairs], charge_code=int(charge["code"]),
+        charge_band=int(charge["band"]), charge_vctrl_v=float(charge["vctrl_v"]), charge_up_a=float(charge["up_a"]),
+        charge_down_a=float(charge["down_a"]), pump_leakage_a=0.0, filter_leakage_a=0.0,
         filter=loop_filter, detector_window_s=1e-9, reset_delay_s=delay,
         vc_low_v=VCTRL_POINTS[0], vc_low_hysteresis_v=0.0, vc_high_v=VCTRL_POINTS[-1], vc_high_hysteresis_v=0.0,
         vmid_v=VCTRL_POINTS[1], preset_ohm=100.0, divider_delay_s=0.0, bias_settling_s=0.0, ring_start_s=0.0,
         source=f"loop bench at {corner}: band {band} curve and the ring at the preset, pump at code {ICP_CODE}, "
-               f"filter, controller pole and reset delay measured here; leakage, comparators, preset and delays are "
-               f"left out of the step")
+               f"{how}, filter, controller pole and reset delay measured here; leakage, comparators, preset and "
+               f"delays are left out of the step")
 
 
 def model_errors(parameters, band, vctrl, first_error, cycles):
@@ -369,9 +354,9 @@ def main():
     # The reference's first edge leads the first feedback edge by the phase step, so the feedback starts late.
     # The pulse crosses mid-supply half its 100 ps edge after its start.
     reference_start = feedback - PHASE_STEP - 50e-12
-    stop = reference_start + LOOP_CYCLES / REFERENCE_HZ
     began = time.time()
-    spice.run(loop_deck(vdd, band, vctrl, reference_start, stop, filter_node), folder, "loop")
+    watch = settling_watch(vdd, reference_start, LOOP_STEP)
+    spice.run(loop_deck(vdd, band, vctrl, reference_start, filter_node, watch), folder, "loop")
     elapsed = time.time() - began
 
     table = measure.read_table(folder / "loop.dat", 8)
@@ -403,23 +388,38 @@ def main():
     print(f"gain_mhz_per_v = {gain / 1e6:.1f}")
     steps = len(seconds)
     print(f"step_ms = {elapsed / steps * 1e3:.3f}")
+    print(f"loop_cycles = {len(errors)}")
     sys.stdout.flush()
 
     # MODEL OF THE SAME STEP
+    # The ring's point at lock, read over the hold, stands for a held run at the preset, which lies within a
+    # millivolt of it
+    if settled is None:
+        raise measure.MeasurementError("the loop did not settle, so there is no lock point and no settling to compare")
+    held = lock_point(seconds, control, feedback_edges, HOLD_CYCLES)
+    say(f"lock point: {held[0]:.5f} V at {held[1] / 1e6:.4f} MHz")
     agreement = folder / "model"
-    held = preset_frequency(agreement, vdd, band, vctrl)
-    up, down = pump_currents(agreement, vdd, band)
+
+    # The pump's charge per cycle against phase error at the preset, with its DC currents and reset delay there
+    charge = pump.charge_curve(vdd, agreement / "charge", ICP_CODE, band, vctrl)
+    up, down = ([charge[name]] * len(VCTRL_POINTS) for name in ("up_a", "down_a"))
     loop_filter = model.measure_filter(agreement)
     pole = model.controller_pole(vdd, agreement, [(band, vctrl)])
-    parameters = step_parameters(corner, settings, band, curve, (vctrl, held), up, down, loop_filter, pole,
-                                 reset_delay(agreement, vdd))
+    parameters = step_parameters(corner, settings, band, curve, held, up, down, loop_filter, pole,
+                                 charge["reset_delay_s"], charge)
     parameters.save(agreement / "parameters.json")
     predicted = model_errors(parameters, band, vctrl, errors[0], len(errors))
     np.savetxt(folder / "phase_errors.csv", np.column_stack([reference_edges[:len(errors)], errors, predicted]),
                delimiter=",", header="reference_edge_s,error_s,model_error_s", comments="")
     predicted_settled = measure.settling(predicted, SETTLE_SHARE * PHASE_STEP, HOLD_CYCLES)
-    if settled is None or predicted_settled is None:
-        raise measure.MeasurementError(f"settling cannot be compared: transistors {settled}, model {predicted_settled}")
+
+    # The transistor run stops once it holds, so a model that settles later runs on to the longest run
+    if predicted_settled is None:
+        predicted = model_errors(parameters, band, vctrl, errors[0], LOOP_CYCLES)
+        predicted_settled = measure.settling(predicted, SETTLE_SHARE * PHASE_STEP, HOLD_CYCLES)
+        say(f"the model had not settled within the {len(errors)} cycles of the transistor run, so it ran {LOOP_CYCLES}")
+    if predicted_settled is None:
+        raise measure.MeasurementError(f"the model does not settle within {LOOP_CYCLES} cycles")
     transistor_settle = reference_edges[settled] - reference_edges[0]
     model_settle = predicted_settled / REFERENCE_HZ
     transistor_peak = overshoot(errors, HOLD_CYCLES)
@@ -427,8 +427,8 @@ def main():
     print(f"overshoot_ps = {transistor_peak * 1e12:.2f}")
     print(f"model_overshoot_ps = {model_peak * 1e12:.2f}")
     print(f"model_settle_us = {model_settle * 1e6:.4f}")
-    print(f"model_preset_mhz = {held / 1e6:.3f}")
-    print(f"model_pump_ua = {(up[1] + down[1]) / 2 * 1e6:.3f}")
+    print(f"model_preset_mhz = {parameters.frequency_hz(band, vctrl) / 1e6:.3f}")
+    print(f"model_pump_ua = {(charge['up_a'] + charge['down_a']) / 2 * 1e6:.3f}")
     print(f"model_controller_pole_mhz = {pole / 1e6:.1f}")
     print(f"agree_peak_pct = {disagreement(model_peak, transistor_peak):.3f}")
     print(f"agree_settle_pct = {disagreement(model_settle, transistor_settle):.3f}")

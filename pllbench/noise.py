@@ -219,19 +219,26 @@ def on_grid(phases, values, count):
     return grid, np.interp(grid, wrapped, np.tile(values, 3))
 
 
-def ring_run(vdd, band, vctrl, frequency, folder):
-    """The run without kicks, then the kicked run: each device's sensitivity, and the probe voltages over the
-    reference run's last cycle."""
+def ring_table(vdd, band, vctrl, plan, stop, step, folder, name):
+    """One ring run in a folder of its own."""
+    folder = Path(folder) / name
+    began = time.time()
+    spice.run(ring_deck(vdd, band, vctrl, plan, stop, step, name), folder, name)
+    say(f"{name}: {stop * 1e9:.0f} ns at {step * 1e12:.1f} ps steps in {time.time() - began:.0f} s")
+    return measure.read_table(folder / f"{name}.txt", 2 * (len(PROBES) + 1))
+
+
+def ring_run(vdd, band, vctrl, frequency, folder, also=()):
+    """The run without kicks and the kicked run, side by side with the other jobs given: each device's
+    sensitivity, the probe voltages over the reference run's last cycle, and the other jobs' results."""
     period = 1 / frequency
     kicks, stop = kick_times(period)
     quiet = {name: [(start, 0) for start, _ in device_kicks] for name, device_kicks in kicks.items()}
     step = period / STEPS_PER_CYCLE
-    runs = {}
-    for name, plan in (("ring_reference", quiet), ("ring_kicks", kicks)):
-        began = time.time()
-        spice.run(ring_deck(vdd, band, vctrl, plan, stop, step, name), folder, name)
-        say(f"{name}: {stop * 1e9:.0f} ns at {step * 1e12:.1f} ps steps in {time.time() - began:.0f} s")
-        runs[name] = measure.read_table(Path(folder) / f"{name}.txt", 2 * (len(PROBES) + 1))
+    jobs = [lambda name=name, plan=plan: ring_table(vdd, band, vctrl, plan, stop, step, folder, name)
+            for name, plan in (("ring_reference", quiet), ("ring_kicks", kicks))]
+    reference, kicked, *others = osc.side_by_side(jobs + list(also))
+    runs = {"ring_reference": reference, "ring_kicks": kicked}
 
     crossings = {}
     for name, table in runs.items():
@@ -262,7 +269,7 @@ def ring_run(vdd, band, vctrl, frequency, folder):
     grid = np.arange(NOISE_PHASES) / NOISE_PHASES
     moments = last[0] + grid * (last[1] - last[0])
     voltages = {node: np.interp(moments, table[:, 0], table[:, 2 * index + 3]) for index, node in enumerate(PROBES)}
-    return dict(frequency_hz=1 / measured_period, isf=isf, voltages=voltages, residual_s=residual)
+    return dict(frequency_hz=1 / measured_period, isf=isf, voltages=voltages, residual_s=residual, others=others)
 
 
 # DEVICE NOISE
@@ -363,9 +370,14 @@ def simulate(parameters, folder, setting):
     folder = Path(folder)
     _, icp, band, vctrl = setting
     frequency = parameters.frequency_hz(band, vctrl)
-    ring = ring_run(parameters.vdd, band, vctrl, frequency, folder)
-    white, flicker = device_noise(ring["voltages"], folder)
-    static = static_noise(parameters.vdd, band, vctrl, icp, folder)
+
+    # The static run needs nothing from the ring runs, so it takes the first worker that comes free
+    def static_job():
+        return static_noise(parameters.vdd, band, vctrl, icp, folder / "static_noise")
+
+    ring = ring_run(parameters.vdd, band, vctrl, frequency, folder, [static_job])
+    static, = ring["others"]
+    white, flicker = device_noise(ring["voltages"], folder / "device_noise")
     devices = [phase_noise.Device(name, DEVICES[name]["count"], ring["isf"][name], white[name], flicker[name])
                for name in DEVICES]
     origins = dict(

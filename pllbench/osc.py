@@ -1,7 +1,9 @@
 import csv
+import dataclasses
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +13,7 @@ from pllbench import measure, spice
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_vco/osc"))
 CELLS = ["bias", "vco_core", "vco_buffer", "div23"]
 
-# The ring core in the deck, which the plain ring's bench swaps for ring_plain
+# The ring core in the deck. The plain ring's bench names ring_plain in the method it passes.
 CORE = "vco_core"
 INSTANCES = {
     "vco_core": "Xcore vdd_core 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
@@ -42,17 +44,55 @@ STATIC_START = 50e-9
 TONE_SETTLE = 8e-9
 TONE_WINDOW = 100e-9
 FIRST_TOP = 500e6
-FIRST_SPAN = 2.2
 PROBE_WINDOW = 25e-9
 GROUP = 4
-CURVE_STEPS = 30
+# The band curves run as two chains of two groups each, side by side
+CHAINS = ([0, 4], [8, 12])
+CURVE_STEPS = 20
+# Band runs at 15 steps a cycle stopped with a time step too small at slow_cold and ff_wcs and completed at 30, so
+# a band run that stops so is run again at 30
+RETRY_STEPS = 30
 SUPPLY_STEPS = 40
 WINDOW_CYCLES = 3.5
 MINIMUM_SWING = 0.1
+# Independent runs go two at a time, each with one ngspice thread in its own folder
+WORKERS = 2
 
 
 class Stopped(measure.MeasurementError):
     """A window in which the ring does not swing."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Method:
+    """The ring core in the deck, the run folder, and the waits, windows and steps of the runs."""
+    folder: Path
+    core: str = "vco_core"
+    start: float = START
+    static_start: float = STATIC_START
+    point_settle: float = POINT_SETTLE
+    curve_steps: int = CURVE_STEPS
+    window_cycles: float = WINDOW_CYCLES
+    supply_cycles: float = WINDOW_CYCLES
+    supplies: tuple = tuple(SUPPLIES)
+
+
+def current():
+    """The method of the module's settings, which the model bench and the temperature ramp change."""
+    return Method(folder=Path(FOLDER), core=CORE, start=START, static_start=STATIC_START, point_settle=POINT_SETTLE,
+                  curve_steps=CURVE_STEPS, window_cycles=WINDOW_CYCLES, supply_cycles=WINDOW_CYCLES,
+                  supplies=tuple(SUPPLIES))
+
+
+def side_by_side(jobs):
+    """Call each job, WORKERS at a time, and return their results in order. A failure cancels the jobs not yet
+    started and is raised once the running ones end."""
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 class Stimulus:
@@ -79,9 +119,10 @@ def enable_pulse(vdd):
     return f"PWL(0 0 {ENABLE_AT - 1e-9} 0 {ENABLE_AT - 1e-9 + EDGE} {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
 
 
-def testbench(name, supply, control, inputs):
+def testbench(name, supply, control, inputs, core=None):
     """bias, the ring core, vco_buffer and the divider with their loads, every logic input from a kit inverter."""
-    cells = [CORE if cell == "vco_core" else cell for cell in CELLS]
+    core = core or CORE
+    cells = [core if cell == "vco_core" else cell for cell in CELLS]
     lines = [f"* {name}", *spice.header_lines(cells), spice.parent("divider")]
 
     # SUPPLY AND CONTROL
@@ -94,7 +135,7 @@ def testbench(name, supply, control, inputs):
     # BLOCKS
     lines += [
         "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
-        INSTANCES[CORE],
+        INSTANCES[core],
         "Xbuffer VDD 0 OUTP OUTN clk_div clk_out vco_buffer",
         "Xdivider VDD 0 clk_div ratio0 ratio1 ratio2 div_rstb fb cnt divider",
     ]
@@ -110,12 +151,12 @@ def testbench(name, supply, control, inputs):
     ]
 
     # The plain ring has no pump reference, so its load goes too
-    if "iband_cp" not in INSTANCES[CORE]:
+    if "iband_cp" not in INSTANCES[core]:
         lines = [line for line in lines if "iband_cp" not in line]
     return lines
 
 
-def deck(name, supply, control, band, stop, step):
+def deck(name, supply, control, band, stop, step, core=None):
     """The test bench with a running divider."""
     _, settings = spice.corner()
     vdd = settings["vdd"]
@@ -125,7 +166,7 @@ def deck(name, supply, control, band, stop, step):
     inputs = {"ring_en": enable_pulse(vdd), "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}
     for bit in range(4):
         inputs[f"band{bit}"] = band[bit]
-    lines = testbench(name, supply, control, inputs)
+    lines = testbench(name, supply, control, inputs, core)
 
     lines += [
         ".option method=trap",
@@ -150,23 +191,27 @@ def frequency(time, vdiff, start, stop):
     return measure.frequency(time, vdiff, 0.0, start, stop)
 
 
-def simulate(name, supply, control, band, stop, step):
+def simulate(name, supply, control, band, stop, step, method=None):
+    """One run in a folder of its own under the method's folder."""
+    method = method or current()
+    folder = method.folder / name
     began = time.time()
-    spice.run(deck(name, supply, control, band, stop, step), FOLDER, name)
+    spice.run(deck(name, supply, control, band, stop, step, method.core), folder, name)
     print(f"{name}: {stop * 1e9:.0f} ns at {step * 1e12:.0f} ps steps in {time.time() - began:.0f} s", file=sys.stderr)
-    table = measure.read_table(FOLDER / f"{name}.txt", 6)
+    table = measure.read_table(folder / f"{name}.txt", 6)
     return table[:, 0], table[:, 1], table[:, 3], table[:, 5]
 
 
 # WINDOW THE LOGIC KEEPS
 
-def trip_points(vdd):
+def trip_points(vdd, method=None):
     """VC_LOW and VC_HIGH trip points of the pump's comparators on the real bias, swept up and then down.
 
     The ramp of 21 mV/us keeps the comparators' own delay below 3 mV of apparent trip point. The logic moves the
     band when either flag persists, so range and overlap count only control voltages inside the narrower of the
     two sweeps' windows, and never outside the pump's own control range.
     """
+    folder = (method or current()).folder / "osc_trips"
     lines = ["* comparator trip points", *spice.header_lines(["bias", "charge_pump"])]
     lines += [f"Vsupply VDD 0 {vdd}", "Vsweep sweep 0 PWL(0 0.66 1u 0.66 16u 0.98 31u 0.66)", "Rsweep sweep VCTRL 1k"]
     levels = {"up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp0": vdd, "icp1": vdd, "icp2": 0, "pump_en": 0, "preset": 0}
@@ -182,8 +227,8 @@ def trip_points(vdd):
         "wrdata osc_trips.txt v(VCTRL) v(vc_low) v(vc_high)",
         ".endc", ".end", "",
     ]
-    spice.run("\n".join(lines), FOLDER, "osc_trips")
-    table = measure.read_table(FOLDER / "osc_trips.txt", 6)
+    spice.run("\n".join(lines), folder, "osc_trips")
+    table = measure.read_table(folder / "osc_trips.txt", 6)
     seconds, control, low_flag, high_flag = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
     windows = []
     for sweep, (start, stop) in (("up", (1e-6, 16e-6)), ("down", (16e-6, 31e-6))):
@@ -209,62 +254,88 @@ def at(curves, band, vctrl):
 
 # BAND CURVES
 
-def band_staircase(vdd, bands, lowest, highest, rise):
-    """Several bands at the five control voltages in one staircase, the control snaking up and down, and each
-    point's window. Each band's window holds enough cycles at its predicted lowest frequency, and the step suits
-    the fastest."""
+def band_staircase(vdd, bands, lowest, highest, rise, method=None):
+    """Several bands at the five control voltages in one staircase, the control snaking up and down, and each point's
+    window. Each band's window holds enough cycles at its predicted lowest frequency, and the step suits the
+    fastest."""
+    method = method or current()
     control = Stimulus(CURVE_POINTS[0])
     bits = [Stimulus(0 if level else vdd) for level in band_bits(bands[0])]
     windows = []
-    clock = START
+    clock = method.start
     for index, band in enumerate(bands):
         for bit, level in zip(bits, band_bits(band)):
             bit.set(clock, 0 if level else vdd)
         points = CURVE_POINTS if index % 2 == 0 else CURVE_POINTS[::-1]
         clock += BAND_SETTLE if index else 0
-        window = WINDOW_CYCLES / (lowest + index * rise)
+        window = method.window_cycles / (lowest + index * rise)
         for vctrl in points:
             control.set(clock, vctrl)
-            start = clock + POINT_SETTLE
+            start = clock + method.point_settle
             windows.append((band, vctrl, start, start + window))
             clock = start + window
-    step = 1 / (highest * CURVE_STEPS)
+    step = 1 / (highest * method.curve_steps)
     name = f"osc_bands_{bands[0]}"
-    t, vdiff, _, _ = simulate(name, vdd, control.pwl(), [bit.pwl() for bit in bits], clock, step)
+    try:
+        t, vdiff, _, _ = simulate(name, vdd, control.pwl(), [bit.pwl() for bit in bits], clock, step, method)
+    except spice.SimulationError:
+        log = method.folder / name / f"{name}.log"
+        stopped = log.is_file() and "Timestep too small" in log.read_text(errors="replace")
+        if not stopped or method.curve_steps >= RETRY_STEPS:
+            raise
+        print(f"{name}: time step too small, run again at {RETRY_STEPS} steps a cycle", file=sys.stderr)
+        step = 1 / (highest * RETRY_STEPS)
+        t, vdiff, _, _ = simulate(name, vdd, control.pwl(), [bit.pwl() for bit in bits], clock, step, method)
     return t, vdiff, windows
 
 
-def band_group(vdd, bands, lowest, highest, rise):
-    t, vdiff, windows = band_staircase(vdd, bands, lowest, highest, rise)
+def band_group(vdd, bands, lowest, highest, rise, method=None):
+    t, vdiff, windows = band_staircase(vdd, bands, lowest, highest, rise, method)
     return {(band, vctrl): frequency(t, vdiff, start, stop) / 1e6 for band, vctrl, start, stop in windows}
 
 
-def probe(vdd):
-    """Band 0 at the lowest control voltage, a short run that sizes the first group's windows."""
+def probe(vdd, first, last, method=None):
+    """The first band of a group at the lowest control voltage, then its last band at the highest, a short run
+    that sizes the group's windows and step."""
+    method = method or current()
     control = Stimulus(CURVE_POINTS[0])
-    bits = [Stimulus(vdd) for _ in range(4)]
-    t, vdiff, _, _ = simulate("osc_probe", vdd, control.pwl(), [bit.pwl() for bit in bits], START + PROBE_WINDOW,
-                              1 / (FIRST_TOP * CURVE_STEPS))
-    return frequency(t, vdiff, START, START + PROBE_WINDOW)
+    bits = [Stimulus(0 if level else vdd) for level in band_bits(first)]
+    second = method.start + PROBE_WINDOW
+    control.set(second, CURVE_POINTS[-1])
+    for bit, level in zip(bits, band_bits(last)):
+        bit.set(second, 0 if level else vdd)
+    second += BAND_SETTLE
+    stop = second + PROBE_WINDOW / 2
+    t, vdiff, _, _ = simulate(f"osc_probe_{first}", vdd, control.pwl(), [bit.pwl() for bit in bits], stop,
+                              1 / (FIRST_TOP * method.curve_steps), method)
+    return frequency(t, vdiff, method.start, method.start + PROBE_WINDOW), frequency(t, vdiff, second, stop)
 
 
-def band_curves(vdd):
-    """Bands in groups, each group's range predicted from the one before."""
+def band_chain(vdd, firsts, method):
+    """Groups one after another, the first sized by a probe and each later one predicted from the one before."""
     curves = {}
-    slowest = probe(vdd)
-    lowest, highest = 0.95 * slowest, FIRST_SPAN * slowest
+    slowest, fastest = probe(vdd, firsts[0], firsts[0] + GROUP - 1, method)
 
-    # The first group's step is unknown, so every window there is sized for band 0
-    rise = 0.0
-    for first in range(0, BANDS, GROUP):
+    # The probe gives no band step, so every window of the first group is sized for its first band
+    lowest, highest, rise = 0.95 * slowest, 1.1 * fastest, 0.0
+    for first in firsts:
         bands = list(range(first, first + GROUP))
-        curves.update(band_group(vdd, bands, lowest, highest, rise))
+        curves.update(band_group(vdd, bands, lowest, highest, rise, method))
         bottom = [curves[(band, CURVE_POINTS[0])] * 1e6 for band in bands]
         top = [curves[(band, CURVE_POINTS[-1])] * 1e6 for band in bands]
         band_step = (bottom[-1] - bottom[0]) / (GROUP - 1)
         lowest = 0.85 * (bottom[-1] + band_step)
         highest = 1.1 * (top[-1] + GROUP * band_step)
         rise = 0.85 * band_step
+    return curves
+
+
+def band_curves(vdd, method=None):
+    """Every band at every control point, from two chains of groups side by side."""
+    method = method or current()
+    curves = {}
+    for found in side_by_side([lambda firsts=firsts: band_chain(vdd, firsts, method) for firsts in CHAINS]):
+        curves.update(found)
     return curves
 
 
@@ -300,11 +371,12 @@ def average(time, value, start, stop):
     return float(np.sum(value[inside] * weights) / np.sum(weights))
 
 
-def fixed_supply(name, vdd, level, band, vctrl, target, tone=False):
+def fixed_supply(name, vdd, level, band, vctrl, target, tone=False, method=None):
     """One run at a fixed supply from its own operating point. The tone run starts at the corner's supply and
     reads its static point before the tone begins."""
+    method = method or current()
     step = 1 / (target * 1e6 * 1.15 * SUPPLY_STEPS)
-    window = (STATIC_START, STATIC_START + WINDOW_CYCLES / (0.95 * target * 1e6))
+    window = (method.static_start, method.static_start + method.supply_cycles / (0.95 * target * 1e6))
     supply = f"{level:.6g}"
     stop = window[1]
     if tone:
@@ -312,23 +384,46 @@ def fixed_supply(name, vdd, level, band, vctrl, target, tone=False):
         supply = f"SIN({level:.6g} {TONE_AMPLITUDE:.6g} {TONE_FREQUENCY:.6g} {tone_start:.6g})"
         stop = tone_start + TONE_SETTLE + TONE_WINDOW
     bits = [0 if level_bit else vdd for level_bit in band_bits(band)]
-    t, vdiff, vsupply, current = simulate(name, supply, f"{vctrl:.6g}", bits, stop, step)
+    t, vdiff, vsupply, supply_current = simulate(name, supply, f"{vctrl:.6g}", bits, stop, step, method)
     result = dict(supply=average(t, vsupply, *window), frequency=frequency(t, vdiff, *window),
-                  current=average(t, current, *window))
+                  current=average(t, supply_current, *window))
     if tone:
         result["dynamic"] = measure.dynamic_sensitivity(t, vdiff, 0.0, TONE_AMPLITUDE, vdd, tone_start + TONE_SETTLE,
                                                         stop)
     return result
 
 
-def sensitivity(vdd, settings, targets=TARGETS):
-    """Static points from fixed-supply runs, then the 10 MHz tone, for each setting in turn."""
+def supply_runs(vdd, settings, targets, method=None, keep=(measure.MeasurementError,)):
+    """Every fixed-supply run of each setting, side by side, as {(target, level): result}. The run at the corner's
+    supply is the tone run. A run that raises one of keep gives its error in place of a result."""
+    method = method or current()
+    others = [level for level in method.supplies if abs(level - vdd) >= 1e-6]
+
+    # The long tone runs first, so that the two workers end together
+    plan = [((target, vdd), (f"osc_tone_{target}", vdd, vdd, band, vctrl, target, True, method))
+            for (band, vctrl), target in zip(settings, targets)]
+    plan += [((target, level), (f"osc_supply_{target}_{level * 1000:.0f}", vdd, level, band, vctrl, target, False,
+                                method))
+             for (band, vctrl), target in zip(settings, targets) for level in others]
+
+    def job(arguments):
+        try:
+            return fixed_supply(*arguments)
+        except keep as error:
+            return error
+
+    results = side_by_side([lambda arguments=arguments: job(arguments) for _, arguments in plan])
+    return {key: result for (key, _), result in zip(plan, results)}
+
+
+def sensitivity(vdd, settings, targets=TARGETS, method=None):
+    """Static points from fixed-supply runs and the 10 MHz tone, for each setting."""
+    method = method or current()
+    runs = supply_runs(vdd, settings, targets, method, keep=())
     results = []
-    for (band, vctrl), target in zip(settings, targets):
-        nominal = fixed_supply(f"osc_tone_{target}", vdd, vdd, band, vctrl, target, tone=True)
-        points = [nominal if abs(level - vdd) < 1e-6 else
-                  fixed_supply(f"osc_supply_{target}_{level * 1000:.0f}", vdd, level, band, vctrl, target)
-                  for level in SUPPLIES]
+    for target in targets:
+        nominal = runs[(target, vdd)]
+        points = [nominal if abs(level - vdd) < 1e-6 else runs[(target, level)] for level in method.supplies]
         supplies = [point["supply"] for point in points]
         frequencies = [point["frequency"] for point in points]
         listed = ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in zip(supplies, frequencies))
@@ -358,7 +453,7 @@ def window_figures(curves, low, high):
     return figures
 
 
-def target_figures(vdd, curves, low, high, chosen):
+def target_figures(vdd, curves, low, high, chosen, method=None):
     """Gain at the top target's setting, then supply sensitivity at each target's setting and the ring's current at
     the top one. chosen holds the band and control voltage of each target reached."""
     figures = {}
@@ -370,7 +465,7 @@ def target_figures(vdd, curves, low, high, chosen):
         figures["gain_mhz_per_v"] = (at(curves, band, high) - at(curves, band, low)) / (high - low)
 
     targets = [target for target in TARGETS if target in chosen]
-    results = sensitivity(vdd, [chosen[target] for target in targets], targets)
+    results = sensitivity(vdd, [chosen[target] for target in targets], targets, method)
     for target, result in zip(targets, results):
         figures[f"static_{target}_pct"] = result["static"]
         figures[f"dynamic_{target}_pct"] = result["dynamic"]
@@ -380,8 +475,8 @@ def target_figures(vdd, curves, low, high, chosen):
     return figures
 
 
-def write_curves(curves):
-    with open(FOLDER / "band_curves.csv", "w", newline="") as out:
+def write_curves(curves, folder=None):
+    with open(Path(folder or FOLDER) / "band_curves.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["band", "vctrl", "MHz"])
         for (band, vctrl), value in sorted(curves.items()):
@@ -391,14 +486,17 @@ def write_curves(curves):
 def main():
     _, settings = spice.corner()
     vdd = settings["vdd"]
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    method = current()
+    method.folder.mkdir(parents=True, exist_ok=True)
 
-    curves = band_curves(vdd)
-    write_curves(curves)
-    low, high = trip_points(vdd)
+    # The trip points' run goes beside the two chains of band runs
+    jobs = [lambda firsts=firsts: band_chain(vdd, firsts, method) for firsts in CHAINS]
+    *chains, (low, high) = side_by_side(jobs + [lambda: trip_points(vdd, method)])
+    curves = {key: value for chain in chains for key, value in chain.items()}
+    write_curves(curves, method.folder)
     figures = window_figures(curves, low, high)
     chosen = {target: setting_for(curves, target) for target in TARGETS}
-    figures.update(target_figures(vdd, curves, low, high, chosen))
+    figures.update(target_figures(vdd, curves, low, high, chosen, method))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

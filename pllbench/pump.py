@@ -26,6 +26,9 @@ BENCH_ICP_CODES = [2, 3, 4]
 LOW_SUPPLY = 1.14
 CONTROL_RANGE = (0.70, 0.95)
 CONTROL_POINTS = [0.70, 0.75, 0.80, 0.85, 0.90, 0.95]
+# The static sweeps step VCTRL by 10 mV and keep only the control points. Newton's iteration fails on a step of
+# 50 mV, and ngspice then falls back on gmin stepping from scratch, which takes twice as long as the finer sweep.
+SWEEP_STEP = 0.01
 TRIP_SWEEP = (0.65, 1.0, 0.0005)
 # The operating points print into their own file, because ngspice's notes on stderr can split a line of the log.
 VALUES = "static_values.txt"
@@ -34,6 +37,17 @@ FLAG_CASES = [0.0, 1.5e-9, -0.5e-9, -1.5e-9, 0.5e-9]
 LOCK_CYCLES = 4
 RIPPLE_CYCLES = 2
 WINDOW_ERRORS = [round(0.5e-9 + 0.2e-9 * k, 12) for k in range(6)]
+
+CHARGE_ERRORS = [0.0, 20e-12, -20e-12, 50e-12, -50e-12, 100e-12, -100e-12, 300e-12, -300e-12, 1e-9, -1e-9]
+CHARGE_LOCK_CYCLES = 3
+# The charge runs space their edges four reference periods apart. Part of each cycle's charge sits on the pump's
+# own capacitance on VCTRL, on the pump's side of the sense source, until the filter's ripple has decayed
+# (R_f C2 is about 20 ns), and cycles 25 ns apart counted 7 to 10% of it short.
+CHARGE_SPACING = 4 * PERIOD
+SLOPE_ERRORS = (20e-12, 1e-9)
+# A cycle's charge is counted from 3 ns before its reference edge, ahead of the earliest feedback edge.
+CYCLE_LEAD = 3e-9
+RATIO_POINT = 0.82
 
 RATIO = 12
 TARGET_HZ = RATIO * REFERENCE_HZ
@@ -183,9 +197,69 @@ def trip(x, y, level):
     return float(x[k] + (x[k + 1] - x[k]) * shifted[k] / (shifted[k] - shifted[k + 1]))
 
 
+def charge_between(time, current, start, stop):
+    """The integral of a current from start to stop, by the trapezoid rule on the simulator's own points."""
+    time, current = wave_of(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"the window [{start:g}, {stop:g}] s is outside the wave")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2))
+
+
+def cycle_charges(time, current, reference, spacing=PERIOD):
+    """Charge of each cycle, from CYCLE_LEAD before its reference edge to CYCLE_LEAD before the next."""
+    return [charge_between(time, current, edge - CYCLE_LEAD, edge + spacing - CYCLE_LEAD) for edge in reference]
+
+
+def charge_slopes(errors, charges, up, down):
+    """Slopes of the charge between neighbouring errors from 20 ps to 1 ns on each side, each over the DC
+    current of its side (up for FB late, down for FB early), in %."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise MeasurementError(f"{errors.size} errors against {charges.size} charges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("an error or a charge is nan or inf")
+    if not (up > 0 and down > 0):
+        raise MeasurementError(f"the DC currents up {up} and down {down} A must be positive")
+    low, high = SLOPE_ERRORS
+    slopes = []
+    for sign, current in ((1, up), (-1, down)):
+        side = sign * errors
+        chosen = (side >= low - 1e-15) & (side <= high + 1e-15)
+        order = np.argsort(side[chosen])
+        points, values = side[chosen][order], sign * charges[chosen][order]
+        if points.size < 2 or np.any(np.diff(points) <= 0):
+            raise MeasurementError(f"the {'late' if sign > 0 else 'early'} side needs two distinct errors "
+                                   f"from {low:g} to {high:g} s, got {points.tolist()}")
+        if abs(points[0] - low) > 1e-15 or abs(points[-1] - high) > 1e-15:
+            raise MeasurementError(f"the {'late' if sign > 0 else 'early'} side must span {low:g} to {high:g} s")
+        slopes += list(100 * np.diff(values) / np.diff(points) / current)
+    return [float(slope) for slope in slopes]
+
+
+def turn_on_time(time, current, start, final):
+    """10 to 90% rise time of a current toward its final value: from the last 10% crossing before the first 90%
+    crossing after start, so that a gate's feedthrough ahead of the turn-on does not count."""
+    time, current = wave_of(time, current)
+    if not final > 0:
+        raise MeasurementError(f"the final current {final} A must be positive")
+    tops = crossings(time, current, 0.9 * final, "rise")
+    tops = tops[tops >= start]
+    if tops.size == 0:
+        raise MeasurementError(f"the current never reaches 90% of {final:g} A after {start:g} s")
+    rises = crossings(time, current, 0.1 * final, "rise")
+    rises = rises[(rises >= start) & (rises < tops[0])]
+    if rises.size == 0:
+        raise MeasurementError(f"the current does not rise through 10% of {final:g} A before {tops[0]:g} s")
+    return float(tops[0] - rises[-1])
+
+
 # STATIC RUNS
 
-def static_deck(supply, band, codes, trips):
+def static_deck(supply, band, codes, trips, bands):
     """Bias, core and pump at their operating point, VCTRL held by a source and the filter on its own source.
     The band current comes from the core's own pump copy, so the pump follows the core."""
     lines = ["* pump static runs", *spice.header_lines(["bias", "vco_core", "charge_pump", "loop_filter"])]
@@ -208,33 +282,44 @@ def static_deck(supply, band, codes, trips):
     def outputs(up, down, enable):
         return set_levels({"up": up, "upb": 1 - up, "dn": down, "dnb": 1 - down, "pump_en": enable})
 
-    sweep = f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} {CONTROL_POINTS[1] - CONTROL_POINTS[0]:.4g}"
+    sweep = f"dc vctrl {CONTROL_POINTS[0]} {CONTROL_POINTS[-1]} {SWEEP_STEP:g}"
+    columns = "i(vctrl) i(vband)"
     control = []
-    for code in codes:
-        control += set_levels(icp_bits(code))
-        for state, up, down in (("up", 1, 0), ("down", 0, 1)):
-            control += [*outputs(up, down, 1), sweep, f"wrdata pump_{state}_{code}.txt i(vctrl)"]
-    control += set_levels(icp_bits(ICP_CODE))
+    for each in bands:
+        control += set_levels(band_bits(each))
+        for code in codes:
+            control += set_levels(icp_bits(code))
+            for state, up, down in (("up", 1, 0), ("down", 0, 1)):
+                control += [*outputs(up, down, 1), sweep, f"wrdata pump_{state}_{code}_{each}.txt {columns}"]
+    control += [*set_levels(band_bits(band)), *set_levels(icp_bits(codes[0]))]
     for state, up in (("parked_low", 0), ("parked_high", 1)):
-        control += [*outputs(up, up, 0), sweep, f"wrdata pump_{state}.txt i(vctrl)"]
+        control += [*outputs(up, up, 0), sweep, f"wrdata pump_{state}.txt {columns}"]
+    control += [*outputs(1, 0, 1), f"alter @vctrl[dc] = {RATIO_POINT}", "op",
+                "let ratio_up_a = i(vctrl)", f"print ratio_up_a >> {VALUES}",
+                "let ratio_band_a = i(vband)", f"print ratio_band_a >> {VALUES}"]
     control += [*outputs(0, 0, 1), "op", "let filter_a = i(vfilter)", f"print filter_a >> {VALUES}",
-                "let vmid_v = v(vmid)", f"print vmid_v >> {VALUES}", "let band_a = i(vband)", f"print band_a >> {VALUES}"]
+                "let vmid_v = v(vmid)", f"print vmid_v >> {VALUES}"]
     if trips:
         start, stop, step = TRIP_SWEEP
         columns = "v(vc_low) v(vc_high)"
         control += [f"dc vctrl {start} {stop} {step}", f"wrdata pump_rising.txt {columns}",
                     f"dc vctrl {stop} {start} {-step}", f"wrdata pump_falling.txt {columns}"]
-        for other in range(BANDS):
-            control += [*set_levels(band_bits(other)), "op", f"let band_{other}_a = i(vband)",
-                        f"print band_{other}_a >> {VALUES}"]
     return "\n".join(lines + [".option rshunt=1e15", ".control", *control, ".endc", ".end", ""])
 
 
-def sweep_current(folder, name):
-    table = read_table(folder / name, 2)
-    if table.shape[0] != len(CONTROL_POINTS) or not np.allclose(table[:, 0], CONTROL_POINTS, atol=1e-6):
-        raise MeasurementError(f"{name} holds control points {table[:, 0]}, expected {CONTROL_POINTS}")
-    return table[:, 1]
+def sweep_currents(folder, name):
+    """The pump's current into VCTRL and the current into IBAND_CP at each control point of one sweep, which
+    must rise in steps of SWEEP_STEP from the first control point to the last."""
+    table = read_table(Path(folder) / name, 4)
+    steps = int(round((CONTROL_POINTS[-1] - CONTROL_POINTS[0]) / SWEEP_STEP))
+    expected = CONTROL_POINTS[0] + SWEEP_STEP * np.arange(steps + 1)
+    if table.shape[0] != expected.size or not np.allclose(table[:, 0], expected, atol=1e-6):
+        raise MeasurementError(f"{name} holds control points {table[:, 0]}, expected {CONTROL_POINTS[0]} to "
+                               f"{CONTROL_POINTS[-1]} V in {SWEEP_STEP} V steps")
+    rows = [int(np.argmin(np.abs(expected - point))) for point in CONTROL_POINTS]
+    if not np.allclose(expected[rows], CONTROL_POINTS, atol=1e-6):
+        raise MeasurementError(f"the control points {CONTROL_POINTS} are not on the sweep's {SWEEP_STEP} V grid")
+    return table[rows, 1], table[rows, 3]
 
 
 def read_falling(path, columns):
@@ -273,23 +358,31 @@ def printed(found, names):
     return [found[name] for name in names]
 
 
-def static(folder, supply, band, codes, trips=False):
-    """Pump currents, parked leakage, filter leakage, VMID and band current; with trips, the comparator trip
-    points swept both ways and the band current of every band."""
+def static(folder, supply, band, codes, trips=False, bands=None):
+    """Pump currents in band and, with bands, in each of those bands too, parked leakage, filter leakage, VMID and
+    the ratio of the up current to IBAND_CP at 0.82 V; with trips, the comparator trip points swept both ways."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = folder / VALUES
     values.unlink(missing_ok=True)
-    spice.run(static_deck(supply, band, codes, trips), folder, f"pump_static_{supply:g}v")
+    bands = sorted(set(bands or []) | {band})
+    spice.run(static_deck(supply, band, codes, trips, bands), folder, f"pump_static_{supply:g}v")
     found = spice.measures(values.read_text()) if values.is_file() else {}
-    result = dict(up={}, down={})
+    result = dict(up={}, down={}, bands={})
+    for each in bands:
+        for code in codes:
+            up, iband = sweep_currents(folder, f"pump_up_{code}_{each}.txt")
+            down, _ = sweep_currents(folder, f"pump_down_{code}_{each}.txt")
+            result["bands"][each, code] = dict(up=up, down=-down, iband=iband)
     for code in codes:
-        result["up"][code] = sweep_current(folder, f"pump_up_{code}.txt")
-        result["down"][code] = -sweep_current(folder, f"pump_down_{code}.txt")
-    result["leak_a"] = float(max(np.max(np.abs(sweep_current(folder, f"pump_{state}.txt")))
-                                 for state in ("parked_low", "parked_high")))
-    filter_a, vmid, band_a = printed(found, ["filter_a", "vmid_v", "band_a"])
-    result.update(filter_leak_a=abs(filter_a), vmid_v=vmid, band_a=band_a)
+        result["up"][code] = result["bands"][band, code]["up"]
+        result["down"][code] = result["bands"][band, code]["down"]
+    result["leak_a"] = float(np.max(np.abs(sweep_currents(folder, "pump_parked_low.txt")[0])))
+    result["leak_high_a"] = float(np.max(np.abs(sweep_currents(folder, "pump_parked_high.txt")[0])))
+    up, iband, filter_a, vmid = printed(found, ["ratio_up_a", "ratio_band_a", "filter_a", "vmid_v"])
+    if not (up > 0 and iband > 0):
+        raise MeasurementError(f"at {RATIO_POINT} V the up current {up} A and IBAND_CP {iband} A are not both positive")
+    result.update(ratio=up / ((codes[0] + 1) * iband), filter_leak_a=abs(filter_a), vmid_v=vmid)
     if trips:
         rising = read_table(folder / "pump_rising.txt", 4)
         falling = read_falling(folder / "pump_falling.txt", 4)
@@ -297,10 +390,6 @@ def static(folder, supply, band, codes, trips=False):
         result["vc_low_rising_v"] = trip(rising[:, 0], rising[:, 1], supply / 2)
         result["vc_high_rising_v"] = trip(rising[:, 0], rising[:, 3], supply / 2)
         result["vc_high_falling_v"] = trip(falling[:, 0], falling[:, 3], supply / 2)
-        currents = printed(found, [f"band_{other}_a" for other in range(BANDS)])
-        if min(currents) <= 0:
-            raise MeasurementError(f"band currents {currents} A are not all positive")
-        result["band_scale"] = [current / currents[band] for current in currents]
     return result
 
 
@@ -323,18 +412,20 @@ def inverse(points, vdd):
     return "PWL(" + " ".join(f"{t:.6g} {vdd - v:g}" for t, v in points) + ")"
 
 
-def detector_deck(vdd, band, vctrl, errors, stop):
+def detector_deck(vdd, band, vctrl, errors, stop, code=ICP_CODE, spacing=PERIOD):
     """Detector, pump and filter as in the loop, REF and FB from kit inverters with one cycle per error
-    (FB minus REF), the pump's band current from the core and VCTRL loading the core's V-to-I."""
-    reference = [FIRST_EDGE + k * PERIOD for k in range(len(errors))]
+    (FB minus REF), the pump's band current from the core and VCTRL loading the core's V-to-I. A 0 V source
+    between the pump's output and VCTRL reads the pump's current."""
+    reference = [FIRST_EDGE + k * spacing for k in range(len(errors))]
     feedback = [edge + error for edge, error in zip(reference, errors)]
     lines = ["* detector and pump", *spice.header_lines(["bias", "vco_core", "pfd", "charge_pump", "loop_filter"])]
     lines += [f"Vsupply VDD 0 {vdd}",
               "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
               "Xcore VDD 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
               "Xpfd VDD 0 ref fb div_rstb UP UPB DN DNB ph_early ph_late pfd",
-              "Xpump VDD 0 UP UPB DN DNB icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high VCTRL "
+              "Xpump VDD 0 UP UPB DN DNB icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high pump_out "
               "vc_low vc_high charge_pump",
+              "Vsense pump_out VCTRL 0",
               "Xfilter VCTRL 0 loop_filter"]
 
     # WIRE LOADS OF THE ANALOG TOP
@@ -347,23 +438,23 @@ def detector_deck(vdd, band, vctrl, errors, stop):
     lines += spice.inverter_drives({"ref": inverse(clock(reference, vdd), vdd),
                                     "fb": inverse(clock(feedback, vdd, FEEDBACK_FALL), vdd),
                                     "div_rstb": f"PWL(0 {vdd} {RELEASE:g} {vdd} {RELEASE + EDGE:g} 0)"})
-    levels = {**band_bits(band), **icp_bits(ICP_CODE), "ring_en": 1, "pump_en": 1, "preset": 0}
+    levels = {**band_bits(band), **icp_bits(code), "ring_en": 1, "pump_en": 1, "preset": 0}
     lines += static_inputs(levels, vdd)
     lines += logic_loads(["ph_early", "ph_late", "vc_low", "vc_high"])
 
-    probes = "v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ph_early) v(ph_late) v(vctrl)"
+    probes = "v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(ph_early) v(ph_late) v(vctrl) i(vsense)"
     # The operating point fails at ss, 1.14 V and -40 C without a shunt. 1e15 ohm is a femtoampere a volt.
     lines += [f".ic v(VCTRL)={vctrl:.5f} v(xfilter.zero)={vctrl:.5f}", ".option method=trap trtol=1", ".option rshunt=1e15",
               ".control", f"tran 5p {stop:.6g} 0 {MAX_STEP:g}", f"wrdata detector.txt {probes}", ".endc", ".end", ""]
     return "\n".join(lines), reference
 
 
-DETECTOR_COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "early", "late", "vctrl"]
+DETECTOR_COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "early", "late", "vctrl", "current"]
 
 
-def detector_run(folder, name, vdd, band, vctrl, errors):
-    stop = FIRST_EDGE + len(errors) * PERIOD
-    deck, reference = detector_deck(vdd, band, vctrl, errors, stop)
+def detector_run(folder, name, vdd, band, vctrl, errors, code=ICP_CODE, spacing=PERIOD):
+    stop = FIRST_EDGE + len(errors) * spacing
+    deck, reference = detector_deck(vdd, band, vctrl, errors, stop, code, spacing)
     began = monotonic()
     spice.run(deck, folder, name)
     say(f"{name}: {len(errors)} cycles in {monotonic() - began:.0f} s")
@@ -395,6 +486,60 @@ def edge_figures(seconds, wave, vdd, edge):
         starts[port], ends[port] = found[0]
     skew = max(max(starts.values()) - min(starts.values()), max(ends.values()) - min(ends.values()))
     return widths["up"], widths["dn"], skew
+
+
+
+# CHARGE PER CYCLE
+
+def held_deck(vdd, band, code, vctrl):
+    """Bias, core and pump with VCTRL held by a source at one control voltage, UP held on, then DN."""
+    lines = ["* pump currents with UP or DN held on", *spice.header_lines(["bias", "vco_core", "charge_pump"])]
+    lines += [f"Vsupply VDD 0 {vdd}", f"Vctrl VCTRL 0 {vctrl:.5f}",
+              "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
+              "Xcore VDD 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
+              "Xpump VDD 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high VCTRL "
+              "vc_low vc_high charge_pump",
+              "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f"]
+    levels = {**band_bits(band), **icp_bits(code), "ring_en": 1, "pump_en": 1, "preset": 0,
+              "up": 1, "upb": 0, "dn": 0, "dnb": 1}
+    lines += static_inputs(levels, vdd)
+    lines += logic_loads(["vc_low", "vc_high"])
+    changes = {"up": 0, "upb": 1, "dn": 1, "dnb": 0}
+    control = ["op", "let held_up_a = i(vctrl)", f"print held_up_a >> {VALUES}",
+               *[f"alter @v{name}[dc] = {0 if level else vdd}" for name, level in changes.items()],
+               "op", "let held_down_a = -i(vctrl)", f"print held_down_a >> {VALUES}"]
+    return "\n".join(lines + [".option rshunt=1e15", ".control", *control, ".endc", ".end", ""])
+
+
+def held_currents(folder, vdd, band, code, vctrl):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = folder / VALUES
+    values.unlink(missing_ok=True)
+    spice.run(held_deck(vdd, band, code, vctrl), folder, "pump_held")
+    found = spice.measures(values.read_text()) if values.is_file() else {}
+    up, down = printed(found, ["held_up_a", "held_down_a"])
+    if not (up > 0 and down > 0):
+        raise MeasurementError(f"held currents up {up} and down {down} A are not both positive")
+    return up, down
+
+
+def charge_curve(vdd, folder, code, band, vctrl):
+    """Charge per cycle against phase error (FB minus REF) from a transient of bias, core, detector, pump and
+    filter, and the DC up and down currents at the same setting."""
+    folder = Path(folder)
+    up, down = held_currents(folder, vdd, band, code, vctrl)
+    errors = [0.0] * CHARGE_LOCK_CYCLES + CHARGE_ERRORS
+    seconds, wave, reference = detector_run(folder, "pump_charge", vdd, band, vctrl, errors, code, CHARGE_SPACING)
+    charges = cycle_charges(seconds, wave["current"], reference, CHARGE_SPACING)[CHARGE_LOCK_CYCLES:]
+    case = {error: CHARGE_LOCK_CYCLES + index for index, error in enumerate(CHARGE_ERRORS)}
+    late, early = reference[case[1e-9]], reference[case[-1e-9]]
+    up_on = turn_on_time(seconds, wave["current"], late - CYCLE_LEAD, up)
+    down_on = turn_on_time(seconds, -wave["current"], early - CYCLE_LEAD, down)
+    up_width, down_width, _ = edge_figures(seconds, wave, vdd, reference[case[0.0]])
+    return dict(errors_s=[float(error) for error in CHARGE_ERRORS], charge_c=[float(charge) for charge in charges],
+                up_a=float(up), down_a=float(down), code=int(code), band=int(band), vctrl_v=float(vctrl),
+                turn_on_up_s=up_on, turn_on_down_s=down_on, reset_delay_s=float(min(up_width, down_width)))
 
 
 # OSCILLATOR GAIN
@@ -483,7 +628,8 @@ def measure(vdd, folder, icp_codes):
     codes = sorted({int(code) for code in icp_codes})
     if not codes or any(not 0 <= code <= 7 for code in codes):
         raise MeasurementError(f"ICP codes must be 0 to 7, got {icp_codes}")
-    sweeps = static(folder, vdd, MEASURE_BAND, codes, trips=True)
+    first = int(icp_codes[0])
+    sweeps = static(folder, vdd, MEASURE_BAND, codes, trips=True, bands=range(BANDS))
 
     # window, one cycle per error on each side, then a zero-error cycle for the reset delay
     errors = [sign * error for error in WINDOW_ERRORS for sign in (1, -1)] + [0.0]
@@ -499,27 +645,40 @@ def measure(vdd, folder, icp_codes):
     window_early = window_edge(*zip(*early_side))
     up_width, down_width, _ = edge_figures(seconds, wave, vdd, reference[-1])
 
+    # charge per cycle at the point of the sweeps nearest VMID
+    vctrl = min(CONTROL_POINTS, key=lambda point: abs(point - sweeps["vmid_v"]))
+    charge = charge_curve(vdd, folder, first, MEASURE_BAND, vctrl)
+
+    def per_band(code, key):
+        return [[float(value) for value in sweeps["bands"][band, code][key]] for band in range(BANDS)]
+
     return dict(
-        vdd=float(vdd), band=MEASURE_BAND, icp_codes=codes, vctrl_points_v=list(CONTROL_POINTS),
-        up_a={code: [float(value) for value in sweeps["up"][code]] for code in codes},
-        down_a={code: [float(value) for value in sweeps["down"][code]] for code in codes},
-        band_current_a=float(sweeps["band_a"]), band_scale=[float(value) for value in sweeps["band_scale"]],
+        vdd=float(vdd), icp_codes=codes, vctrl_points_v=list(CONTROL_POINTS),
+        up_a={code: per_band(code, "up") for code in codes},
+        down_a={code: per_band(code, "down") for code in codes},
+        iband_a=per_band(codes[0], "iband"),
         pump_leakage_a=float(sweeps["leak_a"]), filter_leakage_a=float(sweeps["filter_leak_a"]),
         window_late_s=window_late, window_early_s=window_early, window_s=(window_late + window_early) / 2,
         reset_delay_s=float(min(up_width, down_width)),
         vc_low_falling_v=sweeps["vc_low_falling_v"], vc_low_rising_v=sweeps["vc_low_rising_v"],
         vc_high_rising_v=sweeps["vc_high_rising_v"], vc_high_falling_v=sweeps["vc_high_falling_v"],
         vmid_v=float(sweeps["vmid_v"]),
+        charge_errors_s=charge["errors_s"], charge_c=charge["charge_c"], charge_code=first,
+        charge_band=MEASURE_BAND, charge_vctrl_v=float(vctrl),
+        charge_up_a=charge["up_a"], charge_down_a=charge["down_a"],
         origins=dict(
-            pump_up_a=f"DC sweeps of bias, vco_core and charge_pump at {vdd} V in band {MEASURE_BAND}",
-            pump_down_a=f"DC sweeps of bias, vco_core and charge_pump at {vdd} V in band {MEASURE_BAND}",
-            band_scale="operating points of IBAND_CP in every band, same run",
-            pump_leakage_a="DC sweeps with PUMP_EN = 0, UP and DN both low and both high, worst",
+            pump_up_a=f"DC sweeps of bias, vco_core and charge_pump at {vdd} V in every band",
+            pump_down_a=f"DC sweeps of bias, vco_core and charge_pump at {vdd} V in every band",
+            iband_a="current into IBAND_CP in the up sweeps of the first code, same run",
+            pump_leakage_a="DC sweeps with PUMP_EN = 0 and UP and DN low, as DIV_RSTB = 0 holds them in standby, worst",
             filter_leakage_a="operating point of loop_filter at 0.82 V",
             detector_window_s="transient of pfd, charge_pump and loop_filter, errors of 0.5 to 1.5 ns in 0.2 ns steps",
             reset_delay_s="same transient, shorter of UP and DN at zero error",
             vc_low_v="comparator sweeps in 0.5 mV steps, both directions",
             vc_high_v="comparator sweeps in 0.5 mV steps, both directions",
+            pump_charge_c=f"transient of bias, vco_core, pfd, charge_pump and loop_filter at code {first}, "
+                          f"band {MEASURE_BAND} and {vctrl} V, one cycle per error, charge from the pump's current",
+            pump_charge_dc_a="operating points of the same blocks with UP or DN held on",
         ),
     )
 
@@ -564,7 +723,17 @@ def main():
     figures["up_ua"] = float(np.mean(low["up"][ICP_CODE])) * 1e6
     corner_supply = static(folder, vdd, band, [ICP_CODE])
     figures["leak_na"] = corner_supply["leak_a"] * 1e9
+    figures["leak_high_na"] = corner_supply["leak_high_a"] * 1e9
     figures["filter_leak_na"] = corner_supply["filter_leak_a"] * 1e9
+    figures["ratio_pct"] = corner_supply["ratio"] * 100
+
+    # CHARGE PER CYCLE
+    charge = charge_curve(vdd, folder, ICP_CODE, band, vctrl)
+    slopes = charge_slopes(charge["errors_s"], charge["charge_c"], charge["up_a"], charge["down_a"])
+    figures["slope_min_pct"] = min(slopes)
+    figures["slope_max_pct"] = max(slopes)
+    figures["turn_on_ps"] = max(charge["turn_on_up_s"], charge["turn_on_down_s"]) * 1e12
+    figures["charge_zero_fc"] = charge["charge_c"][CHARGE_ERRORS.index(0.0)] * 1e15
 
     print(f"run: pump bench at {corner}, {spice.core_view()}, other blocks schematic with estimated wire loads, decks in {folder}")
     for key, value in figures.items():

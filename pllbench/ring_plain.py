@@ -20,13 +20,23 @@ PROBE_TOP = 1.5e9
 PROBE_STEPS = 10
 LOWEST_SHARE = 0.85
 HIGHEST_SHARE = 1.2
-LEAST_STEPS = 20
+# Two thirds of the steps a cycle that the band runs aim at
+LEAST_STEPS = 14
 
 # Staircases of the slow top bands stopped with a time step too small at 300 ps steps (slow), and ran at 150 ps
 LONGEST_STEP = 150e-12
 
 # Each fixed-supply window holds 3.5 cycles down to 0.3 of the target, since the plain ring slows that much at 1.14 V
 SUPPLY_WINDOW_CYCLES = 3.5 / 0.3
+
+# The plain ring's figures are for comparison only, so its supply slope takes three supplies
+SUPPLIES = (1.14, 1.20, 1.26)
+
+
+def method():
+    """The oscillator bench's method with the plain ring in the deck and the waits and windows above."""
+    return osc.Method(folder=FOLDER, core="ring_plain", start=START, static_start=START,
+                      supply_cycles=SUPPLY_WINDOW_CYCLES, supplies=SUPPLIES)
 
 
 # BAND CURVES
@@ -39,29 +49,29 @@ def point_frequency(time, vdiff, start, stop):
         return float("nan")
 
 
-def probe(vdd):
+def probe(vdd, plan):
     """The top band at the lowest control voltage, the first point of the first staircase."""
     control = osc.Stimulus(osc.CURVE_POINTS[0])
     bits = [osc.Stimulus(0) for _ in range(4)]
     stop = START + PROBE_WINDOW
     time, vdiff, _, _ = osc.simulate("plain_probe", vdd, control.pwl(), [bit.pwl() for bit in bits], stop,
-                                     1 / (PROBE_TOP * PROBE_STEPS))
+                                     1 / (PROBE_TOP * PROBE_STEPS), plan)
     return osc.frequency(time, vdiff, START, stop)
 
 
-def band_curves(vdd):
+def band_curves(vdd, plan):
     """Groups of bands from the top down, each sized from the group before. A group whose fastest point got fewer
     than LEAST_STEPS steps a cycle runs again with its own range."""
     curves = {}
-    first = probe(vdd)
+    first = probe(vdd, plan)
     lowest, highest = LOWEST_SHARE * first, HIGHEST_SHARE * first
     for bands in GROUPS:
         while True:
-            fastest = max(highest, 1 / (osc.CURVE_STEPS * LONGEST_STEP))
-            time, vdiff, windows = osc.band_staircase(vdd, bands, lowest, fastest, 0.0)
+            fastest = max(highest, 1 / (plan.curve_steps * LONGEST_STEP))
+            time, vdiff, windows = osc.band_staircase(vdd, bands, lowest, fastest, 0.0, plan)
             found = {(band, vctrl): point_frequency(time, vdiff, start, stop) for band, vctrl, start, stop in windows}
             swinging = [value * 1e6 for value in found.values() if np.isfinite(value)]
-            if not swinging or fastest * osc.CURVE_STEPS / max(swinging) >= LEAST_STEPS:
+            if not swinging or fastest * plan.curve_steps / max(swinging) >= LEAST_STEPS:
                 break
             highest = HIGHEST_SHARE * max(swinging)
         curves.update(found)
@@ -100,9 +110,10 @@ def window_figures(curves, low, high):
     return figures
 
 
-def target_figures(vdd, curves, low, high, target, setting):
-    """osc.sensitivity's runs at one setting, each kept only if the ring swings in its window. The dynamic figure and
-    the current come from the tone run. Returns the figures and the number of runs in which the ring did not swing."""
+def target_figures(vdd, curves, low, high, target, setting, runs):
+    """The figures of one setting from its fixed-supply runs, {supply: result or osc.Stopped}, each kept only if
+    the ring swings in its window. The dynamic figure and the current come from the tone run. Returns the figures
+    and the number of runs in which the ring did not swing."""
     band, vctrl = setting
     print(f"{target} MHz setting: band {band} at {vctrl:.3f} V", file=sys.stderr)
     figures = {}
@@ -111,63 +122,60 @@ def target_figures(vdd, curves, low, high, target, setting):
         figures[f"vctrl_{target}"] = vctrl
         figures["gain_mhz_per_v"] = (osc.at(curves, band, high) - osc.at(curves, band, low)) / (high - low)
 
-    points = {}
-    for level in sorted({*osc.SUPPLIES, vdd}, key=lambda level: abs(level - vdd)):
-        tone = abs(level - vdd) < 1e-6
-        run = f"osc_tone_{target}" if tone else f"osc_supply_{target}_{level * 1000:.0f}"
-        try:
-            points[level] = osc.fixed_supply(run, vdd, level, band, vctrl, target, tone=tone)
-        except osc.Stopped as error:
-            print(f"plain: {target} MHz setting at {level:.2f} V: {error}", file=sys.stderr)
+    swings = {}
+    for level, result in sorted(runs.items()):
+        if isinstance(result, osc.Stopped):
+            print(f"plain: {target} MHz setting at {level:.2f} V: {result}", file=sys.stderr)
+        else:
+            swings[level] = result
     listed = ", ".join(f"{point['supply']:.4f} V {point['frequency'] / 1e6:.2f} MHz"
-                       for _, point in sorted(points.items()))
+                       for _, point in sorted(swings.items()))
     print(f"static points: {listed}", file=sys.stderr)
 
     # Where the ring does not start at every supply, the slope over those at which it does is a figure of its own
-    swinging = [points[level] for level in osc.SUPPLIES if level in points]
-    name = f"static_{target}_pct" if len(swinging) == len(osc.SUPPLIES) else f"static_{target}_swinging_pct"
+    levels = [vdd if abs(level - vdd) < 1e-6 else level for level in SUPPLIES]
+    swinging = [swings[level] for level in levels if level in swings]
+    name = f"static_{target}_pct" if len(swinging) == len(levels) else f"static_{target}_swinging_pct"
     if len(swinging) >= 2:
         figures[name] = measure.static_sensitivity([point["supply"] for point in swinging],
                                                    [point["frequency"] for point in swinging])
-    nominal = next((point for level, point in points.items() if abs(level - vdd) < 1e-6), None)
+    nominal = next((point for level, point in swings.items() if abs(level - vdd) < 1e-6), None)
     if nominal:
         figures[f"dynamic_{target}_pct"] = nominal["dynamic"]
         print(f"{target} MHz setting runs at {nominal['frequency'] / 1e6:.1f} MHz", file=sys.stderr)
         if target == osc.TARGETS[-1]:
             figures["ring_ma"] = nominal["current"] * 1e3
-    return figures, len({*osc.SUPPLIES, vdd}) - len(points)
+    return figures, len(runs) - len(swings)
 
 
 def main():
     _, settings = spice.corner()
     vdd = settings["vdd"]
-    osc.CORE = "ring_plain"
-    osc.FOLDER = FOLDER
-    osc.START = START
-    osc.STATIC_START = START
+    plan = method()
     FOLDER.mkdir(parents=True, exist_ok=True)
 
-    curves = band_curves(vdd)
-    osc.write_curves(curves)
+    curves = band_curves(vdd, plan)
+    osc.write_curves(curves, FOLDER)
     stopped_points = sorted(point for point, value in curves.items() if not np.isfinite(value))
     for band, vctrl in stopped_points:
         print(f"plain: band {band} does not swing at {vctrl:.2f} V", file=sys.stderr)
-    low, high = osc.trip_points(vdd)
+    low, high = osc.trip_points(vdd, plan)
     figures = window_figures(curves, low, high)
 
     # TARGETS
-    # Only fixed-supply runs follow, so their longer windows are set here
-    osc.WINDOW_CYCLES = SUPPLY_WINDOW_CYCLES
     unreached = 0
-    stopped_runs = 0
+    chosen = {}
     for target in osc.TARGETS:
         try:
-            setting = osc.setting_for(curves, target, falling=True)
+            chosen[target] = osc.setting_for(curves, target, falling=True)
         except measure.MeasurementError as error:
             print(f"plain: {error}", file=sys.stderr)
             unreached += 1
-            continue
-        found, stopped = target_figures(vdd, curves, low, high, target, setting)
+    runs = osc.supply_runs(vdd, list(chosen.values()), list(chosen), plan, keep=(osc.Stopped,))
+    stopped_runs = 0
+    for target, setting in chosen.items():
+        own = {level: result for (reached, level), result in runs.items() if reached == target}
+        found, stopped = target_figures(vdd, curves, low, high, target, setting, own)
         figures.update(found)
         stopped_runs += stopped
     figures["stopped_points"] = len(stopped_points)

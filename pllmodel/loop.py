@@ -149,6 +149,9 @@ class Loop:
         self.up_since = None
         self.down_since = None
         self.reset_at = None
+        self.pump = (0.0, 0.0)
+        self.delivered = 0.0
+        self.reset_current = 0.0
         self.ph_early = False
         self.ph_late = False
         self.vc_low = False
@@ -237,12 +240,21 @@ class Loop:
             self.ring_from = max(start + parameters.ring_start_s, parameters.bias_settling_s)
         self.ring_was = bool(controls.ring_en)
 
+        # pump
+        vctrl = network.node(modes, 0)
+        leakage = -parameters.leakage_a
+        pumping = bool(controls.pump_en) and start >= parameters.bias_settling_s
+        up = parameters.up_current_a(controls.band, controls.icp, vctrl) if pumping else 0.0
+        down = parameters.down_current_a(controls.band, controls.icp, vctrl) if pumping else 0.0
+        self.pump = (up, down)
+
         # divider and detector reset
         if not controls.div_rstb:
             self.held = True
             self.next_fb, self.next_cnt = None, []
             self.pending_fb, self.pending_cnt = [], []
             self.up_since = self.down_since = self.reset_at = None
+            self.delivered = self.reset_current = 0.0
             self.ph_early = self.ph_late = False
         elif self.held:
             # Released on this reference edge: the detector misses the edge, and the divider counts from here.
@@ -251,13 +263,6 @@ class Loop:
             self._divider_from(math.ceil(self.phase) - 1)
         else:
             self._reference_edge(start)
-
-        # pump
-        vctrl = network.node(modes, 0)
-        leakage = -parameters.leakage_a
-        pumping = bool(controls.pump_en) and start >= parameters.bias_settling_s
-        up = parameters.up_current_a(controls.band, controls.icp, vctrl) if pumping else 0.0
-        down = parameters.down_current_a(controls.band, controls.icp, vctrl) if pumping else 0.0
 
         # SEGMENTS OF CONSTANT PUMP CURRENT
         now = start
@@ -272,12 +277,15 @@ class Loop:
                 stop = self.ring_from
             stop = max(stop, now)
 
-            current = leakage
-            if self.up_since is not None:
-                current += up
-            if self.down_since is not None:
-                current -= down
-            inputs = network.inputs(current)
+            # One side alone carries its DC current, and the reset segment the rest of the cycle's charge.
+            side = 0.0
+            if self.reset_at is not None:
+                side = self.reset_current
+            elif self.up_since is not None:
+                side = up
+            elif self.down_since is not None:
+                side = -down
+            inputs = network.inputs(leakage + side)
 
             if running:
                 control = network.ring_control(modes)
@@ -288,6 +296,8 @@ class Loop:
                 self.phase += offset * (stop - now) + gain * area
             else:
                 modes, _ = network.advance(modes, inputs, stop - now)
+            if self.reset_at is None:
+                self.delivered += side * (stop - now)
             now = stop
 
             # events at the segment's end
@@ -372,14 +382,23 @@ class Loop:
             return
         self.up_since = moment
         if self.down_since is not None:
-            self.reset_at = moment + self.parameters.reset_delay_s
+            self._start_reset(moment)
 
     def _feedback_edge(self, moment):
         if self.held or self.reset_at is not None or self.down_since is not None:
             return
         self.down_since = moment
         if self.up_since is not None:
-            self.reset_at = moment + self.parameters.reset_delay_s
+            self._start_reset(moment)
+
+    def _start_reset(self, moment):
+        """The second edge knows the error, so the reset segment carries what the measured charge per cycle
+        still wants after the first side's DC current."""
+        parameters = self.parameters
+        up, down = self.pump
+        wanted = parameters.charge(self.down_since - self.up_since, up, down)
+        self.reset_current = (wanted - self.delivered) / parameters.reset_delay_s
+        self.reset_at = moment + parameters.reset_delay_s
 
     def _reset(self, completed):
         error = self.down_since - self.up_since
@@ -388,6 +407,7 @@ class Loop:
         self.ph_early = error < -window
         completed.append(error)
         self.up_since = self.down_since = self.reset_at = None
+        self.delivered = self.reset_current = 0.0
 
     def _comparators(self, vctrl):
         parameters = self.parameters

@@ -11,6 +11,8 @@ BANDS = 16
 CODES = 8
 # The V-to-I turns off about 0.15 V below the control range, so the curves are held flat beyond that reach.
 EXTRAPOLATION_V = 0.15
+# The pump's slope near balance is fitted over the measured errors within this reach of zero on each side.
+BALANCE_S = 50e-12
 ACCEPTED = re.compile(r"^\s*localparam\s+logic\s*\[7:0\]\s*ICP_ACCEPTED\s*=\s*8'b([01_]{8,15})\s*;", re.M)
 
 
@@ -42,11 +44,16 @@ class Parameters:
     vctrl_points_v: list
     band_curves_hz: list
     controller_pole_hz: float
-    pump_band: int
-    band_scale: list
     pump_vctrl_points_v: list
     pump_up_a: dict
     pump_down_a: dict
+    charge_errors_s: list
+    charge_c: list
+    charge_code: int
+    charge_band: int
+    charge_vctrl_v: float
+    charge_up_a: float
+    charge_down_a: float
     pump_leakage_a: float
     filter_leakage_a: float
     filter: Filter
@@ -108,7 +115,7 @@ class Parameters:
         data = {item.name: getattr(self, item.name) for item in fields(self)}
         data["filter"] = dict(r_ohm=self.filter.r_ohm, c1_f=self.filter.c1_f, c2_f=self.filter.c2_f)
         for name in ("pump_up_a", "pump_down_a"):
-            data[name] = {str(code): list(curve) for code, curve in sorted(data[name].items())}
+            data[name] = {str(code): [list(curve) for curve in bands] for code, bands in sorted(data[name].items())}
         return data
 
     def save(self, path):
@@ -126,10 +133,10 @@ class Parameters:
         for name in ("temp", "vdd", "reference_hz", "controller_pole_hz", "pump_leakage_a", "filter_leakage_a",
                      "detector_window_s", "reset_delay_s", "vc_low_v", "vc_low_hysteresis_v", "vc_high_v",
                      "vc_high_hysteresis_v", "vmid_v", "preset_ohm", "divider_delay_s", "bias_settling_s",
-                     "ring_start_s"):
+                     "ring_start_s", "charge_vctrl_v", "charge_up_a", "charge_down_a"):
             setattr(self, name, _number(name, getattr(self, name)))
         for name in ("vdd", "reference_hz", "controller_pole_hz", "detector_window_s", "reset_delay_s", "vmid_v",
-                     "preset_ohm"):
+                     "preset_ohm", "charge_up_a", "charge_down_a"):
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive, got {getattr(self, name)}")
         for name in ("pump_leakage_a", "filter_leakage_a", "vc_low_hysteresis_v", "vc_high_hysteresis_v",
@@ -157,23 +164,41 @@ class Parameters:
         self.band_curves_hz = [_curve(f"band_curves_hz[{band}]", curve, len(self.vctrl_points_v), rising=True)
                                for band, curve in enumerate(curves)]
 
-        # pump
-        if isinstance(self.pump_band, bool) or not isinstance(self.pump_band, int) or not 0 <= self.pump_band < BANDS:
-            raise ParameterError(f"pump_band must be a band 0 to {BANDS - 1}, got {self.pump_band!r}")
-        if not isinstance(self.band_scale, list) or len(self.band_scale) != BANDS:
-            raise ParameterError(f"band_scale must hold {BANDS} factors")
-        self.band_scale = [_number(f"band_scale[{band}]", value) for band, value in enumerate(self.band_scale)]
-        if min(self.band_scale) <= 0:
-            raise ParameterError("band_scale must be positive")
+        # pump currents
         self.pump_vctrl_points_v = _scale("pump_vctrl_points_v", self.pump_vctrl_points_v)
+        if not isinstance(self.pump_up_a, dict) or not isinstance(self.pump_down_a, dict):
+            raise ParameterError("pump_up_a and pump_down_a must map pump codes to currents")
         if set(self.pump_up_a) != set(self.pump_down_a) or not self.pump_up_a:
             raise ParameterError("pump_up_a and pump_down_a must hold the same pump codes")
         for name in ("pump_up_a", "pump_down_a"):
             table = getattr(self, name)
             for code in table:
-                if not 0 <= code < CODES:
-                    raise ParameterError(f"{name} has pump code {code}, outside 0 to {CODES - 1}")
-                table[code] = _curve(f"{name}[{code}]", table[code], len(self.pump_vctrl_points_v), positive=True)
+                if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+                    raise ParameterError(f"{name} has pump code {code!r}, outside 0 to {CODES - 1}")
+                bands = table[code]
+                if not isinstance(bands, list) or len(bands) != BANDS:
+                    raise ParameterError(f"{name}[{code}] must hold {BANDS} bands")
+                table[code] = [_curve(f"{name}[{code}][{band}]", curve, len(self.pump_vctrl_points_v), positive=True)
+                               for band, curve in enumerate(bands)]
+
+        # charge per cycle
+        self.charge_code = _whole("charge_code", self.charge_code, CODES)
+        self.charge_band = _whole("charge_band", self.charge_band, BANDS)
+        self.charge_errors_s = _scale("charge_errors_s", self.charge_errors_s)
+        if not isinstance(self.charge_c, list) or len(self.charge_c) != len(self.charge_errors_s):
+            raise ParameterError(f"charge_c must hold {len(self.charge_errors_s)} charges, one an error")
+        self.charge_c = [_number(f"charge_c[{index}]", value) for index, value in enumerate(self.charge_c)]
+        errors = self.charge_errors_s
+        if 0.0 not in errors or errors[1] >= 0 or errors[-2] <= 0:
+            raise ParameterError("charge_errors_s must hold zero and at least two errors on each side of it")
+        if any(high < low for low, high in zip(self.charge_c, self.charge_c[1:])) or \
+                not self.charge_c[-1] > self.charge_c[0]:
+            raise ParameterError("charge_c must rise with phase error (FB minus REF, positive with FB late)")
+        self._balance = errors.index(0.0)
+        self._slopes = (_slope(errors[self._balance:], self.charge_c[self._balance:]),
+                        _slope(errors[:self._balance + 1], self.charge_c[:self._balance + 1]))
+        if min(self._slopes) <= 0:
+            raise ParameterError(f"the charge per cycle does not rise within {BALANCE_S * 1e12:.0f} ps of balance")
 
     # BAND CURVES
 
@@ -223,15 +248,43 @@ class Parameters:
     # PUMP
 
     def up_current_a(self, band, icp, vctrl):
-        return self.band_scale[_band(band)] * _interpolate(self.pump_vctrl_points_v, self._pump(self.pump_up_a, icp), vctrl)
+        return _interpolate(self.pump_vctrl_points_v, self._pump(self.pump_up_a, icp)[_band(band)], vctrl)
 
     def down_current_a(self, band, icp, vctrl):
-        return self.band_scale[_band(band)] * _interpolate(self.pump_vctrl_points_v, self._pump(self.pump_down_a, icp), vctrl)
+        return _interpolate(self.pump_vctrl_points_v, self._pump(self.pump_down_a, icp)[_band(band)], vctrl)
 
     def pump_current_a(self, band, icp, vctrl=None):
         """Mean of up and down current, at VMID unless a control voltage is given."""
         vctrl = self.vmid_v if vctrl is None else vctrl
         return (self.up_current_a(band, icp, vctrl) + self.down_current_a(band, icp, vctrl)) / 2
+
+    def charge(self, error, up, down):
+        """Charge per cycle into VCTRL at a phase error (FB minus REF) for a setting whose DC currents are up and
+        down: the measured characteristic, its late side scaled by up and its early side by down, its charge at
+        zero error by their mean scale. Beyond the measured errors the charge grows by the DC current."""
+        errors, charges = self.charge_errors_s, self.charge_c
+        up_scale, down_scale = up / self.charge_up_a, down / self.charge_down_a
+        balance = charges[self._balance]
+        if error >= 0:
+            scale, extra = up_scale, up * max(error - errors[-1], 0.0)
+        else:
+            scale, extra = down_scale, down * min(error - errors[0], 0.0)
+        measured = _interpolate(errors, charges, error)
+        return balance * (up_scale + down_scale) / 2 + scale * (measured - balance) + extra
+
+    def pump_gain_a(self, band, icp, vctrl=None):
+        """Charge per cycle per second of error near balance at the setting: on each side a least-squares line
+        through the measured points within 50 ps of zero error, pinned at zero error, scaled by that side's
+        current, and the mean of the two sides."""
+        vctrl = self.vmid_v if vctrl is None else vctrl
+        late, early = self._slopes
+        return (late * self.up_current_a(band, icp, vctrl) / self.charge_up_a
+                + early * self.down_current_a(band, icp, vctrl) / self.charge_down_a) / 2
+
+    @property
+    def charge_slope_share(self):
+        """The measured slope near balance on the late and the early side, each over its own DC current."""
+        return self._slopes[0] / self.charge_up_a, self._slopes[1] / self.charge_down_a
 
     def _pump(self, table, icp):
         if icp not in table:
@@ -291,6 +344,22 @@ def _curve(name, values, length, rising=False, positive=False):
     if rising and any(high <= low for low, high in zip(values, values[1:])):
         raise ParameterError(f"{name} must rise with control voltage")
     return values
+
+
+def _whole(name, value, top):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < top:
+        raise ParameterError(f"{name} must be a whole number 0 to {top - 1}, got {value!r}")
+    return value
+
+
+def _slope(errors, charges):
+    """Least-squares slope through the zero-error point of the measured points within BALANCE_S of balance."""
+    pairs = [(error, charge) for error, charge in zip(errors, charges) if abs(error) <= BALANCE_S * (1 + 1e-9)]
+    zero = dict(pairs).get(0.0)
+    pairs = [(error, charge - zero) for error, charge in pairs if error != 0.0]
+    if not pairs:
+        raise ParameterError(f"charge_errors_s holds no error within {BALANCE_S * 1e12:.0f} ps of balance on one side")
+    return sum(error * charge for error, charge in pairs) / sum(error * error for error, _ in pairs)
 
 
 def _band(band):

@@ -28,7 +28,7 @@ def open_loop(parameters, ratio, icp, band, vctrl, offsets_hz):
     """The sampled open-loop gain at the offsets.
 
     Each cycle the pump puts a charge I e into the filter, e being the phase error in seconds, in a pulse much
-    shorter than the cycle. The feedback edge then moves by T times the sampled response of
+    shorter than the cycle, with I the slope of the measured charge per cycle near balance at the setting. The feedback edge then moves by T times the sampled response of
     H(s) = I K (1 + s tau_z) / (N C s^2 (1 + s tau_p) (1 + s tau_c)), so the loop gain is T times the
     impulse-invariant transform of H, which we sum pole by pole from its partial fractions.
     """
@@ -36,9 +36,9 @@ def open_loop(parameters, ratio, icp, band, vctrl, offsets_hz):
     if offsets.ndim != 1 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
         raise ResponseError("offsets must be a list of positive, finite frequencies")
     gain = parameters.gain_hz_per_v(band, vctrl)
-    current = parameters.pump_current_a(band, icp, vctrl)
+    current = parameters.pump_gain_a(band, icp, vctrl)
     if gain <= 0 or current <= 0:
-        raise ResponseError(f"band {band} at {vctrl:.3f} V gives gain {gain:g} Hz/V and pump current {current:g} A")
+        raise ResponseError(f"band {band} at {vctrl:.3f} V gives gain {gain:g} Hz/V and pump gain {current:g} A")
     zero, ripple, controller = time_constants(parameters)
 
     # The controller pole can land on the ripple pole, so it is moved by a part in a million there.

@@ -1,7 +1,8 @@
 // Constants shared by the clock generator's control logic.
 package pll_pkg;
 
-  localparam logic [7:0] ICP_ACCEPTED = 8'b00011000;
+  // The loop's bandwidth window holds one pump code, so the register takes code 3 (k = 4) alone.
+  localparam logic [7:0] ICP_ACCEPTED = 8'b00001000;
 
   // SEQUENCER STATES
   localparam logic [2:0] STATE_RESET     = 3'd0;

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from pllbench.logic import LogicBenchError, case_results, unknown_outputs, worst_times
+from pllmodel.parameters import Parameters
 
 import harness
 
@@ -17,6 +18,22 @@ RESULTS = """<testsuites><testsuite name="cases">
 <testcase name="second" classname="cases"><failure message="lock dropped&#10;trace"/></testcase>
 <testcase name="third" classname="cases"><error message="crashed"/></testcase>
 </testsuite></testsuites>"""
+
+
+def hand_made():
+    """A small parameter set of straight band curves and a linear pump, independent of the committed sets."""
+    points = [0.70, 0.82, 0.95]
+    errors = [-1e-9, -50e-12, -20e-12, 0.0, 20e-12, 50e-12, 1e-9]
+    pump = {3: [[20e-6] * 3 for _ in range(16)]}
+    return Parameters(
+        corner="hand", temp=27.0, vdd=1.2, reference_hz=40e6, vctrl_points_v=points,
+        band_curves_hz=[[300e6 + 30e6 * band + 300e6 * (v - 0.82) for v in points] for band in range(16)],
+        controller_pole_hz=50e6, pump_vctrl_points_v=points, pump_up_a=pump, pump_down_a=pump,
+        charge_errors_s=errors, charge_c=[20e-6 * error for error in errors], charge_code=3, charge_band=5,
+        charge_vctrl_v=0.82, charge_up_a=20e-6, charge_down_a=20e-6, pump_leakage_a=0.0, filter_leakage_a=0.0,
+        filter=dict(r_ohm=13e3, c1_f=44e-12, c2_f=1.4e-12), detector_window_s=1e-9, reset_delay_s=400e-12,
+        vc_low_v=0.74, vc_low_hysteresis_v=0.004, vc_high_v=0.91, vc_high_hysteresis_v=0.004, vmid_v=0.82,
+        preset_ohm=100.0, divider_delay_s=0.5e-9, bias_settling_s=0.0, ring_start_s=100e-9, source="unit test")
 
 
 # RESET TEST OUTPUT
@@ -72,7 +89,7 @@ def test_worst_times_incomplete(times):
 
 # CNT DRIVE
 def cnt_events(edges_s, previous_rise_ps, held=False):
-    bench = harness.Bench(None, harness.load_parameters("tt"))
+    bench = harness.Bench(None, hand_made())
     bench.cycle = 10
     bench.controls = SimpleNamespace(div_rstb=not held)
     bench.last_rise_ps = None if previous_rise_ps is None else 10 * harness.REFERENCE_PS + previous_rise_ps
@@ -97,7 +114,7 @@ def test_cnt_held_high_in_reset():
 
 
 def test_flags_at_the_end_of_the_cycle():
-    bench = harness.Bench(None, harness.load_parameters("tt"))
+    bench = harness.Bench(None, hand_made())
     bench.controls = SimpleNamespace(div_rstb=True)
     seen = SimpleNamespace(cnt_edges=(), ph_early=False, ph_late=True, vc_low=True, vc_high=False)
     flags = {name: (time, value) for time, name, value in bench._schedule(seen) if name != "ref_clk"}

@@ -7,26 +7,31 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from pllbench.loop import disagreement, overshoot, smooth_curve
+from pllbench.loop import disagreement, overshoot, smooth_curve, step_parameters
 from pllbench.measure import MeasurementError
-from pllbench.model import filter_values, half_power, settled_start
+from pllbench.model import charge_curve, filter_values, half_power, pump_table, settled_start, write_settings
 from pllmodel import response
 from pllmodel.loop import Controls, Loop
 from pllmodel.parameters import Parameters, ParameterError, accepted_icp_codes
 
 CASES = Path(__file__).resolve().parent / "cases"
 POINTS = [0.70, 0.74, 0.82, 0.91, 0.95]
+ERRORS = [-1e-9, -300e-12, -100e-12, -50e-12, -20e-12, 0.0, 20e-12, 50e-12, 100e-12, 300e-12, 1e-9]
 
 
 def synthetic(gain=300e6, unit=5e-6, r_ohm=13e3, c1_f=51e-12, c2_f=2e-12, pole_hz=50e6, reference_hz=40e6,
-              leakage=0.0):
-    """Straight band curves 30 MHz apart with one gain, and a pump of k units of one current in every band."""
+              leakage=0.0, charge=None):
+    """Straight band curves 30 MHz apart with one gain, a pump of k units of one current in every band, and a
+    charge per cycle of the DC current times the error unless given, measured at code 3."""
     curves = [[300e6 + 30e6 * band + gain * (v - 0.82) for v in POINTS] for band in range(16)]
-    codes = {code: [(code + 1) * unit] * 3 for code in range(8)}
+    codes = {code: [[(code + 1) * unit] * 3 for _ in range(16)] for code in range(8)}
+    charge = charge or [4 * unit * error for error in ERRORS]
     return Parameters(
         corner="test", temp=27.0, vdd=1.2, reference_hz=reference_hz, vctrl_points_v=list(POINTS),
-        band_curves_hz=curves, controller_pole_hz=pole_hz, pump_band=5, band_scale=[1.0] * 16,
+        band_curves_hz=curves, controller_pole_hz=pole_hz,
         pump_vctrl_points_v=[0.70, 0.82, 0.95], pump_up_a=copy.deepcopy(codes), pump_down_a=copy.deepcopy(codes),
+        charge_errors_s=list(ERRORS), charge_c=list(charge), charge_code=3, charge_band=5, charge_vctrl_v=0.82,
+        charge_up_a=4 * unit, charge_down_a=4 * unit,
         pump_leakage_a=leakage, filter_leakage_a=0.0, filter=dict(r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f),
         detector_window_s=1e-9, reset_delay_s=250e-12, vc_low_v=0.74, vc_low_hysteresis_v=0.004, vc_high_v=0.91,
         vc_high_hysteresis_v=0.004, vmid_v=0.82, preset_ohm=100.0, divider_delay_s=0.5e-9, bias_settling_s=0.0,
@@ -49,7 +54,7 @@ TRACK = Controls(band=5, ratio=4, icp=3, ring_en=True, pump_en=True, preset=Fals
 
 def continuous_figures(parameters, ratio, icp, band, vctrl):
     zero, ripple, controller = response.time_constants(parameters)
-    scale = (parameters.pump_current_a(band, icp, vctrl) * parameters.gain_hz_per_v(band, vctrl)
+    scale = (parameters.pump_gain_a(band, icp, vctrl) * parameters.gain_hz_per_v(band, vctrl)
              / ((8 + ratio) * (parameters.filter.c1_f + parameters.filter.c2_f)))
 
     def loop(frequency):
@@ -75,6 +80,16 @@ def test_response_scales_with_pump_current():
     low = response.figures(parameters, 4, 1, 5, 0.82)["crossover_hz"]
     high = response.figures(parameters, 4, 3, 5, 0.82)["crossover_hz"]
     assert 1.7 < high / low < 2.1
+
+
+def test_response_follows_the_charge_slope_not_the_dc_current():
+    # Half the slope near balance halves the loop gain, whatever the charge at large errors.
+    slow = [20e-6 * error * (0.5 if abs(error) <= 50e-12 else 1.0) for error in ERRORS]
+    slow = [charge + (10e-6 * 50e-12 * (1 if error > 0 else -1) if abs(error) > 50e-12 else 0.0)
+            for charge, error in zip(slow, ERRORS)]
+    halved = response.figures(through_json(synthetic(reference_hz=4e9, charge=slow)), 4, 3, 5, 0.82)
+    assert halved["crossover_hz"] == pytest.approx(response.figures(through_json(synthetic(reference_hz=4e9)), 4, 1, 5,
+                                                                    0.82)["crossover_hz"], rel=1e-3)
 
 
 def test_sampling_costs_margin_at_the_real_reference():
@@ -229,7 +244,64 @@ def test_controls_refuse_out_of_range():
         Controls(band=5, ratio=4, icp=3, ring_en=2, pump_en=True, preset=False, div_rstb=True)
 
 
+def net_charge(loop):
+    """Charge held by the filter's two capacitors."""
+    vctrl, node, _ = loop.network.to_state(loop.modes)
+    return loop.parameters.filter.c2_f * vctrl + loop.parameters.filter.c1_f * node
+
+
+@pytest.mark.parametrize("first_error", [150e-12, -300e-12, 30e-12, 2e-9])
+def test_cycle_charge_follows_the_characteristic(first_error):
+    # A slope of 0.8 of the DC current near balance, 2 fC at zero error, and the up side twice the down side.
+    charge = [2e-15 + 20e-6 * error * (0.8 if abs(error) <= 50e-12 else 1.0) for error in ERRORS]
+    charge = [value - (0.2 * 20e-6 * 50e-12 * (1 if error > 0 else -1) if abs(error) > 50e-12 else 0.0)
+              for value, error in zip(charge, ERRORS)]
+    parameters = synthetic(charge=charge)
+    parameters.pump_up_a[3] = [[40e-6] * 3 for _ in range(16)]
+    loop = Loop.running(parameters, TRACK, 0.82, first_error)
+    before = net_charge(loop)
+    seen = loop.cycle(TRACK)
+    assert seen.phase_error_s == pytest.approx(first_error, abs=5e-12)
+    expected = parameters.charge(seen.phase_error_s, 40e-6, 20e-6)
+    assert net_charge(loop) - before == pytest.approx(expected, rel=1e-6)
+    assert abs(expected) > 1e-15
+
+
 # PARAMETERS
+
+def test_charge_scaled_to_the_setting():
+    # Measured at 20 uA both ways: 0.8 of it near balance and 3 fC at zero error.
+    charge = [3e-15 + 16e-6 * error for error in ERRORS]
+    parameters = synthetic(charge=charge)
+    assert parameters.charge(0.0, 20e-6, 20e-6) == pytest.approx(3e-15)
+    assert parameters.charge(0.0, 40e-6, 20e-6) == pytest.approx(4.5e-15)
+    assert parameters.charge(100e-12, 40e-6, 20e-6) == pytest.approx(4.5e-15 + 2 * 16e-6 * 100e-12)
+    assert parameters.charge(-100e-12, 40e-6, 20e-6) == pytest.approx(4.5e-15 - 16e-6 * 100e-12)
+    # beyond the last measured error the charge grows by the DC current
+    assert parameters.charge(2e-9, 40e-6, 20e-6) == pytest.approx(4.5e-15 + 2 * 16e-6 * 1e-9 + 40e-6 * 1e-9)
+    assert parameters.charge(-3e-9, 40e-6, 20e-6) == pytest.approx(4.5e-15 - 16e-6 * 1e-9 - 20e-6 * 2e-9)
+
+
+def test_pump_gain_from_the_slope_near_balance():
+    # 0.9 of the DC current on the late side and 0.7 on the early side within 50 ps, the DC current beyond.
+    charge = [20e-6 * error * (0.9 if error > 0 else 0.7) if abs(error) <= 50e-12 else
+              20e-6 * (error - 50e-12 * (0.1 if error > 0 else -0.3)) for error in ERRORS]
+    parameters = synthetic(charge=charge)
+    assert parameters.charge_slope_share == pytest.approx((0.9, 0.7))
+    assert parameters.pump_gain_a(5, 3, 0.82) == pytest.approx(0.8 * 20e-6)
+    parameters.pump_up_a[3] = [[40e-6] * 3 for _ in range(16)]
+    assert parameters.pump_gain_a(5, 3, 0.82) == pytest.approx((0.9 * 40e-6 + 0.7 * 20e-6) / 2)
+
+
+def test_pump_current_by_band_and_control():
+    data = synthetic().to_dict()
+    data["pump_up_a"]["3"][7] = [10e-6, 20e-6, 30e-6]
+    parameters = Parameters.from_dict(data)
+    assert parameters.up_current_a(7, 3, 0.76) == pytest.approx(15e-6)
+    assert parameters.up_current_a(7, 3, 1.2) == pytest.approx(30e-6)
+    assert parameters.up_current_a(6, 3, 0.76) == pytest.approx(20e-6)
+    assert parameters.pump_current_a(7, 3, 0.76) == pytest.approx(17.5e-6)
+
 
 def test_parameters_round_trip(tmp_path):
     parameters = synthetic()
@@ -253,6 +325,14 @@ def test_committed_case_loads():
     lambda data: data["band_curves_hz"].pop(),
     lambda data: data["band_curves_hz"][3].reverse(),
     lambda data: data["pump_up_a"].pop("3"),
+    lambda data: data["pump_up_a"]["3"].pop(),
+    lambda data: data["pump_down_a"]["2"][4].append(1e-6),
+    lambda data: data.pop("charge_c"),
+    lambda data: data["charge_c"].pop(),
+    lambda data: data.update(charge_c=[-value for value in data["charge_c"]]),
+    lambda data: data["charge_errors_s"].remove(0.0) or data["charge_c"].pop(5),
+    lambda data: data.update(charge_up_a=0.0),
+    lambda data: data.update(charge_band=16),
     lambda data: data["filter"].pop("c2_f"),
     lambda data: data.update(extra=1),
     lambda data: data.update(source=""),
@@ -393,3 +473,46 @@ def test_smooth_curve_through_preset_and_held_points():
     assert np.interp(0.82, points, frequencies) == pytest.approx(470.9e6, rel=1e-6)
     with pytest.raises(MeasurementError):
         smooth_curve([444.3e6, 500e6, 460e6], 0.80, 480e6)
+
+
+def test_charge_curve_sorted_by_error():
+    found = charge_curve([0.0, 20e-12, -20e-12, 1e-9, -1e-9], [1e-16, 5e-16, -3e-16, 2e-14, -2e-14])
+    assert found["charge_errors_s"] == [-1e-9, -20e-12, 0.0, 20e-12, 1e-9]
+    assert found["charge_c"] == [-2e-14, -3e-16, 1e-16, 5e-16, 2e-14]
+    with pytest.raises(ParameterError):
+        charge_curve([0.0, 20e-12], [1e-16])
+
+
+def test_pump_table_from_the_pump_bench():
+    table = pump_table({"3": [[1e-6, 2e-6]] * 16})
+    assert list(table) == [3] and table[3][15] == [1e-6, 2e-6]
+    for garbled in ({"three": [[1e-6]]}, {"3": 5e-6}, [1e-6]):
+        with pytest.raises(ParameterError):
+            pump_table(garbled)
+
+
+def test_settings_table(tmp_path):
+    parameters = synthetic()
+    worst = response.worst(parameters, [3], ratios=[0])
+    path = write_settings(tmp_path / "settings.csv", parameters, worst["rows"])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "corner,n,icp,band,vctrl_v,crossover_mhz,bandwidth_mhz,margin_deg,pump_gain_ua,vco_gain_mhz_per_v"
+    assert len(lines) == 1 + len(worst["rows"]) == 3
+    fields = lines[1].split(",")
+    assert fields[:4] == ["test", "8", "3", "0"] and float(fields[8]) == pytest.approx(20.0)
+    assert float(fields[5]) == pytest.approx(worst["rows"][0]["crossover_hz"] / 1e6, rel=1e-3)
+
+
+def test_step_parameters_with_and_without_a_charge_curve():
+    curve = [444.3e6, 470.6e6, 496.9e6]
+    settings = dict(temp=27.0, vdd=1.2)
+    up, down = [21e-6, 20e-6, 19e-6], [19e-6, 20e-6, 21e-6]
+    loop_filter = dict(r_ohm=13e3, c1_f=43e-12, c2_f=1.4e-12)
+    dc = step_parameters("tt", settings, 5, curve, (0.78, 457.5e6), up, down, loop_filter, 60e6, 400e-12)
+    assert dc.charge(0.0, 20.5e-6, 19.5e-6) == pytest.approx(1e-6 * 400e-12, rel=1e-6)
+    assert dc.pump_gain_a(5, 3, 0.78) == pytest.approx(20e-6, rel=1e-6)
+    measured = dict(errors_s=[0.0, 20e-12, -20e-12, 50e-12, -50e-12], charge_c=[0.0, 3e-16, -3e-16, 7.5e-16, -7.5e-16],
+                    up_a=20e-6, down_a=20e-6, code=3, band=5, vctrl_v=0.82)
+    taken = step_parameters("tt", settings, 5, curve, (0.82, 470.6e6), up, down, loop_filter, 60e6, 400e-12,
+                            charge=measured)
+    assert taken.pump_gain_a(5, 3, 0.82) == pytest.approx(15e-6, rel=1e-6)

@@ -44,11 +44,14 @@ def parameters(gain=300e6, current=20e-6, corner="tt"):
     points = [0.70, 0.74, 0.82, 0.91, 0.95]
     curves = [[440e6 + gain * (v - 0.7) + 30e6 * (band - 5) + 1e3 * i for i, v in enumerate(points)] for band in range(16)]
     curves = [[max(value, 1e6 + 1e3 * i) for i, value in enumerate(curve)] for curve in curves]
-    pump = {code: [current * (code + 1) / 4] * len(points) for code in range(8)}
+    pump = {code: [[current * (code + 1) / 4] * len(points) for _ in range(16)] for code in range(8)}
+    errors = [-1e-9, -300e-12, -50e-12, -20e-12, 0.0, 20e-12, 50e-12, 300e-12, 1e-9]
     return Parameters(
         corner=corner, temp=27.0, vdd=1.2, reference_hz=40e6, vctrl_points_v=points, band_curves_hz=curves,
-        controller_pole_hz=50e6, pump_band=5, band_scale=[1.0] * 16, pump_vctrl_points_v=points, pump_up_a=pump,
-        pump_down_a=dict(pump), pump_leakage_a=1e-12, filter_leakage_a=1e-12, filter=Filter(13e3, 51e-12, 2e-12),
+        controller_pole_hz=50e6, pump_vctrl_points_v=points, pump_up_a=pump,
+        pump_down_a={code: [list(values) for values in table] for code, table in pump.items()},
+        charge_errors_s=errors, charge_c=[current * error for error in errors], charge_code=3, charge_band=5,
+        charge_vctrl_v=0.82, charge_up_a=current, charge_down_a=current, pump_leakage_a=1e-12, filter_leakage_a=1e-12, filter=Filter(13e3, 51e-12, 2e-12),
         detector_window_s=1e-9, reset_delay_s=250e-12, vc_low_v=0.74, vc_low_hysteresis_v=0.004, vc_high_v=0.91,
         vc_high_hysteresis_v=0.004, vmid_v=0.82, preset_ohm=1e3, divider_delay_s=300e-12, bias_settling_s=1e-6,
         ring_start_s=30e-9, source="test stand-in")

@@ -82,20 +82,52 @@ def test_mismatch_refuses_bad_inputs(up, down):
         pump.mismatch_pct(up, down)
 
 
-def test_sweep_current_reads_a_sweep_and_refuses_a_garbled_one(tmp_path):
-    currents = np.linspace(20e-6, 21e-6, len(pump.CONTROL_POINTS))
-    rows = "".join(f" {v:.10e}  {i:.10e} \n" for v, i in zip(pump.CONTROL_POINTS, currents))
-    (tmp_path / "good.txt").write_text(rows)
-    np.testing.assert_allclose(pump.sweep_current(tmp_path, "good.txt"), currents)
+def fine_sweep(tmp_path, name, points):
+    currents = 20e-6 + 4e-6 * (points - 0.7)
+    band = 5e-6 + 1e-6 * (points - 0.7)
+    rows = "".join(f" {v:.10e}  {i:.10e}  {v:.10e}  {b:.10e} \n" for v, i, b in zip(points, currents, band))
+    (tmp_path / name).write_text(rows)
+    return rows
+
+
+def test_sweep_currents_keep_only_the_control_points_of_a_fine_sweep(tmp_path):
+    points = 0.70 + 0.01 * np.arange(26)
+    fine_sweep(tmp_path, "fine.txt", points)
+    found, found_band = pump.sweep_currents(tmp_path, "fine.txt")
+    control = np.array(pump.CONTROL_POINTS)
+    np.testing.assert_allclose(found, 20e-6 + 4e-6 * (control - 0.7))
+    np.testing.assert_allclose(found_band, 5e-6 + 1e-6 * (control - 0.7))
+
+    fine_sweep(tmp_path, "coarse.txt", control)
+    with pytest.raises(MeasurementError):
+        pump.sweep_currents(tmp_path, "coarse.txt")
+    fine_sweep(tmp_path, "gap.txt", np.delete(points, 10))
+    with pytest.raises(MeasurementError):
+        pump.sweep_currents(tmp_path, "gap.txt")
+
+
+def test_sweep_currents_refuse_control_points_off_the_grid(tmp_path, monkeypatch):
+    fine_sweep(tmp_path, "fine.txt", 0.70 + 0.01 * np.arange(26))
+    monkeypatch.setattr(pump, "CONTROL_POINTS", [0.70, 0.755, 0.95])
+    with pytest.raises(MeasurementError):
+        pump.sweep_currents(tmp_path, "fine.txt")
+
+
+def test_sweep_currents_refuse_a_garbled_sweep(tmp_path):
+    rows = fine_sweep(tmp_path, "good.txt", 0.70 + 0.01 * np.arange(26))
+    currents = 20e-6 + 4e-6 * (0.70 + 0.01 * np.arange(26) - 0.7)
 
     (tmp_path / "garbled.txt").write_text(rows.replace("e-05", "e-0x", 1))
     with pytest.raises(MeasurementError):
-        pump.sweep_current(tmp_path, "garbled.txt")
+        pump.sweep_currents(tmp_path, "garbled.txt")
     (tmp_path / "short.txt").write_text("".join(rows.splitlines(keepends=True)[:4]))
     with pytest.raises(MeasurementError):
-        pump.sweep_current(tmp_path, "short.txt")
+        pump.sweep_currents(tmp_path, "short.txt")
+    (tmp_path / "two.txt").write_text("".join(f" {v:.10e}  {i:.10e} \n" for v, i in zip(pump.CONTROL_POINTS, currents)))
     with pytest.raises(MeasurementError):
-        pump.sweep_current(tmp_path, "missing.txt")
+        pump.sweep_currents(tmp_path, "two.txt")
+    with pytest.raises(MeasurementError):
+        pump.sweep_currents(tmp_path, "missing.txt")
 
 
 def test_printed_refuses_a_missing_value():
@@ -273,3 +305,98 @@ def test_read_transient_drops_a_repeated_last_point_only(tmp_path):
         pump.read_transient(tmp_path / "garbled.txt", 2)
     with pytest.raises(MeasurementError):
         pump.read_transient(tmp_path / "missing.txt", 2)
+
+
+# CHARGE PER CYCLE
+
+def test_charge_between_integrates_a_pulse_with_edges_inside_and_outside():
+    time = np.linspace(0, 10e-9, 1001)
+    current = square(time, 2e-9, 1e-9, 40e-6, 20e-12)
+    assert pump.charge_between(time, current, 0.0, 10e-9) == pytest.approx(40e-15, rel=1e-3)
+    assert pump.charge_between(time, current, 0.0, 2.5e-9) == pytest.approx(20e-15, rel=2e-3)
+    assert pump.charge_between(time, -current, 1e-9, 4e-9) == pytest.approx(-40e-15, rel=1e-3)
+
+
+def test_charge_between_refuses_a_window_outside_the_wave():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        pump.charge_between(time, np.zeros_like(time), -1e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        pump.charge_between(time, np.zeros_like(time), 5e-9, 5e-9)
+
+
+def test_cycle_charges_count_each_cycle_from_its_lead():
+    reference = [27e-9 + k * PERIOD for k in range(3)]
+    time = np.linspace(0, 110e-9, 110001)
+    # an up pulse just before the second reference edge belongs to the second cycle
+    current = square(time, reference[1] - 1e-9, 2e-9, 30e-6, 20e-12) - square(time, reference[2] + 1e-9, 1e-9, 20e-6, 20e-12)
+    charges = pump.cycle_charges(time, current, reference)
+    np.testing.assert_allclose(charges, [0.0, 60e-15, -20e-15], atol=0.05e-15)
+
+
+def ideal_curve(up, down, lost=0.0):
+    errors = np.array(pump.CHARGE_ERRORS)
+    charges = np.where(errors > 0, up * errors, down * errors) * (1 - lost) + 1e-15
+    return errors, charges
+
+
+def test_charge_slopes_of_an_ideal_pump_are_100_on_each_side():
+    errors, charges = ideal_curve(40e-6, 36e-6)
+    slopes = pump.charge_slopes(errors, charges, 40e-6, 36e-6)
+    assert len(slopes) == 8
+    np.testing.assert_allclose(slopes, 100.0, rtol=1e-9)
+
+
+def test_charge_slopes_see_a_weak_side_and_a_swapped_sign():
+    errors, charges = ideal_curve(40e-6, 40e-6, lost=0.5)
+    assert max(pump.charge_slopes(errors, charges, 40e-6, 40e-6)) == pytest.approx(50.0, rel=1e-9)
+    errors, charges = ideal_curve(40e-6, 40e-6)
+    assert max(pump.charge_slopes(errors, -charges, 40e-6, 40e-6)) == pytest.approx(-100.0, rel=1e-9)
+    # a curve that is flat from 20 to 50 ps on the late side
+    charges[list(errors).index(50e-12)] = charges[list(errors).index(20e-12)]
+    assert min(pump.charge_slopes(errors, charges, 40e-6, 40e-6)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_charge_slopes_refuse_missing_points_and_bad_currents():
+    errors, charges = ideal_curve(40e-6, 40e-6)
+    keep = np.abs(errors) < 0.5e-9
+    with pytest.raises(MeasurementError):
+        pump.charge_slopes(errors[keep], charges[keep], 40e-6, 40e-6)
+    with pytest.raises(MeasurementError):
+        pump.charge_slopes(errors, charges[:-1], 40e-6, 40e-6)
+    with pytest.raises(MeasurementError):
+        pump.charge_slopes(errors, charges, 0.0, 40e-6)
+    charges[3] = np.nan
+    with pytest.raises(MeasurementError):
+        pump.charge_slopes(errors, charges, 40e-6, 40e-6)
+
+
+def test_turn_on_time_of_a_ramp():
+    time = np.linspace(0, 2e-9, 2001)
+    current = np.interp(time, [0.5e-9, 0.6e-9], [0, 40e-6])
+    assert pump.turn_on_time(time, current, 0.0, 40e-6) == pytest.approx(80e-12, abs=1e-12)
+    assert pump.turn_on_time(time, current, 0.0, 20e-6) == pytest.approx(40e-12, abs=1e-12)
+    # a feedthrough blip through 10% well ahead of the turn-on does not count
+    blip = current + np.interp(time, [0.2e-9, 0.21e-9, 0.22e-9], [0, 8e-6, 0])
+    assert pump.turn_on_time(time, blip, 0.0, 40e-6) == pytest.approx(80e-12, abs=1e-12)
+
+
+def test_turn_on_time_refuses_a_current_that_never_arrives():
+    time = np.linspace(0, 2e-9, 2001)
+    current = np.interp(time, [0.5e-9, 0.6e-9], [0, 30e-6])
+    with pytest.raises(MeasurementError):
+        pump.turn_on_time(time, current, 0.0, 40e-6)
+    with pytest.raises(MeasurementError):
+        pump.turn_on_time(time, -current, 0.0, 30e-6)
+    with pytest.raises(MeasurementError):
+        pump.turn_on_time(time, current, 0.0, -30e-6)
+
+
+def test_cycle_charges_follow_a_wider_spacing():
+    spacing = 4 * PERIOD
+    reference = [27e-9 + k * spacing for k in range(2)]
+    time = np.linspace(0, 240e-9, 240001)
+    # a pulse late in the first cycle's window still counts to it at the wider spacing
+    current = square(time, reference[0] + 60e-9, 1e-9, 30e-6, 20e-12)
+    np.testing.assert_allclose(pump.cycle_charges(time, current, reference, spacing), [30e-15, 0.0], atol=0.05e-15)
+    np.testing.assert_allclose(pump.cycle_charges(time, current, reference), [0.0, 0.0], atol=0.05e-15)

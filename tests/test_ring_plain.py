@@ -102,3 +102,4 @@ def test_a_band_with_a_stopped_point_gives_no_setting():
         found[(band, 0.82)] = float("nan")
     with pytest.raises(MeasurementError, match="no band reaches 480 MHz"):
         osc.setting_for(found, 480, falling=True)
+

@@ -8,7 +8,7 @@ import harness
 from harness import (CONTROL, ENABLE, ICP, LOCK_LIMIT, RATIO, REFERENCE_PS, RELOCK, STANDBY, STATUS, Bench, check,
                      load_parameters)
 from pllmodel.loop import Loop
-from pllmodel.parameters import Parameters
+from pllmodel.parameters import CODES, Parameters, accepted_icp_codes
 
 CORNERS = ("tt", "slow", "fast")
 HOLD_CYCLES = 200
@@ -191,10 +191,12 @@ async def refused_writes(dut):
     bench = Bench(dut, load_parameters("tt"))
     await harness.lock_from_reset(bench, 10)
     icp = int(dut.icp.value)
+    accepted = accepted_icp_codes()
+    check(icp in accepted, f"the pump runs at code {icp} out of reset, which the register does not accept")
 
     for value in (0, 7, 13, 15, 0x10A):
         check(await bench.write(RATIO, value), f"ratio write of {value} accepted")
-    for value in (0, 1, 2, 5, 6, 7, 8, 0x103):
+    for value in [code for code in range(CODES) if code not in accepted] + [8, 0x100 + accepted[0]]:
         check(await bench.write(ICP, value), f"pump code {value} accepted")
     check(await bench.write(0x10, 1), "write to an unmapped address accepted")
     await hold_lock(bench, 16)
@@ -203,9 +205,10 @@ async def refused_writes(dut):
     check(bench.state == "LOCKED", f"refused write left lock, state {bench.state}")
 
     # Accepted writes
-    check(not await bench.write(ICP, 4), "pump code 4 refused")
-    await bench.cycles(8)
-    check(int(dut.icp.value) == 4, "pump code 4 not applied")
+    for code in accepted:
+        check(not await bench.write(ICP, code), f"pump code {code} refused")
+        await bench.cycles(8)
+        check(int(dut.icp.value) == code, f"pump code {code} not applied")
     check(not await bench.write(RATIO, 12), "ratio 12 refused")
     taken = await bench.run_until(lambda: bench.state == "SEARCH", 32)
     check(taken is not None, "accepted ratio write started no search")

@@ -32,7 +32,7 @@ This landing holds the whole loop on transistors, locking at every corner, the d
 | div23, divider | `analog/div23.spice`, `analog/divider.spice` | three TSPC 2/3 cells, N = 8 + RATIO |
 | pfd | `analog/pfd.spice` | NAND tristate detector with phase-window flags |
 | charge_pump | `analog/charge_pump.spice` | current steering, dummy-node buffer, VC_LOW and VC_HIGH |
-| loop_filter | `analog/loop_filter.spice` | R_f 13 kohm, C1 51 pF, C2 2 pF |
+| loop_filter | `analog/loop_filter.spice` | R_f 9.2 kohm, C1 60.6 pF, C2 2.1 pF |
 | pll_analog | `analog/pll_analog.spice` | the analog top with estimated wire loads |
 | logic | `rtl/`, `flow/` | sequencer, band search, band moves in lock, lock detector, APB registers, and the script that takes them through the kit's OpenROAD flow |
 | model | `pllmodel/` | sampled loop, one reference cycle a step, its exact sampled response and the jitter estimate |
@@ -128,7 +128,7 @@ Four faults are planted, each a patch under `tests/faults/` applied to a copy of
 | Fault | Configuration | Check or row it must fail |
 |---|---|---|
 | V4 without its supply tracking (`v4_fixed.patch`) | pll | static_400 |
-| pump DAC bits ICP0 and ICP2 swapped (`pump_dac_bits.patch`) | pll | bandwidth_high |
+| pump DAC bits ICP0 and ICP2 swapped (`pump_dac_bits.patch`) | pll | pump_ratio |
 | band search comparison inverted (`band_search.patch`) | pll | logic_bench |
 | one via missing on the core's IBAND_CP wire (`missing_contact.patch`) | vco_core | lvs |
 

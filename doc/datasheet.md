@@ -23,7 +23,7 @@ mauve-lock is an integer-N charge-pump PLL in IHP SG13G2 1.2 V CMOS that multipl
        VMID and the two window references
 ```
 
-The loop filter is R_f 13 kohm in series with C1 51 pF, with C2 2 pF across, all rppd and cap_cmim. The divider gives N = 8 + RATIO.
+The loop filter is R_f 9.2 kohm in series with C1 60.6 pF, with C2 2.1 pF across, all rppd and cap_cmim. The divider gives N = 8 + RATIO.
 
 ## Ports
 
@@ -79,13 +79,13 @@ Word addresses on paddr[7:0], from `rtl/pll_registers.sv` and `rtl/pll_pkg.sv`. 
 |---|---|---|---|---|
 | 0x00 | CONTROL | 0 enable, 1 standby, 2 relock on loss of lock | 0x5 | read, write. Bits 31:3 of a write are ignored |
 | 0x04 | RATIO | 3:0 N | 0x8 | read, write of 8 to 12 |
-| 0x08 | ICP | 2:0 pump code, k = code + 1 | 0x3 | read, write of an accepted code, 3 or 4 |
+| 0x08 | ICP | 2:0 pump code, k = code + 1 | 0x3 | read, write of the accepted code 3 |
 | 0x0C | STATUS | 2:0 state, 3 lock, 4 loss_of_lock, 5 cal_fail, 11:8 band | 0x000, then live | read. A write of one to bit 4 clears loss_of_lock, the other bits are ignored |
 
 pready is always high, so every transfer ends in its first access cycle. pslverr is asserted in the access phase of a refused transfer, and a refused write leaves both the register and the running value alone. These are refused:
 
 - a RATIO write whose whole 32-bit word is below 8 or above 12 (0x10A is refused, for example),
-- an ICP write whose word is above 7 or whose code is not set in ICP_ACCEPTED (`rtl/pll_pkg.sv`, codes 3 and 4 today), the codes that the model bench sweeps,
+- an ICP write whose word is above 7 or whose code is not set in ICP_ACCEPTED (`rtl/pll_pkg.sv`, code 3 alone), the code that the model bench sweeps,
 - any read or write of an address not in the table, including unaligned ones, which reads 0.
 
 The logic starts enabled at N = 8 and pump code 3 without any write, since the system may take pclk from this clock, and 320 MHz is safe for every consumer until software picks a ratio. Every accepted RATIO write, the running value included, starts a new search and drops lock. An ICP write takes effect on the running loop without a search. STATUS crosses from the REF domain through a synchroniser, so it trails the logic by a few pclk cycles, and during a band move it shows the settled band. State codes are RESET 0, BIAS_WAIT 1, PRESET 2, SEARCH 3, TRACK 4, LOCKED 5 and STANDBY 6.

@@ -94,12 +94,12 @@ Word addresses on paddr[7:0]. An access to any other address is refused with psl
 |---|---|---|---|---|
 | 0x00 | CONTROL | 0 enable, 1 standby, 2 relock on loss | 0x5 | read, write |
 | 0x04 | RATIO | 3:0 N | 8 | read, write 8 to 12 |
-| 0x08 | ICP | 2:0 pump code | 3 | read, write of an accepted code |
+| 0x08 | ICP | 2:0 pump code | 3 | read, write of the accepted code 3 |
 | 0x0C | STATUS | 2:0 state, 3 lock, 4 loss_of_lock, 5 cal_fail, 11:8 band | live | read, write one to bit 4 to clear |
 
 The logic starts enabled at N = 8 without any write, because the system may take pclk from this clock, and 320 MHz is safe for every consumer until software picks a ratio.
 
-A RATIO write outside 8 to 12, and an ICP write of a code whose bit is clear in ICP_ACCEPTED (`rtl/pll_pkg.sv`, codes 3 and 4 today), is refused with pslverr and leaves the register and the running value alone. An accepted RATIO write starts a new search. STATUS shows the settled band during a move, and it trails the logic by a few pclk cycles because it crosses through a synchroniser. State codes follow the order of the state table, RESET = 0 to STANDBY = 6.
+A RATIO write outside 8 to 12, and an ICP write of a code whose bit is clear in ICP_ACCEPTED (`rtl/pll_pkg.sv`), is refused with pslverr and leaves the register and the running value alone. ICP_ACCEPTED holds code 3 (k = 4) alone, because the loop's bandwidth window holds one pump code (the model's notes, Results), and the model bench sweeps exactly the codes that it holds. An accepted RATIO write starts a new search. STATUS shows the settled band during a move, and it trails the logic by a few pclk cycles because it crosses through a synchroniser. State codes follow the order of the state table, RESET = 0 to STANDBY = 6.
 
 ## Sequence timing
 
@@ -137,13 +137,15 @@ The measured times below are from the model of `pllmodel/loop.py` with the logic
 | long_lock | 10,000 cycles in lock at N = 12 with no loss | passed |
 | band_move_in_lock | the ring drifts slow by 1e-5 a cycle at N = 12 until VC_HIGH moves the band, lock held through the move | passed |
 | band_saturation, bottom and top | VC_LOW at band 0 and VC_HIGH at band 15 for 192 cycles, the band stays and cal_fail is set | passed |
-| refused_writes | RATIO 0, 7, 13, 15, 0x10A, ICP 0, 1, 2, 5, 6, 7, 8, 0x103 and an unmapped write refused in lock, values and lock unchanged, then ICP 4 and RATIO 12 accepted and relocked | passed |
+| refused_writes | RATIO 0, 7, 13, 15, 0x10A, ICP of every code that ICP_ACCEPTED leaves out (0, 1, 2 and 4 to 7), 8 and 0x103, and an unmapped write refused in lock, values and lock unchanged, then ICP 3 and RATIO 12 accepted and relocked | passed |
 | standby_and_relock | 100 us of standby at N = 12, wake straight to TRACK, same band, no loss flag | passed |
 | wake_with_discharged_filter | 1 uA of filter leakage during 100 us of standby, wake through PRESET and SEARCH to lock | passed |
 | flags_stuck_low_frequency_wrong | flags held low, ring two bands fast with the pump parked after the search, no lock in 1500 cycles | passed |
 | loss_of_lock | PH_LATE forced in lock at N = 10 until lock drops, with relock on loss (new search) and without it (back to TRACK), then relock and a write-one clear of loss_of_lock | passed |
 
 In a run of `signoff sim signoff/pll.toml logic --corner tt` (2026-12-23, 09:06 UTC) the bench printed unknown_outputs = 0 and failures = 0. Its 28 cocotb cases and the reset test took 11 s.
+
+That run predates the single accepted pump code. With code 3 alone, refused_writes and the other 27 cases passed in a development run of `python3 -m pllbench.logic` (16 s) on a copy of the tree whose parameter sets were the committed ones carried over to the new set format, with a charge per cycle of their DC currents over the pulse in place of a measured one. With the register's check of ICP_ACCEPTED removed, refused_writes failed on the write of code 0.
 
 In that run's band move the drift reached 2.63% before VC_HIGH had held for 64 cycles, and band 6 moved to 7. During the move 59 cycles were flagged and the largest phase error at the detector was 1.56 ns. The count held, so lock held.
 
@@ -153,7 +155,7 @@ The planted fault `tests/faults/band_search.patch` inverts the search's comparis
 
 ## Synthesis
 
-`yosys` with `read_slang` and `synth -top pll_logic` gives 1445 cells with 299 flops and no latch.
+`yosys` with `read_slang` and `synth -top pll_logic` gives 1446 cells with 299 flops and no latch (development run of the `make rtl` command with code 3 as the one accepted pump code).
 
 ## Flow
 

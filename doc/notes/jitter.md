@@ -18,7 +18,7 @@ One transient holds the bias block, vco_core, vco_buffer and the divider with th
 
 Each kick is a 1 fC trapezoid 25 ps long, in the direction of the device's own channel current. A kick follows every three cycles and lands a 36th of a cycle later than the one before, so each device is kicked at 12 phases spread over the cycle. The signs alternate, so the kicked run never strays far from an unkicked one and the second-order part of the response averages out.
 
-The same deck runs twice, first without kicks and then with them, at `reltol=1e-4` and 100 time steps a cycle. From 70 ns on, the delay of each zero crossing of OUTP - OUTN against the run without kicks is fitted by least squares. Each kick adds a final step s less a part that dies away as exp(-t / tau), with one tau for all kicks. The fit tries tau from 0.5 to 16 cycles and no such part at all, and keeps the model that the Bayesian information criterion prefers. Crossings less than one cycle after a kick are left out, since the swing is still disturbed there. A fit that leaves more than 50 fs rms fails the bench. A final step of s seconds from a kick of charge q at phase x gives
+The same deck runs twice, without kicks and with them, side by side in folders of their own, at `reltol=1e-4` and 100 time steps a cycle. The static deck below takes the first of the two workers that comes free, and the device deck runs after them, since it needs the run without kicks. From 70 ns on, the delay of each zero crossing of OUTP - OUTN against the run without kicks is fitted by least squares. Each kick adds a final step s less a part that dies away as exp(-t / tau), with one tau for all kicks. The fit tries tau from 0.5 to 16 cycles and no such part at all, and keeps the model that the Bayesian information criterion prefers. Crossings less than one cycle after a kick are left out, since the swing is still disturbed there. A fit that leaves more than 50 fs rms fails the bench. A final step of s seconds from a kick of charge q at phase x gives
 
 h(x) = -2 pi s / (T q)  (rad/C),
 
@@ -245,4 +245,5 @@ These were met while building the bench, on the schematic at typical in band 5 a
 - With the divider running, the period moved by 0.25 ps in a pattern that repeats every N cycles, and the fit took it for kick response. The divider is now held in reset.
 - The first crossing after a kick sits about 1 ps off the kick's final delay of about 2 ps, and the second still 0.1 ps off, so crossings within a cycle of a kick are left out.
 - With kicks of one sign and a fitted cubic trend in place of a reference run, each device's mean ISF moved by up to 1 ps of step when the trend's order changed, because a ramp of equal steps looks like a change of period. The folded V-to-I also settles for about 100 ns and then wanders by 0.25 ps about any low-order trend. The run without kicks and the alternating signs took both away.
+- To shorten the bench we tried 70 steps a cycle in the kick runs. The estimate fell from 90.1 to 80.0 ps, the ring's share from 31.7 to 13.1% and the fit's residual rose from 13.8 to 35.9 fs (development runs of `python3 -m pllbench.noise tests/cases/model_tt.json` at tt on the schematic, band 2 at 0.804 V, the kick runs taking 253 and 211 s of CPU), so the runs keep 100 steps a cycle and go side by side instead.
 - At the slow corner a kick's delay kept creeping for about two cycles after the kick, and a fit of steps alone left 127 fs rms even with two cycles left out after each kick (slow, band 11 at 0.831 V). The fit now allows each kick a decaying part, and the ISF's means and rms values then move by under 4% whether one or two cycles after each kick are left out, at slow and at tt.

@@ -9,9 +9,9 @@ The core is six rows of devices stacked from the bottom. A row wired upwards ope
 | Row | Contents | Channel |
 |---|---|---|
 | resistors | the six rppd resistors as straight segments in series, the sense segments and their switches | bias |
-| band_dac | bias diode, DAC bits and switches in one run of 1/1 um fingers, pump copies, enable inverter | bias |
+| band_dac | bias diode, DAC bits and switches in one run of 1/1 um fingers, the pump reference's NMOS mirror, enable inverter | bias |
 | fold_nmos | tuning V-to-I, fold sinks and return, both amplifier tails, both input pairs | fold |
-| fold_pmos | reference diode, Mp1, fold PMOS, amplifier loads | fold |
+| fold_pmos | reference diode with the pump reference's PMOS beside it, Mp1, fold PMOS, amplifier loads | fold |
 | ring_nmos | the four ring stages, then the replica and swing pairs and their tails | ring |
 | ring_pmos | ring loads, swing load, swing amplifier loads | ring |
 
@@ -45,10 +45,10 @@ All figures come from the extracted layout of build/gds/vco_core.gds as `make gd
 | Check | Run | Result |
 |---|---|---|
 | DRC, kit's KLayout deck | `signoff run signoff/vco_core.toml --only drc,lvs,pex -v` | no violation |
-| LVS, Magic and netgen | same run | 107 devices and 12 ports match |
+| LVS, Magic and netgen | same run | 108 devices and 12 ports match |
 | LVS, kit's KLayout deck | `make lvs-klayout` | netlists match |
-| Area | same signoff run | 29327 um2, 197 by 149 um with the guard ring |
-| Wiring capacitance | same signoff run, pex | 1538 fF over all nets |
+| Area | same signoff run | 30141 um2, 199 by 152 um with the guard ring |
+| Wiring capacitance | same signoff run, pex | 1623 fF over all nets |
 
 The kit's KLayout reader takes devices only as M, R and C lines, so `make lvs-klayout` compares a copy of the schematic in build/lvs_klayout with its X lines renamed. It runs with `--combine_devices --purge` so that parallel units merge and the shorted dummies drop. Signoff's LVS also accepts the long resistors drawn as segments in series.
 
@@ -56,14 +56,14 @@ Ring node wiring capacitance is the sum of the extracted wiring capacitors on ea
 
 | Node | Wiring (fF) |
 |---|---|
-| n1 | 31.2 |
+| n1 | 31.1 |
 | p1 | 28.3 |
 | n2 | 28.1 |
 | p2 | 28.5 |
 | n3 | 26.5 |
 | p3 | 27.0 |
 | OUTN | 30.9 |
-| OUTP | 27.9 |
+| OUTP | 28.0 |
 
 Each is about 8 % of the 340 fF that a 15 um MIM gives at typical. About 7 fF of each is the coupling between the drain and source fingers of its own ring pair, which the PCell draws. Another 6 to 8 fF goes to VSS, most of it at the edge of the MIM capacitor and under its bottom plate. A trial layout without the capacitors gave OUTN about 4 fF less to VSS. n1 and p1 carry the start-up devices as well. A second empty track around each ring node made no difference and cost area, so the layout keeps one.
 
@@ -144,9 +144,36 @@ The step from schematic to extracted core is mostly the model's, not the wiring'
 
 The difference is the gate's overlap capacitance. An operating point of one 48/0.13 um NMOS at 0.8 V on the gate and 0.6 V on the drain, written once with `ng=8` and once as `w=6u m=8`, gives the same current, threshold and intrinsic capacitances, but 22.2 fF of gate-source overlap with `ng` against 30.6 fF with `m` (the same on the drain side). The kit's parameter file divides the outer fringe capacitance CFRW by `ng`, so one instance of eight gates carries less fringe than eight instances of one gate. The schematic's sizes were chosen with the smaller figure, so signoff's per-finger view is the slower one.
 
+## Pump reference
+
+The pump reference's PMOS (copy, sense device and cascode) sit in fold_pmos just right of the reference diode, so the copy is a neighbour of the fingers it copies. Its NMOS mirror takes the place of the old pump copies in band_dac, the 0.5/2 um units of each side beside the 5 um fingers of their cascode. pump_gate and pump_regulate have devices in both channels and run on spine trunks. The cascodes' 5 um fingers make band_dac 5.7 um tall in place of 4.3.
+
+These runs are on the layout that `make gds` writes from this script (extracted, development runs):
+
+| Check | Run | Result |
+|---|---|---|
+| DRC, LVS, extraction, core bench at three corners, missing-contact fault | `signoff run signoff/vco_core.toml -j 1 -v`, 2 min 29 s | SIGNOFF PASS |
+| LVS, kit's KLayout deck | `make lvs-klayout` | netlists match |
+| core bench, band 15 at 0.91 V (MHz) | same signoff run | 762.68 at tt, 631.55 at slow, 896.36 at fast |
+
+The sign-off run of commit 820794c (README, Results) gave 762.6, 631.5 and 895.8 MHz on the previous layout.
+
+We ran the oscillator bench once on this layout's extraction at tt (`signoff sim signoff/pll.toml osc --corner tt -j 1`, build/combined from `make extracted`, 7 min 41 s on two cores). The bench in the working tree then carried another change under way, with band curves at 20 steps a cycle in place of 30, so each setting it picks may differ a little from the sign-off run's.
+
+| Figure | sign-off run of 820794c | this layout |
+|---|---|---|
+| range_low (MHz) | 222.3 | 222.0 |
+| range_high (MHz) | 759.2 | 756.6 |
+| band_overlap (%) | 26.1 | 24.7 |
+| static_320, 400, 480 (%/%) | 0.057, 0.067, 0.076 | 0.057, 0.063, 0.078 |
+| dynamic_320, 400, 480 (%/%) | 0.129, 0.027, 0.094 | 0.145, 0.037, 0.102 |
+
+- Range agrees within 0.4 %, the overlap is 1.4 points lower and the static rows agree within 0.004 %/%.
+- The dynamic rows read 0.008 to 0.016 %/% higher. The core notes' tone runs at one setting each (Pump reference, Effect on the oscillator) move by under 0.002 %/% between the previous and this pump reference on the schematic, so we put the rest on the settings. The bench at slow and fast was not run.
+
 ## Fault test
 
-tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track to its spine trunk. Applied in a copy of the project and rebuilt with `make gds`, `signoff run signoff/vco_core.toml --only lvs` fails there because port IBAND_CP lacks the five pump devices, while the same command passes on the clean tree.
+tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track to its spine trunk. Applied in a copy of the project and rebuilt with `make gds`, `signoff run signoff/vco_core.toml --only lvs` fails there because port IBAND_CP lacks the pump's output cascode, while the same command passes on the clean tree.
 
 tests/faults/v4_fixed.patch, the loop configuration's fault on the swing controller, plants its fixed V4 in the schematic and in the layout script alike, since the loop configuration simulates the extracted core. The layout half adds the reference's mirror and resistor to three rows and moves the amplifier's input to the new net, and `signoff extract` still matches the patched schematic. In a patched copy, `signoff sim signoff/pll.toml osc --corner tt` gave static_400 = 0.908 %/% against 0.066 in the clean sign-off run started 22:57 UTC. In the sign-off run started 03:22 UTC the fault gave 0.912 at tt and 0.783 at slow, and was caught.
 

@@ -4,25 +4,29 @@
 
 The loop bench (`python3 -m pllbench.loop`, row `loop` in `signoff/pll.toml`) runs the whole analog top, `analog/pll_analog.spice`, on transistors at ratio 12 with the pump multiple k = 4. It works in three steps.
 
-1. Two or three short oscillator runs (bias, ring, buffer and running divider) find the band and control voltage for 480 MHz at the corner. The first run measures bands 0 and 15 at 0.82 V and predicts the band from the linear DAC, the next measures that band at 0.74, 0.82 and 0.91 V, and a neighbour is tried if 480 MHz is out of its reach.
-2. A release run with the reference held low finds where the first feedback edge lands after DIV_RSTB rises.
-3. The loop run starts from the preset band and control voltage (an initial condition on both filter nodes), releases the divider and detector at 150 ns, and starts the reference 1 ns ahead of the first feedback edge. It runs for 120 reference cycles.
+1. Two or three short oscillator runs (bias, ring, buffer and running divider) find the band and control voltage for 480 MHz at the corner. The first run measures bands 0 and 15 at 0.82 V and predicts the band from the linear DAC. It only has to pick a band, so it opens its windows 40 ns after the start pulse and takes 80 ps steps. The next run measures that band at 0.74, 0.82 and 0.91 V with 40 ps steps, and a neighbour is tried if 480 MHz is out of its reach.
+2. A release run with the reference held low finds where the first feedback edge lands after DIV_RSTB rises. It ends 40 ns after the release, since the first feedback edge comes about 25 ns after it.
+3. The loop run starts from the preset band and control voltage (an initial condition on both filter nodes), releases the divider and detector at 150 ns, and starts the reference 1 ns ahead of the first feedback edge. It stops once the phase error has held, and after 120 reference cycles at most.
 
-Digital inputs come from kit inverters, the reference from a 100 ps pulse behind 200 ohm, and every logic output is loaded with a kit inverter. The bench prints `locked`, `power_mw`, `settle_us`, `peak_error_ps` and the preset it used, and writes `phase_errors.csv` in its run folder. Lock means the phase error at the detector inputs settles within 2% of the 1 ns step (20 ps) and holds for 20 cycles, with no slipped cycle and a final error inside the 1 ns window.
+Digital inputs come from kit inverters, the reference from a 100 ps pulse behind 200 ohm, and every logic output is loaded with a kit inverter. The bench prints `locked`, `power_mw`, `settle_us`, `peak_error_ps`, the preset it used and `loop_cycles`, the reference cycles the loop run took, and writes `phase_errors.csv` in its run folder. Lock means the phase error at the detector inputs settles within 2% of the 1 ns step (20 ps) and holds for 20 cycles, with no slipped cycle and a final error inside the 1 ns window.
+
+The deck itself stops the loop run. From cycle 40 on, every 4 cycles, its control block pauses the transient half a cycle after a reference edge, measures the last 20 reference and feedback edges with `meas`, and ends the run if each of those 20 errors lies within 20 ps of their mean. Otherwise it deletes the breakpoint, sets the next one and resumes. A breakpoint stays set until it is deleted, so each new `stop when time > T` follows a `delete all`. The bench then judges settling, lock and the final error from the stored waveform as before, so a run that stopped early always reads as settled, over the mean of its own last 20 cycles. `tests/test_loop.py` runs the same control lines on a deck of two sources with known edges.
 
 ## Model agreement
 
-After the transistor run the bench runs the sampled loop model (doc/notes/model.md) through the same step, on parameters it measures at its own corner in two or three minutes.
+After the transistor run the bench runs the sampled loop model (doc/notes/model.md) through the same step, on parameters it measures at its own corner.
 
 | Parameter | Measurement |
 |---|---|
-| Preset band's curve | a cubic through the three preset points and the frequency at the preset control voltage, from a held run of the preset band read over its last four divider cycles |
-| Pump up and down current at ICP = 3 | operating points of bias, core and pump in the preset band with VCTRL held at 0.74, 0.82 and 0.91 V, less the idle current, as the model bench takes them |
+| Preset band's curve | a cubic through the three preset points and the lock point, the loop run's mean VCTRL over its last 20 feedback periods, weighted by time, and the ring's mean frequency over them |
+| Pump charge per cycle at ICP = 3 | `pllbench.pump.charge_curve` at the preset band and control voltage, a transient of bias, core, detector, pump and filter through a set of phase errors, with the DC up and down currents there |
 | R_f, C1, C2 | fit to the filter's admittance in an .ac |
 | Current controller's pole | .ac from VCTRL to V_bias at the preset |
-| Reset delay | the shorter of UP and DN when REF and FB rise together into the detector and pump |
+| Reset delay | the shorter of UP and DN at zero error in the same transient as the charge |
 
-The model starts at the preset control voltage with the transistor run's first phase error and runs as many cycles. The bench prints
+The lock point replaces the held run at the preset that the bench made before. Once the loop holds, its ring runs at 480 MHz on average at a control voltage within a millivolt of the preset (0.4 mV at tt and 0.2 mV at slow in the runs under Run length), so the point costs no run and comes from the loop's own circuit. The bench therefore needs a settled loop before it can build the model. The charge curve replaces the operating points of the pump at the three preset control voltages.
+
+The model starts at the preset control voltage with the transistor run's first phase error and runs as many cycles as the transistor run took. If it has not settled within them, it runs on to 120 cycles and both its figures come from that run. The bench prints
 
 - agree_peak_pct, the model's overshoot against the transistors'. The overshoot is the largest excursion past the final error after the error first crosses it, since the first cycles' 1 ns is set by the bench itself.
 - agree_settle_pct, the model's settling time to 20 ps of the final error, held 20 cycles, against the transistors'.
@@ -38,6 +42,8 @@ The clean-clone sign-off run that the README names (commit 820794c, started 2026
 | agree_peak_pct | 14.5 | 10.3 | 14.5 |
 | agree_settle_pct | 26.3 | 17.6 | 5.3 |
 | Pump current and controller pole in the model (uA, MHz) | 25.8, 248.5 | 30.1, 180.0 | 19.2, 291.6 |
+
+That run's bench ran every loop for 120 cycles and gave the model a held run at the preset and the pump's DC currents.
 
 The sections below, up to Agreement at slow, come from the sign-off run before, on the earlier V-to-I, whose bench took a parabola through the three preset points with no held run. That run gave these figures (schematic).
 
@@ -152,6 +158,26 @@ As a third attempt we drove each output switch gate from a NAND2 of UP or DN and
 None of the three attempts is taken, and agree_settle stays listed with the figure at slow.
 
 The behavioural loop in `bench/behavioural/loop.spice` closes the same loop on ideal blocks with the first-cut filter. In a run of that deck at ratio 12 it settled within 20 ps after 65 reference cycles, which set the 120 cycles of the transistor run. It is a development aid only.
+
+## Run length
+
+We timed the bench before and after the changes above in development runs on one copy of the schematics as committed at d1b14a8, each with one ngspice thread, on a machine that three other workers shared. The figures below come from those runs and from the schematic, not from the extracted core.
+
+| Run | CPU (s) | Wall (min) | Loop cycles | settle_us | final_error_ps | agree_peak_pct | agree_settle_pct |
+|---|---|---|---|---|---|---|---|
+| tt, bench before the changes | 1976 | 33.1 | 120 | 2.350 | -18.8 | 8.5 | 34.0 |
+| tt, this bench | 935 | 15.6 | 56 | 0.900 | -72.7 | 18.6 | 0.0 |
+| slow, this bench | 864 | 14.4 | 48 | 0.700 | -119.6 | 28.3 | 3.6 |
+
+- In the run before at tt, the oscillator runs took 53 and 67 s, the release run 121 s, the loop run 1675 s and the held run 57 s, with 13 s for the rest of the model's measurements. In this bench the oscillator runs took 18 and 37 s, the release run 75 s, the loop run 744 s and the model's measurements 61 s, 56 s of them the charge curve. The bench's fixed part fell from 311 to 191 s.
+- A loop that creeps less than about 1 ps a cycle holds within 20 ps over 20 cycles long before it reaches its balance, and the watch stops it there. On this copy the loop creeps at tt and slow, since near balance the pump's charge grows slowly with the error (Agreement at slow). At tt the run that ran 120 cycles still moved from -72 ps at cycle 56 to -19 ps, and its settling time was 2.35 us. The bench now reports settling to the error at which the loop holds, and the model is judged over the same cycles. The wider loop should settle within 1 to 1.5 us and creep less.
+- The model in this bench takes the pump's measured charge curve, so the agreement figures above do not compare with the run before.
+
+### Time step
+
+We ran the bench at tt with the loop's time step limit at 80 ps in place of 40 ps. The ring then runs 0.38% faster than in the 40 ps runs that set the preset. The release run put the first feedback edge 0.66 ns later, the loop locked at 0.7660 V against 0.7605 V, and over the 80 cycles both runs share the phase errors differ by up to 357 ps (development runs at tt, schematic). The step stays at 40 ps, and we did not run 60 ps or the slow corner, since the error of the trapezoidal rule in the ring's frequency falls only with the square of the step.
+
+At 40 ps, the run of this bench and the run before differ by up to 19 ps (7.4 ps rms) over their 56 common cycles, because the watch's breakpoints and the shorter release run change the time steps. Below about 10 ps, a cycle's error is therefore not repeatable from one run to the next.
 
 ## Design failures
 

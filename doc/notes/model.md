@@ -18,10 +18,20 @@ The filter and the current controller form a linear network with three states: V
 C2 dVCTRL/dt = i - (VCTRL - V1) / R_f  [ - (VCTRL - VMID) / R_preset in preset ]
 C1 dV1/dt    = (VCTRL - V1) / R_f
 dVr/dt       = 2 pi f_c (VCTRL - Vr)
-i            = I_up [UP on] - I_down [DN on] - I_leak
 ```
 
-The pump current is piecewise constant within a cycle. It changes only at the reference edge, at a feedback edge and at the end of the detector's reset. We solve the network over each such segment in closed form from its eigenvalues, so a segment costs a few exponentials and the answer does not depend on a time step.
+The pump current i is piecewise constant within a cycle. It changes only at the reference edge, at a feedback edge and at the end of the detector's reset. We solve the network over each such segment in closed form from its eigenvalues, so a segment costs a few exponentials and the answer does not depend on a time step.
+
+The charge per cycle follows the pump bench's measured characteristic Q_m(e) against phase error e (FB minus REF), taken at one code, band and control voltage where the DC currents are I_up,m and I_down,m. At the setting of the cycle, whose DC currents at its band and VCTRL are I_up and I_down, the charge is
+
+```
+Q(e) = Q_m(0) (s_up + s_down) / 2 + s (Q_m(e) - Q_m(0))     s = s_up = I_up / I_up,m for e >= 0
+                                                             s = s_down = I_down / I_down,m for e < 0
+```
+
+linear between the measured errors and growing by the DC current beyond the last of them. We deliver it in the same segments as before. While only the first side is on, the pump carries that side's DC current. At the second edge the error is known, and the reset segment carries a constant current that brings the cycle's charge to Q(e). With a characteristic of DC current times pulse width this is the plain switched pump again, which the unit tests check.
+
+The leakage of pump and filter is drawn throughout.
 
 The ring runs at F_band(Vr), linear between the measured control points and held flat from 0.15 V beyond them, where the V-to-I turns off. Within a segment we linearise F about the segment's start and integrate the phase exactly. The divider counts rising ring edges. FB rises every N edges, and CNT rises every four edges with the swallowed cycles added to the last CNT cycle, so N = 8 to 11 gives two CNT edges per FB cycle and N = 12 gives three. Both reach the logic one divider delay later. An FB crossing is found by a secant guess and up to three Newton steps on the phase; a CNT edge only has to be counted and takes the secant guess.
 
@@ -41,13 +51,13 @@ A call to `Loop.cycle` takes 50 to 100 us on this machine.
 
 ### Sampled response
 
-Each cycle the pump puts a charge I e into the filter, e being the phase error in seconds, in a pulse much shorter than the cycle. The feedback edge then moves by T times the sampled impulse response of
+Each cycle the pump puts a charge I e into the filter, e being the phase error in seconds, in a pulse much shorter than the cycle. I is the pump's gain near balance: on each side a least-squares line through the measured charge at 0, 20 and 50 ps, pinned at zero error, scaled to the setting by that side's current as in the cycle model, and the mean of the two sides. The feedback edge then moves by T times the sampled impulse response of
 
 ```
 H(s) = I K (1 + s tau_z) / (N C s^2 (1 + s tau_p) (1 + s tau_c))
 ```
 
-with C = C1 + C2, tau_z = R_f C1, tau_p = R_f C1 C2 / C, tau_c = 1 / (2 pi f_c), K the band's gain at the operating point and I the mean of up and down current there. The open-loop gain is therefore
+with C = C1 + C2, tau_z = R_f C1, tau_p = R_f C1 C2 / C, tau_c = 1 / (2 pi f_c) and K the band's gain at the operating point. The open-loop gain is therefore
 
 ```
 L(z) = T sum over n of h(nT) z^-n
@@ -55,7 +65,7 @@ L(z) = T sum over n of h(nT) z^-n
 
 which we sum in closed form from the partial fractions of H. Crossover is where |L| = 1 on the unit circle, the margin is 180 deg plus the phase of L there, and the -3 dB frequency is where |L / (1 + L)| first falls to 0.707.
 
-The bench sweeps ratios 8 to 12 and every accepted pump code. For each ratio it takes the bands that hold the target between VC_LOW and VC_HIGH, and their neighbours that hold it somewhere in the measured control range, each at the control voltage where it does. It reports
+The bench sweeps ratios 8 to 12 and every accepted pump code, which is code 3 alone. For each ratio it takes the bands that hold the target between VC_LOW and VC_HIGH, and their neighbours that hold it somewhere in the measured control range, each at the control voltage where it does. It writes every setting it sweeps to `settings.csv` in its run folder (corner, N, code, band, control voltage, crossover, -3 dB frequency, margin, pump gain and oscillator gain), prints that path on its `run:` line, and reports
 
 - bw_min_mhz, the least of the crossover and the -3 dB frequency,
 - bw_max_mhz, the greatest -3 dB frequency,
@@ -66,7 +76,8 @@ The bench sweeps ratios 8 to 12 and every accepted pump code. For each ratio it 
 | Parameter | Where it comes from |
 |---|---|
 | Band curves | `pllbench.osc.band_curves`, transient runs of bias, core, buffer and divider, every band at 0.70, 0.74, 0.82, 0.91 and 0.95 V |
-| Pump up and down current | `pllbench.pump.measure`, per accepted code against VCTRL in one band, with the band scaling of IBAND_CP |
+| Pump up and down current | `pllbench.pump.measure`, per accepted code, in every band at 0.70 to 0.95 V in 50 mV steps |
+| Charge per cycle | `pllbench.pump.measure`, a transient of bias, core, detector, pump and filter at errors of 0, 20, 50, 100 and 300 ps and 1 ns on each side, with the DC currents of its setting |
 | Pump and filter leakage | `pllbench.pump.measure`, PUMP_EN = 0 at the corner's temperature |
 | Detector window and reset delay | `pllbench.pump.measure` |
 | VC_LOW and VC_HIGH with hysteresis | `pllbench.pump.measure` |
@@ -79,58 +90,125 @@ The bench sweeps ratios 8 to 12 and every accepted pump code. For each ratio it 
 
 The .ac of the controller runs with the ring at its balanced operating point. The replica, the amplifier and the V-to-I are static there, so V_bias's response is the controller's.
 
+## Loop filter
+
+We set the crossover by the ratio of R_f to R_vi, both 1 um wide rppd, from
+
+```
+f_c = k p eta (R_f / R_vi) f_ref / (2 pi m)
+```
+
+with k = 4 (code 3), m = 12 and f_ref = 40 MHz. With p = 0.74 and eta = 0.78 a nominal crossover of 1.43 MHz needs R_f / R_vi = 1.17, which is R_f of 1 x 50.3 um beside the core's R_vi of 1 x 43 um. The first round of model bench runs below took that filter, with C1 of 42.9 pF for a zero at a fifth of the crossover and C2 of 1.40 pF. It gave crossovers of 1.83 to 2.31 MHz, 1.3 to 1.6 times the formula's. At tt the product that the model sees, K R_vi (3 I_CP) / f, is 0.69 to 0.77 against the 0.58 of the assumed p and eta, and the pump's charge near balance runs 1.03 to 1.40 times its DC current (table below). We therefore scaled R_f by 0.71, near the middle of the scales that kept every corner of the first round inside 1.2 MHz and 2.7 MHz in the model, and raised C1 and C2 to keep the zero and the capacitor ratio.
+
+| Element | Device | Value at tt |
+|---|---|---|
+| R_f | rppd, w = 1 um, l = 35.6 um | 9.22 kohm, 0.829 of R_vi at tt, slow and fast |
+| C1 | eight cap_cmim of 71 x 71 um in parallel | 60.6 pF, zero at 285 kHz |
+| C2 | one cap_cmim of 37.1 x 37.1 um | 2.07 pF, C1/C2 of 25 with 0.35 pF of pump, comparators, core and wire on VCTRL |
+
+The resistor ratio and the capacitor values come from operating points and an .ac of the bare devices at each corner (development runs of the kit's models). The MIM takes 0.042 mm2. The model's C2 is the filter's own, fitted to its admittance, and leaves out the 0.35 pF on VCTRL. Adding it in the model lowers the margin by about 1.3 deg and moves bw_min and bw_max by about 1% (development runs of `pllmodel.response` on the second round's sets).
+
 ## Results
 
-The parameter sets are the committed ones in `tests/cases/`, made by `make cases` (`python3 -m pllbench.model --parameters-only` at each corner) on the schematics as they stand, with the folded V-to-I. The loop figures come from `pllmodel.response` on those sets with the accepted pump codes 3 and 4 (development runs of the same code that the model bench runs). Lock, relock and the sign-off figures are in the README.
+The figures come from development runs of the model bench, `signoff sim signoff/pll.toml model --corner CORNER --schematic`, on the schematics with the core's new pump reference (IBAND_CP a twelfth of the whole reference current) and the core, pump and detector netlists as they stood from 16:20 UTC on 2026-12-23 to the end of both rounds, one corner after another. The first round ran with the filter of R_f = 13.0 kohm and C1 = 42.9 pF while the pump bench's code was still changing, the second, from 17:27 UTC, with the filter above and one pump bench throughout. Each run's folder holds `settings.csv`.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| bw_min_mhz | 0.65 | 0.81 | 0.68 | at least 1 |
-| bw_max_mhz | 2.41 | 2.18 | 2.48 | at most 3 |
-| pm_min_deg | 63.4 | 65.7 | 60.7 | at least 50 |
+| Figure | tt | slow | fast | Plan | Limit |
+|---|---|---|---|---|---|
+| bw_min_mhz, first round | 1.83 | 1.83 | 2.12 | at least 1.2 | at least 1 |
+| bw_max_mhz, first round | 3.11 | 3.28 | 3.55 | at most 2.7 | at most 3 |
+| bw_min_mhz | 1.39 | 1.36 | 1.53 | at least 1.2 | at least 1 |
+| bw_max_mhz | 2.26 | 2.31 | 2.43 | at most 2.7 | at most 3 |
+| pm_min_deg | 67.8 | 67.6 | 67.0 | at least 58 | at least 50 |
+| lock_us, model and RTL | 6.73 | 7.00 | 6.80 | | at most 10 |
+| relock_us, model and RTL | 1.25 | 1.25 | 1.27 | | at most 2 |
 
-| Setting | tt | slow | fast |
+The charge per cycle near balance, against the DC current at the same setting (code 3, band 8), is what the model takes for the pump's gain.
+
+| Charge slope near balance over DC current | tt | slow | fast |
 |---|---|---|---|
-| least bandwidth, N, code, band and VCTRL (V) | 8, 3, 0, 0.937 | 9, 3, 3, 0.921 | 10, 3, 0, 0.928 |
-| its crossover and -3 dB frequency (MHz) | 0.651, 0.928 | 0.807, 1.154 | 0.675, 0.971 |
-| greatest bandwidth, N, code, band and VCTRL (V) | 12, 4, 6, 0.729 | 10, 4, 6, 0.702 | 12, 4, 4, 0.704 |
+| late side, first round | 1.18 | 1.29 | 1.00 |
+| early side, first round | 1.03 | 1.40 | 1.18 |
+| late side | 1.21 | 1.36 | 1.04 |
+| early side | 1.13 | 1.43 | 1.16 |
 
-The least bandwidth comes from a low band near the top of the control range. The pump's reference IBAND_CP copies the DAC bits and a base of seven units, while band 0 now runs on the tuning current alone, so in band 0 the pump current is smallest against the ring's current. The plan keeps the tuning share of the ring's current between 5 and 30% wherever the loop can lock, so that the crossover goes as k (R_f / R_vi) f_ref (1 - I_tune / I_total). In band 0 the share is all of it. A pump reference that copies the whole reference current would take that factor out. We have not built it. To see what it would give, we scaled the committed sets' pump currents in the model by the ring's frequency at each setting over its frequency in the pump's band at 0.82 V, times a common factor (development runs of `pllmodel.response`, no circuit behind them).
+The model bench sweeps these settings in the second round, each band at the control voltage where it holds N times 40 MHz, code 3 throughout.
 
-| Accepted codes, factor | tt bw_min, bw_max, margin | slow | fast |
-|---|---|---|---|
-| 3 and 4, 1.0 | 1.37, 3.10, 64 | 1.10, 2.58, 64 | 1.54, 3.33, 65 |
-| 3 alone, 1.0 | 1.37, 2.42, 66 | 1.10, 2.02, 66 | 1.54, 2.59, 66 |
-| 3 alone, 1.1 | 1.50, 2.69, 65 | 1.20, 2.25, 66 | 1.69, 2.88, 66 |
+At tt:
 
-With one accepted code such a reference would meet both bandwidth rows at every corner in the model, with 0.12 to 0.2 MHz to spare at each end. The pump's charge per unit error runs above its DC current (the targets list it as pump_gain), which would eat into the top margin.
+| N | Band | VCTRL (V) | Crossover (MHz) | -3 dB (MHz) | Margin (deg) | Pump gain (uA) | Oscillator gain (MHz/V) |
+|---|---|---|---|---|---|---|---|
+| 8 | 1 | 0.846 | 1.514 | 2.206 | 67.8 | 22.6 | 375 |
+| 8 | 2 | 0.739 | 1.546 | 2.258 | 67.8 | 22.7 | 380 |
+| 9 | 2 | 0.848 | 1.479 | 2.148 | 67.8 | 25.7 | 361 |
+| 9 | 3 | 0.741 | 1.503 | 2.188 | 67.8 | 25.9 | 365 |
+| 10 | 3 | 0.854 | 1.452 | 2.104 | 67.8 | 29.0 | 349 |
+| 10 | 4 | 0.744 | 1.475 | 2.142 | 67.8 | 29.1 | 354 |
+| 11 | 4 | 0.860 | 1.434 | 2.075 | 67.8 | 32.3 | 340 |
+| 11 | 5 | 0.752 | 1.453 | 2.106 | 67.8 | 32.4 | 344 |
+| 12 | 5 | 0.872 | 1.393 | 2.009 | 67.8 | 35.7 | 325 |
+| 12 | 6 | 0.766 | 1.408 | 2.032 | 67.8 | 35.9 | 327 |
 
-On the folded V-to-I's sets, a single accepted code with R_f scaled still leaves the least and greatest bandwidth 2.9:1 or more apart at tt and fast, and none of these meets both rows there (development runs of `pllmodel.response` on the committed sets, R_f changed in the model alone).
+At slow:
 
-| Code, R_f scale | tt bw_min, bw_max, margin | slow | fast |
-|---|---|---|---|
-| 3, 1.0 | 0.65, 1.89, 63 | 0.81, 1.71, 67 | 0.67, 1.96, 61 |
-| 3, 1.4 | 0.86, 2.74, 63 | 1.08, 2.46, 61 | 0.88, 2.84, 64 |
-| 4, 1.0 | 0.80, 2.41, 66 | 0.99, 2.18, 66 | 0.82, 2.48, 63 |
-| 4, 1.4 | 1.06, 3.43, 59 | 1.32, 3.05, 58 | 1.08, 3.60, 62 |
+| N | Band | VCTRL (V) | Crossover (MHz) | -3 dB (MHz) | Margin (deg) | Pump gain (uA) | Oscillator gain (MHz/V) |
+|---|---|---|---|---|---|---|---|
+| 8 | 2 | 0.904 | 1.506 | 2.234 | 67.7 | 29.3 | 260 |
+| 8 | 3 | 0.785 | 1.550 | 2.311 | 67.6 | 29.5 | 266 |
+| 9 | 3 | 0.938 | 1.520 | 2.258 | 67.7 | 33.5 | 258 |
+| 9 | 4 | 0.811 | 1.525 | 2.267 | 67.6 | 33.6 | 258 |
+| 10 | 5 | 0.851 | 1.483 | 2.195 | 67.8 | 38.1 | 246 |
+| 10 | 6 | 0.727 | 1.505 | 2.232 | 67.7 | 38.2 | 249 |
+| 11 | 6 | 0.892 | 1.419 | 2.085 | 67.9 | 42.6 | 231 |
+| 11 | 7 | 0.772 | 1.431 | 2.105 | 67.9 | 42.9 | 231 |
+| 12 | 7 | 0.946 | 1.437 | 2.115 | 67.9 | 47.2 | 230 |
+| 12 | 8 | 0.820 | 1.432 | 2.107 | 67.9 | 47.5 | 228 |
+| 12 | 9 | 0.701 | 1.363 | 1.989 | 68.1 | 47.7 | 215 |
 
-The earlier V-to-I (the core's notes, Earlier V-to-I) gave 0.82, 0.62 and 0.71 MHz of least bandwidth and 2.25, 1.74 and 2.70 MHz of greatest at tt, slow and fast, with the gain running from 148 MHz/V at slow to 513 MHz/V at fast at the 480 MHz setting. On its parameter sets, scaling R_f by 1.3 to 2.0 or taking a single code moved both ends together (table below), and no choice met both rows at every corner.
+At fast:
 
-| Codes, R_f scale | slow bw_min, bw_max, margin | fast bw_min, bw_max, margin |
+| N | Band | VCTRL (V) | Crossover (MHz) | -3 dB (MHz) | Margin (deg) | Pump gain (uA) | Oscillator gain (MHz/V) |
+|---|---|---|---|---|---|---|---|
+| 8 | 0 | 0.790 | 1.627 | 2.369 | 67.1 | 19.8 | 508 |
+| 8 | 1 | 0.698 | 1.667 | 2.435 | 67.1 | 20.1 | 512 |
+| 9 | 0 | 0.869 | 1.602 | 2.329 | 67.1 | 22.3 | 499 |
+| 9 | 1 | 0.777 | 1.619 | 2.356 | 67.1 | 22.6 | 498 |
+| 9 | 2 | 0.686 | 1.664 | 2.429 | 67.1 | 23.3 | 497 |
+| 10 | 1 | 0.859 | 1.565 | 2.270 | 67.0 | 25.1 | 480 |
+| 10 | 2 | 0.767 | 1.610 | 2.341 | 67.1 | 25.4 | 488 |
+| 11 | 2 | 0.851 | 1.551 | 2.247 | 67.0 | 28.0 | 469 |
+| 11 | 3 | 0.760 | 1.578 | 2.290 | 67.1 | 28.4 | 472 |
+| 12 | 3 | 0.846 | 1.534 | 2.220 | 67.0 | 31.1 | 456 |
+| 12 | 4 | 0.750 | 1.588 | 2.305 | 67.1 | 31.2 | 471 |
+
+Within one corner the crossover moves by 1.09 to 1.14:1 over ratio and band, so the new pump reference has taken out the band 0 problem (finding 22). Over the corners it runs from 1.36 to 1.67 MHz, 1.22:1, and the nominal crossover at tt is 1.39 to 1.55 MHz. That spread rests partly on the pump. With the charge per cycle replaced by the DC current over the pulse, the same sets and filter give crossovers of 1.20 to 1.34 MHz at tt, 1.00 to 1.14 at slow and 1.41 to 1.53 at fast, a spread of 1.53:1 that no R_f fits into the window (development runs of `pllmodel.response` on the first round's sets with the filter above). The slow corner's charge slope of 1.3 to 1.4 times its DC current lifts the slow corner into the window. If the pump comes to the plan's 0.95 to 1.05, the filter has to be chosen again and the spread over the corners narrowed elsewhere.
+
+The narrower loop passes more of the bias path's noise. The jitter estimate went from 54, 56 and 43 ps in the first round to 66, 70 and 53 ps in the second at tt, slow and fast, with the bias path's share at 84 to 93% in both.
+
+The planted fault (ICP0 and ICP2 swapped in the pump) turns code 3 into k = 7. With the pump currents of the second round's sets scaled by 7/4, bw_max_mhz rises to 4.30 at tt, 4.36 at slow and 4.67 at fast, so bandwidth_high fails (development runs of `pllmodel.response`; the sign-off run measures the patched pump itself).
+
+### Bench time
+
+The model bench logs the time of each part. At tt it took 9.9 minutes of wall time and 14.8 minutes of CPU time in the second round, beside the other workers' runs on the same machine, and 6.6 and 10.6 minutes in the first.
+
+| Part | tt, second round (s) | tt, first round (s) |
 |---|---|---|
-| 3, 1.0 | 0.62, 1.37, 65 | 0.71, 2.12, 62 |
-| 4, 1.0 | 0.76, 1.74, 67 | 0.87, 2.70, 64 |
-| 3, 1.5 | 0.87, 2.14, 62 | 0.99, 3.30, 62 |
-| 4, 1.5 | 1.07, 2.66, 59 | 1.22, 4.14, 59 |
-| 3 and 4, 2.0 | 1.10, 3.17, 50 | not run |
+| oscillator band curves | 133 | 138 |
+| pump, detector and comparators | 230 | 119 |
+| divider delay and bias settling | 12 | 7 |
+| filter, controller pole, preset buffer and ring start | 38 | 22 |
+| loop response | under 1 | under 1 |
+| lock and relock, RTL and model | 9 | 5 |
+| jitter estimate | 173 | 106 |
 
-These sweeps change only the model's R_f, on the earlier V-to-I's parameter sets (development runs of `pllmodel.response`). Codes 3 and 4 are accepted because together they give the best least bandwidth that keeps the greatest under 3 MHz at every corner, and code 3 is the reset value and the loop bench's code.
+The oscillator part runs two chains of bands side by side, so it counts twice in CPU time. Other benches shared the machine in both rounds, so a part's time varies by up to 2:1 between them. The pump, oscillator and jitter parts belong to those blocks' own modules. Sweeping one pump code in place of two halves the response's settings and the jitter estimate's work. Of the model bench's own parts, the filter, controller pole, preset buffer and ring start take 22 to 38 s, and the response and the logic's lock and relock under 10 s together.
 
-The planted fault (ICP0 and ICP2 swapped in the pump) gives k = 7 and 2 at codes 3 and 4. With the pump currents of the committed sets scaled by 7/4 and 2/5 for those codes, bw_max_mhz rises to 3.50 at tt, 3.14 at slow and 3.64 at fast, so bandwidth_high fails (development run of `pllmodel.response`; the sign-off run measures the patched pump itself).
+### Earlier pump reference
+
+Before this change IBAND_CP copied the band DAC's bits and a small base, and the register took codes 3 and 4. On the committed sets of that design bw_min_mhz was 0.65 at tt, 0.81 at slow and 0.68 at fast, from band 0 near the top of the control range, and bw_max_mhz 2.41, 2.18 and 2.48 (development runs of `pllmodel.response`). No R_f scale or single code met both bandwidth rows then, because the crossover followed the DAC's share of I_ref.
 
 ## Temperature ramp
 
-`make temperature-ramp` runs the model locked at N = 12 and pump code 3 on the committed typical parameter set, with band curves that the oscillator bench measures at typical process and 1.2 V at -40 C and at 125 C. Over 4 ms the curves move linearly from the cold set to the hot one, updated every 40 cycles, and the logic's band move rule watches VC_LOW and VC_HIGH. One run of the target on this design (schematic curves, model):
+`make temperature-ramp` runs the model locked at N = 12 and pump code 3 on the committed typical parameter set, with band curves that the oscillator bench measures at typical process and 1.2 V at -40 C and at 125 C. Over 4 ms the curves move linearly from the cold set to the hot one, updated every 40 cycles, and the logic's band move rule watches VC_LOW and VC_HIGH. One run of the target on the earlier pump reference and filter (schematic curves, model) gave the figures below. We have not run it again on this design.
 
 | Figure | Value |
 |---|---|
@@ -148,5 +226,5 @@ The bias block holds the ring's frequency within 0.4% over temperature at this s
 - **Band moves in lock.** `pllbench/temperature_ramp.py` runs the model locked at N = 12 while the band curves move from their -40 C to their 125 C values, with the logic's move rule. In a trial on a hand-typed parameter set with its curves scaled from 1.03 to 0.97 over 1 ms in place of measured ones, the one band move peaked the phase error at 1.6 ns, because each dithered cycle runs a whole band step away (about 7% of 25 ns). The logic now judges loss by the count alone during a move, which keeps lock but not the phase. The ramp with measured curves is under Temperature ramp above.
 - **Current controller peaks.** The .ac from VCTRL to V_bias at tt rises by 5 dB near 180 MHz before it falls, so the -3 dB frequency overstates the single pole that the model takes. At a 1 to 3 MHz loop either reading costs well under 1 deg.
 - **Band curves with a lag.** The oscillator bench measures each point 3 ns after a control step and snakes the control up and down, so a point still carries some of the step before it. In a run of bands 4 to 7 at tt (development runs of the oscillator bench's band group, schematic), 15 ns of settling moved points by up to 2.8 MHz. The response figures follow the gain directly, so the model bench waits 8 ns at each point.
-- **Crossover spread with a revised core.** With a revised ring core (cascoded DAC with no base of its own, pump copy of 4 + 2 x BAND units) the pump's reference no longer followed the ring's current, and the crossover grew 2.26 times over the bands in use at tt. That core was not taken (see the core's notes), and the landed core's pump copy follows its DAC.
+- **Crossover spread with a revised core.** With a revised ring core (cascoded DAC with no base of its own, pump copy of 4 + 2 x BAND units) the pump's reference no longer followed the ring's current, and the crossover grew 2.26 times over the bands in use at tt. That core was not taken (see the core's notes). The pump's reference now copies the whole reference current.
 - **Relock at slow.** The first logic started the divider 0.1 us after the ring on a wake, while the ring takes 0.12 us to start at slow (measured ring start of the slow set). The loop then reacquired from a large phase error and relock took 2.80 us at slow. The logic now waits 0.2 us, and relock takes 1.30 us.

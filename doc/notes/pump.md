@@ -9,7 +9,7 @@ The detector is the nine-NAND tristate circuit with a delayed reset. Each side h
 - REF and FB are inverted at the input, so rising edges count. Both inverters carry the same load.
 - The reset delay is the reset loop (four-input NAND, divider NAND, RC, driver and output gate) less the set path (latch to output gate). Two weak inverters of 0.3/0.5 um in each set path cancel most of the loop's gate delay, so the RC carries most of the reset delay and the gates' spread over the corners largely drops out.
 - The driver after the RC has a high threshold (NMOS 1 um, PMOS 6 um) and the output gates have 2 um pull-ups. Both narrowed the spread of the reset delay further.
-- UP comes from an inverter (NMOS 1.5 um, PMOS 2 um) and UPB from an always-on transmission gate (0.4/0.8 um) on the same node. The wider NMOS and the narrower gate keep the falling edge of UP within a few ps of the rising edge of UPB.
+- Each side's output gate drives a strong inverter (NMOS 2 um, PMOS 4 um). That node feeds an inverter (2/3 um) for the complement and an always-on transmission gate (1/2 um) of the same delay for the true output, so each of the four pump switch gates has its own driver and swings rail to rail within the pulse.
 
 ### Phase window and flags
 
@@ -22,18 +22,22 @@ A pulse longer than the window plus the reset delay sets the flag of its side. P
 
 PH_LATE and PH_EARLY therefore change once a cycle, between the reset and the end of the latch's hold, and report the cycle that this reset closed. After a 1.5 ns late cycle PH_LATE rises 0.56 ns (fast) to 1.37 ns (slow_cold) after the FB edge. The logic reads the flags at the next reference edge. These times come from window runs of the detector into switch gates, as in the development bench, with the latch enable probed.
 
-The detector has 102 MOS devices, four rppd and three cap_cmim.
+The detector has 106 MOS devices, four rppd and three cap_cmim.
 
 ### Pump
 
-The pump steers a PMOS source and an NMOS sink between VCTRL and a dummy node. A two-stage buffer holds the dummy node at VCTRL.
+The pump steers a cascoded PMOS source and an NMOS sink between VCTRL and a dummy node. A two-stage buffer holds the dummy node at VCTRL.
 
 - IBAND_CP enters a diode PMOS of 160/4 um. Every source unit is the same device, so one unit carries I(IBAND_CP). Branches of 1, 1, 2 and 4 units are switched at their gates by PUMP_EN and ICP0 to ICP2, which gives k = ICP + 1 with no series switch in the 0.19 V of headroom.
-- The sink copies a replica source unit whose drain sits behind a switch of the output size and a PMOS level shift, at 0.86 to 0.97 V over the corners. Its NMOS reference is a 5/8 um device under a 40/1 um cascode, and every sink branch has its own cascode at the same current density, so the bottom devices see the same drain voltage whatever k is.
-- All four steering switches are PMOS of 4/0.13 um, because an NMOS gate at 1.14 V has too little drive at 0.95 V. Each switch gate passes a transmission gate, and PUMP_EN = 0 holds the output switches open and the dummy switches closed, so both idle sources face the dummy node.
-- The buffer is an NMOS pair of 40/1 um with a wide PMOS mirror (10 uA tail), a PMOS output stage with a 20 uA sink, and 0.55 pF Miller compensation with a 4 kohm rppd. It stays on while the pump is parked, so the open switches see no voltage across them.
+- Each source branch has its own PMOS cascode of 8/0.2 um a unit, whose gate PUMP_EN and the code switch with the branch's mirror gate. The units' drains carry about 0.65 pF, and without the cascode that node followed VCTRL through a pulse and kept back part of the charge. The cascode gate comes from a diode of a sixteenth of a unit cascode's W/L fed by one sink unit, which leaves each unit about 4 kT/q of drain voltage.
+- The sink copies a replica source unit whose drain sits behind a replica cascode, a replica switch and a PMOS level shift of 192/0.5 um. Its NMOS reference is a 5/8 um device under a 40/1 um cascode, and every sink branch has its own cascode at the same current density, so the bottom devices see the same drain voltage whatever k is.
+- The switch gates take UP, UPB, DN and DNB straight from the detector. The source switches are PMOS of 12/0.13 um, which drop 15 mV at 50 uA. The sink switches are NMOS of 4/0.13 um with their source on the sink cascodes' drain. With the gate at VDD that node sits one Vgs below VDD, 0.5 to 0.7 V, which leaves the cascodes saturated, and the switch itself runs as a second cascode, so the node does not follow VCTRL while the switch is on.
+- PUMP_EN = 0 turns every source and sink branch off at its mirror gates and the source cascodes at theirs. The switches then keep toggling with the detector but carry no current.
+- The buffer is an NMOS pair of 40/1 um with a wide PMOS mirror (10 uA tail), a PMOS output stage with a 20 uA sink, and 0.55 pF Miller compensation with a 4 kohm rppd. A MIM of 2 pF on the dummy node holds it within 10 to 20 mV while one side pumps alone for 1 ns. The buffer stays on while the pump is parked, so the open switches see no voltage across them.
 - In preset, the buffer's input moves from VCTRL to VMID, its feedback from the dummy node to VCTRL, and a 5/0.13 um PMOS joins the dummy node to VCTRL.
 - Each comparator is an NMOS pair of 20/1 um with a mirror load, a second PMOS stage at the load's current density and an inverter. A small switched current into the first stage gives 3.5 to 5.5 mV of hysteresis.
+
+The pump has 131 MOS devices, one rppd and two cap_cmim.
 
 ### Filter
 
@@ -54,7 +58,7 @@ The total MIM area is 0.035 mm2. C1 changes in steps of 7.3 pF by the number of 
 | UP, UPB, DN, DNB | pfd to charge_pump | output | full CMOS |
 | PH_EARLY, PH_LATE | pfd | output | change once a cycle, at most 1.4 ns after the later edge |
 | ICP0 to ICP2 | charge_pump | input | k = ICP + 1 |
-| PUMP_EN | charge_pump | input | 0 parks both sources and opens VCTRL |
+| PUMP_EN | charge_pump | input | 0 turns every source and sink branch off at its gates |
 | PRESET | charge_pump | input | 1 drives VCTRL to VMID |
 | IBAND_CP | charge_pump | current in | diode PMOS of 160/4 um to VDD, node 0.34 to 0.45 V below VDD |
 | IBIAS_CP | charge_pump | current in | 10 uA into a diode NMOS of 4/4 um, node at 0.41 to 0.48 V |
@@ -69,13 +73,14 @@ The buffer and comparators draw their current at all times, parked or not. While
 
 ### Sign-off bench
 
-`python3 -m pllbench.pump` is the command bench `pump`. It runs three kinds of simulation at its corner, one after another.
+`python3 -m pllbench.pump` is the command bench `pump`. It runs four kinds of simulation at its corner, one after another.
 
 1. One oscillator run (bias, vco_core, vco_buffer and a running divider at ratio 12) holds bands 0 and 11 at 0.78 and 0.86 V for 35 ns each. The band DAC is linear, so the band for 480 MHz, its gain and the control voltage for 480 MHz in it are interpolated by band code. This gain is the one the spur uses. Band 11 is the upper point because band 15 gives no divider output at ff, 1.14 V and 125 C.
 2. One transient of detector, pump and filter as in the loop. The real bias and vco_core supply IBAND_CP in the band from step 1, and VCTRL carries the core's V-to-I as its load. REF and FB come from kit inverters with 15 fF each, and every other net has the analog top's wire load. Both filter nodes start at the control voltage from step 1. Four lock cycles come first, then one cycle each at 0, +1.5, -0.5, -1.5 and +0.5 ns (FB minus REF).
-3. Two DC runs of bias, core and pump with VCTRL held by a source, at 0.70 to 0.95 V in 50 mV steps. The first, at 1.14 V, gives the up and down currents at ICP codes 2, 3 and 4. The second, at the corner's supply, gives the leakage into VCTRL with PUMP_EN = 0, UP and DN both low and both high.
+3. Two DC runs of bias, core and pump with VCTRL held by a source, swept from 0.70 to 0.95 V in 10 mV steps and read in 50 mV steps. The first, at 1.14 V, gives the up and down currents at ICP codes 2, 3 and 4. The second, at the corner's supply, gives the leakage into VCTRL with PUMP_EN = 0, and the up current at code 3 against IBAND_CP at 0.82 V.
+4. The charge per cycle against phase error, `charge_curve`, at code 3 in the band and at the control voltage of step 1 (below).
 
-We set the static phase offset to zero in the lock cycles. FB and REF come from identical kit inverters with identical loads, driven by sources whose edges coincide, so FB rises with REF. The pump's mismatch then leaves a small net charge each cycle. The spur takes the component at 40 MHz of VCTRL over lock cycles 3 and 4, after removing the straight line between the ends of that window, and gives the first sideband of the resulting frequency modulation, 20 log10(K a1 / 2 f_ref).
+We set the static phase offset to zero in the lock cycles. FB and REF come from identical kit inverters with identical loads, driven by sources whose edges coincide, so FB rises with REF. The pump's mismatch and its charge at zero error then leave a small net charge each cycle. The spur takes the component at 40 MHz of VCTRL over lock cycles 3 and 4, after removing the straight line between the ends of that window, and gives the first sideband of the resulting frequency modulation, 20 log10(K a1 / 2 f_ref).
 
 | Figure | Meaning |
 |---|---|
@@ -88,98 +93,114 @@ We set the static phase offset to zero in the lock cycles. FB and REF come from 
 | `flag_false` | flags set in the cycles at 0 and +-0.5 ns, lock cycles included |
 | `mismatch_pct` | largest of (I_up - I_dn) over their mean at 1.14 V, over the three codes and 0.70 to 0.95 V |
 | `up_ua` | mean up current at code 3 and 1.14 V |
-| `leak_na`, `filter_leak_na` | parked pump and filter leakage at the corner's supply and temperature |
+| `leak_na` | parked pump leakage with UP and DN low, as DIV_RSTB = 0 holds them in standby, worst over 0.70 to 0.95 V |
+| `leak_high_na` | the same with UP and DN high, which a running detector gives for one reset pulse a cycle |
+| `filter_leak_na` | filter leakage at the corner's supply and temperature |
+| `ratio_pct` | up current at code 3 over 4 I(IBAND_CP), at 0.82 V |
+| `slope_min_pct`, `slope_max_pct` | least and greatest slope of the charge per cycle between neighbouring errors from 20 ps to 1 ns on each side, over the DC current of that side (up for FB late, down for FB early) |
+| `turn_on_ps` | 10 to 90% turn-on of the pump's current, the slower of up (FB 1 ns late) and down (FB 1 ns early) |
+| `charge_zero_fc` | charge per cycle at zero error |
 
-The flags are read 1 ns before the reference edge that follows their cycle. The transient uses trtol = 1 with a 1 ns step limit, which holds the pulse widths within 1 ps of a run with 20 ps steps.
+The flags are read 1 ns before the reference edge that follows their cycle. The transients use trtol = 1 with a 1 ns step limit, which holds the pulse widths within 1 ps of a run with 20 ps steps.
+
+### Charge per cycle
+
+`pllbench.pump.charge_curve(vdd, folder, code, band, vctrl)` runs the transient of step 2 at the given code, band and control voltage, with RING_EN high from the operating point, so the ring rests balanced and the run is short. A 0 V source between the pump's output and VCTRL reads the pump's current. Three lock cycles at zero error come first, then one cycle each at 0, +-20, +-50, +-100, +-300 ps and +-1 ns of error (FB minus REF). A cycle's charge is the integral of that current from 3 ns before its reference edge to 3 ns before the next, which holds the filter's state without its corner values. The DC up and down currents come from operating points of bias, core and pump with VCTRL held at the same voltage and UP or DN held on. The call returns `errors_s`, `charge_c`, `up_a` and `down_a` as plain floats, with the two turn-on times and the reset delay of the zero-error cycle.
 
 ### Model measurement
 
-`pllbench.pump.measure(vdd, folder, icp_codes)` serves the model bench at the caller's corner. One DC run at `vdd` in band 8 sweeps every given ICP code, the parked leakage, the comparators up and down in 0.5 mV steps and the band current of all 16 bands. One transient as in step 2 above gives one cycle at each error of 0.5 to 1.5 ns in 0.2 ns steps on each side, then a zero-error cycle for the reset delay. It returns plain floats and lists.
+`pllbench.pump.measure(vdd, folder, icp_codes)` serves the model bench at the caller's corner. One DC run at `vdd` sweeps every given ICP code up and down in each of the 16 bands, the parked leakage and the comparators up and down in 0.5 mV steps. The current sweeps step VCTRL by 10 mV and keep the six control points, because after a step of 50 mV Newton's iteration fails and ngspice falls back on gmin stepping from scratch. One transient as in step 2 above gives one cycle at each error of 0.5 to 1.5 ns in 0.2 ns steps on each side, then a zero-error cycle for the reset delay. `charge_curve` then runs at the first given code in band 8 at the sweep point nearest VMID. It returns plain floats and lists.
 
 | Key | Content |
 |---|---|
 | `vctrl_points_v` | 0.70 to 0.95 V in 50 mV steps |
-| `up_a`, `down_a` | currents at each point, keyed by ICP code |
-| `band`, `band_current_a` | the band of the sweeps (8) and its IBAND_CP current |
-| `band_scale` | IBAND_CP of each band 0 to 15 over that of band 8 |
-| `pump_leakage_a`, `filter_leakage_a` | parked pump leakage (worst over the range) and filter leakage at 0.82 V |
+| `up_a`, `down_a` | {code: [[current at each point] for band 0 to 15]} |
+| `iband_a` | [[IBAND_CP current at each point] for band 0 to 15], from the up sweeps of the first code |
+| `pump_leakage_a`, `filter_leakage_a` | parked pump leakage with UP and DN low (worst over the range) and filter leakage at 0.82 V |
 | `window_late_s`, `window_early_s`, `window_s` | midpoint between the largest error that sets no flag and the smallest that sets one, each side and their mean |
 | `reset_delay_s` | shorter of the UP and DN pulses at zero error |
 | `vc_low_falling_v`, `vc_low_rising_v`, `vc_high_rising_v`, `vc_high_falling_v` | comparator trips, by sweep direction |
 | `vmid_v` | VMID from the bias block |
+| `charge_errors_s`, `charge_c` | the charge curve |
+| `charge_code`, `charge_band`, `charge_vctrl_v` | its setting |
+| `charge_up_a`, `charge_down_a` | the DC currents at that setting |
 | `origins` | the run behind each value, for the parameter file |
 
 It fails when a flag sets on the wrong side, when the flag of a side does not step once from clear to set across the errors, or when a run prints less than it should.
 
-### Development bench
-
-`python3 -m pllbench.bench_pump` runs the detector into the pump and into switch gates, and the pump on its own, with an NMOS mirror of 5 uA standing in for the band current. It adds the buffer tracking, the comparator offsets and the preset transient. It is a design aid only.
-
 ## Results
 
-The development figures in these notes were made by hand while the bias block and the ring core were being revised in the work tree, so some of them rest on blocks that were not taken. The pump bench's figures on the blocks of this landing are the sign-off run's, in the README, and those at the crossings are in the crossings notes.
+Every figure below comes from a development run on the schematics with estimated wire loads, made in a work tree where the ring core and the loop filter were being revised beside this work, so the band, gain and current rows follow the core that each run found. The crossing is that of `pllbench/spice.py`.
 
 ### Sign-off bench
 
-`SIGNOFF_CORNER=<corner> python3 -m pllbench.pump`, run by hand on the schematics with estimated wire loads, one corner at a time beside other work, at 2.0 to 2.7 minutes a corner. The bias block and the core were being changed in the same work tree, so the band, gain and current rows follow the versions those runs found. The four crossings are those of `pllbench/spice.py`.
+tt is `signoff sim signoff/pll.toml pump --corner tt --schematic` (3.2 minutes), the others `SIGNOFF_CORNER=<corner> python3 -m pllbench.pump` (slow 2.3, fast 3.1 and slow_cold 3.6 minutes), two at a time beside other work. The tt and slow_cold runs printed `turn_on_ps` from the first 10% crossing after the cycle began, which a gate's feedthrough could reach ahead of the turn-on (132.5 and 140.3 ps). The row below is the final `turn_on_time`, the last 10% crossing before the first 90% crossing, applied to the stored waveforms of the same runs. The fast run printed the final function's figure for the slower side, and its up figure comes from its stored waveform.
 
-| Figure | tt | slow | fast | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|---|---|
-| Band and control voltage for 480 MHz (V) | 9, 0.825 | 11, 0.842 | 6, 0.843 | 15, 0.950 | failed | 5, 0.792 | 14, 0.791 |
-| Oscillator gain (MHz/V) | 250 | 247 | 299 | 205 | | 317 | 173 |
-| Ripple at 40 MHz in lock (uV) | 33.5 | 29.8 | 40.4 | 55.8 | | 25.4 | 41.6 |
-| `spur_dbc` | -79.6 | -80.7 | -76.4 | -76.9 | | -79.9 | -80.9 |
-| `reset_delay_ps` / `reset_delay_long_ps` | 234 / 235 | 259 / 261 | 211 / 212 | 284 / 285 | | 211 / 214 | 249 / 250 |
-| `skew_ps` | 8.6 | 9.2 | 6.4 | 10.4 | | 9.9 | 8.6 |
-| `flag_late`, `flag_early`, `flag_false` | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | | 1, 1, 0 | 1, 1, 0 |
-| `mismatch_pct` | 1.25 | 1.49 | 1.80 | 31.9 | | 1.73 | 1.50 |
-| `up_ua` | 20.7 | 20.4 | 17.0 | 32.2 | | 12.9 | 28.4 |
-| `leak_na` | 0.086 | 0.71 | 0.22 | 0.033 | | 0.71 | 0.22 |
+| Figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| Band and control voltage for 480 MHz (V) | 6, 0.805 | 8, 0.865 | 4, 0.775 | 10, 0.807 |
+| Oscillator gain (MHz/V) | 320 | 216 | 438 | 256 |
+| Ripple at 40 MHz in lock (uV) | 286 | 548 | 144 | 515 |
+| `spur_dbc` | -58.8 | -56.6 | -62.1 | -55.7 |
+| `reset_delay_ps` / `reset_delay_long_ps` | 264 / 271 | 305 / 318 | 232 / 236 | 328 / 334 |
+| `turn_on_ps`, up and down (ps) | 13.8, 39.6 | 18.4, 54.0 | 6.2, 34.5 | 6.4, 43.2 |
+| `skew_ps` | 26.7 | 38.4 | 18.6 | 30.3 |
+| `flag_late`, `flag_early`, `flag_false` | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
+| `mismatch_pct` | 0.80 | 1.83 | 0.60 | 0.67 |
+| `up_ua` | 31.2 | 34.1 | 29.0 | 35.4 |
+| `leak_na` / `leak_high_na` | 0.087 / 4.83 | 0.884 / 63.3 | 0.323 / 0.963 | 0.022 / 0.074 |
+| `ratio_pct` | 98.7 | 99.2 | 98.2 | 97.7 |
+| `slope_min_pct` / `slope_max_pct` | 90.5 / 108.8 | 79.2 / 115.3 | 88.0 / 123.2 | 90.4 / 155.2 |
+| `charge_zero_fc` | 1.62 | 3.33 | 0.82 | 3.03 |
 
-The filter's leakage reads 4 fA at every corner, which is the 1e15 ohm shunt that the static run puts on each node, since the kit's MIM and rppd models carry no DC path. At fast_hot_low the gain run stops the bench, because the oscillator gives no divider clock in band 11 at 0.86 V. The detector at that crossing is in the development bench's table below.
+The reset delay is at least 5.6 times the slower switch's turn-on at every corner and at slow_cold. The filter's leakage reads 4 fA at every corner, which is the 1e15 ohm shunt that the static run puts on each node, since the kit's MIM and rppd models carry no DC path.
 
-`pllbench.pump.measure(vdd, folder, [2, 3, 4])` at the three corners, band 8 at VMID, run by hand in the same work tree:
+The charge curves behind the slope rows, in fC, at code 3 in the band above, with the DC currents of the held operating points:
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Window, each side (ns) | 1.0 | 1.2 | 0.8 |
-| Reset delay (ps) | 244 | 268 | 216 |
-| Up current at code 3 and 0.80 V (uA) | 19.2 | 16.0 | 22.3 |
-| IBAND_CP in band 8 (uA) | 4.80 | 4.00 | 5.55 |
-| Band scale of bands 0 and 15 | 0.200, 1.669 | 0.195, 1.653 | 0.210, 1.698 |
-| Run time (s) | 140 | 123 | 160 |
+| Error (ps) | -1000 | -300 | -100 | -50 | -20 | 0 | +20 | +50 | +100 | +300 | +1000 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (31.6 uA up, 31.6 uA down) | -27.83 | -7.74 | -1.76 | -0.04 | 0.95 | 1.62 | 2.53 | 3.40 | 4.90 | 10.61 | 30.83 |
+| slow (34.9, 35.0) | -26.32 | -6.90 | -0.67 | 1.23 | 2.44 | 3.33 | 4.49 | 5.36 | 7.19 | 13.12 | 32.93 |
+| fast (29.1, 29.2) | -25.75 | -7.59 | -2.21 | -0.92 | 0.15 | 0.82 | 1.39 | 2.19 | 3.58 | 9.06 | 27.41 |
+| slow_cold (35.1, 34.9) | -30.02 | -7.23 | -0.92 | 0.76 | 2.38 | 3.03 | 4.36 | 5.37 | 7.00 | 13.71 | 36.34 |
 
-The window steps by 0.2 ns, so each figure is good to 0.1 ns. Both sides agree at every corner. The sign-off bench's band and pump figures differ from these because it works in the band for 480 MHz.
+The curve is close to linear through zero, but its slope sits 5 to 20% under the DC current over most of the range, and the first early step at slow_cold and fast runs 23 to 55% over it. The zero-error charge of 1 to 3 fC sets the ripple and the spur. In the loop it is a static phase offset of about -50 ps (tt) to -95 ps (slow).
 
-### Development bench
+At the least current, `charge_curve` at slow_cold in band 0 at 0.70 V and code 0 (a development run on the schematic, 31 s) gave 2.31 uA up and down. The switches turned on in 45 (up) and 72 ps (down) against a reset delay of 329 ps. Near balance the zero-error charge of -0.43 fC and its spread from cycle to cycle outweigh the 0.05 fC that 20 ps of error adds, so the slopes there run from 9 to 197%. From 300 ps to 1 ns they are 94.5% (late) and 86.5% (early).
 
-`SIGNOFF_CORNER=<corner> python3 -m pllbench.bench_pump`, on the schematics, 30 to 60 s a corner. The pump runs at k = 4 on the NMOS mirror's band current (5.6 to 6.2 uA). The detector's inputs come from kit buffers with 100 ps edges and 15 fF of wire. Edge figures come from a run into the pump and filter with 20 ps steps, the window flags from a run into switch gates with 50 ps steps.
+### Model measurement
 
-| Figure | tt | slow | fast | slow_cold | fast_hot_low |
-|---|---|---|---|---|---|
-| Reset delay, shorter of UP and DN (ps) | 238 | 263 | 211 | 285 | 215 |
-| Skew of UP, UPB, DN, DNB (ps) | 9.4 | 8.9 | 7.7 | 11.1 | 5.0 |
-| UP and DN during DIV_RSTB = 0 (mV) | 0.5 | 0.4 | 0.5 | 0.4 | 0.3 |
-| Window flags at -1.5, -0.5, 0, 0.5, 1.5 ns | correct | correct | correct | correct | correct |
-| k from I_up / I(IBAND_CP) at 0.82 V | 4.00 | 4.00 | 4.01 | 3.96 | 4.01 |
-| Mismatch at 0.70 V | 0.49% | 0.51% | 0.40% | 1.97% | -0.19% |
-| Mismatch at 0.82 V | -0.04% | -0.05% | -0.18% | 1.04% | -0.74% |
-| Mismatch at 0.95 V | -0.85% | -1.33% | -1.03% | -0.26% | -1.90% |
-| Dummy node error, 0.70 to 0.95 V (mV) | 0.9 | 2.4 | 0.7 | 0.9 | 2.0 |
-| Leakage into VCTRL, PUMP_EN = 0 (nA) | 0.07 | 0.71 | 0.19 | 0.03 | 0.85 |
-| VC_HIGH trip offset / hysteresis (mV) | -0.2 / 4.0 | -0.1 / 5.5 | -0.1 / 3.5 | -0.1 / 3.0 | -1.5 / 4.5 |
-| VC_LOW trip offset / hysteresis (mV) | 0.0 / 4.5 | 0.1 / 5.5 | 0.1 / 3.5 | -0.1 / 3.5 | 1.1 / 5.0 |
-| Preset from 0 V to within 10 mV of VMID (ns) | 121 | 124 | 90 | 129 | 99 |
-| VCTRL error 0.3 us after PRESET (mV) | -3.5 | -5.8 | -2.2 | -2.6 | -5.7 |
+`pllbench.pump.measure(1.2, folder, [3, 2, 4])` with `SIGNOFF_CORNER` unset (tt), by hand beside other runs, took 6.3 minutes with the current sweeps in 50 mV steps. With code 3 alone and `SIGNOFF_CORNER=tt`, beside one other simulation, it took 3.2 minutes in 50 mV steps and 2.2 minutes in 10 mV steps, and every value the two runs returned agreed within 0.002%. Of the 2.2 minutes the static run takes 46 s, about one second a sweep for the gmin stepping at its start, and the window and charge transients 44 and 38 s. Both code 3 runs repeat the table below. The call was not run at slow or fast.
 
-Mismatch is (I_up - I_dn) over their mean. Trip offsets are against the references that the bias block gave at that corner, 0.71 to 0.74 V for VREF_LOW and 0.90 to 0.94 V for VREF_HIGH. Leakage is the worst over 0.70 to 0.95 V with UP and DN both low and both high.
+| Figure at tt | Value |
+|---|---|
+| IBAND_CP at 0.70 and 0.95 V, bands 0, 8 and 15 (uA) | 3.34 and 4.84, 8.71 and 10.2, 13.4 and 14.9 |
+| Up current at code 3, same points (uA) | 13.2 and 19.1, 34.4 and 40.2, 53.0 and 58.4 |
+| Down current at code 3, same points (uA) | 13.2 and 19.2, 34.4 and 40.3, 52.8 and 58.5 |
+| Window, each side (ns) | 1.0 |
+| Reset delay (ps) | 273 |
+| VC_LOW trips falling and rising, VC_HIGH trips rising and falling (V) | 0.7398, 0.7442, 0.9102, 0.9062 |
+| Parked leakage (nA) | 0.087 |
+| Charge curve, code 3, band 8, 0.80 V, -1 ns to +1 ns as in the table above (fC) | -31.95, -8.86, -1.74, 0.25, 1.37, 2.14, 3.20, 4.23, 5.98, 12.68, 36.33 |
+| DC up and down currents at that setting (uA) | 36.79, 36.80 |
+
+The window steps by 0.2 ns, so its figure is good to 0.1 ns.
+
+### Parked pump
+
+With PUMP_EN = 0 and PRESET = 0 the detector still drives the switches, as in the first TRACK cycle. A development run at tt on the schematic (the charge transient with PUMP_EN low, band 6 at 0.805 V, 38 s) gave -1.9 to -2.2 fC a cycle at zero error and at +-1 ns, -0.2 fC at +5 ns and -4.0 fC at -5 ns, from the switches' gate feedthrough and the parked nodes' charge sharing. One such cycle moves VCTRL by under 0.1 mV through the filter's 53 pF, about 25 kHz at 320 MHz/V, which is negligible. In the band search PRESET holds VCTRL through the buffer, so the toggling switches do not move it there.
+
+### Other blocks of the pump
+
+The comparators are unchanged. Their trip offsets of 1.5 mV or less and hysteresis of 3.0 to 5.5 mV come from the development bench of the earlier pump, which this change removes. With the 2 pF on the dummy node, the preset from an empty filter reaches VMID within 10 mV in 153 ns at slow and is 8.0 mV low 0.3 us after PRESET (a development run of that bench's preset transient, on the schematic, before it was removed).
 
 ## Not met
 
-- Mismatch at slow_cold in band 15 reaches 31.9% at 0.70 V and code 4. The sink's output switch is a PMOS whose gate drive is VCTRL itself, and at ss and -40 C it saturates near 30 uA at 0.70 V, while band 15 asks 8 uA a unit there. Above 0.70 V the source still runs 2.8% high at 0.75 V, falling to under 1% at 0.95 V, because the replica drain rises when cold. VC_LOW trips near 0.71 V at that crossing, so the collapse sits at the bottom of the window the logic keeps.
-- The sign-off bench fails at fast_hot_low, where the oscillator stops in its gain run.
-
-- Near balance the pump gives far less charge than its DC current says. At slow, in a transient of bias, core, detector and pump with VCTRL held at 0.7765 V (development runs, schematic), the 270 ps reset pulse ends before the output switches turn on. UPB and DNB reach only 0.33 V and the switch gates 0.37 V, so each switch passes a sliver of charge below threshold. Within 20 ps of balance the charge grows by 7.5 uA per unit of error, 14 uA from 30 to 70 ps and 27 to 41 uA beyond 100 ps, against 27.8 uA DC. At equal edges the net is +0.14 fC, since the UP switch's source sits 41 mV above VCTRL. At tt, with VCTRL at 0.82 V, the switch gates reach only 0.26 V. The charge settles within two cycles and does not drift.
+- The charge slope misses 95 to 105% at every corner (sign-off bench above). From 300 ps to 1 ns both sides deliver 89.5 to 93.4% of their DC current at tt and slow_cold, with the buffer as it stands and with one that holds the dummy node (attempt 5 below), so the dummy node does not cause that shortfall, and we have not yet found what does. The steps next to zero carry the rest. While the down side pumps alone, the up side's current runs into the dummy node, which the buffer's class-A output cannot hold, and the source's switch node carries that error back into VCTRL at the next turn-on. An output stage that sinks 80 uA brought the greatest slope down at tt and slow_cold but left single cycles 0.4 fC off, which a 30 ps step turns into 40% of slope. At the top of the range the source stack has no headroom left for its cascode, so part of the units' drain capacitance follows VCTRL again.
+- The zero-error charge is 1.6 (tt) to 3.3 fC (slow). The up switch turns on within 6 to 18 ps and the down switch within 34 to 54 ps, and the 12 um up switches inject more charge from their gates than the 4 um switches did.
+- The skew of UP, UPB, DN and DNB is 18.6 to 38.4 ps against the plan's 20 ps, since the 12 um source switches load UP and UPB three times as much as the sink switches load DN and DNB.
+- With PUMP_EN = 0 and UP and DN both high, 63 nA flows from VCTRL at slow into the parked sink through the closed NMOS switch. Parking the sink cascodes' gates too only brought it to 43 nA (a DC development run at slow), so that change was not taken. In standby DIV_RSTB = 0 holds both low, where the pump leaks 0.884 nA at slow.
+- The sign-off bench was not run at fast_hot_low, ss_bcs and ff_wcs.
 
 ## Open points
 
@@ -210,6 +231,15 @@ Mismatch is (I_up - I_dn) over their mean. Trip offsets are against the referenc
 - Detector, window. A 2 um window charge switch loaded the output gate's node enough to pull the reset delay at ss_bcs to 192 ps, so the switch stayed at 1 um. A threshold inverter of 0.5/1.5 um set no flag at 1.5 ns at slow and slow cold, since it switched above the held peak of 0.63 V. The 1/1 um inverter sits between.
 - Pump, slow process at 1.14 V and -40 C, band 15, DC run of the sign-off bench. The down current collapsed at 0.70 V (29.4 against 40.5 uA at code 4) because the sink's PMOS output switch saturates. Sink switches of 8 um with 4 um gate loads on the up side to keep the detector's outputs matched gave 3.0% at worst and 0.88 nA of leakage at slow, but the heavier load cut the reset delay to 179 ps at ss_bcs and raised the skew to 20.3 ps there. We kept the 4 um switches, so the collapse stands as not met.
 - Bench, tt. With the core in the transient and 20 ps steps, eleven cycles took 245 s at 16 ms a step. A 100 ps step limit shortened the pulses by 20 ps. trtol = 1 with a 1 ns limit took 60 s and stayed within 1 ps of the 20 ps run.
+- Bench, tt, static run of the model measurement. Sweeps in 50 mV steps fell back on gmin stepping 57 times in 40 analyses, at the start of each and again within many. One sweep of an index that set VCTRL and the logic inputs through B-sources, with ramps between states, still fell back 55 times in 71 s, and within ngspice's tolerance VCTRL lagged its source by one 0.5 mV step along the comparator ramps. Nodesets from an operating point and the option `noopiter` changed nothing. Steps of 10 mV cut the static run from 76 to 46 s.
 - Bench, fast_hot_low. ngspice wrote the last time point of the oscillator run twice, and the shared table reader refused the file. The bench drops a row whose time repeats the one before exactly and checks the rest as before.
 - Bench, fast_hot_low. The gain run first used band 15, which gave no divider clock at 0.78 V. The upper band is now 11, which still stops at 0.86 V there.
 - Bench, tt, comparator sweeps. The shared table reader refuses a scale that falls, so the falling sweep is turned over before it is read.
+- Pump, charge per cycle, development runs of `charge_curve` at code 3 (tt in band 9 at 0.825 V, slow_cold in band 15 at 0.95 V, schematic, on the core of that hour). The pump before this change, with its switch gates behind transmission gates and a PMOS sink switch, gave slopes of 89 to 139% (tt) and 88 to 174% (slow_cold).
+- Same runs, attempt 1. NMOS sink switches and all four switch gates on the detector's outputs gave a sink that turned on in 20 ps, but slopes of 80 to 147% (tt) and 80 to 158% (slow_cold) and -7.0 and -9.2 fC at zero error. UPB came from the detector's 0.4/0.8 um transmission gate and reached only 0.16 V within the pulse, so the up switch never turned fully on. A probe of the switch currents showed the up current sagging from 44 to 33 uA through a 1 ns pulse while VCTRL rose by 17 mV. The source units' drains carry 0.65 pF (an AC run at tt with the units parked), which followed VCTRL through the switch's 1 kohm.
+- Same runs, attempt 2. Output stages of their own for each switch gate brought the up switch's turn-on to 9 to 15 ps and the zero-error charge to +3.0 and +4.3 fC, but the slopes fell to 68 to 105% and 59 to 113%.
+- Same runs, attempt 3. A cascode on every source branch and 12 um source switches gave 76 to 110% and 50 to 117%. A 1 ns early pulse then lifted the dummy node from 0.83 to 0.97 V, since the buffer's class-A output sinks only 20 uA, and the up switch returned that step into VCTRL through the switch node at its next turn-on, 95 uA for about 100 ps.
+- Same runs, attempt 4, taken. 2 pF on the dummy node gave 87 to 109% at tt. A further 2.4 pF of Miller capacitance slowed the buffer so far that the preset reached VMID only after 431 ns (tt) and 453 ns (slow), and it was dropped.
+- Pump, charge per cycle, attempt 5, in a copy of the pump. The buffer's output stage sank 80 uA (NMOS 32/4 um from IBIAS_CP, PMOS 320/0.5 um at the load's current density), above the largest pump current. In development runs of the sign-off bench on the schematic (tt 2.5 and slow_cold 2.8 minutes, same bands and control voltages as the results above) the slopes were 89.1 to 105.5% at tt and 75.1 to 141.5% at slow_cold. `charge_curve` at the same settings on the pump as it stands, in the same hour, gave 90.5 to 108.8% and 90.4 to 155.2%, the figures of the results table. Over the early steps from -20 to -100 ps the copy delivered 100% of the DC current at slow_cold against 118%, but its -50 ps cycle sat about 0.4 fC low, which made its two neighbouring steps 141.5 and 75.1%. From 300 ps to 1 ns both versions gave 89.5 to 93.4% on each side at both corners. Mismatch (0.80 and 0.67%), ratio (98.7 and 97.7%), leakage and flags were unchanged. A preset transient from an empty filter at slow (bias, core, pump and filter, band 8, PUMP_EN = 0, on the schematic) reached VMID within 10 mV after 136 ns against 153 ns, and 2.3 mV low at 0.3 us against 8.0 mV, but overshot VMID by 57 mV against 7 mV. The least slope fell at both corners and no row was met, so it was not taken.
+- Pump, slow_cold, band 15, DC runs at 1.14 V. With the ring's new pump copy a unit carries up to 12.7 uA, and the level shift of 24/1 um put the replica drain at 1.06 V, so the replica unit kept 77 mV and the sink ran 9.0 to 11.6% low. Level shifts of 96/1 um and 192/0.5 um gave 2.1 to 3.2% and 0.7 to 2.4%, and with the replica cascode of attempt 3 the mismatch was 1.2 to 1.8% in that band and within 2% at tt, slow and fast.
+- Bench, charge per cycle, development runs of `charge_curve` at code 3 on the schematic (tt in band 6 at 0.83 V, slow_cold in band 10 at 0.90 V). With the cycles 25 ns apart, the slope from 300 ps to 1 ns read 89.5 to 93.4% on both sides. The sense source sits between the pump and VCTRL, so the charge that the pump leaves on its own capacitance on VCTRL (comparator and buffer inputs, switch drains) is not counted until the filter's ripple has decayed, and R_f C2 is about 20 ns. The charge runs now space their edges four periods apart, which gave 91.6 to 111.1% at tt and 88.5 to 156.5% at slow_cold, with 1.47 and 2.44 fC at zero error. The short segments near balance still miss. A correction that read the pump's side capacitance from the current in each cycle's idle part (593 fF at tt) gave 104 to 122% at tt, above the spaced run, so we did not take it.

@@ -45,13 +45,17 @@ The clock generator architecture (Blocks) describes this cell with grounded load
 
 ## Bench
 
-`python3 -m pllbench.ring_plain` (sign-off bench `plain`) runs the oscillator bench's functions with `ring_plain` in place of `vco_core` in the same deck. The bias block, buffer, running divider, loads and trip points are those of the oscillator bench. The plain ring needed five changes of method, each because it behaves in a way the compensated ring does not.
+`python3 -m pllbench.ring_plain` (sign-off bench `plain`) runs the oscillator bench's functions with `ring_plain` in place of `vco_core` in the same deck. It hands them its own method (`pllbench.osc.Method`: core, folder, waits, windows and supplies) as an argument. The bias block, buffer, running divider, loads and trip points are those of the oscillator bench. The plain ring needed five changes of method, each because it behaves in a way the compensated ring does not.
 
 - Every run waits 100 ns after RING_EN's start pulse before its first window, against 35 ns for the band runs and 50 ns for the fixed-supply runs of the compensated ring. V_load follows the bias mirror's recovery from the pulse, and the plain ring's frequency falls from 485.1 to 316.5 MHz over 22 mV of V_load in the resistor table above.
 - A ring that stops inside a staircase does not start again, since its stages are exactly balanced in the simulator. The staircases therefore run from band 15 down, where the current mostly falls from point to point, and a short probe of band 15 at 0.70 V sizes the first one. A staircase's time step is at most 150 ps, because the slow corner's top bands stopped with a time step too small at 300 ps (development run of this bench at slow, schematic).
 - At tt the plain ring's curves fall with the control voltage in bands 2 to 9. A setting for a target may therefore lie on a falling curve, and the gain at the 480 MHz setting is negative.
 - The bands fall and cross, so the least overlap takes each band's span from its least to its greatest frequency inside the window. For rising, ordered bands this is the oscillator bench's figure (`tests/test_ring_plain.py`).
 - Each fixed-supply window holds 3.5 cycles down to 0.3 of the target, since the plain ring runs at 0.36 to 0.40 of it at 1.14 V (tt run under Results).
+
+Since no row judges it, the bench's static slope takes three supplies, 1.14, 1.20 and 1.26 V, in place of the oscillator bench's five. Its band runs take 20 steps a cycle like the oscillator bench's, a staircase runs again with its own range when its fastest point gets fewer than 14 steps a cycle, and its fixed-supply runs go two at a time.
+
+At tt this took the bench from 78,400 to 59,500 time steps and from 650 to 405 s of CPU, one run at a time (development runs of `python3 -m pllbench.ring_plain` before and after the change, on one copy of the schematics as committed at d1b14a8, with other workers' runs on the machine). Every figure of the comparison table is still printed. The band figures moved by under 2 MHz and the 480 MHz setting by 2.4 mV. The static figures over the supplies at which the ring swings fell from 19.8, 19.9 and 20.5 to 16.5, 18.2 and 18.9 %/%, since at 1.26 V the ring does not start in any setting and the slope now rests on 1.14 and 1.20 V alone. With two supplies fewer, `stopped_runs` fell from 5 to 3, and the dynamic figures moved by under 0.1 %/%. The Results below are from the bench before this change.
 
 A point or run counts as stopped when the ring swings less than 0.1 V in its window. The bench prints what it measured and counts the rest.
 

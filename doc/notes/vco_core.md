@@ -14,9 +14,9 @@ The reference current I_tot is the band DAC current plus the tuning current that
 - Band DAC. IBIAS_VCO enters through 25 kohm of rppd into a diode of four 1/1 um units of 2.5 uA. The resistor's drop biases the fold sink's cascode. The DAC has 3, 6, 12 and 24 units switched by BAND0 to BAND3 and no base, so band 0 runs on the tuning current alone.
 - V-to-I. A 32/1 um NMOS with its gate on VCTRL and 11.1 kohm of rppd in its source, so gm R_vi is 5.7 to 10.5 over the corners and the gain is set by the resistor. Its drain is a fold node that a flipped voltage follower holds about 0.3 V below VDD, so it stays saturated at 1.14 V.
 - Folding stage. A cascoded copy of the follower's input device feeds a 16/1 um NMOS diode, and a matching NMOS returns the current with its drain on V1 beside the DAC drains. Eight mirror units on the return diode take the follower's own sink current back out, so only the tuning current returns. The return is as long as a DAC unit, so it follows V1 no more than the DAC does.
-- IBAND_CP is a second, smaller DAC on the same mirror gate and the same band bits, 0.15/2.6 um per unit.
+- Pump reference. IBAND_CP sinks a twelfth of the reference current, the DAC's and the tuning current together, so the loop's crossover no longer depends on the band (Pump reference below).
 
-RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turns off the DAC, the amplifier tails and the V4 sink. The folding stage's input gate is pulled to VDD and its return diode to VSS, and the V4 divider has its own series switch. V_bias is pulled to VSS and V_load to VDD. Stage 1 is held unbalanced (one output at VDD, the other at VSS) while the ring is off, so it leaves the balanced point at once when RING_EN rises.
+RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turns off the DAC, the amplifier tails and the V4 sink. The pump reference's mirror gate is pulled to VSS as well. The folding stage's input gate is pulled to VDD and its return diode to VSS, and the V4 divider has its own series switch. V_bias is pulled to VSS and V_load to VDD. Stage 1 is held unbalanced (one output at VDD, the other at VSS) while the ring is off, so it leaves the balanced point at once when RING_EN rises.
 
 ## Ports
 
@@ -26,7 +26,7 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 | BAND0 to BAND3 | input | CMOS levels, gates of NMOS switches |
 | RING_EN | input | 1 runs the ring, 0 turns everything off |
 | IBIAS_VCO | current in | 10 uA from the bias block, through 25 kohm into a diode NMOS |
-| IBAND_CP | current out (sink) | copy of the band current for the pump, 5.0 uA in band 5 at typical |
+| IBAND_CP | current out (sink) | a twelfth of the reference current for the pump, 9.43 uA in band 8 at 0.82 V at typical (Pump reference), none while RING_EN is low |
 | OUTP, OUTN | output | stage 4 outputs, swing from VDD down toward V4 |
 
 ## Results
@@ -74,7 +74,6 @@ The reference current is the current of the reference diode, the band DAC plus t
 | change of the returned current | 4.64 % | 4.25 % | 4.76 % |
 | change of DAC bit 3 alone | 4.71 % | 4.25 % | 4.95 % |
 | change of the bias input (IBIAS_VCO) | 0.52 % | 0.54 % | 0.52 % |
-| IBAND_CP at 1.20 V (uA) | 12.02 | 10.98 | 12.84 |
 
 The tuning current no longer follows V1, but the DAC and the returned copy still sink with their drains on V1, which rises with VDD. The reference current therefore still moves 4.3 to 4.9 % against the plan's 0.5 %. V4's tracking of VDD cancels what is left, and the static rows above are met with it, but only because the two slopes match.
 
@@ -120,6 +119,98 @@ Vds - Vdsat at 1.14 V in band 15, in mV, with the device's current in uA in brac
 - The V-to-I and the folding stage keep at least 70 mV at slow, except the fold common-gate device, which keeps 50 mV there.
 - The swing replica pair runs in triode at every corner and the current replica pair sits at the edge of saturation at tt and fast. Both have their gates at VDD, as the conducting side of a ring stage does.
 - The swing replica's load stands for a ring load at the bottom of the swing, where it carries the whole tail current. It reads about 200 mV beyond its saturation voltage at every corner, so it is saturated and not in triode, and a ring load that reaches the bottom of the swing leaves triode there too.
+
+## Pump reference
+
+The pump's current is a fixed share of the ring's whole reference current I_ref (I_tot above), so that the loop's crossover f_c = k p eta (R_f / R_vi) f_ref / (2 pi m) holds in every band (the clock generator architecture, Loop, and finding 22 of its design review). This block sets m = 12.
+
+| Device | Size | Role |
+|---|---|---|
+| pump_copy | PMOS 5/0.5 um | one finger of the reference diode's 16, gate on V1, a sixteenth of I_ref |
+| pump_sense | PMOS 5/0.5 um | gate on the copy's drain, holds that drain one unit Vsg below VDD |
+| pump_sense_sink | NMOS 3 units of 0.5/2 um | runs the sense device at the copy's current |
+| pump_cascode | PMOS 20/0.5 um | takes the copy's current into the mirror, gate from the sense device |
+| pump_start | NMOS 0.5/4 um on the bias mirror | pulls the cascode's gate down |
+| pump_mirror, pump_mirror_cascode | NMOS 3 units | mirror input, each unit 0.5/2 um under 10/0.5 um on the same gate |
+| pump_output, pump_output_cascode | NMOS 4 units | IBAND_CP, four thirds of the copy |
+| pump_off | NMOS 0.5/0.13 um | holds the mirror gate at VSS while RING_EN is low |
+
+The reference diode's drain is its own gate, so each of its fingers runs at Vsd = Vsg. A copy straight into an NMOS diode sat 0.11 to 0.49 V further from VDD, and at 0.5 um a copy moves about 12 %/V with its drain. That first trial, into a mirror of 1/4 um units, gave 12 IBAND_CP / I_ref of 1.044 to 1.200 at tt (development runs of the deck below, schematic). The sense device now carries the copy's current, so its gate, the copy's drain, settles one unit Vsg below VDD where the diode's drain sits. A single 1/4 um NMOS at 1.3 uA gave 9 % more current with its drain at 0.8 V than at its own gate (tt, operating point), so each mirror unit has a wide cascode on its gate, and input and output units sit at one drain voltage. With no current the copy's drain could rest at VDD, which turns the sense device off and leaves the cascode off, so the start device holds the cascode's gate low while the bias runs.
+
+### Ratio and reference current
+
+Development runs of a DC deck at tt, slow and fast, on the schematics of the bias block and this block at their operating point. The deck is pllbench.core_op's, with the pump's own 160/4 um input diode on IBAND_CP in place of its 2/1 um load, so IBAND_CP sits 0.31 to 0.42 V below VDD as in the pump. Each cell gives 1.14 V, then 1.26 V. The 81 points (1.20 V as well) took 62 s on one core.
+
+12 IBAND_CP / I_ref:
+
+| Band, VCTRL | tt | slow | fast |
+|---|---|---|---|
+| 0, 0.70 V | 1.016, 1.018 | 1.015, 1.018 | 1.020, 1.022 |
+| 0, 0.82 V | 1.014, 1.017 | 1.014, 1.016 | 1.018, 1.020 |
+| 0, 0.95 V | 1.013, 1.015 | 1.012, 1.015 | 1.016, 1.018 |
+| 8, 0.70 V | 1.008, 1.011 | 1.007, 1.009 | 1.011, 1.013 |
+| 8, 0.82 V | 1.007, 1.010 | 1.006, 1.009 | 1.010, 1.013 |
+| 8, 0.95 V | 1.007, 1.009 | 1.005, 1.008 | 1.010, 1.012 |
+| 15, 0.70 V | 1.003, 1.007 | 1.001, 1.005 | 1.007, 1.010 |
+| 15, 0.82 V | 1.002, 1.007 | 1.000, 1.005 | 1.006, 1.009 |
+| 15, 0.95 V | 1.001, 1.006 | 0.999, 1.004 | 1.006, 1.009 |
+
+I_ref, the reference diode's current (uA):
+
+| Band, VCTRL | tt | slow | fast |
+|---|---|---|---|
+| 0, 0.70 V | 38.4, 40.3 | 35.7, 37.3 | 44.0, 46.2 |
+| 0, 0.82 V | 46.9, 49.1 | 42.9, 44.7 | 54.0, 56.6 |
+| 0, 0.95 V | 56.1, 58.5 | 50.6, 52.6 | 64.8, 67.7 |
+| 8, 0.70 V | 101.1, 106.0 | 95.4, 99.6 | 110.3, 116.0 |
+| 8, 0.82 V | 109.5, 114.7 | 102.5, 106.9 | 120.3, 126.3 |
+| 8, 0.95 V | 118.6, 124.1 | 110.1, 114.8 | 130.9, 137.3 |
+| 15, 0.70 V | 155.9, 163.5 | 147.5, 154.1 | 168.4, 177.0 |
+| 15, 0.82 V | 164.2, 172.2 | 154.6, 161.3 | 178.2, 187.3 |
+| 15, 0.95 V | 173.2, 181.5 | 162.1, 169.2 | 188.8, 198.3 |
+
+- Every point is within -0.1 and +2.2 % of a twelfth, against the plan's 3 %.
+- The copy carries 0.995 to 1.003 of a sixteenth. Its drain stays within -15 and +36 mV of V1.
+- The rest is the NMOS mirror's, +0.3 to +1.9 %, largest in band 0 where its units carry 0.75 to 0.92 uA.
+- In band 15 at 1.14 V, where V1 is 0.62 V, the PMOS cascode leaves saturation (by 107 mV at slow). The sense device then drives it harder and the copy still reads 0.995.
+- The same deck on the extracted core (build/combined, from the layout notes' run) gave 0.999 to 1.022 at the 54 points at 1.14 and 1.26 V.
+
+A transient of the same deck at tt (schematic, band 0 at 0.82 V, RING_EN raised at 20 ns, bands stepped to 15 at 400 ns) read 0.3 nA in IBAND_CP while RING_EN was low. After RING_EN rose the current came within 1 % of its 4.07 uA 170 ns later, as the bias block settled. After the band step it came within 1 % of 14.09 uA in 22 ns. It peaked at 14.86 uA, following V1's own dip, and did not ring.
+
+### Current exponent and tuning efficiency
+
+The loop filter needs p = d ln f / d ln I_ref and eta = R_vi dI_ref / dVCTRL at the 320, 400 and 480 MHz settings (N = 8, 10 and 12 at 40 MHz). These are development runs at tt, slow and fast on the schematics.
+
+- The band and control voltage of each setting come from band curves made with the oscillator bench's functions (pllbench.osc.band_curves and setting_for, with bias, core, buffer and divider).
+- f comes from one staircase of pllbench.core_op.transient (bias, core and buffer) at the setting's control voltage and 20 mV either side. I_ref comes from the DC deck above at the same three points.
+- p is the ratio of the two central log slopes. R_vi is read at the setting as V(tune_source) over the V-to-I's current.
+- Each corner took 185 to 284 s on one core, of which the band curves took 145 to 240 s.
+
+| Setting | tt | slow | fast |
+|---|---|---|---|
+| 320 MHz, band and VCTRL (V) | 1, 0.846 | 3, 0.785 | 0, 0.790 |
+| 400 MHz, band and VCTRL (V) | 3, 0.854 | 5, 0.851 | 1, 0.859 |
+| 480 MHz, band and VCTRL (V) | 5, 0.872 | 8, 0.820 | 3, 0.846 |
+| I_ref at 320, 400, 480 MHz (uA) | 57.8, 74.4, 91.8 | 63.1, 81.9, 102.4 | 54.0, 68.7, 85.0 |
+| R_vi (kohm) | 11.12 | 12.46 | 9.92 |
+| p at 320, 400, 480 MHz | 0.949, 0.913, 0.883 | 0.889, 0.849, 0.820 | 0.997, 0.968, 0.946 |
+| eta at 320, 400, 480 MHz | 0.797, 0.795, 0.793 | 0.739, 0.737, 0.735 | 0.855, 0.849, 0.849 |
+| p eta at 320, 400, 480 MHz | 0.756, 0.726, 0.701 | 0.657, 0.626, 0.603 | 0.853, 0.822, 0.804 |
+
+- p eta spreads 1.41:1, from 0.603 (slow, 480 MHz) to 0.853 (fast, 320 MHz). p alone runs 0.82 to 1.00 here, above the 0.68 to 0.80 that the architecture quotes from the earlier band curves.
+- The staircase's deck has no divider and runs 0.7 to 1.0 % above the band curves at each setting (322.3 against 320 MHz at tt). Only its slopes are used.
+- Not run: p and eta on the extracted core, the crossings, and mismatch anywhere. The copy and sense devices are single 5/0.5 um fingers and the mirror units 0.5/2 um, so their random mismatch adds to the mirror's accuracy in the crossover's spread.
+
+### Effect on the oscillator
+
+The copy and its sense device draw two sixteenths of I_ref from the core's supply, where the old copy drew the pump's current from the pump's supply. With the 10 MHz tone run of the oscillator bench's functions (pllbench.osc.fixed_supply) at tt on the schematics, once with the previous netlist of this block and once with this one (development runs, about 1 min each):
+
+| Setting | dynamic, previous (%/%) | dynamic, this design (%/%) | f, previous and this design (MHz) | core current, previous and this design (mA) |
+|---|---|---|---|---|
+| 320 MHz, band 1 at 0.846 V | 0.1429 | 0.1413 | 321.31, 321.05 | 1.356, 1.365 |
+| 480 MHz, band 5 at 0.872 V | 0.0627 | 0.0623 | 481.03, 481.04 | 2.017, 2.032 |
+
+The layout notes compare the whole oscillator bench on the extracted core (Pump reference there).
 
 ## Static residual by controller
 

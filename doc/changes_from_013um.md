@@ -4,7 +4,7 @@ The ring core carries the oscillator of "Supply Noise Insensitive Ring VCO with 
 
 ## Published figures beside ours
 
-The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 820794c started 2026-12-23 11:07 UTC unless the row names another run.
+The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 8719371 started 2026-12-23 18:18 UTC (README, Results) unless the row names another run.
 
 | Figure | Reference, Type I | Reference, Type II | Reference section | This design | Our run and view |
 |---|---|---|---|---|---|
@@ -12,12 +12,12 @@ The reference's figures are typed in from the paper named above, in the section 
 | supply | not stated in the text | not stated in the text | | 1.14 to 1.26 V, the specification's range | design |
 | ring | four fully differential stages | four fully differential stages | II.C, III | four fully differential stages | design |
 | tuning | one range on V_cont, not given in the text | not given in the text | II.B | 16 bands covering 320 to 480 MHz at every corner (Bands below) | sign-off run, extracted |
-| static supply sensitivity (%/%) | 0.013, measured, supply moved by 5% either way at 0 V control | 0.53, measured | Abstract, III | 0.034 to 0.147 over the 320, 400 and 480 MHz settings and the three corners | sign-off run, extracted |
-| dynamic supply sensitivity (%/%) | 0.08, simulated, 10 MHz tone of 0.12 V | 0.879, simulated | Abstract, III | 0.027 to 0.368, 10 MHz tone of 24 mV, over 0.25 at two points | sign-off run, extracted |
+| static supply sensitivity (%/%) | 0.013, measured, supply moved by 5% either way at 0 V control | 0.53, measured | Abstract, III | 0.031 to 0.148 over the 320, 400 and 480 MHz settings and the three corners | sign-off run, extracted |
+| dynamic supply sensitivity (%/%) | 0.08, simulated, 10 MHz tone of 0.12 V | 0.879, simulated | Abstract, III | 0.030 to 0.359, 10 MHz tone of 24 mV, over 0.25 at one point | sign-off run, extracted |
 | bias-current change with the supply | 70 uA over 5% either way, 276 uA without generators and sense device, simulated | | II.A | currents table under Voltage generators | core_op runs, extracted |
-| phase noise | not given in the text | not given in the text | | no free-running figure on this core, loop jitter 98 to 112 ps rms from 10 kHz to 20 MHz | sign-off run, model, estimate, extracted |
-| power (mW) | 19.56, simulated | 15.36, simulated | III | 3.23, analog top in lock at 480 MHz at tt | sign-off run, extracted |
-| area (mm2) | 0.0066 (72 by 92 um) | 0.006 (72 by 84 um) | III | 0.0293 (197 by 149 um), ring, both controllers, band DAC, V-to-I and MIM loads | `signoff run signoff/vco_core.toml --only drc,lvs,pex -v`, layout (layout notes) |
+| phase noise | not given in the text | not given in the text | | no free-running figure on this core, loop jitter 56 to 70 ps rms from 10 kHz to 20 MHz | sign-off run, model, estimate, extracted |
+| power (mW) | 19.56, simulated | 15.36, simulated | III | 3.27, analog top in lock at 480 MHz at tt | sign-off run, extracted |
+| area (mm2) | 0.0066 (72 by 92 um) | 0.006 (72 by 84 um) | III | 0.0301 (199 by 152 um), ring, both controllers, band DAC, V-to-I, pump reference and MIM loads | `signoff run signoff/vco_core.toml --only drc,lvs,pex -v`, layout (layout notes) |
 
 - The reference measures its static figure at 0 V of control, where its gain is small. Ours are taken at the band and control voltage that give each of 320, 400 and 480 MHz.
 - Section III gives 0.08 %/% to Type II in one sentence. The abstract gives it to the ring with controllers, as does Section IV's factor of 10 between the two, and we follow them.
@@ -125,30 +125,30 @@ The reference tunes over one range with its control voltage V_cont (Section II.B
 - The tuning current comes from a 32/1 um NMOS on VCTRL with 11.1 kohm of rppd in its source, so the gain is set by the resistor. Its drain sits on a fold node held about 0.3 V below VDD (0.31 to 0.34 V at 1.14 V in the core_op runs) and its current returns beside the DAC on V1. Band 0 runs on the tuning current alone.
 - The logic keeps VCTRL between the trip points of the pump's two comparators, VC_LOW and VC_HIGH, against the bias block's ladder. A VC_LOW or VC_HIGH that persists for 64 reference cycles moves the band by one.
 
-Band plan from the sign-off run of commit 820794c started 2026-12-23 11:07 UTC, extracted core.
+Band plan from the sign-off run of commit 8719371 started 2026-12-23 18:18 UTC, extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | control window, VC_LOW to VC_HIGH trip (V) | 0.746 to 0.904 | 0.785 to 0.948 | 0.700 to 0.836 |
-| band 0 at VC_LOW (MHz) | 222.3 | 202.7 | 253.0 |
-| band 15 at VC_HIGH (MHz) | 759.2 | 634.0 | 875.3 |
-| band 15 at 0.91 V, core alone (MHz) | 762.6 | 631.5 | 895.8 |
-| least overlap of adjacent bands (%) | 26.1 | 14.9 | 26.0 |
+| band 0 at VC_LOW (MHz) | 222.0 | 202.4 | 252.6 |
+| band 15 at VC_HIGH (MHz) | 756.6 | 631.8 | 872.8 |
+| band 15 at 0.91 V, core alone (MHz) | 762.7 | 631.6 | 896.4 |
+| least overlap of adjacent bands (%) | 24.7 | 15.1 | 25.9 |
 | band and control voltage at lock, 480 MHz (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
-| oscillator gain at the preset (MHz/V) | 301 | 205 | 415 |
+| oscillator gain at the preset (MHz/V) | 300 | 202 | 416 |
 
 - The plan asks band 0 at VC_LOW at most 305 MHz at fast and band 15 at VC_HIGH at least 550 MHz at slow, and both hold. The step from band 14 to 15 at slow exceeds the plan's 0.8 of the narrower span, which is listed in `signoff/pending` (band_plan).
 - The window at fast is narrower than the plan's 0.15 V, and its low end is clipped at 0.70 V (bias notes, Window).
 
 ## Power
 
-The table of published figures gives both powers. The reference's controllers add 4.2 mW, 27 % over its ring without them. Our figure is the analog top's supply power in lock (loop bench). The ring's own current at the 480 MHz setting is 2.15, 2.37 and 1.97 mA at tt, slow and fast in the oscillator bench of the sign-off run named above (extracted core, printed by `make compare`), and the plain ring's 1.30 mA at tt (schematic), at its own 480 MHz setting (band 3 at 0.708 V against band 6 at 0.863 V), so the two currents do not separate the controllers' share.
+The table of published figures gives both powers. The reference's controllers add 4.2 mW, 27 % over its ring without them. Our figure is the analog top's supply power in lock (loop bench). The ring's own current at the 480 MHz setting is 2.17, 2.39 and 1.99 mA at tt, slow and fast in the oscillator bench of the sign-off run named above (extracted core). In the sign-off run of 820794c (11:07 UTC), whose `make compare` printed both rings, it was 2.15 mA at tt against the plain ring's 1.30 mA (schematic) at its own 480 MHz setting (band 3 at 0.708 V against band 6 at 0.863 V), so the two currents do not separate the controllers' share.
 
 At 1.14 V in band 15 at tt the ring's four tails carry 2.59 mA (indicative, core_op run). The controllers' branches that the run reports (reference diode, Mp1, both amplifiers and the current amplifier's output, the swing replica, and the folding stage's input and copy) carry 0.89 mA more, 35 % of the ring's current at every corner. The V4 divider and the folding stage's bias branch are not counted. Four of those branches carry a quarter of a stage's current each (the reference diode, Mp1 into the current replica, the output into the bias master, and the swing replica), and they alone are a quarter of the ring's current.
 
 ## Compensated against plain ring
 
-The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the sign-off run named above, at tt, the plain ring moves 19.8 to 20.5 %/% statically, over the supplies at which it swings, and 12.4 to 13.4 %/% with the 10 MHz tone, against 0.057 to 0.076 and 0.027 to 0.129 %/% for the compensated ring. At slow and fast it reaches none of 320, 400 and 480 MHz.
+The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the sign-off run of 820794c (11:07 UTC), whose `make compare` printed both rings, the plain ring at tt moved 19.8 to 20.5 %/% statically, over the supplies at which it swings, and 12.4 to 13.4 %/% with the 10 MHz tone, against 0.057 to 0.076 and 0.027 to 0.129 %/% for the compensated ring, and at slow and fast it reached none of 320, 400 and 480 MHz. The sign-off run named above stopped before `make compare`, and the compensated ring's figures there differ from those by under 0.01 %/%.
 
 The reference's Type II moves 0.53 %/% (Section III), and its text does not say how that ring is biased. Ours keeps the compensated ring's devices, whose loads need the swing loop to hold their overdrive, so without it the overdrive follows the supply one for one and the stage gain sits near its limit.
 

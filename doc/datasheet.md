@@ -138,7 +138,7 @@ Clearing the bit wakes the loop. The ring runs for 8 cycles first, because a div
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 820794c with an empty HOME, started on 2026-12-23 at 11:07 UTC. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, every failed row being on the pending list. The Run column names the bench of that run that printed the row.
+Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 8719371 with an empty HOME, started on 2026-12-23 at 18:18 UTC. That run ended with SIGNOFF PASS for the core's configuration. The loop's configuration ended with SIGNOFF FAIL only because two rows of the pending list, dynamic_480 and agree_settle, had no failure under them any more, and those rows have since been removed. Every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
 
 Min and Max are taken over the tt, slow and fast sign-off corners, with the corner that gives each in brackets, and Typical is tt. The tt corner is tt devices at 1.2 V and 27 C. The slow corner is ss, 1.14 V and 125 C and the fast corner ff, 1.26 V and -40 C, each with the matching resistor and capacitor corners.
 
@@ -151,48 +151,50 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | Reference frequency (MHz) | | 40 | | 40 | condition | every bench |
 | Divider ratio N | 8 | | 12 | 8 to 12 | condition | divider, model, logic. The loop bench runs N = 12 |
 | Output frequency, N times 40 MHz (MHz) | 320 | | 480 | 320 to 480 at every corner | extracted | osc, covered by the two range rows below |
-| range_low, band 0 at the VC_LOW trip point (MHz) | 202.7 (slow) | 222.3 | 253.0 (fast) | at most 320 | extracted | osc |
-| range_high, band 15 at the VC_HIGH trip point (MHz) | 634.0 (slow) | 759.2 | 875.3 (fast) | at least 480 | extracted | osc |
-| core_range_high, band 15 at 0.91 V, core alone (MHz) | 631.5 (slow) | 762.6 | 895.8 (fast) | at least 480 | extracted | core, in the core's configuration |
-| band_overlap, least overlap of adjacent bands (%) | 14.9 (slow) | 26.1 | 26.1 (tt) | at least 10 | extracted | osc |
+| range_low, band 0 at the VC_LOW trip point (MHz) | 202.4 (slow) | 222.0 | 252.6 (fast) | at most 320 | extracted | osc |
+| range_high, band 15 at the VC_HIGH trip point (MHz) | 631.8 (slow) | 756.6 | 872.8 (fast) | at least 480 | extracted | osc |
+| core_range_high, band 15 at 0.91 V, core alone (MHz) | 631.6 (slow) | 762.7 | 896.4 (fast) | at least 480 | extracted | core, in the core's configuration |
+| band_overlap, least overlap of adjacent bands (%) | 15.1 (slow) | 24.7 | 25.9 (fast) | at least 10 | extracted | osc |
 | Control window, VC_LOW to VC_HIGH trip points (V) | 0.700 to 0.836 (fast) | 0.746 to 0.904 | 0.785 to 0.948 (slow) | | schematic, bias and pump | osc |
 | Band and VCTRL in lock at 480 MHz | 4, 0.822 V (fast) | 7, 0.748 V | 9, 0.821 V (slow) | | extracted | loop |
-| Oscillator gain at the 480 MHz preset (MHz/V) | 205 (slow) | 301 | 415 (fast) | | extracted | loop |
-| static_320, static supply sensitivity at 320 MHz (%/%) | 0.034 (fast) | 0.057 | 0.101 (slow) | at most 0.15 | extracted | osc |
-| static_400 (%/%) | 0.063 (fast) | 0.067 | 0.125 (slow) | at most 0.15 | extracted | osc |
-| static_480 (%/%) | 0.068 (fast) | 0.076 | 0.147 (slow) | at most 0.15 | extracted | osc |
-| dynamic_320, 10 MHz 24 mV supply sine at 320 MHz (%/%) | 0.041 (slow) | 0.129 | 0.368 (fast), missed | at most 0.25 | extracted | osc |
-| dynamic_400 (%/%) | 0.027 (tt) | 0.027 | 0.181 (fast) | at most 0.25 | extracted | osc |
-| dynamic_480 (%/%) | 0.072 (fast) | 0.094 | 0.251 (slow), missed | at most 0.25 | extracted | osc |
-| Supply power in lock at 480 MHz (mW) | | 3.23 | | at most 20, at tt | extracted | loop, tt only |
-| bandwidth_low, least loop bandwidth over N = 8 to 12 and codes 3 and 4 (MHz) | 0.73 (fast), missed | 0.83, missed | 0.90 (slow), missed | at least 1 | model, extracted | model |
-| bandwidth_high, greatest loop bandwidth (MHz) | 2.43 (slow) | 2.81 | 2.97 (fast) | at most 3 | model, extracted | model |
-| phase_margin, least phase margin (deg) | 61.9 (fast) | 65.0 | 65.0 (tt) | at least 50 | model, extracted | model |
-| lock_time, lock from reset with the band search, worst ratio (us) | 6.70 (fast) | 6.80 | 6.85 (slow) | at most 10 | model and RTL | model |
-| relock_time, relock after 100 us of standby, worst ratio (us) | 1.20 (slow) | 1.32 | 1.32 (tt) | at most 2 | model and RTL | model |
+| Oscillator gain at the 480 MHz preset (MHz/V) | 202 (slow) | 300 | 416 (fast) | | extracted | loop |
+| static_320, static supply sensitivity at 320 MHz (%/%) | 0.031 (fast) | 0.055 | 0.103 (slow) | at most 0.15 | extracted | osc |
+| static_400 (%/%) | 0.058 (fast) | 0.066 | 0.124 (slow) | at most 0.15 | extracted | osc |
+| static_480 (%/%) | 0.065 (fast) | 0.077 | 0.148 (slow) | at most 0.15 | extracted | osc |
+| dynamic_320, 10 MHz 24 mV supply sine at 320 MHz (%/%) | 0.049 (slow) | 0.134 | 0.359 (fast), missed | at most 0.25 | extracted | osc |
+| dynamic_400 (%/%) | 0.030 (tt) | 0.030 | 0.177 (fast) | at most 0.25 | extracted | osc |
+| dynamic_480 (%/%) | 0.068 (fast) | 0.093 | 0.247 (slow) | at most 0.25 | extracted | osc |
+| Supply power in lock at 480 MHz (mW) | | 3.27 | | at most 20, at tt | extracted | loop, tt only |
+| bandwidth_low, least loop bandwidth over N = 8 to 12 at code 3 (MHz) | 1.26 (slow) | 1.34 | 1.52 (fast) | at least 1 | model, extracted | model |
+| bandwidth_high, greatest loop bandwidth (MHz) | 2.19 (tt) | 2.19 | 2.47 (fast) | at most 3 | model, extracted | model |
+| phase_margin, least phase margin (deg) | 66.9 (fast) | 67.7 | 67.7 (tt) | at least 50 | model, extracted | model |
+| lock_time, lock from reset with the band search, worst ratio (us) | 6.58 (tt) | 6.58 | 6.88 (slow) | at most 10 | model and RTL | model |
+| relock_time, relock after 100 us of standby, worst ratio (us) | 1.20 (slow) | 1.30 | 1.30 (tt, fast) | at most 2 | model and RTL | model |
 | lock_typical and lock_corners, closed loop locked on transistors | 1 | 1 | 1 | 1 | extracted | loop |
-| Settling to 20 ps after a 1 ns phase step at N = 12, transistors (us) | 1.43 (fast) | 2.00 | 2.13 (slow) | | extracted | loop |
-| The same settling, model (us) | 1.35 (fast) | 1.48 | 1.75 (slow) | | model, extracted | loop |
-| Overshoot past the final error after the step, transistors (ps) | 122 (fast) | 144 | 152 (slow) | | extracted | loop |
-| The same overshoot, model (ps) | 123 (tt) | 123 | 140 (fast) | | model, extracted | loop |
-| Final phase error at the end of the run, FB minus REF (ps) | -45.1 (slow) | -23.4 | -6.0 (fast) | | extracted | loop |
-| agree_peak, overshoot, model against transistors (%) | 10.3 (slow) | 14.5 | 14.5 (tt, fast) | at most 20 | model and extracted | loop |
-| agree_settle, settling, model against transistors (%) | 5.3 (fast) | 26.3, missed | 26.3 (tt), missed | at most 20 | model and extracted | loop |
-| jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 98 (tt), missed | 98, missed | 112 (slow), missed | at most 15 | model, estimate, extracted | model |
-| reference_spur, stretch (dBc) | -80.7 (slow) | -77.6 | -74.1 (fast) | at most -35 | extracted | pump |
-| duty_cycle, CLK_OUT over 30 mismatch samples at tt, stretch (%) | 48.51 | | 52.01 | 47 to 53 | schematic | buffer, tt only |
+| Settling to 20 ps after a 1 ns phase step at N = 12, transistors (us) | 0.925 (fast) | 1.100 | 1.300 (slow) | | extracted | loop |
+| The same settling, model (us) | 0.950 (fast) | 1.100 | 1.300 (slow) | | model, extracted | loop |
+| Overshoot past the final error after the step, transistors (ps) | 129 (fast) | 134 | 143 (slow) | | extracted | loop |
+| The same overshoot, model (ps) | 121 (tt) | 121 | 132 (slow) | | model, extracted | loop |
+| Final phase error, the static offset, FB minus REF (ps) | -115.0 (slow) | -80.4 | -31.1 (fast) | | extracted | loop |
+| agree_peak, overshoot, model against transistors (%) | 0.6 (fast) | 9.4 | 9.4 (tt) | at most 20 | model and extracted | loop |
+| agree_settle, settling, model against transistors (%) | 0.0 (tt, slow) | 0.0 | 2.7 (fast) | at most 20 | model and extracted | loop |
+| jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 56 (fast), missed | 63, missed | 70 (slow), missed | at most 15 | model, estimate, extracted | model |
+| reference_spur, stretch (dBc) | -70.7 (fast) | -61.2 | -59.8 (slow) | at most -35 | extracted | pump |
+| pump_slope_min and pump_slope_max, the pump's charge slope from 20 ps to 1 ns over its DC current, project rows (%) | 85.0 (slow), missed | 93.6 to 115.2, missed | 132.6 (slow), missed | 95 to 105 | extracted core, schematic pump | pump |
+| pump_ratio, up current at code 3 over four times IBAND_CP, project row (%) | 98.2 (fast) | 98.8 | 99.2 (slow) | 97 to 103 | extracted core, schematic pump | pump |
+| duty_cycle, CLK_OUT over 30 mismatch samples at tt, stretch (%) | 48.50 | | 52.01 | 47 to 53 | schematic | buffer, tt only |
 | divider_speed, margin over the ring's top (%) | at least 120 (every corner) | at least 120 | | at least 10 | extracted | divider |
 | bias_startup, settling after the supply ramp (us) | 0 (fast) | 0.093 | 0.173 (slow) | at most 2 | schematic | bias |
 | logic_bench, failed cases of the logic bench | | 0 of 28 | | 0 | RTL | logic |
 | logic_reset, outputs unknown after reset | | 0 | | 0 | RTL | logic |
 | logic_routed, violations after detailed routing | | 0 | | 0 | routed layout | flow |
-| logic_setup_slow, worst setup slack, slow Liberty corner, 5% derate (ns) | | 0.975 | | at least 0 | routed layout | flow |
-| logic_hold_slow, worst hold slack, slow Liberty corner, 5% derate (ns) | | 0.215 | | at least 0 | routed layout | flow |
-| logic_setup_fast, worst setup slack, fast Liberty corner, 5% derate (ns) | | 2.017 | | at least 0 | routed layout | flow |
-| logic_hold_fast, worst hold slack, fast Liberty corner, 5% derate (ns) | | 0.060 | | at least 0 | routed layout | flow |
+| logic_setup_slow, worst setup slack, slow Liberty corner, 5% derate (ns) | | 0.964 | | at least 0 | routed layout | flow |
+| logic_hold_slow, worst hold slack, slow Liberty corner, 5% derate (ns) | | 0.178 | | at least 0 | routed layout | flow |
+| logic_setup_fast, worst setup slack, fast Liberty corner, 5% derate (ns) | | 2.014 | | at least 0 | routed layout | flow |
+| logic_hold_fast, worst hold slack, fast Liberty corner, 5% derate (ns) | | 0.048 | | at least 0 | routed layout | flow |
 
-- The jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so no noiseless run is read as jitter. The ring's impulse sensitivity function comes from charge kicks in a transient of the extracted core and its device noise from .noise at the cycle's bias points on the schematic. The pump, filter resistor and bias path add their noise, and the model's closed loop shapes each source. The bias current's noise through the band DAC carries 67 to 92% of it at the three corners. The method and what it leaves out are in `doc/notes/jitter.md`.
-- The closed loop on transistors starts at N = 12 and pump code 3 from the band and control voltage that the bench's own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles. The model rows of the loop bench come from the model run on the pump currents, filter, controller pole and reset delay that the bench measures at the same corner, through the same step.
+- The jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so no noiseless run is read as jitter. The ring's impulse sensitivity function comes from charge kicks in a transient of the extracted core and its device noise from .noise at the cycle's bias points on the schematic. The pump, filter resistor and bias path add their noise, and the model's closed loop shapes each source. The bias current's noise through the band DAC carries 90 to 92% of it at the three corners. The method and what it leaves out are in `doc/notes/jitter.md`.
+- The closed loop on transistors starts at N = 12 and pump code 3 from the band and control voltage that the bench's own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles, and the run stops there. The model rows of the loop bench come from the model run over the same cycles on the pump's charge curve, filter, controller pole and reset delay that the bench measures at the same corner, through the same step.
 - The power is the analog top's in lock with 100 fF on CLK_OUT and kit inverters on its logic ports. It leaves out the logic.
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
 - The range and overlap rows count only control voltages inside the window between the VC_LOW and VC_HIGH trip points, which the oscillator bench simulates on the real bias and pump at each corner.
@@ -236,19 +238,17 @@ The core layout is drawn by `make gds` (`layout/vco_core_png.py` on the GDS that
 | vco_core, the ring with both controllers, band DAC and V-to-I | yes, by `layout/vco_core.py` | 29327 um2, 197 by 149 um with its guard ring |
 | loop filter | no, schematic | MIM alone 0.035 mm2 (C1 seven 69.7 um squares, C2 one 36.5 um square) |
 | bias, output buffer, divider, detector, pump | no, schematics | not estimated |
-| logic | placed and routed by the flow bench, not drawn by hand | 72,656 um2 of core at 40% utilisation, 1898 cells without fill |
+| logic | placed and routed by the flow bench, not drawn by hand | 72,527 um2 of core at 40% utilisation, 1933 cells without fill |
 
-The core has no DRC error in the kit's KLayout deck and matches its schematic in signoff's LVS and in the kit's KLayout LVS (`signoff run signoff/vco_core.toml --only drc,lvs,pex -v` and `make lvs-klayout`, layout notes). Its rows are of unequal length and the corner above fold_pmos is empty, so the core is larger than its devices need. The other analog blocks exist only as schematics, and their wire loads in the analog top are estimated from an assumed floorplan at about 0.1 fF/um, so the IP has no floorplan and no total area yet. The filter's MIM, sized from the schematic, is larger than the drawn core. Synthesis of the logic with Yosys gives 1445 cells with 299 flops and no latch (`doc/logic.md`, Synthesis).
+The core has no DRC error in the kit's KLayout deck and matches its schematic in signoff's LVS and in the kit's KLayout LVS (`signoff run signoff/vco_core.toml --only drc,lvs,pex -v` and `make lvs-klayout`, layout notes). Its rows are of unequal length and the corner above fold_pmos is empty, so the core is larger than its devices need. The other analog blocks exist only as schematics, and their wire loads in the analog top are estimated from an assumed floorplan at about 0.1 fF/um, so the IP has no floorplan and no total area yet. The filter's MIM, sized from the schematic, is larger than the drawn core. Synthesis of the logic with Yosys gives 1446 cells with 299 flops and no latch (`doc/logic.md`, Synthesis).
 
 ## Rows not met
 
 These rows of the specification are missed in the sign-off run above, each listed in `signoff/pending`.
 
-- dynamic_320 is 0.368 %/% at fast on the extracted core against 0.25, and 0.253 on the schematic (development runs of the oscillator bench). The couplings of the controllers' nets slow the swing loop's answer to the 10 MHz tone. In tone runs at fast on edited copies of the extracted netlist (development runs), spacing them in the layout brought the figure from 0.437 to 0.359, and with no coupling at all it would still be 0.265. A capacitor on V5 met it at 100 fF but tripled it at 200 fF, so it was not taken (`doc/notes/layout.md`, Controller nets).
-- dynamic_480 is 0.251 %/% at slow on the extracted core against 0.25, and 0.185 on the schematic, from the same swing loop.
-- bandwidth_low is 0.83 MHz at tt, 0.90 at slow and 0.73 at fast against 1 MHz. The least bandwidth comes from band 0 near the top of the control range, because the pump's reference copies the band DAC's bits but not the tuning current, which carries all of band 0's current. A pump reference that copies the whole reference current, with code 3 alone, gave 1.10 to 1.54 MHz in the model, but it is not built (`doc/notes/model.md`).
-- jitter is an estimated 98 ps rms at tt, 112 at slow and 105 at fast against 15 ps. The bias block's noise through the band DAC carries 89% of it at tt. Five attempts on the earlier V-to-I are recorded in `doc/notes/jitter.md`, the best a filter on the DAC's gate with larger current-loop devices at 51.8 ps at tt (development run, schematic), but each made the oscillator's supply figures worse and none was taken.
-- agree_settle is 26.3% at tt against 20% (17.6% at slow). The transistors settle in 2.000 us and the model in 1.475 us, because near balance the pump's output switches never turn fully on within the reset pulse, so its charge grows more slowly with the phase error than its DC current says. Three attempts are in `doc/notes/loop.md` (Agreement at slow), none taken.
+- dynamic_320 is 0.359 %/% at fast on the extracted core against 0.25, and 0.253 on the schematic (development runs of the oscillator bench). The couplings of the controllers' nets slow the swing loop's answer to the 10 MHz tone. In tone runs at fast on edited copies of the extracted netlist (development runs), spacing them in the layout brought the figure from 0.437 to 0.359, and with no coupling at all it would still be 0.265. A capacitor on V5 met it at 100 fF but tripled it at 200 fF, so it was not taken (`doc/notes/layout.md`, Controller nets).
+- jitter is an estimated 63 ps rms at tt, 70 at slow and 56 at fast against 15 ps. The bias block's noise through the band DAC carries 90 to 92% of it. Five attempts on the earlier V-to-I are recorded in `doc/notes/jitter.md`, the best a filter on the DAC's gate with larger current-loop devices at 51.8 ps at tt (development run, schematic), but each made the oscillator's supply figures worse and none was taken.
+- The project's rows pump_slope_min and pump_slope_max miss at every corner: the pump's charge slope runs from 85.0 to 132.6% of its DC current. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone. Five attempts are in `doc/notes/pump.md`.
 
 These block targets of the plan are not met, each listed in `signoff/pending`.
 
@@ -257,7 +257,6 @@ These block targets of the plan are not met, each listed in `signoff/pending`.
 - The step from band 14 to 15 exceeds 0.8 of the narrower span at slow, and the gain at the 480 MHz setting spreads just over 2:1 over the corners (sign-off run, extracted).
 - The control window at fast is 0.136 V wide against at least 0.15 V, clipped at 0.700 V (sign-off run, schematic), from the threshold spread of the bias block's CTAT device.
 - A band move in LOCKED keeps lock, but the dither puts a whole band step on one cycle and the phase error reaches about 1.6 ns (logic bench on the model at typical).
-- The pump's charge per unit of phase error differs from its DC current, 7.5 uA against 27.8 uA within 20 ps of balance at slow and 7 to 40% above it beyond 100 ps (development transients of detector and pump, schematic, `doc/notes/pump.md`), so the model's bandwidth figures are off in both directions.
 - The plan's later revision is not built: a pump reference that copies the whole reference current with one accepted code, a low-pass on the reference path with its own QUIET input (the analog top has no QUIET port), quieter reference mirrors, a faster swing loop and a ring noise budget of -98 dBc/Hz at 1 MHz and 480 MHz.
 - CI takes longer than its aim of 30 minutes on 8 cores (Simulation cost in the README).
 

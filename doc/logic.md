@@ -143,11 +143,9 @@ The measured times below are from the model of `pllmodel/loop.py` with the logic
 | flags_stuck_low_frequency_wrong | flags held low, ring two bands fast with the pump parked after the search, no lock in 1500 cycles | passed |
 | loss_of_lock | PH_LATE forced in lock at N = 10 until lock drops, with relock on loss (new search) and without it (back to TRACK), then relock and a write-one clear of loss_of_lock | passed |
 
-In a run of `signoff sim signoff/pll.toml logic --corner tt` (2026-12-23, 09:06 UTC) the bench printed unknown_outputs = 0 and failures = 0. Its 28 cocotb cases and the reset test took 11 s.
+In the clean-clone sign-off run of commit 8719371 (started 18:18 UTC on 2026-12-23, README, Results) the bench printed unknown_outputs = 0 and failures = 0 on the parameter sets that `make cases` had made for that commit, with code 3 as the one accepted pump code. In a development run of `python3 -m pllbench.logic` with the register's check of ICP_ACCEPTED removed, refused_writes failed on the write of code 0.
 
-That run predates the single accepted pump code. With code 3 alone, refused_writes and the other 27 cases passed in a development run of `python3 -m pllbench.logic` (16 s) on a copy of the tree whose parameter sets were the committed ones carried over to the new set format, with a charge per cycle of their DC currents over the pulse in place of a measured one. With the register's check of ICP_ACCEPTED removed, refused_writes failed on the write of code 0.
-
-In that run's band move the drift reached 2.63% before VC_HIGH had held for 64 cycles, and band 6 moved to 7. During the move 59 cycles were flagged and the largest phase error at the detector was 1.56 ns. The count held, so lock held.
+The band move below comes from an earlier run of the bench (09:06 UTC), on the parameter sets before the pump changed. In that run's band move the drift reached 2.63% before VC_HIGH had held for 64 cycles, and band 6 moved to 7. During the move 59 cycles were flagged and the largest phase error at the detector was 1.56 ns. The count held, so lock held.
 
 In the loss-of-lock case lock dropped 0.200 us after the first forced late flag, the four flagged cycles and the latency of the synchroniser, detector and sequencer.
 
@@ -179,15 +177,15 @@ After routing, the script times `6_final.odb` with the flow's SPEF from OpenRCX 
 | Figure | Value |
 |---|---|
 | Violations after detailed routing | 0 |
-| Setup slack, slow | 0.975 ns |
-| Hold slack, slow | 0.215 ns |
-| Setup slack, fast | 2.017 ns |
-| Hold slack, fast | 0.060 ns |
-| Cells, fill cells aside | 1898 |
-| Core area | 72,656 um² |
-| Flow run time | 238 s |
+| Setup slack, slow | 0.964 ns |
+| Hold slack, slow | 0.178 ns |
+| Setup slack, fast | 2.014 ns |
+| Hold slack, fast | 0.048 ns |
+| Cells, fill cells aside | 1933 |
+| Core area | 72,527 um² |
+| Flow run time | 393 s |
 
-These come from the run of `signoff sim signoff/pll.toml flow --corner tt` started at 08:59 UTC on 2026-12-23, on the routed layout with the flow's extraction. The whole bench took 4 min 1 s of wall time and 390 s of CPU. An earlier development run of the same flow in a scratch folder gave the same figures. The worst setup path at slow is CNT's 8-bit counter increment. The worst hold path at fast is a REF synchroniser's second stage.
+These come from the flow bench in the clean-clone sign-off run of commit 8719371 started at 18:18 UTC on 2026-12-23 (README, Results), on the routed layout with the flow's extraction, beside the other benches. The logic then accepted one pump code, so the figures differ slightly from an earlier run with two. In that earlier run (08:59 UTC) the worst setup path at slow was CNT's 8-bit counter increment and the worst hold path at fast a REF synchroniser's second stage.
 
 ## Design failures
 

@@ -33,17 +33,19 @@ The model starts at the preset control voltage with the transistor run's first p
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run that the README names (commit 820794c, started 2026-12-23 at 11:07 UTC) gave these figures, on the extracted core.
+The clean-clone sign-off run that the README names (commit 8719371, started 2026-12-23 at 18:18 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector and the model on the pump's charge curve.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Overshoot after the 1 ns step, transistors and model (ps) | 144.4, 123.4 | 152.0, 136.3 | 122.1, 139.7 |
-| Settling to 20 ps, transistors and model (us) | 2.000, 1.475 | 2.125, 1.750 | 1.425, 1.350 |
-| agree_peak_pct | 14.5 | 10.3 | 14.5 |
-| agree_settle_pct | 26.3 | 17.6 | 5.3 |
-| Pump current and controller pole in the model (uA, MHz) | 25.8, 248.5 | 30.1, 180.0 | 19.2, 291.6 |
+| Reference cycles until the run stopped | 64 | 72 | 60 |
+| Overshoot after the 1 ns step, transistors and model (ps) | 133.7, 121.1 | 143.2, 131.7 | 128.6, 127.9 |
+| Settling to 20 ps, transistors and model (us) | 1.100, 1.100 | 1.300, 1.300 | 0.925, 0.950 |
+| agree_peak_pct | 9.4 | 8.1 | 0.6 |
+| agree_settle_pct | 0.0 | 0.0 | 2.7 |
+| Static offset, the final error (ps) | -80.4 | -115.0 | -31.1 |
+| Pump gain and controller pole in the model (uA, MHz) | 32.7, 246.8 | 36.4, 178.6 | 30.1, 289.2 |
 
-That run's bench ran every loop for 120 cycles and gave the model a held run at the preset and the pump's DC currents.
+The static offset is the error at which the pump's charge per cycle crosses zero. Its charge at zero error is 1.9 fC at tt, 3.6 at slow and 0.3 at fast in the pump bench of the same run, and the loop settles with the feedback edge early by that charge over the pump's slope. The earlier pump, whose switches never turned fully on near balance, sat at -23.4, -45.1 and -6.0 ps, with agree_settle at 26.3% at tt (sign-off run of 820794c, started 11:07 UTC). Those runs went for 120 cycles and gave the model the pump's DC currents.
 
 The sections below, up to Agreement at slow, come from the sign-off run before, on the earlier V-to-I, whose bench took a parabola through the three preset points with no held run. That run gave these figures (schematic).
 

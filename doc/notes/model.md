@@ -110,7 +110,25 @@ The resistor ratio and the capacitor values come from operating points and an .a
 
 ## Results
 
-The figures come from development runs of the model bench, `signoff sim signoff/pll.toml model --corner CORNER --schematic`, on the schematics with the core's new pump reference (IBAND_CP a twelfth of the whole reference current) and the core, pump and detector netlists as they stood from 16:20 UTC on 2026-12-23 to the end of both rounds, one corner after another. The first round ran with the filter of R_f = 13.0 kohm and C1 = 42.9 pF while the pump bench's code was still changing, the second, from 17:27 UTC, with the filter above and one pump bench throughout. Each run's folder holds `settings.csv`.
+### Sign-off run
+
+The clean-clone sign-off run that the README names (commit 8719371, started 2026-12-23 at 18:18 UTC, extracted core, committed filter and pump) gave these figures. Its `settings.csv` holds 12, 12 and 14 settings at tt, slow and fast.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| bw_min_mhz | 1.34 | 1.26 | 1.52 |
+| bw_max_mhz | 2.19 | 2.40 | 2.47 |
+| pm_min_deg | 67.7 | 67.3 | 66.9 |
+| crossover over all settings (MHz) | 1.34 to 1.50 | 1.26 to 1.60 | 1.52 to 1.69 |
+| -3 dB frequency over all settings (MHz) | 1.93 to 2.19 | 1.82 to 2.40 | 2.19 to 2.47 |
+| lock_us and relock_us, model and RTL | 6.58, 1.30 | 6.88, 1.20 | 6.70, 1.30 |
+| jitter estimate (ps) and the bias path's share (%) | 63, 92 | 70, 91 | 56, 90 |
+
+At slow the widest setting is N = 8 in band 3 and the narrowest N = 12 in band 8 at 0.954 V, a neighbour band that holds the target just above VC_HIGH.
+
+### Development runs
+
+The figures below come from development runs of the model bench, `signoff sim signoff/pll.toml model --corner CORNER --schematic`, on the schematics with the core's new pump reference (IBAND_CP a twelfth of the whole reference current) and the core, pump and detector netlists as they stood from 16:20 UTC on 2026-12-23 to the end of both rounds, one corner after another. The first round ran with the filter of R_f = 13.0 kohm and C1 = 42.9 pF while the pump bench's code was still changing, the second, from 17:27 UTC, with the filter above and one pump bench throughout. Each run's folder holds `settings.csv`.
 
 | Figure | tt | slow | fast | Plan | Limit |
 |---|---|---|---|---|---|
@@ -184,7 +202,7 @@ Within one corner the crossover moves by 1.09 to 1.14:1 over ratio and band, so 
 
 The narrower loop passes more of the bias path's noise. The jitter estimate went from 54, 56 and 43 ps in the first round to 66, 70 and 53 ps in the second at tt, slow and fast, with the bias path's share at 84 to 93% in both.
 
-The planted fault (ICP0 and ICP2 swapped in the pump) turns code 3 into k = 7. With the pump currents of the second round's sets scaled by 7/4, bw_max_mhz rises to 4.30 at tt, 4.36 at slow and 4.67 at fast, so bandwidth_high fails (development runs of `pllmodel.response`; the sign-off run measures the patched pump itself).
+The planted fault (ICP0 and ICP2 swapped in the pump) turns code 3 into k = 7. With the pump currents of the second round's sets scaled by 7/4, bw_max_mhz rises to 4.30 at tt, 4.36 at slow and 4.67 at fast (development runs of `pllmodel.response`). The sign-off run aims the fault at the pump bench's pump_ratio row instead, which reads the patched pump itself in a few minutes a corner.
 
 ### Bench time
 

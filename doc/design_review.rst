@@ -211,7 +211,7 @@ and the part it concerns is listed in ``signoff/pending``.
      - Reset delay at least twice the switches' turn-on time at the slow and cold crossing, no pass gate in the
        switch drive, and the model takes the measured charge per cycle.
      - The pump bench's charge slope rows pump_slope_min and pump_slope_max and its turn-on time at every corner,
-       and agree_settle and agree_peak at every corner, in CI. The switches now turn on in under a sixth of the
+       and agree_settle and agree_peak at every corner, in CI. The switches now turn on within a fifth of the
        reset delay and the model takes the measured charge curve, but the slope near balance still misses
        (``signoff/pending``, pump_slope_min and pump_slope_max).
    * - 25

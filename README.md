@@ -166,7 +166,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
 
-In the run above the whole of `.ci/run` took 76 minutes on 8 cores and 265 CPU-minutes (user plus system, from `/usr/bin/time`), against an aim of 30 minutes and a budget of 160 CPU-minutes, so on a machine of 2 cores it would run past CI's 120 minutes. The loop configuration's rows took 37.5 minutes and its three planted faults 29.5, and the plain ring's bench about 8.5 more at three corners side by side. The loop bench took 23 to 26 minutes a corner beside the other benches, within the 30 minutes a corner that the specification allows for the closed loop. The model bench took 11 to 14 minutes a corner, the oscillator bench 10 to 11 and the flow bench 3. These times are read from the run folders' file times.
+In the run above `.ci/run` took 46 minutes on 8 cores and 243 CPU-minutes (user 14557 s and system 44 s, from `/usr/bin/time`), and it stopped before `make compare`, which took 8.5 minutes of wall time before. That is within the aim of 40 minutes on 8 cores only without the plain ring, and over the budget of 160 CPU-minutes, so on a machine of 2 cores it would run past CI's 120 minutes. The loop configuration's rows took 31 minutes (1858 s) and its three planted faults 14.3 (860 s). Beside the other benches the loop bench took 22 to 24 minutes a corner, the model bench 15 to 19, the oscillator bench 9 to 10.5, the pump bench 5.5 to 6.5 and the flow bench 6.6. These times are read from the run folders' file times.
 
 ## Plots
 

@@ -41,13 +41,7 @@ The pump has 131 MOS devices, one rppd and two cap_cmim.
 
 ### Filter
 
-| Element | Device | Value at typical |
-|---|---|---|
-| R_f | rppd, w = 1 um, l = 50.3 um | 13.0 kohm (14.5 at slow, 11.5 at fast) |
-| C1 | seven cap_cmim of 69.7 x 69.7 um in parallel | 51.1 pF |
-| C2 | one cap_cmim of 36.5 x 36.5 um | 2.0 pF |
-
-The total MIM area is 0.035 mm2. C1 changes in steps of 7.3 pF by the number of units, and R_f by its length at about 260 ohm per um.
+The filter's elements, their values and how they were chosen are in the model notes (Loop filter).
 
 ## Ports
 

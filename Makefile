@@ -37,10 +37,10 @@ unit:
 signoff: extracted
 	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
-	$(MAKE) compare
 
-# The plain ring at the three corners, then its figures beside the compensated ring's from the last sign-off run.
-# No row judges the plain ring, so signoff run leaves its bench out and signoff sim runs it here.
+# The plain ring at the three corners, then its figures beside the compensated ring's from the last sign-off run,
+# outside CI. No row judges the plain ring, so signoff run leaves its bench out and signoff sim runs it here. It
+# takes about 22 CPU-minutes, which CI's budget of 160 cannot spare.
 compare:
 	signoff sim $(CONFIG) plain --corner tt,slow,fast -j 3 --out build/signoff/plain
 	$(PYTHON) -m pllbench.compare --plain build/signoff/plain

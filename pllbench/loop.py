@@ -265,7 +265,7 @@ def first_feedback_edge(folder, vdd, band, vctrl, filter_node):
 # MODEL OF THE SAME STEP
 
 def smooth_curve(curve, vctrl, frequency):
-    """The preset band's curve as a polynomial through its three points and the held point at the preset,
+    """The preset band's curve as a polynomial through its three points and the lock point,
     sampled every 10 mV. A parabola through the three points alone put the ring 0.3 MHz off at the preset at tt
     and fast, since the curve is no parabola over 0.74 to 0.91 V."""
     points = [(point, value) for point, value in zip(VCTRL_POINTS, curve) if abs(point - vctrl) > CURVE_STEP / 2]
@@ -306,7 +306,7 @@ def step_parameters(corner, settings, band, curve, held, up, down, loop_filter, 
         filter=loop_filter, detector_window_s=1e-9, reset_delay_s=delay,
         vc_low_v=VCTRL_POINTS[0], vc_low_hysteresis_v=0.0, vc_high_v=VCTRL_POINTS[-1], vc_high_hysteresis_v=0.0,
         vmid_v=VCTRL_POINTS[1], preset_ohm=100.0, divider_delay_s=0.0, bias_settling_s=0.0, ring_start_s=0.0,
-        source=f"loop bench at {corner}: band {band} curve and the ring at the preset, pump at code {ICP_CODE}, "
+        source=f"loop bench at {corner}: band {band} curve and the ring at the lock point, pump at code {ICP_CODE}, "
                f"{how}, filter, controller pole and reset delay measured here; leakage, comparators, preset and "
                f"delays are left out of the step")
 

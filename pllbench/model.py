@@ -19,8 +19,6 @@ FILTER_LOW_HZ = 1e3
 FILTER_HIGH_HZ = 1e9
 POLE_TARGETS_HZ = (320e6, 480e6)
 POLE_CELLS = ["bias", "vco_core"]
-CURVE_SETTLE = 8e-9
-CURVE_STEPS = 20
 PRESET_TEST_A = 1e-6
 START_AT = 5e-9
 START_STOP = 400e-9
@@ -269,10 +267,6 @@ def measure_parameters(folder, codes):
     # oscillator
     from pllbench import osc
     osc.FOLDER = folder / "osc"
-
-    # The ring lags a control step by a few ns, so each point waits longer than the oscillator bench's own 3 ns.
-    osc.POINT_SETTLE = CURVE_SETTLE
-    osc.CURVE_STEPS = CURVE_STEPS
     osc.FOLDER.mkdir(parents=True, exist_ok=True)
     began = time.time()
     points = list(osc.CURVE_POINTS)

@@ -95,7 +95,12 @@ We set the static phase offset to zero in the lock cycles. FB and REF come from 
 | `turn_on_ps` | 10 to 90% turn-on of the pump's current, the slower of up (FB 1 ns late) and down (FB 1 ns early) |
 | `charge_zero_fc` | charge per cycle at zero error |
 
-The flags are read 1 ns before the reference edge that follows their cycle. The transients use trtol = 1 with a 1 ns step limit, which holds the pulse widths within 1 ps of a run with 20 ps steps.
+The flags are read 1 ns before the reference edge that follows their cycle. The transients use Gear integration with trtol = 1, reltol = 1e-4 and a 1 ns step limit.
+
+- With the trapezoidal rule, trtol = 1 and the default reltol, which held the pulse widths within 1 ps of a run with 20 ps steps, each cycle's charge lay up to 0.19 fC from a run with reltol = 1e-4, abstol = 1e-14 and chgtol = 1e-16. On the 30 ps step from 20 to 50 ps that is about 7% of slope, so the slope rows could not be read to their 5%. Gear and the trapezoidal rule agree within 0.01 fC at the tight tolerances.
+- Gear at reltol = 1e-4 holds every cycle within 0.03 fC of that run and takes half the time of the trapezoidal run (107 against 219 s for the model bench's 14 charge cycles at tt). The trapezoidal rule's ringing held the idle stretches between pulses near 100 ps steps, which Gear does not.
+
+These comparisons ran the model bench's charge deck at tt (band 8 at the point nearest VMID, extracted core) with only the options changed.
 
 ### Charge per cycle
 

@@ -295,7 +295,7 @@ The change widens the ring pairs from 32 to 48 um and the two replica pairs from
 
 The loop and model benches then ran on the changed core at the three sign-off corners (development runs, schematic). The loop locked at each, and the model's rows moved little: bw_min 0.87, 0.77 and 0.74 MHz, bw_max 2.29, 2.27 and 2.44 MHz, jitter 91, 110 and 90 ps at tt, slow and fast. agree_settle moved from slow to tt, at 30.8 % (2.275 us against the model's 1.575 us), and is 10.1 % at slow and 6.8 % at fast. The ring pairs have been 48 um since.
 
-The oscillator bench's band runs stop with "Timestep too small" at slow_cold (bands 0 to 3, at 241.6 ns, band 1 at 0.91 V) and ff_wcs (bands 4 to 7, at 289.6 ns, band 7 at 0.82 V). Both name node vdd, and neither falls on an input edge (development runs of the oscillator bench, schematic). Halving the maximum step, 30 steps a cycle in place of 15, lets both complete, with each band run still taking about a minute. This landing's core then misses static_480 at slow_cold (0.154 %/%) and band_overlap at ff_wcs (6.7 %). `.option rshunt=1e10` and method=gear each helped at ff_wcs only.
+The oscillator bench's band runs stop with "Timestep too small" at slow_cold (bands 0 to 3, at 241.6 ns, band 1 at 0.91 V) and ff_wcs (bands 4 to 7, at 289.6 ns, band 7 at 0.82 V). Both name node vdd, and neither falls on an input edge (development runs of the oscillator bench, schematic). Halving the maximum step, 30 steps a cycle in place of 15, lets both complete, with each band run still taking about a minute. This landing's core then misses static_480 at slow_cold (0.154 %/%) and band_overlap at ff_wcs (6.7 %). `.option rshunt=1e10` and method=gear each helped at ff_wcs only. The bench now runs its band runs at 20 steps a cycle and runs a band run that stops so again at 30.
 
 ## Earlier V-to-I
 

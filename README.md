@@ -127,7 +127,7 @@ The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.
 
 ## Sign-off
 
-`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations, then runs the plain ring's bench at the three corners with `signoff sim` (no row judges it, so `signoff run` leaves it out) and prints its figures beside the compensated ring's (`make compare`). `signoff/vco_core.toml` holds the drawn core: DRC with the kit's KLayout deck, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations. After a sign-off run, `make compare` runs the plain ring's bench at the three corners with `signoff sim` (no row judges it, so `signoff run` leaves it out) and prints its figures beside the compensated ring's. It costs about 22 CPU-minutes, so it runs outside CI. `signoff/vco_core.toml` holds the drawn core: DRC with the kit's KLayout deck, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Four faults are planted, each a patch under `tests/faults/` applied to a copy of the project:
 

@@ -64,7 +64,7 @@ A point or run counts as stopped when the ring swings less than 0.1 V in its win
 - `stopped_runs` counts fixed-supply runs in which the ring does not swing. Their setting's static figure is then printed as `static_<target>_swinging_pct`, over the supplies at which it swings.
 - `lowest_mhz` and `highest_mhz` are the least and greatest frequency of any band inside the window.
 
-`signoff run` simulates only the benches that hold a row, so it leaves this bench out. `make compare`, the last step of `make test`, runs it with `signoff sim` at tt, slow and fast into `build/signoff/plain`, and `python3 -m pllbench.compare --plain build/signoff/plain` then prints both rings' figures side by side, the compensated ring's from the sign-off run's folder. It fails if the run's report.json, a bench log or a figure is missing. A plain figure may be absent only where one of the counts above is not zero.
+`signoff run` simulates only the benches that hold a row, so it leaves this bench out. `make compare`, run by hand after a sign-off run and outside CI for CI's CPU budget, runs it with `signoff sim` at tt, slow and fast into `build/signoff/plain`, and `python3 -m pllbench.compare --plain build/signoff/plain` then prints both rings' figures side by side, the compensated ring's from the sign-off run's folder. It fails if the run's report.json, a bench log or a figure is missing. A plain figure may be absent only where one of the counts above is not zero.
 
 ## Results
 

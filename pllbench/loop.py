@@ -311,11 +311,27 @@ def step_parameters(corner, settings, band, curve, held, up, down, loop_filter, 
                f"delays are left out of the step")
 
 
-def model_errors(parameters, band, vctrl, first_error, cycles):
+def stop_rule_holds(errors):
+    """The deck's stop rule: at a check cycle, the last HOLD_CYCLES errors lie within the settling tolerance of
+    their mean."""
+    count = len(errors)
+    if count < LEAST_CYCLES or (count - LEAST_CYCLES) % CHECK_CYCLES:
+        return False
+    last = np.asarray(errors[-HOLD_CYCLES:], dtype=float)
+    return float(np.max(np.abs(last - np.mean(last)))) <= SETTLE_SHARE * PHASE_STEP
+
+
+def model_errors(parameters, band, vctrl, first_error, cycles, stop_when_held=False):
+    """The model's phase error each cycle, for the given cycles, or until the deck's stop rule holds."""
     controls = Controls(band=band, ratio=RATIO - 8, icp=ICP_CODE, ring_en=True, pump_en=True, preset=False,
                         div_rstb=True)
     loop = Loop.running(parameters, controls, vctrl, first_error)
-    return np.array([loop.cycle(controls).phase_error_s for _ in range(cycles)])
+    errors = []
+    for _ in range(cycles):
+        errors.append(loop.cycle(controls).phase_error_s)
+        if stop_when_held and stop_rule_holds(errors):
+            break
+    return np.array(errors)
 
 
 def overshoot(errors, hold):
@@ -411,13 +427,12 @@ def main():
     predicted = model_errors(parameters, band, vctrl, errors[0], len(errors))
     np.savetxt(folder / "phase_errors.csv", np.column_stack([reference_edges[:len(errors)], errors, predicted]),
                delimiter=",", header="reference_edge_s,error_s,model_error_s", comments="")
-    predicted_settled = measure.settling(predicted, SETTLE_SHARE * PHASE_STEP, HOLD_CYCLES)
 
-    # The transistor run stops once it holds, so a model that settles later runs on to the longest run
-    if predicted_settled is None:
-        predicted = model_errors(parameters, band, vctrl, errors[0], LOOP_CYCLES)
-        predicted_settled = measure.settling(predicted, SETTLE_SHARE * PHASE_STEP, HOLD_CYCLES)
-        say(f"the model had not settled within the {len(errors)} cycles of the transistor run, so it ran {LOOP_CYCLES}")
+    # The final error still creeps when the transistor run stops, so the settling time depends on where a run
+    # ends. The model's own run therefore ends by the deck's stop rule too.
+    predicted = model_errors(parameters, band, vctrl, errors[0], LOOP_CYCLES, stop_when_held=True)
+    predicted_settled = measure.settling(predicted, SETTLE_SHARE * PHASE_STEP, HOLD_CYCLES)
+    say(f"the model's run held after {len(predicted)} cycles, the transistor run's after {len(errors)}")
     if predicted_settled is None:
         raise measure.MeasurementError(f"the model does not settle within {LOOP_CYCLES} cycles")
     transistor_settle = reference_edges[settled] - reference_edges[0]

@@ -66,6 +66,23 @@ def test_watch_fails_when_the_feedback_stops(tmp_path):
         watched_run(tmp_path, 1e-9 * np.exp(-np.arange(30) / 8.0))
 
 
+def stops_at(errors):
+    """The cycle at which the model's stop rule first holds, taking the errors one cycle at a time."""
+    for count in range(1, len(errors) + 1):
+        if loop.stop_rule_holds(list(errors[:count])):
+            return count
+    return None
+
+
+def test_model_stop_rule_stops_where_the_deck_does(tmp_path):
+    errors = 1e-9 * np.exp(-np.arange(130) / 8.0)
+    assert stops_at(errors) == len(watched_run(tmp_path, errors)) == 48
+
+
+def test_model_stop_rule_never_holds_an_oscillating_error():
+    assert stops_at(60e-12 * (-1.0) ** np.arange(loop.LOOP_CYCLES)) is None
+
+
 # LOCK POINT
 
 def test_lock_point_of_a_steady_ring():

@@ -257,5 +257,6 @@ and the part it concerns is listed in ``signoff/pending``.
      - CI within 40 minutes: a shorter loop bench, faults aimed at short benches, runs side by side in the fault
        phase.
      - CI wall and CPU time recorded in the README. The loop bench stops once its error has held, the oscillator
-       bench runs two simulations side by side, and the swapped pump bits are caught by the pump bench's
-       pump_ratio row. Open (``signoff/pending``, ci_time).
+       bench runs two simulations side by side, the pump's charge runs use Gear integration, the plain ring's
+       comparison runs outside CI, and the swapped pump bits are caught by the pump bench's pump_ratio row. CI
+       took 46 minutes and 235 CPU-minutes. Open (``signoff/pending``, ci_time).

@@ -4,7 +4,7 @@ The ring core carries the oscillator of "Supply Noise Insensitive Ring VCO with 
 
 ## Published figures beside ours
 
-The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 8719371 started 2026-12-23 18:18 UTC (README, Results) unless the row names another run.
+The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 9a2f924 started 2026-12-23 23:19 UTC (README, Results) unless the row names another run.
 
 | Figure | Reference, Type I | Reference, Type II | Reference section | This design | Our run and view |
 |---|---|---|---|---|---|
@@ -15,7 +15,7 @@ The reference's figures are typed in from the paper named above, in the section 
 | static supply sensitivity (%/%) | 0.013, measured, supply moved by 5% either way at 0 V control | 0.53, measured | Abstract, III | 0.031 to 0.148 over the 320, 400 and 480 MHz settings and the three corners | sign-off run, extracted |
 | dynamic supply sensitivity (%/%) | 0.08, simulated, 10 MHz tone of 0.12 V | 0.879, simulated | Abstract, III | 0.030 to 0.359, 10 MHz tone of 24 mV, over 0.25 at one point | sign-off run, extracted |
 | bias-current change with the supply | 70 uA over 5% either way, 276 uA without generators and sense device, simulated | | II.A | currents table under Voltage generators | core_op runs, extracted |
-| phase noise | not given in the text | not given in the text | | no free-running figure on this core, loop jitter 56 to 70 ps rms from 10 kHz to 20 MHz | sign-off run, model, estimate, extracted |
+| phase noise | not given in the text | not given in the text | | no free-running figure on this core, loop jitter 58 to 73 ps rms from 10 kHz to 20 MHz | sign-off run, model, estimate, extracted |
 | power (mW) | 19.56, simulated | 15.36, simulated | III | 3.27, analog top in lock at 480 MHz at tt | sign-off run, extracted |
 | area (mm2) | 0.0066 (72 by 92 um) | 0.006 (72 by 84 um) | III | 0.0301 (199 by 152 um), ring, both controllers, band DAC, V-to-I, pump reference and MIM loads | `signoff run signoff/vco_core.toml --only drc,lvs,pex -v`, layout (layout notes) |
 
@@ -125,7 +125,7 @@ The reference tunes over one range with its control voltage V_cont (Section II.B
 - The tuning current comes from a 32/1 um NMOS on VCTRL with 11.1 kohm of rppd in its source, so the gain is set by the resistor. Its drain sits on a fold node held about 0.3 V below VDD (0.31 to 0.34 V at 1.14 V in the core_op runs) and its current returns beside the DAC on V1. Band 0 runs on the tuning current alone.
 - The logic keeps VCTRL between the trip points of the pump's two comparators, VC_LOW and VC_HIGH, against the bias block's ladder. A VC_LOW or VC_HIGH that persists for 64 reference cycles moves the band by one.
 
-Band plan from the sign-off run of commit 8719371 started 2026-12-23 18:18 UTC, extracted core.
+Band plan from the sign-off run of commit 9a2f924 started 2026-12-23 23:19 UTC, extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -138,7 +138,7 @@ Clearing the bit wakes the loop. The ring runs for 8 cycles first, because a div
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 8719371 with an empty HOME, started on 2026-12-23 at 18:18 UTC. That run ended with SIGNOFF PASS for the core's configuration. The loop's configuration ended with SIGNOFF FAIL only because two rows of the pending list, dynamic_480 and agree_settle, had no failure under them any more, and those rows have since been removed. Every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
+Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 9a2f924 with an empty HOME, started on 2026-12-23 at 23:19 UTC. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
 
 Min and Max are taken over the tt, slow and fast sign-off corners, with the corner that gives each in brackets, and Typical is tt. The tt corner is tt devices at 1.2 V and 27 C. The slow corner is ss, 1.14 V and 125 C and the fast corner ff, 1.26 V and -40 C, each with the matching resistor and capacitor corners.
 
@@ -165,22 +165,22 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | dynamic_400 (%/%) | 0.030 (tt) | 0.030 | 0.177 (fast) | at most 0.25 | extracted | osc |
 | dynamic_480 (%/%) | 0.068 (fast) | 0.093 | 0.247 (slow) | at most 0.25 | extracted | osc |
 | Supply power in lock at 480 MHz (mW) | | 3.27 | | at most 20, at tt | extracted | loop, tt only |
-| bandwidth_low, least loop bandwidth over N = 8 to 12 at code 3 (MHz) | 1.26 (slow) | 1.34 | 1.52 (fast) | at least 1 | model, extracted | model |
-| bandwidth_high, greatest loop bandwidth (MHz) | 2.19 (tt) | 2.19 | 2.47 (fast) | at most 3 | model, extracted | model |
-| phase_margin, least phase margin (deg) | 66.9 (fast) | 67.7 | 67.7 (tt) | at least 50 | model, extracted | model |
+| bandwidth_low, least loop bandwidth over N = 8 to 12 at code 3 (MHz) | 1.20 (slow) | 1.32 | 1.45 (fast) | at least 1 | model, extracted | model |
+| bandwidth_high, greatest loop bandwidth (MHz) | 2.15 (tt) | 2.15 | 2.35 (fast) | at most 3 | model, extracted | model |
+| phase_margin, least phase margin (deg) | 66.8 (fast) | 67.7 | 67.7 (tt) | at least 50 | model, extracted | model |
 | lock_time, lock from reset with the band search, worst ratio (us) | 6.58 (tt) | 6.58 | 6.88 (slow) | at most 10 | model and RTL | model |
 | relock_time, relock after 100 us of standby, worst ratio (us) | 1.20 (slow) | 1.30 | 1.30 (tt, fast) | at most 2 | model and RTL | model |
 | lock_typical and lock_corners, closed loop locked on transistors | 1 | 1 | 1 | 1 | extracted | loop |
 | Settling to 20 ps after a 1 ns phase step at N = 12, transistors (us) | 0.925 (fast) | 1.100 | 1.300 (slow) | | extracted | loop |
-| The same settling, model (us) | 0.950 (fast) | 1.100 | 1.300 (slow) | | model, extracted | loop |
+| The same settling, model (us) | 0.975 (fast) | 1.175 | 1.300 (slow) | | model, extracted | loop |
 | Overshoot past the final error after the step, transistors (ps) | 129 (fast) | 134 | 143 (slow) | | extracted | loop |
-| The same overshoot, model (ps) | 121 (tt) | 121 | 132 (slow) | | model, extracted | loop |
+| The same overshoot, model (ps) | 127 (fast) | 129 | 130 (slow) | | model, extracted | loop |
 | Final phase error, the static offset, FB minus REF (ps) | -115.0 (slow) | -80.4 | -31.1 (fast) | | extracted | loop |
-| agree_peak, overshoot, model against transistors (%) | 0.6 (fast) | 9.4 | 9.4 (tt) | at most 20 | model and extracted | loop |
-| agree_settle, settling, model against transistors (%) | 0.0 (tt, slow) | 0.0 | 2.7 (fast) | at most 20 | model and extracted | loop |
-| jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 56 (fast), missed | 63, missed | 70 (slow), missed | at most 15 | model, estimate, extracted | model |
-| reference_spur, stretch (dBc) | -70.7 (fast) | -61.2 | -59.8 (slow) | at most -35 | extracted | pump |
-| pump_slope_min and pump_slope_max, the pump's charge slope from 20 ps to 1 ns over its DC current, project rows (%) | 85.0 (slow), missed | 93.6 to 115.2, missed | 132.6 (slow), missed | 95 to 105 | extracted core, schematic pump | pump |
+| agree_peak, overshoot, model against transistors (%) | 1.0 (fast) | 3.7 | 9.0 (slow) | at most 20 | model and extracted | loop |
+| agree_settle, settling, model against transistors (%) | 0.0 (slow) | 6.8 | 6.8 (tt) | at most 20 | model and extracted | loop |
+| jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 58 (fast), missed | 64, missed | 73 (slow), missed | at most 15 | model, estimate, extracted | model |
+| reference_spur, stretch (dBc) | -73.2 (fast) | -61.2 | -60.1 (slow) | at most -35 | extracted | pump |
+| pump_slope_min and pump_slope_max, the pump's charge slope from 20 ps to 1 ns over its DC current, project rows (%) | 92.2 (slow), missed | 96.0 to 117.7, missed | 134.0 (slow), missed | 95 to 105 | extracted core, schematic pump | pump |
 | pump_ratio, up current at code 3 over four times IBAND_CP, project row (%) | 98.2 (fast) | 98.8 | 99.2 (slow) | 97 to 103 | extracted core, schematic pump | pump |
 | duty_cycle, CLK_OUT over 30 mismatch samples at tt, stretch (%) | 48.50 | | 52.01 | 47 to 53 | schematic | buffer, tt only |
 | divider_speed, margin over the ring's top (%) | at least 120 (every corner) | at least 120 | | at least 10 | extracted | divider |
@@ -247,8 +247,8 @@ The core has no DRC error in the kit's KLayout deck and matches its schematic in
 These rows of the specification are missed in the sign-off run above, each listed in `signoff/pending`.
 
 - dynamic_320 is 0.359 %/% at fast on the extracted core against 0.25, and 0.253 on the schematic (development runs of the oscillator bench). The couplings of the controllers' nets slow the swing loop's answer to the 10 MHz tone. In tone runs at fast on edited copies of the extracted netlist (development runs), spacing them in the layout brought the figure from 0.437 to 0.359, and with no coupling at all it would still be 0.265. A capacitor on V5 met it at 100 fF but tripled it at 200 fF, so it was not taken (`doc/notes/layout.md`, Controller nets).
-- jitter is an estimated 63 ps rms at tt, 70 at slow and 56 at fast against 15 ps. The bias block's noise through the band DAC carries 90 to 92% of it. Five attempts on the earlier V-to-I are recorded in `doc/notes/jitter.md`, the best a filter on the DAC's gate with larger current-loop devices at 51.8 ps at tt (development run, schematic), but each made the oscillator's supply figures worse and none was taken.
-- The project's rows pump_slope_min and pump_slope_max miss at every corner: the pump's charge slope runs from 85.0 to 132.6% of its DC current. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone. Five attempts are in `doc/notes/pump.md`.
+- jitter is an estimated 64 ps rms at tt, 73 at slow and 58 at fast against 15 ps. The bias block's noise through the band DAC carries 89.6 to 91.8% of it. Five attempts on the earlier V-to-I are recorded in `doc/notes/jitter.md`, the best a filter on the DAC's gate with larger current-loop devices at 51.8 ps at tt (development run, schematic), but each made the oscillator's supply figures worse and none was taken.
+- The project's row pump_slope_min misses at slow (92.2%) and pump_slope_max at every corner (108.2 to 134.0%). Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone. Five attempts are in `doc/notes/pump.md`.
 
 These block targets of the plan are not met, each listed in `signoff/pending`.
 

@@ -143,7 +143,7 @@ The measured times below are from the model of `pllmodel/loop.py` with the logic
 | flags_stuck_low_frequency_wrong | flags held low, ring two bands fast with the pump parked after the search, no lock in 1500 cycles | passed |
 | loss_of_lock | PH_LATE forced in lock at N = 10 until lock drops, with relock on loss (new search) and without it (back to TRACK), then relock and a write-one clear of loss_of_lock | passed |
 
-In the clean-clone sign-off run of commit 8719371 (started 18:18 UTC on 2026-12-23, README, Results) the bench printed unknown_outputs = 0 and failures = 0 on the parameter sets that `make cases` had made for that commit, with code 3 as the one accepted pump code. In a development run of `python3 -m pllbench.logic` with the register's check of ICP_ACCEPTED removed, refused_writes failed on the write of code 0.
+In the clean-clone sign-off run of commit 9a2f924 (started 23:19 UTC on 2026-12-23, README, Results) the bench printed unknown_outputs = 0 and failures = 0 on the parameter sets that `make cases` made for commit 8719371, with code 3 as the one accepted pump code. They predate the pump bench's change to Gear integration, which moves the model's charge curve by up to 0.2 fC a cycle, and have not been remade since. In a development run of `python3 -m pllbench.logic` with the register's check of ICP_ACCEPTED removed, refused_writes failed on the write of code 0.
 
 The band move below comes from an earlier run of the bench (09:06 UTC), on the parameter sets before the pump changed. In that run's band move the drift reached 2.63% before VC_HIGH had held for 64 cycles, and band 6 moved to 7. During the move 59 cycles were flagged and the largest phase error at the detector was 1.56 ns. The count held, so lock held.
 
@@ -185,7 +185,7 @@ After routing, the script times `6_final.odb` with the flow's SPEF from OpenRCX 
 | Core area | 72,527 um² |
 | Flow run time | 393 s |
 
-These come from the flow bench in the clean-clone sign-off run of commit 8719371 started at 18:18 UTC on 2026-12-23 (README, Results), on the routed layout with the flow's extraction, beside the other benches. The logic then accepted one pump code, so the figures differ slightly from an earlier run with two. In that earlier run (08:59 UTC) the worst setup path at slow was CNT's 8-bit counter increment and the worst hold path at fast a REF synchroniser's second stage.
+These come from the flow bench in the clean-clone sign-off run of commit 9a2f924 started at 23:19 UTC on 2026-12-23 (README, Results), on the routed layout with the flow's extraction, beside the other benches. The logic then accepted one pump code, so the figures differ slightly from an earlier run with two. In that earlier run (08:59 UTC) the worst setup path at slow was CNT's 8-bit counter increment and the worst hold path at fast a REF synchroniser's second stage.
 
 ## Design failures
 

@@ -84,7 +84,9 @@ The simulations run once per corner, at the given setting nearest 480 MHz. The o
 
 Every figure here is an estimate from simulated sensitivities and device noise on the schematics, shaped by the model.
 
-The design in this landing, at tt, comes from `make noise` (`python3 -m pllbench.noise tests/cases/model_tt.json --plot`, the committed parameter set, accepted pump codes 3 and 4). It also wrote the plot below. The slow and fast figures are the model bench's, in the sign-off run that the README names.
+The design in this landing, at tt, comes from `make noise` (`python3 -m pllbench.noise tests/cases/model_tt.json --plot`, the committed parameter set, accepted pump codes 3 and 4). It also wrote the plot below. That run predates the pump's copy of the whole reference current and the single pump code, and `make noise` has not been run since.
+
+In the sign-off run that the README names, the model bench's estimate on the extracted core is 64 ps at tt, 73 at slow and 58 at fast. The bias path carries 91.8, 90.7 and 89.6% of it and the ring 8.0, 9.2 and 10.2%.
 
 | Figure | tt | tt, earlier V-to-I |
 |---|---|---|

@@ -26,26 +26,26 @@ After the transistor run the bench runs the sampled loop model (doc/notes/model.
 
 The lock point replaces the held run at the preset that the bench made before. Once the loop holds, its ring runs at 480 MHz on average at a control voltage within a millivolt of the preset (0.4 mV at tt and 0.2 mV at slow in the runs under Run length), so the point costs no run and comes from the loop's own circuit. The bench therefore needs a settled loop before it can build the model. The charge curve replaces the operating points of the pump at the three preset control voltages.
 
-The model starts at the preset control voltage with the transistor run's first phase error and runs as many cycles as the transistor run took. If it has not settled within them, it runs on to 120 cycles and both its figures come from that run. The bench prints
+The model starts at the preset control voltage with the transistor run's first phase error. One model run as long as the transistor run gives `phase_errors.csv`. A second runs until the deck's own stop rule holds (the last 20 errors within 20 ps of their mean, checked every 4 cycles from cycle 40, at most 120), and both model figures come from it. The bench prints
 
 - agree_peak_pct, the model's overshoot against the transistors'. The overshoot is the largest excursion past the final error after the error first crosses it, since the first cycles' 1 ns is set by the bench itself.
 - agree_settle_pct, the model's settling time to 20 ps of the final error, held 20 cycles, against the transistors'.
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run that the README names (commit 8719371, started 2026-12-23 at 18:18 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector and the model on the pump's charge curve.
+The clean-clone sign-off run that the README names (commit 9a2f924, started 2026-12-23 at 23:19 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, and the model's run ended by the deck's stop rule.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Reference cycles until the run stopped | 64 | 72 | 60 |
-| Overshoot after the 1 ns step, transistors and model (ps) | 133.7, 121.1 | 143.2, 131.7 | 128.6, 127.9 |
-| Settling to 20 ps, transistors and model (us) | 1.100, 1.100 | 1.300, 1.300 | 0.925, 0.950 |
-| agree_peak_pct | 9.4 | 8.1 | 0.6 |
-| agree_settle_pct | 0.0 | 0.0 | 2.7 |
+| Reference cycles until the run stopped, transistors and model | 64, 68 | 72, 72 | 60, 60 |
+| Overshoot after the 1 ns step, transistors and model (ps) | 133.7, 128.7 | 143.2, 130.3 | 128.6, 127.3 |
+| Settling to 20 ps, transistors and model (us) | 1.100, 1.175 | 1.300, 1.300 | 0.925, 0.975 |
+| agree_peak_pct | 3.7 | 9.0 | 1.0 |
+| agree_settle_pct | 6.8 | 0.0 | 5.4 |
 | Static offset, the final error (ps) | -80.4 | -115.0 | -31.1 |
 | Pump gain and controller pole in the model (uA, MHz) | 32.7, 246.8 | 36.4, 178.6 | 30.1, 289.2 |
 
-The static offset is the error at which the pump's charge per cycle crosses zero. Its charge at zero error is 1.9 fC at tt, 3.6 at slow and 0.3 at fast in the pump bench of the same run, and the loop settles with the feedback edge early by that charge over the pump's slope. The earlier pump, whose switches never turned fully on near balance, sat at -23.4, -45.1 and -6.0 ps, with agree_settle at 26.3% at tt (sign-off run of 820794c, started 11:07 UTC). Those runs went for 120 cycles and gave the model the pump's DC currents.
+The static offset is the error at which the pump's charge per cycle crosses zero. Its charge at zero error is 1.92 fC at tt, 3.54 at slow and 0.18 at fast in the pump bench of the same run, and the loop settles with the feedback edge early by that charge over the pump's slope. The earlier pump, whose switches never turned fully on near balance, sat at -23.4, -45.1 and -6.0 ps, with agree_settle at 26.3% at tt (sign-off run of 820794c, started 11:07 UTC). Those runs went for 120 cycles and gave the model the pump's DC currents.
 
 The sections below, up to Agreement at slow, come from the sign-off run before, on the earlier V-to-I, whose bench took a parabola through the three preset points with no held run. That run gave these figures (schematic).
 
@@ -172,12 +172,14 @@ We timed the bench before and after the changes above in development runs on one
 | slow, this bench | 864 | 14.4 | 48 | 0.700 | -119.6 | 28.3 | 3.6 |
 
 - In the run before at tt, the oscillator runs took 53 and 67 s, the release run 121 s, the loop run 1675 s and the held run 57 s, with 13 s for the rest of the model's measurements. In this bench the oscillator runs took 18 and 37 s, the release run 75 s, the loop run 744 s and the model's measurements 61 s, 56 s of them the charge curve. The bench's fixed part fell from 311 to 191 s.
-- A loop that creeps less than about 1 ps a cycle holds within 20 ps over 20 cycles long before it reaches its balance, and the watch stops it there. On this copy the loop creeps at tt and slow, since near balance the pump's charge grows slowly with the error (Agreement at slow). At tt the run that ran 120 cycles still moved from -72 ps at cycle 56 to -19 ps, and its settling time was 2.35 us. The bench now reports settling to the error at which the loop holds, and the model is judged over the same cycles. The wider loop should settle within 1 to 1.5 us and creep less.
+- A loop that creeps less than about 1 ps a cycle holds within 20 ps over 20 cycles long before it reaches its balance, and the watch stops it there. On this copy the loop creeps at tt and slow, since near balance the pump's charge grows slowly with the error (Agreement at slow). At tt the run that ran 120 cycles still moved from -72 ps at cycle 56 to -19 ps, and its settling time was 2.35 us. The bench now reports settling to the error at which the loop holds, and the model's run ends by the same rule (Design failures, Settling against where a run ends). The wider loop should settle within 1 to 1.5 us and creep less.
 - The model in this bench takes the pump's measured charge curve, so the agreement figures above do not compare with the run before.
 
 ### Time step
 
 We ran the bench at tt with the loop's time step limit at 80 ps in place of 40 ps. The ring then runs 0.38% faster than in the 40 ps runs that set the preset. The release run put the first feedback edge 0.66 ns later, the loop locked at 0.7660 V against 0.7605 V, and over the 80 cycles both runs share the phase errors differ by up to 357 ps (development runs at tt, schematic). The step stays at 40 ps, and we did not run 60 ps or the slow corner, since the error of the trapezoidal rule in the ring's frequency falls only with the square of the step.
+
+A later pair of development runs at tt on the extracted core set both the preset's and the loop's step to 60 and to 80 ps. The preset band read 0.17 and 0.40% slower than at 40 ps, and the 60 ps run took 1050 s of CPU against 1185 s for the 40 ps bench beside fewer other jobs. It settled at 1.075 us with -85.1 ps of final error against 1.100 us and -80.4 ps, and its model, still on the rule of that time that ran the model on to 120 cycles, settled at 1.425 us. We stopped the 80 ps run before its end. The saving did not justify the step, so it stays at 40 ps.
 
 At 40 ps, the run of this bench and the run before differ by up to 19 ps (7.4 ps rms) over their 56 common cycles, because the watch's breakpoints and the shorter release run change the time steps. Below about 10 ps, a cycle's error is therefore not repeatable from one run to the next.
 
@@ -190,4 +192,4 @@ At 40 ps, the run of this bench and the run before differ by up to 19 ps (7.4 ps
 - **Detector size.** The first detector timed its phase window and flag sampling with inverter chains and had 270 MOS devices, over a third of the loop. The first tt loop run (schematic, run by hand) took 39 minutes at 26 ms a step. The detector now times them with rppd and MIM delays and has 78 devices.
 - **First feedback edge.** The first divider reset left FB low, so the first FB edge came one input cycle after release, about 22 ns ahead of the next reference edge. The divider now resets into the state just after an FB edge, and the first FB edge comes N input edges after release.
 - **Model against transistors, first comparison.** With straight segments between the preset points, the model's overshoot was 148 ps against 228 ps and its settling 1.65 us against 2.35 us (tt, schematic, loop bench run by hand and the model offline on its measured parameters). The preset's straight-line interpolation had put the ring 0.6 MHz (0.12%) above 480 MHz at the preset, as a fit of FB frequency against VCTRL over the run showed, so the transistor loop met a frequency step besides the 1 ns. The chord also gave 282 MHz/V above the preset against 298 MHz/V from that fit. A parabola through the three points gives 480.4 MHz and 298 MHz/V there. The overshoots then agreed within 1%, and the settling times still differed by 25%, since the transistor tail decays more slowly and carries about 10 ps of cycle-to-cycle noise about its -15 ps offset.
-
+- **Settling against where a run ends.** The loop's final error still creeps by about 1 ps a cycle when the watch stops it, so the settling time, judged against the mean of the last 20 errors, depends on where a run ends. The model ran as many cycles as the transistor run and, if it had not settled within them, 120. In a clean-clone CI run of afdd022 (started 22:36 UTC on 2026-12-23, stopped by hand in its fault phase) the model had not settled within the transistor run's 64 cycles at tt, so it ran 120 and settled at 1.425 us against the transistors' 1.100 us (agree_settle 29.5%). At cycle 64 its error was -69 ps against the transistors' -65 ps, and both still crept toward the static offset. The model's run now ends by the deck's stop rule. On that run's stored parameters and errors the model then stops after 68, 72 and 60 cycles at tt, slow and fast, against the transistors' 64, 72 and 60, and agree_settle becomes 6.8, 0.0 and 5.4% (recomputed offline, model only).

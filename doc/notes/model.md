@@ -112,17 +112,17 @@ The resistor ratio and the capacitor values come from operating points and an .a
 
 ### Sign-off run
 
-The clean-clone sign-off run that the README names (commit 8719371, started 2026-12-23 at 18:18 UTC, extracted core, committed filter and pump) gave these figures. Its `settings.csv` holds 12, 12 and 14 settings at tt, slow and fast.
+The clean-clone sign-off run that the README names (commit 9a2f924, started 2026-12-23 at 23:19 UTC, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4) gave these figures. Its `settings.csv` holds 12, 12 and 14 settings at tt, slow and fast.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| bw_min_mhz | 1.34 | 1.26 | 1.52 |
-| bw_max_mhz | 2.19 | 2.40 | 2.47 |
-| pm_min_deg | 67.7 | 67.3 | 66.9 |
-| crossover over all settings (MHz) | 1.34 to 1.50 | 1.26 to 1.60 | 1.52 to 1.69 |
-| -3 dB frequency over all settings (MHz) | 1.93 to 2.19 | 1.82 to 2.40 | 2.19 to 2.47 |
+| bw_min_mhz | 1.32 | 1.20 | 1.45 |
+| bw_max_mhz | 2.15 | 2.25 | 2.35 |
+| pm_min_deg | 67.7 | 67.6 | 66.8 |
+| crossover over all settings (MHz) | 1.32 to 1.48 | 1.20 to 1.52 | 1.45 to 1.61 |
+| -3 dB frequency over all settings (MHz) | 1.90 to 2.15 | 1.72 to 2.25 | 2.09 to 2.35 |
 | lock_us and relock_us, model and RTL | 6.58, 1.30 | 6.88, 1.20 | 6.70, 1.30 |
-| jitter estimate (ps) and the bias path's share (%) | 63, 92 | 70, 91 | 56, 90 |
+| jitter estimate (ps) and the bias path's share (%) | 64, 92 | 73, 91 | 58, 90 |
 
 At slow the widest setting is N = 8 in band 3 and the narrowest N = 12 in band 8 at 0.954 V, a neighbour band that holds the target just above VC_HIGH.
 

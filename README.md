@@ -109,15 +109,15 @@ The ring core's folded, degenerated V-to-I met every static row on the extracted
 
 ## Ring without controllers
 
-`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). In the sign-off run of commit 820794c (started 11:07 UTC on 2026-12-23), `make compare` printed its figures beside the compensated ring's at tt, slow and fast (schematic of the plain ring, extracted core for the compensated one). The run named above stopped before `make compare`, since its loop configuration failed on the two stale pending rows, so this section keeps the earlier run's figures. At tt it reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
+`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). After the run named above, `make compare` on the same clone after that run (started 00:06 UTC on 2026-12-24, about 6 minutes with the corners side by side) printed its figures beside the compensated ring's at tt, slow and fast (schematic of the plain ring, extracted core for the compensated one). At tt it reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
 
 | tt | compensated | plain |
 |---|---|---|
-| static sensitivity at 320, 400, 480 MHz (%/%) | 0.057, 0.067, 0.076 | 19.8, 20.0, 20.5 over the supplies at which it swings |
-| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.129, 0.027, 0.094 | 13.4, 12.6, 12.4 |
-| ring current at the 480 MHz setting (mA) | 2.15 | 1.30 |
+| static sensitivity at 320, 400, 480 MHz (%/%) | 0.055, 0.066, 0.077 | 16.5, 18.2, 18.9 over 1.14 to 1.20 V, since it does not swing at 1.26 V |
+| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.134, 0.030, 0.093 | 13.5, 12.6, 12.3 |
+| ring current at the 480 MHz setting (mA) | 2.17 | 1.30 |
 
-At slow every band of the plain ring runs between 73 and 93 MHz and at fast between 871 and 1056 MHz, so it reaches none of the three targets there. Without the swing loop the loads' overdrive follows the supply and the process, and more tail current mostly raises the swing rather than the speed.
+At slow every band of the plain ring runs between 73 and 93 MHz and at fast between 867 and 1053 MHz, so it reaches none of the three targets there. Without the swing loop the loads' overdrive follows the supply and the process, and more tail current mostly raises the swing rather than the speed.
 
 ## Layout
 

@@ -142,13 +142,13 @@ Band plan from the sign-off run of commit 9a2f924 started 2026-12-23 23:19 UTC, 
 
 ## Power
 
-The table of published figures gives both powers. The reference's controllers add 4.2 mW, 27 % over its ring without them. Our figure is the analog top's supply power in lock (loop bench). The ring's own current at the 480 MHz setting is 2.17, 2.39 and 1.99 mA at tt, slow and fast in the oscillator bench of the sign-off run named above (extracted core). In the sign-off run of 820794c (11:07 UTC), whose `make compare` printed both rings, it was 2.15 mA at tt against the plain ring's 1.30 mA (schematic) at its own 480 MHz setting (band 3 at 0.708 V against band 6 at 0.863 V), so the two currents do not separate the controllers' share.
+The table of published figures gives both powers. The reference's controllers add 4.2 mW, 27 % over its ring without them. Our figure is the analog top's supply power in lock (loop bench). The ring's own current at the 480 MHz setting is 2.17, 2.39 and 1.99 mA at tt, slow and fast in the oscillator bench of the sign-off run named above (extracted core). In the `make compare` run after it, the plain ring drew 1.30 mA at tt (schematic) at its own 480 MHz setting, band 3 at 0.706 V against band 6 at 0.868 V, so the two currents do not separate the controllers' share.
 
 At 1.14 V in band 15 at tt the ring's four tails carry 2.59 mA (indicative, core_op run). The controllers' branches that the run reports (reference diode, Mp1, both amplifiers and the current amplifier's output, the swing replica, and the folding stage's input and copy) carry 0.89 mA more, 35 % of the ring's current at every corner. The V4 divider and the folding stage's bias branch are not counted. Four of those branches carry a quarter of a stage's current each (the reference diode, Mp1 into the current replica, the output into the bias master, and the swing replica), and they alone are a quarter of the ring's current.
 
 ## Compensated against plain ring
 
-The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the sign-off run of 820794c (11:07 UTC), whose `make compare` printed both rings, the plain ring at tt moved 19.8 to 20.5 %/% statically, over the supplies at which it swings, and 12.4 to 13.4 %/% with the 10 MHz tone, against 0.057 to 0.076 and 0.027 to 0.129 %/% for the compensated ring, and at slow and fast it reached none of 320, 400 and 480 MHz. The sign-off run named above stopped before `make compare`, and the compensated ring's figures there differ from those by under 0.01 %/%.
+The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the `make compare` run after the sign-off run named above, on the same clone, the plain ring at tt moved 16.5 to 18.9 %/% statically over 1.14 to 1.20 V, the supplies at which it swings, and 12.3 to 13.5 %/% with the 10 MHz tone, against 0.055 to 0.077 and 0.030 to 0.134 %/% for the compensated ring, and at slow and fast it reached none of 320, 400 and 480 MHz.
 
 The reference's Type II moves 0.53 %/% (Section III), and its text does not say how that ring is biased. Ours keeps the compensated ring's devices, whose loads need the swing loop to hold their overdrive, so without it the overdrive follows the supply one for one and the stage gain sits near its limit.
 

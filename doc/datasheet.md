@@ -205,13 +205,13 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 
 The same four stages with a fixed tail mirror and load gates on a fixed voltage are simulated at each corner beside the compensated ring, to show what the two controllers buy. `doc/notes/ring_plain.md` gives the bench, its runs and the figures side by side.
 
-These figures come from `make compare` in the sign-off run above (plain ring on its schematic, compensated ring on the extracted core).
+These figures come from `make compare` on the clone of the sign-off run above, after that run (plain ring on its schematic, compensated ring on the extracted core).
 
 | At 400 MHz | tt, compensated | tt, plain | slow, plain | fast, plain |
 |---|---|---|---|---|
-| static supply sensitivity (%/%) | 0.067 | 20.0, over 1.14 to 1.20 V where it swings | not reached | not reached |
-| dynamic supply sensitivity (%/%) | 0.027 | 12.6 | not reached | not reached |
-| frequencies inside the control window (MHz) | 222 to 759 | 180 to 494 | 73 to 93 | 871 to 1056 |
+| static supply sensitivity (%/%) | 0.066 | 18.2, over 1.14 to 1.20 V where it swings | not reached | not reached |
+| dynamic supply sensitivity (%/%) | 0.030 | 12.6 | not reached | not reached |
+| frequencies inside the control window (MHz) | 222 to 757 | 180 to 492 | 73 to 93 | 867 to 1053 |
 
 ## Plots
 

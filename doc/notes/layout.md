@@ -156,7 +156,7 @@ These runs are on the layout that `make gds` writes from this script (extracted,
 | LVS, kit's KLayout deck | `make lvs-klayout` | netlists match |
 | core bench, band 15 at 0.91 V (MHz) | same signoff run | 762.68 at tt, 631.55 at slow, 896.36 at fast |
 
-The sign-off run of commit 820794c (README, Results) gave 762.6, 631.5 and 895.8 MHz on the previous layout.
+The sign-off run of commit 820794c (started 11:07 UTC on 2026-12-23) gave 762.6, 631.5 and 895.8 MHz on the previous layout.
 
 We ran the oscillator bench once on this layout's extraction at tt (`signoff sim signoff/pll.toml osc --corner tt -j 1`, build/combined from `make extracted`, 7 min 41 s on two cores). The bench in the working tree then carried another change under way, with band curves at 20 steps a cycle in place of 30, so each setting it picks may differ a little from the sign-off run's.
 

@@ -68,30 +68,30 @@ A point or run counts as stopped when the ring swings less than 0.1 V in its win
 
 ## Results
 
-The compensated ring's figures are the sign-off run in the README's results table (clean clone of commit 820794c, started 2026-12-23 at 11:07 UTC), on the extracted core. The plain ring's are development runs of `signoff sim signoff/pll.toml plain --corner X -j 1`, on the schematics of bias, ring_plain, vco_buffer, div23 and charge_pump (tt and fast with `--out build/ring_plain_dev/X`). Each ring's figures come from its own run's trip points, which agree to the three decimals the README gives. The same sign-off run's `make compare` ran the plain bench at the three corners (`signoff sim`, about 8.5 minutes with the corners side by side) and printed the same plain figures as these development runs, to the digits given here.
+The figures below come from `make compare` on the clean clone of the sign-off run in the README's results table (commit 9a2f924, started 2026-12-23 at 23:19 UTC), run after that sign-off run at 00:06 UTC. The compensated ring's figures are that sign-off run's, on the extracted core. The plain ring's are the plain bench at the three corners in `signoff sim`, on the schematics of bias, ring_plain, vco_buffer, div23 and charge_pump. Each ring's figures come from its own run's trip points, which agree to the digits given. The plain bench takes its static slope from 1.14, 1.20 and 1.26 V only.
 
 | Figure | tt, vco_core | tt, ring_plain | slow, vco_core | slow, ring_plain | fast, vco_core | fast, ring_plain |
 |---|---|---|---|---|---|---|
 | control window (V) | 0.746 to 0.904 | 0.746 to 0.904 | 0.785 to 0.948 | 0.785 to 0.948 | 0.700 to 0.836 | 0.700 to 0.836 |
-| band 0 at VC_LOW (MHz) | 222.3 | does not swing | 202.7 | 78.8 | 253.0 | does not swing |
-| band 15 at VC_HIGH (MHz) | 759.2 | 189.2 | 634.0 | 93.1 | 875.3 | 870.8 |
-| least to greatest frequency in the window (MHz) | | 180.4 to 494.0 | | 73.1 to 93.1 | | 870.8 to 1056.5 |
-| least overlap of adjacent bands (%) | 26.1 | not measured | 14.9 | 27.6 | 26.0 | not measured |
-| static_320 (%/%) | 0.057 | 19.8 over 1.14 to 1.23 V | 0.101 | not reached | 0.034 | not reached |
-| static_400 (%/%) | 0.067 | 19.9 over 1.14 to 1.20 V | 0.125 | not reached | 0.063 | not reached |
-| static_480 (%/%) | 0.076 | 20.5 over 1.14 to 1.20 V | 0.147 | not reached | 0.068 | not reached |
-| dynamic_320 (%/%) | 0.129 | 13.4 | 0.041 | not reached | 0.368 | not reached |
-| dynamic_400 (%/%) | 0.027 | 12.6 | 0.137 | not reached | 0.181 | not reached |
-| dynamic_480 (%/%) | 0.094 | 12.3 | 0.251 | not reached | 0.072 | not reached |
+| band 0 at VC_LOW (MHz) | 222.0 | does not swing | 202.4 | 78.8 | 252.6 | does not swing |
+| band 15 at VC_HIGH (MHz) | 756.6 | 189.1 | 631.8 | 93.1 | 872.8 | 867.2 |
+| least to greatest frequency in the window (MHz) | | 180.5 to 492.2 | | 73.1 to 93.1 | | 867.2 to 1053.2 |
+| least overlap of adjacent bands (%) | 24.7 | not measured | 15.1 | 27.6 | 25.9 | not measured |
+| static_320 (%/%) | 0.055 | 16.5 over 1.14 to 1.20 V | 0.103 | not reached | 0.031 | not reached |
+| static_400 (%/%) | 0.066 | 18.2 over 1.14 to 1.20 V | 0.124 | not reached | 0.058 | not reached |
+| static_480 (%/%) | 0.077 | 18.9 over 1.14 to 1.20 V | 0.148 | not reached | 0.065 | not reached |
+| dynamic_320 (%/%) | 0.134 | 13.5 | 0.049 | not reached | 0.359 | not reached |
+| dynamic_400 (%/%) | 0.030 | 12.6 | 0.139 | not reached | 0.177 | not reached |
+| dynamic_480 (%/%) | 0.093 | 12.3 | 0.247 | not reached | 0.068 | not reached |
 | band points that do not swing | | 10 | | 0 | | 58 |
-| bench run time (s) | | 443 | | 240 | | 232 |
+| bench run time (s) | | 324 | | 258 | | 200 |
 
-At tt the plain ring's settings are band 5 at 0.797 V for 320 MHz, band 3 at 0.842 V for 400 MHz and band 3 at 0.708 V for 480 MHz. Their fixed-supply runs at 1.20 V read 312.8, 391.2 and 501.1 MHz. The gain at the 480 MHz setting is -441 MHz/V and the ring draws 1.30 mA there. The README's table holds neither figure for `vco_core`.
+At tt the plain ring's 480 MHz setting is band 3 at 0.706 V. Its fixed-supply runs at 1.20 V read 313.8, 391.8 and 503.5 MHz in the three targets' settings. The gain at the 480 MHz setting is -436 MHz/V and the ring draws 1.29 mA there. The README's table gives the current beside the compensated ring's, not the gain.
 
-- At tt the ring does not swing within 100 ns of its start pulse at 1.26 V in any setting, nor at 1.23 V in the 400 and 480 MHz settings. These runs are slow starts near the threshold rather than stops. Development runs of the same deck for 400 ns (tt, schematic) started the 400 MHz setting at 1.23 V after about 130 ns, at 566.3 MHz and 0.18 V of swing, and the 320 MHz setting at 1.26 V after about 200 ns, at 659.5 MHz. The 400 MHz setting at 1.26 V did not start within 400 ns.
-- At fast the ring swings only in bands 10 and 12 to 15, between 824 and 1083 MHz over 0.70 to 0.95 V. Band 11 does not swing at any point while band 10 does at 0.91 and 0.95 V, so some of the 58 stopped points are rings that did not restart in the staircase.
+- At tt the ring does not swing within 100 ns of its start pulse at 1.26 V in any setting. An earlier version of the bench, with five supplies, found the same at 1.23 V in the 400 and 480 MHz settings. These runs are slow starts near the threshold rather than stops. Development runs of the same deck for 400 ns (tt, schematic) started the 400 MHz setting at 1.23 V after about 130 ns, at 566.3 MHz and 0.18 V of swing, and the 320 MHz setting at 1.26 V after about 200 ns, at 659.5 MHz. The 400 MHz setting at 1.26 V did not start within 400 ns.
+- In an earlier development run at fast the ring swung only in bands 10 and 12 to 15, between 824 and 1083 MHz over 0.70 to 0.95 V. Band 11 does not swing at any point while band 10 does at 0.91 and 0.95 V, so some of the 58 stopped points are rings that did not restart in the staircase.
 - At slow every band swings, between 73 and 94 MHz, and adjacent bands nearly coincide.
-- The bench took 443 s at tt, over the 6 minutes it aims at, with another of these runs and the other workers' simulations on the machine. Each reached target adds about a minute of fixed-supply runs, so slow and fast, which reach none, take 4 minutes.
+- In the run above the bench took 324 s at tt, 258 at slow and 200 at fast, the three corners side by side. Each reached target adds its fixed-supply runs, so slow and fast, which reach none, take less.
 
 ## What the difference shows
 

@@ -179,7 +179,7 @@ We timed the bench before and after the changes above in development runs on one
 
 We ran the bench at tt with the loop's time step limit at 80 ps in place of 40 ps. The ring then runs 0.38% faster than in the 40 ps runs that set the preset. The release run put the first feedback edge 0.66 ns later, the loop locked at 0.7660 V against 0.7605 V, and over the 80 cycles both runs share the phase errors differ by up to 357 ps (development runs at tt, schematic). The step stays at 40 ps, and we did not run 60 ps or the slow corner, since the error of the trapezoidal rule in the ring's frequency falls only with the square of the step.
 
-A later pair of development runs at tt on the extracted core set both the preset's and the loop's step to 60 and to 80 ps. The preset band read 0.17 and 0.40% slower than at 40 ps, and the 60 ps run took 1050 s of CPU against 1185 s for the 40 ps bench beside fewer other jobs. It settled at 1.075 us with -85.1 ps of final error against 1.100 us and -80.4 ps, and its model, still on the rule of that time that ran the model on to 120 cycles, settled at 1.425 us. We stopped the 80 ps run before its end. The saving did not justify the step, so it stays at 40 ps.
+A later pair of development runs at tt on the extracted core set both the preset's and the loop's step to 60 and to 80 ps. The preset band read 0.17 and 0.40% slower than at 40 ps, and the 60 ps run took 1049 s of CPU against 1184 s for the 40 ps bench beside fewer other jobs. It settled at 1.075 us with -85.1 ps of final error against 1.100 us and -80.4 ps, and its model, still on the rule of that time that ran the model on to 120 cycles, settled at 1.425 us. We stopped the 80 ps run before its end. The saving did not justify the step, so it stays at 40 ps.
 
 At 40 ps, the run of this bench and the run before differ by up to 19 ps (7.4 ps rms) over their 56 common cycles, because the watch's breakpoints and the shorter release run change the time steps. Below about 10 ps, a cycle's error is therefore not repeatable from one run to the next.
 

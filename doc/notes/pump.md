@@ -97,7 +97,7 @@ We set the static phase offset to zero in the lock cycles. FB and REF come from 
 
 The flags are read 1 ns before the reference edge that follows their cycle. The transients use Gear integration with trtol = 1, reltol = 1e-4 and a 1 ns step limit.
 
-- With the trapezoidal rule, trtol = 1 and the default reltol, which held the pulse widths within 1 ps of a run with 20 ps steps, each cycle's charge lay up to 0.19 fC from a run with reltol = 1e-4, abstol = 1e-14 and chgtol = 1e-16. On the 30 ps step from 20 to 50 ps that is about 7% of slope, so the slope rows could not be read to their 5%. Gear and the trapezoidal rule agree within 0.01 fC at the tight tolerances.
+- With the trapezoidal rule, trtol = 1 and the default reltol, which held the pulse widths within 1 ps of a run with 20 ps steps, each cycle's charge lay up to 0.19 fC from a run with reltol = 1e-4, abstol = 1e-14 and chgtol = 1e-16. The slopes of the 30 ps steps from 20 to 50 ps moved by 10% (late side) and 6% (early side) against that run, so the slope rows could not be read to their 5%. Gear and the trapezoidal rule agree within 0.01 fC at the tight tolerances.
 - Gear at reltol = 1e-4 holds every cycle within 0.03 fC of that run and takes half the time of the trapezoidal run (107 against 219 s for the model bench's 14 charge cycles at tt). The trapezoidal rule's ringing held the idle stretches between pulses near 100 ps steps, which Gear does not.
 
 These comparisons ran the model bench's charge deck at tt (band 8 at the point nearest VMID, extracted core) with only the options changed.
@@ -195,7 +195,7 @@ The comparators are unchanged. Their trip offsets of 1.5 mV or less and hysteres
 
 ## Not met
 
-- In the sign-off run that the README names, the first with the pump bench on Gear at reltol 1e-4 (Benches), the least slope is 96.0% at tt, 92.2 at slow and 95.3 at fast, and the greatest 117.7, 134.0 and 108.2%, with 1.92, 3.54 and 0.18 fC at zero error. The least slope now holds at tt and fast. The figures in the results table and in the attempts below come from the trapezoidal rule at the default reltol, whose error of up to 0.19 fC a cycle moves a 30 ps step's slope by up to 7%. We have not rerun the attempts with the tighter integration.
+- In the sign-off run that the README names, the first with the pump bench on Gear at reltol 1e-4 (Benches), the least slope is 96.0% at tt, 92.2 at slow and 95.3 at fast, and the greatest 117.7, 134.0 and 108.2%, with 1.92, 3.54 and 0.18 fC at zero error. The least slope now holds at tt and fast. The figures in the results table and in the attempts below come from the trapezoidal rule at the default reltol, whose error of up to 0.19 fC a cycle moved the 30 ps steps' slopes by 6 to 10% in the comparison under Benches. We have not rerun the attempts with the tighter integration.
 - The charge slope misses 95 to 105% at every corner in the development runs (sign-off bench above). From 300 ps to 1 ns both sides deliver 89.5 to 93.4% of their DC current at tt and slow_cold, with the buffer as it stands and with one that holds the dummy node (attempt 5 below), so the dummy node does not cause that shortfall, and we have not yet found what does. The steps next to zero carry the rest. While the down side pumps alone, the up side's current runs into the dummy node, which the buffer's class-A output cannot hold, and the source's switch node carries that error back into VCTRL at the next turn-on. An output stage that sinks 80 uA brought the greatest slope down at tt and slow_cold but left single cycles 0.4 fC off, which a 30 ps step turns into 40% of slope. At the top of the range the source stack has no headroom left for its cascode, so part of the units' drain capacitance follows VCTRL again.
 - The zero-error charge is 1.6 (tt) to 3.3 fC (slow). The up switch turns on within 6 to 18 ps and the down switch within 34 to 54 ps, and the 12 um up switches inject more charge from their gates than the 4 um switches did.
 - The skew of UP, UPB, DN and DNB is 18.6 to 38.4 ps against the plan's 20 ps, since the 12 um source switches load UP and UPB three times as much as the sink switches load DN and DNB.

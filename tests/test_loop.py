@@ -34,21 +34,20 @@ def watched_run(folder, errors):
     return measure.phase_errors(reference, feedback)
 
 
-def first_held(errors):
-    """The first check at which the last HOLD_CYCLES errors lie within the tolerance of their mean."""
-    for cycles in range(loop.LEAST_CYCLES, loop.LOOP_CYCLES + 1, loop.CHECK_CYCLES):
-        last = np.asarray(errors[cycles - loop.HOLD_CYCLES:cycles])
-        if np.max(np.abs(last - last.mean())) <= loop.SETTLE_SHARE * loop.PHASE_STEP:
-            return cycles
-    return loop.LOOP_CYCLES
+def stops_at(errors):
+    """The cycle at which the model's stop rule first holds, taking the errors one cycle at a time."""
+    for count in range(1, len(errors) + 1):
+        if loop.stop_rule_holds(list(errors[:count])):
+            return count
+    return None
 
 
 # SETTLING WATCH
 
-def test_watch_stops_a_settled_step_at_the_first_check_that_holds(tmp_path):
+def test_watch_and_model_rule_stop_a_settled_step_at_the_first_check_that_holds(tmp_path):
     errors = 1e-9 * np.exp(-np.arange(130) / 8.0)
     found = watched_run(tmp_path, errors)
-    assert first_held(errors) == 48
+    assert stops_at(errors) == 48
     assert len(found) == 48
     np.testing.assert_allclose(found, errors[:48], atol=2e-12)
     assert measure.settling(found, loop.SETTLE_SHARE * loop.PHASE_STEP, loop.HOLD_CYCLES) is not None
@@ -64,19 +63,6 @@ def test_watch_runs_a_loop_that_never_holds_to_the_longest_run(tmp_path):
 def test_watch_fails_when_the_feedback_stops(tmp_path):
     with pytest.raises(spice.SimulationError):
         watched_run(tmp_path, 1e-9 * np.exp(-np.arange(30) / 8.0))
-
-
-def stops_at(errors):
-    """The cycle at which the model's stop rule first holds, taking the errors one cycle at a time."""
-    for count in range(1, len(errors) + 1):
-        if loop.stop_rule_holds(list(errors[:count])):
-            return count
-    return None
-
-
-def test_model_stop_rule_stops_where_the_deck_does(tmp_path):
-    errors = 1e-9 * np.exp(-np.arange(130) / 8.0)
-    assert stops_at(errors) == len(watched_run(tmp_path, errors)) == 48
 
 
 def test_model_stop_rule_never_holds_an_oscillating_error():

@@ -109,7 +109,7 @@ The ring core's folded, degenerated V-to-I met every static row on the extracted
 
 ## Ring without controllers
 
-`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). After the run named above, `make compare` on the same clone after that run (started 00:06 UTC on 2026-12-24, about 6 minutes with the corners side by side) printed its figures beside the compensated ring's at tt, slow and fast (schematic of the plain ring, extracted core for the compensated one). At tt it reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
+`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). After the run named above, `make compare` on the same clone (started 00:06 UTC on 2026-12-24, about 6 minutes with the corners side by side) printed its figures beside the compensated ring's at tt, slow and fast (schematic of the plain ring, extracted core for the compensated one). At tt it reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
 
 | tt | compensated | plain |
 |---|---|---|
@@ -166,7 +166,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
 
-In the run above `.ci/run` took 46 minutes on 8 cores and 235 CPU-minutes (user 14039 s and system 61 s, from `/usr/bin/time`). That is within the aim of 40 minutes on 8 cores, and over the budget of 160 CPU-minutes, so on a machine of 2 cores it would take close to CI's 120 minutes. The loop configuration's rows took 30 minutes (1820 s) and its three planted faults 14.5 (871 s). Beside the other benches the loop bench took 19 to 23 minutes a corner, the model bench 16 to 19, the oscillator bench 11 to 12, the pump bench 3.7 to 4.2 and the flow bench 6.8. These times are read from the run folders' file times. `make compare` runs outside CI (Ring without controllers).
+In the run above `.ci/run` took 46 minutes on 8 cores and 235 CPU-minutes (user 14039 s and system 61 s, from `/usr/bin/time`). That is over both the aim of 40 minutes on 8 cores and the budget of 160 CPU-minutes. On a machine of 2 cores the CPU time alone is 118 minutes, so CI would likely run past its 120 minutes there. The loop configuration's rows took 30 minutes (1820 s) and its three planted faults 14.5 (871 s). Beside the other benches the loop bench took 19 to 23 minutes a corner, the model bench 16 to 19, the oscillator bench 11 to 12, the pump bench 3.7 to 4.2 and the flow bench 6.8. These times are read from the run folders' file times. `make compare` runs outside CI (Ring without controllers).
 
 ## Plots
 

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise plots clean gds extracted lvs-klayout core compare
+.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise plots clean gds extracted lvs-klayout core compare supply
 
 all: model
 
@@ -20,7 +20,7 @@ osc:
 	signoff sim $(CONFIG) osc --corner tt
 
 # One block bench at typical
-logic bias divider buffer pump flow:
+logic bias divider buffer pump flow supply:
 	signoff sim $(CONFIG) $@ --corner tt
 
 # Synthesis check of the logic, failing on any error or latch
@@ -28,7 +28,7 @@ rtl:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top pll_logic; synth -top pll_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/rtl/stat.txt stat"
 
-test: rtl unit signoff
+test: rtl unit signoff compare
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -38,9 +38,8 @@ signoff: extracted
 	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
 
-# The plain ring at the three corners, then its figures beside the compensated ring's from the last sign-off run,
-# outside CI. No row judges the plain ring, so signoff run leaves its bench out and signoff sim runs it here. It
-# takes about 22 CPU-minutes, which CI's budget of 160 cannot spare.
+# The plain ring at the three corners, then its figures beside the compensated ring's from the last sign-off run. No
+# row judges the plain ring, so signoff run leaves its bench out and signoff sim runs it here.
 compare:
 	signoff sim $(CONFIG) plain --corner tt,slow,fast -j 3 --out build/signoff/plain
 	$(PYTHON) -m pllbench.compare --plain build/signoff/plain
@@ -60,7 +59,7 @@ noise: extracted
 
 # Each block's shortest bench at the crossings on the extracted core, outside CI; every result is kept, failures too
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := bias divider buffer pump osc
+CROSSING_BENCHES := bias divider buffer pump osc supply
 
 crossings: extracted
 	mkdir -p build/crossings && rm -f build/crossings/failed.txt

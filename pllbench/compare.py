@@ -6,7 +6,8 @@ from pathlib import Path
 
 CORNERS = ["tt", "slow", "fast"]
 
-# Figures of both benches, in the order the oscillator bench prints them
+# Figures of both rings, in the order the oscillator and supply benches print them. The plain ring's supply figures
+# are at one setting a target, the compensated ring's the worst of its settings at both ends of the window.
 ROWS = [
     ("window_low_v", "VC_LOW trip point (V)"),
     ("window_high_v", "VC_HIGH trip point (V)"),
@@ -22,8 +23,11 @@ ROWS = [
     ("dynamic_400_pct", "dynamic sensitivity at 400 MHz (%/%)"),
     ("static_480_pct", "static sensitivity at 480 MHz (%/%)"),
     ("dynamic_480_pct", "dynamic sensitivity at 480 MHz (%/%)"),
-    ("ring_ma", "ring current at the 480 MHz setting (mA)"),
+    ("ring_ma", "greatest ring current at the 480 MHz settings (mA)"),
 ]
+
+# The compensated ring's figures that its supply bench prints, the others its oscillator bench's
+SUPPLY_FIGURES = {name for name, _ in ROWS if re.match(r"(static|dynamic)_\d+_pct$", name)} | {"ring_ma"}
 
 # Figures of the plain ring alone
 PLAIN_ROWS = [
@@ -42,6 +46,8 @@ COUNTS = ["stopped_points", "unreached_targets", "stopped_runs"]
 WINDOW_FIGURES = {"fmin_mhz", "fmax_mhz", "overlap_min_pct"}
 TARGET_FIGURES = {name for name, _ in ROWS if re.match(r"(static|dynamic)_\d+_pct$", name)}
 TARGET_FIGURES |= {"band_480", "vctrl_480", "gain_mhz_per_v", "ring_ma"}
+
+ROW_NAMES = {name for name, _ in ROWS}
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -83,7 +89,7 @@ def run_folder(folder, bench, corner):
 
 
 def read_run(folder, plain_folder=None, corners=CORNERS):
-    """Both benches' figures at each corner, the compensated ring's from the sign-off run folder that holds
+    """Both rings' figures at each corner, the compensated ring's from the sign-off run folder that holds
     report.json, the plain ring's from the same folder or from plain_folder."""
     folder = Path(folder)
     plain_folder = Path(plain_folder) if plain_folder else folder
@@ -97,18 +103,21 @@ def read_run(folder, plain_folder=None, corners=CORNERS):
 
     runs = {}
     for corner in corners:
-        osc = read_figures(run_folder(folder, "osc", corner) / "command.log")
+        compensated = {}
+        for bench, names in (("osc", ROW_NAMES - SUPPLY_FIGURES), ("supply", SUPPLY_FIGURES)):
+            figures = read_figures(run_folder(folder, bench, corner) / "command.log")
+            for name in sorted(names):
+                if name not in figures:
+                    raise ReportError(f"{bench} at {corner}: {name} is missing")
+                compensated[name] = figures[name]
         plain = read_figures(run_folder(plain_folder, "plain", corner) / "command.log")
-        check(osc, plain, corner)
-        runs[corner] = (osc, plain)
+        check(plain, corner)
+        runs[corner] = (compensated, plain)
     return runs
 
 
-def check(osc, plain, corner):
-    """Every compensated figure must be there, and every plain one unless the plain bench counted its cause."""
-    for name, _ in ROWS:
-        if name not in osc:
-            raise ReportError(f"osc at {corner}: {name} is missing")
+def check(plain, corner):
+    """Every plain figure must be there unless the plain bench counted its cause."""
     for name in COUNTS:
         if name not in plain:
             raise ReportError(f"plain at {corner}: {name} is missing")

@@ -48,7 +48,7 @@ def deck(vdd):
     ]
 
     lines += [
-        ".option method=trap",
+        spice.TRANSIENT,
         ".control",
         "save v(OUTP) v(OUTN)",
         f"tran {STEP:.4g} {STOP:.6g} 0 {STEP:.4g}",

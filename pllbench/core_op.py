@@ -163,7 +163,7 @@ def transient(core, supply, settings, held=(), name="core_run", source=None):
     ]
     lines += held
     step = 1 / (max(guess for _, _, guess in settings) * STEPS)
-    lines += [".option method=trap", ".control", "save v(OUTP) v(OUTN)", f"tran {step:.4g} {clock:.6g} 0 {step:.4g}",
+    lines += [spice.TRANSIENT, ".control", "save v(OUTP) v(OUTN)", f"tran {step:.4g} {clock:.6g} 0 {step:.4g}",
               "let vdiff = v(OUTP) - v(OUTN)", f"wrdata {name}.txt vdiff", ".endc", ".end", ""]
     spice.run("\n".join(lines), FOLDER, name)
     table = measure.read_table(FOLDER / f"{name}.txt", 2)

@@ -121,7 +121,7 @@ def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_S
                    f"{step_start(index + 1, warm_up):.4e} {vctrl}"]
     lines.append(f"v_vctrl vctrl_src 0 pwl({' '.join(points)})")
     lines += loads(["fb", "cnt"])
-    lines += [".option method=trap", ".control", f"tran {step:.4e} {stop:.4e}",
+    lines += [spice.TRANSIENT, ".control", f"tran {step:.4e} {stop:.4e}",
               "wrdata oscillator.dat v(clk_div)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -186,7 +186,7 @@ def loop_deck(vdd, band, vctrl, reference_start, filter_node, control):
     lines += loads(LOOP_OUTPUTS)
 
     lines += [f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlf.{filter_node})={vctrl:.5f}",
-              ".option method=trap", ".control", "save v(ref) v(fb) v(xpll.vctrl) i(vdd)", *control,
+              spice.TRANSIENT, ".control", "save v(ref) v(fb) v(xpll.vctrl) i(vdd)", *control,
               "wrdata loop.dat v(ref) v(fb) v(xpll.vctrl) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -191,7 +191,7 @@ def start_deck(vdd, band, vctrl):
         "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f", "Cw_clk_div clk_div 0 20f", "Cclk_out clk_out 0 100f",
     ]
     step = 1 / (START_TOP_HZ * 15)
-    lines += [".option method=trap", ".control", f"tran {step:.4e} {START_STOP:.4e} 0 {step:.4e}",
+    lines += [spice.TRANSIENT, ".control", f"tran {step:.4e} {START_STOP:.4e} 0 {step:.4e}",
               "wrdata start.dat v(clk_div)", ".endc", ".end", ""]
     return "\n".join(lines)
 

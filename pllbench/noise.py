@@ -104,7 +104,7 @@ def ring_deck(vdd, band, vctrl, kicks, stop, step, name):
 
     probes = " ".join(f"v({node})" for node in PROBES)
     lines += [
-        f".option method=trap {RING_OPTIONS}",
+        f"{spice.TRANSIENT} {RING_OPTIONS}",
         ".control",
         f"save v(OUTP) {probes}",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",

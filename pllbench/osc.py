@@ -84,10 +84,10 @@ def current():
                   supplies=tuple(SUPPLIES))
 
 
-def side_by_side(jobs):
-    """Call each job, WORKERS at a time, and return their results in order. A failure cancels the jobs not yet
+def side_by_side(jobs, workers=WORKERS):
+    """Call each job, workers at a time, and return their results in order. A failure cancels the jobs not yet
     started and is raised once the running ones end."""
-    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    pool = ThreadPoolExecutor(max_workers=workers)
     try:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
@@ -169,7 +169,7 @@ def deck(name, supply, control, band, stop, step, core=None):
     lines = testbench(name, supply, control, inputs, core)
 
     lines += [
-        ".option method=trap",
+        spice.TRANSIENT,
         ".control",
         "save v(OUTP) v(OUTN) v(VDD) i(Vring)",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -204,13 +204,10 @@ def simulate(name, supply, control, band, stop, step, method=None):
 
 # WINDOW THE LOGIC KEEPS
 
-def trip_points(vdd, method=None):
-    """VC_LOW and VC_HIGH trip points of the pump's comparators on the real bias, swept up and then down.
-
-    The ramp of 21 mV/us keeps the comparators' own delay below 3 mV of apparent trip point. The logic moves the
-    band when either flag persists, so range and overlap count only control voltages inside the narrower of the
-    two sweeps' windows, and never outside the pump's own control range.
-    """
+def trip_sweeps(vdd, method=None):
+    """VC_LOW and VC_HIGH trip points of the pump's comparators on the real bias, swept up and then down, as
+    {"up": (low, high), "down": (low, high)}. The ramp of 21 mV/us keeps the comparators' own delay below 3 mV of
+    apparent trip point."""
     folder = (method or current()).folder / "osc_trips"
     lines = ["* comparator trip points", *spice.header_lines(["bias", "charge_pump"])]
     lines += [f"Vsupply VDD 0 {vdd}", "Vsweep sweep 0 PWL(0 0.66 1u 0.66 16u 0.98 31u 0.66)", "Rsweep sweep VCTRL 1k"]
@@ -221,7 +218,7 @@ def trip_points(vdd, method=None):
         "Xpump VDD 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high VCTRL vc_low vc_high charge_pump",
         "Xring_bias ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=1u ng=4 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
         "Xlow_load low_load vc_low VDD 0 sg13g2_inv_1", "Xhigh_load high_load vc_high VDD 0 sg13g2_inv_1",
-        ".option method=trap",
+        spice.TRANSIENT,
         ".control",
         "tran 10n 31u 0 20n",
         "wrdata osc_trips.txt v(VCTRL) v(vc_low) v(vc_high)",
@@ -240,10 +237,18 @@ def trip_points(vdd, method=None):
             raise measure.MeasurementError(f"the {sweep} sweep shows {len(low_edges)} VC_LOW and {len(high_edges)} "
                                            f"VC_HIGH trips, one of each is expected")
         windows.append((float(np.interp(low_edges[0], seconds, control)), float(np.interp(high_edges[0], seconds, control))))
-    low = max(CONTROL_RANGE[0], *(window[0] for window in windows))
-    high = min(CONTROL_RANGE[1], *(window[1] for window in windows))
     print("trip points: " + ", ".join(f"{sweep} {window[0]:.4f} and {window[1]:.4f} V"
                                       for sweep, window in zip(("up", "down"), windows)), file=sys.stderr)
+    return dict(zip(("up", "down"), windows))
+
+
+def trip_points(vdd, method=None):
+    """The window that range and overlap count: the logic moves the band when either flag persists, so only
+    control voltages inside the narrower of the two sweeps' windows, and never outside the pump's own control
+    range."""
+    windows = trip_sweeps(vdd, method).values()
+    low = max(CONTROL_RANGE[0], *(window[0] for window in windows))
+    high = min(CONTROL_RANGE[1], *(window[1] for window in windows))
     return low, high
 
 
@@ -254,22 +259,21 @@ def at(curves, band, vctrl):
 
 # BAND CURVES
 
-def band_staircase(vdd, bands, lowest, highest, rise, method=None):
-    """Several bands at the five control voltages in one staircase, the control snaking up and down, and each point's
-    window. Each band's window holds enough cycles at its predicted lowest frequency, and the step suits the
-    fastest."""
+def band_staircase(vdd, bands, lowest, highest, rise, method=None, points=CURVE_POINTS):
+    """Several bands at the given control voltages in one staircase, the control snaking up and down, and each
+    point's window. Each band's window holds enough cycles at its predicted lowest frequency, and the step suits
+    the fastest."""
     method = method or current()
-    control = Stimulus(CURVE_POINTS[0])
+    control = Stimulus(points[0])
     bits = [Stimulus(0 if level else vdd) for level in band_bits(bands[0])]
     windows = []
     clock = method.start
     for index, band in enumerate(bands):
         for bit, level in zip(bits, band_bits(band)):
             bit.set(clock, 0 if level else vdd)
-        points = CURVE_POINTS if index % 2 == 0 else CURVE_POINTS[::-1]
         clock += BAND_SETTLE if index else 0
         window = method.window_cycles / (lowest + index * rise)
-        for vctrl in points:
+        for vctrl in (points if index % 2 == 0 else points[::-1]):
             control.set(clock, vctrl)
             start = clock + method.point_settle
             windows.append((band, vctrl, start, start + window))
@@ -289,19 +293,19 @@ def band_staircase(vdd, bands, lowest, highest, rise, method=None):
     return t, vdiff, windows
 
 
-def band_group(vdd, bands, lowest, highest, rise, method=None):
-    t, vdiff, windows = band_staircase(vdd, bands, lowest, highest, rise, method)
+def band_group(vdd, bands, lowest, highest, rise, method=None, points=CURVE_POINTS):
+    t, vdiff, windows = band_staircase(vdd, bands, lowest, highest, rise, method, points)
     return {(band, vctrl): frequency(t, vdiff, start, stop) / 1e6 for band, vctrl, start, stop in windows}
 
 
-def probe(vdd, first, last, method=None):
+def probe(vdd, first, last, method=None, points=CURVE_POINTS):
     """The first band of a group at the lowest control voltage, then its last band at the highest, a short run
     that sizes the group's windows and step."""
     method = method or current()
-    control = Stimulus(CURVE_POINTS[0])
+    control = Stimulus(points[0])
     bits = [Stimulus(0 if level else vdd) for level in band_bits(first)]
     second = method.start + PROBE_WINDOW
-    control.set(second, CURVE_POINTS[-1])
+    control.set(second, points[-1])
     for bit, level in zip(bits, band_bits(last)):
         bit.set(second, 0 if level else vdd)
     second += BAND_SETTLE
@@ -311,18 +315,18 @@ def probe(vdd, first, last, method=None):
     return frequency(t, vdiff, method.start, method.start + PROBE_WINDOW), frequency(t, vdiff, second, stop)
 
 
-def band_chain(vdd, firsts, method):
+def band_chain(vdd, firsts, method, points=CURVE_POINTS):
     """Groups one after another, the first sized by a probe and each later one predicted from the one before."""
     curves = {}
-    slowest, fastest = probe(vdd, firsts[0], firsts[0] + GROUP - 1, method)
+    slowest, fastest = probe(vdd, firsts[0], firsts[0] + GROUP - 1, method, points)
 
     # The probe gives no band step, so every window of the first group is sized for its first band
     lowest, highest, rise = 0.95 * slowest, 1.1 * fastest, 0.0
     for first in firsts:
         bands = list(range(first, first + GROUP))
-        curves.update(band_group(vdd, bands, lowest, highest, rise, method))
-        bottom = [curves[(band, CURVE_POINTS[0])] * 1e6 for band in bands]
-        top = [curves[(band, CURVE_POINTS[-1])] * 1e6 for band in bands]
+        curves.update(band_group(vdd, bands, lowest, highest, rise, method, points))
+        bottom = [curves[(band, points[0])] * 1e6 for band in bands]
+        top = [curves[(band, points[-1])] * 1e6 for band in bands]
         band_step = (bottom[-1] - bottom[0]) / (GROUP - 1)
         lowest = 0.85 * (bottom[-1] + band_step)
         highest = 1.1 * (top[-1] + GROUP * band_step)
@@ -416,27 +420,6 @@ def supply_runs(vdd, settings, targets, method=None, keep=(measure.MeasurementEr
     return {key: result for (key, _), result in zip(plan, results)}
 
 
-def sensitivity(vdd, settings, targets=TARGETS, method=None):
-    """Static points from fixed-supply runs and the 10 MHz tone, for each setting."""
-    method = method or current()
-    runs = supply_runs(vdd, settings, targets, method, keep=())
-    results = []
-    for target in targets:
-        nominal = runs[(target, vdd)]
-        points = [nominal if abs(level - vdd) < 1e-6 else runs[(target, level)] for level in method.supplies]
-        supplies = [point["supply"] for point in points]
-        frequencies = [point["frequency"] for point in points]
-        listed = ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in zip(supplies, frequencies))
-        print(f"static points: {listed}", file=sys.stderr)
-        results.append(dict(
-            static=measure.static_sensitivity(supplies, frequencies),
-            dynamic=nominal["dynamic"],
-            nominal=nominal["frequency"] / 1e6,
-            current=nominal["current"],
-        ))
-    return results
-
-
 # FIGURES
 
 def window_figures(curves, low, high):
@@ -453,26 +436,11 @@ def window_figures(curves, low, high):
     return figures
 
 
-def target_figures(vdd, curves, low, high, chosen, method=None):
-    """Gain at the top target's setting, then supply sensitivity at each target's setting and the ring's current at
-    the top one. chosen holds the band and control voltage of each target reached."""
-    figures = {}
+def gain_figures(curves, low, high, band, vctrl):
+    """The band and control voltage of the top target's setting and the band's mean gain over the window."""
     top = TARGETS[-1]
-    if top in chosen:
-        band, vctrl = chosen[top]
-        figures[f"band_{top}"] = band
-        figures[f"vctrl_{top}"] = vctrl
-        figures["gain_mhz_per_v"] = (at(curves, band, high) - at(curves, band, low)) / (high - low)
-
-    targets = [target for target in TARGETS if target in chosen]
-    results = sensitivity(vdd, [chosen[target] for target in targets], targets, method)
-    for target, result in zip(targets, results):
-        figures[f"static_{target}_pct"] = result["static"]
-        figures[f"dynamic_{target}_pct"] = result["dynamic"]
-        print(f"{target} MHz setting runs at {result['nominal']:.1f} MHz", file=sys.stderr)
-    if top in chosen:
-        figures["ring_ma"] = results[-1]["current"] * 1e3
-    return figures
+    return {f"band_{top}": band, f"vctrl_{top}": vctrl,
+            "gain_mhz_per_v": (at(curves, band, high) - at(curves, band, low)) / (high - low)}
 
 
 def write_curves(curves, folder=None):
@@ -495,8 +463,7 @@ def main():
     curves = {key: value for chain in chains for key, value in chain.items()}
     write_curves(curves, method.folder)
     figures = window_figures(curves, low, high)
-    chosen = {target: setting_for(curves, target) for target in TARGETS}
-    figures.update(target_figures(vdd, curves, low, high, chosen, method))
+    figures.update(gain_figures(curves, low, high, *setting_for(curves, TARGETS[-1])))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

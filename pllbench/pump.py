@@ -446,7 +446,7 @@ def detector_deck(vdd, band, vctrl, errors, stop, code=ICP_CODE, spacing=PERIOD)
     # The operating point fails at ss, 1.14 V and -40 C without a shunt. 1e15 ohm is a femtoampere a volt.
     # Gear lets the idle stretches between pulses take long steps, where the trapezoidal rule's ringing held them
     # near 100 ps, and reltol 1e-4 holds each cycle's charge within 0.03 fC of a run with tighter tolerances.
-    lines += [f".ic v(VCTRL)={vctrl:.5f} v(xfilter.zero)={vctrl:.5f}", ".option method=gear trtol=1 reltol=1e-4",
+    lines += [f".ic v(VCTRL)={vctrl:.5f} v(xfilter.zero)={vctrl:.5f}", ".option method=gear trtol=1 reltol=1e-4 klu",
               ".option rshunt=1e15",
               ".control", f"tran 5p {stop:.6g} 0 {MAX_STEP:g}", f"wrdata detector.txt {probes}", ".endc", ".end", ""]
     return "\n".join(lines), reference
@@ -586,7 +586,7 @@ def oscillator_deck(vdd, steps, stop):
     for index, (_, vctrl) in enumerate(steps):
         points += [f"{begins(index) + (EDGE if index else 0):.4e} {vctrl}", f"{begins(index + 1):.4e} {vctrl}"]
     lines.append(f"Vctrl vctrl_source 0 PWL({' '.join(points)})")
-    lines += [".option method=trap", ".control", f"tran 40p {stop:.4e}", "wrdata oscillator.txt v(clk_div)",
+    lines += [spice.TRANSIENT, ".control", f"tran 40p {stop:.4e}", "wrdata oscillator.txt v(clk_div)",
               ".endc", ".end", ""]
     return "\n".join(lines), [begins(index + 1) for index in range(len(steps))]
 

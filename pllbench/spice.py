@@ -24,6 +24,11 @@ CROSSINGS = {
 ANALOG_CELLS = ["bias", "vco_core", "vco_buffer", "div23", "pfd", "charge_pump", "loop_filter"]
 
 
+# Transient decks solve on KLU, which ran the oscillator bench's tone deck 14% quicker than Sparse 1.3 with the same
+# figures. .noise reads wrong on KLU, so noise decks keep Sparse.
+TRANSIENT = ".option method=trap klu"
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -63,10 +63,17 @@ def test_missing_bench_log_fails(run, capsys):
 
 
 def test_missing_compensated_figure_fails(run, capsys):
-    log = run / "spec" / "osc" / "fast" / "command.log"
+    log = run / "spec" / "supply" / "fast" / "command.log"
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("ring_ma")))
     assert compare.main([str(run)]) == 1
-    assert "osc at fast: ring_ma is missing" in capsys.readouterr().err
+    assert "supply at fast: ring_ma is missing" in capsys.readouterr().err
+
+
+def test_missing_oscillator_figure_fails(run, capsys):
+    log = run / "spec" / "osc" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("gain_mhz_per_v = 301\n", ""))
+    assert compare.main([str(run)]) == 1
+    assert "osc at tt: gain_mhz_per_v is missing" in capsys.readouterr().err
 
 
 def test_plain_figure_missing_without_its_cause_fails(run, capsys):
@@ -84,14 +91,14 @@ def test_plain_count_missing_fails(run, capsys):
 
 
 def test_garbled_figure_fails(run):
-    log = run / "spec" / "osc" / "tt" / "command.log"
+    log = run / "spec" / "supply" / "tt" / "command.log"
     log.write_text(log.read_text().replace("static_400_pct = 0.067", "static_400_pct = 0.0.67"))
     with pytest.raises(compare.ReportError, match="'0.0.67' is not a number"):
         compare.read_run(run)
 
 
 def test_figure_printed_twice_fails(run):
-    log = run / "spec" / "osc" / "tt" / "command.log"
+    log = run / "spec" / "supply" / "tt" / "command.log"
     log.write_text(log.read_text() + "ring_ma = 2.5\n")
     with pytest.raises(compare.ReportError, match="ring_ma is printed twice"):
         compare.read_run(run)

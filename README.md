@@ -127,13 +127,13 @@ The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.
 
 ## Sign-off
 
-`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations. After a sign-off run, `make compare` runs the plain ring's bench at the three corners with `signoff sim` (no row judges it, so `signoff run` leaves it out) and prints its figures beside the compensated ring's. It costs about 22 CPU-minutes, so it runs outside CI. `signoff/vco_core.toml` holds the drawn core: DRC with the kit's KLayout deck, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations and then `make compare`, which runs the plain ring's bench at the three corners with `signoff sim` (no row judges it, so `signoff run` leaves it out) and prints its figures beside the compensated ring's. `signoff/vco_core.toml` holds the drawn core: DRC with the kit's KLayout deck, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Four faults are planted, each a patch under `tests/faults/` applied to a copy of the project:
 
 | Fault | Configuration | Check or row it must fail |
 |---|---|---|
-| V4 without its supply tracking (`v4_fixed.patch`) | pll | static_400 |
+| V4 without its supply tracking (`v4_fixed.patch`) | pll | any of static_320, static_400 and static_480 that holds without it |
 | pump DAC bits ICP0 and ICP2 swapped (`pump_dac_bits.patch`) | pll | pump_ratio |
 | band search comparison inverted (`band_search.patch`) | pll | logic_bench |
 | one via missing on the core's IBAND_CP wire (`missing_contact.patch`) | vco_core | lvs |
@@ -146,8 +146,9 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 |---|---|
 | `make` | the loop model bench at typical, then its results table (about 20 minutes) |
 | `make loop` | closed loop on transistors at typical, then the results table (about 45 minutes) |
-| `make test` | synthesis check of the logic, unit tests of the measurement and model code, then `signoff run` on every configuration |
-| `make osc`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
+| `make test` | synthesis check of the logic, unit tests of the measurement and model code, `signoff run` on every configuration, then `make compare` |
+| `make compare` | the plain ring's bench at tt, slow and fast, then its figures beside the compensated ring's from the last sign-off run |
+| `make osc`, `make supply`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
 | `make flow` | the logic through the kit's OpenROAD flow, routed and timed at the slow and fast Liberty corners (about 4 minutes) |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
 | `make gds` | the core's layout, `build/gds/vco_core.gds`, and its picture |

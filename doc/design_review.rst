@@ -6,8 +6,11 @@ ten faults, the second three more. The figures in the failing cases of rows 1 to
 arithmetic on the plan, not simulations. The first loop on transistors was then reviewed from its netlists,
 sign-off figures and a few short runs of the project's decks (rows 14 to 18), and the revised oscillator budgets
 once more by reading (rows 19 to 21), the drawn core's loop from its sign-off figures and notes (rows 22 to 26),
-and the revised bandwidth and noise plan by reading and hand arithmetic (rows 27 to 31); those failing cases are the
-simulated or computed figures that review gave. Each row below gives the failing case in the plan as reviewed, its severity,
+and the revised bandwidth and noise plan by reading and hand arithmetic (rows 27 to 31). The wide loop was reviewed
+from a clean-clone run of ``.ci/run``, its lock transients and short reruns of the oscillator bench's decks (rows 32
+to 34), and the changes that followed by reading and hand arithmetic (rows 35 to 39). Those failing cases are the
+simulated or computed figures that each review gave. The run of 74204cd is the clean-clone run of ``.ci/run`` that
+the README names (Results). Each row below gives the failing case in the plan as reviewed, its severity,
 the fix we made or will make, and the test or run that covers it. A row stays open until that test or run exists
 in CI and its result is recorded. "Not covered yet" means exactly that: nothing in CI checks the finding today,
 and the part it concerns is listed in ``signoff/pending``.
@@ -27,8 +30,8 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - V4 tracks VDD with a coefficient near 0.9, chosen from the current loop's measured residual. The sense
        current scales with the band code.
-     - Oscillator bench rows static_320, static_400 and static_480 at every corner. Planted fault
-       ``v4_fixed`` must fail static_400. Covered. The crossings are not run yet.
+     - Supply bench rows static_320, static_400 and static_480 at every corner, each at two settings. Planted
+       fault ``v4_fixed`` must fail any static row that holds without it. Covered. The crossings are not run yet.
    * - 2
      - A beta multiplier on rppd alone gives I_REF from 0.55 to 1.9 times its 27 C value over temperature.
        Bands gap at the fast corner, and a loop locked at 27 C reaches the control rail by about 85 C.
@@ -257,6 +260,69 @@ and the part it concerns is listed in ``signoff/pending``.
      - CI within 40 minutes: a shorter loop bench, faults aimed at short benches, runs side by side in the fault
        phase.
      - CI wall and CPU time recorded in the README. The loop bench stops once its error has held, the oscillator
-       bench runs two simulations side by side, the pump's charge runs use Gear integration, the plain ring's
-       comparison runs outside CI, and the swapped pump bits are caught by the pump bench's pump_ratio row. CI
-       took 46 minutes and 235 CPU-minutes. Open (``signoff/pending``, ci_time).
+       and supply benches run their simulations side by side, the pump's charge runs use Gear integration, the
+       V4 fault reruns only the supply bench, and the swapped pump bits are caught by the pump bench's pump_ratio
+       row. The run of 74204cd took 47 minutes and 255 CPU-minutes. Open (``signoff/pending``, ci_time).
+   * - 32
+     - CI took 228.8 CPU-minutes, and 118 min 47 s pinned to two cores, 73 s inside CI's 120-minute cut. The V4
+       fault reran the whole oscillator bench, and the plain ring's comparison had left CI.
+     - high
+     - CI within 160 CPU-minutes and 35 minutes on 8 cores, with ``make compare`` back in ``make test``. The
+       supply rows get a bench of their own, which the V4 fault reruns alone, and transient decks solve on KLU.
+     - CPU and wall time of ``.ci/run`` in the README (Simulation cost), bench by bench. The run of 74204cd,
+       with ``make compare``, took 47 minutes and 255 CPU-minutes on 8 cores, over both. Open
+       (``signoff/pending``, ci_time).
+   * - 33
+     - The supply rows were held at one setting per target, while the loop locks anywhere in its control
+       window. At tt the 480 MHz tone deck read 0.145 %/% at the loop's lock point against 0.093 at the
+       bench's setting.
+     - high
+     - Each target is held at the highest and the lowest band that reach it inside the window, and the worst
+       is the row's figure.
+     - Supply bench rows static and dynamic at every corner, each setting's figure printed (README, Supply rows
+       at each setting). Covered. dynamic_320 misses at fast at both settings (``signoff/pending``).
+   * - 34
+     - The least bandwidth at slow rests on the pump's charge slope near balance, 1.3 to 1.4 times its DC
+       current, and the pump's switches turn on 26 (tt) to 38 ps (slow) apart.
+     - medium
+     - When the pump is made linear, the filter is chosen again for a crossover of 1.15 MHz or more at slow with
+       the linear pump, and the switches' turn-on skew is held within 5 ps.
+     - pump_slope_min, pump_slope_max and bandwidth_low at every corner on the same run. Open: the pump is not
+       linear yet (``signoff/pending``, pump_slope_min and pump_slope_max).
+   * - 35
+     - The locked limits read the supply rows as figures of the oscillator bench, so a bench of their own would
+       leave all six rows missing.
+     - high
+     - The locked rows read supply.static_*_pct and supply.dynamic_*_pct, limits unchanged.
+     - ``signoff lock`` passes, and the supply rows are judged in the run of 74204cd. Covered.
+   * - 36
+     - 160 CPU-minutes may not close: the review's hand arithmetic left about 195 to 230.
+     - high
+     - The budget stands for a two-core run within CI's 120 minutes. Where the levers do not close it, the run
+       records where each CPU-minute goes and ci_time stays on pending with its figure.
+     - CPU time by bench in the README (Simulation cost), and ci_time in ``signoff/pending`` with 255
+       CPU-minutes. Open.
+   * - 37
+     - A fault aimed at a row that already fails catches nothing. Judged at both ends of the window, static_400
+       or static_480 may miss, which would lose the V4 fault.
+     - high
+     - The V4 fault names spec:static_*, so any static row that holds without it catches it.
+     - The faults check of the run of 74204cd: ``v4_fixed`` put every static row at 0.69 to 1.28 %/% and was
+       caught, and every static row holds without it. Covered.
+   * - 38
+     - A floor of 50 time steps a cycle for frequency and 200 for jitter would add about 55 CPU-minutes, while
+       the benches run band curves at 20 a cycle and kicks at 100.
+     - medium
+     - No deck's time step goes coarser than today's, and any change of solver, integration, step or tolerance
+       is compared on the same deck and recorded.
+     - No step changed. The move to KLU is compared at tt in the core, pump, loop and jitter notes (Solver).
+       Covered.
+   * - 39
+     - The hand-offs did not meet: a static miss at the new settings belongs to the reference current and V4,
+       not to the quiet ring, and the window was not defined.
+     - medium
+     - The window runs from VC_LOW's trip on a falling control voltage to VC_HIGH's on a rising one. V4's
+       coefficient is chosen against every setting the supply bench holds.
+     - The supply bench's window and static rows at every setting and corner: every static row holds at every
+       setting in the run of 74204cd. V4's coefficient is not chosen again yet (``signoff/pending``,
+       reference_current).

@@ -41,32 +41,32 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 9a2f924 with an empty HOME, started on 2026-12-23 at 23:19 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
+Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 74204cd with an empty HOME, started on 2026-12-24 at 09:12 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | core_range_high, band 15 at 0.91 V, core alone (MHz) | at least 480 | 762.7 | 631.6 | 896.4 | extracted | met |
 | range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 222.0 | 202.4 | 252.6 | extracted | met |
-| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 756.6 | 631.8 | 872.8 | extracted | met |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 24.7 | 15.1 | 25.9 | extracted | met |
-| static_320 (%/%) | at most 0.15 | 0.055 | 0.103 | 0.031 | extracted | met |
-| static_400 (%/%) | at most 0.15 | 0.066 | 0.124 | 0.058 | extracted | met |
-| static_480 (%/%) | at most 0.15 | 0.077 | 0.148 | 0.065 | extracted | met |
-| dynamic_320 (%/%) | at most 0.25 | 0.134 | 0.049 | 0.359 | extracted | missed at fast |
-| dynamic_400 (%/%) | at most 0.25 | 0.030 | 0.139 | 0.177 | extracted | met |
-| dynamic_480 (%/%) | at most 0.25 | 0.093 | 0.247 | 0.068 | extracted | met |
+| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 756.5 | 631.8 | 872.8 | extracted | met |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 24.9 | 15.0 | 26.4 | extracted | met |
+| static_320, worst of its settings (%/%) | at most 0.15 | 0.055 | 0.102 | 0.071 | extracted | met |
+| static_400, worst of its settings (%/%) | at most 0.15 | 0.062 | 0.125 | 0.089 | extracted | met |
+| static_480, worst of its settings (%/%) | at most 0.15 | 0.077 | 0.147 | 0.091 | extracted | met |
+| dynamic_320, worst of its settings (%/%) | at most 0.25 | 0.225 | 0.048 | 0.365 | extracted | missed at fast |
+| dynamic_400, worst of its settings (%/%) | at most 0.25 | 0.035 | 0.138 | 0.180 | extracted | met |
+| dynamic_480, worst of its settings (%/%) | at most 0.25 | 0.140 | 0.248 | 0.095 | extracted | met |
 | divider_speed, margin over the ring's top (%) | at least 10 | 120 | 120 | 120 | extracted | met |
 | bias_startup, settling after the supply ramp (us) | at most 2 | 0.093 | 0.173 | 0 | schematic | met |
-| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 1.32 | 1.20 | 1.45 | model, extracted | met |
-| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.15 | 2.25 | 2.35 | model, extracted | met |
+| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 1.33 | 1.20 | 1.46 | model, extracted | met |
+| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.13 | 2.25 | 2.35 | model, extracted | met |
 | phase_margin, least phase margin (deg) | at least 50 | 67.7 | 67.6 | 66.8 | model, extracted | met |
 | lock_time, lock from reset, worst ratio (us) | at most 10 | 6.58 | 6.88 | 6.70 | model and RTL | met |
 | relock_time, relock after 100 us of standby (us) | at most 2 | 1.30 | 1.20 | 1.30 | model and RTL | met |
-| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 64 | 73 | 58 | model, estimate, extracted | missed at every corner |
+| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 71 | 68 | 53 | model, estimate, extracted | missed at every corner |
 | lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | extracted | met |
 | power in lock at 480 MHz (mW) | at most 20 | 3.27 | | | extracted | met |
-| agree_peak, overshoot, model against transistors (%) | at most 20 | 3.7 | 9.0 | 1.0 | model and extracted | met |
-| agree_settle, settling, model against transistors (%) | at most 20 | 6.8 | 0.0 | 5.4 | model and extracted | met |
+| agree_peak, overshoot, model against transistors (%) | at most 20 | 7.2 | 9.0 | 10.4 | model and extracted | met |
+| agree_settle, settling, model against transistors (%) | at most 20 | 11.9 | 0.0 | 2.6 | model and extracted | met |
 | pump_slope_min, the pump's least charge slope over its DC current (%) | at least 95 | 96.0 | 92.2 | 95.3 | extracted core, schematic pump | missed at slow |
 | pump_slope_max, the pump's greatest charge slope over its DC current (%) | at most 105 | 117.7 | 134.0 | 108.2 | extracted core, schematic pump | missed at every corner |
 | pump_ratio, up current at code 3 over four times IBAND_CP (%) | 97 to 103 | 98.8 | 99.2 | 98.2 | extracted core, schematic pump | met |
@@ -80,42 +80,66 @@ Every figure below comes from one run of `.ci/run` (that is, `make test` and `si
 
 - pump_slope_min, pump_slope_max and pump_ratio are the project's own rows for the pump's charge per cycle and its copy of the reference current, beside the specification's.
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
-- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 89.6 to 91.8% of it at the three corners (`doc/notes/jitter.md`).
+- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 87.5 to 91.4% of it at the three corners (`doc/notes/jitter.md`).
 - Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the oscillator bench simulates on the real bias and pump at each corner: 0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow and 0.700 to 0.836 V at fast.
 - The logic's timing rows come from the flow bench, which takes the logic through the kit's stock OpenROAD flow to a routed layout of 1933 cells and times it with the flow's extracted parasitics at the kit's slow and fast Liberty corners, one at a time (`doc/logic.md`, Flow).
 - The logic bench ran 28 cases (lock at every ratio on the slow, typical and fast parameter sets, the failure and standby cases); its cases and the timing of each sequence are in `doc/logic.md`.
+
+### Supply rows at each setting
+
+The supply bench holds each target at two settings: the highest band that reaches it inside the control window and the lowest, each at the control voltage that gives the target in a run at the corner's supply. The window runs from VC_LOW's trip on a falling control voltage to VC_HIGH's trip on a rising one, as the bench finds them at its corner, so it is a little wider than the trip points above. A row's figure is the worst of its two settings. Where one band alone reaches a target inside the window, both settings are that band. Each cell gives the band, the control voltage, and the static and dynamic figures in %/% (extracted core).
+
+| Setting | tt | slow | fast |
+|---|---|---|---|
+| window (V) | 0.737 to 0.913 | 0.774 to 0.950 | 0.700 to 0.844 |
+| 320 MHz, highest band | 2, 0.799 V, 0.054, 0.131 | 3, 0.859 V, 0.102, 0.048 | 1, 0.748 V, 0.071, 0.293 |
+| 320 MHz, lowest band | 1, 0.908 V, 0.055, 0.225 | 3, 0.859 V, 0.102, 0.048 | 0, 0.840 V, 0.034, 0.365 |
+| 400 MHz, highest band | 4, 0.820 V, 0.062, 0.035 | 6, 0.824 V, 0.125, 0.138 | 3, 0.735 V, 0.089, 0.135 |
+| 400 MHz, lowest band | 4, 0.820 V, 0.062, 0.035 | 5, 0.949 V, 0.122, 0.100 | 2, 0.827 V, 0.057, 0.180 |
+| 480 MHz, highest band | 7, 0.749 V, 0.073, 0.140 | 9, 0.823 V, 0.147, 0.248 | 5, 0.731 V, 0.091, 0.095 |
+| 480 MHz, lowest band | 6, 0.857 V, 0.077, 0.094 | 8, 0.947 V, 0.146, 0.210 | 4, 0.823 V, 0.065, 0.074 |
+| ring current, greatest at the 480 MHz settings (mA) | 2.15 | 2.39 | 1.98 |
+
+- At tt band 3 also reaches 400 MHz by its staircase, but the run at the corner's supply put its control voltage at 0.930 V, outside the window, so band 4 holds both ends.
+- dynamic_320 misses at fast at both settings. At tt the lowest band for 320 MHz reads 0.225 against 0.131 in the highest.
+- static_480 and dynamic_480 at slow hold with 0.003 and 0.002 %/% to spare.
+
+### Closed loop
 
 The closed loop on transistors starts at ratio 12 from the band and control voltage that its own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge, at pump code 3. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles, and the run stops there (checked every 4 cycles from cycle 40, at most 120 cycles). The loop bench then runs the model through the same step, ended by the same stop rule, on the pump's charge curve, filter, controller pole and reset delay that it measures at the same corner, for the same step.
 
 | Loop figure, extracted core | tt | slow | fast |
 |---|---|---|---|
 | band, control voltage at lock (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
-| oscillator gain at the preset (MHz/V) | 300 | 202 | 416 |
+| oscillator gain at the preset (MHz/V) | 300 | 202 | 414 |
 | reference cycles until the run stopped | 64 | 72 | 60 |
-| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.100, 1.175 | 1.300, 1.300 | 0.925, 0.975 |
-| overshoot past the final error, transistors and model (ps) | 134, 129 | 143, 130 | 129, 127 |
-| final phase error, the static offset (ps) | -80.4 | -115.0 | -31.1 |
+| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.050, 1.175 | 1.300, 1.300 | 0.950, 0.975 |
+| overshoot past the final error, transistors and model (ps) | 142, 132 | 143, 130 | 142, 127 |
+| final phase error, the static offset (ps) | -80.6 | -115.0 | -28.9 |
 
 The static offset comes from the pump's charge at zero error, 1.9 (tt), 3.5 (slow) and 0.2 fC (fast) in the pump bench of the same run, which the loop balances with an early feedback edge. The model carries it through the measured charge curve.
 
+### Not met
+
 The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes.
 
-- dynamic_320 misses at fast on the extracted core. The couplings of the controllers' nets slow the swing loop's answer to the supply tone, and it is 0.253 on the schematic too (`doc/notes/layout.md`, Controller nets).
+- dynamic_320 misses at fast on the extracted core, 0.365 in band 0 at 0.840 V and 0.293 in band 1 at 0.748 V. The couplings of the controllers' nets slow the swing loop's answer to the supply tone (`doc/notes/layout.md`, Controller nets).
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
-- At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed and has not been repeated.
+- At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
+- `.ci/run` takes longer than its budget (Simulation cost below).
 
-The ring core's folded, degenerated V-to-I met every static row on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
+The ring core's folded, degenerated V-to-I meets every static row at every setting on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
 
 ## Ring without controllers
 
-`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). After the run named above, `make compare` on the same clone (started 00:06 UTC on 2026-12-24, about 6 minutes with the corners side by side) printed its figures beside the compensated ring's at tt, slow and fast (schematic of the plain ring, extracted core for the compensated one). At tt it reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
+`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). `make compare`, the last step of `make test` in the run named above, ran its bench at tt, slow and fast side by side in 7 minutes and printed its figures beside the compensated ring's (schematic of the plain ring, extracted core for the compensated one). The plain ring is held at one setting per target, the compensated ring's supply figures are the worst of its two. At tt the plain ring reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
 
 | tt | compensated | plain |
 |---|---|---|
-| static sensitivity at 320, 400, 480 MHz (%/%) | 0.055, 0.066, 0.077 | 16.5, 18.2, 18.9 over 1.14 to 1.20 V, since it does not swing at 1.26 V |
-| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.134, 0.030, 0.093 | 13.5, 12.6, 12.3 |
-| ring current at the 480 MHz setting (mA) | 2.17 | 1.30 |
+| static sensitivity at 320, 400, 480 MHz (%/%) | 0.055, 0.062, 0.077 | 16.5, 18.2, 18.7 over 1.14 to 1.20 V, since it does not swing at 1.26 V |
+| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.225, 0.035, 0.140 | 13.4, 12.6, 12.3 |
+| ring current at the 480 MHz settings (mA) | 2.15 | 1.29 |
 
 At slow every band of the plain ring runs between 73 and 93 MHz and at fast between 867 and 1053 MHz, so it reaches none of the three targets there. Without the swing loop the loads' overdrive follows the supply and the process, and more tail current mostly raises the swing rather than the speed.
 
@@ -167,7 +191,37 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
 
-In the run above `.ci/run` took 46 minutes on 8 cores and 235 CPU-minutes (user 14039 s and system 61 s, from `/usr/bin/time`). That is over both the aim of 40 minutes on 8 cores and the budget of 160 CPU-minutes. On a machine of 2 cores the CPU time alone is 118 minutes, so CI would likely run past its 120 minutes there. The loop configuration's rows took 30 minutes (1820 s) and its three planted faults 14.5 (871 s). Beside the other benches the loop bench took 19 to 23 minutes a corner, the model bench 16 to 19, the oscillator bench 11 to 12, the pump bench 3.7 to 4.2 and the flow bench 6.8. These times are read from the run folders' file times. `make compare` runs outside CI (Ring without controllers).
+In the run above `.ci/run` took 47 minutes on 8 cores and 255 CPU-minutes (user 15235 s and system 80 s, from `/usr/bin/time`), with `make compare` inside it. That is over both the budget of 160 CPU-minutes and the aim of 35 minutes on 8 cores. On a machine of 2 cores the CPU time alone is 128 minutes, so CI would run past its 120-minute cut there.
+
+| Phase | Started (UTC) | Wall time |
+|---|---|---|
+| logic synthesis, unit tests, the core's layout, extraction and configuration | 09:12:40 | 0.8 minutes |
+| loop configuration, rows | 09:13:27 | 1781 s |
+| loop configuration, three planted faults | 09:43:10 | 570 s |
+| `make compare`, the plain ring at three corners side by side | 09:52:39 | 421 s |
+
+Each bench's wall time a corner in that run, read from its run folder's file times, beside the other benches:
+
+| Bench | tt (s) | slow (s) | fast (s) | CPU alone at tt (s) |
+|---|---|---|---|---|
+| loop | 1304 | 1294 | 1267 | 739 |
+| model | 958 | 862 | 959 | 880 |
+| supply | 584 | 512 | 638 | 764 |
+| osc | 357 | 286 | 415 | 361 |
+| pump | 214 | 265 | 249 | 213 |
+| divider | 90 | 91 | 90 | 66 |
+| bias | 3 | 4 | 3 | 3 |
+| buffer, 30 samples at tt | 150 | | | 346 |
+| flow, once | 448 | | | 590 |
+| logic, once | 25 | | | 13 |
+| V4 fault, supply bench | 312 | 240 | 316 | |
+| pump DAC fault, pump bench | 221 | 205 | 236 | |
+| plain, in `make compare` | 421 | 257 | 199 | 583 |
+
+The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time`, one to three at a time. Those of the buffer, divider, pump and bias ran earlier, beside more jobs, on the same decks. At three corners, with the faults rerunning the supply and pump benches, they account for about 235 of the 255 CPU-minutes: the model bench 44, the loop bench 37, the supply bench 38 and its rerun under the V4 fault 38, the oscillator bench 18, the plain ring 17, the pump bench 11 and its rerun 11, the flow 10, the buffer 6 and the divider 3. The rest is the run's own overhead and the slower cores of a loaded machine, whose load stood near 17 in the first minutes of the rows.
+
+- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order, and runs eight at a time. The loop bench, the longest, started 6 to 9 minutes after the first and ended the rows.
+- The transient decks now solve on KLU, which cut the loop bench's CPU by about 38% and the model bench's by about 18% at tt (loop and model notes). The V4 fault now reruns only the supply bench, but that bench still costs about as much as the oscillator bench's band curves and supply runs together did.
 
 ## Plots
 

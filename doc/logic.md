@@ -184,7 +184,7 @@ After routing, the script times `6_final.odb` with the flow's SPEF from OpenRCX 
 | Core area | 72,527 um² |
 | Flow run time | 393 s |
 
-These come from the flow bench in the clean-clone sign-off run of commit 9a2f924 started at 23:19 UTC on 2026-12-23 (README, Results), on the routed layout with the flow's extraction, beside the other benches. The logic then accepted one pump code, so the figures differ slightly from an earlier run with two. In that earlier run (08:59 UTC) the worst setup path at slow was CNT's 8-bit counter increment and the worst hold path at fast a REF synchroniser's second stage.
+These come from the flow bench in the clean-clone sign-off run of commit 9a2f924 started at 23:19 UTC on 2026-12-23, on the routed layout with the flow's extraction, beside the other benches. The logic then accepted one pump code, so the figures differ slightly from an earlier run with two. In that earlier run (08:59 UTC) the worst setup path at slow was CNT's 8-bit counter increment and the worst hold path at fast a REF synchroniser's second stage.
 
 ## Design failures
 

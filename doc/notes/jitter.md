@@ -86,7 +86,7 @@ Every figure here is an estimate from simulated sensitivities and device noise o
 
 The design in this landing, at tt, comes from `make noise` (`python3 -m pllbench.noise tests/cases/model_tt.json --plot`, the committed parameter set, accepted pump codes 3 and 4). It also wrote the plot below. That run predates the pump's copy of the whole reference current and the single pump code, and `make noise` has not been run since.
 
-In the sign-off run that the README names, the model bench's estimate on the extracted core is 64 ps at tt, 73 at slow and 58 at fast. The bias path carries 91.8, 90.7 and 89.6% of it and the ring 8.0, 9.2 and 10.2%.
+In the sign-off run that the README names, the model bench's estimate on the extracted core is 71 ps at tt, 68 at slow and 53 at fast. The bias path carries 91.4, 89.7 and 87.5% of it and the ring 8.5, 10.2 and 12.3% (Solver below).
 
 | Figure | tt | tt, earlier V-to-I |
 |---|---|---|
@@ -100,6 +100,24 @@ In the sign-off run that the README names, the model bench's estimate on the ext
 | jitter_bias_pct | 84.8 | 88.8 |
 
 The second column is the same command on the design with the earlier V-to-I (the core's notes, Earlier V-to-I), before this landing. The specification's limit of 15 ps is missed by a factor of 6 at tt. The bias path carries most of it, and it peaks near 400 kHz, inside the loop's bandwidth, where the loop's gain no longer suppresses it much. We have not traced which part of the change lowered the bias share.
+
+### Solver
+
+The ring's kick runs moved from Sparse 1.3 to KLU with the other transient decks, and the .noise runs keep Sparse. We ran the model bench at tt on the extracted core both ways, on the same tree with only the solver changed (development runs of `signoff sim signoff/pll.toml model --corner tt`, started 10:03 UTC on 2026-12-24). The KLU run gives the same figures as the sign-off run in the README. Every figure is an estimate from simulated sensitivities and device noise.
+
+| Figure at tt | Sparse 1.3 | KLU |
+|---|---|---|
+| setting of the kick runs, nearest 480 MHz | band 6 at 0.868 V | band 7 at 0.751 V |
+| ring period in the kick runs (ps) | 2065.86 | 2077.39 |
+| fit residual (fs rms) | 9.5 | 11.8 |
+| worst setting, N, code, band, VCTRL (V) | 8, 3, 1, 0.911 | 8, 3, 1, 0.911 |
+| jitter_ps | 63.9 | 70.6 |
+| jitter_bias_pct | 91.8 | 91.4 |
+| jitter_oscillator_pct | 8.0 | 8.5 |
+
+Bands 6 and 7 both reach 480 MHz at tt, and the band curves' shift of under 0.05% between the solvers (core notes, Solver) moved the setting nearest 480 MHz from one to the other. The two kick decks therefore differ in their setting as well as their solver, and we did not run one setting on both solvers to separate the two. The estimate scales one simulated setting to all the others (One simulation, many settings), so a 10% change between neighbouring bands is a measure of that scaling's error as well.
+
+The estimate at slow and fast in the sign-off run is 68 and 53 ps, against 73 and 58 in the run before it on Sparse.
 
 ### Revised core, not taken
 

@@ -33,7 +33,7 @@ The model starts at the preset control voltage with the transistor run's first p
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run that the README names (commit 9a2f924, started 2026-12-23 at 23:19 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, and the model's run ended by the deck's stop rule.
+The clean-clone sign-off run of commit 9a2f924 (started 2026-12-23 at 23:19 UTC, on Sparse 1.3, the run before the one the README names) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, and the model's run ended by the deck's stop rule.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -182,6 +182,21 @@ We ran the bench at tt with the loop's time step limit at 80 ps in place of 40 p
 A later pair of development runs at tt on the extracted core set both the preset's and the loop's step to 60 and to 80 ps. The preset band read 0.17 and 0.40% slower than at 40 ps, and the 60 ps run took 1049 s of CPU against 1184 s for the 40 ps bench beside fewer other jobs. It settled at 1.075 us with -85.1 ps of final error against 1.100 us and -80.4 ps, and its model, still on the rule of that time that ran the model on to 120 cycles, settled at 1.425 us. We stopped the 80 ps run before its end. The saving did not justify the step, so it stays at 40 ps.
 
 At 40 ps, the run of this bench and the run before differ by up to 19 ps (7.4 ps rms) over their 56 common cycles, because the watch's breakpoints and the shorter release run change the time steps. Below about 10 ps, a cycle's error is therefore not repeatable from one run to the next.
+
+### Solver
+
+The loop bench's decks moved from Sparse 1.3 to KLU. We compare the sign-off run of 9a2f924 on Sparse with the sign-off run of 74204cd on KLU, whose loop decks differ in the solver option alone, and with a development run of `signoff sim signoff/pll.toml loop --corner tt` on KLU (started 08:20 UTC on 2026-12-24, beside one other bench), which printed the same figures as that sign-off run at tt.
+
+| Figure | tt, Sparse | tt, KLU | slow, Sparse | slow, KLU | fast, Sparse | fast, KLU |
+|---|---|---|---|---|---|---|
+| band, control voltage at lock (V) | 7, 0.748 | 7, 0.748 | 9, 0.821 | 9, 0.821 | 4, 0.822 | 4, 0.822 |
+| reference cycles until the run stopped | 64 | 64 | 72 | 72 | 60 | 60 |
+| settling, transistors (us) | 1.100 | 1.050 | 1.300 | 1.300 | 0.925 | 0.950 |
+| overshoot, transistors (ps) | 134 | 142 | 143 | 143 | 129 | 142 |
+| final phase error (ps) | -80.4 | -80.6 | -115.0 | -115.0 | -31.1 | -28.9 |
+| settling, model (us) | 1.175 | 1.175 | 1.300 | 1.300 | 0.975 | 0.975 |
+
+The development run took 739 s of CPU and 12.3 minutes, against 1188 s and 21.5 minutes for the same bench on Sparse in an earlier development run beside more jobs. The transistor run's overshoot moves by up to 13 ps and its settling by one or two reference cycles, the size of the run-to-run scatter that a changed time-step history gives (Time step above). The model's figures, fed from the same bench's short runs, hardly move. agree_peak and agree_settle stay within their 20% at every corner (README, Results).
 
 ## Design failures
 

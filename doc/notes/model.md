@@ -112,7 +112,7 @@ The resistor ratio and the capacitor values come from operating points and an .a
 
 ### Sign-off run
 
-The clean-clone sign-off run that the README names (commit 9a2f924, started 2026-12-23 at 23:19 UTC, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4) gave these figures. Its `settings.csv` holds 12, 12 and 14 settings at tt, slow and fast.
+The clean-clone sign-off run of commit 9a2f924 (started 2026-12-23 at 23:19 UTC, on Sparse 1.3, the run before the one the README names, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4) gave these figures. Its `settings.csv` holds 12, 12 and 14 settings at tt, slow and fast.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -206,19 +206,19 @@ The planted fault (ICP0 and ICP2 swapped in the pump) turns code 3 into k = 7. W
 
 ### Bench time
 
-The model bench logs the time of each part. At tt it took 9.9 minutes of wall time and 14.8 minutes of CPU time in the second round, beside the other workers' runs on the same machine, and 6.6 and 10.6 minutes in the first.
+The model bench logs the wall time of each part. We ran it at tt on the extracted core twice on the same tree, once with its transient decks on KLU as committed and once on Sparse 1.3, side by side with one other bench (development runs of `signoff sim signoff/pll.toml model --corner tt`, started 10:03 UTC on 2026-12-24). The KLU run took 9.7 minutes and 880 s of CPU, the Sparse run 11.5 minutes and 1075 s.
 
-| Part | tt, second round (s) | tt, first round (s) |
+| Part | KLU (s) | Sparse 1.3 (s) |
 |---|---|---|
-| oscillator band curves | 133 | 138 |
-| pump, detector and comparators | 230 | 119 |
-| divider delay and bias settling | 12 | 7 |
-| filter, controller pole, preset buffer and ring start | 38 | 22 |
+| oscillator band curves | 185 | 234 |
+| pump, detector and comparators | 218 | 207 |
+| divider delay and bias settling | 10 | 8 |
+| filter, controller pole, preset buffer and ring start | 30 | 39 |
 | loop response | under 1 | under 1 |
-| lock and relock, RTL and model | 9 | 5 |
-| jitter estimate | 173 | 106 |
+| lock and relock, RTL and model | 5 | 7 |
+| jitter estimate | 132 | 189 |
 
-The oscillator part runs two chains of bands side by side, so it counts twice in CPU time. Other benches shared the machine in both rounds, so a part's time varies by up to 2:1 between them. The pump, oscillator and jitter parts belong to those blocks' own modules. Sweeping one pump code in place of two halves the response's settings and the jitter estimate's work. Of the model bench's own parts, the filter, controller pole, preset buffer and ring start take 22 to 38 s, and the response and the logic's lock and relock under 10 s together.
+The oscillator part runs two chains of bands side by side, so it counts twice in CPU time. The pump part is mostly DC sweeps, which KLU does not speed up. The pump, oscillator and jitter parts belong to those blocks' own modules. The two runs' figures differ where the band curves' small shifts move a chosen setting (jitter notes, Solver).
 
 ### Earlier pump reference
 

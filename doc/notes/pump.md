@@ -102,6 +102,21 @@ The flags are read 1 ns before the reference edge that follows their cycle. The 
 
 These comparisons ran the model bench's charge deck at tt (band 8 at the point nearest VMID, extracted core) with only the options changed.
 
+Both transients then moved from the Sparse 1.3 solver to KLU. We ran `signoff sim signoff/pll.toml pump --corner tt` on the extracted core twice, with only the solver changed and both beside other jobs. KLU took 213 s of CPU against 256 s.
+
+| Figure at tt | Sparse 1.3 | KLU |
+|---|---|---|
+| `vctrl_v` (V) | 0.786211 | 0.786198 |
+| `gain_mhz_per_v` | 283.30 | 283.25 |
+| `ripple_uv` | 247.03 | 247.38 |
+| `spur_dbc` | -61.162 | -61.151 |
+| `skew_ps` | 26.295 | 26.297 |
+| `slope_min_pct` | 96.034 | 96.021 |
+| `turn_on_ps` | 38.08 | 37.52 |
+| `charge_zero_fc` | 1.9194 | 1.9195 |
+
+Only the turn-on time, read from one edge, moves by more than 0.2%.
+
 ### Charge per cycle
 
 `pllbench.pump.charge_curve(vdd, folder, code, band, vctrl)` runs the transient of step 2 at the given code, band and control voltage, with RING_EN high from the operating point, so the ring rests balanced and the run is short. A 0 V source between the pump's output and VCTRL reads the pump's current. Three lock cycles at zero error come first, then one cycle each at 0, +-20, +-50, +-100, +-300 ps and +-1 ns of error (FB minus REF). A cycle's charge is the integral of that current from 3 ns before its reference edge to 3 ns before the next, which holds the filter's state without its corner values. The DC up and down currents come from operating points of bias, core and pump with VCTRL held at the same voltage and UP or DN held on. The call returns `errors_s`, `charge_c`, `up_a` and `down_a` as plain floats, with the two turn-on times and the reset delay of the zero-error cycle.

@@ -33,7 +33,7 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 
 The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump. Each static point comes from its own run at a fixed supply, started from its operating point and read 48 ns after the ring's start pulse, and the 10 MHz tone runs at the corner's supply (Response to supply steps below).
 
-These are development runs of the bench with SIGNOFF_CORNER set, on the schematics with the 48 um ring pairs (Ring at fast_hot_low below), with the band runs at 30 steps a cycle and the windows 8 ns after each control step. The sign-off run's figures are in the README.
+These are development runs of the bench with SIGNOFF_CORNER set, on the schematics with the 48 um ring pairs (Ring at fast_hot_low below), with the band runs at 30 steps a cycle and the windows 8 ns after each control step. At that time the oscillator bench also held the static and dynamic rows, at one setting per target. Those rows now come from the supply bench below, at two settings per target, and the sign-off run's figures are in the README.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -57,6 +57,47 @@ Every row is met at every corner but dynamic_320 at fast, which is 0.253 against
 - static_480 at slow is 0.133 against 0.15.
 - dynamic_320 at fast misses by 0.003. The swing loop carries the supply rejection and lags the 10 MHz tone a little. It was 0.232 with 32 um pairs, and 0.242 with 48 um pairs of four fingers instead of eight.
 - On the extracted core the oscillator bench took 24 minutes at slow on Magic's netlist in the sign-off run started 2026-12-22 at 22:57 UTC, and 12 to 13 minutes a corner on the combined netlist in the run started 2026-12-23 at 03:22 UTC, beside the other benches (README, Simulation cost).
+
+## Supply bench
+
+The static and dynamic rows come from `python3 -m pllbench.supply` (signoff bench `supply`), on the oscillator bench's deck: bias, core, buffer and divider at RATIO = 4 with the analog top's wire loads. The loop locks wherever the search and the band moves leave VCTRL in its window, so each target is held at both ends of it.
+
+1. The window. One run sweeps the pump's comparators up and down on the real bias. The window runs from VC_LOW's trip on the falling sweep to VC_HIGH's trip on the rising one, clipped to 0.70 to 0.95 V. Inside it the logic moves no band.
+2. Every band at the window's bottom, middle and top, as staircases in two chains side by side.
+3. For each target, the bands whose three points reach it or come within 2% of it, each at the control voltage where a parabola through its points gives the target. The highest and the lowest of them are tried.
+4. One fixed-supply run at the corner's supply for each tried setting, and one secant step with the parabola's slope. A band whose corrected control voltage leaves the window gives way to the next band inward.
+5. For each distinct setting, the 10 MHz tone run at the corner's supply and four fixed-supply runs at the other supplies, up to four runs at a time with one ngspice thread each.
+
+A row's figure is the worst of its two settings. The README gives each setting's band, control voltage and figures from the sign-off run it names (Supply rows at each setting).
+
+| Part of the bench at tt | CPU (s) |
+|---|---|
+| trip sweep and two probe runs | about 40 |
+| band staircases, 16 bands at 3 points | 250 |
+| runs that aim each setting at its target | 72 |
+| tone runs, 5 settings | 165 |
+| fixed-supply runs, 20 | 220 |
+
+These are the run times the bench logged in a development run of `signoff sim signoff/pll.toml supply --corner tt` on the extracted core, which took 764 s of CPU and 4.8 minutes alone, with every figure equal to the sign-off run's. The staircases take a third of it. The band DAC is linear, so a later bench could scan only the bands near each target.
+
+### Aiming each setting
+
+The staircases read about 0.6% high at their own control voltage (322.0 MHz for 320 MHz at tt, band 2 at 0.805 V), because each point settles for only 8 ns after its control step while a fixed-supply run settles for 48 ns from its operating point. The aim run and its secant step bring every setting to within 0.05% of its target in the sign-off run, the worst 480.2 MHz at slow.
+
+### Solver
+
+The transient decks moved from ngspice's Sparse 1.3 solver to KLU. `.noise` reads wrong on KLU, so the noise decks keep Sparse. We ran the oscillator bench's band curves at tt on the extracted core both ways, with only the solver changed.
+
+| Figure at tt | Sparse 1.3 | KLU |
+|---|---|---|
+| fmin_mhz | 221.997 | 222.001 |
+| fmax_mhz | 756.592 | 756.546 |
+| overlap_min_pct | 24.727 | 24.941 |
+| vctrl_480 (V) | 0.867956 | 0.868016 |
+| gain_mhz_per_v | 297.41 | 297.56 |
+| CPU of the band curves, beside other jobs (s) | about 520 | 359 |
+
+Every band point moved by 0.042% or less. The overlap moves most because it is a difference of two band ends.
 
 ## Reference current and margins
 
@@ -490,7 +531,7 @@ Development runs of `pllbench.core_op` on the schematic unless named.
 
 ## Design failures
 
-All on the schematics.
+All on the schematics, except the two supply bench entries at the end, which ran on the extracted core.
 
 - First ring with device capacitance only (tt, single-point deck, band 5 at 0.82 V) ran at 3.5 GHz with 0.2 V of swing. We added a MIM capacitor on every output node and set the band plan with it.
 - With a 4/0.13 um pair the replica pair sat in triode at Vgs near 0.75 V. V3 stayed 76 mV above V1, V5 could not reach V4 with V_load at the amplifier's floor, and the ring did not oscillate (tt, band 5). We widened the pair and the loads.
@@ -508,3 +549,5 @@ All on the schematics.
 - The same 8/0.5 um return moved the reference current in band 0 by 5.0 % over 1.14 to 1.26 V (tt, 0.74 V, operating point), against 3.0 % for the earlier V-to-I, because its output conductance is high with its drain on V1. The return is now 16/1 um, as long as a DAC unit.
 - With 10.6 kohm of R_vi band 0 read 320.1 MHz at 0.74 V at fast. We took 11.1 kohm.
 - To keep a DAC base in band 0 we narrowed the V-to-I to 4/1 and 2/1 um so that its Vgs would rise. gm R_vi fell to 2.6 and 1.7 (operating point, tt). With gm R_vi of 3 or more the V-to-I runs near weak inversion, so its current at VC_LOW is set by R_vi and the gain, and a base would raise fmin past 320 MHz.
+- The supply bench first aimed each setting with its band staircases alone. At tt the 320 MHz setting in band 2 then ran at 322.0 MHz in its fixed-supply run (supply bench, extracted core), since a staircase point settles for only 8 ns after its control step. Each setting now takes one aim run at the corner's supply and a secant step.
+- To shorten the oscillator bench we read its band curves at the window's two ends only, in place of five points. At tt overlap_min fell from 24.73 to 19.70% and the gain at the 480 MHz setting from 297 to 282 MHz/V (development run, extracted core), because the larger control steps settle less in 8 ns. The bench keeps its five points.

@@ -315,7 +315,8 @@ and the part it concerns is listed in ``signoff/pending``.
      - medium
      - No deck's time step goes coarser than today's, and any change of solver, integration, step or tolerance
        is compared on the same deck and recorded.
-     - No step changed. The move to KLU is compared at tt in the core, pump, loop and jitter notes (Solver).
+     - No step changed. The move to KLU is compared at tt in the core, loop and jitter notes
+       (Solver), the pump notes (Benches) and the model notes (Bench time).
        Covered.
    * - 39
      - The hand-offs did not meet: a static miss at the new settings belongs to the reference current and V4,

@@ -33,19 +33,19 @@ The model starts at the preset control voltage with the transistor run's first p
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run of commit 9a2f924 (started 2026-12-23 at 23:19 UTC, on Sparse 1.3, the run before the one the README names) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, and the model's run ended by the deck's stop rule.
+The clean-clone sign-off run of commit 74204cd that the README names (started 2026-12-24 at 09:12 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, the model's run ended by the deck's stop rule, and the transient decks on KLU (Solver below).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Reference cycles until the run stopped, transistors and model | 64, 68 | 72, 72 | 60, 60 |
-| Overshoot after the 1 ns step, transistors and model (ps) | 133.7, 128.7 | 143.2, 130.3 | 128.6, 127.3 |
-| Settling to 20 ps, transistors and model (us) | 1.100, 1.175 | 1.300, 1.300 | 0.925, 0.975 |
-| agree_peak_pct | 3.7 | 9.0 | 1.0 |
-| agree_settle_pct | 6.8 | 0.0 | 5.4 |
-| Static offset, the final error (ps) | -80.4 | -115.0 | -31.1 |
+| Overshoot after the 1 ns step, transistors and model (ps) | 142.3, 132.0 | 143.2, 130.3 | 142.2, 127.4 |
+| Settling to 20 ps, transistors and model (us) | 1.050, 1.175 | 1.300, 1.300 | 0.950, 0.975 |
+| agree_peak_pct | 7.2 | 9.0 | 10.4 |
+| agree_settle_pct | 11.9 | 0.0 | 2.6 |
+| Static offset, the final error (ps) | -80.6 | -115.0 | -28.9 |
 | Pump gain and controller pole in the model (uA, MHz) | 32.7, 246.8 | 36.4, 178.6 | 30.1, 289.2 |
 
-The static offset is the error at which the pump's charge per cycle crosses zero. Its charge at zero error is 1.92 fC at tt, 3.54 at slow and 0.18 at fast in the pump bench of the same run, and the loop settles with the feedback edge early by that charge over the pump's slope. The earlier pump, whose switches never turned fully on near balance, sat at -23.4, -45.1 and -6.0 ps, with agree_settle at 26.3% at tt (sign-off run of 820794c, started 11:07 UTC). Those runs went for 120 cycles and gave the model the pump's DC currents.
+The static offset is the error at which the pump's charge per cycle crosses zero. Its charge at zero error is 1.92 fC at tt, 3.54 at slow and 0.19 at fast in the pump bench of the same run, and the loop settles with the feedback edge early by that charge over the pump's slope. The earlier pump, whose switches never turned fully on near balance, sat at -23.4, -45.1 and -6.0 ps, with agree_settle at 26.3% at tt (sign-off run of 820794c, started 11:07 UTC). Those runs went for 120 cycles and gave the model the pump's DC currents.
 
 The sections below, up to Agreement at slow, come from the sign-off run before, on the earlier V-to-I, whose bench took a parabola through the three preset points with no held run. That run gave these figures (schematic).
 

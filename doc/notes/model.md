@@ -112,17 +112,17 @@ The resistor ratio and the capacitor values come from operating points and an .a
 
 ### Sign-off run
 
-The clean-clone sign-off run of commit 9a2f924 (started 2026-12-23 at 23:19 UTC, on Sparse 1.3, the run before the one the README names, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4) gave these figures. Its `settings.csv` holds 12, 12 and 14 settings at tt, slow and fast.
+The clean-clone sign-off run of commit 74204cd that the README names (started 2026-12-24 at 09:12 UTC, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4, transient decks on KLU) gave these figures. Its `settings.csv` holds 12, 11 and 14 settings at tt, slow and fast.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| bw_min_mhz | 1.32 | 1.20 | 1.45 |
-| bw_max_mhz | 2.15 | 2.25 | 2.35 |
+| bw_min_mhz | 1.33 | 1.20 | 1.46 |
+| bw_max_mhz | 2.13 | 2.25 | 2.35 |
 | pm_min_deg | 67.7 | 67.6 | 66.8 |
-| crossover over all settings (MHz) | 1.32 to 1.48 | 1.20 to 1.52 | 1.45 to 1.61 |
-| -3 dB frequency over all settings (MHz) | 1.90 to 2.15 | 1.72 to 2.25 | 2.09 to 2.35 |
+| crossover over all settings (MHz) | 1.33 to 1.47 | 1.20 to 1.51 | 1.46 to 1.61 |
+| -3 dB frequency over all settings (MHz) | 1.91 to 2.13 | 1.73 to 2.25 | 2.11 to 2.35 |
 | lock_us and relock_us, model and RTL | 6.58, 1.30 | 6.88, 1.20 | 6.70, 1.30 |
-| jitter estimate (ps) and the bias path's share (%) | 64, 92 | 73, 91 | 58, 90 |
+| jitter estimate (ps) and the bias path's share (%) | 71, 91 | 68, 90 | 53, 88 |
 
 At slow the widest setting is N = 8 in band 3 and the narrowest N = 12 in band 8 at 0.954 V, a neighbour band that holds the target just above VC_HIGH.
 

@@ -210,7 +210,7 @@ The comparators are unchanged. Their trip offsets of 1.5 mV or less and hysteres
 
 ## Not met
 
-- In the sign-off run that the README names, the first with the pump bench on Gear at reltol 1e-4 (Benches), the least slope is 96.0% at tt, 92.2 at slow and 95.3 at fast, and the greatest 117.7, 134.0 and 108.2%, with 1.92, 3.54 and 0.18 fC at zero error. The least slope now holds at tt and fast. The figures in the results table and in the attempts below come from the trapezoidal rule at the default reltol, whose error of up to 0.19 fC a cycle moved the 30 ps steps' slopes by 6 to 10% in the comparison under Benches. We have not rerun the attempts with the tighter integration.
+- In the sign-off run that the README names, with the pump bench on Gear at reltol 1e-4 and KLU (Benches), the least slope is 96.0% at tt, 92.2 at slow and 95.3 at fast, and the greatest 117.7, 134.0 and 108.2%, with 1.92, 3.54 and 0.19 fC at zero error. The least slope now holds at tt and fast. The figures in the results table and in the attempts below come from the trapezoidal rule at the default reltol, whose error of up to 0.19 fC a cycle moved the 30 ps steps' slopes by 6 to 10% in the comparison under Benches. We have not rerun the attempts with the tighter integration.
 - The charge slope misses 95 to 105% at every corner in the development runs (sign-off bench above). From 300 ps to 1 ns both sides deliver 89.5 to 93.4% of their DC current at tt and slow_cold, with the buffer as it stands and with one that holds the dummy node (attempt 5 below), so the dummy node does not cause that shortfall, and we have not yet found what does. The steps next to zero carry the rest. While the down side pumps alone, the up side's current runs into the dummy node, which the buffer's class-A output cannot hold, and the source's switch node carries that error back into VCTRL at the next turn-on. An output stage that sinks 80 uA brought the greatest slope down at tt and slow_cold but left single cycles 0.4 fC off, which a 30 ps step turns into 40% of slope. At the top of the range the source stack has no headroom left for its cascode, so part of the units' drain capacitance follows VCTRL again.
 - The zero-error charge is 1.6 (tt) to 3.3 fC (slow). The up switch turns on within 6 to 18 ps and the down switch within 34 to 54 ps, and the 12 um up switches inject more charge from their gates than the 4 um switches did.
 - The skew of UP, UPB, DN and DNB is 18.6 to 38.4 ps against the plan's 20 ps, since the 12 um source switches load UP and UPB three times as much as the sink switches load DN and DNB.

@@ -13,7 +13,6 @@ FREQUENCY = 480e6
 STEPS_PER_CYCLE = 100
 SETTLE_CYCLES = 10
 MEASURED_CYCLES = 8
-RATIO = 8
 
 
 # DECK PARTS
@@ -34,7 +33,8 @@ def header():
 
 
 def deck(vdd):
-    """A source of the ring's levels behind 3 kohm into the buffer, 100 fF and its wire on CLK_OUT, the divider on CLK_DIV."""
+    """A source of the ring's levels behind 3 kohm into the buffer, 100 fF and its wire on CLK_OUT, the divider's
+    first cell on CLK_DIV."""
     period = 1 / FREQUENCY
     high, low = ring_levels(vdd)
     middle, amplitude = (high + low) / 2, (high - low) / 2
@@ -53,9 +53,9 @@ def deck(vdd):
             "Cclk_out CLK_OUT 0 100f",
             "Cw_clk_out CLK_OUT 0 15f",
             *divider.digital("reset", "DIV_RSTB", [(0.0, 0), (release, 1)]),
-            *divider.ratio_inputs([(0.0, RATIO)]),
-            *divider.divider_and_loads("CLK_DIV")]
-    lines = ["* buffer duty cycle", *header(), spice.parent("divider"), "VDD VDD 0 {vdd}", *body,
+            *spice.divider_input("CLK_DIV", "DIV_RSTB"),
+            "Cw_clk_div CLK_DIV 0 8f"]
+    lines = ["* buffer duty cycle", *header(), "VDD VDD 0 {vdd}", *body,
              ".option method=trap",
              ".control", f"tran {period / STEPS_PER_CYCLE:.6g} {stop:.6g}",
              "wrdata buffer.txt v(clk_out) i(vbuf)", ".endc", ".end", ""]

@@ -85,7 +85,7 @@ def step_start(index, warm_up=WARM_UP):
 
 
 def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_STEP):
-    """Bias, ring, buffer and running divider with the band and control voltage stepped together."""
+    """Bias, ring, buffer and the divider's running first cell with the band and control voltage stepped together."""
     count = len(band_steps)
     stop = warm_up + count * STEP_WINDOW
     lines = title("oscillator steps for the loop's preset")
@@ -94,7 +94,7 @@ def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_S
         "xbias vdd 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
         "xcore vdd 0 vctrl band0 band1 band2 band3 ring_en ibias_vco iband_cp outp outn vco_core",
         "xbuf vdd 0 outp outn clk_div clk_out vco_buffer",
-        "xdiv vdd 0 clk_div ratio0 ratio1 ratio2 div_rstb fb cnt divider",
+        *spice.divider_input("clk_div", "div_rstb"),
         "cw_outp outp 0 10f", "cw_outn outn 0 10f", "cw_clk_div clk_div 0 8f",
         "cload clk_out 0 115f",
         # The pump's two diodes, which the band current and the second bias output feed in the loop
@@ -102,7 +102,6 @@ def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_S
         "x_ibias_load ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
         "rctrl vctrl_src vctrl 2k", "cctrl vctrl 0 2p",
     ]
-    lines += static_inputs(bits(RATIO - 8, ["ratio0", "ratio1", "ratio2"]), vdd)
     lines += ring_enable(vdd)
     # A running divider with its clock at a mid level has no operating point, so it is held until the ring runs
     lines += released_input("div_rstb", RING_START, vdd)
@@ -120,7 +119,6 @@ def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_S
         points += [f"{step_start(index, warm_up) + (100e-12 if index else 0):.4e} {vctrl}",
                    f"{step_start(index + 1, warm_up):.4e} {vctrl}"]
     lines.append(f"v_vctrl vctrl_src 0 pwl({' '.join(points)})")
-    lines += loads(["fb", "cnt"])
     lines += [spice.TRANSIENT, ".control", f"tran {step:.4e} {stop:.4e}",
               "wrdata oscillator.dat v(clk_div)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

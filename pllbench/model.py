@@ -298,7 +298,7 @@ def measure_parameters(folder, codes):
     netlist = os.environ.get("SIGNOFF_NETLIST") or \
         f"the schematics under analog/ with the core from {os.path.relpath(spice.cell_netlist('vco_core'), spice.ROOT)}"
     origins = {
-        "band_curves_hz": "pllbench.osc.band_curves, transient runs of bias, core, buffer and divider",
+        "band_curves_hz": "pllbench.osc.band_curves, transient runs of bias, core, buffer and the divider's first cell",
         "controller_pole_hz": "-3 dB frequency from VCTRL to V_bias in an .ac of bias and vco_core at the 320 and "
                               "480 MHz settings, the lower of the two",
         "filter": "R, C1 and C2 fitted to the admittance of loop_filter in an .ac from 1 kHz to 1 GHz",

@@ -92,11 +92,10 @@ def kick_source(name, kicks):
 
 
 def ring_deck(vdd, band, vctrl, kicks, stop, step, name):
-    """The oscillator bench's test bench with the divider held in reset, plus the kick sources."""
-    # Hold the divider in reset, because a running divider moves the ring's period in a pattern of N cycles that
-    # the phase fit would take for kick response. Its clock input loads the buffer all the same.
-    inputs = {"ring_en": osc.enable_pulse(vdd), "div_rstb": vdd, "ratio0": vdd, "ratio1": vdd, "ratio2": 0,
-              **band_levels(band, vdd)}
+    """The oscillator bench's test bench with the divider's cell held in reset, plus the kick sources."""
+    # Hold the divider's cell in reset, so that no divider pattern moves the ring's period under the phase fit. Its
+    # clock input loads the buffer all the same.
+    inputs = {"ring_en": osc.enable_pulse(vdd), "div_rstb": vdd, **band_levels(band, vdd)}
     lines = osc.testbench(name, vdd, vctrl, inputs)
 
     # KICKS

@@ -120,10 +120,11 @@ def enable_pulse(vdd):
 
 
 def testbench(name, supply, control, inputs, core=None):
-    """bias, the ring core, vco_buffer and the divider with their loads, every logic input from a kit inverter."""
+    """bias, the ring core, vco_buffer and the divider's first cell with their loads, every logic input from a kit
+    inverter."""
     core = core or CORE
     cells = [core if cell == "vco_core" else cell for cell in CELLS]
-    lines = [f"* {name}", *spice.header_lines(cells), spice.parent("divider")]
+    lines = [f"* {name}", *spice.header_lines(cells)]
 
     # SUPPLY AND CONTROL
     lines += [f"Vsupply supply 0 {supply}", "Rsupply supply VDD 0.2", "Vring VDD vdd_core 0",
@@ -137,7 +138,7 @@ def testbench(name, supply, control, inputs, core=None):
         "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
         INSTANCES[core],
         "Xbuffer VDD 0 OUTP OUTN clk_div clk_out vco_buffer",
-        "Xdivider VDD 0 clk_div ratio0 ratio1 ratio2 div_rstb fb cnt divider",
+        *spice.divider_input("clk_div", "div_rstb"),
     ]
 
     # LOADS
@@ -145,7 +146,7 @@ def testbench(name, supply, control, inputs, core=None):
         "Cclk_out clk_out 0 100f",
         "Xpump_diode iband_cp iband_cp VDD VDD sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u",
         "Xpump_bias ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-        "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f", "Cw_clk_div clk_div 0 8f", "Cw_fb fb 0 12f", "Cw_cnt cnt 0 20f",
+        "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f", "Cw_clk_div clk_div 0 8f",
         "Cw_iband_cp iband_cp 0 15f", "Cw_ibias_vco ibias_vco 0 10f", "Cw_vmid vmid 0 15f",
         "Cw_vref_low vref_low 0 15f", "Cw_vref_high vref_high 0 15f",
     ]
@@ -157,13 +158,13 @@ def testbench(name, supply, control, inputs, core=None):
 
 
 def deck(name, supply, control, band, stop, step, core=None):
-    """The test bench with a running divider."""
+    """The test bench with the divider's cell running."""
     _, settings = spice.corner()
     vdd = settings["vdd"]
 
     # Each source drives the inverse level, so a kit inverter gives the input its real edge.
     release = f"PWL(0 {vdd} {ENABLE_AT} {vdd} {ENABLE_AT + EDGE} 0)"
-    inputs = {"ring_en": enable_pulse(vdd), "div_rstb": release, "ratio0": vdd, "ratio1": vdd, "ratio2": 0}
+    inputs = {"ring_en": enable_pulse(vdd), "div_rstb": release}
     for bit in range(4):
         inputs[f"band{bit}"] = band[bit]
     lines = testbench(name, supply, control, inputs, core)
@@ -315,8 +316,9 @@ def probe(vdd, first, last, method=None, points=CURVE_POINTS):
     return frequency(t, vdiff, method.start, method.start + PROBE_WINDOW), frequency(t, vdiff, second, stop)
 
 
-def band_chain(vdd, firsts, method, points=CURVE_POINTS):
-    """Groups one after another, the first sized by a probe and each later one predicted from the one before."""
+def band_chain(vdd, firsts, method, points=CURVE_POINTS, enough=None):
+    """Groups one after another, the first sized by a probe and each later one predicted from the one before. The
+    chain stops early once enough(curves, bands) holds for the group just run."""
     curves = {}
     slowest, fastest = probe(vdd, firsts[0], firsts[0] + GROUP - 1, method, points)
 
@@ -325,6 +327,8 @@ def band_chain(vdd, firsts, method, points=CURVE_POINTS):
     for first in firsts:
         bands = list(range(first, first + GROUP))
         curves.update(band_group(vdd, bands, lowest, highest, rise, method, points))
+        if enough and enough(curves, bands):
+            break
         bottom = [curves[(band, points[0])] * 1e6 for band in bands]
         top = [curves[(band, points[-1])] * 1e6 for band in bands]
         band_step = (bottom[-1] - bottom[0]) / (GROUP - 1)

@@ -548,21 +548,18 @@ def charge_curve(vdd, folder, code, band, vctrl):
 # OSCILLATOR GAIN
 
 def oscillator_deck(vdd, steps, stop):
-    """Bias, ring, buffer and running divider at ratio 12, band and control voltage stepped together."""
-    lines = ["* oscillator steps for the spur's gain", *spice.header_lines(["bias", "vco_core", "vco_buffer", "div23"]),
-             spice.parent("divider")]
+    """Bias, ring, buffer and the divider's running first cell, band and control voltage stepped together."""
+    lines = ["* oscillator steps for the spur's gain", *spice.header_lines(["bias", "vco_core", "vco_buffer", "div23"])]
     lines += [f"Vsupply VDD 0 {vdd}",
               "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
               "Xcore VDD 0 vctrl band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
               "Xbuffer VDD 0 OUTP OUTN clk_div clk_out vco_buffer",
-              "Xdivider VDD 0 clk_div ratio0 ratio1 ratio2 div_rstb fb cnt divider",
+              *spice.divider_input("clk_div", "div_rstb"),
               "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f", "Cw_clk_div clk_div 0 8f", "Cload clk_out 0 115f",
               # the pump's two input diodes, which carry the band current and the second bias output
               "Xiband_load iband_cp iband_cp VDD VDD sg13_lv_pmos w=160u l=4u ng=16 ad=23.2p as=26.1p pd=164.6u ps=185.2u",
               "Xibias_load ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u",
               "Rctrl vctrl_source vctrl 2k", "Cctrl vctrl 0 2p"]
-    lines += static_inputs(bits(RATIO - 8, ["ratio0", "ratio1", "ratio2"]), vdd)
-    lines += logic_loads(["fb", "cnt"])
 
     # RING START
     # The ring leaves its balanced operating point only on a rising edge of RING_EN, and the divider is held

@@ -33,9 +33,13 @@ def window_points(low, high):
 
 
 def band_points(vdd, points, method):
-    """Every band at the window's ends and middle, from two chains of staircases side by side."""
+    """The bands at the window's ends and middle, from two chains of staircases side by side. A chain stops once
+    its last band starts above every target, since no band above it can reach one."""
+    def enough(curves, bands):
+        return curves[(bands[-1], points[0])] > max(osc.TARGETS) * (1 + NEAR)
+
     curves = {}
-    jobs = [lambda firsts=firsts: osc.band_chain(vdd, firsts, method, points) for firsts in osc.CHAINS]
+    jobs = [lambda firsts=firsts: osc.band_chain(vdd, firsts, method, points, enough) for firsts in osc.CHAINS]
     for found in osc.side_by_side(jobs):
         curves.update(found)
     return curves
@@ -61,11 +65,11 @@ def control_for(points, frequencies, target):
 
 
 def reaching(curves, points, target):
-    """Every band that reaches the target inside the window or within NEAR of it, lowest first, each at its
+    """Every measured band that reaches the target inside the window or within NEAR of it, lowest first, each at its
     parabola's control voltage. The staircases read a little off a fixed run, so a band just outside may still
     reach the target once corrected."""
     found = []
-    for band in range(osc.BANDS):
+    for band in sorted({band for band, _ in curves}):
         frequencies = [curves[(band, point)] for point in points]
         if np.all(np.isfinite(frequencies)) and np.all(np.diff(frequencies) > 0) \
                 and frequencies[0] * (1 - NEAR) <= target <= frequencies[-1] * (1 + NEAR):

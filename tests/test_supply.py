@@ -78,6 +78,22 @@ def test_no_band_reaching_a_target_fails(tmp_path):
         supply.settings_for(1.2, curves, POINTS, osc.Method(folder=tmp_path))
 
 
+def test_the_scan_stops_above_every_target(monkeypatch, tmp_path):
+    curves = linear_curves()
+    monkeypatch.setattr(osc, "probe", lambda vdd, first, last, method, points: (curves[(first, points[0])] * 1e6,
+                                                                              curves[(last, points[-1])] * 1e6))
+    scanned = []
+
+    def band_group(vdd, bands, lowest, highest, rise, method, points):
+        scanned.append(bands[0])
+        return {(band, point): curves[(band, point)] for band in bands for point in points}
+
+    monkeypatch.setattr(osc, "band_group", band_group)
+    found = supply.band_points(1.2, POINTS, osc.Method(folder=tmp_path))
+    assert sorted(scanned) == [0, 4, 8]
+    assert sorted({band for band, _ in found}) == list(range(12))
+
+
 # WINDOW
 
 def test_window_runs_from_the_falling_low_trip_to_the_rising_high_trip(monkeypatch, tmp_path):

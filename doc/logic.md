@@ -111,11 +111,11 @@ A RATIO write outside 8 to 12, and an ICP write of a code whose bit is clear in 
 | Band move | 64 persistence and 1024 dither | 27.2 us |
 | Loss of lock to a new search | 4 flagged, 4 of latency, 12 in PRESET | 0.5 us |
 
-The measured times below are from the model of `pllmodel/loop.py` with the logic under cocotb, on the committed parameter set `tests/cases/model_tt.json`. `make cases` measured that set on the extracted core at tt in a run started 08:17 UTC on 2026-12-24, on the tree of the landing that holds the supply bench. The times come from one run of `pllbench.logic.lock_and_relock` on that set (08:46 UTC the same day), which prints no band. The model bench gives the specification's rows at each corner from its own simulated parameters.
+The measured times below are from the model of `pllmodel/loop.py` with the logic under cocotb, on the committed parameter set `tests/cases/model_tt.json`. The command of `make cases` measured that set on the extracted core at tt in a run started 16:28 UTC on 2026-12-24, with the three corners side by side and with the divider's first cell in the oscillator decks (VCO core notes, Divider load). The times come from one run of `pllbench.logic.lock_and_relock` on that set (16:34 UTC the same day), which prints no band. The model bench gives the specification's rows at each corner from its own simulated parameters.
 
 | N | 8 | 9 | 10 | 11 | 12 |
 |---|---|---|---|---|---|
-| Lock from reset release (us) | 6.38 | 6.53 | 6.53 | 6.58 | 6.40 |
+| Lock from reset release (us) | 6.40 | 6.53 | 6.53 | 6.58 | 6.40 |
 | Relock after 100 us of standby (us) | 1.30 | 1.25 | 1.20 | 1.20 | 1.20 |
 
 ## Bench
@@ -142,7 +142,7 @@ The measured times below are from the model of `pllmodel/loop.py` with the logic
 | flags_stuck_low_frequency_wrong | flags held low, ring two bands fast with the pump parked after the search, no lock in 1500 cycles | passed |
 | loss_of_lock | PH_LATE forced in lock at N = 10 until lock drops, with relock on loss (new search) and without it (back to TRACK), then relock and a write-one clear of loss_of_lock | passed |
 
-The bench runs on the parameter sets that `make cases` made in the run named above, after the pump bench's change to Gear integration. In the clean-clone sign-off run named in the README (Results) it printed unknown_outputs = 0 and failures = 0, with code 3 as the one accepted pump code. In a development run of `python3 -m pllbench.logic` with the register's check of ICP_ACCEPTED removed, refused_writes failed on the write of code 0.
+The bench runs on the parameter sets made in the run named above. In the clean-clone sign-off run named in the README (Results) it printed unknown_outputs = 0 and failures = 0, with code 3 as the one accepted pump code. In a development run of `python3 -m pllbench.logic` with the register's check of ICP_ACCEPTED removed, refused_writes failed on the write of code 0.
 
 The band move below comes from an earlier run of the bench (09:06 UTC), on the parameter sets before the pump changed. In that run's band move the drift reached 2.63% before VC_HIGH had held for 64 cycles, and band 6 moved to 7. During the move 59 cycles were flagged and the largest phase error at the detector was 1.56 ns. The count held, so lock held.
 

@@ -64,7 +64,7 @@ Two command benches cover these blocks at each corner, both on the schematics wi
 - delay_ps is the mean time from a CLK_DIV rising edge to the FB rising edge that it makes, at 480 MHz and ratio 8, from the second FB edge after release on. `pllbench.divider.delay_s(vdd, folder)` returns it for the loop model.
 - `python3 -m pllbench.divider --release` adds the first-edge run. It resets and releases the divider once at each ratio 8 to 12 at 480 MHz, with the releases from 0.1 to 0.85 of an input period after a rising edge, checks that FB and CNT stay high while DIV_RSTB is low and counts the input edges from each release to the first FB edge. Sign-off leaves it out, since it takes as long as the rest of the bench.
 
-`python3 -m pllbench.buffer` holds the buffer to the duty-cycle row (buffer.duty_pct). A sine of the ring's levels drives OUTP and OUTN at 480 MHz through 3 kohm each, with 10 fF of wire on each. CLK_OUT carries 100 fF and 15 fF of wire, and CLK_DIV drives the divider at ratio 8. The duty cycle is read at VDD/2 over the 8 cycles after 10 cycles of settling. Under `--samples`, signoff hands each sample a header with the kit's mismatch sections (mos_tt_mismatch and the like) and `.option seed=N`, and sets SIGNOFF_SEED. Run by hand with SIGNOFF_SEED set, the bench builds the same header itself. Seeds 1 and 2 gave 49.39% and 50.21% under signoff and by hand alike.
+`python3 -m pllbench.buffer` holds the buffer to the duty-cycle row (buffer.duty_pct). A sine of the ring's levels drives OUTP and OUTN at 480 MHz through 3 kohm each, with 10 fF of wire on each. CLK_OUT carries 100 fF and 15 fF of wire, and CLK_DIV drives the divider's first cell, as in the oscillator bench (VCO core notes, Divider load). The duty cycle is read at VDD/2 over the 8 cycles after 10 cycles of settling. Under `--samples`, signoff hands each sample a header with the kit's mismatch sections (mos_tt_mismatch and the like) and `.option seed=N`, and sets SIGNOFF_SEED. Run by hand with SIGNOFF_SEED set, the bench builds the same header itself. Seeds 1 and 2 gave 49.39% and 50.21% under signoff and by hand alike.
 
 ## Results
 

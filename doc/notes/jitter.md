@@ -262,7 +262,7 @@ The bias block's core carries most of the bias noise. Four times its area gained
 These were met while building the bench, on the schematic at typical in band 5 at 0.866 V unless the bullet says otherwise.
 
 - At ngspice's default reltol of 1e-3 the ring's period wandered by up to 1.2 ps from cycle to cycle, and by 0.6 ps at 200 steps a cycle, which is more than a 1 fC kick moves it. At `reltol=1e-4` and 100 steps a cycle the period holds within 0.03 ps and agrees with 200 steps within 0.05%.
-- With the divider running, the period moved by 0.25 ps in a pattern that repeats every N cycles, and the fit took it for kick response. The divider is now held in reset.
+- With the divider running, the period moved by 0.25 ps in a pattern that repeats every N cycles, and the fit took it for kick response. The divider was then held in reset, and its first cell, which is all the deck now holds of it (VCO core notes, Divider load), still is.
 - The first crossing after a kick sits about 1 ps off the kick's final delay of about 2 ps, and the second still 0.1 ps off, so crossings within a cycle of a kick are left out.
 - With kicks of one sign and a fitted cubic trend in place of a reference run, each device's mean ISF moved by up to 1 ps of step when the trend's order changed, because a ramp of equal steps looks like a change of period. The folded V-to-I also settles for about 100 ns and then wanders by 0.25 ps about any low-order trend. The run without kicks and the alternating signs took both away.
 - To shorten the bench we tried 70 steps a cycle in the kick runs. The estimate fell from 90.1 to 80.0 ps, the ring's share from 31.7 to 13.1% and the fit's residual rose from 13.8 to 35.9 fs (development runs of `python3 -m pllbench.noise tests/cases/model_tt.json` at tt on the schematic, band 2 at 0.804 V, the kick runs taking 253 and 211 s of CPU), so the runs keep 100 steps a cycle and go side by side instead.

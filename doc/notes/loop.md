@@ -4,7 +4,7 @@
 
 The loop bench (`python3 -m pllbench.loop`, row `loop` in `signoff/pll.toml`) runs the whole analog top, `analog/pll_analog.spice`, on transistors at ratio 12 with the pump multiple k = 4. It works in three steps.
 
-1. Two or three short oscillator runs (bias, ring, buffer and running divider) find the band and control voltage for 480 MHz at the corner. The first run measures bands 0 and 15 at 0.82 V and predicts the band from the linear DAC. It only has to pick a band, so it opens its windows 40 ns after the start pulse and takes 80 ps steps. The next run measures that band at 0.74, 0.82 and 0.91 V with 40 ps steps, and a neighbour is tried if 480 MHz is out of its reach.
+1. Two or three short oscillator runs (bias, ring, buffer and the divider's running first cell, as in the oscillator bench) find the band and control voltage for 480 MHz at the corner. The first run measures bands 0 and 15 at 0.82 V and predicts the band from the linear DAC. It only has to pick a band, so it opens its windows 40 ns after the start pulse and takes 80 ps steps. The next run measures that band at 0.74, 0.82 and 0.91 V with 40 ps steps, and a neighbour is tried if 480 MHz is out of its reach.
 2. A release run with the reference held low finds where the first feedback edge lands after DIV_RSTB rises. It ends 40 ns after the release, since the first feedback edge comes about 25 ns after it.
 3. The loop run starts from the preset band and control voltage (an initial condition on both filter nodes), releases the divider and detector at 150 ns, and starts the reference 1 ns ahead of the first feedback edge. It stops once the phase error has held, and after 120 reference cycles at most.
 

@@ -75,7 +75,7 @@ The bench sweeps ratios 8 to 12 and every accepted pump code, which is code 3 al
 
 | Parameter | Where it comes from |
 |---|---|
-| Band curves | `pllbench.osc.band_curves`, transient runs of bias, core, buffer and divider, every band at 0.70, 0.74, 0.82, 0.91 and 0.95 V |
+| Band curves | `pllbench.osc.band_curves`, transient runs of bias, core, buffer and the divider's first cell, every band at 0.70, 0.74, 0.82, 0.91 and 0.95 V |
 | Pump up and down current | `pllbench.pump.measure`, per accepted code, in every band at 0.70 to 0.95 V in 50 mV steps |
 | Charge per cycle | `pllbench.pump.measure`, a transient of bias, core, detector, pump and filter at errors of 0, 20, 50, 100 and 300 ps and 1 ns on each side, with the DC currents of its setting |
 | Pump and filter leakage | `pllbench.pump.measure`, PUMP_EN = 0 at the corner's temperature |

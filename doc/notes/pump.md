@@ -69,7 +69,7 @@ The buffer and comparators draw their current at all times, parked or not. While
 
 `python3 -m pllbench.pump` is the command bench `pump`. It runs four kinds of simulation at its corner, one after another.
 
-1. One oscillator run (bias, vco_core, vco_buffer and a running divider at ratio 12) holds bands 0 and 11 at 0.78 and 0.86 V for 35 ns each. The band DAC is linear, so the band for 480 MHz, its gain and the control voltage for 480 MHz in it are interpolated by band code. This gain is the one the spur uses. Band 11 is the upper point because band 15 gives no divider output at ff, 1.14 V and 125 C.
+1. One oscillator run (bias, vco_core, vco_buffer and the divider's running first cell, as in the oscillator bench) holds bands 0 and 11 at 0.78 and 0.86 V for 35 ns each. The band DAC is linear, so the band for 480 MHz, its gain and the control voltage for 480 MHz in it are interpolated by band code. This gain is the one the spur uses. Band 11 is the upper point because band 15 gives no divider output at ff, 1.14 V and 125 C.
 2. One transient of detector, pump and filter as in the loop. The real bias and vco_core supply IBAND_CP in the band from step 1, and VCTRL carries the core's V-to-I as its load. REF and FB come from kit inverters with 15 fF each, and every other net has the analog top's wire load. Both filter nodes start at the control voltage from step 1. Four lock cycles come first, then one cycle each at 0, +1.5, -0.5, -1.5 and +0.5 ns (FB minus REF).
 3. Two DC runs of bias, core and pump with VCTRL held by a source, swept from 0.70 to 0.95 V in 10 mV steps and read in 50 mV steps. The first, at 1.14 V, gives the up and down currents at ICP codes 2, 3 and 4. The second, at the corner's supply, gives the leakage into VCTRL with PUMP_EN = 0, and the up current at code 3 against IBAND_CP at 0.82 V.
 4. The charge per cycle against phase error, `charge_curve`, at code 3 in the band and at the control voltage of step 1 (below).

@@ -45,7 +45,7 @@ The clock generator architecture (Blocks) describes this cell with grounded load
 
 ## Bench
 
-`python3 -m pllbench.ring_plain` (sign-off bench `plain`) runs the oscillator bench's functions with `ring_plain` in place of `vco_core` in the same deck. It hands them its own method (`pllbench.osc.Method`: core, folder, waits, windows and supplies) as an argument. The bias block, buffer, running divider, loads and trip points are those of the oscillator bench. The plain ring needed five changes of method, each because it behaves in a way the compensated ring does not.
+`python3 -m pllbench.ring_plain` (sign-off bench `plain`) runs the oscillator bench's functions with `ring_plain` in place of `vco_core` in the same deck. It hands them its own method (`pllbench.osc.Method`: core, folder, waits, windows and supplies) as an argument. The bias block, buffer, the divider's running first cell, loads and trip points are those of the oscillator bench. The plain ring needed five changes of method, each because it behaves in a way the compensated ring does not.
 
 - Every run waits 100 ns after RING_EN's start pulse before its first window, against 35 ns for the band runs and 50 ns for the fixed-supply runs of the compensated ring. V_load follows the bias mirror's recovery from the pulse, and the plain ring's frequency falls from 485.1 to 316.5 MHz over 22 mV of V_load in the resistor table above.
 - A ring that stops inside a staircase does not start again, since its stages are exactly balanced in the simulator. The staircases therefore run from band 15 down, where the current mostly falls from point to point, and a short probe of band 15 at 0.70 V sizes the first one. A staircase's time step is at most 150 ps, because the slow corner's top bands stopped with a time step too small at 300 ps (development run of this bench at slow, schematic).

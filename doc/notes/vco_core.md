@@ -31,7 +31,7 @@ RING_EN low opens the IBIAS_VCO input and pulls the mirror gate down, which turn
 
 ## Results
 
-The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider running at RATIO = 4, 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump. Each static point comes from its own run at a fixed supply, started from its operating point and read 48 ns after the ring's start pulse, and the 10 MHz tone runs at the corner's supply (Response to supply steps below).
+The bench is `python3 -m pllbench.osc`, and its deck holds the bias block, this block, vco_buffer and the divider's first cell (Divider load below), 100 fF on CLK_OUT and the wire loads of the analog top. Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the bench simulates on the real bias and pump. Each static point comes from its own run at a fixed supply, started from its operating point and read 48 ns after the ring's start pulse, and the 10 MHz tone runs at the corner's supply (Response to supply steps below).
 
 These are development runs of the bench with SIGNOFF_CORNER set, on the schematics with the 48 um ring pairs (Ring at fast_hot_low below), with the band runs at 30 steps a cycle and the windows 8 ns after each control step. At that time the oscillator bench also held the static and dynamic rows, at one setting per target. Those rows now come from the supply bench below, at two settings per target, and the sign-off run's figures are in the README.
 
@@ -60,10 +60,10 @@ Every row is met at every corner but dynamic_320 at fast, which is 0.253 against
 
 ## Supply bench
 
-The static and dynamic rows come from `python3 -m pllbench.supply` (signoff bench `supply`), on the oscillator bench's deck: bias, core, buffer and divider at RATIO = 4 with the analog top's wire loads. The loop locks wherever the search and the band moves leave VCTRL in its window, so each target is held at both ends of it.
+The static and dynamic rows come from `python3 -m pllbench.supply` (signoff bench `supply`), on the oscillator bench's deck: bias, core, buffer and the divider's first cell with the analog top's wire loads. The loop locks wherever the search and the band moves leave VCTRL in its window, so each target is held at both ends of it.
 
 1. The window. One run sweeps the pump's comparators up and down on the real bias. The window runs from VC_LOW's trip on the falling sweep to VC_HIGH's trip on the rising one, clipped to 0.70 to 0.95 V. Inside it the logic moves no band.
-2. Every band at the window's bottom, middle and top, as staircases in two chains side by side.
+2. The bands at the window's bottom, middle and top, as staircases of four bands in two chains side by side (bands 0 to 7 and 8 to 15). A chain stops after a group whose last band starts above 480 MHz plus 2% at the window's bottom, since no band above it can reach a target. At every corner the chain of the upper bands stops after bands 8 to 11, so bands 12 to 15 are never run.
 3. For each target, the bands whose three points reach it or come within 2% of it, each at the control voltage where a parabola through its points gives the target. The highest and the lowest of them are tried.
 4. One fixed-supply run at the corner's supply for each tried setting, and one secant step with the parabola's slope. A band whose corrected control voltage leaves the window gives way to the next band inward.
 5. For each distinct setting, the 10 MHz tone run at the corner's supply and four fixed-supply runs at the other supplies, up to four runs at a time with one ngspice thread each.
@@ -72,13 +72,13 @@ A row's figure is the worst of its two settings. The README gives each setting's
 
 | Part of the bench at tt | CPU (s) |
 |---|---|
-| trip sweep and two probe runs | about 40 |
-| band staircases, 16 bands at 3 points | 250 |
-| runs that aim each setting at its target | 72 |
-| tone runs, 5 settings | 165 |
-| fixed-supply runs, 20 | 220 |
+| trip sweep and two probe runs | about 20 |
+| band staircases, 12 bands at 3 points | 73 |
+| runs that aim each setting at its target | 38 |
+| tone runs, 5 settings | 83 |
+| fixed-supply runs, 20 | 128 |
 
-These are the run times the bench logged in a development run of `signoff sim signoff/pll.toml supply --corner tt` on the extracted core, which took 764 s of CPU and 4.8 minutes alone, with every figure equal to the sign-off run's. The staircases take a third of it. The band DAC is linear, so a later bench could scan only the bands near each target.
+These are the run times the bench logged in a development run of `signoff sim signoff/pll.toml supply --corner tt` on the extracted core, which took 350 s of CPU and 2.2 minutes alone. Its figures equal those of the run before the chains stopped early, on the same deck. The bench took 764 s of CPU with the whole divider in the deck and all 16 bands scanned (Divider load below).
 
 ### Aiming each setting
 
@@ -98,6 +98,47 @@ The transient decks moved from ngspice's Sparse 1.3 solver to KLU. `.noise` read
 | CPU of the band curves, beside other jobs (s) | about 520 | 359 |
 
 Every band point moved by 0.042% or less. The overlap moves most because it is a difference of two band ends.
+
+## Divider load
+
+The benches that run the ring without the loop drive only the divider's first cell (div23) from the buffer's CLK_DIV, with the second cell's clock gates as its load (`pllbench.spice.divider_input`). These are the oscillator, supply, model and plain-ring benches, the loop bench's preset runs, the pump bench's gain run and the buffer bench. At an even ratio that cell's program bit is low, so with its modulus input idle it divides by two as it does in the divider, and the buffer sees the same clock gates. The later cells and the ratio latches load only the first cell. 15 fF stands for the second cell's clock gates, 10.5 um of gate at about 1.5 fF/um from the operating point of the kit's devices, and 8 fF for the wire. The divider bench and the loop run keep the whole divider.
+
+The whole divider has 180 transistors and its first cell 36, and they were about 60% of an oscillator run's time. The 480 MHz tone deck at tt took 40.3 s of CPU with the divider running, 34.2 s with it held in reset and 16.1 s with no divider at all. We ran each bench at tt on the extracted core with only the load changed. The runs with the whole divider are the development runs and the sign-off run of 74204cd that the README's Simulation cost names.
+
+| Figure at tt | Whole divider | First cell |
+|---|---|---|
+| fmin_mhz | 222.001 | 221.973 |
+| fmax_mhz | 756.546 | 756.498 |
+| overlap_min_pct | 24.941 | 24.988 |
+| gain_mhz_per_v, oscillator bench | 297.56 | 297.97 |
+| static_320 %/%, band 2 at 0.799 V and band 1 at 0.908 V | 0.054, 0.055 | 0.053, 0.057 |
+| static_400 %/%, band 4 at 0.820 V | 0.062 | 0.065 |
+| static_480 %/%, band 7 at 0.749 V and band 6 at 0.857 V | 0.073, 0.077 | 0.074, 0.076 |
+| dynamic_320 %/%, the same settings | 0.131, 0.225 | 0.133, 0.212 |
+| dynamic_400 %/% | 0.035 | 0.027 |
+| dynamic_480 %/% | 0.140, 0.094 | 0.142, 0.099 |
+| bw_min_mhz, model | 1.327 | 1.313 |
+| gain_min_mhz_per_v, model | 295.9 | 292.9 |
+| duty_pct, 30 samples | 48.505 to 52.006 | 48.505 to 52.006 |
+| pump slope_min_pct | 96.02 | 96.03 |
+
+- Every band point and every setting moved by under 0.1%. Each setting's control voltage moved by 0.1 mV or less.
+- The static figures moved by up to 0.002 %/% and the dynamic ones by up to 0.013 %/%, band 1 at 320 MHz going from 0.225 to 0.212. We did not trace which of the later cells' currents in the supply's 0.2 ohm made the difference.
+- Each of the 30 duty-cycle samples moved by 0.0001 points or less.
+- The model bench's jitter estimate went from 70.6 to 65.8 ps, because its kick runs moved back from band 7 at 0.751 V to band 6 at 0.868 V. Bands 6 and 7 reach 480 MHz almost equally near the window's middle, so the choice flips with small changes (jitter notes).
+
+| Bench at tt, CPU alone (s) | Whole divider | First cell |
+|---|---|---|
+| osc | 361 | 196 |
+| supply, all 16 bands scanned | 764 | 388 |
+| model | 880 | 575 |
+| pump | 213 | 168 |
+| buffer, 30 samples | 346 | 95 |
+| plain | 583 | 210 |
+
+### Two points a band, tried and not taken
+
+Range and overlap need each band only at the two trip points, so we also ran the oscillator bench with each band measured there alone, after the trip sweep, in place of the five control points. It took 88 s of CPU at tt in place of 196, but it read the least overlap as 19.8% in place of 25.0% and the gain as 281 MHz/V in place of 298, with fmin 222.23 MHz. Each step of such a staircase crosses the whole window, about twice the largest step of the five-point staircase, and each point still settles for only 8 ns. We take that to be the cause but did not check it with a longer settle. The bench keeps its five points.
 
 ## Reference current and margins
 
@@ -222,7 +263,7 @@ A transient of the same deck at tt (schematic, band 0 at 0.82 V, RING_EN raised 
 
 The loop filter needs p = d ln f / d ln I_ref and eta = R_vi dI_ref / dVCTRL at the 320, 400 and 480 MHz settings (N = 8, 10 and 12 at 40 MHz). These are development runs at tt, slow and fast on the schematics.
 
-- The band and control voltage of each setting come from band curves made with the oscillator bench's functions (pllbench.osc.band_curves and setting_for, with bias, core, buffer and divider).
+- The band and control voltage of each setting come from band curves made with the oscillator bench's functions (pllbench.osc.band_curves and setting_for, with bias, core, buffer and the divider then in the deck).
 - f comes from one staircase of pllbench.core_op.transient (bias, core and buffer) at the setting's control voltage and 20 mV either side. I_ref comes from the DC deck above at the same three points.
 - p is the ratio of the two central log slopes. R_vi is read at the setting as V(tune_source) over the V-to-I's current.
 - Each corner took 185 to 284 s on one core, of which the band curves took 145 to 240 s.

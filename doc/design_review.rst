@@ -9,7 +9,7 @@ once more by reading (rows 19 to 21), the drawn core's loop from its sign-off fi
 and the revised bandwidth and noise plan by reading and hand arithmetic (rows 27 to 31). The wide loop was reviewed
 from a clean-clone run of ``.ci/run``, its lock transients and short reruns of the oscillator bench's decks (rows 32
 to 34), and the changes that followed by reading and hand arithmetic (rows 35 to 39). Those failing cases are the
-simulated or computed figures that each review gave. The run of 74204cd is the clean-clone run of ``.ci/run`` that
+simulated or computed figures that each review gave. The run of 1486cd5 is the clean-clone run of ``.ci/run`` that
 the README names (Results). Each row below gives the failing case in the plan as reviewed, its severity,
 the fix we made or will make, and the test or run that covers it. A row stays open until that test or run exists
 in CI and its result is recorded. "Not covered yet" means exactly that: nothing in CI checks the finding today,
@@ -262,16 +262,16 @@ and the part it concerns is listed in ``signoff/pending``.
      - CI wall and CPU time recorded in the README. The loop bench stops once its error has held, the oscillator
        and supply benches run their simulations side by side, the pump's charge runs use Gear integration, the
        V4 fault reruns only the supply bench, and the swapped pump bits are caught by the pump bench's pump_ratio
-       row. The run of 74204cd took 47 minutes and 255 CPU-minutes. Open (``signoff/pending``, ci_time).
+       row. The run of 1486cd5 took 32 minutes on 8 cores. Covered for the time. Its CPU is open under row 32.
    * - 32
      - CI took 228.8 CPU-minutes, and 118 min 47 s pinned to two cores, 73 s inside CI's 120-minute cut. The V4
        fault reran the whole oscillator bench, and the plain ring's comparison had left CI.
      - high
      - CI within 160 CPU-minutes and 35 minutes on 8 cores, with ``make compare`` back in ``make test``. The
        supply rows get a bench of their own, which the V4 fault reruns alone, and transient decks solve on KLU.
-     - CPU and wall time of ``.ci/run`` in the README (Simulation cost), bench by bench. The run of 74204cd,
-       with ``make compare``, took 47 minutes and 255 CPU-minutes on 8 cores, over both. Open
-       (``signoff/pending``, ci_time).
+     - CPU and wall time of ``.ci/run`` in the README (Simulation cost), bench by bench. The run of 1486cd5,
+       with ``make compare``, took 32 minutes and 175.5 CPU-minutes on 8 cores, and 83 minutes and 165.7
+       CPU-minutes pinned to two cores. The time is met, the CPU is not (``signoff/pending``, ci_time).
    * - 33
      - The supply rows were held at one setting per target, while the loop locks anywhere in its control
        window. At tt the 480 MHz tone deck read 0.145 %/% at the loop's lock point against 0.093 at the
@@ -294,20 +294,21 @@ and the part it concerns is listed in ``signoff/pending``.
        leave all six rows missing.
      - high
      - The locked rows read supply.static_*_pct and supply.dynamic_*_pct, limits unchanged.
-     - ``signoff lock`` passes, and the supply rows are judged in the run of 74204cd. Covered.
+     - ``signoff lock`` passes, and the supply rows are judged in the run of 1486cd5. Covered.
    * - 36
      - 160 CPU-minutes may not close: the review's hand arithmetic left about 195 to 230.
      - high
      - The budget stands for a two-core run within CI's 120 minutes. Where the levers do not close it, the run
        records where each CPU-minute goes and ci_time stays on pending with its figure.
-     - CPU time by bench in the README (Simulation cost), and ci_time in ``signoff/pending`` with 255
-       CPU-minutes. Open.
+     - CPU time by bench in the README (Simulation cost), and ci_time in ``signoff/pending`` with 175.5
+       CPU-minutes on 8 cores and 165.7 on two. The two-core run of 1486cd5 ended 37 minutes inside CI's cut.
+       Open for the CPU.
    * - 37
      - A fault aimed at a row that already fails catches nothing. Judged at both ends of the window, static_400
        or static_480 may miss, which would lose the V4 fault.
      - high
      - The V4 fault names spec:static_*, so any static row that holds without it catches it.
-     - The faults check of the run of 74204cd: ``v4_fixed`` put every static row at 0.69 to 1.28 %/% and was
+     - The faults check of the run of 1486cd5: ``v4_fixed`` put every static row at 0.69 to 1.28 %/% and was
        caught, and every static row holds without it. Covered.
    * - 38
      - A floor of 50 time steps a cycle for frequency and 200 for jitter would add about 55 CPU-minutes, while
@@ -316,8 +317,8 @@ and the part it concerns is listed in ``signoff/pending``.
      - No deck's time step goes coarser than today's, and any change of solver, integration, step or tolerance
        is compared on the same deck and recorded.
      - No step changed. The move to KLU is compared at tt in the core, loop and jitter notes
-       (Solver), the pump notes (Benches) and the model notes (Bench time).
-       Covered.
+       (Solver), the pump notes (Benches) and the model notes (Bench time). The oscillator decks' move to the
+       divider's first cell is compared at tt in the core notes (Divider load). Covered.
    * - 39
      - The hand-offs did not meet: a static miss at the new settings belongs to the reference current and V4,
        not to the quiet ring, and the window was not defined.
@@ -325,5 +326,5 @@ and the part it concerns is listed in ``signoff/pending``.
      - The window runs from VC_LOW's trip on a falling control voltage to VC_HIGH's on a rising one. V4's
        coefficient is chosen against every setting the supply bench holds.
      - The supply bench's window and static rows at every setting and corner: every static row holds at every
-       setting in the run of 74204cd. V4's coefficient is not chosen again yet (``signoff/pending``,
+       setting in the run of 1486cd5. V4's coefficient is not chosen again yet (``signoff/pending``,
        reference_current).

@@ -90,9 +90,9 @@ def divider_input(clock, reset):
     """The divider's first cell on the clock, with the second cell's clock gates as its load.
 
     At an even ratio the first cell's program bit is low, so with its modulus input idle it divides by two as in the
-    divider. The later cells load only that cell, and they took 60% of an oscillator run's time. The second cell's
-    clock gates, 10.5 um at about 1.5 fF/um from the operating point, stand in for them (oscillator notes, Divider
-    load).
+    divider. The later cells load only that cell, and the whole divider took 60% of an oscillator run's time. The
+    second cell's clock gates, 10.5 um at about 1.5 fF/um from the operating point, stand in for them (VCO core
+    notes, Divider load).
     """
     return [f"Xdivider_input VDD 0 {clock} VDD divider_modulus 0 divider_clock {reset} div23",
             "Cdivider_clock divider_clock 0 15f", "Cw_divider_clock divider_clock 0 8f"]

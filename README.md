@@ -41,32 +41,32 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 74204cd with an empty HOME, started on 2026-12-24 at 09:12 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
+Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | core_range_high, band 15 at 0.91 V, core alone (MHz) | at least 480 | 762.7 | 631.6 | 896.4 | extracted | met |
 | range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 222.0 | 202.4 | 252.6 | extracted | met |
 | range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 756.5 | 631.8 | 872.8 | extracted | met |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 24.9 | 15.0 | 26.4 | extracted | met |
-| static_320, worst of its settings (%/%) | at most 0.15 | 0.055 | 0.102 | 0.071 | extracted | met |
-| static_400, worst of its settings (%/%) | at most 0.15 | 0.062 | 0.125 | 0.089 | extracted | met |
-| static_480, worst of its settings (%/%) | at most 0.15 | 0.077 | 0.147 | 0.091 | extracted | met |
-| dynamic_320, worst of its settings (%/%) | at most 0.25 | 0.225 | 0.048 | 0.365 | extracted | missed at fast |
-| dynamic_400, worst of its settings (%/%) | at most 0.25 | 0.035 | 0.138 | 0.180 | extracted | met |
-| dynamic_480, worst of its settings (%/%) | at most 0.25 | 0.140 | 0.248 | 0.095 | extracted | met |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 25.0 | 14.6 | 26.4 | extracted | met |
+| static_320, worst of its settings (%/%) | at most 0.15 | 0.057 | 0.101 | 0.074 | extracted | met |
+| static_400, worst of its settings (%/%) | at most 0.15 | 0.065 | 0.125 | 0.087 | extracted | met |
+| static_480, worst of its settings (%/%) | at most 0.15 | 0.076 | 0.147 | 0.093 | extracted | met |
+| dynamic_320, worst of its settings (%/%) | at most 0.25 | 0.212 | 0.046 | 0.369 | extracted | missed at fast |
+| dynamic_400, worst of its settings (%/%) | at most 0.25 | 0.027 | 0.135 | 0.181 | extracted | met |
+| dynamic_480, worst of its settings (%/%) | at most 0.25 | 0.142 | 0.242 | 0.101 | extracted | met |
 | divider_speed, margin over the ring's top (%) | at least 10 | 120 | 120 | 120 | extracted | met |
 | bias_startup, settling after the supply ramp (us) | at most 2 | 0.093 | 0.173 | 0 | schematic | met |
-| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 1.33 | 1.20 | 1.46 | model, extracted | met |
-| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.13 | 2.25 | 2.35 | model, extracted | met |
+| bandwidth_low, least loop bandwidth (MHz) | at least 1 | 1.31 | 1.21 | 1.45 | model, extracted | met |
+| bandwidth_high, greatest loop bandwidth (MHz) | at most 3 | 2.13 | 2.24 | 2.35 | model, extracted | met |
 | phase_margin, least phase margin (deg) | at least 50 | 67.7 | 67.6 | 66.8 | model, extracted | met |
-| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.58 | 6.88 | 6.70 | model and RTL | met |
+| lock_time, lock from reset, worst ratio (us) | at most 10 | 6.58 | 6.88 | 6.73 | model and RTL | met |
 | relock_time, relock after 100 us of standby (us) | at most 2 | 1.30 | 1.20 | 1.30 | model and RTL | met |
-| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 71 | 68 | 53 | model, estimate, extracted | missed at every corner |
+| jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 66 | 78 | 57 | model, estimate, extracted | missed at every corner |
 | lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | extracted | met |
 | power in lock at 480 MHz (mW) | at most 20 | 3.27 | | | extracted | met |
-| agree_peak, overshoot, model against transistors (%) | at most 20 | 7.2 | 9.0 | 10.4 | model and extracted | met |
-| agree_settle, settling, model against transistors (%) | at most 20 | 11.9 | 0.0 | 2.6 | model and extracted | met |
+| agree_peak, overshoot, model against transistors (%) | at most 20 | 8.1 | 9.7 | 12.8 | model and extracted | met |
+| agree_settle, settling, model against transistors (%) | at most 20 | 6.8 | 0.0 | 2.5 | model and extracted | met |
 | pump_slope_min, the pump's least charge slope over its DC current (%) | at least 95 | 96.0 | 92.2 | 95.3 | extracted core, schematic pump | missed at slow |
 | pump_slope_max, the pump's greatest charge slope over its DC current (%) | at most 105 | 117.7 | 134.0 | 108.2 | extracted core, schematic pump | missed at every corner |
 | pump_ratio, up current at code 3 over four times IBAND_CP (%) | 97 to 103 | 98.8 | 99.2 | 98.2 | extracted core, schematic pump | met |
@@ -75,12 +75,12 @@ Every figure below comes from one run of `.ci/run` (that is, `make test`: `signo
 | logic_routed, violations after detailed routing | 0 | 0 | | | routed layout | met |
 | logic_setup_slow and logic_hold_slow, slow Liberty corner, 5% derate (ns) | at least 0 | 0.964, 0.178 | | | routed layout | met |
 | logic_setup_fast and logic_hold_fast, fast Liberty corner, 5% derate (ns) | at least 0 | 2.014, 0.048 | | | routed layout | met |
-| reference_spur, stretch (dBc) | at most -35 | -61.2 | -60.1 | -73.2 | extracted | printed |
+| reference_spur, stretch (dBc) | at most -35 | -61.1 | -60.1 | -73.2 | extracted | printed |
 | duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.50 to 52.01 | | | schematic | printed |
 
 - pump_slope_min, pump_slope_max and pump_ratio are the project's own rows for the pump's charge per cycle and its copy of the reference current, beside the specification's.
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
-- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 87.5 to 91.4% of it at the three corners (`doc/notes/jitter.md`).
+- The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 86.4 to 92.1% of it at the three corners (`doc/notes/jitter.md`).
 - Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the oscillator bench simulates on the real bias and pump at each corner: 0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow and 0.700 to 0.836 V at fast.
 - The logic's timing rows come from the flow bench, which takes the logic through the kit's stock OpenROAD flow to a routed layout of 1933 cells and times it with the flow's extracted parasitics at the kit's slow and fast Liberty corners, one at a time (`doc/logic.md`, Flow).
 - The logic bench ran 28 cases (lock at every ratio on the slow, typical and fast parameter sets, the failure and standby cases); its cases and the timing of each sequence are in `doc/logic.md`.
@@ -92,17 +92,17 @@ The supply bench holds each target at two settings: the highest band that reache
 | Setting | tt | slow | fast |
 |---|---|---|---|
 | window (V) | 0.737 to 0.913 | 0.774 to 0.950 | 0.700 to 0.844 |
-| 320 MHz, highest band | 2, 0.799 V, 0.054, 0.131 | 3, 0.859 V, 0.102, 0.048 | 1, 0.748 V, 0.071, 0.293 |
-| 320 MHz, lowest band | 1, 0.908 V, 0.055, 0.225 | 3, 0.859 V, 0.102, 0.048 | 0, 0.840 V, 0.034, 0.365 |
-| 400 MHz, highest band | 4, 0.820 V, 0.062, 0.035 | 6, 0.824 V, 0.125, 0.138 | 3, 0.735 V, 0.089, 0.135 |
-| 400 MHz, lowest band | 4, 0.820 V, 0.062, 0.035 | 5, 0.949 V, 0.122, 0.100 | 2, 0.827 V, 0.057, 0.180 |
-| 480 MHz, highest band | 7, 0.749 V, 0.073, 0.140 | 9, 0.823 V, 0.147, 0.248 | 5, 0.731 V, 0.091, 0.095 |
-| 480 MHz, lowest band | 6, 0.857 V, 0.077, 0.094 | 8, 0.947 V, 0.146, 0.210 | 4, 0.823 V, 0.065, 0.074 |
+| 320 MHz, highest band | 2, 0.799 V, 0.053, 0.133 | 3, 0.859 V, 0.101, 0.046 | 1, 0.748 V, 0.074, 0.292 |
+| 320 MHz, lowest band | 1, 0.908 V, 0.057, 0.212 | 3, 0.859 V, 0.101, 0.046 | 0, 0.840 V, 0.040, 0.369 |
+| 400 MHz, highest band | 4, 0.820 V, 0.065, 0.027 | 6, 0.824 V, 0.124, 0.135 | 3, 0.735 V, 0.087, 0.131 |
+| 400 MHz, lowest band | 4, 0.820 V, 0.065, 0.027 | 5, 0.949 V, 0.125, 0.101 | 2, 0.827 V, 0.058, 0.181 |
+| 480 MHz, highest band | 7, 0.749 V, 0.074, 0.142 | 9, 0.823 V, 0.147, 0.242 | 5, 0.731 V, 0.093, 0.101 |
+| 480 MHz, lowest band | 6, 0.857 V, 0.076, 0.099 | 8, 0.947 V, 0.147, 0.213 | 4, 0.823 V, 0.066, 0.068 |
 | ring current, greatest at the 480 MHz settings (mA) | 2.15 | 2.39 | 1.98 |
 
 - At tt band 3 also reaches 400 MHz by its staircase, but the run at the corner's supply put its control voltage at 0.930 V, outside the window, so band 4 holds both ends.
-- dynamic_320 misses at fast at both settings. At tt the lowest band for 320 MHz reads 0.225 against 0.131 in the highest.
-- static_480 and dynamic_480 at slow hold with 0.003 and 0.002 %/% to spare.
+- dynamic_320 misses at fast at both settings. At tt the lowest band for 320 MHz reads 0.212 against 0.133 in the highest.
+- static_480 and dynamic_480 at slow hold with 0.003 and 0.008 %/% to spare.
 
 ### Closed loop
 
@@ -111,11 +111,11 @@ The closed loop on transistors starts at ratio 12 from the band and control volt
 | Loop figure, extracted core | tt | slow | fast |
 |---|---|---|---|
 | band, control voltage at lock (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
-| oscillator gain at the preset (MHz/V) | 300 | 202 | 414 |
+| oscillator gain at the preset (MHz/V) | 300 | 202 | 418 |
 | reference cycles until the run stopped | 64 | 72 | 60 |
-| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.050, 1.175 | 1.300, 1.300 | 0.950, 0.975 |
-| overshoot past the final error, transistors and model (ps) | 142, 132 | 143, 130 | 142, 127 |
-| final phase error, the static offset (ps) | -80.6 | -115.0 | -28.9 |
+| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.100, 1.175 | 1.300, 1.300 | 1.000, 0.975 |
+| overshoot past the final error, transistors and model (ps) | 146, 134 | 145, 131 | 156, 136 |
+| final phase error, the static offset (ps) | -82.3 | -114.9 | -20.3 |
 
 The static offset comes from the pump's charge at zero error, 1.9 (tt), 3.5 (slow) and 0.2 fC (fast) in the pump bench of the same run, which the loop balances with an early feedback edge. The model carries it through the measured charge curve.
 
@@ -123,25 +123,25 @@ The static offset comes from the pump's charge at zero error, 1.9 (tt), 3.5 (slo
 
 The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes.
 
-- dynamic_320 misses at fast on the extracted core, 0.365 in band 0 at 0.840 V and 0.293 in band 1 at 0.748 V. The couplings of the controllers' nets slow the swing loop's answer to the supply tone (`doc/notes/layout.md`, Controller nets).
+- dynamic_320 misses at fast on the extracted core, 0.369 in band 0 at 0.840 V and 0.292 in band 1 at 0.748 V. The couplings of the controllers' nets slow the swing loop's answer to the supply tone (`doc/notes/layout.md`, Controller nets).
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
 - At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
-- `.ci/run` takes longer than its budget (Simulation cost below).
+- `.ci/run` takes 175.5 CPU-minutes on 8 cores and 165.7 on 2 against its budget of 160, though on 2 cores it ends 37 minutes inside CI's cut (Simulation cost below).
 
 The ring core's folded, degenerated V-to-I meets every static row at every setting on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
 
 ## Ring without controllers
 
-`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). `make compare`, the last step of `make test` in the run named above, ran its bench at tt, slow and fast side by side in 7 minutes and printed its figures beside the compensated ring's (schematic of the plain ring, extracted core for the compensated one). The plain ring is held at one setting per target, the compensated ring's supply figures are the worst of its two. At tt the plain ring reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
+`analog/ring_plain.spice` is the same four stages with the same reference path, its tails on a fixed mirror of the reference current and its load gates on a fixed voltage, for comparison only (`doc/notes/ring_plain.md`). `make compare`, the last step of `make test` in the run named above, ran its bench at tt, slow and fast side by side in 2.5 minutes and printed its figures beside the compensated ring's (schematic of the plain ring, extracted core for the compensated one). The plain ring is held at one setting per target, the compensated ring's supply figures are the worst of its two. At tt the plain ring reaches 320 to 480 MHz and follows the supply about a hundred times more steeply.
 
 | tt | compensated | plain |
 |---|---|---|
-| static sensitivity at 320, 400, 480 MHz (%/%) | 0.055, 0.062, 0.077 | 16.5, 18.2, 18.7 over 1.14 to 1.20 V, since it does not swing at 1.26 V |
-| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.225, 0.035, 0.140 | 13.4, 12.6, 12.3 |
-| ring current at the 480 MHz settings (mA) | 2.15 | 1.29 |
+| static sensitivity at 320, 400, 480 MHz (%/%) | 0.057, 0.065, 0.076 | 16.5, 18.2, 18.3 over 1.14 to 1.20 V, since it does not swing at 1.26 V |
+| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.212, 0.027, 0.142 | 13.4, 12.5, 12.3 |
+| ring current at the 480 MHz settings (mA) | 2.15 | 1.30 |
 
-At slow every band of the plain ring runs between 73 and 93 MHz and at fast between 867 and 1053 MHz, so it reaches none of the three targets there. Without the swing loop the loads' overdrive follows the supply and the process, and more tail current mostly raises the swing rather than the speed.
+At slow every band of the plain ring runs between 73 and 93 MHz and at fast between 868 and 1053 MHz, so it reaches none of the three targets there. Without the swing loop the loads' overdrive follows the supply and the process, and more tail current mostly raises the swing rather than the speed.
 
 ## Layout
 
@@ -168,8 +168,8 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 | Command | What it does |
 |---|---|
-| `make` | the loop model bench at typical, then its results table (about 20 minutes) |
-| `make loop` | closed loop on transistors at typical, then the results table (about 45 minutes) |
+| `make` | the loop model bench at typical, then its results table (about 7 minutes) |
+| `make loop` | closed loop on transistors at typical, then the results table (about 15 minutes) |
 | `make test` | synthesis check of the logic, unit tests of the measurement and model code, `signoff run` on every configuration, then `make compare` |
 | `make compare` | the plain ring's bench at tt, slow and fast, then its figures beside the compensated ring's from the last sign-off run |
 | `make osc`, `make supply`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
@@ -191,37 +191,38 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
 
-In the run above `.ci/run` took 47 minutes on 8 cores and 255 CPU-minutes (user 15235 s and system 80 s, from `/usr/bin/time`), with `make compare` inside it. That is over both the budget of 160 CPU-minutes and the aim of 35 minutes on 8 cores. On a machine of 2 cores the CPU time alone is 128 minutes, so CI would run past its 120-minute cut there.
+In the run above `.ci/run` took 32 minutes on 8 cores and 175.5 CPU-minutes (user 10462 s and system 70 s, from `/usr/bin/time`), with `make compare` inside it. That meets the aim of 35 minutes on 8 cores and misses the budget of 160 CPU-minutes. A second clean clone of the same commit ran `.ci/run` pinned to two cores (`taskset -c 0,1`, so that `nproc` gave 2) from 17:14 UTC: exit 0 in 83 min 24 s and 165.7 CPU-minutes (user 9877 s, system 62 s), 37 minutes inside CI's 120-minute cut, with every figure equal to the 8-core run's.
 
-| Phase | Started (UTC) | Wall time |
-|---|---|---|
-| logic synthesis, unit tests, the core's layout, extraction and configuration | 09:12:40 | 0.8 minutes |
-| loop configuration, rows | 09:13:27 | 1781 s |
-| loop configuration, three planted faults | 09:43:10 | 570 s |
-| `make compare`, the plain ring at three corners side by side | 09:52:39 | 421 s |
+| Phase | Started on 8 cores (UTC) | Wall time on 8 cores | Wall time on 2 cores |
+|---|---|---|---|
+| logic synthesis, unit tests, the core's layout, extraction and configuration | 16:38:08 | 0.9 minutes | 1.3 minutes |
+| loop configuration, rows | 16:39:03 | 1376 s | 3922 s |
+| loop configuration, three planted faults | 17:01:59 | 354 s | 784 s |
+| `make compare`, the plain ring at three corners side by side | 17:07:54 | 153 s | 228 s |
 
-Each bench's wall time a corner in that run, read from its run folder's file times, beside the other benches:
+Each bench's wall time a corner in the 8-core run, read from its run folder's file times, beside the other benches:
 
 | Bench | tt (s) | slow (s) | fast (s) | CPU alone at tt (s) |
 |---|---|---|---|---|
-| loop | 1304 | 1294 | 1267 | 739 |
-| model | 958 | 862 | 959 | 880 |
-| supply | 584 | 512 | 638 | 764 |
-| osc | 357 | 286 | 415 | 361 |
-| pump | 214 | 265 | 249 | 213 |
-| divider | 90 | 91 | 90 | 66 |
-| bias | 3 | 4 | 3 | 3 |
-| buffer, 30 samples at tt | 150 | | | 346 |
-| flow, once | 448 | | | 590 |
-| logic, once | 25 | | | 13 |
-| V4 fault, supply bench | 312 | 240 | 316 | |
-| pump DAC fault, pump bench | 221 | 205 | 236 | |
-| plain, in `make compare` | 421 | 257 | 199 | 583 |
+| loop | 1068 | 1096 | 1068 | 867 |
+| model | 683 | 598 | 668 | 575 |
+| supply | 350 | 305 | 394 | 350 |
+| osc | 197 | 155 | 252 | 196 |
+| pump | 195 | 194 | 194 | 168 |
+| divider | 99 | 99 | 166 | 66 |
+| bias | 4 | 5 | 4 | 3 |
+| buffer, 30 samples at tt | 36 | | | 95 |
+| flow, once | 410 | | | 590 |
+| logic, once | 23 | | | 15 |
+| V4 fault, supply bench | 141 | 120 | 163 | |
+| pump DAC fault, pump bench | 173 | 168 | 183 | |
+| plain, in `make compare` | 152 | 128 | 107 | 210 |
 
-The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time`, one to three at a time. Those of the buffer, divider, pump and bias ran earlier, beside more jobs, on the same decks. At three corners, with the faults rerunning the supply and pump benches, they account for about 235 of the 255 CPU-minutes: the model bench 44, the loop bench 37, the supply bench 38 and its rerun under the V4 fault 38, the oscillator bench 18, the plain ring 17, the pump bench 11 and its rerun 11, the flow 10, the buffer 6 and the divider 3. The rest is the run's own overhead and the slower cores of a loaded machine, whose load stood near 17 in the first minutes of the rows.
+The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time`, one to four at a time. The loop bench's ran beside three other benches, and those of the divider and the flow ran on earlier trees with the same decks. At three corners, with the faults rerunning the supply and pump benches, they account for about 157 of the 175.5 CPU-minutes: the loop bench 43, the model bench 29, the supply bench 17.5 and its rerun under the V4 fault about 15, the oscillator bench 10, the flow 10, the plain ring 9, the pump bench 8.4 and its rerun 8.4, the divider 3.3 and the buffer 1.6. The rest is the slower cores of a loaded machine. The loop's time step cost 16.0 to 17.4 ms in the 8-core run against 14.8 ms alone, and the 2-core run, with less beside each bench, took 10 CPU-minutes less.
 
-- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order, and runs eight at a time. The loop bench, the longest, started 6 to 9 minutes after the first and ended the rows.
-- The transient decks now solve on KLU, which cut the loop bench's CPU by about 38% and the model bench's by about 18% at tt (loop and model notes). The V4 fault now reruns only the supply bench, but that bench still costs about as much as the oscillator bench's band curves and supply runs together did.
+- The oscillator decks of every bench but the divider bench and the loop run now drive only the divider's first cell, which took 21 to 73% of the CPU off the oscillator, supply, model, plain, pump and buffer benches at tt (`doc/notes/vco_core.md`, Divider load). The supply bench's band chains stop above every target, so bands 12 to 15 are not run there.
+- The loop bench is now a quarter of the CPU and the longest bench. Its loop run alone is about 690 s at tt, set by its 40 ps step and its stop rule.
+- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order, so the loop bench started 4 to 5 minutes after the first and ended the rows.
 
 ## Plots
 

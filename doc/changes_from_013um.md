@@ -4,7 +4,7 @@ The ring core carries the oscillator of "Supply Noise Insensitive Ring VCO with 
 
 ## Published figures beside ours
 
-The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 74204cd started 2026-12-24 09:12 UTC (README, Results) unless the row names another run.
+The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 1486cd5 started 2026-12-24 16:38 UTC (README, Results) unless the row names another run.
 
 | Figure | Reference, Type I | Reference, Type II | Reference section | This design | Our run and view |
 |---|---|---|---|---|---|
@@ -12,10 +12,10 @@ The reference's figures are typed in from the paper named above, in the section 
 | supply | not stated in the text | not stated in the text | | 1.14 to 1.26 V, the specification's range | design |
 | ring | four fully differential stages | four fully differential stages | II.C, III | four fully differential stages | design |
 | tuning | one range on V_cont, not given in the text | not given in the text | II.B | 16 bands covering 320 to 480 MHz at every corner (Bands below) | sign-off run, extracted |
-| static supply sensitivity (%/%) | 0.013, measured, supply moved by 5% either way at 0 V control | 0.53, measured | Abstract, III | 0.034 to 0.147 over the settings at both ends of the control window for 320, 400 and 480 MHz and the three corners | sign-off run, extracted |
-| dynamic supply sensitivity (%/%) | 0.08, simulated, 10 MHz tone of 0.12 V | 0.879, simulated | Abstract, III | 0.035 to 0.365, 10 MHz tone of 24 mV, over 0.25 at two settings at fast | sign-off run, extracted |
+| static supply sensitivity (%/%) | 0.013, measured, supply moved by 5% either way at 0 V control | 0.53, measured | Abstract, III | 0.040 to 0.147 over the settings at both ends of the control window for 320, 400 and 480 MHz and the three corners | sign-off run, extracted |
+| dynamic supply sensitivity (%/%) | 0.08, simulated, 10 MHz tone of 0.12 V | 0.879, simulated | Abstract, III | 0.027 to 0.369, 10 MHz tone of 24 mV, over 0.25 at two settings at fast | sign-off run, extracted |
 | bias-current change with the supply | 70 uA over 5% either way, 276 uA without generators and sense device, simulated | | II.A | currents table under Voltage generators | core_op runs, extracted |
-| phase noise | not given in the text | not given in the text | | no free-running figure on this core, loop jitter 53 to 71 ps rms from 10 kHz to 20 MHz | sign-off run, model, estimate, extracted |
+| phase noise | not given in the text | not given in the text | | no free-running figure on this core, loop jitter 57 to 78 ps rms from 10 kHz to 20 MHz | sign-off run, model, estimate, extracted |
 | power (mW) | 19.56, simulated | 15.36, simulated | III | 3.27, analog top in lock at 480 MHz at tt | sign-off run, extracted |
 | area (mm2) | 0.0066 (72 by 92 um) | 0.006 (72 by 84 um) | III | 0.0301 (199 by 152 um), ring, both controllers, band DAC, V-to-I, pump reference and MIM loads | `signoff run signoff/vco_core.toml --only drc,lvs,pex -v`, layout (layout notes) |
 
@@ -115,7 +115,7 @@ Currents in band 15 at 0.91 V from the same runs. Changes are over 1.14 to 1.26 
 
 - V1. We made V1 the gate of the reference diode rather than a generator of its own. The band DAC and the tuning current enter the replica's reference current, so that the current controller holds both against the supply and every stage keeps a single tail, and the diode gives a V1 that follows VDD (0.96 V per volt at every corner) with no extra circuit. Mp1 is a copy of the diode, so its current copies the reference current. The cost is that the DAC and the returned tuning current sink with their drains on V1 and rise with it, so the reference current moves about nine times the plan's 0.5 % (design review finding 14, currents table). The folded tuning current alone moves little, and DAC bit 3 moves as much as the whole. A revised core with a cascoded DAC held the reference current nearly flat but missed the static and dynamic rows, so it was not taken (core notes, Revised core).
 - V2. The reference raises the sense current with the supply through its own generator. We tap V2 off the V4 divider, so it rises 0.51 V per volt of VDD, and the sense current grows by half or more over the supply range. The replica tail's current therefore moves 1.0 to 2.7 points less than Mp1's. Mn4's segments switch with the band bits, so the sense current keeps its share of the band current and the residual is the same in every band.
-- V4. The reference holds V4 fixed, so its swing grows with VDD and pulls the frequency down against what its current controller leaves. In this design a fixed V4 pulls far too hard, since the current loop passes on a reference current that moves under 5 % while a fixed V4 lets the swing grow by about a quarter (hand arithmetic of design review finding 1). The planted fault `v4_fixed`, which fixes V4 in schematic and layout, put static_400 at 0.912 %/% at tt and 0.783 at slow in the sign-off run of commit 3607ca1 started 2026-12-23 03:22 UTC, and every static row at 0.69 to 1.28 %/% over the three corners in the run of 74204cd started 2026-12-24 09:12 UTC (layout notes, Fault test). We refer V4 to VSS and let it track VDD, 0.81 to 0.82 V per volt at the three corners, so that the swing grows about as fast as the reference current (currents table). The plan asked for a coefficient near 0.9. The divider's ratio is 0.95, and the sink's output conductance brings the slope down to what the table shows, which with the sense device gave the smallest static slope at 400 MHz (core notes, Design). The sink mirrors IBIAS_VCO, so its drop across the top rppd is flat over temperature.
+- V4. The reference holds V4 fixed, so its swing grows with VDD and pulls the frequency down against what its current controller leaves. In this design a fixed V4 pulls far too hard, since the current loop passes on a reference current that moves under 5 % while a fixed V4 lets the swing grow by about a quarter (hand arithmetic of design review finding 1). The planted fault `v4_fixed`, which fixes V4 in schematic and layout, put static_400 at 0.912 %/% at tt and 0.783 at slow in the sign-off run of commit 3607ca1 started 2026-12-23 03:22 UTC, and every static row at 0.69 to 1.28 %/% over the three corners in the run of 1486cd5 started 2026-12-24 16:38 UTC (layout notes, Fault test). We refer V4 to VSS and let it track VDD, 0.81 to 0.82 V per volt at the three corners, so that the swing grows about as fast as the reference current (currents table). The plan asked for a coefficient near 0.9. The divider's ratio is 0.95, and the sink's output conductance brings the slope down to what the table shows, which with the sense device gave the smallest static slope at 400 MHz (core notes, Design). The sink mirrors IBIAS_VCO, so its drop across the top rppd is flat over temperature.
 
 ## Bands
 
@@ -125,17 +125,17 @@ The reference tunes over one range with its control voltage V_cont (Section II.B
 - The tuning current comes from a 32/1 um NMOS on VCTRL with 11.1 kohm of rppd in its source, so the gain is set by the resistor. Its drain sits on a fold node held about 0.3 V below VDD (0.31 to 0.34 V at 1.14 V in the core_op runs) and its current returns beside the DAC on V1. Band 0 runs on the tuning current alone.
 - The logic keeps VCTRL between the trip points of the pump's two comparators, VC_LOW and VC_HIGH, against the bias block's ladder. A VC_LOW or VC_HIGH that persists for 64 reference cycles moves the band by one.
 
-Band plan from the sign-off run of commit 74204cd started 2026-12-24 09:12 UTC, extracted core.
+Band plan from the sign-off run of commit 1486cd5 started 2026-12-24 16:38 UTC, extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | control window, VC_LOW to VC_HIGH trip (V) | 0.746 to 0.904 | 0.785 to 0.948 | 0.700 to 0.836 |
 | band 0 at VC_LOW (MHz) | 222.0 | 202.4 | 252.6 |
-| band 15 at VC_HIGH (MHz) | 756.5 | 631.8 | 872.8 |
+| band 15 at VC_HIGH (MHz) | 756.5 | 631.8 | 872.9 |
 | band 15 at 0.91 V, core alone (MHz) | 762.7 | 631.6 | 896.4 |
-| least overlap of adjacent bands (%) | 24.9 | 15.0 | 26.4 |
+| least overlap of adjacent bands (%) | 25.0 | 14.6 | 26.4 |
 | band and control voltage at lock, 480 MHz (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
-| oscillator gain at the preset (MHz/V) | 300 | 202 | 414 |
+| oscillator gain at the preset (MHz/V) | 300 | 202 | 418 |
 
 - The plan asks band 0 at VC_LOW at most 305 MHz at fast and band 15 at VC_HIGH at least 550 MHz at slow, and both hold. The step from band 14 to 15 at slow exceeds the plan's 0.8 of the narrower span, which is listed in `signoff/pending` (band_plan).
 - The window at fast is narrower than the plan's 0.15 V, and its low end is clipped at 0.70 V (bias notes, Window).
@@ -148,7 +148,7 @@ At 1.14 V in band 15 at tt the ring's four tails carry 2.59 mA (indicative, core
 
 ## Compensated against plain ring
 
-The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the `make compare` step of the sign-off run named above, the plain ring at tt moved 16.5 to 18.7 %/% statically over 1.14 to 1.20 V, the supplies at which it swings, and 12.3 to 13.4 %/% with the 10 MHz tone, against 0.055 to 0.077 and 0.035 to 0.225 %/% for the compensated ring at the worse of its two settings, and at slow and fast it reached none of 320, 400 and 480 MHz.
+The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the `make compare` step of the sign-off run named above, the plain ring at tt moved 16.5 to 18.3 %/% statically over 1.14 to 1.20 V, the supplies at which it swings, and 12.3 to 13.4 %/% with the 10 MHz tone, against 0.057 to 0.076 and 0.027 to 0.212 %/% for the compensated ring at the worse of its two settings, and at slow and fast it reached none of 320, 400 and 480 MHz.
 
 The reference's Type II moves 0.53 %/% (Section III), and its text does not say how that ring is biased. Ours keeps the compensated ring's devices, whose loads need the swing loop to hold their overdrive, so without it the overdrive follows the supply one for one and the stage gain sits near its limit.
 

@@ -138,7 +138,7 @@ Clearing the bit wakes the loop. The ring runs for 8 cycles first, because a div
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 74204cd with an empty HOME, started on 2026-12-24 at 09:12 UTC, with `make compare` as its last step. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
+Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC, with `make compare` as its last step. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
 
 Min and Max are taken over the tt, slow and fast sign-off corners, with the corner that gives each in brackets, and Typical is tt. The tt corner is tt devices at 1.2 V and 27 C. The slow corner is ss, 1.14 V and 125 C and the fast corner ff, 1.26 V and -40 C, each with the matching resistor and capacitor corners.
 
@@ -152,35 +152,35 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | Divider ratio N | 8 | | 12 | 8 to 12 | condition | divider, model, logic. The loop bench runs N = 12 |
 | Output frequency, N times 40 MHz (MHz) | 320 | | 480 | 320 to 480 at every corner | extracted | osc, covered by the two range rows below |
 | range_low, band 0 at the VC_LOW trip point (MHz) | 202.4 (slow) | 222.0 | 252.6 (fast) | at most 320 | extracted | osc |
-| range_high, band 15 at the VC_HIGH trip point (MHz) | 631.8 (slow) | 756.5 | 872.8 (fast) | at least 480 | extracted | osc |
+| range_high, band 15 at the VC_HIGH trip point (MHz) | 631.8 (slow) | 756.5 | 872.9 (fast) | at least 480 | extracted | osc |
 | core_range_high, band 15 at 0.91 V, core alone (MHz) | 631.6 (slow) | 762.7 | 896.4 (fast) | at least 480 | extracted | core, in the core's configuration |
-| band_overlap, least overlap of adjacent bands (%) | 15.0 (slow) | 24.9 | 26.4 (fast) | at least 10 | extracted | osc |
+| band_overlap, least overlap of adjacent bands (%) | 14.6 (slow) | 25.0 | 26.4 (fast) | at least 10 | extracted | osc |
 | Control window, VC_LOW to VC_HIGH trip points (V) | 0.700 to 0.836 (fast) | 0.746 to 0.904 | 0.785 to 0.948 (slow) | | schematic, bias and pump | osc |
 | Band and VCTRL in lock at 480 MHz | 4, 0.822 V (fast) | 7, 0.748 V | 9, 0.821 V (slow) | | extracted | loop |
-| Oscillator gain at the 480 MHz preset (MHz/V) | 202 (slow) | 300 | 414 (fast) | | extracted | loop |
+| Oscillator gain at the 480 MHz preset (MHz/V) | 202 (slow) | 300 | 418 (fast) | | extracted | loop |
 | Supply window, VC_LOW's falling trip to VC_HIGH's rising trip (V) | 0.700 to 0.844 (fast) | 0.737 to 0.913 | 0.774 to 0.950 (slow) | | schematic, bias and pump | supply |
-| static_320, static supply sensitivity at 320 MHz, worst of two settings (%/%) | 0.055 (tt) | 0.055 | 0.102 (slow) | at most 0.15 | extracted | supply |
-| static_400, worst of two settings (%/%) | 0.062 (tt) | 0.062 | 0.125 (slow) | at most 0.15 | extracted | supply |
-| static_480, worst of two settings (%/%) | 0.077 (tt) | 0.077 | 0.147 (slow) | at most 0.15 | extracted | supply |
-| dynamic_320, 10 MHz 24 mV supply sine at 320 MHz, worst of two settings (%/%) | 0.048 (slow) | 0.225 | 0.365 (fast), missed | at most 0.25 | extracted | supply |
-| dynamic_400, worst of two settings (%/%) | 0.035 (tt) | 0.035 | 0.180 (fast) | at most 0.25 | extracted | supply |
-| dynamic_480, worst of two settings (%/%) | 0.095 (fast) | 0.140 | 0.248 (slow) | at most 0.25 | extracted | supply |
+| static_320, static supply sensitivity at 320 MHz, worst of two settings (%/%) | 0.057 (tt) | 0.057 | 0.101 (slow) | at most 0.15 | extracted | supply |
+| static_400, worst of two settings (%/%) | 0.065 (tt) | 0.065 | 0.125 (slow) | at most 0.15 | extracted | supply |
+| static_480, worst of two settings (%/%) | 0.076 (tt) | 0.076 | 0.147 (slow) | at most 0.15 | extracted | supply |
+| dynamic_320, 10 MHz 24 mV supply sine at 320 MHz, worst of two settings (%/%) | 0.046 (slow) | 0.212 | 0.369 (fast), missed | at most 0.25 | extracted | supply |
+| dynamic_400, worst of two settings (%/%) | 0.027 (tt) | 0.027 | 0.181 (fast) | at most 0.25 | extracted | supply |
+| dynamic_480, worst of two settings (%/%) | 0.101 (fast) | 0.142 | 0.242 (slow) | at most 0.25 | extracted | supply |
 | Supply power in lock at 480 MHz (mW) | | 3.27 | | at most 20, at tt | extracted | loop, tt only |
-| bandwidth_low, least loop bandwidth over N = 8 to 12 at code 3 (MHz) | 1.20 (slow) | 1.33 | 1.46 (fast) | at least 1 | model, extracted | model |
+| bandwidth_low, least loop bandwidth over N = 8 to 12 at code 3 (MHz) | 1.21 (slow) | 1.31 | 1.45 (fast) | at least 1 | model, extracted | model |
 | bandwidth_high, greatest loop bandwidth (MHz) | 2.13 (tt) | 2.13 | 2.35 (fast) | at most 3 | model, extracted | model |
 | phase_margin, least phase margin (deg) | 66.8 (fast) | 67.7 | 67.7 (tt) | at least 50 | model, extracted | model |
 | lock_time, lock from reset with the band search, worst ratio (us) | 6.58 (tt) | 6.58 | 6.88 (slow) | at most 10 | model and RTL | model |
 | relock_time, relock after 100 us of standby, worst ratio (us) | 1.20 (slow) | 1.30 | 1.30 (tt, fast) | at most 2 | model and RTL | model |
 | lock_typical and lock_corners, closed loop locked on transistors | 1 | 1 | 1 | 1 | extracted | loop |
-| Settling to 20 ps after a 1 ns phase step at N = 12, transistors (us) | 0.950 (fast) | 1.050 | 1.300 (slow) | | extracted | loop |
+| Settling to 20 ps after a 1 ns phase step at N = 12, transistors (us) | 1.000 (fast) | 1.100 | 1.300 (slow) | | extracted | loop |
 | The same settling, model (us) | 0.975 (fast) | 1.175 | 1.300 (slow) | | model, extracted | loop |
-| Overshoot past the final error after the step, transistors (ps) | 142 (fast) | 142 | 143 (slow) | | extracted | loop |
-| The same overshoot, model (ps) | 127 (fast) | 132 | 132 (tt) | | model, extracted | loop |
-| Final phase error, the static offset, FB minus REF (ps) | -115.0 (slow) | -80.6 | -28.9 (fast) | | extracted | loop |
-| agree_peak, overshoot, model against transistors (%) | 7.2 (tt) | 7.2 | 10.4 (fast) | at most 20 | model and extracted | loop |
-| agree_settle, settling, model against transistors (%) | 0.0 (slow) | 11.9 | 11.9 (tt) | at most 20 | model and extracted | loop |
-| jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 53 (fast), missed | 71, missed | 71 (tt), missed | at most 15 | model, estimate, extracted | model |
-| reference_spur, stretch (dBc) | -73.2 (fast) | -61.2 | -60.1 (slow) | at most -35 | extracted | pump |
+| Overshoot past the final error after the step, transistors (ps) | 145 (slow) | 146 | 156 (fast) | | extracted | loop |
+| The same overshoot, model (ps) | 131 (slow) | 134 | 136 (fast) | | model, extracted | loop |
+| Final phase error, the static offset, FB minus REF (ps) | -114.9 (slow) | -82.3 | -20.3 (fast) | | extracted | loop |
+| agree_peak, overshoot, model against transistors (%) | 8.1 (tt) | 8.1 | 12.8 (fast) | at most 20 | model and extracted | loop |
+| agree_settle, settling, model against transistors (%) | 0.0 (slow) | 6.8 | 6.8 (tt) | at most 20 | model and extracted | loop |
+| jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 57 (fast), missed | 66, missed | 78 (slow), missed | at most 15 | model, estimate, extracted | model |
+| reference_spur, stretch (dBc) | -73.2 (fast) | -61.1 | -60.1 (slow) | at most -35 | extracted | pump |
 | pump_slope_min and pump_slope_max, the pump's charge slope from 20 ps to 1 ns over its DC current, project rows (%) | 92.2 (slow), missed | 96.0 to 117.7, missed | 134.0 (slow), missed | 95 to 105 | extracted core, schematic pump | pump |
 | pump_ratio, up current at code 3 over four times IBAND_CP, project row (%) | 98.2 (fast) | 98.8 | 99.2 (slow) | 97 to 103 | extracted core, schematic pump | pump |
 | duty_cycle, CLK_OUT over 30 mismatch samples at tt, stretch (%) | 48.50 | | 52.01 | 47 to 53 | schematic | buffer, tt only |
@@ -194,7 +194,7 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | logic_setup_fast, worst setup slack, fast Liberty corner, 5% derate (ns) | | 2.014 | | at least 0 | routed layout | flow |
 | logic_hold_fast, worst hold slack, fast Liberty corner, 5% derate (ns) | | 0.048 | | at least 0 | routed layout | flow |
 
-- The jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so no noiseless run is read as jitter. The ring's impulse sensitivity function comes from charge kicks in a transient of the extracted core and its device noise from .noise at the cycle's bias points on the schematic. The pump, filter resistor and bias path add their noise, and the model's closed loop shapes each source. The bias current's noise through the band DAC carries 87.5 to 91.4% of it at the three corners. The method and what it leaves out are in `doc/notes/jitter.md`.
+- The jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so no noiseless run is read as jitter. The ring's impulse sensitivity function comes from charge kicks in a transient of the extracted core and its device noise from .noise at the cycle's bias points on the schematic. The pump, filter resistor and bias path add their noise, and the model's closed loop shapes each source. The bias current's noise through the band DAC carries 86.4 to 92.1% of it at the three corners. The method and what it leaves out are in `doc/notes/jitter.md`.
 - The closed loop on transistors starts at N = 12 and pump code 3 from the band and control voltage that the bench's own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles, and the run stops there. The model rows of the loop bench come from the model run over the same cycles on the pump's charge curve, filter, controller pole and reset delay that the bench measures at the same corner, through the same step.
 - The power is the analog top's in lock with 100 fF on CLK_OUT and kit inverters on its logic ports. It leaves out the logic.
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
@@ -207,12 +207,12 @@ Supply rows at each setting, from the supply bench of the same run (extracted co
 
 | Setting | tt | slow | fast |
 |---|---|---|---|
-| 320 MHz, highest band | 2, 0.799 V, 0.054, 0.131 | 3, 0.859 V, 0.102, 0.048 | 1, 0.748 V, 0.071, 0.293 |
-| 320 MHz, lowest band | 1, 0.908 V, 0.055, 0.225 | 3, 0.859 V, 0.102, 0.048 | 0, 0.840 V, 0.034, 0.365 |
-| 400 MHz, highest band | 4, 0.820 V, 0.062, 0.035 | 6, 0.824 V, 0.125, 0.138 | 3, 0.735 V, 0.089, 0.135 |
-| 400 MHz, lowest band | 4, 0.820 V, 0.062, 0.035 | 5, 0.949 V, 0.122, 0.100 | 2, 0.827 V, 0.057, 0.180 |
-| 480 MHz, highest band | 7, 0.749 V, 0.073, 0.140 | 9, 0.823 V, 0.147, 0.248 | 5, 0.731 V, 0.091, 0.095 |
-| 480 MHz, lowest band | 6, 0.857 V, 0.077, 0.094 | 8, 0.947 V, 0.146, 0.210 | 4, 0.823 V, 0.065, 0.074 |
+| 320 MHz, highest band | 2, 0.799 V, 0.053, 0.133 | 3, 0.859 V, 0.101, 0.046 | 1, 0.748 V, 0.074, 0.292 |
+| 320 MHz, lowest band | 1, 0.908 V, 0.057, 0.212 | 3, 0.859 V, 0.101, 0.046 | 0, 0.840 V, 0.040, 0.369 |
+| 400 MHz, highest band | 4, 0.820 V, 0.065, 0.027 | 6, 0.824 V, 0.124, 0.135 | 3, 0.735 V, 0.087, 0.131 |
+| 400 MHz, lowest band | 4, 0.820 V, 0.065, 0.027 | 5, 0.949 V, 0.125, 0.101 | 2, 0.827 V, 0.058, 0.181 |
+| 480 MHz, highest band | 7, 0.749 V, 0.074, 0.142 | 9, 0.823 V, 0.147, 0.242 | 5, 0.731 V, 0.093, 0.101 |
+| 480 MHz, lowest band | 6, 0.857 V, 0.076, 0.099 | 8, 0.947 V, 0.147, 0.213 | 4, 0.823 V, 0.066, 0.068 |
 
 ## Ring without controllers
 
@@ -222,9 +222,9 @@ These figures come from the `make compare` step of the sign-off run above (plain
 
 | At 400 MHz | tt, compensated | tt, plain | slow, plain | fast, plain |
 |---|---|---|---|---|
-| static supply sensitivity (%/%) | 0.062 | 18.2, over 1.14 to 1.20 V where it swings | not reached | not reached |
-| dynamic supply sensitivity (%/%) | 0.035 | 12.6 | not reached | not reached |
-| frequencies inside the control window (MHz) | 222 to 757 | 181 to 493 | 73 to 93 | 867 to 1053 |
+| static supply sensitivity (%/%) | 0.065 | 18.2, over 1.14 to 1.20 V where it swings | not reached | not reached |
+| dynamic supply sensitivity (%/%) | 0.027 | 12.5 | not reached | not reached |
+| frequencies inside the control window (MHz) | 222 to 757 | 180 to 493 | 73 to 93 | 868 to 1053 |
 
 ## Plots
 
@@ -259,8 +259,8 @@ The core has no DRC error in the kit's KLayout deck and matches its schematic in
 
 These rows of the specification are missed in the sign-off run above, each listed in `signoff/pending`.
 
-- dynamic_320 is 0.365 %/% at fast on the extracted core against 0.25 in band 0 at 0.840 V, and 0.293 in band 1 at 0.748 V, the two ends of the window. At one setting it was 0.253 on the schematic (development runs of the oscillator bench). The couplings of the controllers' nets slow the swing loop's answer to the 10 MHz tone. In tone runs at fast on edited copies of the extracted netlist (development runs), spacing them in the layout brought the figure at one setting from 0.437 to 0.359, and with no coupling at all it would still be 0.265. A capacitor on V5 met it at 100 fF but tripled it at 200 fF, so it was not taken (`doc/notes/layout.md`, Controller nets).
-- jitter is an estimated 71 ps rms at tt, 68 at slow and 53 at fast against 15 ps. The bias block's noise through the band DAC carries 87.5 to 91.4% of it. Five attempts on the earlier V-to-I are recorded in `doc/notes/jitter.md`, the best a filter on the DAC's gate with larger current-loop devices at 51.8 ps at tt (development run, schematic), but each made the oscillator's supply figures worse and none was taken.
+- dynamic_320 is 0.369 %/% at fast on the extracted core against 0.25 in band 0 at 0.840 V, and 0.292 in band 1 at 0.748 V, the two ends of the window. At one setting it was 0.253 on the schematic (development runs of the oscillator bench). The couplings of the controllers' nets slow the swing loop's answer to the 10 MHz tone. In tone runs at fast on edited copies of the extracted netlist (development runs), spacing them in the layout brought the figure at one setting from 0.437 to 0.359, and with no coupling at all it would still be 0.265. A capacitor on V5 met it at 100 fF but tripled it at 200 fF, so it was not taken (`doc/notes/layout.md`, Controller nets).
+- jitter is an estimated 66 ps rms at tt, 78 at slow and 57 at fast against 15 ps. The bias block's noise through the band DAC carries 86.4 to 92.1% of it. Five attempts on the earlier V-to-I are recorded in `doc/notes/jitter.md`, the best a filter on the DAC's gate with larger current-loop devices at 51.8 ps at tt (development run, schematic), but each made the oscillator's supply figures worse and none was taken.
 - The project's row pump_slope_min misses at slow (92.2%) and pump_slope_max at every corner (108.2 to 134.0%). Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone. Five attempts are in `doc/notes/pump.md`.
 
 These block targets of the plan are not met, each listed in `signoff/pending`.
@@ -271,7 +271,7 @@ These block targets of the plan are not met, each listed in `signoff/pending`.
 - The control window at fast is 0.136 V wide against at least 0.15 V, clipped at 0.700 V (sign-off run, schematic), from the threshold spread of the bias block's CTAT device.
 - A band move in LOCKED keeps lock, but the dither puts a whole band step on one cycle and the phase error reaches about 1.6 ns (logic bench on the model at typical).
 - The plan's later revision is not built: a low-pass on the reference path with its own QUIET input (the analog top has no QUIET port), quieter reference mirrors, a faster swing loop and a ring noise budget of -98 dBc/Hz at 1 MHz and 480 MHz.
-- CI takes 47 minutes on 8 cores and 255 CPU-minutes against 35 minutes and 160 CPU-minutes, so it would run past its 120-minute cut on 2 cores (Simulation cost in the README).
+- CI takes 175.5 CPU-minutes on 8 cores and 165.7 on 2 against 160. It ends in 32 minutes on 8 cores, inside the aim of 35, and in 83 minutes on 2 cores, inside CI's 120-minute cut (Simulation cost in the README).
 
 Each block's shortest bench was also run on the extracted core at the crossings that the specification's ranges allow (one run of `make crossings`, `doc/notes/crossings.md`). Every block works at every crossing, but these rows are missed there.
 

@@ -86,7 +86,7 @@ Every figure here is an estimate from simulated sensitivities and device noise o
 
 The design in this landing, at tt, comes from `make noise` (`python3 -m pllbench.noise tests/cases/model_tt.json --plot`, the committed parameter set, accepted pump codes 3 and 4). It also wrote the plot below. That run predates the pump's copy of the whole reference current and the single pump code, and `make noise` has not been run since.
 
-In the sign-off run that the README names, the model bench's estimate on the extracted core is 71 ps at tt, 68 at slow and 53 at fast. The bias path carries 91.4, 89.7 and 87.5% of it and the ring 8.5, 10.2 and 12.3% (Solver below).
+In the sign-off run that the README names, the model bench's estimate on the extracted core is 66 ps at tt, 78 at slow and 57 at fast. The bias path carries 86.4, 92.1 and 89.8% of it and the ring 13.4, 7.8 and 10.0% (Divider load below).
 
 | Figure | tt | tt, earlier V-to-I |
 |---|---|---|
@@ -118,6 +118,20 @@ The ring's kick runs moved from Sparse 1.3 to KLU with the other transient decks
 Bands 6 and 7 both reach 480 MHz at tt, and the band curves' shift of under 0.05% between the solvers (core notes, Solver) moved the setting nearest 480 MHz from one to the other. The two kick decks therefore differ in their setting as well as their solver, and we did not run one setting on both solvers to separate the two. The estimate scales one simulated setting to all the others (One simulation, many settings), so a 10% change between neighbouring bands is a measure of that scaling's error as well.
 
 The estimate at slow and fast in the sign-off run is 68 and 53 ps, against 73 and 58 in the run before it on Sparse.
+
+### Divider load
+
+The oscillator decks, the kick runs' among them, now hold only the divider's first cell (VCO core notes, Divider load). The sign-off run of 1486cd5 differs from that of 74204cd in this alone.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| jitter_ps, whole divider | 71 | 68 | 53 |
+| jitter_ps, first cell | 66 | 78 | 57 |
+| setting of the kick runs, first cell | band 6 at 0.868 V | band 10 at 0.707 V | band 4 at 0.828 V |
+| ring frequency in the kick runs, first cell (MHz) | 484.2 | 482.2 | 483.3 |
+| jitter_bias_pct and jitter_oscillator_pct, first cell | 86.4, 13.4 | 92.1, 7.8 | 89.8, 10.0 |
+
+The kick runs take the setting whose frequency lies nearest 480 MHz among the settings the model bench sweeps. Every setting at N = 12 gives 480 MHz to within rounding, so which band the runs take turns on rounding. At slow they took band 10 at 0.707 V, a neighbour band that holds 480 MHz below VC_LOW, and at tt they moved back to band 6 at 0.868 V, where the Sparse run above had them. The sign-off run of 74204cd did not keep its kick settings at slow and fast, so we cannot say which band those runs took. The spread of 66 to 78 ps between corners is of the size that the choice of band gives at tt, so a check of the estimate at more than one setting belongs with the cross-check against a noisy transient.
 
 ### Revised core, not taken
 

@@ -175,7 +175,7 @@ We ran the oscillator bench once on this layout's extraction at tt (`signoff sim
 
 tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track to its spine trunk. Applied in a copy of the project and rebuilt with `make gds`, `signoff run signoff/vco_core.toml --only lvs` fails there because port IBAND_CP lacks the pump's output cascode, while the same command passes on the clean tree.
 
-tests/faults/v4_fixed.patch, the loop configuration's fault on the swing controller, plants its fixed V4 in the schematic and in the layout script alike, since the loop configuration simulates the extracted core. The layout half adds the reference's mirror and resistor to three rows and moves the amplifier's input to the new net, and `signoff extract` still matches the patched schematic. In a patched copy, `signoff sim signoff/pll.toml osc --corner tt` gave static_400 = 0.908 %/% against 0.066 in the clean sign-off run started 22:57 UTC. In the sign-off run started 03:22 UTC the fault gave 0.912 at tt and 0.783 at slow, and was caught. The fault now reruns the supply bench alone and names every static row. In the sign-off run of 74204cd started 2026-12-24 09:12 UTC it put the static rows at 0.81 to 1.03 %/% at tt, 0.69 to 0.89 at slow and 1.08 to 1.28 at fast, and was caught.
+tests/faults/v4_fixed.patch, the loop configuration's fault on the swing controller, plants its fixed V4 in the schematic and in the layout script alike, since the loop configuration simulates the extracted core. The layout half adds the reference's mirror and resistor to three rows and moves the amplifier's input to the new net, and `signoff extract` still matches the patched schematic. In a patched copy, `signoff sim signoff/pll.toml osc --corner tt` gave static_400 = 0.908 %/% against 0.066 in the clean sign-off run started 22:57 UTC. In the sign-off run started 03:22 UTC the fault gave 0.912 at tt and 0.783 at slow, and was caught. The fault now reruns the supply bench alone and names every static row. In the sign-off run of 1486cd5 started 2026-12-24 16:38 UTC it put the static rows at 0.80 to 1.02 %/% at tt, 0.69 to 0.89 at slow and 1.07 to 1.28 at fast, and was caught.
 
 ## Not done
 

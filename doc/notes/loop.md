@@ -33,17 +33,17 @@ The model starts at the preset control voltage with the transistor run's first p
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run of commit 74204cd that the README names (started 2026-12-24 at 09:12 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, the model's run ended by the deck's stop rule, and the transient decks on KLU (Solver below).
+The clean-clone sign-off run of commit 1486cd5 that the README names (started 2026-12-24 at 16:38 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, the model's run ended by the deck's stop rule, the transient decks on KLU (Solver below) and the preset's oscillator runs on the divider's first cell (Preset runs below).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Reference cycles until the run stopped, transistors and model | 64, 68 | 72, 72 | 60, 60 |
-| Overshoot after the 1 ns step, transistors and model (ps) | 142.3, 132.0 | 143.2, 130.3 | 142.2, 127.4 |
-| Settling to 20 ps, transistors and model (us) | 1.050, 1.175 | 1.300, 1.300 | 0.950, 0.975 |
-| agree_peak_pct | 7.2 | 9.0 | 10.4 |
-| agree_settle_pct | 11.9 | 0.0 | 2.6 |
-| Static offset, the final error (ps) | -80.6 | -115.0 | -28.9 |
-| Pump gain and controller pole in the model (uA, MHz) | 32.7, 246.8 | 36.4, 178.6 | 30.1, 289.2 |
+| Overshoot after the 1 ns step, transistors and model (ps) | 146.0, 134.1 | 144.7, 130.7 | 155.7, 135.8 |
+| Settling to 20 ps, transistors and model (us) | 1.100, 1.175 | 1.300, 1.300 | 1.000, 0.975 |
+| agree_peak_pct | 8.1 | 9.7 | 12.8 |
+| agree_settle_pct | 6.8 | 0.0 | 2.5 |
+| Static offset, the final error (ps) | -82.3 | -114.9 | -20.3 |
+| Pump gain and controller pole in the model (uA, MHz) | 32.7, 246.8 | 36.4, 178.6 | 30.1, 289.3 |
 
 The static offset is the error at which the pump's charge per cycle crosses zero. Its charge at zero error is 1.92 fC at tt, 3.54 at slow and 0.19 at fast in the pump bench of the same run, and the loop settles with the feedback edge early by that charge over the pump's slope. The earlier pump, whose switches never turned fully on near balance, sat at -23.4, -45.1 and -6.0 ps, with agree_settle at 26.3% at tt (sign-off run of 820794c, started 11:07 UTC). Those runs went for 120 cycles and gave the model the pump's DC currents.
 
@@ -197,6 +197,19 @@ The loop bench's decks moved from Sparse 1.3 to KLU. We compare the sign-off run
 | settling, model (us) | 1.175 | 1.175 | 1.300 | 1.300 | 0.975 | 0.975 |
 
 The development run took 739 s of CPU and 12.3 minutes, against 1188 s and 21.5 minutes for the same bench on Sparse in an earlier development run beside more jobs. The transistor run's overshoot moves by up to 13 ps and its settling by one or two reference cycles, the size of the run-to-run scatter that a changed time-step history gives (Time step above). The model's figures, fed from the same bench's short runs, hardly move. agree_peak and agree_settle stay within their 20% at every corner (README, Results).
+
+### Preset runs
+
+The preset's oscillator runs now drive the divider's first cell in place of the whole divider, as the oscillator bench does (VCO core notes, Divider load). The loop run and the release run keep the whole divider. We compare the sign-off run of 74204cd with the sign-off run of 1486cd5, whose loop decks differ in this alone.
+
+| Figure | tt, whole divider | tt, first cell | slow, whole divider | slow, first cell | fast, whole divider | fast, first cell |
+|---|---|---|---|---|---|---|
+| settling, transistors (us) | 1.050 | 1.100 | 1.300 | 1.300 | 0.950 | 1.000 |
+| overshoot, transistors (ps) | 142 | 146 | 143 | 145 | 142 | 156 |
+| final phase error (ps) | -80.6 | -82.3 | -115.0 | -114.9 | -28.9 | -20.3 |
+| agree_peak_pct | 7.2 | 8.1 | 9.0 | 9.7 | 10.4 | 12.8 |
+
+At tt the preset moved from 0.7479 to 0.7480 V. Every loop figure moved within the run-to-run scatter of a changed time-step history (Time step above), except the final error at fast, which moved by 8.6 ps and which we did not trace. In a development run at tt, beside three other benches, the two band runs took 13 and 22 s by their files' times.
 
 ## Design failures
 

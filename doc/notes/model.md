@@ -112,17 +112,17 @@ The resistor ratio and the capacitor values come from operating points and an .a
 
 ### Sign-off run
 
-The clean-clone sign-off run of commit 74204cd that the README names (started 2026-12-24 at 09:12 UTC, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4, transient decks on KLU) gave these figures. Its `settings.csv` holds 12, 11 and 14 settings at tt, slow and fast.
+The clean-clone sign-off run of commit 1486cd5 that the README names (started 2026-12-24 at 16:38 UTC, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4, transient decks on KLU, the divider's first cell in the oscillator decks) gave these figures. Its `settings.csv` holds 12, 11 and 14 settings at tt, slow and fast.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| bw_min_mhz | 1.33 | 1.20 | 1.46 |
-| bw_max_mhz | 2.13 | 2.25 | 2.35 |
+| bw_min_mhz | 1.31 | 1.21 | 1.45 |
+| bw_max_mhz | 2.13 | 2.24 | 2.35 |
 | pm_min_deg | 67.7 | 67.6 | 66.8 |
-| crossover over all settings (MHz) | 1.33 to 1.47 | 1.20 to 1.51 | 1.46 to 1.61 |
-| -3 dB frequency over all settings (MHz) | 1.91 to 2.13 | 1.73 to 2.25 | 2.11 to 2.35 |
-| lock_us and relock_us, model and RTL | 6.58, 1.30 | 6.88, 1.20 | 6.70, 1.30 |
-| jitter estimate (ps) and the bias path's share (%) | 71, 91 | 68, 90 | 53, 88 |
+| crossover over all settings (MHz) | 1.31 to 1.47 | 1.21 to 1.51 | 1.45 to 1.61 |
+| -3 dB frequency over all settings (MHz) | 1.88 to 2.13 | 1.73 to 2.24 | 2.08 to 2.35 |
+| lock_us and relock_us, model and RTL | 6.58, 1.30 | 6.88, 1.20 | 6.73, 1.30 |
+| jitter estimate (ps) and the bias path's share (%) | 66, 86 | 78, 92 | 57, 90 |
 
 At slow the widest setting is N = 8 in band 3 and the narrowest N = 12 in band 8 at 0.954 V, a neighbour band that holds the target just above VC_HIGH.
 
@@ -208,17 +208,17 @@ The planted fault (ICP0 and ICP2 swapped in the pump) turns code 3 into k = 7. W
 
 The model bench logs the wall time of each part. We ran it at tt on the extracted core twice on the same tree, once with its transient decks on KLU as committed and once on Sparse 1.3, side by side with one other bench (development runs of `signoff sim signoff/pll.toml model --corner tt`, started 10:03 UTC on 2026-12-24). The KLU run took 9.7 minutes and 880 s of CPU, the Sparse run 11.5 minutes and 1075 s.
 
-| Part | KLU (s) | Sparse 1.3 (s) |
-|---|---|---|
-| oscillator band curves | 185 | 234 |
-| pump, detector and comparators | 218 | 207 |
-| divider delay and bias settling | 10 | 8 |
-| filter, controller pole, preset buffer and ring start | 30 | 39 |
-| loop response | under 1 | under 1 |
-| lock and relock, RTL and model | 5 | 7 |
-| jitter estimate | 132 | 189 |
+| Part | KLU (s) | Sparse 1.3 (s) | KLU, divider's first cell (s) |
+|---|---|---|---|
+| oscillator band curves | 185 | 234 | 97 |
+| pump, detector and comparators | 218 | 207 | 207 |
+| divider delay and bias settling | 10 | 8 | 10 |
+| filter, controller pole, preset buffer and ring start | 30 | 39 | 32 |
+| loop response | under 1 | under 1 | under 1 |
+| lock and relock, RTL and model | 5 | 7 | 5 |
+| jitter estimate | 132 | 189 | 63 |
 
-The oscillator part runs two chains of bands side by side, so it counts twice in CPU time. The pump part is mostly DC sweeps, which KLU does not speed up. The pump, oscillator and jitter parts belong to those blocks' own modules. The two runs' figures differ where the band curves' small shifts move a chosen setting (jitter notes, Solver).
+The third column is a later development run at tt alone with the oscillator decks on the divider's first cell (VCO core notes, Divider load), which took 7.0 minutes and 575 s of CPU. The oscillator part runs two chains of bands side by side, so it counts twice in CPU time. The pump part is mostly DC sweeps, which KLU does not speed up. The pump, oscillator and jitter parts belong to those blocks' own modules. The two runs' figures differ where the band curves' small shifts move a chosen setting (jitter notes, Solver).
 
 ### Earlier pump reference
 

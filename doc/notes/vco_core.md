@@ -63,7 +63,7 @@ Every row is met at every corner but dynamic_320 at fast, which is 0.253 against
 The static and dynamic rows come from `python3 -m pllbench.supply` (signoff bench `supply`), on the oscillator bench's deck: bias, core, buffer and the divider's first cell with the analog top's wire loads. The loop locks wherever the search and the band moves leave VCTRL in its window, so each target is held at both ends of it.
 
 1. The window. One run sweeps the pump's comparators up and down on the real bias. The window runs from VC_LOW's trip on the falling sweep to VC_HIGH's trip on the rising one, clipped to 0.70 to 0.95 V. Inside it the logic moves no band.
-2. The bands at the window's bottom, middle and top, as staircases of four bands in two chains side by side (bands 0 to 7 and 8 to 15). A chain stops after a group whose last band starts above 480 MHz plus 2% at the window's bottom, since no band above it can reach a target. At every corner the chain of the upper bands stops after bands 8 to 11, so bands 12 to 15 are never run.
+2. The bands at the window's bottom, middle and top, as staircases of four bands in two chains side by side (bands 0 to 7 and 8 to 15). A chain stops after a group whose last band starts above 480 MHz plus 2% at the window's bottom, since no band above it can reach a target. At tt, slow and fast in the sign-off run of 1486cd5 the chain of the upper bands stopped after bands 8 to 11, so bands 12 to 15 were not run.
 3. For each target, the bands whose three points reach it or come within 2% of it, each at the control voltage where a parabola through its points gives the target. The highest and the lowest of them are tried.
 4. One fixed-supply run at the corner's supply for each tried setting, and one secant step with the parabola's slope. A band whose corrected control voltage leaves the window gives way to the next band inward.
 5. For each distinct setting, the 10 MHz tone run at the corner's supply and four fixed-supply runs at the other supplies, up to four runs at a time with one ngspice thread each.
@@ -103,7 +103,7 @@ Every band point moved by 0.042% or less. The overlap moves most because it is a
 
 The benches that run the ring without the loop drive only the divider's first cell (div23) from the buffer's CLK_DIV, with the second cell's clock gates as its load (`pllbench.spice.divider_input`). These are the oscillator, supply, model and plain-ring benches, the loop bench's preset runs, the pump bench's gain run and the buffer bench. At an even ratio that cell's program bit is low, so with its modulus input idle it divides by two as it does in the divider, and the buffer sees the same clock gates. The later cells and the ratio latches load only the first cell. 15 fF stands for the second cell's clock gates, 10.5 um of gate at about 1.5 fF/um from the operating point of the kit's devices, and 8 fF for the wire. The divider bench and the loop run keep the whole divider.
 
-The whole divider has 180 transistors and its first cell 36, and they were about 60% of an oscillator run's time. The 480 MHz tone deck at tt took 40.3 s of CPU with the divider running, 34.2 s with it held in reset and 16.1 s with no divider at all. We ran each bench at tt on the extracted core with only the load changed. The runs with the whole divider are the development runs and the sign-off run of 74204cd that the README's Simulation cost names.
+The whole divider has 180 transistors and its first cell 36, and the whole divider took about 60% of an oscillator run's time. The 480 MHz tone deck at tt took 40.3 s of CPU with the divider running, 34.2 s with it held in reset and 16.1 s with no divider at all. We ran each bench at tt on the extracted core with only the load changed. The runs with the whole divider are the development runs and the sign-off run of 74204cd that the README's Simulation cost names.
 
 | Figure at tt | Whole divider | First cell |
 |---|---|---|
@@ -125,7 +125,7 @@ The whole divider has 180 transistors and its first cell 36, and they were about
 - Every band point and every setting moved by under 0.1%. Each setting's control voltage moved by 0.1 mV or less.
 - The static figures moved by up to 0.002 %/% and the dynamic ones by up to 0.013 %/%, band 1 at 320 MHz going from 0.225 to 0.212. We did not trace which of the later cells' currents in the supply's 0.2 ohm made the difference.
 - Each of the 30 duty-cycle samples moved by 0.0001 points or less.
-- The model bench's jitter estimate went from 70.6 to 65.8 ps, because its kick runs moved back from band 7 at 0.751 V to band 6 at 0.868 V. Bands 6 and 7 reach 480 MHz almost equally near the window's middle, so the choice flips with small changes (jitter notes).
+- The model bench's jitter estimate went from 70.6 to 65.8 ps, because its kick runs moved back from band 7 at 0.751 V to band 6 at 0.868 V. Both give 480 MHz to within rounding at N = 12, so the choice between them turns on rounding (jitter notes, Divider load).
 
 | Bench at tt, CPU alone (s) | Whole divider | First cell |
 |---|---|---|

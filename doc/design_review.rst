@@ -246,8 +246,9 @@ and the part it concerns is listed in ``signoff/pending``.
      - The jitter budget did not close: the reference path's white noise alone is about 34 Hz/rtHz, 14 ps.
      - high
      - A ring budget of -98 dBc/Hz and a reference path budget of 14 Hz/rtHz white.
-     - Model row jitter with its shares, in CI and missed. Not covered yet: the reference path's white frequency
-       noise (``signoff/pending``, reference_path_noise).
+     - Model row jitter with its shares, in CI and missed. ``make reference-noise``, outside CI, gives the
+       reference path's white frequency noise at each corner with its shares by device (jitter notes, Reference
+       path noise). Open: it is 52.7 to 60.2 Hz/rtHz (``signoff/pending``, reference_path_noise).
    * - 30
      - Two accepted pump codes cannot both fit between a 1.2 MHz crossover and a 2.7 MHz -3 dB point.
      - medium

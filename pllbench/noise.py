@@ -324,7 +324,7 @@ def device_noise(voltages, folder):
 
 # PUMP AND BIAS NOISE
 
-def static_deck(vdd, band, vctrl, icp):
+def static_circuit(vdd, band, vctrl, icp):
     """Bias, core and pump at their operating point with both pump switches closed and VCTRL held."""
     lines = ["* pump and bias noise", *spice.header_lines(STATIC_CELLS)]
     lines += [f"Vsupply VDD 0 {vdd}", f"Vhold VCTRL 0 dc {vctrl} ac 1", "Hpump pump_noise 0 Vhold 1"]
@@ -338,6 +338,12 @@ def static_deck(vdd, band, vctrl, icp):
         "vc_low vc_high charge_pump",
         "Xlow_load low_load vc_low VDD 0 sg13g2_inv_1", "Xhigh_load high_load vc_high VDD 0 sg13g2_inv_1",
     ]
+    return lines
+
+
+def static_deck(vdd, band, vctrl, icp):
+    """The static circuit with the pump noise and the bias noise analyses."""
+    lines = static_circuit(vdd, band, vctrl, icp)
     control = [f"noise v(pump_noise) Vhold dec {STATIC_POINTS} {FLICKER_HZ:g} {2 * phase_noise.HIGHEST_HZ:g}",
                "wrdata pump_noise.txt noise1.onoise_spectrum",
                f"noise v(xcore.vbias) Vhold dec {STATIC_POINTS} {FLICKER_HZ:g} {2 * phase_noise.HIGHEST_HZ:g}",

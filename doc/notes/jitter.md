@@ -168,6 +168,47 @@ A filter on the bias current into the core (an rppd and a MIM on the DAC's mirro
 
 ![Phase noise by source](../plots/phase_noise.png)
 
+## Reference path noise
+
+The plan gives the bias and reference path 14 Hz/rtHz of white frequency noise. `python3 -m pllbench.reference_noise PARAMETERS` measures it at the corner in SIGNOFF_CORNER, and `make reference-noise` runs it at tt, slow and fast, outside CI.
+
+- The static deck of the estimate runs at every setting of the corner's parameter set. Its noise on V_bias referred to VCTRL is split into a white part W and a flicker part at 10 kHz and 20 MHz, as the estimate splits it, and sqrt(W) K_vco is the white frequency noise. Each setting is simulated, none scaled.
+- At the worst setting one more run gives every device's contribution at every frequency (ngspice's noise summary), split the same way. The contributions add back to the total within 1%.
+- The reference path is every core device between IBIAS_VCO and VCTRL on one side and the ring's tail gate on the other. Its own figure leaves out the bias block's part.
+
+These figures come from development runs of the command at tt, slow and fast, started between 20:47 and 20:54 UTC on 2026-12-24, on the extracted core with the schematic bias block and pump and the parameter sets of `make cases` (16:28 UTC). They are simulated device noise times the model's K_vco.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| worst setting, band and VCTRL (V) | 7, 0.751 | 9, 0.839 | 5, 0.733 |
+| K_vco there (MHz/V) | 308 | 214 | 419 |
+| white frequency noise (Hz/rtHz) | 58.3 | 52.7 | 60.2 |
+| reference path alone (Hz/rtHz) | 51.7 | 46.5 | 54.9 |
+| bias block alone (Hz/rtHz) | 27.0 | 24.8 | 24.7 |
+| flicker corner of the total (MHz) | 1.71 | 1.73 | 1.71 |
+| least over the other settings (Hz/rtHz) | 50.4 | 43.9 | 53.6 |
+
+| Share of the white part (%) | tt | slow | fast |
+|---|---|---|---|
+| bias block | 21.5 | 22.2 | 16.8 |
+| of which its IBIAS_VCO output PMOS | 19.9 | 20.7 | 15.6 |
+| reference diode | 15.9 | 15.4 | 16.8 |
+| Mp1 | 14.6 | 12.8 | 15.9 |
+| band DAC input diode | 10.8 | 10.3 | 8.6 |
+| band DAC units that are on | 4.6 | 4.6 | 4.1 |
+| fold input and fold copy | 12.6 | 10.8 | 15.6 |
+| fold return, its diode and sink | 9.3 | 7.5 | 12.1 |
+| fold sink | 1.8 | 1.4 | 2.3 |
+| replica tail | 3.8 | 3.0 | 4.2 |
+| current amplifier | 4.7 | 11.9 | 2.7 |
+| tuning device and its degeneration | 0.7 | 0.6 | 0.8 |
+| pump | under 0.01 | under 0.01 | under 0.01 |
+
+- The budget is missed by about four times at every corner, and the reference path alone misses it by more than three. Its 46 to 55 Hz/rtHz is above the plan's figure of about 34 Hz/rtHz for the first drawn design.
+- The reference diode, Mp1 and the DAC's input diode carry 39 to 41% and the folding stage 20 to 30%. These are the mirrors that the plan degenerates.
+- The bias block's core rolls off above about 1 MHz, so the split books it as flicker, and in the white part the bias block is mostly its output PMOS. In the same runs' contribution files the bias block carries 53 to 77% of the total at 0.3 and at 1 MHz. The low-pass of the plan is what removes that part.
+- A few devices' contributions rise over the band, and their level at 20 MHz counts whole as white, so the device shares add up to 100.7 to 101.8%.
+
 ## Attempts
 
 We made five design attempts at lowering the estimate at tt. The first three follow the shares below, the fourth keeps the third's device changes without the second's filter, and the fifth enlarges the bias block's core. None of them was taken, because each one made some of the oscillator's figures at tt worse.

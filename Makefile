@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise plots clean gds extracted lvs-klayout core compare supply
+.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise reference-noise plots clean gds extracted lvs-klayout core compare supply noise-transient
 
 all: model
 
@@ -56,6 +56,16 @@ temperature-ramp:
 # Phase noise by source at typical, for the plot
 noise: extracted
 	SIGNOFF_CORNER=tt PLLBENCH_EXTRACTED=build/combined SIGNOFF_DIR=$(CURDIR)/build/noise $(PYTHON) -m pllbench.noise tests/cases/model_tt.json --plot
+
+# White frequency noise of the bias and reference path at each corner's worst setting, with device shares, outside CI
+reference-noise: extracted
+	for corner in tt slow fast; do SIGNOFF_CORNER=$$corner PLLBENCH_EXTRACTED=build/combined \
+	    SIGNOFF_DIR=$(CURDIR)/build/reference_noise/$$corner $(PYTHON) -m pllbench.reference_noise tests/cases/model_$$corner.json \
+	    || exit 1; done
+
+# The ISF estimate's white part against free-running rings with seeded noise currents at typical, outside CI
+noise-transient: extracted
+	SIGNOFF_CORNER=tt PLLBENCH_EXTRACTED=build/combined SIGNOFF_DIR=$(CURDIR)/build/noise_transient $(PYTHON) -m pllbench.noise_transient tests/cases/model_tt.json
 
 # Each block's shortest bench at the crossings on the extracted core, outside CI; every result is kept, failures too
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs

@@ -205,8 +205,10 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - A low-pass on every bias path into the ring except tuning, quieter reference mirrors, a ring budget of
        -98 dBc/Hz at 1 MHz and 480 MHz, and the wider loop of row 22.
-     - Model row jitter at every corner with each share printed. Open: the row is missed and the estimate has not
-       been checked against a transient with seeded noise (``signoff/pending``, jitter and jitter_cross_check).
+     - Model row jitter at every corner with each share printed, in CI. ``make noise-transient``, outside CI,
+       checks the ring's white part against free-running rings with seeded noise currents at tt: they sit 2.8 dB
+       below the ISF's prediction, within 3 dB (jitter notes, Check against noisy transients). Open: the row is
+       missed (``signoff/pending``, jitter).
    * - 24
      - Near balance the pump's switches never turn fully on within the reset pulse, so the loop creeps to a static
        offset of -23 (tt) and -45 ps (slow), and agree_settle is 26.3% at tt.

@@ -181,6 +181,8 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 | `make lvs-klayout` | the kit's own KLayout LVS of the core, outside CI |
 | `make cases` | the model bench's parameter sets at tt, slow and fast on the extracted core, written to `tests/cases/` for the logic bench |
 | `make noise` | the jitter estimate at typical and its phase-noise plot |
+| `make reference-noise` | the white frequency noise of the bias and reference path at each corner's worst setting, with its shares by device, outside CI |
+| `make noise-transient` | free-running rings at typical with seeded noise currents against the ISF estimate's white part, outside CI |
 | `make crossings` | each block's shortest bench at the four crossings on the extracted core, outside CI (results in `doc/notes/crossings.md`) |
 | `make temperature-ramp` | a locked model run while the temperature ramps from -40 to 125 C, outside CI |
 | `make plots` | the lock transient and the band curves, from the last typical runs |

@@ -131,7 +131,7 @@ The oscillator decks, the kick runs' among them, now hold only the divider's fir
 | ring frequency in the kick runs, first cell (MHz) | 484.2 | 482.2 | 483.3 |
 | jitter_bias_pct and jitter_oscillator_pct, first cell | 86.4, 13.4 | 92.1, 7.8 | 89.8, 10.0 |
 
-The kick runs take the setting whose frequency lies nearest 480 MHz among the settings the model bench sweeps. Every setting at N = 12 gives 480 MHz to within rounding, so which band the runs take turns on rounding. At slow they took band 10 at 0.707 V, a neighbour band that holds 480 MHz below VC_LOW, and at tt they moved back to band 6 at 0.868 V, where the Sparse run above had them. The sign-off run of 74204cd did not keep its kick settings at slow and fast, so we cannot say which band those runs took. The spread of 66 to 78 ps between corners is of the size that the choice of band gives at tt, so a check of the estimate at more than one setting belongs with the cross-check against a noisy transient.
+The kick runs take the setting whose frequency lies nearest 480 MHz among the settings the model bench sweeps. Every setting at N = 12 gives 480 MHz to within rounding, so which band the runs take turns on rounding. At slow they took band 10 at 0.707 V, a neighbour band that holds 480 MHz below VC_LOW, and at tt they moved back to band 6 at 0.868 V, where the Sparse run above had them. The sign-off run of 74204cd did not keep its kick settings at slow and fast, so we cannot say which band those runs took. The spread of 66 to 78 ps between corners is of the size that the choice of band gives at tt. The check against noisy transients below was made at one setting, band 6 at 0.868 V at tt.
 
 ### Revised core, not taken
 
@@ -167,6 +167,58 @@ The specification's limit of 15 ps is missed at every corner, by a factor of 17 
 A filter on the bias current into the core (an rppd and a MIM on the DAC's mirror gate), longer ring loads and a loop of 1 to 3 MHz at every setting should each reduce the figure. The filter has since been tried on this design, under Attempts below. Longer ring loads and a wider loop have not been tried.
 
 ![Phase noise by source](../plots/phase_noise.png)
+
+## Check against noisy transients
+
+ngspice's devices are silent in a transient, so we check the white part of the ring's estimate against free-running rings that carry seeded noise currents. `make noise-transient` runs `python3 -m pllbench.noise_transient tests/cases/model_tt.json` at tt on the extracted core, outside CI.
+
+### Method
+
+- The setting is the one the estimate simulates at tt on the committed parameter set, band 6 at 0.868 V. The bench is that of the kick runs, with the divider's first cell held in reset.
+- The command runs the estimate's kick runs and device noise, and one more `.noise` of each kicked device at the mean of its terminal voltages over the cycle. That white level W is the density of a `trnoise` current from drain to source across each of the 20 ring devices of its kind (8 pairs, 8 loads and 4 tails).
+- The noise samples are 20.65 ps apart, the kick runs' time step, at their reltol of 1e-4. Each run has its own seed.
+- Each run settles for 70 ns and then holds 1002 cycles. We take the rising zero crossings of OUTP - OUTN and remove the straight line through them. The mean square of the delay accumulated over 10 to 100 cycles, pooled over the runs, is fitted with a floor plus a rate in s^2/s.
+- A random walk with its straight line taken out grows 10% slower than its lag at a tenth of the run, so the fit takes the exact growth of such a walk. On synthetic walks of the same length it finds the rate within 2%.
+- The ISF predicts the rate as the sum over devices of n_d sum_k |c_k|^2 (W_d / 2) sinc^4(k f0 dt), over (2 pi f0)^2. Here c_k are the Fourier coefficients of the device's ISF and dt is the spacing of the noise samples, whose linear interpolation rolls their density off as sinc^4.
+- Ten runs with seeds 11 to 20 give the rate and the spread of its mean. Two more, with seeds 21 and 22 and 100 times the noise power, check that the ring answers linearly.
+
+### Result
+
+The noisy runs started at 20:33 UTC (seeds 11 to 14, 21 and 22) and 21:11 UTC (seeds 15 to 20) on 2026-12-24, six side by side, each taking 27 to 28 minutes. The figures below come from the command's last pass over them (`--reuse`, 22:13 UTC), which reran the kick runs and device noise.
+
+| Figure | Value |
+|---|---|
+| ring period in the noisy runs (ps) | 2064.48 |
+| rate from the noisy runs (s^2/s) | 1.52e-15, spread of the mean 0.14e-15 |
+| rate of the ten runs one by one (s^2/s) | 0.58e-15 to 2.29e-15 |
+| rate predicted by the ISF (s^2/s) | 2.88e-15 |
+| noisy runs over the prediction | -2.76 dB |
+| scaled runs, rate over the power ratio (s^2/s) | 1.81e-15, -2.0 dB |
+| the estimate's own white part, each device's density taken over the cycle (s^2/s) | 3.51e-15, 0.86 dB over the prediction |
+| accumulated jitter after 1 us, noisy runs and prediction (ps) | 39.0, 53.6 |
+| pair, load and tail shares of the prediction (%) | 31.2, 60.7, 8.1 |
+
+The prediction stands 2.8 dB above the noisy rings, inside the 3 dB that the check allows. The last row but one is the estimate's jitter figure's own white part. It adds the cyclostationary weighting, which the noisy runs do not carry, and so is not part of the comparison.
+
+### Kick size and spacing
+
+We then ran the kick runs alone at tt, same setting, with the kick's charge and spacing changed in the run's own process (development runs of `pllbench.noise.ring_run`, 21:17 to 22:13 UTC). Each ISF predicts the rate of the ten noisy runs above as in the table.
+
+| Kicks | pair ISF, rms and mean (1e12 rad/C) | load | tail | noisy runs over the prediction (dB) |
+|---|---|---|---|---|
+| 3 cycles apart, 0.5 fC | 12.47, 7.67 | 6.00, -0.71 | 6.87, -0.87 | -3.35 |
+| 3 cycles apart, 1 fC, as the estimate | 8.73, 5.99 | 7.51, -2.27 | 5.56, -2.13 | -2.76 |
+| 3 cycles apart, 2 fC | 5.63, 0.66 | 5.64, 1.69 | 3.60, -2.31 | 0.19 |
+| 5 cycles apart, 0.5 fC | 6.04, 0.14 | 5.71, 2.25 | 4.13, -2.55 | -0.13 |
+| 5 cycles apart, 1 fC | 6.03, 0.13 | 5.70, 2.27 | 4.12, -2.55 | -0.11 |
+| 8 cycles apart, 0.5 fC | 6.03, 0.06 | 5.74, 2.15 | 4.05, -2.35 | -0.14 |
+| 8 cycles apart, 1 fC | 6.00, 0.07 | 5.73, 2.15 | 4.04, -2.35 | -0.11 |
+| 8 cycles apart, 2 fC | 5.93, 0.08 | 5.70, 2.15 | 4.01, -2.34 | -0.06 |
+
+- With kicks three cycles apart the ISF moves with the kick's size, its rms by up to 2.2 times and the pair's mean from 7.7 to 0.7. Each kick leaves only about one cycle of crossings between its two-cycle recovery and the next kick, and the fit gives each kick a final step and a decaying part of its own. The two are then poorly separated, and the steps take up the crossings' numerical noise.
+- Five or more cycles apart, the ISF holds within 2% from 0.5 to 2 fC and predicts the noisy rings within 0.2 dB. So the ISF method itself holds, and the three-cycle spacing is what reads 2.8 dB high.
+- On the committed parameter set the estimate at tt is 65.5 ps with the three-cycle ISF (ring share 13.4%) and 64.5 ps with the five-cycle ISF (ring share 10.7%), from `pllbench.noise.estimate` on the sign-off run's noise sources with the ISF replaced.
+- The model bench keeps three cycles for now. With five cycles the fit leaves 30 to 51 fs rms at tt and fast against the bench's limit of 50 fs, the same whether the kicks run in one run or are shared over two or four shorter runs. So the misfit is noise at each crossing, not a drift over the run. At three cycles the kicks' own decaying parts take it up, and the misfit is 4 to 18 fs. The limit needs a measure that does not reward that, such as the agreement of two kick sizes, before the spacing can change.
 
 ## Reference path noise
 
@@ -321,4 +373,6 @@ These were met while building the bench, on the schematic at typical in band 5 a
 - The first crossing after a kick sits about 1 ps off the kick's final delay of about 2 ps, and the second still 0.1 ps off, so crossings within a cycle of a kick are left out.
 - With kicks of one sign and a fitted cubic trend in place of a reference run, each device's mean ISF moved by up to 1 ps of step when the trend's order changed, because a ramp of equal steps looks like a change of period. The folded V-to-I also settles for about 100 ns and then wanders by 0.25 ps about any low-order trend. The run without kicks and the alternating signs took both away.
 - To shorten the bench we tried 70 steps a cycle in the kick runs. The estimate fell from 90.1 to 80.0 ps, the ring's share from 31.7 to 13.1% and the fit's residual rose from 13.8 to 35.9 fs (development runs of `python3 -m pllbench.noise tests/cases/model_tt.json` at tt on the schematic, band 2 at 0.804 V, the kick runs taking 253 and 211 s of CPU), so the runs keep 100 steps a cycle and go side by side instead.
+- The first pass of the noisy-transient check stopped on one run's table, where ngspice printed a few time points as repeats at ten digits after steps of attoseconds. The check's reader keeps the first row of each repeat and fails on a time that falls.
+- A first fit of the noisy runs' growth against the lag itself read the rate 13% low on synthetic random walks of the same length, because the straight line through the crossings takes part of the growth. The fit now takes the exact growth of a walk with its line removed.
 - At the slow corner a kick's delay kept creeping for about two cycles after the kick, and a fit of steps alone left 127 fs rms even with two cycles left out after each kick (slow, band 11 at 0.831 V). The fit now allows each kick a decaying part, and the ISF's means and rms values then move by under 4% whether one or two cycles after each kick are left out, at slow and at tt.

@@ -23,7 +23,7 @@ LAGS = np.arange(10, 101)
 LIMIT_DB = 3.0
 WORKERS = min(7, len(os.sched_getaffinity(0)))
 
-# Noise sources across every ring device, by kind, as (plus, minus) nodes of the bench
+# Each stage's a and b outputs
 STAGE_OUTPUTS = {1: ("xcore.n1", "xcore.p1"), 2: ("xcore.n2", "xcore.p2"), 3: ("xcore.n3", "xcore.p3"),
                  4: ("OUTN", "OUTP")}
 
@@ -51,7 +51,7 @@ def ring_deck(vdd, band, vctrl, levels, sample, stop, seed, name):
     lines = osc.testbench(name, vdd, vctrl, inputs)
 
     # NOISE SOURCES
-    # trnoise holds each sample for one interval and interpolates linearly, so its one-sided density at low
+    # trnoise draws a sample every dt and interpolates linearly between them, so its one-sided density at low
     # frequency is 2 A^2 dt and the rms A for a density W is sqrt(W / (2 dt)).
     for kind, tag, plus, minus in device_nodes():
         amplitude = np.sqrt(levels[kind] / (2 * sample))

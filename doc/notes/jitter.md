@@ -198,7 +198,7 @@ The noisy runs started at 20:33 UTC (seeds 11 to 14, 21 and 22) and 21:11 UTC (s
 | accumulated jitter after 1 us, noisy runs and prediction (ps) | 39.0, 53.6 |
 | pair, load and tail shares of the prediction (%) | 31.2, 60.7, 8.1 |
 
-The prediction stands 2.8 dB above the noisy rings, inside the 3 dB that the check allows. The last row but one is the estimate's jitter figure's own white part. It adds the cyclostationary weighting, which the noisy runs do not carry, and so is not part of the comparison.
+The prediction stands 2.8 dB above the noisy rings, inside the 3 dB that the check allows. The row of the estimate's own white part adds the weighting over the cycle that the jitter figure uses. The noisy runs do not carry that weighting, so that row is not part of the comparison.
 
 ### Kick size and spacing
 
@@ -216,9 +216,9 @@ We then ran the kick runs alone at tt, same setting, with the kick's charge and 
 | 8 cycles apart, 2 fC | 5.93, 0.08 | 5.70, 2.15 | 4.01, -2.34 | -0.06 |
 
 - With kicks three cycles apart the ISF moves with the kick's size, its rms by up to 2.2 times and the pair's mean from 7.7 to 0.7. Each kick leaves only about one cycle of crossings between its two-cycle recovery and the next kick, and the fit gives each kick a final step and a decaying part of its own. The two are then poorly separated, and the steps take up the crossings' numerical noise.
-- Five or more cycles apart, the ISF holds within 2% from 0.5 to 2 fC and predicts the noisy rings within 0.2 dB. So the ISF method itself holds, and the three-cycle spacing is what reads 2.8 dB high.
+- Five cycles apart (0.5 and 1 fC) and eight (0.5 to 2 fC), the ISF's rms holds within 2% and predicts the noisy rings within 0.2 dB. So the ISF method itself holds, and the three-cycle spacing is what reads 2.8 dB high.
 - On the committed parameter set the estimate at tt is 65.5 ps with the three-cycle ISF (ring share 13.4%) and 64.5 ps with the five-cycle ISF (ring share 10.7%), from `pllbench.noise.estimate` on the sign-off run's noise sources with the ISF replaced.
-- The model bench keeps three cycles for now. With five cycles the fit leaves 30 to 51 fs rms at tt and fast against the bench's limit of 50 fs, the same whether the kicks run in one run or are shared over two or four shorter runs. So the misfit is noise at each crossing, not a drift over the run. At three cycles the kicks' own decaying parts take it up, and the misfit is 4 to 18 fs. The limit needs a measure that does not reward that, such as the agreement of two kick sizes, before the spacing can change.
+- The model bench keeps three cycles for now. With five cycles the fit leaves 30 to 51 fs rms at tt and fast against the bench's limit of 50 fs, the same whether the kicks run in one run or are shared over two or four shorter runs (development variants of `ring_run`). So the misfit is noise at each crossing, not a drift over the run. At three cycles the kicks' own decaying parts take it up, and the misfit is 4 to 18 fs. The limit needs a measure that does not reward that, such as the agreement of two kick sizes, before the spacing can change.
 
 ## Reference path noise
 

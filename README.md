@@ -43,7 +43,7 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
-A clean clone of commit 693df28, which adds two noise checks outside CI and changes no bench, ran `.ci/run` again from 22:16 UTC on the same day. Its 112 figures of the loop configuration were those of the run above, and its verdicts the same.
+A clean clone of commit 693df28, which adds two noise checks outside CI and changes no bench, ran `.ci/run` again from 22:16 UTC on the same day. Every figure in its values file for the loop configuration was that of the run above, and its verdicts were the same.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|

@@ -230,7 +230,9 @@ and the part it concerns is listed in ``signoff/pending``.
        controllers' shared nets.
      - high
      - ISF mean under a third of its rms at every corner.
-     - Not covered yet (``signoff/pending``, ring_noise).
+     - The ISF table at every corner is in the jitter notes (Ring noise at every corner), from development runs
+       outside CI. Open: the load's and the tail's means are 0.34 to 0.62 of their rms (``signoff/pending``,
+       ring_noise).
    * - 27
      - A reference filter cut off while RING_EN is 0 cannot settle in the bias wait, so the first search decision
        can go either way and a later band move breaks the lock time.

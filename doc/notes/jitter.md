@@ -220,6 +220,24 @@ We then ran the kick runs alone at tt, same setting, with the kick's charge and 
 - On the committed parameter set the estimate at tt is 65.5 ps with the three-cycle ISF (ring share 13.4%) and 64.5 ps with the five-cycle ISF (ring share 10.7%), from `pllbench.noise.estimate` on the sign-off run's noise sources with the ISF replaced.
 - The model bench keeps three cycles for now. With five cycles the fit leaves 30 to 51 fs rms at tt and fast against the bench's limit of 50 fs, the same whether the kicks run in one run or are shared over two or four shorter runs (development variants of `ring_run`). So the misfit is noise at each crossing, not a drift over the run. At three cycles the kicks' own decaying parts take it up, and the misfit is 4 to 18 fs. The limit needs a measure that does not reward that, such as the agreement of two kick sizes, before the spacing can change.
 
+## Ring noise at every corner
+
+We ran the estimate's kick runs and device noise at each corner, at the setting the estimate simulates on the committed parameter set, with kicks three cycles apart as the model bench has them and five cycles apart (development runs of `pllbench.noise.ring_run` and `device_noise` with the spacing set in the run's own process, 22:54 to 22:59 UTC, extracted core, the fit's 50 fs limit lifted for the five-cycle runs). L is the free-running phase noise at 1 MHz from the ISF and device noise, moved to a 480 MHz carrier by 20 log (f / 480 MHz). Like every figure in this note it is an estimate from simulated sensitivities and device noise.
+
+| Figure | tt, 3 | tt, 5 | slow, 3 | slow, 5 | fast, 3 | fast, 5 |
+|---|---|---|---|---|---|---|
+| setting, band and VCTRL (V) | 6, 0.868 | 6, 0.868 | 8, 0.954 | 8, 0.954 | 4, 0.828 | 4, 0.828 |
+| fit misfit (fs rms) | 8.9 | 30.5 | 7.2 | 16.9 | 18.2 | 51.2 |
+| pair ISF, rms and mean (1e12 rad/C) | 8.73, 5.99 | 6.03, 0.13 | 5.51, 0.14 | 5.57, 0.16 | 5.87, 0.14 | 6.68, 0.04 |
+| load ISF, rms and mean | 7.51, -2.27 | 5.70, 2.27 | 5.34, 1.92 | 5.45, 1.88 | 6.20, 2.37 | 6.37, 2.45 |
+| tail ISF, rms and mean | 5.56, -2.13 | 4.12, -2.55 | 3.43, -2.09 | 3.52, -1.95 | 4.34, -2.56 | 4.88, -2.73 |
+| L at 1 MHz, 480 MHz carrier (dBc/Hz) | -87.8 | -88.3 | -88.0 | -88.1 | -88.8 | -88.5 |
+| its white part alone (dBc/Hz) | -90.8 | -94.8 | -94.1 | -94.0 | -95.3 | -94.9 |
+
+- Only the three-cycle run at tt stands apart. The two spacings agree within 3% in rms at slow and within 14% at fast, so the three-cycle fit goes wrong at some settings and not at others.
+- The ring misses the plan's -98 dBc/Hz at 1 MHz by about 10 dB at every corner, and most of L is flicker noise through the ISF's mean.
+- The pair's mean is small, but the load's is 0.34 to 0.40 of its rms and the tail's 0.55 to 0.62, against the plan's third. The mean does not equal the rms at slow on this core, as it did on the revised core above.
+
 ## Reference path noise
 
 The plan gives the bias and reference path 14 Hz/rtHz of white frequency noise. `python3 -m pllbench.reference_noise PARAMETERS` measures it at the corner in SIGNOFF_CORNER, and `make reference-noise` runs it at tt, slow and fast, outside CI.

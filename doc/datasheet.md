@@ -194,7 +194,7 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | logic_setup_fast, worst setup slack, fast Liberty corner, 5% derate (ns) | | 2.014 | | at least 0 | routed layout | flow |
 | logic_hold_fast, worst hold slack, fast Liberty corner, 5% derate (ns) | | 0.048 | | at least 0 | routed layout | flow |
 
-- The jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so no noiseless run is read as jitter. The ring's impulse sensitivity function comes from charge kicks in a transient of the extracted core and its device noise from .noise at the cycle's bias points on the schematic. The pump, filter resistor and bias path add their noise, and the model's closed loop shapes each source. The bias current's noise through the band DAC carries 86.4 to 92.1% of it at the three corners. The method and what it leaves out are in `doc/notes/jitter.md`.
+- The jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so no noiseless run is read as jitter. The ring's impulse sensitivity function comes from charge kicks in a transient of the extracted core and its device noise from .noise at the cycle's bias points on the schematic. The pump, filter resistor and bias path add their noise, and the model's closed loop shapes each source. The bias current's noise through the band DAC carries 86.4 to 92.1% of it at the three corners. At typical the ring's white part was checked against free-running rings with seeded noise currents on every ring device, ten runs of 1002 cycles, which accumulate jitter 2.8 dB slower than the impulse sensitivity predicts (development runs of `make noise-transient`, 2026-12-24). The method, that check and what the method leaves out are in `doc/notes/jitter.md`.
 - The closed loop on transistors starts at N = 12 and pump code 3 from the band and control voltage that the bench's own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles, and the run stops there. The model rows of the loop bench come from the model run over the same cycles on the pump's charge curve, filter, controller pole and reset delay that the bench measures at the same corner, through the same step.
 - The power is the analog top's in lock with 100 fF on CLK_OUT and kit inverters on its logic ports. It leaves out the logic.
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.

@@ -126,7 +126,7 @@ The static offset comes from the pump's charge at zero error, 1.9 (tt), 3.5 (slo
 The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes.
 
 - dynamic_320 misses at fast on the extracted core, 0.369 in band 0 at 0.840 V and 0.292 in band 1 at 0.748 V. The couplings of the controllers' nets slow the swing loop's answer to the supply tone (`doc/notes/layout.md`, Controller nets).
-- jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`). Its ring part stands 2.8 dB above free-running rings with seeded noise currents at tt (`make noise-transient`, outside CI), and the reference path alone carries 46 to 55 Hz/rtHz of white frequency noise against the plan's 14 (`make reference-noise`).
+- jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`). The white part of its ring share, from the impulse sensitivity, stands 2.8 dB above free-running rings with seeded noise currents at tt, and the reference path alone carries 46 to 55 Hz/rtHz of white frequency noise against the plan's 14 (development runs of `make noise-transient` and `make reference-noise` on 2026-12-24, outside CI, extracted core).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
 - At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
 - `.ci/run` takes 175.5 CPU-minutes on 8 cores and 165.7 on 2 against its budget of 160, though on 2 cores it ends 37 minutes inside CI's cut (Simulation cost below).

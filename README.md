@@ -43,7 +43,7 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
-A clean clone of commit 693df28, which adds two noise checks outside CI and changes no bench, ran `.ci/run` again from 22:16 UTC on the same day. Every figure in its values file for the loop configuration was that of the run above, and its verdicts were the same.
+Clean clones of commits 693df28 and e03d274, which add two noise checks outside CI and change no bench, ran `.ci/run` again from 22:16 and 22:59 UTC on the same day. Every figure in their values files for the loop configuration was that of the run above, and their verdicts were the same.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -197,7 +197,7 @@ The extracted core has 371 transistors where its schematic has 92, since Magic g
 
 In the run above `.ci/run` took 32 minutes on 8 cores and 175.5 CPU-minutes (user 10462 s and system 70 s, from `/usr/bin/time`), with `make compare` inside it. That meets the aim of 35 minutes on 8 cores and misses the budget of 160 CPU-minutes. A second clean clone of the same commit ran `.ci/run` pinned to two cores (`taskset -c 0,1`, so that `nproc` gave 2) from 17:14 UTC: exit 0 in 83 min 24 s and 165.7 CPU-minutes (user 9877 s, system 62 s), 37 minutes inside CI's 120-minute cut, with every figure equal to the 8-core run's.
 
-The run of 693df28 on 8 cores took 34 min 14 s and 181.2 CPU-minutes (user 10802 s, system 72 s), with the loop configuration's rows in 1511 s, its faults in 337 s and `make compare` in 146 s. Its benches are those of the run above, so the 5.7 CPU-minutes between the two runs are the machine's load.
+On 8 cores the run of 693df28 took 34 min 14 s and 181.2 CPU-minutes (user 10802 s, system 72 s), with the loop configuration's rows in 1511 s, its faults in 337 s and `make compare` in 146 s. The run of e03d274 took 30 min 41 s and 162.6 CPU-minutes (user 9693 s, system 63 s), with the rows in 1274 s and the faults in 350 s. The three runs hold the same benches, so their spread of 162.6 to 181.2 CPU-minutes is the machine's load.
 
 | Phase | Started on 8 cores (UTC) | Wall time on 8 cores | Wall time on 2 cores |
 |---|---|---|---|

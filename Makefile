@@ -6,21 +6,23 @@ RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
 all: model
 
-# Loop model at typical, with its results table
-model:
-	signoff sim $(CONFIG) model --corner tt
-	cat build/signoff/pll/spec/table.md
+# The loop's configuration simulates the extracted core, so every bench that holds the core builds it first
+CORE := build/combined/vco_core.spice
 
-# Closed loop on transistors at typical
-loop:
-	signoff sim $(CONFIG) loop --corner tt
-	cat build/signoff/pll/spec/table.md
+$(CORE): layout/vco_core.py layout/combine_fingers.py analog/vco_core.spice
+	$(MAKE) extracted
 
-osc:
-	signoff sim $(CONFIG) osc --corner tt
+# Loop model and closed loop on transistors at typical. The table is printed even when a row misses, and the
+# target then exits with the run's status.
+model loop: $(CORE)
+	status=0; signoff sim $(CONFIG) $@ --corner tt --out build/signoff/$@ || status=$$?; \
+	cat build/signoff/$@/spec/table.md && exit $$status
 
 # One block bench at typical
-logic bias divider buffer pump flow supply:
+osc divider pump supply: $(CORE)
+	signoff sim $(CONFIG) $@ --corner tt
+
+bias buffer logic flow:
 	signoff sim $(CONFIG) $@ --corner tt
 
 # Synthesis check of the logic, failing on any error or latch

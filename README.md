@@ -170,11 +170,11 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 | Command | What it does |
 |---|---|
-| `make` | the loop model bench at typical, then its results table (about 7 minutes) |
-| `make loop` | closed loop on transistors at typical, then the results table (about 15 minutes) |
+| `make` | the loop model bench at typical, then its results table, exiting with the bench's status (about 7 minutes, plus the extraction on a fresh clone) |
+| `make loop` | closed loop on transistors at typical, then its results table, exiting with the bench's status (about 15 minutes) |
 | `make test` | synthesis check of the logic, unit tests of the measurement and model code, `signoff run` on every configuration, then `make compare` |
 | `make compare` | the plain ring's bench at tt, slow and fast, then its figures beside the compensated ring's from the last sign-off run |
-| `make osc`, `make supply`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical |
+| `make osc`, `make supply`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical, with the extracted core built first where the bench holds it |
 | `make flow` | the logic through the kit's OpenROAD flow, routed and timed at the slow and fast Liberty corners (about 4 minutes) |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
 | `make gds` | the core's layout, `build/gds/vco_core.gds`, and its picture |

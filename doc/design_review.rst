@@ -267,16 +267,17 @@ and the part it concerns is listed in ``signoff/pending``.
      - CI wall and CPU time recorded in the README. The loop bench stops once its error has held, the oscillator
        and supply benches run their simulations side by side, the pump's charge runs use Gear integration, the
        V4 fault reruns only the supply bench, and the swapped pump bits are caught by the pump bench's pump_ratio
-       row. The run of 1486cd5 took 32 minutes on 8 cores. Covered for the time. Its CPU is open under row 32.
+       row. Idle clean clones of 4a5848d took 26 minutes on 8 cores of an earlier machine, and of 5ddc9ea 44
+       minutes on 8 cores of a slower one. Open: past 40 minutes on the slower machine, with its CPU under row 32.
    * - 32
      - CI took 228.8 CPU-minutes, and 118 min 47 s pinned to two cores, 73 s inside CI's 120-minute cut. The V4
        fault reran the whole oscillator bench, and the plain ring's comparison had left CI.
      - high
      - CI within 160 CPU-minutes and 35 minutes on 8 cores, with ``make compare`` back in ``make test``. The
        supply rows get a bench of their own, which the V4 fault reruns alone, and transient decks solve on KLU.
-     - CPU and wall time of ``.ci/run`` in the README (Simulation cost), bench by bench. The run of 1486cd5,
-       with ``make compare``, took 32 minutes and 175.5 CPU-minutes on 8 cores, and 83 minutes and 165.7
-       CPU-minutes pinned to two cores. The time is met, the CPU is not (``signoff/pending``, ci_time).
+     - CPU and wall time of ``.ci/run`` in the README (Simulation cost), bench by bench. Idle clean clones of
+       4a5848d took 133.7 CPU-minutes and 26 minutes on 8 cores of an earlier machine, and those of 5ddc9ea
+       254.1 CPU-minutes and 44 minutes on 8 cores of a slower one. Open (``signoff/pending``, ci_time).
    * - 33
      - The supply rows were held at one setting per target, while the loop locks anywhere in its control
        window. At tt the 480 MHz tone deck read 0.145 %/% at the loop's lock point against 0.093 at the
@@ -305,9 +306,9 @@ and the part it concerns is listed in ``signoff/pending``.
      - high
      - The budget stands for a two-core run within CI's 120 minutes. Where the levers do not close it, the run
        records where each CPU-minute goes and ci_time stays on pending with its figure.
-     - CPU time by bench in the README (Simulation cost), and ci_time in ``signoff/pending`` with 175.5
-       CPU-minutes on 8 cores and 165.7 on two. The two-core run of 1486cd5 ended 37 minutes inside CI's cut.
-       Open for the CPU.
+     - CPU time by bench in the README (Simulation cost), and ci_time in ``signoff/pending``. Pinned to two
+       cores, the idle clean clone of 4a5848d ended in 61 minutes on an earlier machine, and that of 5ddc9ea in
+       130 minutes and 257.3 CPU-minutes on a slower one, 10 minutes past CI's cut. Open.
    * - 37
      - A fault aimed at a row that already fails catches nothing. Judged at both ends of the window, static_400
        or static_480 may miss, which would lose the V4 fault.

@@ -43,7 +43,7 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
-Clean clones of commits 693df28 and e03d274, which add two noise checks outside CI and change no bench, ran `.ci/run` again from 22:16 and 22:59 UTC on the same day. Every figure in their values files for the loop configuration was that of the run above, and their verdicts were the same.
+Clean clones of commits 693df28 and e03d274, which add two noise checks outside CI and change no bench, ran `.ci/run` again from 22:16 and 22:59 UTC on the same day, and clean clones of 4a5848d and 5ddc9ea, which change no bench either, ran it on 8 and on 2 cores on 2026-12-25 (Simulation cost below). Every figure in their values files for the loop configuration was that of the run above, and their verdicts were the same.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The rows still missed and the plan's block targets not met are listed in `signof
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`). The white part of its ring share, from the impulse sensitivity, stands 2.8 dB above free-running rings with seeded noise currents at tt, and the reference path alone carries 46 to 55 Hz/rtHz of white frequency noise against the plan's 14 (development runs of `make noise-transient` and `make reference-noise` on 2026-12-24, outside CI, extracted core).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
 - At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
-- `.ci/run` takes 175.5 CPU-minutes on 8 cores and 165.7 on 2 against its budget of 160, though on 2 cores it ends 37 minutes inside CI's cut (Simulation cost below).
+- `.ci/run` on the slower machine of the last runs takes 254.1 CPU-minutes and 44 minutes on 8 cores, against its budget of 160 and the aim of 35, and 130 minutes on 2 cores, past CI's 120-minute cut. On an earlier machine the same benches took 133.7 CPU-minutes, 26 minutes on 8 cores and 61 on 2 (Simulation cost below).
 
 The ring core's folded, degenerated V-to-I meets every static row at every setting on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
 
@@ -195,40 +195,53 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
 
-In the run above `.ci/run` took 32 minutes on 8 cores and 175.5 CPU-minutes (user 10462 s and system 70 s, from `/usr/bin/time`), with `make compare` inside it. That meets the aim of 35 minutes on 8 cores and misses the budget of 160 CPU-minutes. A second clean clone of the same commit ran `.ci/run` pinned to two cores (`taskset -c 0,1`, so that `nproc` gave 2) from 17:14 UTC: exit 0 in 83 min 24 s and 165.7 CPU-minutes (user 9877 s, system 62 s), 37 minutes inside CI's 120-minute cut, with every figure equal to the 8-core run's.
+Each run below is `.ci/run` on a clean clone with an empty HOME, timed with `/usr/bin/time`, and CPU time is user plus system. The two-core runs were pinned with `taskset -c 0,1`, so that `nproc` gave 2. The commits after 1486cd5 change no bench, and every run gave the figures of the run above. The last two runs were made on a slower machine than the others.
 
-On 8 cores the run of 693df28 took 34 min 14 s and 181.2 CPU-minutes (user 10802 s, system 72 s), with the loop configuration's rows in 1511 s, its faults in 337 s and `make compare` in 146 s. The run of e03d274 took 30 min 41 s and 162.6 CPU-minutes (user 9693 s, system 63 s), with the rows in 1274 s and the faults in 350 s. The three runs hold the same benches, so their spread of 162.6 to 181.2 CPU-minutes is the machine's load.
+| Commit | Machine | Started (UTC) | Cores | Wall time | CPU-minutes | Rows (s) | Faults (s) |
+|---|---|---|---|---|---|---|---|
+| 1486cd5 | earlier, other jobs beside | 2026-12-24 16:38 | 8 | 32 min | 175.5 | 1376 | 354 |
+| 1486cd5 | earlier, other jobs beside | 2026-12-24 17:14 | 2 | 83 min 24 s | 165.7 | 3922 | 784 |
+| 693df28 | earlier, other jobs beside | 2026-12-24 22:16 | 8 | 34 min 14 s | 181.2 | 1511 | 337 |
+| e03d274 | earlier, other jobs beside | 2026-12-24 22:59 | 8 | 30 min 41 s | 162.6 | 1274 | 350 |
+| 4a5848d | earlier, otherwise idle | 2026-12-25 00:28 | 8 | 25 min 53 s | 133.7 | 1067 | 329 |
+| 4a5848d | earlier, otherwise idle | 2026-12-25 01:39 | 2 | 60 min 46 s | 119.8 | 2766 | 641 |
+| 5ddc9ea | slower, otherwise idle | 2026-12-25 03:34 | 8 | 44 min 27 s | 254.1 | 1918 | 479 |
+| 5ddc9ea | slower, otherwise idle | 2026-12-25 04:32 | 2 | 130 min 18 s | 257.3 | 6223 | 1164 |
 
-| Phase | Started on 8 cores (UTC) | Wall time on 8 cores | Wall time on 2 cores |
+On the earlier machine the idle runs met the budget of 160 CPU-minutes, the aim of 35 minutes on 8 cores and CI's 120-minute cut on 2. The slower machine, 8 cores of an AMD EPYC at 2.0 GHz, takes the same benches to 254.1 CPU-minutes, and pinned to two cores the run ends in 130 minutes, 10 minutes past CI's cut. The supply bench alone at tt took 505 s of CPU there against 350 s on an earlier machine, and the loop run's time step cost 24.1 ms at tt in the 8-core run and 26.1 ms in the 2-core run against 14.8 ms alone on an earlier machine. ci_time stays on `signoff/pending`.
+
+The phases of the two runs of 5ddc9ea:
+
+| Phase | Wall time on 8 cores | Wall time on 2 cores |
+|---|---|---|
+| logic synthesis, unit tests, the core's layout, extraction and configuration | 71 s | 136 s |
+| loop configuration, rows | 1918 s | 6223 s |
+| loop configuration, three planted faults | 479 s | 1164 s |
+| `make compare`, the plain ring at three corners side by side | 199 s | 294 s |
+
+Each bench's wall time a corner in those runs, read from its run folder's file times. On 8 cores the benches ran beside each other. In the rows on 2 cores signoff ran two bench corners at a time, each with its own runs two at a time, so a bench's wall time there comes close to its CPU time. In the fault phase it ran two corners of each fault at once.
+
+| Bench | 8 cores, tt, slow, fast (s) | 2 cores, tt, slow, fast (s) | CPU alone at tt on an earlier machine (s) |
 |---|---|---|---|
-| logic synthesis, unit tests, the core's layout, extraction and configuration | 16:38:08 | 0.9 minutes | 1.3 minutes |
-| loop configuration, rows | 16:39:03 | 1376 s | 3922 s |
-| loop configuration, three planted faults | 17:01:59 | 354 s | 784 s |
-| `make compare`, the plain ring at three corners side by side | 17:07:54 | 153 s | 228 s |
+| loop | 1477, 1522, 1462 | 1534, 1570, 1517 | 867 |
+| model | 1026, 867, 971 | 1053, 834, 943 | 575 |
+| supply | 475, 454, 526 | 652, 559, 515 | 350 |
+| osc | 361, 299, 392 | 324, 253, 348 | 196 |
+| pump | 324, 312, 278 | 316, 264, 310 | 168 |
+| divider | 184, 176, 202 | 132, 96, 99 | 66 |
+| bias | 5, 6, 7 | 4, 3, 3 | 3 |
+| buffer, 30 samples at tt | 77 | 137 | 95 |
+| flow, once | 663 | 849 | 590 |
+| logic, once | 47 | 25 | 15 |
+| V4 fault, supply bench | 217, 181, 215 | 750, 326, 824 | |
+| pump DAC fault, pump bench | 268, 238, 238 | 641, 325, 680 | |
+| plain, in `make compare`, three side by side | 199 | 294 | 210 |
 
-Each bench's wall time a corner in the 8-core run, read from its run folder's file times, beside the other benches:
-
-| Bench | tt (s) | slow (s) | fast (s) | CPU alone at tt (s) |
-|---|---|---|---|---|
-| loop | 1068 | 1096 | 1068 | 867 |
-| model | 683 | 598 | 668 | 575 |
-| supply | 350 | 305 | 394 | 350 |
-| osc | 197 | 155 | 252 | 196 |
-| pump | 195 | 194 | 194 | 168 |
-| divider | 99 | 99 | 166 | 66 |
-| bias | 4 | 5 | 4 | 3 |
-| buffer, 30 samples at tt | 36 | | | 95 |
-| flow, once | 410 | | | 590 |
-| logic, once | 23 | | | 15 |
-| V4 fault, supply bench | 141 | 120 | 163 | |
-| pump DAC fault, pump bench | 173 | 168 | 183 | |
-| plain, in `make compare` | 152 | 128 | 107 | 210 |
-
-The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time`, one to four at a time. The loop bench's ran beside three other benches, and those of the divider and the flow ran on earlier trees with the same decks. At three corners, with the faults rerunning the supply and pump benches, they account for about 157 of the 175.5 CPU-minutes: the loop bench 43, the model bench 29, the supply bench 17.5 and its rerun under the V4 fault about 15, the oscillator bench 10, the flow 10, the plain ring 9, the pump bench 8.4 and its rerun 8.4, the divider 3.3 and the buffer 1.6. The rest is the slower cores of a loaded machine. The loop's time step cost 16.0 to 17.4 ms in the 8-core run against 14.8 ms alone, and the 2-core run, with less beside each bench, took 10 CPU-minutes less.
+The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time`, one to four at a time. The loop bench's ran beside three other benches, and those of the divider and the flow ran on earlier trees with the same decks. At three corners, with the faults rerunning the supply and pump benches, they give about 157 CPU-minutes: the loop bench 43, the model bench 29, the supply bench 17.5 and its rerun under the V4 fault about 15, the oscillator bench 10, the flow 10, the plain ring 9, the pump bench 8.4 and its rerun 8.4, the divider 3.3 and the buffer 1.6. The 2-core run's wall times on the slower machine keep about these shares.
 
 - The oscillator decks of every bench but the divider bench and the loop run now drive only the divider's first cell, which took 21 to 73% of the CPU off the oscillator, supply, model, plain, pump and buffer benches at tt (`doc/notes/vco_core.md`, Divider load). The supply bench's band chains stop above every target, so bands 12 to 15 are not run there.
-- The loop bench is now a quarter of the CPU and the longest bench. Its loop run alone is about 690 s at tt, set by its 40 ps step and its stop rule.
-- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order, so the loop bench started 4 to 5 minutes after the first and ended the rows.
+- The loop bench is a quarter of the CPU and the longest bench. Its loop run alone is about 690 s at tt on an earlier machine, set by its 40 ps step and its stop rule.
+- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order. The loop bench started 7 to 8 minutes after the first in the 8-core run of 5ddc9ea and ended the rows.
 
 ## Plots
 

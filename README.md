@@ -241,7 +241,7 @@ The last column comes from development runs of `signoff sim signoff/pll.toml BEN
 
 - The oscillator decks of every bench but the divider bench and the loop run now drive only the divider's first cell, which took 21 to 73% of the CPU off the oscillator, supply, model, plain, pump and buffer benches at tt (`doc/notes/vco_core.md`, Divider load). The supply bench's band chains stop above every target, so bands 12 to 15 are not run there.
 - The loop bench is a quarter of the CPU and the longest bench. Its loop run alone is about 690 s at tt on an earlier machine, set by its 40 ps step and its stop rule.
-- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order. The loop bench started 7 to 8 minutes after the first in the 8-core run of 5ddc9ea and ended the rows.
+- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order. The loop bench started 6 to 8 minutes after the first in the 8-core run of 5ddc9ea and ended the rows.
 
 ## Plots
 

@@ -9,7 +9,7 @@ all: model
 # The loop's configuration simulates the extracted core, so every bench that holds the core builds it first
 CORE := build/combined/vco_core.spice
 
-$(CORE): layout/vco_core.py layout/combine_fingers.py analog/vco_core.spice
+$(CORE): layout/vco_core.py layout/combine_fingers.py analog/vco_core.spice signoff/vco_core.toml signoff/vco_core.limits.toml
 	$(MAKE) extracted
 
 # Loop model and closed loop on transistors at typical. The table is printed even when a row misses, and the

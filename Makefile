@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise reference-noise plots clean gds extracted lvs-klayout core compare supply noise-transient
+.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise reference-noise plots clean gds extracted lvs-klayout core compare supply noise-transient cost
 
 all: model
 
@@ -30,7 +30,7 @@ rtl:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top pll_logic; synth -top pll_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/rtl/stat.txt stat"
 
-test: rtl unit signoff compare
+test: rtl unit signoff compare cost
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -45,6 +45,11 @@ signoff: extracted
 compare:
 	signoff sim $(CONFIG) plain --corner tt,slow,fast -j 3 --out build/signoff/plain
 	$(PYTHON) -m pllbench.compare --plain build/signoff/plain
+
+# ngspice CPU time of the last sign-off and comparison runs, bench by bench and corner by corner
+cost:
+	$(PYTHON) -m pllbench.cost build/signoff/pll
+	$(PYTHON) -m pllbench.cost build/signoff/plain
 
 # Parameter sets of the logic bench, measured by the model bench at each corner
 cases: extracted

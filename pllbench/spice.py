@@ -1,9 +1,6 @@
-import contextlib
-import fcntl
 import os
 import re
 import subprocess
-import tempfile
 import time
 from pathlib import Path
 
@@ -121,50 +118,16 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Tim
                    r"Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
 
 
-# CORES
-
-# signoff runs several benches side by side and most benches run their own decks side by side, which put 10 to 20
-# runs on 8 cores. Each run therefore waits for one of the machine's cores, since sharing a core cost each run up to
-# 18% more CPU time.
-SLOTS = Path(tempfile.gettempdir()) / f"pllbench-cores-{os.getuid()}"
-SLOT_POLL = 0.2
-
-
-@contextlib.contextmanager
-def core_slot():
-    """Hold one of the cores that this process may use, as a lock on that core's file, for the run inside."""
-    SLOTS.mkdir(exist_ok=True)
-    cores = sorted(os.sched_getaffinity(0))
-    while True:
-        for index in cores:
-            handle = open(SLOTS / f"core{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(SLOT_POLL)
-
-
-# RUNS
-
 def run(deck, folder, name, timeout_steps=None):
-    """Run one deck in batch mode on a core of its own and return its log. Any ngspice error raises
-    SimulationError."""
+    """Run one deck in batch mode and return its log. Any ngspice error raises SimulationError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     environment = _spiceinit(folder)
-    with core_slot(), open(log, "w") as out:
-        began = time.monotonic()
+    began = time.monotonic()
+    with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    env=environment)
         # The run's own CPU time, which a wait on the process alone gives even with other runs beside it

@@ -267,8 +267,9 @@ and the part it concerns is listed in ``signoff/pending``.
      - CI wall and CPU time recorded in the README. The loop bench stops once its error has held, the oscillator
        and supply benches run their simulations side by side, the pump's charge runs use Gear integration, the
        V4 fault reruns only the supply bench, and the swapped pump bits are caught by the pump bench's pump_ratio
-       row. Idle clean clones of 4a5848d took 26 minutes on 8 cores of an earlier machine, and of 5ddc9ea 44
-       minutes on 8 cores of a slower one. Open: past 40 minutes on the slower machine, with its CPU under row 32.
+       row. Idle clean clones of 4a5848d took 26 minutes on 8 cores of an earlier machine, and of 5ddc9ea and
+       f11766a 44 and 50 minutes on 8 cores of the EPYC machine. Open: past 40 minutes there, with its CPU under
+       row 32.
    * - 32
      - CI took 228.8 CPU-minutes, and 118 min 47 s pinned to two cores, 73 s inside CI's 120-minute cut. The V4
        fault reran the whole oscillator bench, and the plain ring's comparison had left CI.
@@ -277,7 +278,9 @@ and the part it concerns is listed in ``signoff/pending``.
        supply rows get a bench of their own, which the V4 fault reruns alone, and transient decks solve on KLU.
      - CPU and wall time of ``.ci/run`` in the README (Simulation cost), bench by bench. Idle clean clones of
        4a5848d took 133.7 CPU-minutes and 26 minutes on 8 cores of an earlier machine, and those of 5ddc9ea
-       254.1 CPU-minutes and 44 minutes on 8 cores of a slower one. Open (``signoff/pending``, ci_time).
+       and f11766a 254.1 and 266.4 CPU-minutes on 8 cores of the EPYC machine, whose speed moved by half within
+       two hours. Each run records its CPU time and ``make cost`` sums it by bench. Open (``signoff/pending``,
+       ci_time).
    * - 33
      - The supply rows were held at one setting per target, while the loop locks anywhere in its control
        window. At tt the 480 MHz tone deck read 0.145 %/% at the loop's lock point against 0.093 at the
@@ -307,8 +310,9 @@ and the part it concerns is listed in ``signoff/pending``.
      - The budget stands for a two-core run within CI's 120 minutes. Where the levers do not close it, the run
        records where each CPU-minute goes and ci_time stays on pending with its figure.
      - CPU time by bench in the README (Simulation cost), and ci_time in ``signoff/pending``. Pinned to two
-       cores, the idle clean clone of 4a5848d ended in 61 minutes on an earlier machine, and that of 5ddc9ea in
-       130 minutes and 257.3 CPU-minutes on a slower one, 10 minutes past CI's cut. Open.
+       cores, the idle clean clone of 4a5848d ended in 61 minutes on an earlier machine, and those of 5ddc9ea
+       and d5a3900 in 130 and 134 minutes on the EPYC machine, past CI's cut. The run of d5a3900 also failed
+       when the flow bench passed its limit of 15 minutes, now 40. Open.
    * - 37
      - A fault aimed at a row that already fails catches nothing. Judged at both ends of the window, static_400
        or static_480 may miss, which would lose the V4 fault.

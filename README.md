@@ -43,7 +43,7 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
-Clean clones of commits 693df28 and e03d274, which add two noise checks outside CI and change no bench, ran `.ci/run` again from 22:16 and 22:59 UTC on the same day, and clean clones of 4a5848d and 5ddc9ea, which change no bench either, ran it on 8 and on 2 cores on 2026-12-25 (Simulation cost below). Every figure in their values files for the loop configuration was that of the run above, and their verdicts were the same.
+Clean clones of commits 693df28 and e03d274, which add two noise checks outside CI and change no bench, ran `.ci/run` again from 22:16 and 22:59 UTC on the same day, and clean clones of 4a5848d, 5ddc9ea, f11766a and d5a3900, which change no deck either, ran it on 8 and on 2 cores on 2026-12-25 (Simulation cost below). Every figure in their values files for the loop configuration was that of the run above, and their verdicts were the same, but for the two-core run of d5a3900. Its flow bench stopped at its time limit, so its five flow rows gave no value and signoff failed.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The rows still missed and the plan's block targets not met are listed in `signof
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`). The white part of its ring share, from the impulse sensitivity, stands 2.8 dB above free-running rings with seeded noise currents at tt, and the reference path alone carries 46 to 55 Hz/rtHz of white frequency noise against the plan's 14 (development runs of `make noise-transient` and `make reference-noise` on 2026-12-24, outside CI, extracted core).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
 - At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
-- `.ci/run` on the slower machine of the last runs takes 254.1 CPU-minutes and 44 minutes on 8 cores, against its budget of 160 and the aim of 35, and 130 minutes on 2 cores, past CI's 120-minute cut. On an earlier machine the same benches took 133.7 CPU-minutes, 26 minutes on 8 cores and 61 on 2 (Simulation cost below).
+- `.ci/run` on the EPYC machine of the last runs took 254.1 and 266.4 CPU-minutes and 44 and 50 minutes on 8 cores, against its budget of 160 and the aim of 35, and 130 and 134 minutes on 2 cores, past CI's 120-minute cut. The last two-core run also failed, when the flow bench passed its time limit. On an earlier machine the same benches took 133.7 CPU-minutes, 26 minutes on 8 cores and 61 on 2 (Simulation cost below).
 
 The ring core's folded, degenerated V-to-I meets every static row at every setting on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
 
@@ -172,8 +172,9 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 |---|---|
 | `make` | the loop model bench at typical, then its results table, exiting with the bench's status (about 7 minutes, plus the extraction on a fresh clone) |
 | `make loop` | closed loop on transistors at typical, then its results table, exiting with the bench's status (about 15 minutes) |
-| `make test` | synthesis check of the logic, unit tests of the measurement and model code, `signoff run` on every configuration, then `make compare` |
+| `make test` | synthesis check of the logic, unit tests of the measurement and model code, `signoff run` on every configuration, then `make compare` and `make cost` |
 | `make compare` | the plain ring's bench at tt, slow and fast, then its figures beside the compensated ring's from the last sign-off run |
+| `make cost` | each bench's ngspice CPU time at each corner in the last sign-off and comparison runs, from the time record that every run writes beside its log |
 | `make osc`, `make supply`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical, with the extracted core built first where the bench holds it |
 | `make flow` | the logic through the kit's OpenROAD flow, routed and timed at the slow and fast Liberty corners (about 4 minutes) |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
@@ -195,7 +196,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
 
-Each run below is `.ci/run` on a clean clone with an empty HOME, timed with `/usr/bin/time`, and CPU time is user plus system. The two-core runs were pinned with `taskset -c 0,1`, so that `nproc` gave 2. The commits after 1486cd5 change no bench, and every run gave the figures of the run above. The last two runs were made on a slower machine than the others.
+Each run below is `.ci/run` on a clean clone with an empty HOME, timed with `/usr/bin/time`, and CPU time is user plus system. The two-core runs were pinned with `taskset -c 0,1`, so that `nproc` gave 2. The commits after 1486cd5 change no deck, and every run gave the figures of the run above, but for the two-core run of d5a3900, whose flow bench stopped at its time limit. The runs from 5ddc9ea on were made on one machine, 8 cores of an AMD EPYC at 2.0 GHz, whose speed moved during them (Machine speed below).
 
 | Commit | Machine | Started (UTC) | Cores | Wall time | CPU-minutes | Rows (s) | Faults (s) |
 |---|---|---|---|---|---|---|---|
@@ -205,43 +206,94 @@ Each run below is `.ci/run` on a clean clone with an empty HOME, timed with `/us
 | e03d274 | earlier, other jobs beside | 2026-12-24 22:59 | 8 | 30 min 41 s | 162.6 | 1274 | 350 |
 | 4a5848d | earlier, otherwise idle | 2026-12-25 00:28 | 8 | 25 min 53 s | 133.7 | 1067 | 329 |
 | 4a5848d | earlier, otherwise idle | 2026-12-25 01:39 | 2 | 60 min 46 s | 119.8 | 2766 | 641 |
-| 5ddc9ea | slower, otherwise idle | 2026-12-25 03:34 | 8 | 44 min 27 s | 254.1 | 1918 | 479 |
-| 5ddc9ea | slower, otherwise idle | 2026-12-25 04:32 | 2 | 130 min 18 s | 257.3 | 6223 | 1164 |
+| 5ddc9ea | EPYC, otherwise idle | 2026-12-25 03:34 | 8 | 44 min 27 s | 254.1 | 1918 | 479 |
+| 5ddc9ea | EPYC, otherwise idle | 2026-12-25 04:32 | 2 | 130 min 18 s | 257.3 | 6223 | 1164 |
+| f11766a | EPYC, otherwise idle | 2026-12-25 08:36 | 8 | 49 min 47 s | 266.4 | 2060 | 565 |
+| d5a3900 | EPYC, otherwise idle | 2026-12-25 09:32 | 2 | 133 min 40 s, failed | 247.0 | 6364 | 1527 |
 
-On the earlier machine the idle runs met the budget of 160 CPU-minutes, the aim of 35 minutes on 8 cores and CI's 120-minute cut on 2. The slower machine, 8 cores of an AMD EPYC at 2.0 GHz, takes the same benches to 254.1 CPU-minutes, and pinned to two cores the run ends in 130 minutes, 10 minutes past CI's cut. The supply bench alone at tt took 505 s of CPU there against 350 s on an earlier machine, and the loop run's time step cost 24.1 ms at tt in the 8-core run and 26.1 ms in the 2-core run against 14.8 ms alone on an earlier machine. ci_time stays on `signoff/pending`.
+On the earlier machines the idle runs met the budget of 160 CPU-minutes, the aim of 35 minutes on 8 cores and CI's 120-minute cut on 2. On the EPYC machine no run met any of them, and pinned to two cores the runs ended 10 and 14 minutes past CI's cut. ci_time stays on `signoff/pending`.
 
-The phases of the two runs of 5ddc9ea:
+f11766a made each ngspice run wait for a core of its own, so that no more runs than cores ran at once, where signoff and the benches' own workers had put 10 to 20 runs on 8 cores. Its run kept the load near 8 but took more CPU and wall time than 5ddc9ea's, so d5a3900 took the wait out again. It kept what f11766a added to every run: a record of its CPU time beside its log, which `make cost` sums bench by bench (the last step of `make test`).
 
-| Phase | Wall time on 8 cores | Wall time on 2 cores |
+In the two-core run of d5a3900 the flow bench's detailed routing ran from 10:59 past 11:11 UTC beside other benches' simulations, and signoff stopped the flow at its limit of 15 minutes. Its five timing and routing rows gave no value, so the run failed and `make compare` did not run. Pinned to one core from 11:27, beside that run's faults, the flow took 17.4 minutes with the figures of the run above. Its limit is now 40 minutes, which no two-core CI run has tried yet.
+
+### Machine speed
+
+We timed one deck on the EPYC machine: the model bench's probe at tt, 85 ns of bias, ring, buffer and the divider's first cell with band 8 at 0.70 V and then band 11 at 0.95 V.
+
+| Time (UTC) | Beside it | CPU time (s) |
 |---|---|---|
-| logic synthesis, unit tests, the core's layout, extraction and configuration | 71 s | 136 s |
-| loop configuration, rows | 1918 s | 6223 s |
-| loop configuration, three planted faults | 479 s | 1164 s |
-| `make compare`, the plain ring at three corners side by side | 199 s | 294 s |
+| 08:10 | development runs of the supply and loop benches | 9.9 |
+| 09:29 | one copy of itself, on two cores, nothing else | 15.0 and 16.6 |
+| 09:32 | nothing | 11.6 |
+| 10:23 | the two-core run of d5a3900 on two other cores | 14.4 |
+| 11:47 | nothing | 16.1 |
 
-Each bench's wall time a corner in those runs, read from its run folder's file times. On 8 cores the benches ran beside each other. In the rows on 2 cores signoff ran two bench corners at a time, each with its own runs two at a time, so a bench's wall time there comes close to its CPU time. In the fault phase it ran two corners of each fault at once.
+The same deck took up to half as long again within two hours, so a CPU-minute figure from this machine moves by as much as any lever below.
 
-| Bench | 8 cores, tt, slow, fast (s) | 2 cores, tt, slow, fast (s) | CPU alone at tt on an earlier machine (s) |
+### Where the time goes
+
+`python3 -m pllbench.cost`, which `make cost` runs, read the two-core run of d5a3900 after it failed and gives each bench's ngspice CPU time at each corner, in seconds. The buffer bench's figure is the sum of its 30 mismatch samples.
+
+| Phase | Bench | tt (s) | slow (s) | fast (s) | CPU-minutes |
+|---|---|---|---|---|---|
+| rows | loop | 1408 | 1464 | 1597 | 74.5 |
+| rows | model | 974 | 824 | 1078 | 48.0 |
+| rows | supply | 606 | 575 | 735 | 31.9 |
+| rows | pump | 300 | 244 | 369 | 15.2 |
+| rows | osc | 267 | 231 | 337 | 13.9 |
+| rows | divider | 92 | 95 | 104 | 4.8 |
+| rows | buffer | 148 |  |  | 2.5 |
+| rows | bias | 3 | 3 | 3 | 0.2 |
+| fault v4_fixed | supply | 697 | 513 | 803 | 33.6 |
+| fault pump_dac_bits | pump | 345 | 276 | 329 | 15.8 |
+| all | |  |  |  | 240.3 |
+
+The rest of the run's 247.0 CPU-minutes, about 6.7, went to the flow bench's OpenROAD run, the logic bench's Icarus runs, Python, synthesis, the unit tests, the core's layout and extraction, and signoff itself.
+
+The phases of the last two runs:
+
+| Phase | Wall time, 8 cores, f11766a | Wall time, 2 cores, d5a3900 |
+|---|---|---|
+| logic synthesis, unit tests, the core's layout, extraction and configuration | 75 s | 132 s |
+| loop configuration, rows | 2060 s | 6364 s |
+| loop configuration, three planted faults | 565 s | 1527 s |
+| `make compare`, the plain ring at three corners side by side | 286 s | not run |
+
+Each bench's wall time a corner in those runs, read from its run folder's file times, and each bench's CPU time at tt in a development run. On 8 cores the benches ran beside each other. On 2 cores signoff ran two bench corners at a time, each with its own runs side by side. The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time` on the EPYC machine between 07:50 and 08:30 UTC, two to four benches at a time, with the decks of these runs.
+
+| Bench | 8 cores, tt, slow, fast (s) | 2 cores, tt, slow, fast (s) | CPU at tt, development run (s) |
 |---|---|---|---|
-| loop | 1477, 1522, 1462 | 1534, 1570, 1517 | 867 |
-| model | 1026, 867, 971 | 1053, 834, 943 | 575 |
-| supply | 475, 454, 526 | 652, 559, 515 | 350 |
-| osc | 361, 299, 392 | 324, 253, 348 | 196 |
-| pump | 324, 312, 278 | 316, 264, 310 | 168 |
-| divider | 184, 176, 202 | 132, 96, 99 | 66 |
-| bias | 5, 6, 7 | 4, 3, 3 | 3 |
-| buffer, 30 samples at tt | 77 | 137 | 95 |
-| flow, once | 663 | 849 | 590 |
-| logic, once | 47 | 25 | 15 |
-| V4 fault, supply bench | 217, 181, 215 | 750, 326, 824 | |
-| pump DAC fault, pump bench | 268, 238, 238 | 641, 325, 680 | |
-| plain, in `make compare`, three side by side | 199 | 294 | 210 |
+| loop | 1593, 1587, 1647 | 1443, 1468, 1627 | 1027 |
+| model | 937, 954, 1047 | 1010, 846, 1035 | 706 |
+| supply | 410, 446, 610 | 591, 583, 659 | 464 |
+| osc | 159, 359, 167 | 265, 236, 336 | 237 |
+| pump | 319, 336, 325 | 382, 264, 372 | 216 |
+| divider | 152, 114, 118 | 126, 122, 134 | 72 |
+| bias | 9, 33, 29 | 4, 3, 4 | |
+| buffer, 30 samples at tt, first start to last end | 111 | 165 | |
+| flow, once | 672 | stopped at its limit of 15 minutes | 1041, pinned to one core from 11:27 UTC |
+| logic, once | 30 | 29 | |
+| V4 fault, supply bench | 260, 180, 288 | 962, 414, 1091 | |
+| pump DAC fault, pump bench | 297, 264, 297 | 875, 397, 919 | |
+| plain, in `make compare`, three side by side | 287, 227, 194 | not run | |
 
-The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time`, one to four at a time. The loop bench's ran beside three other benches, and those of the divider and the flow ran on earlier trees with the same decks. At three corners, with the faults rerunning the supply and pump benches, they give about 157 CPU-minutes: the loop bench 43, the model bench 29, the supply bench 17.5 and its rerun under the V4 fault about 15, the oscillator bench 10, the flow 10, the plain ring 9, the pump bench 8.4 and its rerun 8.4, the divider 3.3 and the buffer 1.6. The 2-core run's wall times on the slower machine keep about these shares.
+In those development runs the largest runs of each bench were these, in CPU seconds.
 
-- The oscillator decks of every bench but the divider bench and the loop run now drive only the divider's first cell, which took 21 to 73% of the CPU off the oscillator, supply, model, plain, pump and buffer benches at tt (`doc/notes/vco_core.md`, Divider load). The supply bench's band chains stop above every target, so bands 12 to 15 are not run there.
-- The loop bench is a quarter of the CPU and the longest bench. Its loop run alone is about 690 s at tt on an earlier machine, set by its 40 ps step and its stop rule.
-- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order. The loop bench started 6 to 8 minutes after the first in the 8-core run of 5ddc9ea and ended the rows.
+| Bench | Runs |
+|---|---|
+| loop | loop run 796, release run 90, the pump's charge run for the model 86, band and control voltage runs 44 |
+| model | band chains and probes 218, impulse sensitivity runs 165 (two), the pump's window run 98, static sweeps 81 and charge run 77, ring start 31 |
+| supply | fixed-supply runs 171 (20), tone runs 112 (5), band chains and probes 121, aiming runs 53 (6) |
+| osc | band chains 208, probes 19, trip sweeps 6 |
+| pump | charge run 89, lock run 57, oscillator steps 33, static sweeps 28 |
+| divider | speed searches 39, the ring's top 19, delay 10 |
+
+- The oscillator decks of every bench but the divider bench and the loop run drive only the divider's first cell, which took 21 to 73% of the CPU off the oscillator, supply, model, plain, pump and buffer benches at tt (`doc/notes/vco_core.md`, Divider load). The supply bench's band chains stop above every target, so bands 12 to 15 are not run there.
+- The loop run is set by its 40 ps step and its stop rule. Its release run repeats the loop run's first 190 ns to find the first feedback edge.
+- The model bench runs the same band chains as the oscillator bench, since each bench runs in its own folder and may run first.
+- The V4 fault reruns the supply bench and the pump DAC fault the pump bench at three corners, about a fifth of the CPU.
+- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order. The loop bench started 4 to 7 minutes after the first in the 8-core run of f11766a and ended the rows.
 
 ## Plots
 

@@ -36,10 +36,8 @@ def tally(folder):
     totals = defaultdict(lambda: defaultdict(float))
     runs = 0
     for path in sorted(folder.rglob("*.time")):
-        where = place(path.relative_to(folder))
-        if where is None:
-            continue
-        phase, bench, corner = where
+        # A run outside the known layout still counts, under a row of its own
+        phase, bench, corner = place(path.relative_to(folder)) or ("other", "unplaced", "any")
         totals[phase, bench][corner] += read_time(path)
         runs += 1
     return totals, runs

@@ -44,3 +44,10 @@ def test_mismatch_samples_count_under_their_corner(tmp_path):
     totals, runs = cost.tally(tmp_path)
     assert runs == 2
     assert dict(totals["rows", "buffer"]) == {"tt": pytest.approx(9.0)}
+
+
+def test_a_run_outside_the_known_layout_still_counts(tmp_path):
+    write_time(tmp_path / "noise/ring_kicks/ring_kicks.time", 7.0, 0.0)
+    totals, runs = cost.tally(tmp_path)
+    assert runs == 1
+    assert dict(totals["other", "unplaced"]) == {"any": pytest.approx(7.0)}

@@ -66,8 +66,10 @@ def main(arguments=None):
     if not runs:
         print(f"no run times under {options.folder}", file=sys.stderr)
         return 1
+    shared = sum("shared_with =" in path.read_text() for path in Path(options.folder).rglob("*.time"))
     print(table(totals))
-    print(f"\n{runs} ngspice runs under {options.folder}")
+    print(f"\n{runs} ngspice runs under {options.folder}, {shared} of them taken from another bench's run of the "
+          "same deck")
     return 0
 
 

@@ -51,3 +51,14 @@ def test_a_run_outside_the_known_layout_still_counts(tmp_path):
     totals, runs = cost.tally(tmp_path)
     assert runs == 1
     assert dict(totals["other", "unplaced"]) == {"any": pytest.approx(7.0)}
+
+
+def test_a_run_taken_from_another_bench_counts_no_cpu(tmp_path, capsys):
+    write_time(tmp_path / "spec/osc/tt/osc_bands_0/osc_bands_0.time", 60.0, 0.5)
+    shared = tmp_path / "spec/model/tt/osc/osc_bands_0/osc_bands_0.time"
+    shared.parent.mkdir(parents=True)
+    shared.write_text(f"user_s = 0.00\nsystem_s = 0.00\nwall_s = 4.00\nshared_with = {tmp_path}/spec/osc/tt/osc_bands_0\n")
+    assert cost.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "| rows | model | 0 |" in printed
+    assert "2 ngspice runs" in printed and "1 of them taken from another bench's run" in printed

@@ -267,9 +267,9 @@ and the part it concerns is listed in ``signoff/pending``.
      - CI wall and CPU time recorded in the README. The loop bench stops once its error has held, the oscillator
        and supply benches run their simulations side by side, the pump's charge runs use Gear integration, the
        V4 fault reruns only the supply bench, and the swapped pump bits are caught by the pump bench's pump_ratio
-       row. Idle clean clones of 4a5848d took 26 minutes on 8 cores of an earlier machine, and of 5ddc9ea and
-       f11766a 44 and 50 minutes on 8 cores of the EPYC machine. Open: past 40 minutes there, with its CPU under
-       row 32.
+       row. Idle clean clones of 4a5848d took 26 minutes on 8 cores of an earlier machine, and of 5ddc9ea,
+       f11766a and 1b0e29d 44, 50 and 45 minutes on 8 cores of the EPYC machine. Open: past 40 minutes there,
+       with its CPU under row 32.
    * - 32
      - CI took 228.8 CPU-minutes, and 118 min 47 s pinned to two cores, 73 s inside CI's 120-minute cut. The V4
        fault reran the whole oscillator bench, and the plain ring's comparison had left CI.
@@ -279,8 +279,9 @@ and the part it concerns is listed in ``signoff/pending``.
      - CPU and wall time of ``.ci/run`` in the README (Simulation cost), bench by bench. Idle clean clones of
        4a5848d took 133.7 CPU-minutes and 26 minutes on 8 cores of an earlier machine, and those of 5ddc9ea
        and f11766a 254.1 and 266.4 CPU-minutes on 8 cores of the EPYC machine, whose speed moved by half within
-       two hours. Each run records its CPU time and ``make cost`` sums it by bench. Open (``signoff/pending``,
-       ci_time).
+       two hours. Each run records its CPU time and ``make cost`` sums it by bench. Benches of one signoff run
+       share their runs of the same deck since 1b0e29d, whose idle clean clones took 245.4 CPU-minutes on 8
+       cores and 213.5 on 2 with the same figures. Open (``signoff/pending``, ci_time).
    * - 33
      - The supply rows were held at one setting per target, while the loop locks anywhere in its control
        window. At tt the 480 MHz tone deck read 0.145 %/% at the loop's lock point against 0.093 at the
@@ -312,7 +313,8 @@ and the part it concerns is listed in ``signoff/pending``.
      - CPU time by bench in the README (Simulation cost), and ci_time in ``signoff/pending``. Pinned to two
        cores, the idle clean clone of 4a5848d ended in 61 minutes on an earlier machine, and those of 5ddc9ea
        and d5a3900 in 130 and 134 minutes on the EPYC machine, past CI's cut. The run of d5a3900 also failed
-       when the flow bench passed its limit of 15 minutes, now 40. Open.
+       when the flow bench passed its limit of 15 minutes, now 40. That of 1b0e29d ended in 108 minutes, inside
+       the cut, with the flow at 727 s. Open: 213.5 CPU-minutes against 160.
    * - 37
      - A fault aimed at a row that already fails catches nothing. Judged at both ends of the window, static_400
        or static_480 may miss, which would lose the V4 fault.

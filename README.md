@@ -43,7 +43,7 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
-Clean clones of commits 693df28 and e03d274, which add two noise checks outside CI and change no bench, ran `.ci/run` again from 22:16 and 22:59 UTC on the same day, and clean clones of 4a5848d, 5ddc9ea, f11766a and d5a3900, which change no deck either, ran it on 8 and on 2 cores on 2026-12-25 (Simulation cost below). Every figure in their values files for the loop configuration was that of the run above, and their verdicts were the same, but for the two-core run of d5a3900. Its flow bench stopped at its time limit, so its five flow rows gave no value and signoff failed.
+Clean clones of commits 693df28 and e03d274, which add two noise checks outside CI and change no bench, ran `.ci/run` again from 22:16 and 22:59 UTC on the same day, and clean clones of 4a5848d, 5ddc9ea, f11766a, d5a3900 and 1b0e29d, which change no deck either, ran it on 8 and on 2 cores on 2026-12-25 (Simulation cost below). Every figure in their values files for the loop configuration was that of the run above, and their verdicts were the same, but for the two-core run of d5a3900. Its flow bench stopped at its time limit, so its five flow rows gave no value and signoff failed.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The rows still missed and the plan's block targets not met are listed in `signof
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`). The white part of its ring share, from the impulse sensitivity, stands 2.8 dB above free-running rings with seeded noise currents at tt, and the reference path alone carries 46 to 55 Hz/rtHz of white frequency noise against the plan's 14 (development runs of `make noise-transient` and `make reference-noise` on 2026-12-24, outside CI, extracted core).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
 - At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
-- `.ci/run` on the EPYC machine of the last runs took 254.1 and 266.4 CPU-minutes and 44 and 50 minutes on 8 cores, against its budget of 160 and the aim of 35, and 130 and 134 minutes on 2 cores, past CI's 120-minute cut. The last two-core run also failed, when the flow bench passed its time limit. On an earlier machine the same benches took 133.7 CPU-minutes, 26 minutes on 8 cores and 61 on 2 (Simulation cost below).
+- `.ci/run` on the EPYC machine of the last runs, with benches that share their identical runs (1b0e29d), took 245.4 CPU-minutes and 45 minutes on 8 cores and 213.5 CPU-minutes and 108 minutes on 2 cores, against its budget of 160 and the aim of 35 minutes on 8 cores. The two-core run ended inside CI's 120-minute cut. On an earlier machine the benches before that change took 133.7 CPU-minutes, 26 minutes on 8 cores and 61 on 2 (Simulation cost below).
 
 The ring core's folded, degenerated V-to-I meets every static row at every setting on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
 
@@ -210,12 +210,16 @@ Each run below is `.ci/run` on a clean clone with an empty HOME, timed with `/us
 | 5ddc9ea | EPYC, otherwise idle | 2026-12-25 04:32 | 2 | 130 min 18 s | 257.3 | 6223 | 1164 |
 | f11766a | EPYC, otherwise idle | 2026-12-25 08:36 | 8 | 49 min 47 s | 266.4 | 2060 | 565 |
 | d5a3900 | EPYC, otherwise idle | 2026-12-25 09:32 | 2 | 133 min 40 s, failed | 247.0 | 6364 | 1527 |
+| 1b0e29d | EPYC, otherwise idle | 2026-12-25 13:14 | 8 | 45 min 29 s | 245.4 | 1952 | 503 |
+| 1b0e29d | EPYC, otherwise idle | 2026-12-25 14:00 | 2 | 107 min 59 s | 213.5 | 4874 | 1165 |
 
-On the earlier machines the idle runs met the budget of 160 CPU-minutes, the aim of 35 minutes on 8 cores and CI's 120-minute cut on 2. On the EPYC machine no run met any of them, and pinned to two cores the runs ended 10 and 14 minutes past CI's cut. ci_time stays on `signoff/pending`.
+On the earlier machines the idle runs met the budget of 160 CPU-minutes, the aim of 35 minutes on 8 cores and CI's 120-minute cut on 2. On the EPYC machine no run met the budget or the aim. Pinned to two cores, the runs before 1b0e29d ended 10 and 14 minutes past CI's cut, and that of 1b0e29d 12 minutes inside it. ci_time stays on `signoff/pending`.
+
+1b0e29d lets the benches of one signoff run share a run of the same deck. Whichever bench asks first runs it in a folder of its own, and a bench that asks later waits for it and copies its files. The key is the deck, ngspice's start-up file and every file the deck includes, without comments or cells that the deck never calls, so two runs share only where ngspice reads the same input. In both runs of 1b0e29d 27 of the 414 runs of the loop configuration were taken from another bench at the same corner. The model bench took the oscillator bench's band chains and probes and the divider bench's delay run, the loop bench took the model bench's run of the loop filter, and the oscillator and supply benches shared their trip sweeps, whichever ran first. Every figure in their values files equalled that of the earlier runs. In development runs of the oscillator and model benches side by side at tt before the CI runs, their figures also equalled the run above's.
 
 f11766a made each ngspice run wait for a core of its own, so that no more runs than cores ran at once, where signoff and the benches' own workers had put 10 to 20 runs on 8 cores. Its run kept the load near 8 but took more CPU and wall time than 5ddc9ea's, so d5a3900 took the wait out again. It kept what f11766a added to every run: a record of its CPU time beside its log, which `make cost` sums bench by bench (the last step of `make test`).
 
-In the two-core run of d5a3900 the flow bench's detailed routing ran from 10:59 past 11:11 UTC beside other benches' simulations, and signoff stopped the flow at its limit of 15 minutes. Its five timing and routing rows gave no value, so the run failed and `make compare` did not run. Pinned to one core from 11:27, beside that run's faults, the flow took 17.4 minutes with the figures of the run above. Its limit is now 40 minutes, which no two-core CI run has tried yet.
+In the two-core run of d5a3900 the flow bench's detailed routing ran from 10:59 past 11:11 UTC beside other benches' simulations, and signoff stopped the flow at its limit of 15 minutes. Its five timing and routing rows gave no value, so the run failed and `make compare` did not run. Pinned to one core from 11:27, beside that run's faults, the flow took 17.4 minutes with the figures of the run above. Its limit is now 40 minutes. In the two-core run of 1b0e29d the flow took 727 s.
 
 ### Machine speed
 
@@ -228,55 +232,62 @@ We timed one deck on the EPYC machine: the model bench's probe at tt, 85 ns of b
 | 09:32 | nothing | 11.6 |
 | 10:23 | the two-core run of d5a3900 on two other cores | 14.4 |
 | 11:47 | nothing | 16.1 |
+| 12:49 | nothing | 13.2 |
+| 13:13 | nothing, just before the 8-core run of 1b0e29d | 10.2 |
+| 13:59 | nothing, just after it | 10.2 |
+| 14:00 | nothing, on the second core, just before the two-core run of 1b0e29d | 11.4 |
+| 14:00 | the two-core run of 1b0e29d on two other cores | 10.5 |
+| 15:51 | nothing, just after it | 12.7 |
 
 The same deck took up to half as long again within two hours, so a CPU-minute figure from this machine moves by as much as any lever below.
 
 ### Where the time goes
 
-`python3 -m pllbench.cost`, which `make cost` runs, read the two-core run of d5a3900 after it failed and gives each bench's ngspice CPU time at each corner, in seconds. The buffer bench's figure is the sum of its 30 mismatch samples.
+`python3 -m pllbench.cost`, which `make cost` runs at the end of `make test`, gives each bench's ngspice CPU time at each corner, in seconds, here from the two-core run of 1b0e29d. The buffer bench's figure is the sum of its 30 mismatch samples, and a run taken from another bench counts under the bench that ran it.
 
 | Phase | Bench | tt (s) | slow (s) | fast (s) | CPU-minutes |
 |---|---|---|---|---|---|
-| rows | loop | 1408 | 1464 | 1597 | 74.5 |
-| rows | model | 974 | 824 | 1078 | 48.0 |
-| rows | supply | 606 | 575 | 735 | 31.9 |
-| rows | pump | 300 | 244 | 369 | 15.2 |
-| rows | osc | 267 | 231 | 337 | 13.9 |
-| rows | divider | 92 | 95 | 104 | 4.8 |
-| rows | buffer | 148 |  |  | 2.5 |
-| rows | bias | 3 | 3 | 3 | 0.2 |
-| fault v4_fixed | supply | 697 | 513 | 803 | 33.6 |
-| fault pump_dac_bits | pump | 345 | 276 | 329 | 15.8 |
-| all | |  |  |  | 240.3 |
+| rows | loop | 1207 | 1268 | 1234 | 61.8 |
+| rows | supply | 563 | 518 | 573 | 27.6 |
+| rows | model | 531 | 474 | 583 | 26.5 |
+| rows | osc | 271 | 238 | 318 | 13.8 |
+| rows | pump | 245 | 195 | 235 | 11.2 |
+| rows | divider | 72 | 71 | 72 | 3.6 |
+| rows | buffer | 98 |  |  | 1.6 |
+| rows | bias | 2 | 2 | 2 | 0.1 |
+| fault v4_fixed | supply | 520 | 379 | 626 | 25.4 |
+| fault pump_dac_bits | pump | 253 | 210 | 283 | 12.4 |
+| compare | plain | 303 | 193 | 155 | 10.8 |
+| all | |  |  |  | 194.8 |
 
-The rest of the run's 247.0 CPU-minutes, about 6.7, went to the flow bench's OpenROAD run, the logic bench's Icarus runs, Python, synthesis, the unit tests, the core's layout and extraction, and signoff itself.
+The rest of the run's 213.5 CPU-minutes, about 18.7, went to the flow bench's OpenROAD run, the logic bench's Icarus runs, Python, synthesis, the unit tests, the core's layout and extraction, and signoff itself. The 8-core run of 1b0e29d gave 223.5 ngspice CPU-minutes for the same runs, most benches taking more on 8 busy cores than on 2 (the loop bench 70.2 CPU-minutes). The two-core run of d5a3900, before the runs were shared, gave the model bench 48.0 CPU-minutes.
 
-The phases of the last two runs:
+The phases of the two runs of 1b0e29d:
 
-| Phase | Wall time, 8 cores, f11766a | Wall time, 2 cores, d5a3900 |
+| Phase | Wall time, 8 cores | Wall time, 2 cores |
 |---|---|---|
-| logic synthesis, unit tests, the core's layout, extraction and configuration | 75 s | 132 s |
-| loop configuration, rows | 2060 s | 6364 s |
-| loop configuration, three planted faults | 565 s | 1527 s |
-| `make compare`, the plain ring at three corners side by side | 286 s | not run |
+| logic synthesis, unit tests, the core's layout, extraction and configuration | 73 s | 113 s |
+| loop configuration, rows | 1952 s | 4874 s |
+| loop configuration, three planted faults | 503 s | 1165 s |
+| `make compare`, the plain ring at three corners side by side | 202 s | 327 s |
 
-Each bench's wall time a corner in those runs, read from its run folder's file times, and each bench's CPU time at tt in a development run. On 8 cores the benches ran beside each other. On 2 cores signoff ran two bench corners at a time, each with its own runs side by side. The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time` on the EPYC machine between 07:50 and 08:30 UTC, two to four benches at a time, with the decks of these runs.
+Each bench's wall time a corner in those runs, read from its run folder's file times, and each bench's CPU time at tt in a development run. On 8 cores the benches ran beside each other. On 2 cores signoff ran two bench corners at a time, each with its own runs side by side. The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time` on the EPYC machine between 07:50 and 08:30 UTC, two to four benches at a time, with the decks of these runs. A bench alone under `signoff sim` shares no run.
 
 | Bench | 8 cores, tt, slow, fast (s) | 2 cores, tt, slow, fast (s) | CPU at tt, development run (s) |
 |---|---|---|---|
-| loop | 1593, 1587, 1647 | 1443, 1468, 1627 | 1027 |
-| model | 937, 954, 1047 | 1010, 846, 1035 | 706 |
-| supply | 410, 446, 610 | 591, 583, 659 | 464 |
-| osc | 159, 359, 167 | 265, 236, 336 | 237 |
-| pump | 319, 336, 325 | 382, 264, 372 | 216 |
-| divider | 152, 114, 118 | 126, 122, 134 | 72 |
-| bias | 9, 33, 29 | 4, 3, 4 | |
-| buffer, 30 samples at tt, first start to last end | 111 | 165 | |
-| flow, once | 672 | stopped at its limit of 15 minutes | 1041, pinned to one core from 11:27 UTC |
-| logic, once | 30 | 29 | |
-| V4 fault, supply bench | 260, 180, 288 | 962, 414, 1091 | |
-| pump DAC fault, pump bench | 297, 264, 297 | 875, 397, 919 | |
-| plain, in `make compare`, three side by side | 287, 227, 194 | not run | |
+| loop | 1513, 1553, 1547 | 1210, 1271, 1240 | 1027 |
+| model | 869, 686, 839 | 541, 488, 595 | 706 |
+| supply | 425, 402, 477 | 537, 529, 507 | 464 |
+| osc | 289, 235, 354 | 275, 239, 325 | 237 |
+| pump | 336, 331, 325 | 311, 211, 235 | 216 |
+| divider | 152, 156, 185 | 131, 89, 75 | 72 |
+| bias | 5, 5, 5 | 2, 2, 2 | |
+| buffer, 30 samples at tt, first start to last end | 138 | 106 | |
+| flow, once | 670 | 727 | 1041, pinned to one core from 11:27 UTC |
+| logic, once | 40 | 22 | |
+| V4 fault, supply bench | 228, 188, 231 | 748, 309, 844 | |
+| pump DAC fault, pump bench | 283, 252, 248 | 612, 296, 660 | |
+| plain, in `make compare`, three side by side | 202, 171, 142 | 327, 268, 224 | |
 
 In those development runs the largest runs of each bench were these, in CPU seconds.
 
@@ -291,9 +302,9 @@ In those development runs the largest runs of each bench were these, in CPU seco
 
 - The oscillator decks of every bench but the divider bench and the loop run drive only the divider's first cell, which took 21 to 73% of the CPU off the oscillator, supply, model, plain, pump and buffer benches at tt (`doc/notes/vco_core.md`, Divider load). The supply bench's band chains stop above every target, so bands 12 to 15 are not run there.
 - The loop run is set by its 40 ps step and its stop rule. Its release run repeats the loop run's first 190 ns to find the first feedback edge.
-- The model bench runs the same band chains as the oscillator bench, since each bench runs in its own folder and may run first.
+- The model bench needs the same band chains and probes as the oscillator bench. Since 1b0e29d it takes them from the oscillator bench's runs in the same signoff run, or the other way round, whichever runs first.
 - The V4 fault reruns the supply bench and the pump DAC fault the pump bench at three corners, about a fifth of the CPU.
-- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order. The loop bench started 4 to 7 minutes after the first in the 8-core run of f11766a and ended the rows.
+- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order. The loop bench started 5.6 to 6.7 minutes after the first in the 8-core run of 1b0e29d and ended the rows.
 
 ## Plots
 

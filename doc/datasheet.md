@@ -271,7 +271,7 @@ These block targets of the plan are not met, each listed in `signoff/pending`.
 - The control window at fast is 0.136 V wide against at least 0.15 V, clipped at 0.700 V (sign-off run, schematic), from the threshold spread of the bias block's CTAT device.
 - A band move in LOCKED keeps lock, but the dither puts a whole band step on one cycle and the phase error reaches about 1.6 ns (logic bench on the model at typical).
 - The plan's later revision is not built: a low-pass on the reference path with its own QUIET input (the analog top has no QUIET port), quieter reference mirrors, a faster swing loop and a ring noise budget of -98 dBc/Hz at 1 MHz and 480 MHz.
-- CI takes 254 to 266 CPU-minutes and 44 to 50 minutes on 8 cores of the EPYC machine of the last runs, against 160 and the aim of 35, and 130 to 134 minutes on 2 cores, past CI's 120-minute cut. On an earlier machine the same benches took 133.7 CPU-minutes and 26 minutes on 8 cores (Simulation cost in the README).
+- CI takes 245.4 CPU-minutes and 45 minutes on 8 cores of the EPYC machine of the last runs, against 160 and the aim of 35, and 213.5 CPU-minutes and 108 minutes on 2 cores, inside CI's 120-minute cut (runs of 1b0e29d). On an earlier machine the benches took 133.7 CPU-minutes and 26 minutes on 8 cores (Simulation cost in the README).
 
 Each block's shortest bench was also run on the extracted core at the crossings that the specification's ranges allow (one run of `make crossings`, `doc/notes/crossings.md`). Every block works at every crossing, but these rows are missed there.
 

@@ -194,4 +194,4 @@ These come from the flow bench in the clean-clone sign-off run of commit 1486cd5
 - Relock slowed by a move cut short. A standby in the middle of a band move left the filter charged for a mix of two codes, and with a development variant of 8.6% band steps the relock took 2.2 us. Keeping the dither going over the standby was worse, because the dither's flagged cycles stop the lock count, and the loop did not relock in 20 us. A standby request now waits for the move to end.
 - Lost CNT edges in the bench. The first bench drove each CNT fall half a period before its rise, so an edge on the REF edge got a fall and a rise at the same time, which Icarus does not see as an edge. The lock detector then read a slip in lock. The fall now follows each rise.
 - Reset test without an edge. Both resets started low at time 0, and an asynchronous reset with no falling edge did nothing until the first clock, so ten outputs read X for 12.5 ns. The test now asserts the resets with an edge, as a power-on reset does.
-- Flow stopped at its time limit. In a clean-clone run pinned to two cores (d5a3900, started 09:32 UTC on 2026-12-25), detailed routing shared the cores with other benches' simulations, and signoff stopped the flow bench at its limit of 15 minutes, so the timing and routing rows gave no value. Alone on one core the flow took 17.4 minutes. The bench's limit is now 40 minutes.
+- Flow stopped at its time limit. In a clean-clone run pinned to two cores (d5a3900, started 09:32 UTC on 2026-12-25), detailed routing shared the cores with other benches' simulations, and signoff stopped the flow bench at its limit of 15 minutes, so the timing and routing rows gave no value. Alone on one core the flow took 17.4 minutes. The bench's limit is now 40 minutes, and in the two-core run of 1b0e29d (started 14:00 UTC on 2026-12-25) the flow took 727 s.

@@ -9,11 +9,13 @@ FIELD = re.compile(r"^(user_s|system_s|wall_s)\s*=\s*([0-9.]+)\s*$", re.M)
 
 
 def read_time(path):
-    """CPU seconds (user plus system) of one run, from the file that pllbench.spice.run writes beside its log."""
-    found = dict(FIELD.findall(Path(path).read_text()))
+    """CPU seconds (user plus system) of one run, from the file that pllbench.spice.run writes beside its log, and
+    whether the run was taken from another bench's run."""
+    text = Path(path).read_text()
+    found = dict(FIELD.findall(text))
     if "user_s" not in found or "system_s" not in found:
         raise ValueError(f"{path}: no user_s and system_s")
-    return float(found["user_s"]) + float(found["system_s"])
+    return float(found["user_s"]) + float(found["system_s"]), "shared_with =" in text
 
 
 def place(relative):
@@ -31,16 +33,19 @@ def place(relative):
 
 
 def tally(folder):
-    """{(phase, bench): {corner: CPU seconds}} and the count of runs, over every run under a signoff run folder."""
+    """{(phase, bench): {corner: CPU seconds}}, the count of runs and the count of runs taken from another bench,
+    over every run under a signoff run folder."""
     folder = Path(folder)
     totals = defaultdict(lambda: defaultdict(float))
-    runs = 0
+    runs = shared = 0
     for path in sorted(folder.rglob("*.time")):
         # A run outside the known layout still counts, under a row of its own
         phase, bench, corner = place(path.relative_to(folder)) or ("other", "unplaced", "any")
-        totals[phase, bench][corner] += read_time(path)
+        seconds, taken = read_time(path)
+        totals[phase, bench][corner] += seconds
         runs += 1
-    return totals, runs
+        shared += taken
+    return totals, runs, shared
 
 
 def table(totals):
@@ -62,11 +67,10 @@ def main(arguments=None):
                                      description="ngspice CPU time of a signoff run, bench by bench and corner by corner")
     parser.add_argument("folder", nargs="?", default="build/signoff/pll")
     options = parser.parse_args(arguments)
-    totals, runs = tally(options.folder)
+    totals, runs, shared = tally(options.folder)
     if not runs:
         print(f"no run times under {options.folder}", file=sys.stderr)
         return 1
-    shared = sum("shared_with =" in path.read_text() for path in Path(options.folder).rglob("*.time"))
     print(table(totals))
     print(f"\n{runs} ngspice runs under {options.folder}, {shared} of them taken from another bench's run of the "
           "same deck")

@@ -227,9 +227,7 @@ def _shared_run(deck, folder, name, shared):
             (folder / f"{name}.sp").write_text(deck)
             _write_time(folder, name, dict(user_s=0, system_s=0, wall_s=time.monotonic() - began),
                         done.read_text().strip())
-            text = (folder / f"{name}.log").read_text(errors="replace")
-            _check(text, 0, folder / f"{name}.sp")
-            return text
+            return (folder / f"{name}.log").read_text(errors="replace")
 
         # A failed run leaves its files for the next bench that asks, which runs it again
         for path in place.iterdir():

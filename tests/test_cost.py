@@ -18,8 +18,8 @@ def test_rows_and_faults_add_up_by_bench_and_corner(tmp_path):
     write_time(tmp_path / "spec/loop/tt/model/charge/pump_charge.time", 20.0, 0.5)
     write_time(tmp_path / "spec/loop/slow/loop.time", 120.0, 1.5)
     write_time(tmp_path / "faults/v4_fixed/spec/supply/fast/supply_tone/supply_tone.time", 30.0, 0.0)
-    totals, runs = cost.tally(tmp_path)
-    assert runs == 4
+    totals, runs, shared = cost.tally(tmp_path)
+    assert runs == 4 and shared == 0
     assert totals["rows", "loop"]["tt"] == pytest.approx(121.5)
     assert totals["rows", "loop"]["slow"] == pytest.approx(121.5)
     assert totals["fault v4_fixed", "supply"]["fast"] == pytest.approx(30.0)
@@ -41,14 +41,14 @@ def test_an_empty_folder_exits_non_zero(tmp_path):
 def test_mismatch_samples_count_under_their_corner(tmp_path):
     write_time(tmp_path / "spec/buffer/tt_sample_1/buffer.time", 4.0, 0.0)
     write_time(tmp_path / "spec/buffer/tt_sample_2/buffer.time", 5.0, 0.0)
-    totals, runs = cost.tally(tmp_path)
+    totals, runs, shared = cost.tally(tmp_path)
     assert runs == 2
     assert dict(totals["rows", "buffer"]) == {"tt": pytest.approx(9.0)}
 
 
 def test_a_run_outside_the_known_layout_still_counts(tmp_path):
     write_time(tmp_path / "noise/ring_kicks/ring_kicks.time", 7.0, 0.0)
-    totals, runs = cost.tally(tmp_path)
+    totals, runs, shared = cost.tally(tmp_path)
     assert runs == 1
     assert dict(totals["other", "unplaced"]) == {"any": pytest.approx(7.0)}
 

@@ -52,7 +52,7 @@ def test_a_second_bench_with_the_same_deck_takes_the_first_run(tmp_path, monkeyp
     text = run_in(second, monkeypatch)
     assert spice.measures(text)["half"] == pytest.approx(0.5)
     assert f"shared_with = {first / 'divider'}" in times(second)
-    assert cost.read_time(second / "divider.time") == 0
+    assert cost.read_time(second / "divider.time") == (0, True)
     assert "shared_with" not in times(first)
     assert str(second / "cells.spice") in (second / "divider.sp").read_text()
 

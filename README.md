@@ -243,7 +243,7 @@ The same deck took up to half as long again within two hours, so a CPU-minute fi
 
 ### Where the time goes
 
-`python3 -m pllbench.cost`, which `make cost` runs at the end of `make test`, gives each bench's ngspice CPU time at each corner, in seconds, here from the two-core run of 1b0e29d. The buffer bench's figure is the sum of its 30 mismatch samples, and a run taken from another bench counts under the bench that ran it.
+`python3 -m pllbench.cost`, which `make cost` runs at the end of `make test`, gives each bench's ngspice CPU time at each corner, in seconds, here from the two-core run of 1b0e29d. The buffer bench's figure is the sum of its 30 mismatch samples, and a run taken from another bench counts under the bench that ran it. The plain ring's row is the second table that `make cost` prints, from the comparison's own run folder, and the last row adds both tables.
 
 | Phase | Bench | tt (s) | slow (s) | fast (s) | CPU-minutes |
 |---|---|---|---|---|---|

@@ -46,10 +46,10 @@ compare:
 	signoff sim $(CONFIG) plain --corner tt,slow,fast -j 3 --out build/signoff/plain
 	$(PYTHON) -m pllbench.compare --plain build/signoff/plain
 
-# ngspice CPU time of the last sign-off and comparison runs, bench by bench and corner by corner
+# ngspice CPU time of the last sign-off and comparison runs, bench by bench, in units of a fixed deck timed after
+# them, failing over the budget
 cost:
-	$(PYTHON) -m pllbench.cost build/signoff/pll
-	$(PYTHON) -m pllbench.cost build/signoff/plain
+	$(PYTHON) -m pllbench.cost build/signoff/pll --compare build/signoff/plain --unit-folder build/cost
 
 # Parameter sets of the logic bench, measured by the model bench at each corner
 cases: extracted

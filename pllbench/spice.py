@@ -1,8 +1,5 @@
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -121,138 +118,28 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Tim
                    r"Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
 
 
-def _simulate(deck, folder, name):
-    """One ngspice run of the deck in the folder: its log text, exit code and own CPU and wall time."""
+def run(deck, folder, name):
+    """Run one deck in batch mode in the folder and return its log. Any ngspice error raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    log = folder / f"{name}.log"
     environment = _spiceinit(folder)
     began = time.monotonic()
-    with open(folder / f"{name}.log", "w") as out:
+    with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    env=environment)
         # The run's own CPU time, which a wait on the process alone gives even with other runs beside it
         _, status, usage = os.wait4(process.pid, 0)
-    times = dict(user_s=usage.ru_utime, system_s=usage.ru_stime, wall_s=time.monotonic() - began)
-    return (folder / f"{name}.log").read_text(errors="replace"), os.waitstatus_to_exitcode(status), times
-
-
-def _write_time(folder, name, times, shared=None):
-    lines = [f"{field} = {times[field]:.2f}" for field in ("user_s", "system_s", "wall_s")]
-    if shared:
-        lines.append(f"shared_with = {shared}")
-    (folder / f"{name}.time").write_text("\n".join(lines) + "\n")
-
-
-def _check(text, code, path):
+    (folder / f"{name}.time").write_text(f"user_s = {usage.ru_utime:.2f}\nsystem_s = {usage.ru_stime:.2f}\n"
+                                         f"wall_s = {time.monotonic() - began:.2f}\n")
+    text = log.read_text(errors="replace")
+    code = os.waitstatus_to_exitcode(status)
     found = ERROR.search(text)
     if code != 0 or found:
         where = found.group(0) if found else f"exit code {code}"
         raise SimulationError(f"ngspice failed in {path}: {where}")
-
-
-# SHARED RUNS
-# Benches of one signoff run that simulate the same deck at the same corner share a single run of it, as the model
-# bench does the oscillator bench's band chains. The key holds the deck, ngspice's start-up file and each file that
-# the deck includes, so two runs of one signoff run share only where ngspice reads the same input.
-
-SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", re.M | re.S | re.I)
-INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.M | re.I)
-
-
-def _shared_folder():
-    """The folder for shared runs under this signoff run's spec folder, or None outside signoff."""
-    if "SIGNOFF_DIR" not in os.environ:
-        return None
-    for folder in Path(os.environ["SIGNOFF_DIR"]).resolve().parents:
-        if folder.name == "spec":
-            return folder / "shared"
-    return None
-
-
-def _instances(text):
-    """Subcircuit names that a netlist's X lines call."""
-    names = set()
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if words and words[0][0] in "xX":
-            words = [word for word in words[1:] if "=" not in word]
-            if words:
-                names.add(words[-1].lower())
-    return names
-
-
-def _input(deck, name):
-    """What ngspice reads for a run, without comments, file paths or subcircuits of signoff's cell file that the
-    run never calls: the run's name, the deck, the start-up file, and each included file in turn."""
-    parts = [name, INCLUDE.sub(".include", deck)]
-    startup = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    parts.append(startup.read_text() if startup.is_file() else "")
-    included = [Path(path) for path in INCLUDE.findall(deck)]
-    missing = [str(path) for path in included if not path.is_file()]
-    if missing:
-        raise SimulationError(f"run {name} includes {', '.join(missing)}, which does not exist")
-    texts = ["\n".join(line for line in path.read_text(errors="replace").splitlines()
-                       if line.strip() and not line.lstrip().startswith("*")) for path in included]
-    cells = Path(os.environ.get("SIGNOFF_NETLIST", "")).resolve()
-    called = _instances(deck) | set().union(*(_instances(text) for path, text in zip(included, texts)
-                                             if path.resolve() != cells))
-    for path, text in zip(included, texts):
-        if path.resolve() == cells:
-            blocks = {match.group(1).lower(): match.group(0) for match in SUBCIRCUIT.finditer(text)}
-            kept, waiting = set(), called & set(blocks)
-            while waiting:
-                block = waiting.pop()
-                kept.add(block)
-                waiting |= (_instances(blocks[block]) & set(blocks)) - kept
-            rest = [line for line in SUBCIRCUIT.sub("", text).splitlines() if line.strip()]
-            text = "\n".join(rest + [blocks[block] for block in sorted(kept)])
-        parts.append(text)
-    return "\0".join(parts)
-
-
-def _shared_run(deck, folder, name, shared):
-    """Run the deck once for every bench of the signoff run that asks for it, in a folder of its own, and copy
-    its files into the asking bench's folder. A bench that finds the run done, or waits for it, records no CPU."""
-    key = hashlib.sha256(_input(deck, name).encode()).hexdigest()[:20]
-    place = shared / key
-    place.mkdir(parents=True, exist_ok=True)
-    began = time.monotonic()
-    with open(place.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = place / ".done"
-        if done.is_file():
-            for path in place.iterdir():
-                if path.is_file() and path != done:
-                    shutil.copy2(path, folder / path.name)
-            (folder / f"{name}.sp").write_text(deck)
-            _write_time(folder, name, dict(user_s=0, system_s=0, wall_s=time.monotonic() - began),
-                        done.read_text().strip())
-            return (folder / f"{name}.log").read_text(errors="replace")
-
-        # A failed run leaves its files for the next bench that asks, which runs it again
-        for path in place.iterdir():
-            if path.is_file():
-                path.unlink()
-        text, code, times = _simulate(deck, place, name)
-        for path in place.iterdir():
-            if path.is_file():
-                shutil.copy2(path, folder / path.name)
-        _write_time(folder, name, times)
-        _check(text, code, folder / f"{name}.sp")
-        done.write_text(f"{folder / name}\n")
-        return text
-
-
-def run(deck, folder, name):
-    """Run one deck in batch mode and return its log. Any ngspice error raises SimulationError."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shared = _shared_folder()
-    if shared is not None:
-        return _shared_run(deck, folder, name, shared)
-    text, code, times = _simulate(deck, folder, name)
-    _write_time(folder, name, times)
-    _check(text, code, folder / f"{name}.sp")
     return text
 
 

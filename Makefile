@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise reference-noise plots clean gds extracted lvs-klayout core compare supply noise-transient cost
+.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise reference-noise plots clean gds extracted lvs-klayout core compare supply noise-transient cost antenna
 
 all: model
 
@@ -114,6 +114,14 @@ lvs-klayout: gds
 	    -e 's/^X(\S+ (\S+ ){2}cap_cmim )/C\1/' analog/vco_core.spice > build/lvs_klayout/vco_core.cdl
 	$(PYTHON_EXE) $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout=build/gds/vco_core.gds --netlist=build/lvs_klayout/vco_core.cdl \
 	    --topcell=vco_core --run_dir=build/lvs_klayout --combine_devices --purge
+
+# The kit's KLayout antenna deck on the core, which signoff does not run. The kit's script names the violated rules
+# but not their number, so the items of its report are counted before the target exits with the script's status.
+antenna: gds
+	rm -rf build/antenna && mkdir -p build/antenna
+	status=0; $(PYTHON_EXE) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path=build/gds/vco_core.gds --topcell=vco_core \
+	    --run_dir=build/antenna --antenna_only || status=$$?; \
+	echo "antenna violations: $$(grep -o '<item>' build/antenna/vco_core_vco_core_antenna.lyrdb | wc -l)" && exit $$status
 
 clean:
 	rm -rf build __pycache__ */__pycache__ .pytest_cache

@@ -40,17 +40,20 @@ The amplifier and replica pairs are drawn as two parallel units of one finger ea
 
 ## Results
 
-All figures come from the extracted layout of build/gds/vco_core.gds as `make gds` writes it.
+The checks below ran on build/gds/vco_core.gds as `make gds` writes it from the layout of commit 70dbcef, on 2026-12-25.
 
 | Check | Run | Result |
 |---|---|---|
-| DRC, kit's KLayout deck | `signoff run signoff/vco_core.toml --only drc,lvs,pex -v` | no violation |
-| LVS, Magic and netgen | same run | 108 devices and 12 ports match |
-| LVS, kit's KLayout deck | `make lvs-klayout` | netlists match |
-| Area | same signoff run | 30141 um2, 199 by 152 um with the guard ring |
+| DRC, kit's main and extra-rules decks | `signoff run signoff/vco_core.toml`, started 17:59 UTC | no violation |
+| Antenna, kit's antenna deck | `make antenna`, started 17:58 UTC | 36 violations on 9 gates |
+| LVS, Magic and netgen | same signoff run | 108 devices and 12 ports match |
+| LVS, kit's KLayout deck | `make lvs-klayout`, started 17:59 UTC | netlists match |
+| Area | same signoff run | 30141 um2, 198.6 by 151.8 um with the guard ring |
 | Wiring capacitance | same signoff run, pex | 1623 fF over all nets |
 
-The kit's KLayout reader takes devices only as M, R and C lines, so `make lvs-klayout` compares a copy of the schematic in build/lvs_klayout with its X lines renamed. It runs with `--combine_devices --purge` so that parallel units merge and the shorted dummies drop. Signoff's LVS also accepts the long resistors drawn as segments in series.
+The area is signoff's figure vco_core.area_um2. The size is the bounding box that the kit's deck logs in the same run.
+
+The kit's KLayout reader takes devices only as M, R and C lines, so `make lvs-klayout` compares a copy of the schematic in build/lvs_klayout with its X lines renamed. It runs with `--combine_devices --purge` so that parallel units merge and the shorted dummies drop. Its log gives the result as `Congratulations! Netlists match.` Signoff's LVS also accepts the long resistors drawn as segments in series.
 
 Ring node wiring capacitance is the sum of the extracted wiring capacitors on each node in build/extracted/vco_core.spice, written by `signoff extract signoff/vco_core.toml vco_core`. The MIM capacitors themselves are devices there and are not included.
 
@@ -66,6 +69,26 @@ Ring node wiring capacitance is the sum of the extracted wiring capacitors on ea
 | OUTP | 28.0 |
 
 Each is about 8 % of the 340 fF that a 15 um MIM gives at typical. About 7 fF of each is the coupling between the drain and source fingers of its own ring pair, which the PCell draws. Another 6 to 8 fF goes to VSS, most of it at the edge of the MIM capacitor and under its bottom plate. A trial layout without the capacitors gave OUTN about 4 fF less to VSS. n1 and p1 carry the start-up devices as well. A second empty track around each ring node made no difference and cost area, so the layout keeps one.
+
+### DRC decks
+
+Signoff's DRC runs the kit's main deck (ihp-sg13g2.drc) with every table and the recommended rules, and its extra-rules deck (sg13g2_maximal.drc). Its notes name what it leaves out, "density rules run only on cells with density = true" and "antenna rules are not run".
+
+- The core is not marked for density, so no density rule is judged on it. The kit's density deck alone on the core (`run_drc.py --density_only`, a development run started 18:03 UTC) flags only the global minimum densities of Activ, GatPoly and every metal, as it would on any block without fill.
+- `make antenna` runs the kit's antenna deck on the core in signoff's place. It prints the number of violations and fails on any.
+
+### Antenna
+
+The kit's deck allows 200 times the gate area in metal on a net without a protection diode (rule Ant.b) and 20000 times with one (Ant.e). Any source or drain on the net counts as a diode. Each gate it flags falls under the cumulative rule of Metal4, Metal5, TopMetal1 and TopMetal2.
+
+| Net | Gates | Ratio through Metal4 |
+|---|---|---|
+| RING_EN | 5 | 205 to 277 |
+| BAND0 | 2 | 232 and 317 |
+| BAND1 | 1 | 257 |
+| BAND2 | 1 | 210 |
+
+All four nets are ports driven from outside the core, so nothing in the core protects them. Their ratios stay under 135 through Metal3, and the Metal4 tracks take them over. A driver in the chip protects them only if its wire reaches the net on Metal4 or below.
 
 ## Controller nets
 
@@ -152,7 +175,7 @@ These runs are on the layout that `make gds` writes from this script (extracted,
 
 | Check | Run | Result |
 |---|---|---|
-| DRC, LVS, extraction, core bench at three corners, missing-contact fault | `signoff run signoff/vco_core.toml -j 1 -v`, 2 min 29 s | SIGNOFF PASS |
+| DRC in the main and extra-rules decks, LVS, extraction, core bench at three corners, missing-contact fault | `signoff run signoff/vco_core.toml -j 1 -v`, 2 min 29 s | SIGNOFF PASS |
 | LVS, kit's KLayout deck | `make lvs-klayout` | netlists match |
 | core bench, band 15 at 0.91 V (MHz) | same signoff run | 762.68 at tt, 631.55 at slow, 896.36 at fast |
 
@@ -173,10 +196,11 @@ We ran the oscillator bench once on this layout's extraction at tt (`signoff sim
 
 ## Fault test
 
-tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track to its spine trunk. Applied in a copy of the project and rebuilt with `make gds`, `signoff run signoff/vco_core.toml --only lvs` fails there because port IBAND_CP lacks the pump's output cascode, while the same command passes on the clean tree.
+tests/faults/missing_contact.patch drops the Via3 that joins the IBAND_CP track to its spine trunk. Applied in a copy of the project and rebuilt with `make gds`, `signoff run signoff/vco_core.toml --only lvs` fails there because port IBAND_CP lacks the pump's output cascode, while the same command passes on the unpatched tree.
 
 tests/faults/v4_fixed.patch, the loop configuration's fault on the swing controller, plants its fixed V4 in the schematic and in the layout script alike, since the loop configuration simulates the extracted core. The layout half adds the reference's mirror and resistor to three rows and moves the amplifier's input to the new net, and `signoff extract` still matches the patched schematic. In a patched copy, `signoff sim signoff/pll.toml osc --corner tt` gave static_400 = 0.908 %/% against 0.066 in the clean sign-off run started 22:57 UTC. In the sign-off run started 03:22 UTC the fault gave 0.912 at tt and 0.783 at slow, and was caught. The fault now reruns the supply bench alone and names every static row. In the sign-off run of 1486cd5 started 2026-12-24 16:38 UTC it put the static rows at 0.80 to 1.02 %/% at tt, 0.69 to 0.89 at slow and 1.07 to 1.28 at fast, and was caught.
 
 ## Not done
 
-The core's area is larger than its devices need. The rows are of unequal length, and the upper right corner above fold_pmos is empty.
+- The core's area is larger than its devices need. The rows are of unequal length, and the upper right corner above fold_pmos is empty.
+- The antenna violations on RING_EN and BAND0 to BAND2 stand. A kit antenna diode on each of these ports, in the layout and the schematic, would clear them.

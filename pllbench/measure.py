@@ -68,6 +68,33 @@ def _raise_bad_value(path, lines):
     raise MeasurementError(f"{path}: a value is not a number")
 
 
+# WINDOWS
+
+# The decks write their stop time to five or six significant digits, so a window may end this share of its end time
+# past the data
+WINDOW_SLACK = 1e-4
+
+
+def covered(time, start=None, stop=None):
+    """The window's ends, the data's own where not given, once the data is known to cover the window."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)):
+        raise MeasurementError("time must be 1-D, finite and at least 2 samples long")
+    start = float(time[0] if start is None else start)
+    stop = float(time[-1] if stop is None else stop)
+    if not (np.isfinite(start) and np.isfinite(stop)):
+        raise MeasurementError(f"the window [{start:g}, {stop:g}] must be finite")
+    if stop <= start:
+        raise MeasurementError(f"the window [{start:g}, {stop:g}] is empty")
+
+    # A table cut at a line boundary reads whole, so only its last time shows the cut
+    slack = WINDOW_SLACK * max(abs(start), abs(stop))
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasurementError(f"the data from {time[0]:g} to {time[-1]:g} s does not cover the window "
+                               f"[{start:g}, {stop:g}] s")
+    return start, stop
+
+
 # EDGES AND FREQUENCY
 
 def _signal(time, value):
@@ -108,17 +135,13 @@ def periods(time, value, level, edge="rise"):
 
 def _rising_inside(time, value, level, start, stop):
     edges = crossings(time, value, level, "rise")
-    if start is not None and stop is not None and stop <= start:
-        raise MeasurementError(f"the window [{start:g}, {stop:g}] is empty")
-    if start is not None:
-        edges = edges[edges >= start]
-    if stop is not None:
-        edges = edges[edges <= stop]
-    return edges
+    start, stop = covered(time, start, stop)
+    return edges[(edges >= start) & (edges <= stop)]
 
 
 def frequency(time, value, level, start=None, stop=None):
-    """Mean frequency over the whole cycles between the first and last rising crossing in [start, stop]."""
+    """Mean frequency over the whole cycles between the first and last rising crossing in [start, stop], a window
+    that the data must cover."""
     edges = _rising_inside(time, value, level, start, stop)
     if edges.size < 3:
         raise MeasurementError(f"{edges.size} rising crossings of {level:g} in the window, at least 3 are needed")
@@ -153,7 +176,8 @@ def static_sensitivity(supplies, frequencies):
 
 
 def dynamic_sensitivity(time, value, level, supply_amplitude, supply, start=None, stop=None):
-    """Peak cycle-to-cycle frequency deviation under a supply tone, relative to the tone, in %/%."""
+    """Peak cycle-to-cycle frequency deviation under a supply tone, relative to the tone, in %/%, over a window that
+    the data must cover."""
     if not (supply_amplitude > 0 and supply > 0):
         raise MeasurementError("supply amplitude and supply must be positive")
     edges = _rising_inside(time, value, level, start, stop)

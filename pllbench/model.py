@@ -1,5 +1,6 @@
 import argparse
 import csv
+import dataclasses
 import importlib
 import math
 import os
@@ -12,7 +13,7 @@ from scipy import optimize
 
 from pllbench import measure, spice
 from pllmodel import response
-from pllmodel.parameters import BANDS, Filter, ParameterError, Parameters, accepted_icp_codes
+from pllmodel.parameters import BANDS, Filter, ParameterError, Parameters, accepted_icp_codes, content_hash
 
 REFERENCE_HZ = 40e6
 FILTER_LOW_HZ = 1e3
@@ -25,6 +26,12 @@ START_STOP = 400e-9
 START_TOP_HZ = 1.2e9
 START_SHARE = 0.01
 START_HOLD = 20
+
+# Every block that the bench's decks include, the divider as the parent of its cells
+NETLIST_CELLS = ["bias", "vco_core", "vco_buffer", "div23", "divider", "pfd", "charge_pump", "loop_filter"]
+# The extracted core comes from the layout script's GDS, takes the schematic's port order and net names in the
+# extraction's match, and has its parallel fingers combined
+EXTRACTED_CORE_SOURCES = ["layout/vco_core.py", "analog/vco_core.spice", "layout/combine_fingers.py"]
 
 
 class MissingPiece(RuntimeError):
@@ -331,6 +338,20 @@ def measure_parameters(folder, codes):
         origins=origins)
 
 
+# NETLIST SOURCES
+
+def netlist_sources(extracted):
+    """The committed files, relative to the project's root, that the bench's netlists come from."""
+    files = {f"analog/{cell}.spice" for cell in NETLIST_CELLS}
+    if extracted:
+        files.update(EXTRACTED_CORE_SOURCES)
+    return sorted(files)
+
+
+def netlist_hashes(extracted):
+    return {name: content_hash(spice.ROOT / name) for name in netlist_sources(extracted)}
+
+
 # SETTINGS TABLE
 
 SETTING_COLUMNS = ["corner", "n", "icp", "band", "vctrl_v", "crossover_mhz", "bandwidth_mhz", "margin_deg",
@@ -363,9 +384,12 @@ def main(arguments=None):
     folder = Path(options.folder or os.environ.get("SIGNOFF_DIR", "build/model"))
     folder.mkdir(parents=True, exist_ok=True)
     codes = accepted_icp_codes()
+
+    # The files are hashed before the runs, so that one changed during them leaves a set that its test refuses
+    made_from = netlist_hashes(spice.core_view() == "extracted core") if options.parameters_only else {}
     parameters = measure_parameters(folder, codes)
     if options.parameters_only:
-        parameters.save(options.parameters_only)
+        dataclasses.replace(parameters, netlist_sha256=made_from).save(options.parameters_only)
         say(f"parameters written to {options.parameters_only}")
         return 0
     path = folder / "parameters.json"

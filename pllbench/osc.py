@@ -185,6 +185,8 @@ def deck(name, supply, control, band, stop, step, core=None):
 
 def frequency(time, vdiff, start, stop):
     """Mean frequency in a window, refusing a ring that has stopped or barely swings."""
+    # A cut run must fail, not read as a stopped ring, which the plain ring's bench keeps as a result
+    measure.covered(time, start, stop)
     inside = (time >= start) & (time <= stop)
     swing = np.ptp(vdiff[inside]) if np.any(inside) else 0.0
     if swing < MINIMUM_SWING:
@@ -230,6 +232,7 @@ def trip_sweeps(vdd, method=None):
     seconds, control, low_flag, high_flag = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
     windows = []
     for sweep, (start, stop) in (("up", (1e-6, 16e-6)), ("down", (16e-6, 31e-6))):
+        measure.covered(seconds, start, stop)
         inside = (seconds >= start) & (seconds <= stop)
         rising = sweep == "up"
         low_edges = measure.crossings(seconds[inside], low_flag[inside], vdd / 2, "fall" if rising else "rise")
@@ -372,11 +375,18 @@ def setting_for(curves, target, falling=False):
 # SUPPLY SENSITIVITY
 
 def average(time, value, start, stop):
+    measure.covered(time, start, stop)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise measure.MeasurementError(f"too few samples in [{start:g}, {stop:g}]")
     weights = np.gradient(time[inside])
     return float(np.sum(value[inside] * weights) / np.sum(weights))
+
+
+def static_point(time, vdiff, vsupply, supply_current, start, stop):
+    """A fixed-supply run's supply, frequency and ring current over its static window."""
+    return dict(supply=average(time, vsupply, start, stop), frequency=frequency(time, vdiff, start, stop),
+                current=average(time, supply_current, start, stop))
 
 
 def fixed_supply(name, vdd, level, band, vctrl, target, tone=False, method=None):
@@ -393,8 +403,7 @@ def fixed_supply(name, vdd, level, band, vctrl, target, tone=False, method=None)
         stop = tone_start + TONE_SETTLE + TONE_WINDOW
     bits = [0 if level_bit else vdd for level_bit in band_bits(band)]
     t, vdiff, vsupply, supply_current = simulate(name, supply, f"{vctrl:.6g}", bits, stop, step, method)
-    result = dict(supply=average(t, vsupply, *window), frequency=frequency(t, vdiff, *window),
-                  current=average(t, supply_current, *window))
+    result = static_point(t, vdiff, vsupply, supply_current, *window)
     if tone:
         result["dynamic"] = measure.dynamic_sensitivity(t, vdiff, 0.0, TONE_AMPLITUDE, vdd, tone_start + TONE_SETTLE,
                                                         stop)
@@ -426,18 +435,26 @@ def supply_runs(vdd, settings, targets, method=None, keep=(measure.MeasurementEr
 
 # FIGURES
 
-def window_figures(curves, low, high):
-    """Range and the least overlap of adjacent bands, inside the trip points."""
-    figures = {"window_low_v": low, "window_high_v": high, "fmin_mhz": at(curves, 0, low),
-               "fmax_mhz": at(curves, BANDS - 1, high)}
-    overlaps = []
+def overlaps(curves, low, high):
+    """Each pair of adjacent bands' shared span inside the trip points as a share of the narrower span, in %, from
+    the lowest pair up. A gap gives a negative share."""
+    shares = []
     for band in range(BANDS - 1):
         low_span = at(curves, band, high) - at(curves, band, low)
         high_span = at(curves, band + 1, high) - at(curves, band + 1, low)
         shared = at(curves, band, high) - at(curves, band + 1, low)
-        overlaps.append(100 * shared / min(low_span, high_span))
-    figures["overlap_min_pct"] = min(overlaps)
-    return figures
+        shares.append(100 * shared / min(low_span, high_span))
+    return shares
+
+
+def least_overlap(curves, low, high):
+    return measure.worst(overlaps(curves, low, high), "min")
+
+
+def window_figures(curves, low, high):
+    """Range and the least overlap of adjacent bands, inside the trip points."""
+    return {"window_low_v": low, "window_high_v": high, "fmin_mhz": at(curves, 0, low),
+            "fmax_mhz": at(curves, BANDS - 1, high), "overlap_min_pct": least_overlap(curves, low, high)}
 
 
 def gain_figures(curves, low, high, band, vctrl):

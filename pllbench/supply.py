@@ -154,6 +154,33 @@ def setting_figures(vdd, band, vctrl, found, method):
                 dynamic=nominal["dynamic"], nominal=nominal["frequency"] / 1e6, current=nominal["current"])
 
 
+# FIGURES
+
+def worse(results, ends, name):
+    """The larger of a figure over a target's highest and lowest band."""
+    return measure.worst([results[ends[end]][name] for end in ENDS], "max")
+
+
+def target_figures(target, ends, results):
+    """Each setting's figures for one target, the worse static and dynamic figure of its two settings, and for the
+    top target the larger ring current."""
+    figures = {}
+    for end in ENDS:
+        band, vctrl = ends[end]
+        result = results[(band, vctrl)]
+        print(f"{target} MHz, {'highest' if end == 'upper' else 'lowest'} band {band} at {vctrl:.4f} V: runs at "
+              f"{result['nominal']:.1f} MHz, static {result['static']:.4f} %/%, dynamic {result['dynamic']:.4f} %/%",
+              file=sys.stderr)
+        figures.update({f"band_{target}_{end}": band, f"vctrl_{target}_{end}": vctrl,
+                        f"static_{target}_{end}_pct": result["static"], f"dynamic_{target}_{end}_pct": result["dynamic"],
+                        f"nominal_{target}_{end}_mhz": result["nominal"]})
+    if target == osc.TARGETS[-1]:
+        figures["ring_ma"] = worse(results, ends, "current") * 1e3
+    figures[f"static_{target}_pct"] = worse(results, ends, "static")
+    figures[f"dynamic_{target}_pct"] = worse(results, ends, "dynamic")
+    return figures
+
+
 # COMMAND
 
 def main():
@@ -173,23 +200,7 @@ def main():
     results = {setting: setting_figures(vdd, *setting, found, method) for setting in
                sorted({setting for ends in chosen.values() for setting in ends.values()})}
     for target, ends in chosen.items():
-        worst = {}
-        for end in ENDS:
-            band, vctrl = ends[end]
-            result = results[(band, vctrl)]
-            print(f"{target} MHz, {'highest' if end == 'upper' else 'lowest'} band {band} at {vctrl:.4f} V: runs at "
-                  f"{result['nominal']:.1f} MHz, static {result['static']:.4f} %/%, dynamic {result['dynamic']:.4f} %/%",
-                  file=sys.stderr)
-            figures.update({f"band_{target}_{end}": band, f"vctrl_{target}_{end}": vctrl,
-                            f"static_{target}_{end}_pct": result["static"],
-                            f"dynamic_{target}_{end}_pct": result["dynamic"],
-                            f"nominal_{target}_{end}_mhz": result["nominal"]})
-            for name in ("static", "dynamic"):
-                worst[name] = max(worst.get(name, -np.inf), result[name])
-            if target == osc.TARGETS[-1]:
-                figures["ring_ma"] = max(figures.get("ring_ma", 0.0), result["current"] * 1e3)
-        figures[f"static_{target}_pct"] = worst["static"]
-        figures[f"dynamic_{target}_pct"] = worst["dynamic"]
+        figures.update(target_figures(target, ends, results))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

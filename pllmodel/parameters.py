@@ -1,4 +1,5 @@
 import bisect
+import hashlib
 import json
 import math
 import re
@@ -14,6 +15,8 @@ EXTRAPOLATION_V = 0.15
 # The pump's slope near balance is fitted over the measured errors within this reach of zero on each side.
 BALANCE_S = 50e-12
 ACCEPTED = re.compile(r"^\s*localparam\s+logic\s*\[7:0\]\s*ICP_ACCEPTED\s*=\s*8'b([01_]{8,15})\s*;", re.M)
+SHA256 = re.compile(r"^[0-9a-f]{64}$")
+OPTIONAL = ("origins", "netlist_sha256")
 
 
 class ParameterError(ValueError):
@@ -70,6 +73,7 @@ class Parameters:
     ring_start_s: float
     source: str
     origins: dict = field(default_factory=dict)
+    netlist_sha256: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self._check()
@@ -95,7 +99,7 @@ class Parameters:
         if not isinstance(data, dict):
             raise ParameterError("the parameters must be a JSON object")
         names = [item.name for item in fields(cls)]
-        missing = [name for name in names if name not in data and name != "origins"]
+        missing = [name for name in names if name not in data and name not in OPTIONAL]
         if missing:
             raise ParameterError(f"missing {', '.join(missing)}")
         unknown = sorted(set(data) - set(names))
@@ -121,6 +125,11 @@ class Parameters:
     def save(self, path):
         Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
 
+    def changed_netlists(self, root=ROOT):
+        """The recorded files, relative to root, whose content is not what it was when the set was made."""
+        return [name for name, digest in sorted(self.netlist_sha256.items())
+                if not (Path(root) / name).is_file() or content_hash(Path(root) / name) != digest]
+
     # CHECKS
 
     def _check(self):
@@ -130,6 +139,10 @@ class Parameters:
             raise ParameterError("source must say where the parameters came from")
         if not isinstance(self.origins, dict):
             raise ParameterError("origins must map names to where each came from")
+        if not isinstance(self.netlist_sha256, dict) or not all(
+                isinstance(name, str) and name and isinstance(digest, str) and SHA256.match(digest)
+                for name, digest in self.netlist_sha256.items()):
+            raise ParameterError("netlist_sha256 must map file names to their sha256 in hex")
         for name in ("temp", "vdd", "reference_hz", "controller_pole_hz", "pump_leakage_a", "filter_leakage_a",
                      "detector_window_s", "reset_delay_s", "vc_low_v", "vc_low_hysteresis_v", "vc_high_v",
                      "vc_high_hysteresis_v", "vmid_v", "preset_ohm", "divider_delay_s", "bias_settling_s",
@@ -316,6 +329,11 @@ def accepted_icp_codes(path=PACKAGE):
     if not codes:
         raise ParameterError(f"{path}: ICP_ACCEPTED accepts no pump code")
     return codes
+
+
+def content_hash(path):
+    """The sha256 of a file's bytes, in hex."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 # HELPERS

@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pllbench.measure import (MeasurementError, crossings, dynamic_sensitivity, frequency, periods, phase_errors,
-                              read_table, settling, static_sensitivity, worst)
+from pllbench.measure import (MeasurementError, covered, crossings, dynamic_sensitivity, frequency, periods,
+                              phase_errors, read_table, settling, static_sensitivity, worst)
 
 PERIOD = 2.5e-9
 HIGH = 0.6e-9
@@ -30,6 +30,19 @@ def sine(f, cycles, points_per_cycle=100, offset=0.6, amplitude=0.5):
 def ngspice_text(table):
     """Rows as wrdata prints them with numdgt=10."""
     return "".join("".join(f" {x:.10e} " for x in row) + "\n" for row in table)
+
+
+def written(path, time, value):
+    """A waveform as ngspice's wrdata writes one vector, with its own time column."""
+    path.write_text(ngspice_text(np.column_stack([time, value])))
+    return path
+
+
+def cut_after(path, time):
+    """The file cut at the end of the last line at or before time."""
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if float(line.split()[0]) <= time))
+    return path
 
 
 def two_vectors(rows=6):
@@ -98,6 +111,46 @@ def test_frequency_needs_three_crossings():
     time, value = pulse_train()
     with pytest.raises(MeasurementError, match="crossings"):
         frequency(time, value, VDD / 2, start=1e-9, stop=6e-9)
+
+
+def test_frequency_of_a_file_cut_inside_the_window_fails(tmp_path):
+    path = written(tmp_path / "ring.txt", *sine(400e6, 128))
+    table = read_table(path, 2)
+    assert frequency(table[:, 0], table[:, 1], 0.6, 100e-9, 300e-9) == pytest.approx(400e6, rel=1e-6)
+
+    cut_after(path, 130e-9)
+    table = read_table(path, 2)
+    assert 129e-9 < table[-1, 0] <= 130e-9
+    with pytest.raises(MeasurementError, match="does not cover"):
+        frequency(table[:, 0], table[:, 1], 0.6, 100e-9, 300e-9)
+
+
+def test_frequency_of_a_file_cut_after_the_window_reads_whole(tmp_path):
+    path = cut_after(written(tmp_path / "ring.txt", *sine(400e6, 128)), 301e-9)
+    table = read_table(path, 2)
+    assert frequency(table[:, 0], table[:, 1], 0.6, 100e-9, 300e-9) == pytest.approx(400e6, rel=1e-6)
+
+
+# WINDOWS
+
+def test_window_inside_the_data():
+    time = np.linspace(0, 300e-9, 3001)
+    assert covered(time, 100e-9, 300e-9) == (100e-9, 300e-9)
+    assert covered(time) == (0.0, 300e-9)
+    assert covered(time, stop=200e-9) == (0.0, 200e-9)
+
+
+def test_window_may_end_at_a_stop_time_rounded_to_six_digits():
+    # a deck gives 1.23456e-07 for a stop of 1.2345649e-07, so its data ends 49 fs before the window
+    time = np.linspace(0, 1.23456e-07, 1001)
+    assert covered(time, 100e-9, 1.2345649e-07) == (100e-9, 1.2345649e-07)
+
+
+@pytest.mark.parametrize("start, stop", [(100e-9, 301e-9), (-1e-9, 200e-9), (350e-9, 400e-9), (200e-9, 200e-9),
+                                         (200e-9, 100e-9), (100e-9, float("nan"))])
+def test_window_outside_the_data_fails(start, stop):
+    with pytest.raises(MeasurementError, match="window"):
+        covered(np.linspace(0, 300e-9, 3001), start, stop)
 
 
 # STATIC SENSITIVITY
@@ -169,7 +222,27 @@ def test_dynamic_sensitivity_inside_window():
 def test_dynamic_sensitivity_needs_eight_periods():
     time, value = frequency_modulated(0.4e6)
     with pytest.raises(MeasurementError, match="periods"):
-        dynamic_sensitivity(time, value, 0.0, 0.004, 1.2, start=-1e-9, stop=7.5 * PERIOD)
+        dynamic_sensitivity(time, value, 0.0, 0.004, 1.2, stop=7.5 * PERIOD)
+
+
+def supply_tone_run(path):
+    """400 MHz under a 24 mV, 10 MHz tone on 1.2 V at 0.2 %/%, a peak deviation of 1.6 MHz, for 320 ns. A window
+    from 99 to 301 ns holds two whole tone cycles."""
+    time = np.linspace(0, 320e-9, 128 * 100 + 1)
+    phase = 2 * np.pi * 400e6 * time + (1.6e6 / 10e6) * np.sin(2 * np.pi * 10e6 * time)
+    return written(path, time, np.sin(phase))
+
+
+def test_dynamic_sensitivity_of_a_file_cut_inside_the_window_fails(tmp_path):
+    path = supply_tone_run(tmp_path / "tone.txt")
+    table = read_table(path, 2)
+    whole = dynamic_sensitivity(table[:, 0], table[:, 1], 0.0, 0.024, 1.2, 99e-9, 301e-9)
+    assert whole == pytest.approx(0.2, rel=5e-3)
+
+    cut_after(path, 130e-9)
+    table = read_table(path, 2)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        dynamic_sensitivity(table[:, 0], table[:, 1], 0.0, 0.024, 1.2, 99e-9, 301e-9)
 
 
 # PHASE ERRORS

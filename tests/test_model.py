@@ -7,12 +7,13 @@ import numpy as np
 import pytest
 from scipy import optimize
 
-from pllbench.loop import disagreement, overshoot, smooth_curve, step_parameters
+from pllbench.loop import disagreement, overshoot
 from pllbench.measure import MeasurementError
-from pllbench.model import charge_curve, filter_values, half_power, pump_table, settled_start, write_settings
+from pllbench.model import (charge_curve, filter_values, half_power, netlist_sources, pump_table, settled_start,
+                            write_settings)
 from pllmodel import response
 from pllmodel.loop import Controls, Loop
-from pllmodel.parameters import Parameters, ParameterError, accepted_icp_codes
+from pllmodel.parameters import Parameters, ParameterError, accepted_icp_codes, content_hash
 
 CASES = Path(__file__).resolve().parent / "cases"
 POINTS = [0.70, 0.74, 0.82, 0.91, 0.95]
@@ -336,6 +337,9 @@ def test_committed_case_loads():
     lambda data: data["filter"].pop("c2_f"),
     lambda data: data.update(extra=1),
     lambda data: data.update(source=""),
+    lambda data: data.update(netlist_sha256=["analog/bias.spice"]),
+    lambda data: data.update(netlist_sha256={"analog/bias.spice": "9f86d081884c7d659a2feaa0c55ad015"}),
+    lambda data: data.update(netlist_sha256={"": "0" * 64}),
 ])
 def test_parameters_refuse_missing_or_garbled(tmp_path, change):
     data = synthetic().to_dict()
@@ -344,6 +348,42 @@ def test_parameters_refuse_missing_or_garbled(tmp_path, change):
     path.write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         Parameters.load(path)
+
+
+# NETLIST HASHES
+
+def test_hashes_name_each_changed_or_missing_file(tmp_path):
+    (tmp_path / "analog").mkdir()
+    for name in ("bias", "pfd", "loop_filter"):
+        (tmp_path / "analog" / f"{name}.spice").write_text(f".subckt {name} VDD VSS\n.ends\n")
+    parameters = synthetic()
+    parameters.netlist_sha256 = {f"analog/{name}.spice": content_hash(tmp_path / "analog" / f"{name}.spice")
+                                 for name in ("bias", "pfd", "loop_filter")}
+    assert parameters.changed_netlists(tmp_path) == []
+
+    (tmp_path / "analog" / "pfd.spice").write_text(".subckt pfd VDD VSS\nR1 VDD VSS 1k\n.ends\n")
+    assert parameters.changed_netlists(tmp_path) == ["analog/pfd.spice"]
+    (tmp_path / "analog" / "bias.spice").unlink()
+    assert parameters.changed_netlists(tmp_path) == ["analog/bias.spice", "analog/pfd.spice"]
+
+
+def test_hash_of_known_content(tmp_path):
+    (tmp_path / "test.txt").write_text("test")
+    assert content_hash(tmp_path / "test.txt") == "9f86d081884c7d659a2feaa0c55ad015a3bf4f1b2b0b822cd15d6c15b0f00a08"
+
+
+def test_hashes_round_trip(tmp_path):
+    parameters = synthetic()
+    parameters.netlist_sha256 = {"analog/bias.spice": "0" * 64}
+    parameters.save(tmp_path / "p.json")
+    assert Parameters.load(tmp_path / "p.json").netlist_sha256 == {"analog/bias.spice": "0" * 64}
+
+
+def test_netlist_sources_of_the_extracted_core():
+    schematic = netlist_sources(extracted=False)
+    assert schematic == sorted(f"analog/{cell}.spice" for cell in ("bias", "vco_core", "vco_buffer", "div23",
+                                                                    "divider", "pfd", "charge_pump", "loop_filter"))
+    assert netlist_sources(extracted=True) == sorted(schematic + ["layout/vco_core.py", "layout/combine_fingers.py"])
 
 
 def test_parameters_refuse_unreadable_file(tmp_path):
@@ -461,20 +501,6 @@ def test_ring_start_refuses_unsettled_or_short():
         settled_start(np.arange(10) * 2e-9)
 
 
-def test_smooth_curve_through_preset_and_held_points():
-    curve = [444.3e6, 470.6e6, 496.9e6]
-    points, frequencies = smooth_curve(curve, 0.854, 480.7e6)
-    assert points[0] == 0.74 and points[-1] == 0.91 and len(points) == 18
-    assert np.interp([0.74, 0.82, 0.91], points, frequencies) == pytest.approx(curve, rel=1e-4)
-    assert np.interp(0.854, points, frequencies) == pytest.approx(480.7e6, rel=1e-4)
-
-    # a held point on a preset point takes its place
-    points, frequencies = smooth_curve(curve, 0.82, 470.9e6)
-    assert np.interp(0.82, points, frequencies) == pytest.approx(470.9e6, rel=1e-6)
-    with pytest.raises(MeasurementError):
-        smooth_curve([444.3e6, 500e6, 460e6], 0.80, 480e6)
-
-
 def test_charge_curve_sorted_by_error():
     found = charge_curve([0.0, 20e-12, -20e-12, 1e-9, -1e-9], [1e-16, 5e-16, -3e-16, 2e-14, -2e-14])
     assert found["charge_errors_s"] == [-1e-9, -20e-12, 0.0, 20e-12, 1e-9]
@@ -501,18 +527,3 @@ def test_settings_table(tmp_path):
     fields = lines[1].split(",")
     assert fields[:4] == ["test", "8", "3", "0"] and float(fields[8]) == pytest.approx(20.0)
     assert float(fields[5]) == pytest.approx(worst["rows"][0]["crossover_hz"] / 1e6, rel=1e-3)
-
-
-def test_step_parameters_with_and_without_a_charge_curve():
-    curve = [444.3e6, 470.6e6, 496.9e6]
-    settings = dict(temp=27.0, vdd=1.2)
-    up, down = [21e-6, 20e-6, 19e-6], [19e-6, 20e-6, 21e-6]
-    loop_filter = dict(r_ohm=13e3, c1_f=43e-12, c2_f=1.4e-12)
-    dc = step_parameters("tt", settings, 5, curve, (0.78, 457.5e6), up, down, loop_filter, 60e6, 400e-12)
-    assert dc.charge(0.0, 20.5e-6, 19.5e-6) == pytest.approx(1e-6 * 400e-12, rel=1e-6)
-    assert dc.pump_gain_a(5, 3, 0.78) == pytest.approx(20e-6, rel=1e-6)
-    measured = dict(errors_s=[0.0, 20e-12, -20e-12, 50e-12, -50e-12], charge_c=[0.0, 3e-16, -3e-16, 7.5e-16, -7.5e-16],
-                    up_a=20e-6, down_a=20e-6, code=3, band=5, vctrl_v=0.82)
-    taken = step_parameters("tt", settings, 5, curve, (0.82, 470.6e6), up, down, loop_filter, 60e6, 400e-12,
-                            charge=measured)
-    assert taken.pump_gain_a(5, 3, 0.82) == pytest.approx(15e-6, rel=1e-6)

@@ -104,3 +104,46 @@ def test_window_runs_from_the_falling_low_trip_to_the_rising_high_trip(monkeypat
 def test_window_stays_inside_the_pump_control_range(monkeypatch, tmp_path):
     monkeypatch.setattr(osc, "trip_sweeps", lambda vdd, method: {"up": (0.71, 0.97), "down": (0.69, 0.95)})
     assert supply.window(1.2, osc.Method(folder=tmp_path)) == osc.CONTROL_RANGE
+
+
+# WORSE SETTING
+
+def settings_results(upper, lower):
+    """Results of a target's highest band, 7 at 0.80 V, and its lowest, 6 at 0.88 V, from (static, dynamic,
+    current) of each."""
+    ends = {"upper": (7, 0.80), "lower": (6, 0.88)}
+    results = {ends[end]: dict(static=static, dynamic=dynamic, nominal=480.0, current=current)
+               for end, (static, dynamic, current) in (("upper", upper), ("lower", lower))}
+    return ends, results
+
+
+@pytest.mark.parametrize("upper, lower", [((0.08, 0.03, 2.1e-3), (0.05, 0.14, 1.9e-3)),
+                                          ((0.05, 0.14, 1.9e-3), (0.08, 0.03, 2.1e-3))])
+def test_worse_of_the_two_settings_in_either_order(upper, lower):
+    ends, results = settings_results(upper, lower)
+    figures = supply.target_figures(480, ends, results)
+    assert figures["static_480_pct"] == 0.08
+    assert figures["dynamic_480_pct"] == 0.14
+    assert figures["ring_ma"] == pytest.approx(2.1)
+    assert figures["static_480_upper_pct"] == upper[0] and figures["static_480_lower_pct"] == lower[0]
+    assert (figures["band_480_upper"], figures["band_480_lower"]) == (7, 6)
+
+
+def test_ring_current_only_at_the_top_target():
+    ends, results = settings_results((0.08, 0.03, 2.1e-3), (0.05, 0.14, 1.9e-3))
+    figures = supply.target_figures(320, ends, results)
+    assert "ring_ma" not in figures
+    assert figures["static_320_pct"] == 0.08 and figures["dynamic_320_pct"] == 0.14
+
+
+def test_one_setting_for_both_ends():
+    ends = {"upper": (4, 0.837), "lower": (4, 0.837)}
+    results = {(4, 0.837): dict(static=0.06, dynamic=0.02, nominal=400.0, current=1.8e-3)}
+    figures = supply.target_figures(400, ends, results)
+    assert figures["static_400_pct"] == 0.06 and figures["dynamic_400_pct"] == 0.02
+
+
+def test_a_setting_without_a_figure_fails():
+    ends, results = settings_results((float("nan"), 0.03, 2.1e-3), (0.05, 0.14, 1.9e-3))
+    with pytest.raises(measure.MeasurementError, match="nan"):
+        supply.target_figures(480, ends, results)

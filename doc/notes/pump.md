@@ -200,6 +200,19 @@ At the least current, `charge_curve` at slow_cold in band 0 at 0.70 V and code 0
 
 The window steps by 0.2 ns, so its figure is good to 0.1 ns.
 
+### Pump DAC fault
+
+`tests/faults/pump_dac_bits.patch` swaps the DAC bits ICP0 and ICP2 at their enable gates, so the accepted code 3 switches seven units in place of four. The fault is aimed at bandwidth_high, so that a slip in a block is seen to reach a row of the model through the pump current and charge curve that the model bench measures. Its fault phase reruns the model bench at every corner. pump_ratio stays a row of the pump bench.
+
+In a development run of `signoff sim signoff/pll.toml model --corner tt,slow,fast -j 3` on a patched copy of the project, started 2026-12-25 18:01 UTC on the extracted core, the model bench caught it at every corner.
+
+| Figure with the fault | tt | slow | fast |
+|---|---|---|---|
+| greatest bandwidth (MHz, at most 3) | 4.03 | 4.14 | 4.46 |
+| least bandwidth (MHz) | 2.22 | 2.00 | 2.45 |
+| least phase margin (deg) | 64.7 | 62.6 | 64.9 |
+| ngspice CPU time of the bench (s) | 473 | 422 | 512 |
+
 ### Parked pump
 
 With PUMP_EN = 0 and PRESET = 0 the detector still drives the switches, as in the first TRACK cycle. A development run at tt on the schematic (the charge transient with PUMP_EN low, band 6 at 0.805 V, 38 s) gave -1.9 to -2.2 fC a cycle at zero error and at +-1 ns, -0.2 fC at +5 ns and -4.0 fC at -5 ns, from the switches' gate feedthrough and the parked nodes' charge sharing. One such cycle moves VCTRL by under 0.1 mV through the filter's 53 pF, about 25 kHz at 320 MHz/V, which is negligible. In the band search PRESET holds VCTRL through the buffer, so the toggling switches do not move it there.

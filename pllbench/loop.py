@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import sys
 import time
@@ -8,7 +9,7 @@ import numpy as np
 from pllmodel.loop import Controls, Loop
 from pllmodel.parameters import ParameterError, Parameters
 
-from . import measure, model, pump, spice
+from . import measure, model, osc, pump, spice
 
 RATIO = 12
 REFERENCE_HZ = 40e6
@@ -37,10 +38,15 @@ PRESET_STEP = 40e-12
 ENDS_STEP = 80e-12
 STEP_WINDOW = 40e-9
 MEASURE_WINDOW = 16e-9
+# The held run at the preset is read by a line through its edges from 100 to 300 ns. The ring has settled by 80 ns
+# at every corner, and 200 ns windows opened anywhere after that spread over 12 kHz at fast, 100 ns windows over 45.
+HELD_START = 100e-9
+HELD_STOP = 300e-9
+# A band curve and a held run that differ by more than this at the preset are not of one ring
+HELD_AGREEMENT = 0.02
 
 LOOP_OUTPUTS = ["FB", "CNT", "PH_EARLY", "PH_LATE", "VC_LOW", "VC_HIGH"]
 ICP_CODE = 3
-CURVE_STEP = 0.01
 
 
 def say(text):
@@ -80,14 +86,14 @@ def title(text):
 
 # OSCILLATOR RUNS
 
-def step_start(index, warm_up=WARM_UP):
-    return 0.0 if index == 0 else warm_up + index * STEP_WINDOW
+def step_start(index, warm_up=WARM_UP, window=STEP_WINDOW):
+    return 0.0 if index == 0 else warm_up + index * window
 
 
-def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_STEP):
+def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_STEP, window=STEP_WINDOW):
     """Bias, ring, buffer and the divider's running first cell with the band and control voltage stepped together."""
     count = len(band_steps)
-    stop = warm_up + count * STEP_WINDOW
+    stop = warm_up + count * window
     lines = title("oscillator steps for the loop's preset")
     lines += [f"vdd vdd 0 {vdd}"]
     lines += [
@@ -111,13 +117,13 @@ def oscillator_deck(vdd, band_steps, vctrl_steps, warm_up=WARM_UP, step=PRESET_S
         points = []
         for index, band in enumerate(band_steps):
             level = 0 if (band >> bit) & 1 else vdd
-            points += [f"{step_start(index, warm_up) + (50e-12 if index else 0):.4e} {level}",
-                       f"{step_start(index + 1, warm_up):.4e} {level}"]
+            points += [f"{step_start(index, warm_up, window) + (50e-12 if index else 0):.4e} {level}",
+                       f"{step_start(index + 1, warm_up, window):.4e} {level}"]
         lines += spice.inverter_drives({f"band{bit}": f"pwl({' '.join(points)})"})
     points = []
     for index, vctrl in enumerate(vctrl_steps):
-        points += [f"{step_start(index, warm_up) + (100e-12 if index else 0):.4e} {vctrl}",
-                   f"{step_start(index + 1, warm_up):.4e} {vctrl}"]
+        points += [f"{step_start(index, warm_up, window) + (100e-12 if index else 0):.4e} {vctrl}",
+                   f"{step_start(index + 1, warm_up, window):.4e} {vctrl}"]
     lines.append(f"v_vctrl vctrl_src 0 pwl({' '.join(points)})")
     lines += [spice.TRANSIENT, ".control", f"tran {step:.4e} {stop:.4e}",
               "wrdata oscillator.dat v(clk_div)", ".endc", ".end"]
@@ -153,7 +159,7 @@ def preset(folder, vdd):
         if curve[0] <= TARGET_HZ <= curve[-1]:
             vctrl = float(np.interp(TARGET_HZ, curve, VCTRL_POINTS))
             gain = float(np.interp(vctrl, VCTRL_POINTS[:-1], np.diff(curve) / np.diff(VCTRL_POINTS)))
-            return band, vctrl, gain, curve
+            return band, vctrl, gain
         band += 1 if curve[-1] < TARGET_HZ else -1
         if not 0 <= band < BANDS:
             break
@@ -233,21 +239,6 @@ def settling_watch(vdd, reference_start, step):
     ]
 
 
-def lock_point(seconds, control, feedback_edges, hold):
-    """Mean control voltage over the last hold feedback periods, weighted by time, and the ring's mean frequency
-    over them."""
-    feedback_edges = np.asarray(feedback_edges, dtype=float)
-    if feedback_edges.ndim != 1 or feedback_edges.size <= hold:
-        raise measure.MeasurementError(f"need more than {hold} feedback edges, got {feedback_edges.size}")
-    start, stop = float(feedback_edges[-1 - hold]), float(feedback_edges[-1])
-    inside = (seconds >= start) & (seconds <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise measure.MeasurementError(f"too few samples between {start:g} and {stop:g} s")
-    times = np.concatenate([[start], seconds[inside], [stop]])
-    values = np.interp(times, seconds, control)
-    return float(np.trapezoid(values, times) / (stop - start)), RATIO * hold / (stop - start)
-
-
 def first_feedback_edge(folder, vdd, band, vctrl, filter_node):
     """A run with the reference held low: where the first feedback edge lands after the release."""
     control = [f"tran {LOOP_STEP:.4e} {RELEASE + RELEASE_WATCH:.6e}"]
@@ -262,51 +253,83 @@ def first_feedback_edge(folder, vdd, band, vctrl, filter_node):
 
 # MODEL OF THE SAME STEP
 
-def smooth_curve(curve, vctrl, frequency):
-    """The preset band's curve as a polynomial through its three points and the lock point,
-    sampled every 10 mV. A parabola through the three points alone put the ring 0.3 MHz off at the preset at tt
-    and fast, since the curve is no parabola over 0.74 to 0.91 V."""
-    points = [(point, value) for point, value in zip(VCTRL_POINTS, curve) if abs(point - vctrl) > CURVE_STEP / 2]
-    points = sorted(points + [(vctrl, frequency)])
-    voltages, values = zip(*points)
-    coefficients = np.polyfit(voltages, values, len(points) - 1)
-    points = [float(value) for value in np.round(np.arange(VCTRL_POINTS[0], VCTRL_POINTS[-1] + 1e-6, CURVE_STEP), 4)]
-    frequencies = [float(value) for value in np.polyval(coefficients, points)]
-    if np.any(np.diff(frequencies) <= 0):
-        raise measure.MeasurementError(f"the parabola through {curve} does not rise over the control range")
-    return points, frequencies
+def steady_frequency(seconds, wave, level, start, stop):
+    """Frequency over [start, stop], which the waveform must cover, as the slope of a line through the times of
+    its rising crossings.
+
+    The ring's edges scatter by about 2 ps about a steady period on 40 ps steps. Over 200 ns windows a line through
+    every edge scattered by 0.2 to 2.8 kHz rms at the three corners, the first and last edges alone by 4 to 7 kHz.
+    """
+    start, stop = measure.covered(seconds, start, stop)
+    edges = measure.crossings(seconds, wave, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise measure.MeasurementError(f"{edges.size} rising crossings of {level:g} in the window, at least 3 are "
+                                       f"needed")
+    return float(1 / np.polyfit(np.arange(edges.size), edges, 1)[0])
 
 
-def step_parameters(corner, settings, band, curve, held, up, down, loop_filter, pole, delay, charge=None):
-    """A parameter set for the step alone: the preset band's curve in every band slot and its pump currents.
-    The step uses neither the comparators nor the other bands. The charge per cycle is the measured one where
-    given (as pllbench.pump.charge_curve returns it), else the DC currents at the lock point over the pulse."""
-    points, frequencies = smooth_curve(curve, *held)
-    vctrl = held[0]
-    if charge is None:
-        up_a, down_a = (float(np.interp(vctrl, VCTRL_POINTS, values)) for values in (up, down))
-        errors = [-1e-9, -300e-12, -100e-12, -50e-12, -20e-12, 0.0, 20e-12, 50e-12, 100e-12, 300e-12, 1e-9]
-        charges = [up_a * (max(error, 0.0) + delay) - down_a * (max(-error, 0.0) + delay) for error in errors]
-        charge = dict(errors_s=errors, charge_c=charges, up_a=up_a, down_a=down_a, code=ICP_CODE, band=band,
-                      vctrl_v=vctrl)
-        how = "charge per cycle of the DC currents over the pulse"
-    else:
-        how = f"charge per cycle measured at code {charge['code']}, band {charge['band']}, {charge['vctrl_v']:.3f} V"
+def held_frequency(folder, vdd, band, vctrl):
+    """The ring at the preset band and control voltage, from one run that holds them."""
+    deck = oscillator_deck(vdd, [band], [vctrl], HELD_START, PRESET_STEP, HELD_STOP - HELD_START)
+    spice.run(deck, folder, "oscillator_held")
+    table = measure.read_table(Path(folder) / "oscillator.dat", 2)
+    return steady_frequency(table[:, 0], table[:, 1], vdd / 2, HELD_START, HELD_STOP)
+
+
+def band_curve(folder, vdd, band):
+    """The band at the model bench's control points, from the oscillator bench's probe and band staircase. The
+    band is measured alone and its windows and step are sized as for the first group of a chain."""
+    method = dataclasses.replace(osc.current(), folder=Path(folder))
+    slowest, fastest = osc.probe(vdd, band, band, method)
+    found = osc.band_group(vdd, [band], 0.95 * slowest, 1.1 * fastest, 0.0, method)
+    points = list(osc.CURVE_POINTS)
+    return points, [found[(band, point)] * 1e6 for point in points]
+
+
+def curve_through(points, frequencies, vctrl, frequency):
+    """The band curve scaled by one factor so that it passes through the held point (vctrl, frequency)."""
+    points = np.asarray(points, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if points.ndim != 1 or points.shape != frequencies.shape or points.size < 2:
+        raise measure.MeasurementError(f"{points.size} control points against {frequencies.size} frequencies")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(frequencies))):
+        raise measure.MeasurementError("the band curve holds nan or inf")
+    if np.any(np.diff(points) <= 0) or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise measure.MeasurementError(f"the band curve {frequencies} does not rise over {points} V")
+    if not points[0] <= vctrl <= points[-1]:
+        raise measure.MeasurementError(f"the held point at {vctrl} V lies outside the curve's {points[0]} to "
+                                       f"{points[-1]} V")
+    scale = frequency / float(np.interp(vctrl, points, frequencies))
+    if not abs(scale - 1) <= HELD_AGREEMENT:
+        raise measure.MeasurementError(f"the held run and the band curve differ by {100 * (scale - 1):.2f}% at "
+                                       f"{vctrl} V")
+    return [float(value) for value in frequencies * scale]
+
+
+def step_parameters(corner, settings, band, curve, currents, charge, loop_filter, pole):
+    """A parameter set for the step alone: the preset band's curve in every band slot, the pump's DC currents of
+    pllbench.pump.static and the leakage it measures, and the charge per cycle and reset delay of
+    pllbench.pump.charge_curve. The step uses neither the comparators nor the other bands."""
+    points, frequencies = curve
+    up, down = ([[float(value) for value in currents[side][ICP_CODE]]] * BANDS for side in ("up", "down"))
     pairs = sorted(zip(charge["errors_s"], charge["charge_c"]))
     return Parameters(
         corner=corner, temp=float(settings["temp"]), vdd=settings["vdd"], reference_hz=REFERENCE_HZ,
-        vctrl_points_v=points, band_curves_hz=[frequencies] * BANDS, controller_pole_hz=pole,
-        pump_vctrl_points_v=list(VCTRL_POINTS), pump_up_a={ICP_CODE: [list(up)] * BANDS},
-        pump_down_a={ICP_CODE: [list(down)] * BANDS}, charge_errors_s=[float(error) for error, _ in pairs],
-        charge_c=[float(value) for _, value in pairs], charge_code=int(charge["code"]),
-        charge_band=int(charge["band"]), charge_vctrl_v=float(charge["vctrl_v"]), charge_up_a=float(charge["up_a"]),
-        charge_down_a=float(charge["down_a"]), pump_leakage_a=0.0, filter_leakage_a=0.0,
-        filter=loop_filter, detector_window_s=1e-9, reset_delay_s=delay,
+        vctrl_points_v=list(points), band_curves_hz=[list(frequencies)] * BANDS, controller_pole_hz=pole,
+        pump_vctrl_points_v=list(pump.CONTROL_POINTS), pump_up_a={ICP_CODE: up}, pump_down_a={ICP_CODE: down},
+        charge_errors_s=[float(error) for error, _ in pairs], charge_c=[float(value) for _, value in pairs],
+        charge_code=int(charge["code"]), charge_band=int(charge["band"]), charge_vctrl_v=float(charge["vctrl_v"]),
+        charge_up_a=float(charge["up_a"]), charge_down_a=float(charge["down_a"]),
+        pump_leakage_a=float(currents["leak_a"]), filter_leakage_a=float(currents["filter_leak_a"]),
+        filter=loop_filter, detector_window_s=1e-9, reset_delay_s=float(charge["reset_delay_s"]),
         vc_low_v=VCTRL_POINTS[0], vc_low_hysteresis_v=0.0, vc_high_v=VCTRL_POINTS[-1], vc_high_hysteresis_v=0.0,
         vmid_v=VCTRL_POINTS[1], preset_ohm=100.0, divider_delay_s=0.0, bias_settling_s=0.0, ring_start_s=0.0,
-        source=f"loop bench at {corner}: band {band} curve and the ring at the lock point, pump at code {ICP_CODE}, "
-               f"{how}, filter, controller pole and reset delay measured here; leakage, comparators, preset and "
-               f"delays are left out of the step")
+        source=f"loop bench at {corner}: band {band} from the oscillator bench's band staircase, scaled through a "
+               f"held run at the preset, pump currents and leakage from pllbench.pump.static, charge per cycle and "
+               f"reset delay from pllbench.pump.charge_curve at code {ICP_CODE} and the preset, filter and "
+               f"controller pole from pllbench.model; comparators, detector window, preset buffer and delays are "
+               f"left out of the step")
 
 
 def stop_rule_holds(errors):
@@ -319,11 +342,12 @@ def stop_rule_holds(errors):
     return float(np.max(np.abs(last - np.mean(last)))) <= SETTLE_SHARE * PHASE_STEP
 
 
-def model_errors(parameters, band, vctrl, first_error, cycles, stop_when_held=False):
-    """The model's phase error each cycle, for the given cycles, or until the deck's stop rule holds."""
+def model_errors(parameters, band, vctrl, cycles, stop_when_held=False):
+    """The model's phase error each cycle from the phase step at the preset, for the given cycles, or until the
+    deck's stop rule holds."""
     controls = Controls(band=band, ratio=RATIO - 8, icp=ICP_CODE, ring_en=True, pump_en=True, preset=False,
                         div_rstb=True)
-    loop = Loop.running(parameters, controls, vctrl, first_error)
+    loop = Loop.running(parameters, controls, vctrl, PHASE_STEP)
     errors = []
     for _ in range(cycles):
         errors.append(loop.cycle(controls).phase_error_s)
@@ -361,7 +385,7 @@ def main():
     vdd = settings["vdd"]
     filter_node = "zero"
 
-    band, vctrl, gain, curve = preset(folder, vdd)
+    band, vctrl, gain = preset(folder, vdd)
     say(f"preset: band {band}, vctrl {vctrl:.4f} V, gain {gain / 1e6:.0f} MHz/V")
 
     feedback = first_feedback_edge(folder, vdd, band, vctrl, filter_node)
@@ -406,29 +430,31 @@ def main():
     sys.stdout.flush()
 
     # MODEL OF THE SAME STEP
-    # The ring's point at lock, read over the hold, stands for a held run at the preset, which lies within a
-    # millivolt of it
     if settled is None:
-        raise measure.MeasurementError("the loop did not settle, so there is no lock point and no settling to compare")
-    held = lock_point(seconds, control, feedback_edges, HOLD_CYCLES)
-    say(f"lock point: {held[0]:.5f} V at {held[1] / 1e6:.4f} MHz")
+        raise measure.MeasurementError("the loop did not settle, so there is no settling to compare")
     agreement = folder / "model"
 
-    # The pump's charge per cycle against phase error at the preset, with its DC currents and reset delay there
+    # The band staircase reads the ring 0.4 to 0.9% slow at the preset, and 0.1 MHz there moves the overshoot by
+    # 13 to 19 ps, so the curve is scaled through a held run (Closed loop notes, Model agreement)
+    held = held_frequency(agreement, vdd, band, vctrl)
+    points, measured = band_curve(agreement / "osc", vdd, band)
+    frequencies = curve_through(points, measured, vctrl, held)
+    on_curve = float(np.interp(vctrl, points, measured))
+    say(f"band {band} at {vctrl:.4f} V: {held / 1e6:.4f} MHz held, {on_curve / 1e6:.4f} MHz on the band curve")
+
+    currents = pump.static(agreement / "pump", vdd, band, [ICP_CODE])
     charge = pump.charge_curve(vdd, agreement / "charge", ICP_CODE, band, vctrl)
-    up, down = ([charge[name]] * len(VCTRL_POINTS) for name in ("up_a", "down_a"))
     loop_filter = model.measure_filter(agreement)
     pole = model.controller_pole(vdd, agreement, [(band, vctrl)])
-    parameters = step_parameters(corner, settings, band, curve, held, up, down, loop_filter, pole,
-                                 charge["reset_delay_s"], charge)
+    parameters = step_parameters(corner, settings, band, (points, frequencies), currents, charge, loop_filter, pole)
     parameters.save(agreement / "parameters.json")
-    predicted = model_errors(parameters, band, vctrl, errors[0], len(errors))
+    predicted = model_errors(parameters, band, vctrl, len(errors))
     np.savetxt(folder / "phase_errors.csv", np.column_stack([reference_edges[:len(errors)], errors, predicted]),
                delimiter=",", header="reference_edge_s,error_s,model_error_s", comments="")
 
     # The final error still creeps when the transistor run stops, so the settling time depends on where a run
     # ends. The model's own run therefore ends by the deck's stop rule too.
-    predicted = model_errors(parameters, band, vctrl, errors[0], LOOP_CYCLES, stop_when_held=True)
+    predicted = model_errors(parameters, band, vctrl, LOOP_CYCLES, stop_when_held=True)
     predicted_settled = measure.settling(predicted, SETTLE_SHARE * PHASE_STEP, HOLD_CYCLES)
     say(f"the model's run held after {len(predicted)} cycles, the transistor run's after {len(errors)}")
     if predicted_settled is None:
@@ -440,7 +466,9 @@ def main():
     print(f"overshoot_ps = {transistor_peak * 1e12:.2f}")
     print(f"model_overshoot_ps = {model_peak * 1e12:.2f}")
     print(f"model_settle_us = {model_settle * 1e6:.4f}")
-    print(f"model_preset_mhz = {parameters.frequency_hz(band, vctrl) / 1e6:.3f}")
+    print(f"model_preset_mhz = {parameters.frequency_hz(band, vctrl) / 1e6:.4f}")
+    print(f"band_curve_preset_mhz = {on_curve / 1e6:.4f}")
+    print(f"model_leakage_na = {parameters.leakage_a * 1e9:.4f}")
     print(f"model_pump_ua = {(charge['up_a'] + charge['down_a']) / 2 * 1e6:.3f}")
     print(f"model_controller_pole_mhz = {pole / 1e6:.1f}")
     print(f"agree_peak_pct = {disagreement(model_peak, transistor_peak):.3f}")

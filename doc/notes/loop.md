@@ -14,26 +14,68 @@ The deck itself stops the loop run. From cycle 40 on, every 4 cycles, its contro
 
 ## Model agreement
 
-After the transistor run the bench runs the sampled loop model (doc/notes/model.md) through the same step, on parameters it measures at its own corner.
+After the transistor run the bench runs the sampled loop model (Loop model notes) through the same step. Every parameter of the model comes from block runs that the bench makes at its corner, in its own folder, with the measurement functions that the model bench calls. No figure of the closed-loop run feeds it.
 
-| Parameter | Measurement |
-|---|---|
-| Preset band's curve | a cubic through the three preset points and the lock point, the loop run's mean VCTRL over its last 20 feedback periods, weighted by time, and the ring's mean frequency over them |
-| Pump charge per cycle at ICP = 3 | `pllbench.pump.charge_curve` at the preset band and control voltage, a transient of bias, core, detector, pump and filter through a set of phase errors, with the DC up and down currents there |
-| R_f, C1, C2 | fit to the filter's admittance in an .ac |
-| Current controller's pole | .ac from VCTRL to V_bias at the preset |
-| Reset delay | the shorter of UP and DN at zero error in the same transient as the charge |
+| Parameter | Run | Function |
+|---|---|---|
+| Preset band's curve at 0.70, 0.74, 0.82, 0.91 and 0.95 V | the oscillator bench's probe and band staircase on the preset band alone, its windows and step sized as for the first group of a chain | `pllbench.osc.probe`, `pllbench.osc.band_group` |
+| Ring at the preset | bias, ring, buffer and the divider's first cell held at the preset band and control voltage for 300 ns on 40 ps steps, read by a line through its rising edges from 100 to 300 ns | `pllbench.loop.held_frequency` |
+| DC up and down currents at ICP = 3, pump and filter leakage | DC sweeps of bias, core, pump and filter at the preset band | `pllbench.pump.static` |
+| Charge per cycle at ICP = 3 and reset delay | transient of bias, core, detector, pump and filter at the preset through a set of phase errors, the reset delay as the shorter of UP and DN at zero error | `pllbench.pump.charge_curve` |
+| R_f, C1, C2 | fit to the filter's admittance in an .ac | `pllbench.model.measure_filter` |
+| Current controller's pole | .ac from VCTRL to V_bias at the preset | `pllbench.model.controller_pole` |
 
-The lock point replaces the held run at the preset that the bench made before. Once the loop holds, its ring runs at 480 MHz on average at a control voltage within a millivolt of the preset (0.4 mV at tt and 0.2 mV at slow in the runs under Run length), so the point costs no run and comes from the loop's own circuit. The bench therefore needs a settled loop before it can build the model. The charge curve replaces the operating points of the pump at the three preset control voltages.
+The model bench measures leakage with the same sweeps, and the model of the step now carries it. The pump's share is the largest current into VCTRL with PUMP_EN low over 0.70 to 0.95 V, and the filter's is its current at 0.82 V. The step leaves out the comparators, the detector's window, the preset buffer and the divider's delay, none of which it uses. A divider delay of 0.94 ns, the slow corner's in the committed parameter sets, moves the model's overshoot at tt by 0.8 ps (offline, on the parameters of the tt run below).
 
-The model starts at the preset control voltage with the transistor run's first phase error. One model run as long as the transistor run gives `phase_errors.csv`. A second runs until the deck's own stop rule holds (the last 20 errors within 20 ps of their mean, checked every 4 cycles from cycle 40, at most 120), and both model figures come from it. The bench prints
+### Ring at the preset
+
+agree_peak compares the overshoot past the final error, and a ring that runs off 480 MHz at the preset adds a frequency step to the 1 ns phase step. We shifted the model's curve by 0.1 MHz either way on the parameters of each run below and ran the model's step again (Python only, no ngspice).
+
+| Model's ring at the preset | tt | slow | fast |
+|---|---|---|---|
+| 0.1 MHz slow: overshoot (ps), agree_peak_pct | 122.7, 16.0 | 104.9, 27.5 | 122.7, 21.2 |
+| 0.1 MHz fast: overshoot (ps), agree_peak_pct | 154.0, 5.5 | 143.4, 0.9 | 148.9, 4.4 |
+| Overshoot per MHz at the preset (ps) | 156.5 | 192.5 | 130.9 |
+
+The row therefore tests the ring's frequency at the preset to about 0.02%. The band staircase alone reads it well below that, 0.4 to 0.9% slow (table below), and with its curve unscaled the model's error does not cross its final value before the stop rule ends the run, at any corner. The bench therefore scales the staircase's curve by one factor so that it passes through the held run's point. The scale keeps the staircase's gain within 1% and sets the frequency at the preset to the held run's.
+
+The model starts at the preset control voltage with its first feedback edge 1.000 ns after the reference edge, the step that the bench sets for the transistors from its release run. The pump already acts within that nanosecond, so the model's first error reads 998.3 ps at tt, and the transistors' reads 986.6 ps.
+
+One model run as long as the transistor run gives `phase_errors.csv`. A second runs until the deck's own stop rule holds (the last 20 errors within 20 ps of their mean, checked every 4 cycles from cycle 40, at most 120), and both model figures come from it. The bench prints
 
 - agree_peak_pct, the model's overshoot against the transistors'. The overshoot is the largest excursion past the final error after the error first crosses it, since the first cycles' 1 ns is set by the bench itself.
 - agree_settle_pct, the model's settling time to 20 ps of the final error, held 20 cycles, against the transistors'.
 
 Both are in % of the transistor figure. `phase_errors.csv` holds the model's error beside the transistors'.
 
-The clean-clone sign-off run of commit 1486cd5 that the README names (started 2026-12-24 at 16:38 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, the model's run ended by the deck's stop rule, the transient decks on KLU (Solver below) and the preset's oscillator runs on the divider's first cell (Preset runs below).
+### Figures
+
+These come from development runs of `signoff sim signoff/pll.toml loop --corner tt` and `--corner slow`, started side by side at 18:12 UTC on 2026-12-25, and of `signoff sim signoff/pll.toml loop --corner fast`, started at 18:32 UTC, all on the extracted core, beside other jobs on the machine.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band and preset control voltage (V) | 7, 0.7480 | 9, 0.8216 | 4, 0.8216 |
+| Ring at the preset, held run (MHz) | 480.0078 | 480.0431 | 480.0184 |
+| Band staircase at the preset, before scaling (MHz) | 477.0379 | 478.3026 | 475.9492 |
+| Reference cycles until the run stopped, transistors and model | 64, 68 | 72, 68 | 60, 60 |
+| Overshoot after the 1 ns step, transistors and model (ps) | 146.00, 138.04 | 144.72, 120.43 | 155.70, 135.42 |
+| Settling to 20 ps, transistors and model (us) | 1.100, 1.175 | 1.300, 1.200 | 1.000, 0.975 |
+| agree_peak_pct | 5.5 | 16.8 | 13.0 |
+| agree_settle_pct | 6.8 | 7.7 | 2.5 |
+| Leakage in the model (nA) | 0.087 | 0.884 | 0.321 |
+| CPU of the held run, probe, staircase and pump sweeps (s) | 64.7 | 52.5 | 50.6 |
+| CPU of the whole bench (s) | 1045 | 1070 | 750 |
+
+Both rows hold their 20% at every corner. The new runs add 5 to 7% to the bench's CPU time, most of it the held run (28 to 38 s).
+
+The model's overshoot is low at every corner, by 8 ps at tt and by 24 and 20 ps at slow and fast, and we have not fitted anything to close the gap. Two shares account for most of it.
+
+- **The staircase's gain above 0.82 V.** At slow and fast the preset lies just above 0.82 V, and the staircase's segment from 0.82 to 0.91 V reads 221.3 MHz/V in band 9 at slow and 444.8 MHz/V in band 4 at fast. The preset's own runs of the same run read 202 and 418 MHz/V there, and held runs of band 9 at slow (development runs on the extracted core) read 208.0 MHz/V from 0.74 to 0.82 V and 203.5 from 0.82 to 0.91 V. A straight line of 203.5 MHz/V through the held point gives 131.0 ps at slow (agree_peak 9.5%), and one of 418 MHz/V gives 140.0 ps at fast (10.1%). Cycle by cycle the ring still rings after each of the staircase's control steps when its window opens 8 ns later (at slow after the step to 0.91 V, 496.9, 501.8, 496.4 and 495.3 MHz), which is the likely cause. We have not run the staircase with a longer wait. The model bench's band curves come from the same staircase with the same 8 ns wait, so its gain figures most likely carry the same slip.
+- **The ring in the closed loop.** The rest, about 13 ps at slow, is what 0.07 MHz at the preset gives. The transistor loop at slow held at a mean VCTRL of 0.8212 V, where the held runs put the ring about 40 kHz below the 480 MHz that the loop keeps there. The ring in the closed loop therefore runs faster than a held ring at the same control voltage, and we have not traced why.
+
+### Lock-point model
+
+The bench's earlier model took as its curve a cubic through the three preset points and the lock point (the loop run's mean VCTRL over its last 20 feedback periods and the ring's mean frequency over them), carried no leakage and started from the transistor run's first measured error. On that model the clean-clone sign-off run of commit 1486cd5 that the README names (started 2026-12-24 at 16:38 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, the model's run ended by the deck's stop rule, the transient decks on KLU (Solver below) and the preset's oscillator runs on the divider's first cell (Preset runs below).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 mauve-lock is an integer-N charge-pump clock generator for a system on chip in IHP SG13G2 1.2 V CMOS. It multiplies a 40 MHz reference by N = 8 to 12 and delivers 320 to 480 MHz from a 1.14 to 1.26 V supply that it shares with busy digital blocks, from -40 to 125 C. Its four-stage differential ring oscillator carries the replica bias-current controller and the voltage-swing controller of "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control" (Park and Choi, IEEE ISCAS 2011, Section II), carried from 0.13 um to this kit. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control logic is synthesisable SystemVerilog, and the loop model and the measurements are Python.
 
-This landing holds the whole loop on transistors, locking at every corner, the drawn ring core with both controllers (DRC and LVS clean, extracted and simulated in every bench that holds the core), the control logic with its reset test, its self-checking bench around the loop model and its route through the kit's OpenROAD flow, the sampled loop model with its bench and its jitter estimate, a sign-off bench for every block row, and the same ring without controllers, simulated beside the compensated one. The IP's datasheet is `doc/datasheet.md`. The rows still missed are listed in `signoff/pending`, each with its figure and cause.
+The repository holds the whole loop on transistors, locking at every corner, the drawn ring core with both controllers (no error in the kit's main and extra-rules DRC decks, LVS clean, antenna rules still open, extracted and simulated in every bench that holds the core), the control logic with its reset test, its self-checking bench around the loop model and its route through the kit's OpenROAD flow, the sampled loop model with its bench and its jitter estimate, a sign-off bench for every block row, and the same ring without controllers, simulated beside the compensated one. The IP's datasheet is `doc/datasheet.md`. The rows still missed are listed in `signoff/pending`, each with its figure and cause.
 
 ## Block diagram
 
@@ -41,15 +41,15 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare`) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
+Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare` and `make cost`) on a clean clone of commit 8440181 with an empty HOME and a read-only copy of the shared folder beside it, started on 2026-12-25 at 18:55 UTC on 8 otherwise idle cores of an Intel Xeon machine at 2.6 GHz. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list, and exited 0 after 38 min 38 s, 170.3 CPU-minutes and 295.4 units of the fixed deck (Simulation cost below). The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
-Clean clones of commits 693df28 and e03d274, which add two noise checks outside CI and change no bench, ran `.ci/run` again from 22:16 and 22:59 UTC on the same day, and clean clones of 4a5848d, 5ddc9ea, f11766a, d5a3900 and 1b0e29d, which change no deck either, ran it on 8 and on 2 cores on 2026-12-25 (Simulation cost below). Every figure in their values files for the loop configuration was that of the run above, and their verdicts were the same, but for the two-core run of d5a3900. Its flow bench stopped at its time limit, so its five flow rows gave no value and signoff failed.
+Against the clean-clone run of 1486cd5 started on 2026-12-24 at 16:38 UTC, which the design notes quote, every figure of both configurations is the same but for the agreement rows and the model's side of the closed loop below, since the loop bench's model now takes every parameter from block runs (`doc/notes/loop.md`, Model agreement).
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | core_range_high, band 15 at 0.91 V, core alone (MHz) | at least 480 | 762.7 | 631.6 | 896.4 | extracted | met |
 | range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 222.0 | 202.4 | 252.6 | extracted | met |
-| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 756.5 | 631.8 | 872.8 | extracted | met |
+| range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 756.5 | 631.8 | 872.9 | extracted | met |
 | band_overlap, least overlap of adjacent bands (%) | at least 10 | 25.0 | 14.6 | 26.4 | extracted | met |
 | static_320, worst of its settings (%/%) | at most 0.15 | 0.057 | 0.101 | 0.074 | extracted | met |
 | static_400, worst of its settings (%/%) | at most 0.15 | 0.065 | 0.125 | 0.087 | extracted | met |
@@ -67,8 +67,8 @@ Clean clones of commits 693df28 and e03d274, which add two noise checks outside 
 | jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 66 | 78 | 57 | model, estimate, extracted | missed at every corner |
 | lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | extracted | met |
 | power in lock at 480 MHz (mW) | at most 20 | 3.27 | | | extracted | met |
-| agree_peak, overshoot, model against transistors (%) | at most 20 | 8.1 | 9.7 | 12.8 | model and extracted | met |
-| agree_settle, settling, model against transistors (%) | at most 20 | 6.8 | 0.0 | 2.5 | model and extracted | met |
+| agree_peak, overshoot, model against transistors (%) | at most 20 | 5.5 | 16.8 | 13.0 | model and extracted | met |
+| agree_settle, settling, model against transistors (%) | at most 20 | 6.8 | 7.7 | 2.5 | model and extracted | met |
 | pump_slope_min, the pump's least charge slope over its DC current (%) | at least 95 | 96.0 | 92.2 | 95.3 | extracted core, schematic pump | missed at slow |
 | pump_slope_max, the pump's greatest charge slope over its DC current (%) | at most 105 | 117.7 | 134.0 | 108.2 | extracted core, schematic pump | missed at every corner |
 | pump_ratio, up current at code 3 over four times IBAND_CP (%) | 97 to 103 | 98.8 | 99.2 | 98.2 | extracted core, schematic pump | met |
@@ -108,18 +108,18 @@ The supply bench holds each target at two settings: the highest band that reache
 
 ### Closed loop
 
-The closed loop on transistors starts at ratio 12 from the band and control voltage that its own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge, at pump code 3. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles, and the run stops there (checked every 4 cycles from cycle 40, at most 120 cycles). The loop bench then runs the model through the same step, ended by the same stop rule, on the pump's charge curve, filter, controller pole and reset delay that it measures at the same corner, for the same step.
+The closed loop on transistors starts at ratio 12 from the band and control voltage that its own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge, at pump code 3. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles, and the run stops there (checked every 4 cycles from cycle 40, at most 120 cycles). The loop bench then runs the model through the same step, ended by the same stop rule, on block runs that it makes at the same corner: the preset band's staircase scaled through a 300 ns held run at the exact preset, the pump's DC currents, leakage and charge curve with its reset delay, the filter and the controller pole. No figure of the closed-loop run feeds the model, which starts at the 1.000 ns step.
 
 | Loop figure, extracted core | tt | slow | fast |
 |---|---|---|---|
 | band, control voltage at lock (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
 | oscillator gain at the preset (MHz/V) | 300 | 202 | 418 |
 | reference cycles until the run stopped | 64 | 72 | 60 |
-| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.100, 1.175 | 1.300, 1.300 | 1.000, 0.975 |
-| overshoot past the final error, transistors and model (ps) | 146, 134 | 145, 131 | 156, 136 |
+| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.100, 1.175 | 1.300, 1.200 | 1.000, 0.975 |
+| overshoot past the final error, transistors and model (ps) | 146, 138 | 145, 120 | 156, 135 |
 | final phase error, the static offset (ps) | -82.3 | -114.9 | -20.3 |
 
-The static offset comes from the pump's charge at zero error, 1.9 (tt), 3.5 (slow) and 0.2 fC (fast) in the pump bench of the same run, which the loop balances with an early feedback edge. The model carries it through the measured charge curve.
+The model's overshoot is low at slow and fast, where the staircase reads the gain above the preset 6 to 9% high against held runs (`doc/notes/loop.md`, Model agreement). The static offset comes from the pump's charge at zero error, 1.9 (tt), 3.5 (slow) and 0.2 fC (fast) in the pump bench of the same run, which the loop balances with an early feedback edge. The model carries it through the measured charge curve.
 
 ### Not met
 
@@ -129,7 +129,7 @@ The rows still missed and the plan's block targets not met are listed in `signof
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`). The white part of its ring share, from the impulse sensitivity, stands 2.8 dB above free-running rings with seeded noise currents at tt, and the reference path alone carries 46 to 55 Hz/rtHz of white frequency noise against the plan's 14 (development runs of `make noise-transient` and `make reference-noise` on 2026-12-24, outside CI, extracted core).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
 - At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
-- `.ci/run` on the EPYC machine of the last runs, with benches that share their identical runs (1b0e29d), took 245.4 CPU-minutes and 45 minutes on 8 cores and 213.5 CPU-minutes and 108 minutes on 2 cores, against its budget of 160 and the aim of 35 minutes on 8 cores. The two-core run ended inside CI's 120-minute cut. On an earlier machine the benches before that change took 133.7 CPU-minutes, 26 minutes on 8 cores and 61 on 2 (Simulation cost below).
+- The kit's antenna deck, which signoff does not run, flags nine gates on the core's ports RING_EN and BAND0 to BAND2, which have no protection diode in the core (`make antenna`, outside CI, `doc/notes/layout.md`, Antenna).
 
 The ring core's folded, degenerated V-to-I meets every static row at every setting on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).
 
@@ -147,20 +147,20 @@ At slow every band of the plain ring runs between 73 and 93 MHz and at fast betw
 
 ## Layout
 
-The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.db script that places the kit's device cells and draws its own wires. It is 29327 um2 (197 by 149 um), with no DRC error in the kit's KLayout deck and an LVS match in signoff and in the kit's KLayout LVS. The extracted ring runs at 0.92 to 0.95 of its schematic, a step that comes from the kit model's treatment of fingers rather than from the wiring. The loop configuration simulates Magic's netlist with each set of parallel fingers joined into one instance with a multiplier (`layout/combine_fingers.py`, run by `make extracted`), which signoff matches to the schematic as the project's own extraction. `doc/notes/layout.md` has the floorplan, the extracted core against its schematic and the combined netlist against Magic's.
+The ring core with both controllers is drawn by `layout/vco_core.py`, a klayout.db script that places the kit's device cells and draws its own wires. It is 30141 um2 (198.6 by 151.8 um) in the core's sign-off run above, which finds no DRC error in the kit's main and extra-rules KLayout decks and an LVS match. `make lvs-klayout` matches it in the kit's KLayout LVS too (run started 2026-12-25 17:59 UTC). Signoff runs no density rule on the core, which is not marked for them, and no antenna rule. `make antenna` runs the kit's antenna deck in their place and flags nine gates on the ports RING_EN and BAND0 to BAND2 (layout notes, Antenna). The extracted ring runs at 0.92 to 0.95 of its schematic, a step that comes from the kit model's treatment of fingers rather than from the wiring. The loop configuration simulates Magic's netlist with each set of parallel fingers joined into one instance with a multiplier (`layout/combine_fingers.py`, run by `make extracted`), which signoff matches to the schematic as the project's own extraction. `doc/notes/layout.md` has the floorplan, the extracted core against its schematic and the combined netlist against Magic's.
 
 ![Core layout](doc/plots/vco_core_layout.png)
 
 ## Sign-off
 
-`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations and then `make compare`, which runs the plain ring's bench at the three corners with `signoff sim` (no row judges it, so `signoff run` leaves it out) and prints its figures beside the compensated ring's. `signoff/vco_core.toml` holds the drawn core: DRC with the kit's KLayout deck, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`signoff` is a tool this project needs; it is installed on the project's machines and is not part of this repository. `make test` runs it on two configurations and then `make compare` and `make cost`. `make compare` runs the plain ring's bench at the three corners with `signoff sim` (no row judges it, so `signoff run` leaves it out) and prints its figures beside the compensated ring's. `signoff/vco_core.toml` holds the drawn core: DRC with the kit's main and extra-rules KLayout decks, without its density and antenna rules, LVS, extraction, and the locked row core_range_high on the extracted core alone. `signoff/pll.toml` runs every loop and block bench at the typical, slow and fast corners with the extracted core in place of its schematic, and holds each figure to the locked limits in `signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Four faults are planted, each a patch under `tests/faults/` applied to a copy of the project:
 
 | Fault | Configuration | Check or row it must fail |
 |---|---|---|
 | V4 without its supply tracking (`v4_fixed.patch`) | pll | any of static_320, static_400 and static_480 that holds without it |
-| pump DAC bits ICP0 and ICP2 swapped (`pump_dac_bits.patch`) | pll | pump_ratio |
+| pump DAC bits ICP0 and ICP2 swapped (`pump_dac_bits.patch`) | pll | bandwidth_high, a row of the model |
 | band search comparison inverted (`band_search.patch`) | pll | logic_bench |
 | one via missing on the core's IBAND_CP wire (`missing_contact.patch`) | vco_core | lvs |
 
@@ -174,7 +174,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 | `make loop` | closed loop on transistors at typical, then its results table, exiting with the bench's status (about 15 minutes) |
 | `make test` | synthesis check of the logic, unit tests of the measurement and model code, `signoff run` on every configuration, then `make compare` and `make cost` |
 | `make compare` | the plain ring's bench at tt, slow and fast, then its figures beside the compensated ring's from the last sign-off run |
-| `make cost` | each bench's ngspice CPU time at each corner in the last sign-off and comparison runs, from the time record that every run writes beside its log |
+| `make cost` | each bench's ngspice CPU time at each corner in the last sign-off and comparison runs, from the time record that every run writes beside its log, and the whole in units of a fixed deck that it times three times, failing over 400 units |
 | `make osc`, `make supply`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical, with the extracted core built first where the bench holds it |
 | `make flow` | the logic through the kit's OpenROAD flow, routed and timed at the slow and fast Liberty corners (about 4 minutes) |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
@@ -182,6 +182,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 | `make extracted` | the core extracted by signoff into `build/extracted/`, and its copy with combined fingers in `build/combined/` that the loop configuration and benches run by hand simulate |
 | `make core` | the drawn core alone at typical (core_range_high) |
 | `make lvs-klayout` | the kit's own KLayout LVS of the core, outside CI |
+| `make antenna` | the kit's KLayout antenna deck on the core, which signoff does not run, outside CI |
 | `make cases` | the model bench's parameter sets at tt, slow and fast on the extracted core, written to `tests/cases/` for the logic bench |
 | `make noise` | the jitter estimate at typical and its phase-noise plot |
 | `make reference-noise` | the white frequency noise of the bias and reference path at each corner's worst setting, with its shares by device, outside CI |
@@ -194,117 +195,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 ## Simulation cost
 
-The extracted core has 371 transistors where its schematic has 92, since Magic gives every finger its own device. The loop configuration simulates a copy with each set of parallel fingers joined into one instance with a multiplier, which gives the same core figure in about 60% of the time (`doc/notes/layout.md`, Combined fingers).
-
-Each run below is `.ci/run` on a clean clone with an empty HOME, timed with `/usr/bin/time`, and CPU time is user plus system. The two-core runs were pinned with `taskset -c 0,1`, so that `nproc` gave 2. The commits after 1486cd5 change no deck, and every run gave the figures of the run above, but for the two-core run of d5a3900, whose flow bench stopped at its time limit. The runs from 5ddc9ea on were made on one machine, 8 cores of an AMD EPYC at 2.0 GHz, whose speed moved during them (Machine speed below).
-
-| Commit | Machine | Started (UTC) | Cores | Wall time | CPU-minutes | Rows (s) | Faults (s) |
-|---|---|---|---|---|---|---|---|
-| 1486cd5 | earlier, other jobs beside | 2026-12-24 16:38 | 8 | 32 min | 175.5 | 1376 | 354 |
-| 1486cd5 | earlier, other jobs beside | 2026-12-24 17:14 | 2 | 83 min 24 s | 165.7 | 3922 | 784 |
-| 693df28 | earlier, other jobs beside | 2026-12-24 22:16 | 8 | 34 min 14 s | 181.2 | 1511 | 337 |
-| e03d274 | earlier, other jobs beside | 2026-12-24 22:59 | 8 | 30 min 41 s | 162.6 | 1274 | 350 |
-| 4a5848d | earlier, otherwise idle | 2026-12-25 00:28 | 8 | 25 min 53 s | 133.7 | 1067 | 329 |
-| 4a5848d | earlier, otherwise idle | 2026-12-25 01:39 | 2 | 60 min 46 s | 119.8 | 2766 | 641 |
-| 5ddc9ea | EPYC, otherwise idle | 2026-12-25 03:34 | 8 | 44 min 27 s | 254.1 | 1918 | 479 |
-| 5ddc9ea | EPYC, otherwise idle | 2026-12-25 04:32 | 2 | 130 min 18 s | 257.3 | 6223 | 1164 |
-| f11766a | EPYC, otherwise idle | 2026-12-25 08:36 | 8 | 49 min 47 s | 266.4 | 2060 | 565 |
-| d5a3900 | EPYC, otherwise idle | 2026-12-25 09:32 | 2 | 133 min 40 s, failed | 247.0 | 6364 | 1527 |
-| 1b0e29d | EPYC, otherwise idle | 2026-12-25 13:14 | 8 | 45 min 29 s | 245.4 | 1952 | 503 |
-| 1b0e29d | EPYC, otherwise idle | 2026-12-25 14:00 | 2 | 107 min 59 s | 213.5 | 4874 | 1165 |
-
-On the earlier machines the idle runs met the budget of 160 CPU-minutes, the aim of 35 minutes on 8 cores and CI's 120-minute cut on 2. On the EPYC machine no run met the budget or the aim. Pinned to two cores, the runs before 1b0e29d ended 10 and 14 minutes past CI's cut, and that of 1b0e29d 12 minutes inside it. ci_time stays on `signoff/pending`.
-
-1b0e29d lets the benches of one signoff run share a run of the same deck. Whichever bench asks first runs it in a folder of its own, and a bench that asks later waits for it and copies its files. The key is the deck, ngspice's start-up file and every file the deck includes, without comments or cells that the deck never calls, so two runs share only where ngspice reads the same input. In both runs of 1b0e29d 27 of the 414 runs of the loop configuration were taken from another bench at the same corner. The model bench took the oscillator bench's band chains and probes and the divider bench's delay run, the loop bench took the model bench's run of the loop filter, and the oscillator and supply benches shared their trip sweeps, whichever ran first. Every figure in their values files equalled that of the earlier runs. In development runs of the oscillator and model benches side by side at tt before the CI runs, their figures also equalled the run above's.
-
-f11766a made each ngspice run wait for a core of its own, so that no more runs than cores ran at once, where signoff and the benches' own workers had put 10 to 20 runs on 8 cores. Its run kept the load near 8 but took more CPU and wall time than 5ddc9ea's, so d5a3900 took the wait out again. It kept what f11766a added to every run: a record of its CPU time beside its log, which `make cost` sums bench by bench (the last step of `make test`).
-
-In the two-core run of d5a3900 the flow bench's detailed routing ran from 10:59 past 11:11 UTC beside other benches' simulations, and signoff stopped the flow at its limit of 15 minutes. Its five timing and routing rows gave no value, so the run failed and `make compare` did not run. Pinned to one core from 11:27, beside that run's faults, the flow took 17.4 minutes with the figures of the run above. Its limit is now 40 minutes. In the two-core run of 1b0e29d the flow took 727 s.
-
-### Machine speed
-
-We timed one deck on the EPYC machine: the model bench's probe at tt, 85 ns of bias, ring, buffer and the divider's first cell with band 8 at 0.70 V and then band 11 at 0.95 V.
-
-| Time (UTC) | Beside it | CPU time (s) |
-|---|---|---|
-| 08:10 | development runs of the supply and loop benches | 9.9 |
-| 09:29 | one copy of itself, on two cores, nothing else | 15.0 and 16.6 |
-| 09:32 | nothing | 11.6 |
-| 10:23 | the two-core run of d5a3900 on two other cores | 14.4 |
-| 11:47 | nothing | 16.1 |
-| 12:49 | nothing | 13.2 |
-| 13:13 | nothing, just before the 8-core run of 1b0e29d | 10.2 |
-| 13:59 | nothing, just after it | 10.2 |
-| 14:00 | nothing, on the second core, just before the two-core run of 1b0e29d | 11.4 |
-| 14:00 | the two-core run of 1b0e29d on two other cores | 10.5 |
-| 15:51 | nothing, just after it | 12.7 |
-
-The same deck took up to half as long again within two hours, so a CPU-minute figure from this machine moves by as much as any lever below.
-
-### Where the time goes
-
-`python3 -m pllbench.cost`, which `make cost` runs at the end of `make test`, gives each bench's ngspice CPU time at each corner, in seconds, here from the two-core run of 1b0e29d. The buffer bench's figure is the sum of its 30 mismatch samples, and a run taken from another bench counts under the bench that ran it. The plain ring's row is the second table that `make cost` prints, from the comparison's own run folder, and the last row adds both tables.
-
-| Phase | Bench | tt (s) | slow (s) | fast (s) | CPU-minutes |
-|---|---|---|---|---|---|
-| rows | loop | 1207 | 1268 | 1234 | 61.8 |
-| rows | supply | 563 | 518 | 573 | 27.6 |
-| rows | model | 531 | 474 | 583 | 26.5 |
-| rows | osc | 271 | 238 | 318 | 13.8 |
-| rows | pump | 245 | 195 | 235 | 11.2 |
-| rows | divider | 72 | 71 | 72 | 3.6 |
-| rows | buffer | 98 |  |  | 1.6 |
-| rows | bias | 2 | 2 | 2 | 0.1 |
-| fault v4_fixed | supply | 520 | 379 | 626 | 25.4 |
-| fault pump_dac_bits | pump | 253 | 210 | 283 | 12.4 |
-| compare | plain | 303 | 193 | 155 | 10.8 |
-| all | |  |  |  | 194.8 |
-
-The rest of the run's 213.5 CPU-minutes, about 18.7, went to the flow bench's OpenROAD run, the logic bench's Icarus runs, Python, synthesis, the unit tests, the core's layout and extraction, and signoff itself. The 8-core run of 1b0e29d gave 223.5 ngspice CPU-minutes for the same runs, most benches taking more on 8 busy cores than on 2 (the loop bench 70.2 CPU-minutes). The two-core run of d5a3900, before the runs were shared, gave the model bench 48.0 CPU-minutes.
-
-The phases of the two runs of 1b0e29d:
-
-| Phase | Wall time, 8 cores | Wall time, 2 cores |
-|---|---|---|
-| logic synthesis, unit tests, the core's layout, extraction and configuration | 73 s | 113 s |
-| loop configuration, rows | 1952 s | 4874 s |
-| loop configuration, three planted faults | 503 s | 1165 s |
-| `make compare`, the plain ring at three corners side by side | 202 s | 327 s |
-
-Each bench's wall time a corner in those runs, read from its run folder's file times, and each bench's CPU time at tt in a development run. On 8 cores the benches ran beside each other. On 2 cores signoff ran two bench corners at a time, each with its own runs side by side. The last column comes from development runs of `signoff sim signoff/pll.toml BENCH --corner tt` under `/usr/bin/time` on the EPYC machine between 07:50 and 08:30 UTC, two to four benches at a time, with the decks of these runs. A bench alone under `signoff sim` shares no run.
-
-| Bench | 8 cores, tt, slow, fast (s) | 2 cores, tt, slow, fast (s) | CPU at tt, development run (s) |
-|---|---|---|---|
-| loop | 1513, 1553, 1547 | 1210, 1271, 1240 | 1027 |
-| model | 869, 686, 839 | 541, 488, 595 | 706 |
-| supply | 425, 402, 477 | 537, 529, 507 | 464 |
-| osc | 289, 235, 354 | 275, 239, 325 | 237 |
-| pump | 336, 331, 325 | 311, 211, 235 | 216 |
-| divider | 152, 156, 185 | 131, 89, 75 | 72 |
-| bias | 5, 5, 5 | 2, 2, 2 | |
-| buffer, 30 samples at tt, first start to last end | 138 | 106 | |
-| flow, once | 670 | 727 | 1041, pinned to one core from 11:27 UTC |
-| logic, once | 40 | 22 | |
-| V4 fault, supply bench | 228, 188, 231 | 748, 309, 844 | |
-| pump DAC fault, pump bench | 283, 252, 248 | 612, 296, 660 | |
-| plain, in `make compare`, three side by side | 202, 171, 142 | 327, 268, 224 | |
-
-In those development runs the largest runs of each bench were these, in CPU seconds.
-
-| Bench | Runs |
-|---|---|
-| loop | loop run 796, release run 90, the pump's charge run for the model 86, band and control voltage runs 44 |
-| model | band chains and probes 218, impulse sensitivity runs 165 (two), the pump's window run 98, static sweeps 81 and charge run 77, ring start 31 |
-| supply | fixed-supply runs 171 (20), tone runs 112 (5), band chains and probes 121, aiming runs 53 (6) |
-| osc | band chains 208, probes 19, trip sweeps 6 |
-| pump | charge run 89, lock run 57, oscillator steps 33, static sweeps 28 |
-| divider | speed searches 39, the ring's top 19, delay 10 |
-
-- The oscillator decks of every bench but the divider bench and the loop run drive only the divider's first cell, which took 21 to 73% of the CPU off the oscillator, supply, model, plain, pump and buffer benches at tt (`doc/notes/vco_core.md`, Divider load). The supply bench's band chains stop above every target, so bands 12 to 15 are not run there.
-- The loop run is set by its 40 ps step and its stop rule. Its release run repeats the loop run's first 190 ns to find the first feedback edge.
-- The model bench needs the same band chains and probes as the oscillator bench. Since 1b0e29d it takes them from the oscillator bench's runs in the same signoff run, or the other way round, whichever runs first.
-- The V4 fault reruns the supply bench and the pump DAC fault the pump bench at three corners, about a fifth of the CPU.
-- signoff starts benches in the order of the locked rows that read them (osc, supply, divider, bias, model, loop, and so on), not in the configuration's order. The loop bench started 5.6 to 6.7 minutes after the first in the 8-core run of 1b0e29d and ended the rows.
+`make cost` counts the ngspice CPU time of the sign-off run's rows and faults and of the plain ring's comparison in units of a fixed deck, a ring of 31 kit inverters, timed three times after them (`doc/notes/simulation_cost.md`). The run named above took 38 min 38 s on 8 cores, 170.3 CPU-minutes for the whole of `.ci/run`, and 295.4 units against the budget of 400. Its 499 ngspice runs were each made in their own bench's folder.
 
 ## Plots
 
@@ -312,7 +203,7 @@ In those development runs the largest runs of each bench were these, in CPU seco
 
 ![Band curves](doc/plots/tuning_curves.png)
 
-The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`python3 -m pllbench.plots` on that clone's run folders, extracted core).
+The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`python3 -m pllbench.plots` on that clone's run folders, extracted core), which drew them the same as in the run of 1486cd5.
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 

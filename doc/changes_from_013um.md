@@ -4,7 +4,7 @@ The ring core carries the oscillator of "Supply Noise Insensitive Ring VCO with 
 
 ## Published figures beside ours
 
-The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 1486cd5 started 2026-12-24 16:38 UTC (README, Results) unless the row names another run.
+The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 8440181 started 2026-12-25 18:55 UTC (README, Results), whose figures of the core and the loop rows here equal those of the run of 1486cd5 started 2026-12-24 16:38 UTC, unless the row names another run.
 
 | Figure | Reference, Type I | Reference, Type II | Reference section | This design | Our run and view |
 |---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The reference tunes over one range with its control voltage V_cont (Section II.B
 - The tuning current comes from a 32/1 um NMOS on VCTRL with 11.1 kohm of rppd in its source, so the gain is set by the resistor. Its drain sits on a fold node held about 0.3 V below VDD (0.31 to 0.34 V at 1.14 V in the core_op runs) and its current returns beside the DAC on V1. Band 0 runs on the tuning current alone.
 - The logic keeps VCTRL between the trip points of the pump's two comparators, VC_LOW and VC_HIGH, against the bias block's ladder. A VC_LOW or VC_HIGH that persists for 64 reference cycles moves the band by one.
 
-Band plan from the sign-off run of commit 1486cd5 started 2026-12-24 16:38 UTC, extracted core.
+Band plan from the sign-off run of commit 8440181 started 2026-12-25 18:55 UTC, extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -138,7 +138,7 @@ Clearing the bit wakes the loop. The ring runs for 8 cycles first, because a div
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 1486cd5 with an empty HOME, started on 2026-12-24 at 16:38 UTC, with `make compare` as its last step. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
+Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 8440181 with an empty HOME, started on 2026-12-25 at 18:55 UTC, with `make compare` and `make cost` as its last steps. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
 
 Min and Max are taken over the tt, slow and fast sign-off corners, with the corner that gives each in brackets, and Typical is tt. The tt corner is tt devices at 1.2 V and 27 C. The slow corner is ss, 1.14 V and 125 C and the fast corner ff, 1.26 V and -40 C, each with the matching resistor and capacitor corners.
 
@@ -177,8 +177,8 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | Overshoot past the final error after the step, transistors (ps) | 145 (slow) | 146 | 156 (fast) | | extracted | loop |
 | The same overshoot, model (ps) | 131 (slow) | 134 | 136 (fast) | | model, extracted | loop |
 | Final phase error, the static offset, FB minus REF (ps) | -114.9 (slow) | -82.3 | -20.3 (fast) | | extracted | loop |
-| agree_peak, overshoot, model against transistors (%) | 8.1 (tt) | 8.1 | 12.8 (fast) | at most 20 | model and extracted | loop |
-| agree_settle, settling, model against transistors (%) | 0.0 (slow) | 6.8 | 6.8 (tt) | at most 20 | model and extracted | loop |
+| agree_peak, overshoot, model against transistors (%) | 5.5 (tt) | 5.5 | 16.8 (slow) | at most 20 | model and extracted | loop |
+| agree_settle, settling, model against transistors (%) | 2.5 (fast) | 6.8 | 7.7 (slow) | at most 20 | model and extracted | loop |
 | jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 57 (fast), missed | 66, missed | 78 (slow), missed | at most 15 | model, estimate, extracted | model |
 | reference_spur, stretch (dBc) | -73.2 (fast) | -61.1 | -60.1 (slow) | at most -35 | extracted | pump |
 | pump_slope_min and pump_slope_max, the pump's charge slope from 20 ps to 1 ns over its DC current, project rows (%) | 92.2 (slow), missed | 96.0 to 117.7, missed | 134.0 (slow), missed | 95 to 105 | extracted core, schematic pump | pump |
@@ -248,12 +248,12 @@ The core layout is drawn by `make gds` (`layout/vco_core_png.py` on the GDS that
 
 | Part | Drawn | Area |
 |---|---|---|
-| vco_core, the ring with both controllers, band DAC and V-to-I | yes, by `layout/vco_core.py` | 29327 um2, 197 by 149 um with its guard ring |
+| vco_core, the ring with both controllers, band DAC and V-to-I | yes, by `layout/vco_core.py` | 30141 um2, 198.6 by 151.8 um with its guard ring |
 | loop filter | no, schematic | MIM alone 0.035 mm2 (C1 seven 69.7 um squares, C2 one 36.5 um square) |
 | bias, output buffer, divider, detector, pump | no, schematics | not estimated |
 | logic | placed and routed by the flow bench, not drawn by hand | 72,527 um2 of core at 40% utilisation, 1933 cells without fill |
 
-The core has no DRC error in the kit's KLayout deck and matches its schematic in signoff's LVS and in the kit's KLayout LVS (`signoff run signoff/vco_core.toml --only drc,lvs,pex -v` and `make lvs-klayout`, layout notes). Its rows are of unequal length and the corner above fold_pmos is empty, so the core is larger than its devices need. The other analog blocks exist only as schematics, and their wire loads in the analog top are estimated from an assumed floorplan at about 0.1 fF/um, so the IP has no floorplan and no total area yet. The filter's MIM, sized from the schematic, is larger than the drawn core. Synthesis of the logic with Yosys gives 1446 cells with 299 flops and no latch (`doc/logic.md`, Synthesis).
+The core has no DRC error in the kit's main and extra-rules KLayout decks and matches its schematic in signoff's LVS (the core's sign-off run above) and in the kit's KLayout LVS (`make lvs-klayout`, run started 2026-12-25 17:59 UTC, layout notes, Results). Signoff runs neither the kit's density rules, which it applies only to cells marked for them, nor its antenna rules. The kit's antenna deck, run by `make antenna` in their place, flags nine gates on the ports RING_EN and BAND0 to BAND2, which have no protection diode in the core (layout notes, Antenna). Its rows are of unequal length and the corner above fold_pmos is empty, so the core is larger than its devices need. The other analog blocks exist only as schematics, and their wire loads in the analog top are estimated from an assumed floorplan at about 0.1 fF/um, so the IP has no floorplan and no total area yet. The filter's MIM, sized from the schematic, is larger than the drawn core. Synthesis of the logic with Yosys gives 1446 cells with 299 flops and no latch (`doc/logic.md`, Synthesis).
 
 ## Rows not met
 
@@ -271,7 +271,7 @@ These block targets of the plan are not met, each listed in `signoff/pending`.
 - The control window at fast is 0.136 V wide against at least 0.15 V, clipped at 0.700 V (sign-off run, schematic), from the threshold spread of the bias block's CTAT device.
 - A band move in LOCKED keeps lock, but the dither puts a whole band step on one cycle and the phase error reaches about 1.6 ns (logic bench on the model at typical).
 - The plan's later revision is not built: a low-pass on the reference path with its own QUIET input (the analog top has no QUIET port), quieter reference mirrors, a faster swing loop and a ring noise budget of -98 dBc/Hz at 1 MHz and 480 MHz.
-- CI takes 245.4 CPU-minutes and 45 minutes on 8 cores of the EPYC machine of the last runs, against 160 and the aim of 35, and 213.5 CPU-minutes and 108 minutes on 2 cores, inside CI's 120-minute cut (runs of 1b0e29d). On an earlier machine the benches took 133.7 CPU-minutes and 26 minutes on 8 cores (Simulation cost in the README).
+- The core's ports RING_EN and BAND0 to BAND2 carry no antenna diode, and the kit's antenna deck flags nine gates on them (`make antenna`, outside CI).
 
 Each block's shortest bench was also run on the extracted core at the crossings that the specification's ranges allow (one run of `make crossings`, `doc/notes/crossings.md`). Every block works at every crossing, but these rows are missed there.
 

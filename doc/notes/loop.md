@@ -50,7 +50,7 @@ Both are in % of the transistor figure. `phase_errors.csv` holds the model's err
 
 ### Figures
 
-These come from development runs of `signoff sim signoff/pll.toml loop --corner tt` and `--corner slow`, started side by side at 18:12 UTC on 2026-12-25, and of `signoff sim signoff/pll.toml loop --corner fast`, started at 18:32 UTC, all on the extracted core, beside other jobs on the machine.
+These come from development runs of `signoff sim signoff/pll.toml loop --corner tt` and `--corner slow`, started side by side at 18:12 UTC on 2026-12-25, and of `signoff sim signoff/pll.toml loop --corner fast`, started at 18:32 UTC, all on the extracted core, beside other jobs on the machine. The clean-clone sign-off run of commit 8440181 that the README names (started 18:55 UTC) printed the same band, preset, overshoot, settling and agreement figures.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The model's overshoot is low at every corner, by 8 ps at tt and by 24 and 20 ps 
 
 ### Lock-point model
 
-The bench's earlier model took as its curve a cubic through the three preset points and the lock point (the loop run's mean VCTRL over its last 20 feedback periods and the ring's mean frequency over them), carried no leakage and started from the transistor run's first measured error. On that model the clean-clone sign-off run of commit 1486cd5 that the README names (started 2026-12-24 at 16:38 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, the model's run ended by the deck's stop rule, the transient decks on KLU (Solver below) and the preset's oscillator runs on the divider's first cell (Preset runs below).
+The bench's earlier model took as its curve a cubic through the three preset points and the lock point (the loop run's mean VCTRL over its last 20 feedback periods and the ring's mean frequency over them), carried no leakage and started from the transistor run's first measured error. On that model the clean-clone sign-off run of commit 1486cd5 (started 2026-12-24 at 16:38 UTC) gave these figures, on the extracted core, with the pump driven straight from the detector, the model on the pump's charge curve from Gear integration at reltol 1e-4, the model's run ended by the deck's stop rule, the transient decks on KLU (Solver below) and the preset's oscillator runs on the divider's first cell (Preset runs below).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

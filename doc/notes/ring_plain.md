@@ -68,7 +68,7 @@ A point or run counts as stopped when the ring swings less than 0.1 V in its win
 
 ## Results
 
-The figures below come from the `make compare` step of the sign-off run in the README's results table (commit 1486cd5, started 2026-12-24 at 16:38 UTC), which began at 17:07 UTC. The compensated ring's figures are that sign-off run's, on the extracted core, its range and overlap from the oscillator bench and its supply figures from the supply bench, the worse of its two settings per target. The plain ring's are the plain bench at the three corners in `signoff sim`, on the schematics of bias, ring_plain, vco_buffer, div23 and charge_pump, at one setting per target. Each ring's figures come from its own run's trip points, which agree to the digits given. The plain bench takes its static slope from 1.14, 1.20 and 1.26 V only.
+The figures below come from the `make compare` step of the sign-off run in the README's results table (commit 8440181, started 2026-12-25 at 18:55 UTC), which began at 19:30 UTC. The same step of the run of 1486cd5 (started 2026-12-24 at 16:38 UTC) gave the same figures. The compensated ring's figures are that sign-off run's, on the extracted core, its range and overlap from the oscillator bench and its supply figures from the supply bench, the worse of its two settings per target. The plain ring's are the plain bench at the three corners in `signoff sim`, on the schematics of bias, ring_plain, vco_buffer, div23 and charge_pump, at one setting per target. Each ring's figures come from its own run's trip points, which agree to the digits given. The plain bench takes its static slope from 1.14, 1.20 and 1.26 V only.
 
 | Figure | tt, vco_core | tt, ring_plain | slow, vco_core | slow, ring_plain | fast, vco_core | fast, ring_plain |
 |---|---|---|---|---|---|---|

@@ -56,7 +56,7 @@ Every row is met at every corner but dynamic_320 at fast, which is 0.253 against
 - The least overlap at slow is between bands 14 and 15. Band 15 gains little above 0.91 V there, where the current amplifier runs out of headroom (margins below).
 - static_480 at slow is 0.133 against 0.15.
 - dynamic_320 at fast misses by 0.003. The swing loop carries the supply rejection and lags the 10 MHz tone a little. It was 0.232 with 32 um pairs, and 0.242 with 48 um pairs of four fingers instead of eight.
-- On the extracted core the oscillator bench took 24 minutes at slow on Magic's netlist in the sign-off run started 2026-12-22 at 22:57 UTC, and 12 to 13 minutes a corner on the combined netlist in the run started 2026-12-23 at 03:22 UTC, beside the other benches (README, Simulation cost).
+- On the extracted core the oscillator bench took 24 minutes at slow on Magic's netlist in the sign-off run started 2026-12-22 at 22:57 UTC, and 12 to 13 minutes a corner on the combined netlist in the run started 2026-12-23 at 03:22 UTC, beside the other benches (simulation cost notes).
 
 ## Supply bench
 

@@ -72,8 +72,8 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
      - high
      - Control range 0.70 to 0.95 V, NMOS-input buffer, VMID 0.82 V, PMOS pump source sized for 0.19 V.
      - Pump bench (``pump``) prints the up/down mismatch over 0.70 to 0.95 V at 1.14 V at every corner. Covered.
-       At the slow-cold crossing the mismatch reaches 31.9% at 0.70 V in band 15, which is listed in
-       ``signoff/pending``.
+       At the slow-cold crossing the mismatch reaches 59.8% (crossings notes), which is listed in
+       ``signoff/pending``, crossings.
    * - 5
      - C1/C2 = 15 gave at best 61.9 deg less 7.7 deg for sampling. The slow RC corner fell to 45 deg with the
        controller pole. The crossover was quoted as bandwidth.

@@ -176,7 +176,7 @@ ngspice's devices are silent in a transient, so we check the white part of the r
 
 - The setting is the one the estimate simulates at tt on the committed parameter set, band 6 at 0.868 V. The bench is that of the kick runs, with the divider's first cell held in reset.
 - The command runs the estimate's kick runs and device noise, and one more `.noise` of each kicked device at the mean of its terminal voltages over the cycle. That white level W is the density of a `trnoise` current from drain to source across each of the 20 ring devices of its kind (8 pairs, 8 loads and 4 tails).
-- The noise samples are 20.65 ps apart, the kick runs' time step, at their reltol of 1e-4. Each run has its own seed.
+- The noise samples are 20.65 ps apart, the kick runs' time step, at their reltol of 1e-4. Each run is given its own seed with `setseed`, but the noise comes from trnoise, which that seed does not fix, so a run cannot be repeated (design review finding 41).
 - Each run settles for 70 ns and then holds 1002 cycles. We take the rising zero crossings of OUTP - OUTN and remove the straight line through them. The mean square of the delay accumulated over 10 to 100 cycles, pooled over the runs, is fitted with a floor plus a rate in s^2/s.
 - A random walk with its straight line taken out grows 10% slower than its lag at a tenth of the run, so the fit takes the exact growth of such a walk. On synthetic walks of the same length it finds the rate within 2%.
 - The ISF predicts the rate as the sum over devices of n_d sum_k |c_k|^2 (W_d / 2) sinc^4(k f0 dt), over (2 pi f0)^2. Here c_k are the Fourier coefficients of the device's ISF and dt is the spacing of the noise samples, whose linear interpolation rolls their density off as sinc^4.

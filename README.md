@@ -170,8 +170,8 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 | Command | What it does |
 |---|---|
-| `make` | the loop model bench at typical, then its results table, exiting with the bench's status (about 7 minutes, plus the extraction on a fresh clone) |
-| `make loop` | closed loop on transistors at typical, then its results table, exiting with the bench's status (about 15 minutes) |
+| `make` | the loop model bench at typical, then its results table, exiting with the status of `signoff sim`, which is not zero while a row misses, as jitter does at typical (7 min 44 s on a fresh clone with the extraction, on the machine of the run above) |
+| `make loop` | closed loop on transistors at typical, then its results table, exiting with the status of `signoff sim` (about 15 minutes) |
 | `make test` | synthesis check of the logic, unit tests of the measurement and model code, `signoff run` on every configuration, then `make compare` and `make cost` |
 | `make compare` | the plain ring's bench at tt, slow and fast, then its figures beside the compensated ring's from the last sign-off run |
 | `make cost` | each bench's ngspice CPU time at each corner in the last sign-off and comparison runs, from the time record that every run writes beside its log, and the whole in units of a fixed deck that it times three times, failing over 400 units |

@@ -12,7 +12,7 @@ CI runs `.ci/run` on 8 cores and aims at 30 minutes. Its cost is counted in unit
 
 ## The run the README names
 
-`.ci/run` on a clean clone of commit 8440181 with an empty HOME, started on 2026-12-25 at 18:55 UTC on 8 otherwise idle cores of an Intel Xeon machine at 2.6 GHz, exited 0 after 38 min 38 s and 170.3 CPU-minutes (user 10177 s, system 43 s, from `/usr/bin/time`). The loop configuration's rows took 1242 s and its three faults 796 s. `make cost` printed this table, in CPU seconds by corner.
+`.ci/run` on a clean clone of commit 8440181 with an empty HOME, started on 2026-12-25 at 18:55 UTC on 8 otherwise idle cores of an Intel Xeon machine at 2.6 GHz, exited 0 after 38 min 38 s and 170.3 CPU-minutes (user 10177 s, system 43 s, from `/usr/bin/time`). The loop configuration's rows took 1242 s and its three faults 796 s. The run stays inside the review's bound of 45 minutes on 8 otherwise idle cores but misses the aim of 30 minutes, most of it the loop bench's closed loop at three corners and the model bench rerun under the pump DAC fault. `make cost` printed this table, in CPU seconds by corner.
 
 | Phase | Bench | tt (s) | slow (s) | fast (s) | CPU-minutes | Units |
 |---|---|---|---|---|---|---|

@@ -78,7 +78,7 @@ Against the clean-clone run of 1486cd5 started on 2026-12-24 at 16:38 UTC, which
 | logic_setup_slow and logic_hold_slow, slow Liberty corner, 5% derate (ns) | at least 0 | 0.964, 0.178 | | | routed layout | met |
 | logic_setup_fast and logic_hold_fast, fast Liberty corner, 5% derate (ns) | at least 0 | 2.014, 0.048 | | | routed layout | met |
 | reference_spur, stretch (dBc) | at most -35 | -61.1 | -60.1 | -73.2 | extracted | printed |
-| duty_cycle, stretch, 30 mismatch samples (%) | 47 to 53 | 48.50 to 52.01 | | | schematic | printed |
+| duty_cycle, stretch, 30 mismatch samples, the buffer's mismatch alone, driven by an ideal ring; with the ring's mismatch too, the duty cycle fails 47 to 53% (%) | 47 to 53 | 48.50 to 52.01 | | | schematic | printed |
 
 - pump_slope_min, pump_slope_max and pump_ratio are the project's own rows for the pump's charge per cycle and its copy of the reference current, beside the specification's.
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
@@ -128,7 +128,8 @@ The rows still missed and the plan's block targets not met are listed in `signof
 - dynamic_320 misses at fast on the extracted core, 0.369 in band 0 at 0.840 V and 0.292 in band 1 at 0.748 V. The couplings of the controllers' nets slow the swing loop's answer to the supply tone (`doc/notes/layout.md`, Controller nets).
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`). The white part of its ring share, from the impulse sensitivity, stands 2.8 dB above free-running rings with seeded noise currents at tt, and the reference path alone carries 46 to 55 Hz/rtHz of white frequency noise against the plan's 14 (development runs of `make noise-transient` and `make reference-noise` on 2026-12-24, outside CI, extracted core).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
-- At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C, band_overlap at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
+- At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C (338.1 MHz), band_overlap misses at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
+- At ff, 1.26 V and 125 C, a crossing that `make crossings` does not run, range_low fails too, since band 0 at VC_LOW's trip stays just above 320 MHz, and dynamic_400 fails in both bands that reach 400 MHz inside the window while dynamic_480 holds. At both hot fast crossings N = 8 ends just below VC_LOW's trip with cal_fail, and relock after standby goes through a new search, so relock_time fails there too.
 - The kit's antenna deck, which signoff does not run, flags nine gates on the core's ports RING_EN and BAND0 to BAND2, which have no protection diode in the core (`make antenna`, outside CI, `doc/notes/layout.md`, Antenna).
 
 The ring core's folded, degenerated V-to-I meets every static row at every setting on the extracted core. Its reference current still follows the supply by 4.3 to 4.9%, since the band DAC and the returned tuning current sink on V1 (design review findings 14 to 16 and 19).

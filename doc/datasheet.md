@@ -183,7 +183,7 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | reference_spur, stretch (dBc) | -73.2 (fast) | -61.1 | -60.1 (slow) | at most -35 | extracted | pump |
 | pump_slope_min and pump_slope_max, the pump's charge slope from 20 ps to 1 ns over its DC current, project rows (%) | 92.2 (slow), missed | 96.0 to 117.7, missed | 134.0 (slow), missed | 95 to 105 | extracted core, schematic pump | pump |
 | pump_ratio, up current at code 3 over four times IBAND_CP, project row (%) | 98.2 (fast) | 98.8 | 99.2 (slow) | 97 to 103 | extracted core, schematic pump | pump |
-| duty_cycle, CLK_OUT over 30 mismatch samples at tt, stretch (%) | 48.50 | | 52.01 | 47 to 53 | schematic | buffer, tt only |
+| duty_cycle, CLK_OUT over 30 mismatch samples at tt, the buffer's mismatch alone, driven by an ideal ring; with the ring's mismatch too, the duty cycle fails 47 to 53%, stretch (%) | 48.50 | | 52.01 | 47 to 53 | schematic | buffer, tt only |
 | divider_speed, margin over the ring's top (%) | at least 120 (every corner) | at least 120 | | at least 10 | extracted | divider |
 | bias_startup, settling after the supply ramp (us) | 0 (fast) | 0.093 | 0.173 (slow) | at most 2 | schematic | bias |
 | logic_bench, failed cases of the logic bench | | 0 of 28 | | 0 | RTL | logic |
@@ -281,5 +281,7 @@ Each block's shortest bench was also run on the extracted core at the crossings 
 | ss, 1.14 V, 125 C, bcs passives | band_overlap | 1.1% (bands 10 and 11), 9.5% within 320 to 480 MHz | at least 10 |
 | ff, 1.26 V, -40 C, wcs passives | static_400, static_480 | 0.183, 0.180 %/% | at most 0.15 |
 | ss, 1.14 V, -40 C | dynamic_400, dynamic_480 | 0.289, 0.448 %/% | at most 0.25 |
+| ff, 1.26 V, 125 C, outside `make crossings` | range_low, dynamic_400 | band 0 at VC_LOW's trip just above 320 MHz, dynamic_400 missed in bands 0 and 1 | at most 320, at most 0.25 |
+| ff and 125 C at 1.14 and 1.26 V | relock_time | N = 8 ends below VC_LOW's trip with cal_fail, and the wake goes through a new search | at most 2 |
 
 The pump's up and down currents are 59.8% apart at ss, 1.14 V and -40 C against the plan's 2%, and the control window at ff, 1.26 V and -40 C with wcs passives is 0.111 V wide.

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 RTL := rtl/pll_pkg.sv $(filter-out rtl/pll_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
-.PHONY: all model loop osc logic bias divider buffer pump flow rtl test unit signoff crossings cases temperature-ramp noise reference-noise plots clean gds extracted lvs-klayout core compare supply noise-transient cost antenna
+.PHONY: all model loop osc logic bias divider buffer pump wake flow rtl test unit signoff crossings cases temperature-ramp noise reference-noise plots clean gds extracted lvs-klayout core compare supply noise-transient cost antenna
 
 all: model
 
@@ -19,7 +19,7 @@ model loop: $(CORE)
 	cat build/signoff/$@/spec/table.md && exit $$status
 
 # One block bench at typical
-osc divider pump supply: $(CORE)
+osc divider pump supply wake: $(CORE)
 	signoff sim $(CONFIG) $@ --corner tt
 
 bias buffer logic flow:

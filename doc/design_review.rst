@@ -16,8 +16,9 @@ The sign-off cost landings were reviewed from a clean-clone run of ``.ci/run``, 
 the shared-run code, the faults and the notes (rows 50 to 52), the specification against the project and the same
 run (rows 53 to 60), and their revision by reading, hand arithmetic, runs of the loop model and a mismatch run of the
 band DAC (rows 61 to 65). The control logic was reviewed at mode changes with a standalone Icarus testbench and the
-project's own logic bench on copies (rows 66 to 70), and the landed core under local mismatch with the supply bench's
-decks and the kit's mismatch models (row 71). Those failing cases are the simulated or computed figures that each
+project's own logic bench on copies (rows 66 to 70), the landed core under local mismatch with the supply bench's
+decks and the kit's mismatch models (row 71), and the pump through a standby and a wake with a transistor run of the
+analog top (row 72). Those failing cases are the simulated or computed figures that each
 review gave. The clean-clone run of ``.ci/run`` on commit 8440181, started 2026-12-25 at 18:55 UTC, is the run that
 the README names (Results). Rows that cite the earlier run of 1486cd5 give figures that the run of 8440181 printed
 unchanged, since no figure of the loop configuration moved between them but the agreement rows. Each row below gives the failing case in the plan as reviewed, its
@@ -111,8 +112,8 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
        Loss of lock is masked after a wake until the first lock.
      - The detector and the divider share DIV_RSTB, the divider restarts so that its first FB edge comes N
        input edges after release, and the loop bench releases both together. Model row relock_time and the
-       logic bench's standby case: covered. A transistor run of detector, pump and divider through a wake: not
-       covered yet (``signoff/pending``, wake_transistors).
+       logic bench's standby case: covered. The wake bench runs the analog top on transistors through 100 us of
+       standby and the logic's wake at every corner, rows wake_relock and wake_lock_held: covered.
    * - 10
      - ICP accepts every code. ICP = 7 against a nominal of 4 gives 2.6 to 4.2 MHz and about 35 deg.
      - medium
@@ -684,3 +685,8 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
        the band plan's ends hold over 3 sigma of that spread.
      - Mismatch rows at tt with 30 samples of that spread and of the static row, and the range ends under
        mismatch at fast, fast_hot_low and slow outside CI. Not covered yet (``signoff/pending``, mismatch).
+   * - 72
+     - The pump's sink reference and cascode bias fed each other and stayed off after standby, so relock failed.
+     - high
+     - A keeper holds the pump's reference through standby, and only PRESET parks the branches.
+     - The wake bench's and model bench's wake rows. Covered.

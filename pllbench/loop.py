@@ -195,17 +195,18 @@ def loop_deck(vdd, band, vctrl, reference_start, filter_node, control):
     return "\n".join(lines) + "\n"
 
 
-def settling_watch(vdd, reference_start, step):
+def settling_watch(vdd, reference_start, step, least=LEAST_CYCLES, longest=LOOP_CYCLES):
     """Control lines that run the loop and stop it once the last HOLD_CYCLES phase errors lie within the settling
-    tolerance of their mean, checked every CHECK_CYCLES cycles from LEAST_CYCLES on, and at LOOP_CYCLES at most.
+    tolerance of their mean, checked every CHECK_CYCLES cycles from the least count of cycles on, and at the
+    longest count at most.
 
     Each check falls half a cycle after a reference edge, so every reference edge before it has its feedback edge.
     A breakpoint stays set until deleted, so each new one follows a delete. A measure that finds no edge stops the
     run with an error, which the bench's own edge checks would report anyway.
     """
     period = 1 / REFERENCE_HZ
-    first = reference_start + (LEAST_CYCLES - 0.5) * period
-    last = reference_start + (LOOP_CYCLES - 0.5) * period
+    first = reference_start + (least - 0.5) * period
+    last = reference_start + (longest - 0.5) * period
     level = vdd / 2
     return [
         f"let period = {period:.6e}", f"let last = {last:.6e}", f"let check = {first:.6e}",

@@ -150,6 +150,9 @@ class Loop:
         self.down_since = None
         self.reset_at = None
         self.pump = (0.0, 0.0)
+        self.pump_was = False
+        self.standing_by = False
+        self.woke_at = None
         self.delivered = 0.0
         self.reset_current = 0.0
         self.ph_early = False
@@ -241,11 +244,22 @@ class Loop:
         self.ring_was = bool(controls.ring_en)
 
         # pump
+        # A standby is a cycle with the ring, the pump and the preset all off. The first enable after it delivers
+        # the pump's measured current after a wake, and an enable after PRESET its DC current.
+        if controls.preset:
+            self.standing_by = False
+        elif not controls.ring_en and not controls.pump_en:
+            self.standing_by = True
+        if controls.pump_en and not self.pump_was:
+            self.woke_at = start if self.standing_by else None
+            self.standing_by = False
+        self.pump_was = bool(controls.pump_en)
         vctrl = network.node(modes, 0)
         leakage = -parameters.leakage_a
         pumping = bool(controls.pump_en) and start >= parameters.bias_settling_s
-        up = parameters.up_current_a(controls.band, controls.icp, vctrl) if pumping else 0.0
-        down = parameters.down_current_a(controls.band, controls.icp, vctrl) if pumping else 0.0
+        up_share, down_share = parameters.wake_share(start - self.woke_at) if self.woke_at is not None else (1.0, 1.0)
+        up = up_share * parameters.up_current_a(controls.band, controls.icp, vctrl) if pumping else 0.0
+        down = down_share * parameters.down_current_a(controls.band, controls.icp, vctrl) if pumping else 0.0
         self.pump = (up, down)
 
         # divider and detector reset

@@ -72,6 +72,11 @@ class Parameters:
     bias_settling_s: float
     ring_start_s: float
     source: str
+    # The pump's current after a wake from standby, in windows of wake_window_s from PUMP_EN rising, as shares
+    # of the DC current of each side; empty lists give the DC current from the enable on
+    wake_window_s: float = 25e-9
+    wake_up_share: list = field(default_factory=list)
+    wake_down_share: list = field(default_factory=list)
     origins: dict = field(default_factory=dict)
     netlist_sha256: dict = field(default_factory=dict)
 
@@ -146,10 +151,10 @@ class Parameters:
         for name in ("temp", "vdd", "reference_hz", "controller_pole_hz", "pump_leakage_a", "filter_leakage_a",
                      "detector_window_s", "reset_delay_s", "vc_low_v", "vc_low_hysteresis_v", "vc_high_v",
                      "vc_high_hysteresis_v", "vmid_v", "preset_ohm", "divider_delay_s", "bias_settling_s",
-                     "ring_start_s", "charge_vctrl_v", "charge_up_a", "charge_down_a"):
+                     "ring_start_s", "charge_vctrl_v", "charge_up_a", "charge_down_a", "wake_window_s"):
             setattr(self, name, _number(name, getattr(self, name)))
         for name in ("vdd", "reference_hz", "controller_pole_hz", "detector_window_s", "reset_delay_s", "vmid_v",
-                     "preset_ohm", "charge_up_a", "charge_down_a"):
+                     "preset_ohm", "charge_up_a", "charge_down_a", "wake_window_s"):
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive, got {getattr(self, name)}")
         for name in ("pump_leakage_a", "filter_leakage_a", "vc_low_hysteresis_v", "vc_high_hysteresis_v",
@@ -193,6 +198,17 @@ class Parameters:
                     raise ParameterError(f"{name}[{code}] must hold {BANDS} bands")
                 table[code] = [_curve(f"{name}[{code}][{band}]", curve, len(self.pump_vctrl_points_v), positive=True)
                                for band, curve in enumerate(bands)]
+
+        # pump after a wake
+        for name in ("wake_up_share", "wake_down_share"):
+            shares = getattr(self, name)
+            if not isinstance(shares, list):
+                raise ParameterError(f"{name} must be a list of shares")
+            setattr(self, name, [_number(f"{name}[{index}]", value) for index, value in enumerate(shares)])
+            if any(value <= 0 for value in getattr(self, name)):
+                raise ParameterError(f"{name} must hold positive shares")
+        if len(self.wake_up_share) != len(self.wake_down_share):
+            raise ParameterError("wake_up_share and wake_down_share must hold the same number of windows")
 
         # charge per cycle
         self.charge_code = _whole("charge_code", self.charge_code, CODES)
@@ -298,6 +314,14 @@ class Parameters:
     def charge_slope_share(self):
         """The measured slope near balance on the late and the early side, each over its own DC current."""
         return self._slopes[0] / self.charge_up_a, self._slopes[1] / self.charge_down_a
+
+    def wake_share(self, elapsed):
+        """Shares of the up and down DC current that the pump delivers elapsed seconds after PUMP_EN rises at the
+        end of a standby."""
+        index = int(math.floor(elapsed / self.wake_window_s)) if elapsed >= 0 else 0
+        if index >= len(self.wake_up_share):
+            return 1.0, 1.0
+        return self.wake_up_share[index], self.wake_down_share[index]
 
     def _pump(self, table, icp):
         if icp not in table:

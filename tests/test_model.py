@@ -227,6 +227,45 @@ def test_standby_droops_by_leakage():
     assert 0.82 - seen.vctrl == pytest.approx(10e-12 * 100e-6 / 53e-12, rel=0.02)
 
 
+def pump_after(loop, before, cycles):
+    """The loop's pump currents on each of the given cycles in track after the cycles before."""
+    for controls in before:
+        loop.cycle(controls)
+    found = []
+    for _ in range(cycles):
+        loop.cycle(TRACK)
+        found.append(loop.pump)
+    return found
+
+
+STANDBY = Controls(band=5, ratio=4, icp=3, ring_en=False, pump_en=False, preset=False, div_rstb=False)
+PRESET = Controls(band=5, ratio=4, icp=3, ring_en=True, pump_en=False, preset=True, div_rstb=False)
+
+
+def test_first_enable_after_standby_takes_the_wake_shares():
+    parameters = synthetic()
+    parameters.wake_up_share, parameters.wake_down_share = [0.5, 0.8], [0.6, 0.9]
+    dc = 4 * 5e-6
+    found = pump_after(Loop(parameters, seed=1, vctrl=0.82), [TRACK, STANDBY, STANDBY], 3)
+    assert [pair[0] for pair in found] == pytest.approx([0.5 * dc, 0.8 * dc, dc])
+    assert [pair[1] for pair in found] == pytest.approx([0.6 * dc, 0.9 * dc, dc])
+
+
+def test_enable_after_preset_takes_the_dc_current():
+    parameters = synthetic()
+    parameters.wake_up_share, parameters.wake_down_share = [0.5], [0.6]
+    found = pump_after(Loop(parameters, seed=1, vctrl=0.82), [STANDBY, PRESET, PRESET], 1)
+    assert found[0] == pytest.approx((4 * 5e-6, 4 * 5e-6))
+
+
+def test_wake_share_past_the_windows_is_one():
+    parameters = through_json(synthetic())
+    assert parameters.wake_share(1e-6) == (1.0, 1.0)
+    parameters.wake_up_share, parameters.wake_down_share = [1.1], [0.9]
+    assert parameters.wake_share(10e-9) == (1.1, 0.9)
+    assert parameters.wake_share(30e-9) == (1.0, 1.0)
+
+
 def test_preset_drives_vmid():
     parameters = synthetic()
     preset = Controls(band=5, ratio=4, icp=3, ring_en=True, pump_en=False, preset=True, div_rstb=False)
@@ -340,6 +379,10 @@ def test_committed_case_loads():
     lambda data: data.update(netlist_sha256=["analog/bias.spice"]),
     lambda data: data.update(netlist_sha256={"analog/bias.spice": "9f86d081884c7d659a2feaa0c55ad015"}),
     lambda data: data.update(netlist_sha256={"": "0" * 64}),
+    lambda data: data.pop("wake_up_share"),
+    lambda data: data.update(wake_up_share=[1.0], wake_down_share=[]),
+    lambda data: data.update(wake_up_share=[0.0], wake_down_share=[1.0]),
+    lambda data: data.update(wake_window_s=0.0),
 ])
 def test_parameters_refuse_missing_or_garbled(tmp_path, change):
     data = synthetic().to_dict()

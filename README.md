@@ -31,7 +31,7 @@ The repository holds the whole loop on transistors, locking at every corner, the
 | vco_buffer | `analog/vco_buffer.spice` | differential to CMOS, CLK_DIV and CLK_OUT |
 | div23, divider | `analog/div23.spice`, `analog/divider.spice` | three TSPC 2/3 cells, N = 8 + RATIO |
 | pfd | `analog/pfd.spice` | NAND tristate detector with phase-window flags |
-| charge_pump | `analog/charge_pump.spice` | current steering, dummy-node buffer, VC_LOW and VC_HIGH |
+| charge_pump | `analog/charge_pump.spice` | current steering, dummy-node buffer, reference held through standby, VC_LOW and VC_HIGH |
 | loop_filter | `analog/loop_filter.spice` | R_f 9.2 kohm, C1 60.6 pF, C2 2.1 pF |
 | pll_analog | `analog/pll_analog.spice` | the analog top with estimated wire loads |
 | logic | `rtl/`, `flow/` | sequencer, band search, band moves in lock, lock detector, APB registers, and the script that takes them through the kit's OpenROAD flow |
@@ -176,7 +176,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 | `make test` | synthesis check of the logic, unit tests of the measurement and model code, `signoff run` on every configuration, then `make compare` and `make cost` |
 | `make compare` | the plain ring's bench at tt, slow and fast, then its figures beside the compensated ring's from the last sign-off run |
 | `make cost` | each bench's ngspice CPU time at each corner in the last sign-off and comparison runs, from the time record that every run writes beside its log, and the whole in units of a fixed deck that it times three times, failing over 400 units |
-| `make osc`, `make supply`, `make pump`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical, with the extracted core built first where the bench holds it |
+| `make osc`, `make supply`, `make pump`, `make wake`, `make bias`, `make divider`, `make buffer`, `make logic` | one bench at typical, with the extracted core built first where the bench holds it |
 | `make flow` | the logic through the kit's OpenROAD flow, routed and timed at the slow and fast Liberty corners (about 4 minutes) |
 | `make rtl` | synthesis of the logic with Yosys, failing on any error or latch |
 | `make gds` | the core's layout, `build/gds/vco_core.gds`, and its picture |

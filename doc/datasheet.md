@@ -42,13 +42,13 @@ The analog top and the logic are separate blocks, and no netlist in the IP joins
 | RATIO0 to RATIO2 | input | N - 8, from ratio[2:0] |
 | ICP0 to ICP2 | input | Pump multiple k = ICP + 1, from icp[2:0] |
 | RING_EN | input | 0 stops the ring and turns off its band DAC and both controllers |
-| PUMP_EN | input | 0 parks the pump with both sources off the filter |
+| PUMP_EN | input | 1 lets the pump follow the band current; with PRESET also 0, the pump holds its reference current |
 | PRESET | input | 1 drives VCTRL to VMID |
 | DIV_RSTB | input | 0 holds the divider with FB and CNT high and the detector with UP and DN low |
 | PH_EARLY, PH_LATE | output | FB earlier or later than the detector's phase window in the reference cycle just ended |
 | VC_LOW, VC_HIGH | output | VCTRL below the low or above the high window reference |
 
-Every control input takes CMOS levels on VDD. The bias block, the pump's buffer and its two comparators have no enable and draw their current at all times.
+Every control input takes CMOS levels on VDD. The bias block, the pump's buffer and its two comparators have no enable and draw their current at all times. PRESET = 1 parks the pump, and outside PRESET its branches run into the dummy node whenever the detector holds UP and DN low.
 
 ### Logic, `pll_logic`
 
@@ -132,7 +132,7 @@ Loss of lock is four flagged cycles in a row or a running count difference of tw
 
 ### Standby and wake
 
-Setting CONTROL bit 1 stops the ring, parks the pump and holds the divider and detector, while BAND and the filter's charge are kept. A request during a band move waits for the move to end, so the filter's charge fits one band. The bias block, the pump's buffer and the comparators stay on, and standby current has not been measured.
+Setting CONTROL bit 1 stops the ring, parks the pump and holds the divider and detector, while BAND and the filter's charge are kept. A request during a band move waits for the move to end, so the filter's charge fits one band. The pump delivers no charge, since the held detector keeps UP and DN low, but it holds its reference current through standby on a keeper, so that its current is there when it is turned on again. The bias block, the pump's buffer, its reference and the comparators stay on, and standby current has not been measured. The keeper's charge leaks away slowly, fastest at high temperature and fast devices. A standby long enough to drain it leaves the pump's reference to restart from the band current at the wake, and relock after such a standby has not been simulated.
 
 Clearing the bit wakes the loop. The ring runs for 8 cycles first, because a divider released before the ring runs starts the loop with a large phase error. The divider and detector are then released together on one reference edge and the pump is turned on one cycle later. Loss of lock is masked after a wake until the first lock. A wake with VC_LOW or VC_HIGH set, as after a long standby that has drained the filter, or with a ratio write pending, goes through PRESET and a new search instead.
 

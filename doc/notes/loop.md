@@ -12,6 +12,27 @@ Digital inputs come from kit inverters, the reference from a 100 ps pulse behind
 
 The deck itself stops the loop run. From cycle 40 on, every 4 cycles, its control block pauses the transient half a cycle after a reference edge, measures the last 20 reference and feedback edges with `meas`, and ends the run if each of those 20 errors lies within 20 ps of their mean. Otherwise it deletes the breakpoint, sets the next one and resumes. A breakpoint stays set until it is deleted, so each new `stop when time > T` follows a `delete all`. The bench then judges settling, lock and the final error from the stored waveform as before, so a run that stopped early always reads as settled, over the mean of its own last 20 cycles. `tests/test_loop.py` runs the same control lines on a deck of two sources with known edges.
 
+## Relock after standby
+
+The wake bench (`python3 -m pllbench.wake`, bench `wake` in `signoff/pll.toml`) runs the analog top on transistors through 100 us of standby and the logic's wake, at ratio 12 and pump code 3 in the band for 480 MHz.
+
+1. The loop bench's preset runs find the band and control voltage for 480 MHz, and a held oscillator run at that point moves the control voltage by the remaining frequency error over the band's gain, so that the loop enters standby where it would be locked.
+2. The standby run starts from the operating point with the ring, pump and preset as in lock, both filter nodes at that control voltage and DIV_RSTB low. At 5 ns RING_EN and PUMP_EN fall together, as the logic drops them, and the run goes on to 100 us with steps of up to 200 ns. The reference is held low, since with DIV_RSTB low it reaches only the detector's input gates. Every node's waveform goes to a raw file.
+3. The wake run starts from the operating point with every node at its voltage at the end of the standby run, except the nets that only resistors reach, which KLU takes no initial condition on. The reference runs from 4 cycles before the wake edge, RING_EN rises 0.3 ns after it, DIV_RSTB 8 cycles later and PUMP_EN one cycle after that, as `pll_sequencer` raises them. The run stops by the loop bench's settling rule, checked from the first edge on which the lock detector can have found lock, or 2.5 us after the register write that ends standby.
+
+ngspice's least step is 1e-11 of its step limit. One run through standby and wake with a 200 ns limit stopped on "timestep too small" within a microsecond of the wake at every corner we tried, and so did the wake run alone at 100 and 200 ps at tt or fast. At the loop bench's 40 ps the wake run holds the ring's frequency as the loop bench does, while at 200 ps the ring ran about 0.5% slow at slow (Time step below).
+
+The bench reads PH_EARLY and PH_LATE 1 ns before each reference edge and counts CNT's rising edges in each reference cycle. It then applies the lock detector and sequencer of the logic edge by edge: the detector's decision on an edge reads the flags sampled two edges earlier and the CNT count of the cycle that ended three edges earlier, as the logic's synchronisers give them, it is active from the edge after PUMP_EN rises, lock needs 32 clean decisions in a row and rises on the next edge, and four flagged decisions in a row or a running count two away from the expected one drop it. `tests/test_wake.py` checks these rules on made-up sequences. Relock is timed from three reference cycles before RING_EN rises, the earliest that the register write ending standby can land for the logic's two-flop synchroniser to raise RING_EN on that edge. The bench fails if VC_LOW or VC_HIGH is set at the wake, where the logic would search, or stays set for the 64 cycles after which it would move the band that the bench holds.
+
+| Figure | Meaning |
+|---|---|
+| `relock_us` | register write to lock by the lock detector's rule, nan if lock does not come |
+| `locked_to_end` | 1 when that lock holds to the end of the run |
+| `flagged_cycles` | reference cycles with a phase flag from the detector's first decision on |
+| `comparator_run` | longest run of cycles with VC_LOW or VC_HIGH set after the wake |
+| `final_error_ps` | mean phase error over the last eight cycles |
+| `droop_mv` | VCTRL's fall over the standby |
+
 ## Model agreement
 
 After the transistor run the bench runs the sampled loop model (Loop model notes) through the same step. Every parameter of the model comes from block runs that the bench makes at its corner, in its own folder, with the measurement functions that the model bench calls. No figure of the closed-loop run feeds it.

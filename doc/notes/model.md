@@ -43,7 +43,7 @@ The inputs act as follows.
 |---|---|
 | RING_EN = 0 | no ring edges. After it rises the ring runs once the measured start time has passed |
 | DIV_RSTB = 0 | divider and detector held, no edges, no pulses, both flags low. On release the detector misses that reference edge and the first FB edge is the Nth ring edge after it |
-| PUMP_EN = 0 | no pump current, the leakage remains |
+| PUMP_EN = 0 | no pump current, the leakage remains. The first rise after a standby, a cycle with RING_EN, PUMP_EN and PRESET all low, scales each side's current by the measured share for the reference cycles since the rise; a rise after PRESET delivers the DC current |
 | PRESET = 1 | the buffer drives VCTRL toward VMID through its measured output resistance, and C1 follows through R_f |
 | RATIO | the divider takes a new ratio at its FB edge |
 
@@ -85,6 +85,7 @@ The bench sweeps ratios 8 to 12 and every accepted pump code, which is code 3 al
 | Current controller's pole | -3 dB frequency from VCTRL to V_bias in an .ac of bias and core at the 320 and 480 MHz settings, the lower of the two |
 | VMID and the preset buffer's output resistance | operating points of bias and pump in preset, with and without 1 uA into VCTRL |
 | Ring start | transient of bias, core and buffer from an operating point with RING_EN low, until the period holds within 1% |
+| Pump after a wake | `pllbench.wake.pump_after_wake`, bias, core and pump through 100 us of standby and the logic's wake at the 480 MHz setting, each side held on from PUMP_EN, its mean current in 25 ns windows over the following microsecond as a share of its current before standby |
 | Divider delay | `pllbench.divider.delay_s` |
 | Bias settling | `pllbench.bias.settling_us` |
 

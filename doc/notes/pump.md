@@ -28,16 +28,19 @@ The detector has 106 MOS devices, four rppd and three cap_cmim.
 
 The pump steers a cascoded PMOS source and an NMOS sink between VCTRL and a dummy node. A two-stage buffer holds the dummy node at VCTRL.
 
-- IBAND_CP enters a diode PMOS of 160/4 um. Every source unit is the same device, so one unit carries I(IBAND_CP). Branches of 1, 1, 2 and 4 units are switched at their gates by PUMP_EN and ICP0 to ICP2, which gives k = ICP + 1 with no series switch in the 0.19 V of headroom.
-- Each source branch has its own PMOS cascode of 8/0.2 um a unit, whose gate PUMP_EN and the code switch with the branch's mirror gate. The units' drains carry about 0.65 pF, and without the cascode that node followed VCTRL through a pulse and kept back part of the charge. The cascode gate comes from a diode of a sixteenth of a unit cascode's W/L fed by one sink unit, which leaves each unit about 4 kT/q of drain voltage.
-- The sink copies a replica source unit whose drain sits behind a replica cascode, a replica switch and a PMOS level shift of 192/0.5 um. Its NMOS reference is a 5/8 um device under a 40/1 um cascode, and every sink branch has its own cascode at the same current density, so the bottom devices see the same drain voltage whatever k is.
+- IBAND_CP enters a diode PMOS of 160/4 um through a transmission gate. Every source unit is the same device on the diode's gate line, so one unit carries I(IBAND_CP). The line carries all eight units, the replica and the cascode bias's unit, about 80 pF.
+- Branches of 1, 1, 2 and 4 units are switched by ICP0 to ICP2 and PRESET at their PMOS cascodes of 8/0.2 um a unit, which gives k = ICP + 1 with no series switch in the 0.19 V of headroom. The mirror gates stay on the line, so no gate of 640 um2 a unit is switched and the line sees no charge sharing when a branch turns on. The units' drains carry about 0.65 pF, and without the cascode that node followed VCTRL through a pulse and kept back part of the charge.
+- The cascode gate comes from a diode of a sixteenth of a unit cascode's W/L fed by a copy of the cascode bias diode, one unit, which leaves each unit about 4 kT/q of drain voltage.
+- The sink copies a replica source unit whose drain sits behind a replica cascode, a replica switch and a PMOS level shift of 192/0.5 um. Its NMOS reference is a 5/8 um device under a 40/1 um cascode, and every sink branch has its own cascode at the same current density, so the bottom devices see the same drain voltage whatever k is. The sink's mirror gates stay on the reference, and each branch turns off at an NMOS switch of 2 um a unit between its mirror and its cascode, which drops about 5 mV at 15 uA a unit. A switch of the same density, always on, sits in the reference.
+- While neither PRESET nor PUMP_EN is high, the pump holds its reference. A transmission gate parts the diode from IBAND_CP, whose current stops with the ring, and IBAND_CP runs into a quarter-size diode of its own, so that the core's output stays saturated while the ring starts and does not pull on the line when the pump takes the band current back. A keeper, an NMOS copy of the cascode bias diode, sinks one unit from the diode in the band current's place. The keeper's gate follows the cascode bias while the pump tracks and holds on 2 pF through standby, so the diode keeps the gate line, the sink reference and both cascode biases at their values. The keeper's own gate current drains the 2 pF slowly, 21 pA at tt, 9 pA at ss and 125 C and 0.15 nA at ff and 125 C (operating points of the keeper's gate at 0.55 V, 2026-12-26), so a long standby or a disabled loop ends with the reference off, and a DC analysis finds the keeper off.
+- The diode reaches the gate line through a 0.5/5 um PMOS of about 400 kohm. From a cold start the band current alone would take microseconds to charge the line, so while PRESET is high a PMOS of 4/0.5 um, on once the diode's drain sits a threshold below the line, pulls the line down with up to 40 uA from IBIAS_CP, and an NMOS diode from the drain lifts the line when the band current falls.
 - The switch gates take UP, UPB, DN and DNB straight from the detector. The source switches are PMOS of 12/0.13 um, which drop 15 mV at 50 uA. The sink switches are NMOS of 4/0.13 um with their source on the sink cascodes' drain. With the gate at VDD that node sits one Vgs below VDD, 0.5 to 0.7 V, which leaves the cascodes saturated, and the switch itself runs as a second cascode, so the node does not follow VCTRL while the switch is on.
-- PUMP_EN = 0 turns every source and sink branch off at its mirror gates and the source cascodes at theirs. The switches then keep toggling with the detector but carry no current.
+- PRESET = 1 turns every source branch off at its cascode and every sink branch at its switch. The steering switches then keep toggling with the detector through the search but carry no current. In standby the branches stay on and run into the dummy node, since DIV_RSTB = 0 holds UP and DN low, so no unit changes state when the pump wakes.
 - The buffer is an NMOS pair of 40/1 um with a wide PMOS mirror (10 uA tail), a PMOS output stage with a 20 uA sink, and 0.55 pF Miller compensation with a 4 kohm rppd. A MIM of 2 pF on the dummy node holds it within 10 to 20 mV while one side pumps alone for 1 ns. The buffer stays on while the pump is parked, so the open switches see no voltage across them.
 - In preset, the buffer's input moves from VCTRL to VMID, its feedback from the dummy node to VCTRL, and a 5/0.13 um PMOS joins the dummy node to VCTRL.
 - Each comparator is an NMOS pair of 20/1 um with a mirror load, a second PMOS stage at the load's current density and an inverter. A small switched current into the first stage gives 3.5 to 5.5 mV of hysteresis.
 
-The pump has 131 MOS devices, one rppd and two cap_cmim.
+The pump has 129 MOS devices, one rppd and three cap_cmim.
 
 ### Filter
 
@@ -52,15 +55,15 @@ The filter's elements, their values and how they were chosen are in the model no
 | UP, UPB, DN, DNB | pfd to charge_pump | output | full CMOS |
 | PH_EARLY, PH_LATE | pfd | output | change once a cycle, at most 1.4 ns after the later edge |
 | ICP0 to ICP2 | charge_pump | input | k = ICP + 1 |
-| PUMP_EN | charge_pump | input | 0 turns every source and sink branch off at its gates |
-| PRESET | charge_pump | input | 1 drives VCTRL to VMID |
-| IBAND_CP | charge_pump | current in | diode PMOS of 160/4 um to VDD, node 0.34 to 0.45 V below VDD |
+| PUMP_EN | charge_pump | input | 1 ends the hold of the pump's reference; with PRESET also 0, the reference holds |
+| PRESET | charge_pump | input | 1 drives VCTRL to VMID and turns every branch off |
+| IBAND_CP | charge_pump | current in | diode PMOS of 160/4 um to VDD through a transmission gate, node 0.34 to 0.45 V below VDD, open while the reference holds |
 | IBIAS_CP | charge_pump | current in | 10 uA into a diode NMOS of 4/4 um, node at 0.41 to 0.48 V |
 | VMID, VREF_LOW, VREF_HIGH | charge_pump | voltage in | gate loads only |
 | VCTRL | charge_pump, loop_filter | analog | |
 | VC_LOW, VC_HIGH | charge_pump | output | full CMOS |
 
-The buffer and comparators draw their current at all times, parked or not. While the pump is enabled, the source and the sink each carry k unit currents all the time, since the idle ones run into the dummy node.
+The buffer and comparators draw their current at all times. Outside PRESET the source and the sink each carry k unit currents all the time, since the idle ones run into the dummy node, and this holds through standby, where the keeper, the diode, the replica and the two cascode biases add four units.
 
 
 ## Benches
@@ -142,6 +145,10 @@ Only the turn-on time, read from one edge, moves by more than 0.2%.
 
 It fails when a flag sets on the wrong side, when the flag of a side does not step once from clear to set across the errors, or when a run prints less than it should.
 
+### Pump after a wake
+
+`pllbench.wake.pump_after_wake(folder, vdd, band, vctrl)` serves the model bench at the 480 MHz setting. Two transients of bias, core and pump, with VCTRL held by a source that reads the pump's current, start from the operating point with the pump running and one side held on. At 5 ns RING_EN and PUMP_EN fall and the held side turns off, as DIV_RSTB = 0 holds UP and DN low in standby. After 100 us RING_EN rises on a reference edge, and PUMP_EN and the held side rise nine reference cycles later, as the logic raises them. The call returns each side's mean current in 25 ns windows over the microsecond after PUMP_EN, in % of its current at the operating point. The runs use Gear, since the trapezoidal rule rings on the current of the source that holds VCTRL, and steps of up to 200 ns through the standby. The model takes these shares for the first cycles after a wake (model notes, Cycle model), and the rows wake_pump_min and wake_pump_max judge the least and the greatest.
+
 ## Results
 
 Every figure below comes from a development run on the schematics with estimated wire loads, made in a work tree where the ring core and the loop filter were being revised beside this work, so the band, gain and current rows follow the core that each run found. The crossing is that of `pllbench/spice.py`.
@@ -215,7 +222,7 @@ In a development run of `signoff sim signoff/pll.toml model --corner tt,slow,fas
 
 ### Parked pump
 
-With PUMP_EN = 0 and PRESET = 0 the detector still drives the switches, as in the first TRACK cycle. A development run at tt on the schematic (the charge transient with PUMP_EN low, band 6 at 0.805 V, 38 s) gave -1.9 to -2.2 fC a cycle at zero error and at +-1 ns, -0.2 fC at +5 ns and -4.0 fC at -5 ns, from the switches' gate feedthrough and the parked nodes' charge sharing. One such cycle moves VCTRL by under 0.1 mV through the filter's 53 pF, about 25 kHz at 320 MHz/V, which is negligible. In the band search PRESET holds VCTRL through the buffer, so the toggling switches do not move it there.
+Only PRESET parks the pump. In the band search PRESET also holds VCTRL through the buffer, so the toggling switches do not move it there. Outside PRESET the pump delivers on the detector's pulses whatever PUMP_EN is, which happens in the two cycles between PRESET falling and PUMP_EN rising as TRACK starts, and in the cycle between DIV_RSTB and PUMP_EN on a wake. The detector misses the reference edge on which it is released and the first feedback edge comes about 25 ns later, so at most the first cycle's error is pumped one cycle early. The model starts pumping with PUMP_EN.
 
 ### Other blocks of the pump
 
@@ -235,6 +242,11 @@ The comparators are unchanged. Their trip offsets of 1.5 mV or less and hysteres
 - When PRESET rises, the buffer's input gates share their charge with VMID. From an empty filter, VMID falls to 0.23 V and takes about 120 ns to return within 10 mV through the ladder of the bias block. The preset times above include this.
 
 ## Design failures
+
+- **Pump, wake from standby, development runs on 2026-12-26 (extracted core, N = 12, code 3, band for 480 MHz).** The sink reference NREF and the source cascode bias PCAS fed each other: the replica that sets NREF passed a cascode whose gate was PCAS, and PCAS took its current from a copy of NREF. With the band current off in standby both decayed, to 0.047 V and 0.983 V at tt after 100 us, and after the wake only subthreshold current brought them back. Neither side's current returned within 1.2 us of the wake at tt, and the wake bench's closed loop at tt flagged 63 cycles and found no lock within 2.5 us.
+- Same runs, attempt 1. PCAS from a copy of the cascode bias diode, which the band current alone sets. The down current reached 90% of its DC value only 0.65 us after PUMP_EN at tt. The band current had to recharge the diode's gate line and the cascode bias's gates from nothing, and PUMP_EN joined the parked units' gates to the line, which lifted it by 0.14 V.
+- Same runs, attempt 2. Source branches parked at their cascodes with every unit's gate on the line, and the line held on its own capacitance behind a switch through standby. The PMOS gates' tunnelling current into about 80 pF, 4 nA at tt, 17 nA at ff and -40 C and 50 nA at ff and 125 C (operating points with the line held by a source), would move the line by 21 mV in 100 us at fast, and each park and unpark of the source units moved it by 5 to 7 mV as their drains left and re-entered saturation, so the current came back at 123% at tt.
+- Same runs, attempt 3, taken. The keeper regulates the diode through standby and only PRESET parks the branches (Design). A first keeper had a 0.15/10 um NMOS to bleed its hold, which leaked 0.16 nA at ss and 125 C and 3.9 nA at ff and 125 C and took the current after a wake down to 95.1% at slow, so it was removed. Without the quarter-size diode on IBAND_CP, the core's output collapsed while the ring started and pulled the line down at the handover, and the current after a wake reached 110.6% at fast. Before those two changes the wake bench's closed loop relocked in 1.175 us at tt and slow and 1.425 us at fast.
 
 - Pump, tt, DC sweep of VCTRL. The first buffer had 10/1 um loads and its pair lost its drain voltage above 0.9 V (tail at 0.63 V, diode drain at 0.69 V), so the dummy node was 6.5 mV low at 0.95 V and 23 mV low at 1.0 V. Wider loads (40/1 um) and pair lowered both gate-source voltages and brought the error under 1.1 mV.
 - Pump, tt, preset transient from an empty filter. With 1 pF compensation, a 160/1 um output device and feedback from the dummy node, VCTRL did not move for 70 ns while the first stage slewed, and it settled 15 mV low from the drop across the preset switch. Feedback from VCTRL in preset, an 80/0.5 um output device and 0.55 pF brought VCTRL within 10 mV in 135 ns, 3.6 mV low at 0.3 us.

@@ -19,9 +19,9 @@ band DAC (rows 61 to 65). The control logic was reviewed at mode changes with a 
 project's own logic bench on copies (rows 66 to 70), the landed core under local mismatch with the supply bench's
 decks and the kit's mismatch models (row 71), and the pump through a standby and a wake with a transistor run of the
 analog top (row 72). Those failing cases are the simulated or computed figures that each
-review gave. The clean-clone run of ``.ci/run`` on commit 8440181, started 2026-12-25 at 18:55 UTC, is the run that
-the README names (Results). Rows that cite the earlier run of 1486cd5 give figures that the run of 8440181 printed
-unchanged, since no figure of the loop configuration moved between them but the agreement rows. Each row below gives the failing case in the plan as reviewed, its
+review gave. The clean-clone run of ``.ci/run`` on commit 7d21d81, started 2026-12-26 at 10:55 UTC, is the run that
+the README names (Results). Rows that cite the earlier run of 1486cd5 give figures that the runs of 8440181 and
+7d21d81 printed unchanged, the figures that those rows cite being among those that did not move. Each row below gives the failing case in the plan as reviewed, its
 severity, the fix we made or will make, and the test or run that covers it. A row stays open until that test or run
 exists in CI, or outside CI where the finding asks for a run there, and its result is recorded. "Not covered yet"
 means exactly that: nothing in CI checks the finding today, and the part it concerns is listed in
@@ -287,8 +287,8 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
        integration, and the V4 fault reruns only the supply bench. The swapped pump bits now fail bandwidth_high
        on the model bench (row 50). Idle clean clones of 4a5848d took 26 minutes on 8 cores of an earlier machine,
        and of 5ddc9ea, f11766a and 1b0e29d 44, 50 and 45 minutes on 8 cores of the EPYC machine. The wall-time
-       bound gave way to that of row 52, at most 45 minutes on 8 otherwise idle cores, and the run of 8440181
-       took 38 min 38 s. Covered.
+       bound gave way to that of row 52, at most 45 minutes on 8 otherwise idle cores, and the run of 7d21d81
+       took 48 min 48 s (row 52).
    * - 32
      - CI took 228.8 CPU-minutes, and 118 min 47 s pinned to two cores, 73 s inside CI's 120-minute cut. The V4
        fault reran the whole oscillator bench, and the plain ring's comparison had left CI.
@@ -301,7 +301,7 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
        two hours. Each run records its CPU time and ``make cost`` sums it by bench. Benches of one signoff run
        shared their runs of the same deck from 1b0e29d, whose idle clean clones took 245.4 CPU-minutes on 8
        cores and 213.5 on 2 with the same figures, until row 51 took that out again. The CPU-minute bound gave
-       way to the budget of 400 units of rows 52 and 65, and the run of 8440181 took 295.4 units. Covered.
+       way to the budget of 400 units of rows 52 and 65, and the run of 7d21d81 took 322.3 units. Covered.
    * - 33
      - The supply rows were held at one setting per target, while the loop locks anywhere in its control
        window. At tt the 480 MHz tone deck read 0.145 %/% at the loop's lock point against 0.093 at the
@@ -334,8 +334,8 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
        cores, the idle clean clone of 4a5848d ended in 61 minutes on an earlier machine, and those of 5ddc9ea
        and d5a3900 in 130 and 134 minutes on the EPYC machine, past CI's cut. The run of d5a3900 also failed
        when the flow bench passed its limit of 15 minutes, now 40. That of 1b0e29d ended in 108 minutes, inside
-       the cut, with the flow at 727 s. The budget is now 400 units (rows 52 and 65), which the run of 8440181
-       met with 295.4. Covered.
+       the cut, with the flow at 727 s. The budget is now 400 units (rows 52 and 65), which the run of 7d21d81
+       met with 322.3. Covered.
    * - 37
      - A fault aimed at a row that already fails catches nothing. Judged at both ends of the window, static_400
        or static_480 may miss, which would lose the V4 fault.
@@ -478,7 +478,7 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
      - high
      - The pump DAC fault fails bandwidth_high, so its fault phase reruns the model bench at every corner.
        pump_ratio stays a row of the pump bench.
-     - The faults check of the run of 8440181: ``pump_dac_bits`` put bandwidth_high at 4.03 to 4.46 MHz over the
+     - The faults check of the run of 7d21d81: ``pump_dac_bits`` put bandwidth_high at 4.03 to 4.46 MHz over the
        three corners and was caught (pump notes, Pump DAC fault). Covered.
    * - 51
      - Benches of one sign-off run shared ngspice runs. A bench that asked for a deck that another bench had run
@@ -488,7 +488,7 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
      - high
      - Every bench makes each run that it reads, in its own folder, and checks its log. The time record beside
        each log and ``make cost`` stay.
-     - ``make cost`` fails on a deck without a time record of its own. In the run of 8440181 it counted 499
+     - ``make cost`` fails on a deck without a time record of its own. In the run of 7d21d81 it counted 528
        ngspice runs, each timed in its own bench's folder, and unit tests cover a copied deck. Covered.
    * - 52
      - The CI budget in CPU-minutes could not be judged from one machine to the next. The same benches took 107.2
@@ -499,8 +499,9 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
        otherwise idle cores. Its cost is counted in units of a fixed deck (row 65), and a change that adds
        simulation gives its added units.
      - The wall time and ``make cost`` of each landing's clean-clone run in the simulation cost notes. The run of
-       8440181 took 38 min 38 s on 8 cores and 295.4 units, and the notes give what each of its changes added.
-       Covered.
+       7d21d81 took 322.3 units, and the notes give what its changes added: the cost is covered. It took 48 min
+       48 s on 8 cores, over the 45 minutes, on a machine whose fixed deck took 40.1 s against 31.9 s in the run
+       before: not covered (``signoff/pending``, ci_wall_time).
    * - 53
      - The agreement rows compared the transistors with a model partly fitted to the same transistor run. The loop
        bench's model drew its band curve through the point where the transistor loop locked and left leakage out,
@@ -511,8 +512,8 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
        measurement functions: the preset band's staircase, a held run at the preset, the pump's DC currents,
        leakage and charge curve, the filter, the controller pole and the reset delay. No figure of the closed-loop
        run feeds it.
-     - agree_peak and agree_settle at every corner: 5.5, 16.8 and 13.0% and 6.8, 7.7 and 2.5% at tt, slow and fast
-       in the run of 8440181, within 20 (loop notes, Model agreement). Covered. The staircase's slip that lowers
+     - agree_peak and agree_settle at every corner: 3.9, 16.7 and 4.6% and 9.3, 7.7 and 5.4% at tt, slow and fast
+       in the run of 7d21d81, within 20 (loop notes, Model agreement). Covered. The staircase's slip that lowers
        the model's overshoot at slow and fast is listed (``signoff/pending``, staircase_wait).
    * - 54
      - An extractor given a file cut at a line boundary returned a figure. A 400 MHz tone waveform over a 100 to
@@ -551,15 +552,15 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
        names its run, and the area comes from the run the README names.
      - ``make antenna`` (run started 2026-12-25 17:58 UTC) flags 36 violations on nine gates of the ports RING_EN
        and BAND0 to BAND2, which stand (``signoff/pending``, antenna). The kit's LVS matched in its run started
-       17:59 UTC, and the area of 30141 um2 is that of the run of 8440181 (layout notes, Results). Covered.
+       17:59 UTC, and the area of 30141 um2 is that of the run of 7d21d81 (layout notes, Results). Covered.
    * - 58
      - This table ended at row 39, and two of its rows were stale. Row 9 called a transistor run through a wake
        not covered with no pending row for it, and row 1 said the crossings were not run.
      - medium
      - The table carries every finding with its test or run, and whatever it calls not covered stands in
        ``signoff/pending``.
-     - This table against the review at each landing. It holds rows 1 to 71, row 1 names the crossings run and row
-       9 its pending row. Covered.
+     - This table against the review at each landing. It holds rows 1 to 72, row 1 names the crossings run and row
+       9 the wake bench. Covered.
    * - 59
      - Two worst-value picks of binding rows had no test with unequal values in both orders, the least band
        overlap and the worse of the supply bench's two settings, which was picked inline.
@@ -617,7 +618,7 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
      - medium
      - One held oscillator run at the exact preset voltage, long enough to read within 10 kHz, through which the
        model's curve passes, and the model starts at the 1.000 ns step. The sensitivity goes in the loop notes.
-     - agree_peak at every corner in the run of 8440181, from a 300 ns held run read over its last 200 ns. The
+     - agree_peak at every corner in the run of 7d21d81, from a 300 ns held run read over its last 200 ns. The
        loop notes give 156.5, 192.5 and 130.9 ps of overshoot per MHz at tt, slow and fast. Covered.
    * - 65
      - The cost budget fitted only on the cheapest reading. From about 225 units, runs of its own for every bench,
@@ -626,7 +627,7 @@ means exactly that: nothing in CI checks the finding today, and the part it conc
      - medium
      - The budget is 400 units, with the fixed deck timed as the least of three runs after the sign-off runs, and
        each piece of work gives its expected units.
-     - ``make cost`` in units at each landing, failing over 400. The run of 8440181 counted 295.4 units of a 31.9
+     - ``make cost`` in units at each landing, failing over 400. The run of 7d21d81 counted 322.3 units of a 40.1
        s deck (simulation cost notes). Covered.
    * - 66
      - Two RATIO writes on consecutive bus cycles can lose the search request. Each accepted write flips one

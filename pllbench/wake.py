@@ -44,6 +44,7 @@ STANDBY_STEP = 200e-9
 LOOP_OUTPUTS = ["FB", "CNT", "PH_EARLY", "PH_LATE", "VC_LOW", "VC_HIGH"]
 FLAG_READ = 1e-9
 
+# netlist reader
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", re.M | re.S | re.I)
 
 # LOCK DETECTOR AND BAND TRACKER (pll_pkg, pll_lock_detector, pll_band_tracker)
@@ -82,7 +83,6 @@ def wake_times(wake_edge):
 def pump_deck(vdd, band, vctrl, side):
     """Bias, core and pump running with one side held on, then 100 us of standby and the logic's wake, the side
     held on again from PUMP_EN. VCTRL is held by a source, which reads the pump's current."""
-    _, _, enable = wake_times(STANDBY_AT + STANDBY)
     lines = ["* pump current through standby and wake", *spice.header_lines(["bias", "vco_core", "charge_pump"])]
     lines += [f"Vsupply VDD 0 {vdd}", f"Vctrl VCTRL 0 {vctrl:.5f}",
               "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
@@ -139,9 +139,9 @@ def pump_after_wake(folder, vdd, band, vctrl):
 
 # CLOSED LOOP THROUGH STANDBY AND WAKE
 # The closed loop runs in two parts. ngspice's least step is 1e-11 of the step limit, and with the 200 ns limit that
-# 100 us of standby needs, the running ring stopped on "timestep too small" within a microsecond of the wake. So the
-# standby runs alone with that limit, and the wake starts from an operating point with every node set to its
-# voltage at the end of the standby.
+# 100 us of standby needs, the running ring stopped on "timestep too small" within a microsecond of the wake. The
+# ring's frequency also wants the loop bench's 40 ps. So the standby runs alone with the long limit, and the wake
+# starts from an operating point with every node at its voltage at the end of the standby.
 
 def last_voltages(path):
     """Every node voltage at the last point of an ngspice binary raw file of one real transient."""
@@ -405,8 +405,8 @@ def main():
     corner, settings = spice.corner()
     vdd = settings["vdd"]
 
-    # The loop enters standby locked, so the preset is moved to the control voltage that a held run puts at
-    # 480 MHz. The band staircase alone reads the preset up to 0.9% slow (loop notes, Model agreement).
+    # The loop enters standby locked, so a held run at the preset moves the control voltage by the frequency error
+    # it finds over the band's gain
     band, preset, gain = loop.preset(folder / "preset", vdd)
     held = loop.held_frequency(folder / "held", vdd, band, preset)
     vctrl = preset + (loop.TARGET_HZ - held) / gain

@@ -2,7 +2,7 @@
 
 mauve-lock is an integer-N charge-pump clock generator for a system on chip in IHP SG13G2 1.2 V CMOS. It multiplies a 40 MHz reference by N = 8 to 12 and delivers 320 to 480 MHz from a 1.14 to 1.26 V supply that it shares with busy digital blocks, from -40 to 125 C. Its four-stage differential ring oscillator carries the replica bias-current controller and the voltage-swing controller of "Supply Noise Insensitive Ring VCO with On-Chip Adaptive Bias-Current and Voltage-Swing Control" (Park and Choi, IEEE ISCAS 2011, Section II), carried from 0.13 um to this kit. Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and cap_cmim. The control logic is synthesisable SystemVerilog, and the loop model and the measurements are Python.
 
-The repository holds the whole loop on transistors, locking at every corner, the drawn ring core with both controllers (no error in the kit's main and extra-rules DRC decks, LVS clean, antenna rules still open, extracted and simulated in every bench that holds the core), the control logic with its reset test, its self-checking bench around the loop model and its route through the kit's OpenROAD flow, the sampled loop model with its bench and its jitter estimate, a sign-off bench for every block row, and the same ring without controllers, simulated beside the compensated one. The IP's datasheet is `doc/datasheet.md`. The rows still missed are listed in `signoff/pending`, each with its figure and cause.
+The repository holds the whole loop on transistors, locking at every corner and relocking after standby, the drawn ring core with both controllers (no error in the kit's main and extra-rules DRC decks, LVS clean, antenna rules still open, extracted and simulated in every bench that holds the core), the control logic with its reset test, its self-checking bench around the loop model and its route through the kit's OpenROAD flow, the sampled loop model with its bench and its jitter estimate, a sign-off bench for every block row, and the same ring without controllers, simulated beside the compensated one. The IP's datasheet is `doc/datasheet.md`. The rows still missed are listed in `signoff/pending`, each with its figure and cause.
 
 ## Block diagram
 
@@ -41,22 +41,22 @@ Design notes and the failures met on the way are in `doc/notes/` (the layout in 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare` and `make cost`) on a clean clone of commit 8440181 with an empty HOME and a read-only copy of the shared folder beside it, started on 2026-12-25 at 18:55 UTC on 8 otherwise idle cores of an Intel Xeon machine at 2.6 GHz. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list, and exited 0 after 38 min 38 s, 170.3 CPU-minutes and 295.4 units of the fixed deck (Simulation cost below). The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
+Every figure below comes from one run of `.ci/run` (that is, `make test`: `signoff run` on both configurations, then `make compare` and `make cost`) on a clean clone of commit 7d21d81 with an empty HOME and a read-only copy of the shared folder beside it, started on 2026-12-26 at 10:55 UTC on 8 otherwise idle cores of an AMD EPYC machine. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list, and exited 0 after 48 min 48 s, 231.6 CPU-minutes and 322.3 units of the fixed deck (Simulation cost below). The commits after it change only comments and documents. The ring core is its extracted layout in every oscillator, supply, loop, model, pump and divider figure (marked extracted), simulated as Magic's netlist with its parallel fingers combined (Layout below). The other blocks are schematics with junction areas and estimated wire loads. Figures marked model come from the sampled loop model fed by block simulations that the model bench made in the same run at the same corner, and RTL means the logic in Icarus under cocotb. The slow corner is ss, 1.14 V, 125 C and the fast corner ff, 1.26 V, -40 C, each with the matching resistor and capacitor corners.
 
-Against the clean-clone run of 1486cd5 started on 2026-12-24 at 16:38 UTC, which the design notes quote, every figure of both configurations is the same but for the agreement rows and the model's side of the closed loop below, since the loop bench's model now takes every parameter from block runs (`doc/notes/loop.md`, Model agreement).
+Against the clean-clone run of 8440181 started on 2026-12-25 at 18:55 UTC, the run before the pump's reference hold, the block and model figures move by little: the supply figures by up to 0.007 %/%, the pump's slopes by up to 0.3 of a point and its spur by up to 0.4 dB, and the closed loop's settling by one to three reference cycles and its overshoot by up to 14 ps. The lock and relock times, bandwidths, phase margins and jitter are the same. The oscillator, supply and pump benches hold the pump, whose input for the band current changed with the hold.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
 | core_range_high, band 15 at 0.91 V, core alone (MHz) | at least 480 | 762.7 | 631.6 | 896.4 | extracted | met |
 | range_low, band 0 at the VC_LOW trip point (MHz) | at most 320 | 222.0 | 202.4 | 252.6 | extracted | met |
 | range_high, band 15 at the VC_HIGH trip point (MHz) | at least 480 | 756.5 | 631.8 | 872.9 | extracted | met |
-| band_overlap, least overlap of adjacent bands (%) | at least 10 | 25.0 | 14.6 | 26.4 | extracted | met |
-| static_320, worst of its settings (%/%) | at most 0.15 | 0.057 | 0.101 | 0.074 | extracted | met |
-| static_400, worst of its settings (%/%) | at most 0.15 | 0.065 | 0.125 | 0.087 | extracted | met |
+| band_overlap, least overlap of adjacent bands (%) | at least 10 | 25.0 | 14.6 | 26.5 | extracted | met |
+| static_320, worst of its settings (%/%) | at most 0.15 | 0.056 | 0.102 | 0.074 | extracted | met |
+| static_400, worst of its settings (%/%) | at most 0.15 | 0.067 | 0.125 | 0.087 | extracted | met |
 | static_480, worst of its settings (%/%) | at most 0.15 | 0.076 | 0.147 | 0.093 | extracted | met |
-| dynamic_320, worst of its settings (%/%) | at most 0.25 | 0.212 | 0.046 | 0.369 | extracted | missed at fast |
-| dynamic_400, worst of its settings (%/%) | at most 0.25 | 0.027 | 0.135 | 0.181 | extracted | met |
-| dynamic_480, worst of its settings (%/%) | at most 0.25 | 0.142 | 0.242 | 0.101 | extracted | met |
+| dynamic_320, worst of its settings (%/%) | at most 0.25 | 0.218 | 0.046 | 0.368 | extracted | missed at fast |
+| dynamic_400, worst of its settings (%/%) | at most 0.25 | 0.030 | 0.137 | 0.182 | extracted | met |
+| dynamic_480, worst of its settings (%/%) | at most 0.25 | 0.143 | 0.242 | 0.101 | extracted | met |
 | divider_speed, margin over the ring's top (%) | at least 10 | 120 | 120 | 120 | extracted | met |
 | bias_startup, settling after the supply ramp (us) | at most 2 | 0.093 | 0.173 | 0 | schematic | met |
 | bandwidth_low, least loop bandwidth (MHz) | at least 1 | 1.31 | 1.21 | 1.45 | model, extracted | met |
@@ -67,20 +67,23 @@ Against the clean-clone run of 1486cd5 started on 2026-12-24 at 16:38 UTC, which
 | jitter, 10 kHz to 20 MHz, an estimate (ps rms) | at most 15 | 66 | 78 | 57 | model, estimate, extracted | missed at every corner |
 | lock_typical and lock_corners, closed loop locked | 1 | 1 | 1 | 1 | extracted | met |
 | power in lock at 480 MHz (mW) | at most 20 | 3.27 | | | extracted | met |
-| agree_peak, overshoot, model against transistors (%) | at most 20 | 5.5 | 16.8 | 13.0 | model and extracted | met |
-| agree_settle, settling, model against transistors (%) | at most 20 | 6.8 | 7.7 | 2.5 | model and extracted | met |
-| pump_slope_min, the pump's least charge slope over its DC current (%) | at least 95 | 96.0 | 92.2 | 95.3 | extracted core, schematic pump | missed at slow |
-| pump_slope_max, the pump's greatest charge slope over its DC current (%) | at most 105 | 117.7 | 134.0 | 108.2 | extracted core, schematic pump | missed at every corner |
+| agree_peak, overshoot, model against transistors (%) | at most 20 | 3.9 | 16.7 | 4.6 | model and extracted | met |
+| agree_settle, settling, model against transistors (%) | at most 20 | 9.3 | 7.7 | 5.4 | model and extracted | met |
+| pump_slope_min, the pump's least charge slope over its DC current (%) | at least 95 | 96.0 | 91.9 | 95.1 | extracted core, schematic pump | missed at slow |
+| pump_slope_max, the pump's greatest charge slope over its DC current (%) | at most 105 | 117.5 | 134.2 | 107.9 | extracted core, schematic pump | missed at every corner |
 | pump_ratio, up current at code 3 over four times IBAND_CP (%) | 97 to 103 | 98.8 | 99.2 | 98.2 | extracted core, schematic pump | met |
+| wake_relock, relock after 100 us of standby on transistors, N = 12 (us) | at most 2 | 1.175 | 1.175 | 1.425 | extracted | met |
+| wake_lock_held, that lock held to the end of the run | 1 | 1 | 1 | 1 | extracted | met |
+| wake_pump_min and wake_pump_max, pump current in the microsecond after a wake over its DC current (%) | 90 to 110 | 96.6 to 102.8 | 94.2 to 100.8 | 98.5 to 105.7 | extracted core, schematic pump | met |
 | logic_bench, failed cases of the logic bench | 0 | 0 | | | RTL | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
 | logic_routed, violations after detailed routing | 0 | 0 | | | routed layout | met |
 | logic_setup_slow and logic_hold_slow, slow Liberty corner, 5% derate (ns) | at least 0 | 0.964, 0.178 | | | routed layout | met |
 | logic_setup_fast and logic_hold_fast, fast Liberty corner, 5% derate (ns) | at least 0 | 2.014, 0.048 | | | routed layout | met |
-| reference_spur, stretch (dBc) | at most -35 | -61.1 | -60.1 | -73.2 | extracted | printed |
+| reference_spur, stretch (dBc) | at most -35 | -61.4 | -60.5 | -73.5 | extracted | printed |
 | duty_cycle, stretch, 30 mismatch samples, the buffer's mismatch alone, driven by an ideal ring; with the ring's mismatch too, the duty cycle fails 47 to 53% (%) | 47 to 53 | 48.50 to 52.01 | | | schematic | printed |
 
-- pump_slope_min, pump_slope_max and pump_ratio are the project's own rows for the pump's charge per cycle and its copy of the reference current, beside the specification's.
+- pump_slope_min, pump_slope_max and pump_ratio are the project's own rows for the pump's charge per cycle and its copy of the reference current, beside the specification's. The wake rows are the project's own too: relock_time judges relock in the model, and the wake bench runs it on transistors, from 100 us of standby through the logic's wake at N = 12 in the band for 480 MHz, judged by the lock detector's rule (`doc/notes/loop.md`, Relock after standby). The model bench measures the pump's current after a wake and feeds it to the model's relock (`doc/notes/pump.md`, Pump after a wake).
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
 - The jitter is an estimate from simulated sensitivities and device noise (the impulse sensitivity function from charge kicks and .noise at the cycle's bias points), shaped by the model's closed loop. ngspice's devices are silent in transient, so no noiseless run is read as jitter. The bias current's noise through the band DAC carries 86.4 to 92.1% of it at the three corners (`doc/notes/jitter.md`).
 - Range and overlap count only control voltages between the VC_LOW and VC_HIGH trip points that the oscillator bench simulates on the real bias and pump at each corner: 0.746 to 0.904 V at tt, 0.785 to 0.948 V at slow and 0.700 to 0.836 V at fast.
@@ -94,16 +97,16 @@ The supply bench holds each target at two settings: the highest band that reache
 | Setting | tt | slow | fast |
 |---|---|---|---|
 | window (V) | 0.737 to 0.913 | 0.774 to 0.950 | 0.700 to 0.844 |
-| 320 MHz, highest band | 2, 0.799 V, 0.053, 0.133 | 3, 0.859 V, 0.101, 0.046 | 1, 0.748 V, 0.074, 0.292 |
-| 320 MHz, lowest band | 1, 0.908 V, 0.057, 0.212 | 3, 0.859 V, 0.101, 0.046 | 0, 0.840 V, 0.040, 0.369 |
-| 400 MHz, highest band | 4, 0.820 V, 0.065, 0.027 | 6, 0.824 V, 0.124, 0.135 | 3, 0.735 V, 0.087, 0.131 |
-| 400 MHz, lowest band | 4, 0.820 V, 0.065, 0.027 | 5, 0.949 V, 0.125, 0.101 | 2, 0.827 V, 0.058, 0.181 |
-| 480 MHz, highest band | 7, 0.749 V, 0.074, 0.142 | 9, 0.823 V, 0.147, 0.242 | 5, 0.731 V, 0.093, 0.101 |
-| 480 MHz, lowest band | 6, 0.857 V, 0.076, 0.099 | 8, 0.947 V, 0.147, 0.213 | 4, 0.823 V, 0.066, 0.068 |
+| 320 MHz, highest band | 2, 0.799 V, 0.053, 0.131 | 3, 0.859 V, 0.102, 0.046 | 1, 0.748 V, 0.074, 0.292 |
+| 320 MHz, lowest band | 1, 0.908 V, 0.056, 0.218 | 3, 0.859 V, 0.102, 0.046 | 0, 0.840 V, 0.036, 0.368 |
+| 400 MHz, highest band | 4, 0.820 V, 0.067, 0.030 | 6, 0.825 V, 0.124, 0.137 | 3, 0.735 V, 0.087, 0.131 |
+| 400 MHz, lowest band | 4, 0.820 V, 0.067, 0.030 | 5, 0.949 V, 0.125, 0.099 | 2, 0.827 V, 0.060, 0.182 |
+| 480 MHz, highest band | 7, 0.749 V, 0.073, 0.143 | 9, 0.823 V, 0.146, 0.242 | 5, 0.731 V, 0.093, 0.101 |
+| 480 MHz, lowest band | 6, 0.857 V, 0.076, 0.097 | 8, 0.947 V, 0.147, 0.210 | 4, 0.823 V, 0.068, 0.070 |
 | ring current, greatest at the 480 MHz settings (mA) | 2.15 | 2.39 | 1.98 |
 
 - At tt band 3 also reaches 400 MHz by its staircase, but the run at the corner's supply put its control voltage at 0.930 V, outside the window, so band 4 holds both ends.
-- dynamic_320 misses at fast at both settings. At tt the lowest band for 320 MHz reads 0.212 against 0.133 in the highest.
+- dynamic_320 misses at fast at both settings. At tt the lowest band for 320 MHz reads 0.218 against 0.131 in the highest.
 - static_480 and dynamic_480 at slow hold with 0.003 and 0.008 %/% to spare.
 
 ### Closed loop
@@ -112,20 +115,20 @@ The closed loop on transistors starts at ratio 12 from the band and control volt
 
 | Loop figure, extracted core | tt | slow | fast |
 |---|---|---|---|
-| band, control voltage at lock (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
+| band, control voltage at lock (V) | 7, 0.748 | 9, 0.822 | 4, 0.822 |
 | oscillator gain at the preset (MHz/V) | 300 | 202 | 418 |
 | reference cycles until the run stopped | 64 | 72 | 60 |
-| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.100, 1.175 | 1.300, 1.200 | 1.000, 0.975 |
-| overshoot past the final error, transistors and model (ps) | 146, 138 | 145, 120 | 156, 135 |
-| final phase error, the static offset (ps) | -82.3 | -114.9 | -20.3 |
+| settling to 20 ps after the 1 ns step, transistors and model (us) | 1.075, 1.175 | 1.300, 1.200 | 0.925, 0.975 |
+| overshoot past the final error, transistors and model (ps) | 143, 138 | 144, 120 | 142, 135 |
+| final phase error, the static offset (ps) | -79.3 | -110.5 | -30.3 |
 
-The model's overshoot is low at slow and fast, where the staircase reads the gain above the preset 6 to 9% high against held runs (`doc/notes/loop.md`, Model agreement). The static offset comes from the pump's charge at zero error, 1.9 (tt), 3.5 (slow) and 0.2 fC (fast) in the pump bench of the same run, which the loop balances with an early feedback edge. The model carries it through the measured charge curve.
+The model's overshoot is low at slow and fast, where the staircase reads the gain above the preset 6 to 9% high against held runs (`doc/notes/loop.md`, Model agreement). The static offset comes from the pump's charge at zero error, 1.9 (tt), 3.4 (slow) and 0.2 fC (fast) in the pump bench of the same run, which the loop balances with an early feedback edge. The model carries it through the measured charge curve.
 
 ### Not met
 
 The rows still missed and the plan's block targets not met are listed in `signoff/pending` with their causes.
 
-- dynamic_320 misses at fast on the extracted core, 0.369 in band 0 at 0.840 V and 0.292 in band 1 at 0.748 V. The couplings of the controllers' nets slow the swing loop's answer to the supply tone (`doc/notes/layout.md`, Controller nets).
+- dynamic_320 misses at fast on the extracted core, 0.368 in band 0 at 0.840 V and 0.292 in band 1 at 0.748 V. The couplings of the controllers' nets slow the swing loop's answer to the supply tone (`doc/notes/layout.md`, Controller nets).
 - jitter misses at every corner, an estimate dominated by the bias block's noise through the band DAC (`doc/notes/jitter.md`). The white part of its ring share, from the impulse sensitivity, stands 2.8 dB above free-running rings with seeded noise currents at tt, and the reference path alone carries 46 to 55 Hz/rtHz of white frequency noise against the plan's 14 (development runs of `make noise-transient` and `make reference-noise` on 2026-12-24, outside CI, extracted core).
 - pump_slope_min misses at slow and pump_slope_max at every corner. Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone (`doc/notes/pump.md`, Not met).
 - At the crossings, which `make crossings` runs outside CI on the extracted core, range_low misses at ff, 1.14 V and 125 C (338.1 MHz), band_overlap misses at ss, 1.14 V and 125 C with bcs passives, static_400 and static_480 at ff, 1.26 V and -40 C with wcs passives, and dynamic_400 and dynamic_480 at ss, 1.14 V and -40 C (`doc/notes/crossings.md`). That run was made before the pump and its reference changed, and at one setting per target, and has not been repeated.
@@ -140,8 +143,8 @@ The ring core's folded, degenerated V-to-I meets every static row at every setti
 
 | tt | compensated | plain |
 |---|---|---|
-| static sensitivity at 320, 400, 480 MHz (%/%) | 0.057, 0.065, 0.076 | 16.5, 18.2, 18.3 over 1.14 to 1.20 V, since it does not swing at 1.26 V |
-| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.212, 0.027, 0.142 | 13.4, 12.5, 12.3 |
+| static sensitivity at 320, 400, 480 MHz (%/%) | 0.056, 0.067, 0.076 | 16.5, 18.2, 18.3 over 1.14 to 1.20 V, since it does not swing at 1.26 V |
+| dynamic sensitivity at 320, 400, 480 MHz (%/%) | 0.218, 0.030, 0.143 | 13.4, 12.5, 12.3 |
 | ring current at the 480 MHz settings (mA) | 2.15 | 1.30 |
 
 At slow every band of the plain ring runs between 73 and 93 MHz and at fast between 868 and 1053 MHz, so it reaches none of the three targets there. Without the swing loop the loads' overdrive follows the supply and the process, and more tail current mostly raises the swing rather than the speed.
@@ -196,7 +199,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 ## Simulation cost
 
-`make cost` counts the ngspice CPU time of the sign-off run's rows and faults and of the plain ring's comparison in units of a fixed deck, a ring of 31 kit inverters, timed three times after them (`doc/notes/simulation_cost.md`). The run named above took 38 min 38 s on 8 cores, 170.3 CPU-minutes for the whole of `.ci/run`, and 295.4 units against the budget of 400. Its 499 ngspice runs were each made in their own bench's folder.
+`make cost` counts the ngspice CPU time of the sign-off run's rows and faults and of the plain ring's comparison in units of a fixed deck, a ring of 31 kit inverters, timed three times after them (`doc/notes/simulation_cost.md`). The run named above took 48 min 48 s on 8 cores, 231.6 CPU-minutes for the whole of `.ci/run`, and 322.3 units against the budget of 400. Its 528 ngspice runs were each made in their own bench's folder.
 
 ## Plots
 
@@ -204,7 +207,7 @@ The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Op
 
 ![Band curves](doc/plots/tuning_curves.png)
 
-The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`python3 -m pllbench.plots` on that clone's run folders, extracted core), which drew them the same as in the run of 1486cd5.
+The lock transient and the band curves come from the typical runs of the loop and oscillator benches in the sign-off run named above (`python3 -m pllbench.plots` on that clone's run folders, extracted core). The band curves drew the same as in the run of 8440181, and the lock transient moved within a few picoseconds.
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 

@@ -4,7 +4,7 @@ The ring core carries the oscillator of "Supply Noise Insensitive Ring VCO with 
 
 ## Published figures beside ours
 
-The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 8440181 started 2026-12-25 18:55 UTC (README, Results), whose figures of the core and the loop rows here equal those of the run of 1486cd5 started 2026-12-24 16:38 UTC, unless the row names another run.
+The reference's figures are typed in from the paper named above, in the section given. Type I is the reference's ring with controllers and Type II the same ring without them. Ours come from the sign-off run of commit 7d21d81 started 2026-12-26 10:55 UTC (README, Results), whose figures of the core and the loop rows here equal those of the run of 1486cd5 started 2026-12-24 16:38 UTC, unless the row names another run, but for the supply sensitivities, which moved by up to 0.007 %/%.
 
 | Figure | Reference, Type I | Reference, Type II | Reference section | This design | Our run and view |
 |---|---|---|---|---|---|
@@ -12,8 +12,8 @@ The reference's figures are typed in from the paper named above, in the section 
 | supply | not stated in the text | not stated in the text | | 1.14 to 1.26 V, the specification's range | design |
 | ring | four fully differential stages | four fully differential stages | II.C, III | four fully differential stages | design |
 | tuning | one range on V_cont, not given in the text | not given in the text | II.B | 16 bands covering 320 to 480 MHz at every corner (Bands below) | sign-off run, extracted |
-| static supply sensitivity (%/%) | 0.013, measured, supply moved by 5% either way at 0 V control | 0.53, measured | Abstract, III | 0.040 to 0.147 over the settings at both ends of the control window for 320, 400 and 480 MHz and the three corners | sign-off run, extracted |
-| dynamic supply sensitivity (%/%) | 0.08, simulated, 10 MHz tone of 0.12 V | 0.879, simulated | Abstract, III | 0.027 to 0.369, 10 MHz tone of 24 mV, over 0.25 at two settings at fast | sign-off run, extracted |
+| static supply sensitivity (%/%) | 0.013, measured, supply moved by 5% either way at 0 V control | 0.53, measured | Abstract, III | 0.036 to 0.147 over the settings at both ends of the control window for 320, 400 and 480 MHz and the three corners | sign-off run, extracted |
+| dynamic supply sensitivity (%/%) | 0.08, simulated, 10 MHz tone of 0.12 V | 0.879, simulated | Abstract, III | 0.030 to 0.368, 10 MHz tone of 24 mV, over 0.25 at two settings at fast | sign-off run, extracted |
 | bias-current change with the supply | 70 uA over 5% either way, 276 uA without generators and sense device, simulated | | II.A | currents table under Voltage generators | core_op runs, extracted |
 | phase noise | not given in the text | not given in the text | | no free-running figure on this core, loop jitter 57 to 78 ps rms from 10 kHz to 20 MHz | sign-off run, model, estimate, extracted |
 | power (mW) | 19.56, simulated | 15.36, simulated | III | 3.27, analog top in lock at 480 MHz at tt | sign-off run, extracted |
@@ -125,7 +125,7 @@ The reference tunes over one range with its control voltage V_cont (Section II.B
 - The tuning current comes from a 32/1 um NMOS on VCTRL with 11.1 kohm of rppd in its source, so the gain is set by the resistor. Its drain sits on a fold node held about 0.3 V below VDD (0.31 to 0.34 V at 1.14 V in the core_op runs) and its current returns beside the DAC on V1. Band 0 runs on the tuning current alone.
 - The logic keeps VCTRL between the trip points of the pump's two comparators, VC_LOW and VC_HIGH, against the bias block's ladder. A VC_LOW or VC_HIGH that persists for 64 reference cycles moves the band by one.
 
-Band plan from the sign-off run of commit 8440181 started 2026-12-25 18:55 UTC, extracted core.
+Band plan from the sign-off run of commit 7d21d81 started 2026-12-26 10:55 UTC, extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -133,8 +133,8 @@ Band plan from the sign-off run of commit 8440181 started 2026-12-25 18:55 UTC, 
 | band 0 at VC_LOW (MHz) | 222.0 | 202.4 | 252.6 |
 | band 15 at VC_HIGH (MHz) | 756.5 | 631.8 | 872.9 |
 | band 15 at 0.91 V, core alone (MHz) | 762.7 | 631.6 | 896.4 |
-| least overlap of adjacent bands (%) | 25.0 | 14.6 | 26.4 |
-| band and control voltage at lock, 480 MHz (V) | 7, 0.748 | 9, 0.821 | 4, 0.822 |
+| least overlap of adjacent bands (%) | 25.0 | 14.6 | 26.5 |
+| band and control voltage at lock, 480 MHz (V) | 7, 0.748 | 9, 0.822 | 4, 0.822 |
 | oscillator gain at the preset (MHz/V) | 300 | 202 | 418 |
 
 - The plan asks band 0 at VC_LOW at most 305 MHz at fast and band 15 at VC_HIGH at least 550 MHz at slow, and both hold. The step from band 14 to 15 at slow exceeds the plan's 0.8 of the narrower span, which is listed in `signoff/pending` (band_plan).
@@ -148,7 +148,7 @@ At 1.14 V in band 15 at tt the ring's four tails carry 2.59 mA (indicative, core
 
 ## Compensated against plain ring
 
-The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the `make compare` step of the sign-off run named above, the plain ring at tt moved 16.5 to 18.3 %/% statically over 1.14 to 1.20 V, the supplies at which it swings, and 12.3 to 13.4 %/% with the 10 MHz tone, against 0.057 to 0.076 and 0.027 to 0.212 %/% for the compensated ring at the worse of its two settings, and at slow and fast it reached none of 320, 400 and 480 MHz.
+The same four stages with their tails on a fixed mirror of the reference current and their load gates on a fixed voltage, our counterpart of the reference's Type II, are simulated beside the compensated ring at every corner (`doc/notes/ring_plain.md` has the whole table). In the `make compare` step of the sign-off run named above, the plain ring at tt moved 16.5 to 18.3 %/% statically over 1.14 to 1.20 V, the supplies at which it swings, and 12.3 to 13.4 %/% with the 10 MHz tone, against 0.056 to 0.076 and 0.030 to 0.218 %/% for the compensated ring at the worse of its two settings, and at slow and fast it reached none of 320, 400 and 480 MHz.
 
 The reference's Type II moves 0.53 %/% (Section III), and its text does not say how that ring is biased. Ours keeps the compensated ring's devices, whose loads need the swing loop to hold their overdrive, so without it the overdrive follows the supply one for one and the stage gain sits near its limit.
 

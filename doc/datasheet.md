@@ -138,7 +138,7 @@ Clearing the bit wakes the loop. The ring runs for 8 cycles first, because a div
 
 ## Electrical characteristics
 
-Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 8440181 with an empty HOME, started on 2026-12-25 at 18:55 UTC, with `make compare` and `make cost` as its last steps. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
+Every figure in this table comes from one run of `.ci/run` (that is, `make test` and `signoff run` on both configurations) on a clean clone of commit 7d21d81 with an empty HOME, started on 2026-12-26 at 10:55 UTC, with `make compare` and `make cost` as its last steps. That run ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the loop's, where every row that failed is on the pending list. The Run column names the bench of that run that printed the row.
 
 Min and Max are taken over the tt, slow and fast sign-off corners, with the corner that gives each in brackets, and Typical is tt. The tt corner is tt devices at 1.2 V and 27 C. The slow corner is ss, 1.14 V and 125 C and the fast corner ff, 1.26 V and -40 C, each with the matching resistor and capacitor corners.
 
@@ -154,17 +154,17 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | range_low, band 0 at the VC_LOW trip point (MHz) | 202.4 (slow) | 222.0 | 252.6 (fast) | at most 320 | extracted | osc |
 | range_high, band 15 at the VC_HIGH trip point (MHz) | 631.8 (slow) | 756.5 | 872.9 (fast) | at least 480 | extracted | osc |
 | core_range_high, band 15 at 0.91 V, core alone (MHz) | 631.6 (slow) | 762.7 | 896.4 (fast) | at least 480 | extracted | core, in the core's configuration |
-| band_overlap, least overlap of adjacent bands (%) | 14.6 (slow) | 25.0 | 26.4 (fast) | at least 10 | extracted | osc |
+| band_overlap, least overlap of adjacent bands (%) | 14.6 (slow) | 25.0 | 26.5 (fast) | at least 10 | extracted | osc |
 | Control window, VC_LOW to VC_HIGH trip points (V) | 0.700 to 0.836 (fast) | 0.746 to 0.904 | 0.785 to 0.948 (slow) | | schematic, bias and pump | osc |
-| Band and VCTRL in lock at 480 MHz | 4, 0.822 V (fast) | 7, 0.748 V | 9, 0.821 V (slow) | | extracted | loop |
+| Band and VCTRL in lock at 480 MHz | 4, 0.822 V (fast) | 7, 0.748 V | 9, 0.822 V (slow) | | extracted | loop |
 | Oscillator gain at the 480 MHz preset (MHz/V) | 202 (slow) | 300 | 418 (fast) | | extracted | loop |
 | Supply window, VC_LOW's falling trip to VC_HIGH's rising trip (V) | 0.700 to 0.844 (fast) | 0.737 to 0.913 | 0.774 to 0.950 (slow) | | schematic, bias and pump | supply |
-| static_320, static supply sensitivity at 320 MHz, worst of two settings (%/%) | 0.057 (tt) | 0.057 | 0.101 (slow) | at most 0.15 | extracted | supply |
-| static_400, worst of two settings (%/%) | 0.065 (tt) | 0.065 | 0.125 (slow) | at most 0.15 | extracted | supply |
+| static_320, static supply sensitivity at 320 MHz, worst of two settings (%/%) | 0.056 (tt) | 0.056 | 0.102 (slow) | at most 0.15 | extracted | supply |
+| static_400, worst of two settings (%/%) | 0.067 (tt) | 0.067 | 0.125 (slow) | at most 0.15 | extracted | supply |
 | static_480, worst of two settings (%/%) | 0.076 (tt) | 0.076 | 0.147 (slow) | at most 0.15 | extracted | supply |
-| dynamic_320, 10 MHz 24 mV supply sine at 320 MHz, worst of two settings (%/%) | 0.046 (slow) | 0.212 | 0.369 (fast), missed | at most 0.25 | extracted | supply |
-| dynamic_400, worst of two settings (%/%) | 0.027 (tt) | 0.027 | 0.181 (fast) | at most 0.25 | extracted | supply |
-| dynamic_480, worst of two settings (%/%) | 0.101 (fast) | 0.142 | 0.242 (slow) | at most 0.25 | extracted | supply |
+| dynamic_320, 10 MHz 24 mV supply sine at 320 MHz, worst of two settings (%/%) | 0.046 (slow) | 0.218 | 0.368 (fast), missed | at most 0.25 | extracted | supply |
+| dynamic_400, worst of two settings (%/%) | 0.030 (tt) | 0.030 | 0.182 (fast) | at most 0.25 | extracted | supply |
+| dynamic_480, worst of two settings (%/%) | 0.101 (fast) | 0.143 | 0.242 (slow) | at most 0.25 | extracted | supply |
 | Supply power in lock at 480 MHz (mW) | | 3.27 | | at most 20, at tt | extracted | loop, tt only |
 | bandwidth_low, least loop bandwidth over N = 8 to 12 at code 3 (MHz) | 1.21 (slow) | 1.31 | 1.45 (fast) | at least 1 | model, extracted | model |
 | bandwidth_high, greatest loop bandwidth (MHz) | 2.13 (tt) | 2.13 | 2.35 (fast) | at most 3 | model, extracted | model |
@@ -172,17 +172,20 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 | lock_time, lock from reset with the band search, worst ratio (us) | 6.58 (tt) | 6.58 | 6.88 (slow) | at most 10 | model and RTL | model |
 | relock_time, relock after 100 us of standby, worst ratio (us) | 1.20 (slow) | 1.30 | 1.30 (tt, fast) | at most 2 | model and RTL | model |
 | lock_typical and lock_corners, closed loop locked on transistors | 1 | 1 | 1 | 1 | extracted | loop |
-| Settling to 20 ps after a 1 ns phase step at N = 12, transistors (us) | 1.000 (fast) | 1.100 | 1.300 (slow) | | extracted | loop |
-| The same settling, model (us) | 0.975 (fast) | 1.175 | 1.300 (slow) | | model, extracted | loop |
-| Overshoot past the final error after the step, transistors (ps) | 145 (slow) | 146 | 156 (fast) | | extracted | loop |
-| The same overshoot, model (ps) | 131 (slow) | 134 | 136 (fast) | | model, extracted | loop |
-| Final phase error, the static offset, FB minus REF (ps) | -114.9 (slow) | -82.3 | -20.3 (fast) | | extracted | loop |
-| agree_peak, overshoot, model against transistors (%) | 5.5 (tt) | 5.5 | 16.8 (slow) | at most 20 | model and extracted | loop |
-| agree_settle, settling, model against transistors (%) | 2.5 (fast) | 6.8 | 7.7 (slow) | at most 20 | model and extracted | loop |
+| Settling to 20 ps after a 1 ns phase step at N = 12, transistors (us) | 0.925 (fast) | 1.075 | 1.300 (slow) | | extracted | loop |
+| The same settling, model (us) | 0.975 (fast) | 1.175 | 1.200 (slow) | | model, extracted | loop |
+| Overshoot past the final error after the step, transistors (ps) | 142 (fast) | 143 | 144 (slow) | | extracted | loop |
+| The same overshoot, model (ps) | 120 (slow) | 138 | 138 (tt) | | model, extracted | loop |
+| Final phase error, the static offset, FB minus REF (ps) | -110.5 (slow) | -79.3 | -30.3 (fast) | | extracted | loop |
+| agree_peak, overshoot, model against transistors (%) | 3.9 (tt) | 3.9 | 16.7 (slow) | at most 20 | model and extracted | loop |
+| agree_settle, settling, model against transistors (%) | 5.4 (fast) | 9.3 | 9.3 (tt) | at most 20 | model and extracted | loop |
 | jitter, random, 10 kHz to 20 MHz, worst setting, an estimate (ps rms) | 57 (fast), missed | 66, missed | 78 (slow), missed | at most 15 | model, estimate, extracted | model |
-| reference_spur, stretch (dBc) | -73.2 (fast) | -61.1 | -60.1 (slow) | at most -35 | extracted | pump |
-| pump_slope_min and pump_slope_max, the pump's charge slope from 20 ps to 1 ns over its DC current, project rows (%) | 92.2 (slow), missed | 96.0 to 117.7, missed | 134.0 (slow), missed | 95 to 105 | extracted core, schematic pump | pump |
+| reference_spur, stretch (dBc) | -73.5 (fast) | -61.4 | -60.5 (slow) | at most -35 | extracted | pump |
+| pump_slope_min and pump_slope_max, the pump's charge slope from 20 ps to 1 ns over its DC current, project rows (%) | 91.9 (slow), missed | 96.0 to 117.5, missed | 134.2 (slow), missed | 95 to 105 | extracted core, schematic pump | pump |
 | pump_ratio, up current at code 3 over four times IBAND_CP, project row (%) | 98.2 (fast) | 98.8 | 99.2 (slow) | 97 to 103 | extracted core, schematic pump | pump |
+| wake_relock, relock after 100 us of standby on transistors at N = 12, project row (us) | 1.175 (tt, slow) | 1.175 | 1.425 (fast) | at most 2 | extracted | wake |
+| wake_lock_held, that lock held to the end of the run, project row | 1 | 1 | 1 | 1 | extracted | wake |
+| wake_pump_min and wake_pump_max, pump current in the microsecond after a wake over its DC current, project rows (%) | 94.2 (slow) | 96.6 to 102.8 | 105.7 (fast) | 90 to 110 | extracted core, schematic pump | model |
 | duty_cycle, CLK_OUT over 30 mismatch samples at tt, the buffer's mismatch alone, driven by an ideal ring; with the ring's mismatch too, the duty cycle fails 47 to 53%, stretch (%) | 48.50 | | 52.01 | 47 to 53 | schematic | buffer, tt only |
 | divider_speed, margin over the ring's top (%) | at least 120 (every corner) | at least 120 | | at least 10 | extracted | divider |
 | bias_startup, settling after the supply ramp (us) | 0 (fast) | 0.093 | 0.173 (slow) | at most 2 | schematic | bias |
@@ -196,6 +199,7 @@ In the Source column, extracted means the ring core's extracted layout (Magic's 
 
 - The jitter is an estimate from simulated sensitivities and device noise, not a noisy simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so no noiseless run is read as jitter. The ring's impulse sensitivity function comes from charge kicks in a transient of the extracted core and its device noise from .noise at the cycle's bias points on the schematic. The pump, filter resistor and bias path add their noise, and the model's closed loop shapes each source. The bias current's noise through the band DAC carries 86.4 to 92.1% of it at the three corners. At typical the ring's white part was checked against free-running rings with seeded noise currents on every ring device, ten runs of 1002 cycles, which accumulate jitter 2.8 dB slower than the impulse sensitivity predicts (development runs of `make noise-transient`, 2026-12-24). The method, that check and what the method leaves out are in `doc/notes/jitter.md`.
 - The closed loop on transistors starts at N = 12 and pump code 3 from the band and control voltage that the bench's own oscillator runs give for 480 MHz, with the first reference edge 1 ns ahead of the first feedback edge. Lock means the phase error at the detector settles within 20 ps and holds for 20 reference cycles, and the run stops there. The model rows of the loop bench come from the model run over the same cycles on the pump's charge curve, filter, controller pole and reset delay that the bench measures at the same corner, through the same step.
+- The wake rows run the same top through 100 us of standby from where it would lock at 480 MHz, then through the logic's wake, and judge relock by the lock detector's rule with the logic's latencies, from the register write that ends standby. The run stops once the loop has settled, or 2.5 us after the write. The model takes the pump's measured current after a wake for its own relock.
 - The power is the analog top's in lock with 100 fF on CLK_OUT and kit inverters on its logic ports. It leaves out the logic.
 - The divider margin of 120% is the top of the divider bench's frequency search, so the true margin is at least that.
 - The range and overlap rows count only control voltages inside the window between the VC_LOW and VC_HIGH trip points, which the oscillator bench simulates on the real bias and pump at each corner.
@@ -207,12 +211,12 @@ Supply rows at each setting, from the supply bench of the same run (extracted co
 
 | Setting | tt | slow | fast |
 |---|---|---|---|
-| 320 MHz, highest band | 2, 0.799 V, 0.053, 0.133 | 3, 0.859 V, 0.101, 0.046 | 1, 0.748 V, 0.074, 0.292 |
-| 320 MHz, lowest band | 1, 0.908 V, 0.057, 0.212 | 3, 0.859 V, 0.101, 0.046 | 0, 0.840 V, 0.040, 0.369 |
-| 400 MHz, highest band | 4, 0.820 V, 0.065, 0.027 | 6, 0.824 V, 0.124, 0.135 | 3, 0.735 V, 0.087, 0.131 |
-| 400 MHz, lowest band | 4, 0.820 V, 0.065, 0.027 | 5, 0.949 V, 0.125, 0.101 | 2, 0.827 V, 0.058, 0.181 |
-| 480 MHz, highest band | 7, 0.749 V, 0.074, 0.142 | 9, 0.823 V, 0.147, 0.242 | 5, 0.731 V, 0.093, 0.101 |
-| 480 MHz, lowest band | 6, 0.857 V, 0.076, 0.099 | 8, 0.947 V, 0.147, 0.213 | 4, 0.823 V, 0.066, 0.068 |
+| 320 MHz, highest band | 2, 0.799 V, 0.053, 0.131 | 3, 0.859 V, 0.102, 0.046 | 1, 0.748 V, 0.074, 0.292 |
+| 320 MHz, lowest band | 1, 0.908 V, 0.056, 0.218 | 3, 0.859 V, 0.102, 0.046 | 0, 0.840 V, 0.036, 0.368 |
+| 400 MHz, highest band | 4, 0.820 V, 0.067, 0.030 | 6, 0.825 V, 0.124, 0.137 | 3, 0.735 V, 0.087, 0.131 |
+| 400 MHz, lowest band | 4, 0.820 V, 0.067, 0.030 | 5, 0.949 V, 0.125, 0.099 | 2, 0.827 V, 0.060, 0.182 |
+| 480 MHz, highest band | 7, 0.749 V, 0.073, 0.143 | 9, 0.823 V, 0.146, 0.242 | 5, 0.731 V, 0.093, 0.101 |
+| 480 MHz, lowest band | 6, 0.857 V, 0.076, 0.097 | 8, 0.947 V, 0.147, 0.210 | 4, 0.823 V, 0.068, 0.070 |
 
 ## Ring without controllers
 
@@ -222,8 +226,8 @@ These figures come from the `make compare` step of the sign-off run above (plain
 
 | At 400 MHz | tt, compensated | tt, plain | slow, plain | fast, plain |
 |---|---|---|---|---|
-| static supply sensitivity (%/%) | 0.065 | 18.2, over 1.14 to 1.20 V where it swings | not reached | not reached |
-| dynamic supply sensitivity (%/%) | 0.027 | 12.5 | not reached | not reached |
+| static supply sensitivity (%/%) | 0.067 | 18.2, over 1.14 to 1.20 V where it swings | not reached | not reached |
+| dynamic supply sensitivity (%/%) | 0.030 | 12.5 | not reached | not reached |
 | frequencies inside the control window (MHz) | 222 to 757 | 180 to 493 | 73 to 93 | 868 to 1053 |
 
 ## Plots
@@ -259,9 +263,9 @@ The core has no DRC error in the kit's main and extra-rules KLayout decks and ma
 
 These rows of the specification are missed in the sign-off run above, each listed in `signoff/pending`.
 
-- dynamic_320 is 0.369 %/% at fast on the extracted core against 0.25 in band 0 at 0.840 V, and 0.292 in band 1 at 0.748 V, the two ends of the window. At one setting it was 0.253 on the schematic (development runs of the oscillator bench). The couplings of the controllers' nets slow the swing loop's answer to the 10 MHz tone. In tone runs at fast on edited copies of the extracted netlist (development runs), spacing them in the layout brought the figure at one setting from 0.437 to 0.359, and with no coupling at all it would still be 0.265. A capacitor on V5 met it at 100 fF but tripled it at 200 fF, so it was not taken (`doc/notes/layout.md`, Controller nets).
+- dynamic_320 is 0.368 %/% at fast on the extracted core against 0.25 in band 0 at 0.840 V, and 0.292 in band 1 at 0.748 V, the two ends of the window. At one setting it was 0.253 on the schematic (development runs of the oscillator bench). The couplings of the controllers' nets slow the swing loop's answer to the 10 MHz tone. In tone runs at fast on edited copies of the extracted netlist (development runs), spacing them in the layout brought the figure at one setting from 0.437 to 0.359, and with no coupling at all it would still be 0.265. A capacitor on V5 met it at 100 fF but tripled it at 200 fF, so it was not taken (`doc/notes/layout.md`, Controller nets).
 - jitter is an estimated 66 ps rms at tt, 78 at slow and 57 at fast against 15 ps. The bias block's noise through the band DAC carries 86.4 to 92.1% of it. Five attempts on the earlier V-to-I are recorded in `doc/notes/jitter.md`, the best a filter on the DAC's gate with larger current-loop devices at 51.8 ps at tt (development run, schematic), but each made the oscillator's supply figures worse and none was taken.
-- The project's row pump_slope_min misses at slow (92.2%) and pump_slope_max at every corner (108.2 to 134.0%). Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone. Five attempts are in `doc/notes/pump.md`.
+- The project's row pump_slope_min misses at slow (91.9%) and pump_slope_max at every corner (107.9 to 134.2%). Near balance the charge of a 20 to 50 ps error runs off the DC current, from the switches' feedthrough and a dummy node that the buffer does not hold while one side pumps alone. Five attempts are in `doc/notes/pump.md`.
 
 These block targets of the plan are not met, each listed in `signoff/pending`.
 

@@ -182,9 +182,9 @@ After routing, the script times `6_final.odb` with the flow's SPEF from OpenRCX 
 | Hold slack, fast | 0.048 ns |
 | Cells, fill cells aside | 1933 |
 | Core area | 72,527 um² |
-| Flow run time | 351 s |
+| Flow run time | 389 s |
 
-These come from the flow bench in the clean-clone sign-off run of commit 8440181 that the README names (started 18:55 UTC on 2026-12-25), on the routed layout with the flow's extraction, beside the other benches. The clean-clone run of 1486cd5 (started 16:38 UTC on 2026-12-24) gave the same figures but for a flow run time of 407 s. The logic then accepted one pump code, so the figures differ slightly from an earlier run with two. In that earlier run (08:59 UTC) the worst setup path at slow was CNT's 8-bit counter increment and the worst hold path at fast a REF synchroniser's second stage.
+These come from the flow bench in the clean-clone sign-off run of commit 7d21d81 that the README names (started 10:55 UTC on 2026-12-26), on the routed layout with the flow's extraction, beside the other benches. The clean-clone runs of 1486cd5 (started 16:38 UTC on 2026-12-24) and 8440181 (started 18:55 UTC on 2026-12-25) gave the same figures but for flow run times of 407 and 351 s. The logic then accepted one pump code, so the figures differ slightly from an earlier run with two. In that earlier run (08:59 UTC) the worst setup path at slow was CNT's 8-bit counter increment and the worst hold path at fast a REF synchroniser's second stage.
 
 ## Design failures
 

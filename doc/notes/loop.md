@@ -20,7 +20,7 @@ The wake bench (`python3 -m pllbench.wake`, bench `wake` in `signoff/pll.toml`) 
 2. The standby run starts from the operating point with the ring, pump and preset as in lock, both filter nodes at that control voltage and DIV_RSTB low. At 5 ns RING_EN and PUMP_EN fall together, as the logic drops them, and the run goes on to 100 us with steps of up to 200 ns. The reference is held low, since with DIV_RSTB low it reaches only the detector's input gates. Every node's waveform goes to a raw file.
 3. The wake run starts from the operating point with every node at its voltage at the end of the standby run, except the nets that only resistors reach, which KLU takes no initial condition on. The reference runs from 4 cycles before the wake edge, RING_EN rises 0.3 ns after it, DIV_RSTB 8 cycles later and PUMP_EN one cycle after that, as `pll_sequencer` raises them. The run stops by the loop bench's settling rule, checked from the first edge on which the lock detector can have found lock, or 2.5 us after the register write that ends standby.
 
-ngspice's least step is 1e-11 of its step limit. One run through standby and wake with a 200 ns limit stopped on "timestep too small" within a microsecond of the wake at every corner we tried, and so did the wake run alone at 100 and 200 ps at tt or fast. At the loop bench's 40 ps the wake run holds the ring's frequency as the loop bench does, while at 200 ps the ring ran about 0.5% slow at slow (Time step below).
+ngspice's least step is 1e-11 of its step limit. One run through standby and wake with a 200 ns limit stopped on "timestep too small" within a microsecond of the wake at every corner we tried, and so did the wake run alone with a 100 ps limit at fast and a 200 ps limit at tt and fast, on KLU or Sparse 1.3, trapezoidal or Gear. A 200 ps limit also moves the ring's frequency, as the loop bench's 80 ps did (Time step below): at slow the loop settled with VCTRL at 0.859 V against 0.821 V at 40 ps, and relock took 2.05 us against 1.175. The wake run therefore keeps the loop bench's 40 ps (development runs of the bench on 2026-12-26, extracted core).
 
 The bench reads PH_EARLY and PH_LATE 1 ns before each reference edge and counts CNT's rising edges in each reference cycle. It then applies the lock detector and sequencer of the logic edge by edge: the detector's decision on an edge reads the flags sampled two edges earlier and the CNT count of the cycle that ended three edges earlier, as the logic's synchronisers give them, it is active from the edge after PUMP_EN rises, lock needs 32 clean decisions in a row and rises on the next edge, and four flagged decisions in a row or a running count two away from the expected one drop it. `tests/test_wake.py` checks these rules on made-up sequences. Relock is timed from three reference cycles before RING_EN rises, the earliest that the register write ending standby can land for the logic's two-flop synchroniser to raise RING_EN on that edge. The bench fails if VC_LOW or VC_HIGH is set at the wake, where the logic would search, or stays set for the 64 cycles after which it would move the band that the bench holds.
 
@@ -32,6 +32,24 @@ The bench reads PH_EARLY and PH_LATE 1 ns before each reference edge and counts 
 | `comparator_run` | longest run of cycles with VC_LOW or VC_HIGH set after the wake |
 | `final_error_ps` | mean phase error over the last eight cycles |
 | `droop_mv` | VCTRL's fall over the standby |
+
+In the sign-off run that the README names:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, control voltage entering standby (V) | 7, 0.7480 | 9, 0.8214 | 4, 0.8216 |
+| `droop_mv` | 4.1 | 2.6 | 10.5 |
+| `relock_us` | 1.175 | 1.175 | 1.425 |
+| `locked_to_end` | 1 | 1 | 1 |
+| `flagged_cycles` | 0 | 0 | 10 |
+| `comparator_run` | 14 | 0 | 0 |
+| `final_error_ps` | -61.0 | -102.4 | 1.3 |
+| wake run ended after the wake (us) | 1.19 | 1.59 | 1.59 |
+| CPU of the bench (s) | 573 | 688 | 780 |
+
+- Relock comes 47 reference cycles after the write at tt and slow, the earliest that the logic's latencies allow, since the loop's error stays inside the window from the first decision on. At fast ten flagged cycles delay it by ten.
+- At tt VC_LOW is set for 14 cycles after the wake. The standby leaves VCTRL at 0.744 V, inside VC_LOW's hysteresis, whose trips the model bench of the same run put at 0.740 V falling and 0.744 V rising. The logic moves a band only after 64 such cycles.
+- The droop is the same with the pump before the hold at tt and fast in development runs, so it comes from the loop's other blocks.
 
 ## Model agreement
 
@@ -71,7 +89,7 @@ Both are in % of the transistor figure. `phase_errors.csv` holds the model's err
 
 ### Figures
 
-These come from development runs of `signoff sim signoff/pll.toml loop --corner tt` and `--corner slow`, started side by side at 18:12 UTC on 2026-12-25, and of `signoff sim signoff/pll.toml loop --corner fast`, started at 18:32 UTC, all on the extracted core, beside other jobs on the machine. The clean-clone sign-off run of commit 8440181 that the README names (started 18:55 UTC) printed the same band, preset, overshoot, settling and agreement figures.
+These come from development runs of `signoff sim signoff/pll.toml loop --corner tt` and `--corner slow`, started side by side at 18:12 UTC on 2026-12-25, and of `signoff sim signoff/pll.toml loop --corner fast`, started at 18:32 UTC, all on the extracted core, beside other jobs on the machine. The clean-clone sign-off run of commit 8440181 (started 18:55 UTC) printed the same band, preset, overshoot, settling and agreement figures. The run of 7d21d81 that the README names, with the pump's reference hold, put the transistors' overshoot at 143, 144 and 142 ps and their settling at 1.075, 1.300 and 0.925 us, agree_peak at 3.9, 16.7 and 4.6% and agree_settle at 9.3, 7.7 and 5.4%, and moved the model's overshoot by under 1 ps.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -113,7 +113,7 @@ The resistor ratio and the capacitor values come from operating points and an .a
 
 ### Sign-off run
 
-The clean-clone sign-off run of commit 8440181 that the README names (started 2026-12-25 at 18:55 UTC, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4, transient decks on KLU, the divider's first cell in the oscillator decks) gave these figures, the same as the clean-clone run of 1486cd5 (started 2026-12-24 at 16:38 UTC). Its `settings.csv` holds 12, 11 and 14 settings at tt, slow and fast.
+The clean-clone sign-off run of commit 7d21d81 that the README names (started 2026-12-26 at 10:55 UTC, extracted core, committed filter and pump, the pump's charge curve from Gear integration at reltol 1e-4, transient decks on KLU, the divider's first cell in the oscillator decks) gave these figures, the same as the clean-clone runs of 1486cd5 (started 2026-12-24 at 16:38 UTC) and 8440181 (started 2026-12-25 at 18:55 UTC). Its `settings.csv` holds 12, 11 and 14 settings at tt, slow and fast. The same run measured the pump's current after a wake at 96.6 to 102.8% of its DC current at tt, 94.2 to 100.8% at slow and 98.5 to 105.7% at fast, and the model's relock takes those shares.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

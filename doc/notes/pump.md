@@ -147,7 +147,7 @@ It fails when a flag sets on the wrong side, when the flag of a side does not st
 
 ### Pump after a wake
 
-`pllbench.wake.pump_after_wake(folder, vdd, band, vctrl)` serves the model bench at the 480 MHz setting. Two transients of bias, core and pump, with VCTRL held by a source that reads the pump's current, start from the operating point with the pump running and one side held on. At 5 ns RING_EN and PUMP_EN fall and the held side turns off, as DIV_RSTB = 0 holds UP and DN low in standby. After 100 us RING_EN rises on a reference edge, and PUMP_EN and the held side rise nine reference cycles later, as the logic raises them. The call returns each side's mean current in 25 ns windows over the microsecond after PUMP_EN, in % of its current at the operating point. The runs use Gear, since the trapezoidal rule rings on the current of the source that holds VCTRL, and steps of up to 200 ns through the standby. The model takes these shares for the first cycles after a wake (model notes, Cycle model), and the rows wake_pump_min and wake_pump_max judge the least and the greatest.
+`pllbench.wake.pump_after_wake(folder, vdd, band, vctrl)` serves the model bench at the 480 MHz setting. Two transients of bias, core and pump, with VCTRL held by a source that reads the pump's current, start from the operating point with the pump running and one side held on. At 5 ns RING_EN and PUMP_EN fall and the held side turns off, as DIV_RSTB = 0 holds UP and DN low in standby. After 100 us RING_EN rises on a reference edge, and PUMP_EN and the held side rise nine reference cycles later, as the logic raises them. The call returns each side's mean current in 25 ns windows over the microsecond after PUMP_EN, in % of its current at the operating point. The runs use Gear, since the trapezoidal rule rings on the current of the source that holds VCTRL, and steps of up to 200 ns through the standby. The model takes these shares for the first cycles after a wake (model notes, Cycle model), and the rows wake_pump_min and wake_pump_max judge the least and the greatest. In the sign-off run that the README names they span 96.6 to 102.8% at tt, 94.2 to 100.8% at slow and 98.5 to 105.7% at fast. The down side at slow dips to its least about 150 ns after PUMP_EN and recovers over the microsecond.
 
 ## Results
 
@@ -230,15 +230,16 @@ The comparators are unchanged. Their trip offsets of 1.5 mV or less and hysteres
 
 ## Not met
 
-- In the sign-off run that the README names, with the pump bench on Gear at reltol 1e-4 and KLU (Benches), the least slope is 96.0% at tt, 92.2 at slow and 95.3 at fast, and the greatest 117.7, 134.0 and 108.2%, with 1.92, 3.54 and 0.19 fC at zero error. The least slope now holds at tt and fast. The figures in the results table and in the attempts below come from the trapezoidal rule at the default reltol, whose error of up to 0.19 fC a cycle moved the 30 ps steps' slopes by 6 to 10% in the comparison under Benches. We have not rerun the attempts with the tighter integration.
+- In the sign-off run that the README names, with the pump bench on Gear at reltol 1e-4 and KLU (Benches), the least slope is 96.0% at tt, 91.9 at slow and 95.1 at fast, and the greatest 117.5, 134.2 and 107.9%, with 1.86, 3.38 and 0.16 fC at zero error. The least slope holds at tt and fast. The run of 8440181, before the reference hold, gave 96.0, 92.2 and 95.3% and 117.7, 134.0 and 108.2%. The figures in the results table and in the attempts below come from the trapezoidal rule at the default reltol, whose error of up to 0.19 fC a cycle moved the 30 ps steps' slopes by 6 to 10% in the comparison under Benches. We have not rerun the attempts with the tighter integration.
 - The charge slope misses 95 to 105% at every corner in the development runs (sign-off bench above). From 300 ps to 1 ns both sides deliver 89.5 to 93.4% of their DC current at tt and slow_cold, with the buffer as it stands and with one that holds the dummy node (attempt 5 below), so the dummy node does not cause that shortfall, and we have not yet found what does. The steps next to zero carry the rest. While the down side pumps alone, the up side's current runs into the dummy node, which the buffer's class-A output cannot hold, and the source's switch node carries that error back into VCTRL at the next turn-on. An output stage that sinks 80 uA brought the greatest slope down at tt and slow_cold but left single cycles 0.4 fC off, which a 30 ps step turns into 40% of slope. At the top of the range the source stack has no headroom left for its cascode, so part of the units' drain capacitance follows VCTRL again.
-- The zero-error charge is 1.6 (tt) to 3.3 fC (slow). The up switch turns on within 6 to 18 ps and the down switch within 34 to 54 ps, and the 12 um up switches inject more charge from their gates than the 4 um switches did.
+- The zero-error charge in the development runs was 1.6 (tt) to 3.3 fC (slow). The up switch turns on within 6 to 18 ps and the down switch within 34 to 54 ps, and the 12 um up switches inject more charge from their gates than the 4 um switches did.
 - The skew of UP, UPB, DN and DNB is 18.6 to 38.4 ps against the plan's 20 ps, since the 12 um source switches load UP and UPB three times as much as the sink switches load DN and DNB.
-- With PUMP_EN = 0 and UP and DN both high, 63 nA flows from VCTRL at slow into the parked sink through the closed NMOS switch. Parking the sink cascodes' gates too only brought it to 43 nA (a DC development run at slow), so that change was not taken. In standby DIV_RSTB = 0 holds both low, where the pump leaks 0.884 nA at slow.
+- The static runs with PUMP_EN = 0 and PRESET = 0 find the DC state of the hold, with the keeper off, since no DC analysis keeps its charge. With UP and DN both high there, 167 nA flows from VCTRL at slow into the sink through the closed NMOS switch (6.4 nA at tt, 5.3 nA at fast, the sign-off run). No running loop holds that state: in standby DIV_RSTB = 0 holds both switches open, where the pump leaks 0.884 nA at slow, and outside PRESET and standby the pump is on. The wake bench's standby run gives the droop of VCTRL through 100 us of standby with the pump's reference held, 4.1, 2.6 and 10.5 mV at tt, slow and fast, the same at tt and fast in development runs of the pump before the hold.
 - The sign-off bench was not run at fast_hot_low, ss_bcs and ff_wcs.
 
 ## Open points
 
+- From power-up the keeper is off and the reference starts from the band current, with the 40 uA pull-down during PRESET. In development runs of bias, core and pump on 2026-12-26 (extracted core, before the quarter-size diode and the keeper's bleed were settled), NCAS and NREF came within 2% of their final values 0.6 us (tt) and 0.75 us (slow) after RING_EN, inside the 2.45 us or more that the logic leaves before PUMP_EN but not within the wake's 0.225 us. At that enable the current read 117% at tt and slow and came within 5% in 0.4 us, since the source units, parked through the search, re-enter saturation and pull the gate line down. No bench runs the cold start on transistors (`signoff/pending`, pump_cold_start).
 - When PRESET rises, the buffer's input gates share their charge with VMID. From an empty filter, VMID falls to 0.23 V and takes about 120 ns to return within 10 mV through the ladder of the bias block. The preset times above include this.
 
 ## Design failures

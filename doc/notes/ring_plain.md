@@ -68,7 +68,7 @@ A point or run counts as stopped when the ring swings less than 0.1 V in its win
 
 ## Results
 
-The figures below come from the `make compare` step of the sign-off run in the README's results table (commit 8440181, started 2026-12-25 at 18:55 UTC), which began at 19:30 UTC. The same step of the run of 1486cd5 (started 2026-12-24 at 16:38 UTC) gave the same figures. The compensated ring's figures are that sign-off run's, on the extracted core, its range and overlap from the oscillator bench and its supply figures from the supply bench, the worse of its two settings per target. The plain ring's are the plain bench at the three corners in `signoff sim`, on the schematics of bias, ring_plain, vco_buffer, div23 and charge_pump, at one setting per target. Each ring's figures come from its own run's trip points, which agree to the digits given. The plain bench takes its static slope from 1.14, 1.20 and 1.26 V only.
+The figures below come from the `make compare` step of the sign-off run in the README's results table (commit 7d21d81, started 2026-12-26 at 10:55 UTC). The same step of the runs of 1486cd5 (started 2026-12-24 at 16:38 UTC) and 8440181 (started 2026-12-25 at 18:55 UTC) gave the same plain ring's figures. The compensated ring's figures are that sign-off run's, on the extracted core, its range and overlap from the oscillator bench and its supply figures from the supply bench, the worse of its two settings per target. The plain ring's are the plain bench at the three corners in `signoff sim`, on the schematics of bias, ring_plain, vco_buffer, div23 and charge_pump, at one setting per target. Each ring's figures come from its own run's trip points, which agree to the digits given. The plain bench takes its static slope from 1.14, 1.20 and 1.26 V only.
 
 | Figure | tt, vco_core | tt, ring_plain | slow, vco_core | slow, ring_plain | fast, vco_core | fast, ring_plain |
 |---|---|---|---|---|---|---|
@@ -76,15 +76,15 @@ The figures below come from the `make compare` step of the sign-off run in the R
 | band 0 at VC_LOW (MHz) | 222.0 | does not swing | 202.4 | 78.8 | 252.6 | does not swing |
 | band 15 at VC_HIGH (MHz) | 756.5 | 189.1 | 631.8 | 93.1 | 872.9 | 868.4 |
 | least to greatest frequency in the window (MHz) | | 180.4 to 492.9 | | 73.1 to 93.1 | | 868.4 to 1053 |
-| least overlap of adjacent bands (%) | 25.0 | not measured | 14.6 | 27.6 | 26.4 | not measured |
-| static_320 (%/%) | 0.057 | 16.5 over 1.14 to 1.20 V | 0.101 | not reached | 0.074 | not reached |
-| static_400 (%/%) | 0.065 | 18.2 over 1.14 to 1.20 V | 0.125 | not reached | 0.087 | not reached |
+| least overlap of adjacent bands (%) | 25.0 | not measured | 14.6 | 27.6 | 26.5 | not measured |
+| static_320 (%/%) | 0.056 | 16.5 over 1.14 to 1.20 V | 0.102 | not reached | 0.074 | not reached |
+| static_400 (%/%) | 0.067 | 18.2 over 1.14 to 1.20 V | 0.125 | not reached | 0.087 | not reached |
 | static_480 (%/%) | 0.076 | 18.3 over 1.14 to 1.20 V | 0.147 | not reached | 0.093 | not reached |
-| dynamic_320 (%/%) | 0.212 | 13.4 | 0.046 | not reached | 0.369 | not reached |
-| dynamic_400 (%/%) | 0.027 | 12.5 | 0.135 | not reached | 0.181 | not reached |
-| dynamic_480 (%/%) | 0.142 | 12.3 | 0.242 | not reached | 0.101 | not reached |
+| dynamic_320 (%/%) | 0.218 | 13.4 | 0.046 | not reached | 0.368 | not reached |
+| dynamic_400 (%/%) | 0.030 | 12.5 | 0.137 | not reached | 0.182 | not reached |
+| dynamic_480 (%/%) | 0.143 | 12.3 | 0.242 | not reached | 0.101 | not reached |
 | band points that do not swing | | 10 | | 0 | | 58 |
-| bench run time (s) | | 152 | | 128 | | 107 |
+| bench CPU time (s) | | 186 | | 133 | | 102 |
 
 At tt the plain ring's 480 MHz setting is band 3 at 0.708 V. Its fixed-supply runs at 1.20 V read 314.9, 393.0 and 481.2 MHz in the three targets' settings. The gain at the 480 MHz setting is -442 MHz/V and the ring draws 1.30 mA there. The README's table gives the current beside the compensated ring's, not the gain.
 
@@ -93,7 +93,7 @@ The plain bench's deck now holds the divider's first cell in place of the whole 
 - At tt the ring does not swing within 100 ns of its start pulse at 1.26 V in any setting. An earlier version of the bench, with five supplies, found the same at 1.23 V in the 400 and 480 MHz settings. These runs are slow starts near the threshold rather than stops. Development runs of the same deck for 400 ns (tt, schematic) started the 400 MHz setting at 1.23 V after about 130 ns, at 566.3 MHz and 0.18 V of swing, and the 320 MHz setting at 1.26 V after about 200 ns, at 659.5 MHz. The 400 MHz setting at 1.26 V did not start within 400 ns.
 - In an earlier development run at fast the ring swung only in bands 10 and 12 to 15, between 824 and 1083 MHz over 0.70 to 0.95 V. Band 11 does not swing at any point while band 10 does at 0.91 and 0.95 V, so some of the 58 stopped points are rings that did not restart in the staircase.
 - At slow every band swings, between 73 and 94 MHz, and adjacent bands nearly coincide.
-- In the run above the bench took 152 s at tt, 128 at slow and 107 at fast, the three corners side by side. Each reached target adds its fixed-supply runs, so slow and fast, which reach none, take less.
+- In the run above the bench took 186 s of CPU at tt, 133 at slow and 102 at fast, the three corners side by side. Each reached target adds its fixed-supply runs, so slow and fast, which reach none, take less.
 
 ## What the difference shows
 

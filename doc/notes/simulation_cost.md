@@ -12,44 +12,38 @@ CI runs `.ci/run` on 8 cores and aims at 30 minutes. Its cost is counted in unit
 
 ## The run the README names
 
-`.ci/run` on a clean clone of commit 8440181 with an empty HOME, started on 2026-12-25 at 18:55 UTC on 8 otherwise idle cores of an Intel Xeon machine at 2.6 GHz, exited 0 after 38 min 38 s and 170.3 CPU-minutes (user 10177 s, system 43 s, from `/usr/bin/time`). The loop configuration's rows took 1242 s and its three faults 796 s. The run stays inside the review's bound of 45 minutes on 8 otherwise idle cores but misses the aim of 30 minutes, most of it the loop bench's closed loop at three corners and the model bench rerun under the pump DAC fault. `make cost` printed this table, in CPU seconds by corner.
+`.ci/run` on a clean clone of commit 7d21d81 with an empty HOME, started on 2026-12-26 at 10:55 UTC on 8 otherwise idle cores of an AMD EPYC machine, exited 0 after 48 min 48 s and 231.6 CPU-minutes (user 13813 s, system 82 s, from `/usr/bin/time`). The loop configuration's rows took 1595 s and its three faults 994 s. The run misses the aim of 30 minutes, most of it the loop bench's and the wake bench's closed loops at three corners and the model bench rerun under the pump DAC fault. `make cost` printed this table, in CPU seconds by corner.
 
 | Phase | Bench | tt (s) | slow (s) | fast (s) | CPU-minutes | Units |
 |---|---|---|---|---|---|---|
-| rows | loop | 924 | 956 | 967 | 47.5 | 89.3 |
-| rows | model | 528 | 463 | 569 | 26.0 | 49.0 |
-| rows | supply | 296 | 274 | 345 | 15.2 | 28.7 |
-| rows | pump | 143 | 144 | 175 | 7.7 | 14.5 |
-| rows | osc | 150 | 127 | 170 | 7.4 | 14.0 |
-| rows | divider | 44 | 43 | 46 | 2.2 | 4.1 |
-| rows | buffer | 61 | | | 1.0 | 1.9 |
-| rows | bias | 1 | 1 | 1 | 0.1 | 0.1 |
-| fault pump_dac_bits | model | 559 | 519 | 550 | 27.1 | 51.1 |
-| fault v4_fixed | supply | 331 | 254 | 401 | 16.4 | 30.9 |
-| compare | plain | 174 | 112 | 91 | 6.3 | 11.8 |
-| all | | | | | 157.0 | 295.4 |
+| rows | loop | 996 | 1019 | 1017 | 50.5 | 75.6 |
+| rows | wake | 573 | 688 | 780 | 34.0 | 50.8 |
+| rows | model | 682 | 618 | 721 | 33.7 | 50.3 |
+| rows | supply | 381 | 352 | 439 | 19.5 | 29.2 |
+| rows | osc | 188 | 169 | 218 | 9.6 | 14.3 |
+| rows | pump | 172 | 138 | 166 | 8.0 | 11.9 |
+| rows | divider | 60 | 56 | 60 | 2.9 | 4.4 |
+| rows | buffer | 75 | | | 1.3 | 1.9 |
+| rows | bias | 2 | 2 | 2 | 0.1 | 0.1 |
+| fault pump_dac_bits | model | 662 | 609 | 657 | 32.1 | 48.0 |
+| fault v4_fixed | supply | 319 | 235 | 456 | 16.8 | 25.2 |
+| compare | plain | 186 | 133 | 102 | 7.0 | 10.5 |
+| all | | | | | 215.5 | 322.3 |
 
-- The fixed deck took 35.1, 31.9 and 32.7 CPU-seconds, so one unit was 31.9 s.
+- The fixed deck took 56.4, 41.1 and 40.1 CPU-seconds, so one unit was 40.1 s.
 - The buffer bench's figure is the sum of its 30 mismatch samples.
-- The 499 ngspice runs were each timed in their own bench's folder, and none was taken from another bench.
-- The rest of the 170.3 CPU-minutes, about 13, went to OpenROAD, Icarus, Python, synthesis, the unit tests, the core's layout and extraction, and signoff itself.
+- The 528 ngspice runs were each timed in their own bench's folder, and none was taken from another bench.
+- The rest of the 231.6 CPU-minutes, about 16, went to OpenROAD, Icarus, Python, synthesis, the unit tests, the core's layout and extraction, and signoff itself.
 
-Three changes of that commit added simulation. The first and third come from the same run and from development runs of the loop bench on the same machine, the second from the design review's estimate (Review of the sign-off cost landings, finding 65), since no run of the tree before them was counted in units.
-
-| Change | Added units |
-|---|---|
-| the pump DAC fault aimed at bandwidth_high, rerunning the model bench at three corners in place of the pump bench | 51.1, less the pump bench's rerun, which costs about what its rows cost (14.5) |
-| every bench makes each run it reads, where 27 runs were taken from another bench before | about 16 |
-| the loop bench's own band staircase, held run and pump sweeps for the model of the step | 5.3 (168 s over three corners) |
-
-The same review put the tree before these changes at about 225 units.
+Against the run of 8440181 below, this commit added the wake bench, 50.8 units, and the model bench's two runs of the pump through a wake at each corner, which its rows and the pump DAC fault's rerun both make. The wake bench's closed loop from the standby state holds the loop bench's 40 ps step and stops once the loop has settled, which it did 1.2 to 1.6 us after the wake.
 
 ## Earlier runs
 
-Each run below is `.ci/run` on a clean clone with an empty HOME, timed with `/usr/bin/time`, with CPU time as user plus system. Their benches shared runs from 1b0e29d on, and no fixed deck was timed in them.
+Each run below is `.ci/run` on a clean clone with an empty HOME, timed with `/usr/bin/time`, with CPU time as user plus system. The benches shared runs from 1b0e29d to 70dbcef, and a fixed deck was timed from 8440181 on.
 
 | Commit | Machine | Started (UTC) | Cores | Wall time | CPU-minutes |
 |---|---|---|---|---|---|
+| 8440181 | Intel Xeon at 2.6 GHz, otherwise idle | 2026-12-25 18:55 | 8 | 38 min 38 s | 170.3, 295.4 units of a 31.9 s deck |
 | 1486cd5 | earlier, other jobs beside | 2026-12-24 16:38 | 8 | 32 min | 175.5 |
 | 1486cd5 | earlier, other jobs beside | 2026-12-24 17:14 | 2 | 83 min 24 s | 165.7 |
 | 4a5848d | earlier, otherwise idle | 2026-12-25 00:28 | 8 | 25 min 53 s | 133.7 |

@@ -239,7 +239,14 @@ The comparators are unchanged. Their trip offsets of 1.5 mV or less and hysteres
 
 ## Open points
 
-- From power-up the keeper is off and the reference starts from the band current, with the 40 uA pull-down during PRESET. In development runs of bias, core and pump on 2026-12-26 (extracted core, before the quarter-size diode and the keeper's bleed were settled), NCAS and NREF came within 2% of their final values 0.6 us (tt) and 0.75 us (slow) after RING_EN, inside the 2.45 us or more that the logic leaves before PUMP_EN but not within the wake's 0.225 us. At that enable the current read 117% at tt and slow and came within 5% in 0.4 us, since the source units, parked through the search, re-enter saturation and pull the gate line down. No bench runs the cold start on transistors (`signoff/pending`, pump_cold_start).
+- From power-up the keeper is off and the reference starts from the band current, with the 40 uA pull-down during PRESET. Development runs of bias, core and pump on the netlist of 7d21d81 (extracted core, RING_EN and PRESET rising together from the operating point with every enable low, PRESET falling 2.4 us later and PUMP_EN 50 ns after that, as after the logic's search) gave the times below. The reference is ready long before the logic's PUMP_EN but not within the wake's 225 ns. At the enable the pump runs high, since the branches unparked at PRESET's fall pull the gate line down by 8 to 12 mV and NREF up by 25 to 41 mV. The model's lock after a search takes the DC current. No bench runs the cold start on transistors (`signoff/pending`, pump_cold_start).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| NREF, NCAS, PCAS within 2% of their values before the enable, after RING_EN (ns) | 390, 351, 348 | 580, 555, 558 | 649, 654, 543 |
+| first 25 ns after PUMP_EN over the DC current, down and up (%) | 117.2, 124.6 | 117.7, 118.0 | 121.0, 119.2 |
+| within 5% of the DC current after PUMP_EN, down and up (ns) | 275, 425 | 250, 475 | 275, 400 |
+
 - When PRESET rises, the buffer's input gates share their charge with VMID. From an empty filter, VMID falls to 0.23 V and takes about 120 ns to return within 10 mV through the ladder of the bias block. The preset times above include this.
 
 ## Design failures

@@ -494,15 +494,20 @@ def edge_figures(seconds, wave, vdd, edge):
 
 # CHARGE PER CYCLE
 
+def held_circuit(vdd, vctrl):
+    """Includes, supply, bias, core and pump, with VCTRL held by a source that reads the pump's current."""
+    return [*spice.header_lines(["bias", "vco_core", "charge_pump"]),
+            f"Vsupply VDD 0 {vdd}", f"Vctrl VCTRL 0 {vctrl:.5f}",
+            "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
+            "Xcore VDD 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
+            "Xpump VDD 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high VCTRL "
+            "vc_low vc_high charge_pump",
+            "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f"]
+
+
 def held_deck(vdd, band, code, vctrl):
     """Bias, core and pump with VCTRL held by a source at one control voltage, UP held on, then DN."""
-    lines = ["* pump currents with UP or DN held on", *spice.header_lines(["bias", "vco_core", "charge_pump"])]
-    lines += [f"Vsupply VDD 0 {vdd}", f"Vctrl VCTRL 0 {vctrl:.5f}",
-              "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
-              "Xcore VDD 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
-              "Xpump VDD 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high VCTRL "
-              "vc_low vc_high charge_pump",
-              "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f"]
+    lines = ["* pump currents with UP or DN held on", *held_circuit(vdd, vctrl)]
     levels = {**band_bits(band), **icp_bits(code), "ring_en": 1, "pump_en": 1, "preset": 0,
               "up": 1, "upb": 0, "dn": 0, "dnb": 1}
     lines += static_inputs(levels, vdd)

@@ -83,14 +83,8 @@ def wake_times(wake_edge):
 def pump_deck(vdd, band, vctrl, side):
     """Bias, core and pump running with one side held on, then 100 us of standby and the logic's wake, the side
     held on again from PUMP_EN. VCTRL is held by a source, which reads the pump's current."""
-    lines = ["* pump current through standby and wake", *spice.header_lines(["bias", "vco_core", "charge_pump"])]
-    lines += [f"Vsupply VDD 0 {vdd}", f"Vctrl VCTRL 0 {vctrl:.5f}",
-              "Xbias VDD 0 ibias_vco ibias_cp vmid vref_low vref_high bias",
-              "Xcore VDD 0 VCTRL band0 band1 band2 band3 ring_en ibias_vco iband_cp OUTP OUTN vco_core",
-              "Xpump VDD 0 up upb dn dnb icp0 icp1 icp2 pump_en preset iband_cp ibias_cp vmid vref_low vref_high VCTRL "
-              "vc_low vc_high charge_pump",
-              "Cw_outp OUTP 0 10f", "Cw_outn OUTN 0 10f", "Cw_iband_cp iband_cp 0 15f", "Cw_ibias_cp ibias_cp 0 15f",
-              "Cw_vmid vmid 0 15f"]
+    lines = ["* pump current through standby and wake", *pump.held_circuit(vdd, vctrl),
+             "Cw_iband_cp iband_cp 0 15f", "Cw_ibias_cp ibias_cp 0 15f", "Cw_vmid vmid 0 15f"]
     lines += pump.static_inputs({**pump.band_bits(band), **pump.icp_bits(ICP_CODE), "preset": 0}, vdd)
     lines += pump.logic_loads(["vc_low", "vc_high"])
     ring, _, enable = wake_times(STANDBY_AT + STANDBY)
@@ -108,18 +102,6 @@ def pump_deck(vdd, band, vctrl, side):
     return "\n".join(lines)
 
 
-def window_means(seconds, values, start, window, count):
-    """Mean of the waveform over count windows of the given length from start, which it must cover."""
-    seconds, values = pump.wave_of(seconds, values)
-    measure.covered(seconds, start, start + window * count)
-    means = []
-    for index in range(count):
-        begin, end = start + index * window, start + (index + 1) * window
-        grid = np.linspace(begin, end, 101)
-        means.append(float(np.trapezoid(np.interp(grid, seconds, values), grid) / window))
-    return np.array(means)
-
-
 def pump_after_wake(folder, vdd, band, vctrl):
     """Each side's current in 25 ns windows over the microsecond after PUMP_EN, in % of its current at the
     operating point before standby, with the same setting and the side held on."""
@@ -133,7 +115,9 @@ def pump_after_wake(folder, vdd, band, vctrl):
         before = float(current[0])
         if not before > 0:
             raise measure.MeasurementError(f"the {side} current before standby reads {before:.3e} A")
-        shares[side] = 100 * window_means(seconds, current, enable, PUMP_WINDOW, count) / before
+        means = [pump.charge_between(seconds, current, enable + index * PUMP_WINDOW,
+                                     enable + (index + 1) * PUMP_WINDOW) / PUMP_WINDOW for index in range(count)]
+        shares[side] = 100 * np.array(means) / before
     return shares
 
 

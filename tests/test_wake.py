@@ -100,18 +100,6 @@ def test_levels_before_refuse_moments_outside_the_data():
         wake.levels_before(seconds, wave, np.array([1.5]), 0.5)
 
 
-def test_window_means_of_a_ramp_are_its_midpoints():
-    seconds = np.linspace(0, 100e-9, 1001)
-    means = wake.window_means(seconds, seconds * 1e6, 0.0, 25e-9, 4)
-    np.testing.assert_allclose(means, [0.0125, 0.0375, 0.0625, 0.0875], rtol=1e-6)
-
-
-def test_window_means_refuse_windows_past_the_data():
-    seconds = np.linspace(0, 100e-9, 101)
-    with pytest.raises(MeasurementError):
-        wake.window_means(seconds, seconds, 0.0, 25e-9, 5)
-
-
 # SEQUENCE
 
 def test_wake_times_follow_the_sequencer():
